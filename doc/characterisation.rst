@@ -1,0 +1,74 @@
+Cell characterisation
+=====================
+
+umfit measures the inverting arc of each ring-oscillator stage in ngspice and writes it as NLDM tables. The arc decks use the kit's plain netlists (``libs.ref/sky130_fd_sc_hd/spice``) and ``libs.tech/combined/sky130.lib.spice`` at the corner's process section, which are the netlist and models that signoff simulates again. Every value in the written library comes from these runs. Nothing is taken from a shipped Liberty file except the header values listed under Library header.
+
+Stages
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - side input
+     - function
+     - built
+   * - sky130_fd_sc_hd__inv_1
+     - A to Y, negative_unate
+     - none
+     - ``!A``
+     - tt_025C_1v80
+   * - sky130_fd_sc_hd__nand2_1
+     - A to Y, negative_unate
+     - B = 1
+     - ``!(A&B)``
+     - tt_025C_1v80
+   * - sky130_fd_sc_hd__nor2_2
+     - A to Y, negative_unate
+     - B = 0
+     - ``!(A|B)``
+     - not yet
+   * - sky130_fd_sc_hd__clkinv_4
+     - A to Y, negative_unate
+     - none
+     - ``!A``
+     - not yet
+   * - sky130_fd_sc_hd__xor2_1
+     - A to X when B, negative_unate
+     - B = 1
+     - ``(A&!B)|(!A&B)``
+     - not yet
+
+Only the ring arc is characterised, so the B to Y arcs of nand2_1 are absent from the library and a path through B is not timed. The timing sense is derived from the function with the side input applied.
+
+Arc decks
+---------
+
+The template ``umfit/decks/arc.sp`` places one cell with its input driven by a pulse source, each side input tied to its rail, and a capacitor on the output. The models and the cell netlist are loaded once, and a ``.control`` block then runs one transient per point, changing the pulse and the load with ``alter``. A deck holds at least 16 points wherever the work has that many, and a batch is split into at most one deck a worker of about 96 points each. Each ngspice process runs one thread in its own run folder under ``build/runs``.
+
+Each point drives one input pulse that rises first. The edges are straight ramps whose full span is the table slew times ``slew_derate_from_library``, divided by the share of the swing between the slew thresholds (0.6 for 20% to 80%). The input holds each level until the output has settled, which is judged from a pessimistic output slew per farad. The transient step is limited to 1/200 of the input ramp plus the expected output transition, because coarser steps moved the output transition of inv_1 at 1.5 ns and 0.5 fF by 6%.
+
+Measurement
+-----------
+
+``wrdata`` writes the input voltage, the output voltage and the input source current of each point, and umfit measures them in Python. Delay runs from the input's crossing of its delay threshold to the output's crossing of its own, and may be negative for a slow input on a small load (about -63 ps for inv_1 falling at 1.5 ns and 0.5 fF). Transition runs between the slew thresholds, divided by the slew derate. A point fails when the output never crosses a threshold, crosses its delay threshold more than once, or has not settled within 2% of its rail before the next edge. A failed point fails its deck, and nothing of it is cached or replaced by a default.
+
+Input capacitance is the charge drawn from the driving source over each whole edge, divided by the supply. The arc's own input takes the median over every grid point, and each side input is driven in a deck of its own with the other inputs set so that it toggles the output. For inv_1 the result (2.056 fF rise, 2.054 fF fall) agrees within 0.5% with the mean small-signal input capacitance of an AC run over the input swing (2.046 fF), as run by ``tests/test_capacitance.py``.
+
+Library header
+--------------
+
+The header of the shipped ``sky130_fd_sc_hd__tt_025C_1v80.lib`` is read with the liberty-parser package, up to its first cell. Its units, delay and slew thresholds, slew derate, default_max_transition and voltage map are written back with their read values. The operating conditions and nominal values are those of the corner being written.
+
+Index grids
+-----------
+
+The slew index runs from 5 ps to 1.5 ns and the load index from 0.5 fF to the cell's max_capacitance, each from 8 geometric points. Every interval middle, and every middle between four grid points, is simulated and compared with bilinear interpolation of the grid, as a table look-up would make it. An interval whose middle misses the larger of 1.5% and 0.7 ps is split evenly, the worst interval first. A round spends at most half of the points that an axis has left before 14, so that later rounds can still reach an interval that stays out. Every point of the final grid has been simulated.
+
+max_capacitance is the load at which the slower output transition reaches default_max_transition (1.5 ns) with an input slew of 1.5 ns. It is read off 48 geometric loads from 5 fF to 2 pF by linear interpolation between the two loads that bracket it, and the grid corner at 1.5 ns and max_capacitance must give back 1.5 ns within 1%.
+
+Cache
+-----
+
+Measured results are cached under ``build/cache`` (or ``$UMFIT_CACHE``) by the SHA-256 of the deck text, the ngspice version line, and the path, size and modification time of every model file that the deck's ``.lib`` line reads. An entry is written to a temporary name in the cache folder and renamed when complete, so an interrupted write leaves no entry. A run that fails is never cached.

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Findings 1 to 11 come from that review, and each was shown by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A timing surrogate that fits ln delay fails on negative delays, which a slow input on a small load gives (inv_1 falling at 1.5 ns and 0.5 fF is about -63 ps at tt 27 C).
+     - high
+     - The surrogate fits ln(delay + ramp/2), the time from the start of the input ramp to the output's 50% crossing, with its tolerance set from 5% or 2 ps of the delay. The direct tables of tt_025C_1v80 already hold negative delays as measured, and the writer accepts them.
+     - not built yet (timing surrogate); tests/test_measure.py measures a negative delay, tests/test_liberty.py writes one
+   * - 2
+     - Adaptive rounds of one point a deck pay a 4 s to 6 s model load per point, about 2.4 h on 2 cores.
+     - high
+     - Every arc deck holds at least 16 points and loads the models once. A round of index refinement is split into at most one deck a worker, about 96 points each.
+     - the ``budget:`` lines of the CI log
+   * - 3
+     - A cap of 180 of 896 points exceeds one fifth of the grid.
+     - low
+     - The surrogate budget is one fifth of the full grid rounded down.
+     - not built yet (surrogates)
+   * - 4
+     - With an 8-point geometric slew index, bilinear interpolation misses the simulated delay between grid points by up to 10% in the top two slew intervals.
+     - high
+     - The index gains points, at most 14 an axis, where an interval middle misses 1.5% or 0.7 ps of the interpolation. Each failing interval is split evenly, worst first, with half of the remaining points of an axis spent in a round. At 14 points the worst middle of inv_1 is still 1.55 times that bound, and of nand2_1 1.37 times, both in cell_fall at large slew and small load. Those figures stand in signoff/pending, and signoff's own 5% or 2 ps check between points passes.
+     - tests/test_grid.py; signoff arcs between points; pending rows project:refinement
+   * - 5
+     - A W and L swap gives devices without a model, so every sweep deck crashes and nothing is out of tolerance.
+     - high
+     - Short and long devices sweep in separate decks, and the swap is caught on I_on of the long devices against a DC deck that the check writes itself.
+     - not built yet (device sweeps)
+   * - 6
+     - pfet_01v8_lvt at ff 125 C has less than a decade of subthreshold current above VGS = 0, so no slope window exists.
+     - high
+     - The gate sweep starts in reverse bias (-0.5 V, -1.0 V for the 5 V device), and I_leak is the fit evaluated at VGS = 0.
+     - not built yet (extraction)
+   * - 7
+     - A device surrogate miss listed as pending ends in SIGNOFF OPEN, so the nfet_01v8 for nfet_01v8_lvt fault is never caught.
+     - high
+     - A device surrogate miss fails CI. Only cells, arcs and corners of the written library are left out and listed.
+     - not built yet (device surrogate)
+   * - 8
+     - write_path_spice stops on the kit's netlist (error 1605), and its deck has no corner and fails at 125 C on 1e-4 ohm links.
+     - high
+     - A copy of the cells with M device lines serves OpenSTA, and each path deck is rewritten with the kit's netlist, the corner's library section, .temp and 0.01 ohm links.
+     - not built yet (chains)
+   * - 9
+     - The path deck leaves the last stage unloaded, so stage 11 of nor2_2 is 33% fast.
+     - high
+     - A twelfth cell of the same kind loads the eleventh and is not judged.
+     - not built yet (chains)
+   * - 10
+     - alterparam and reset leave the kit's process switches inert, and sw_u0 and sw_vsat are commented out of the model cards.
+     - high
+     - Each knob sample writes its switch values to a parameter file that its own deck loads, and sw_u0 and sw_vsat are dropped.
+     - not built yet (inversion)
+   * - 11
+     - Rings of 11 stages for 64 samples take 32 to 53 min on 2 cores.
+     - medium
+     - Training uses rings of 5 stages and 48 samples, one deck a sample, with frequencies per stage.
+     - not built yet (inversion)
+   * - 12
+     - The inversion tried on 96 samples missed 10 mV (ff nfet 13.9 mV, fs pfet 10.7 mV), and the plan's 48 samples at two temperatures need about 24 min on 2 cores against 10 budgeted. The gate cannot be pending, so CI would fail once the inversion lands.
+     - high
+     - Before the inversion is built, a map must be shown to meet 10 mV at 27 C and -40 C within its measured CI time, and its inputs, supplies, sample count and transient lengths recorded.
+     - not built yet (inversion); pending row project:inversion
+   * - 13
+     - The map's unknowns are VTH and gm_max only, so a die whose junction capacitance slows every ring by 3% is reported as a gm_max loss of the transistors, and no check looks at gm shifts.
+     - high
+     - A load-capacitance shift is an unknown, reported as unresolved with gm where the data cannot separate them, and the checks cover gm shifts and intervals, including a case that changes only junction capacitance.
+     - not built yet (inversion); pending row project:inversion
+   * - 14
+     - The input of ``umfit invert`` has no stage count, so a 31-stage ring read as 11 stages gives stage delays 2.8 times too long.
+     - high
+     - The input table has a required stages column, and a missing or even count is rejected. Rings of two lengths at one corner must return the same shifts within the bound.
+     - not built yet (inversion); pending row project:inversion
+   * - 15
+     - Frequencies measured at 125 C have no parameter map, because maps are built only at 27 C and -40 C.
+     - medium
+     - Maps are built at 125 C as well and interpolated between temperatures, and values outside -40 C to 125 C are rejected. Validation adds cases at 125 C and at one intermediate temperature.
+     - not built yet (inversion); pending row project:inversion
+   * - 16
+     - The predicted ID tables are never compared with ngspice, so a table wrong in order or scale passes every check.
+     - medium
+     - At the seven unseen temperatures the predicted ID-VG and ID-VD tables are compared point by point with ngspice, 5% above threshold and 5% or 5 pA below.
+     - not built yet (device surrogate); pending row project:id-tables

@@ -1,0 +1,96 @@
+import numpy as np
+import pytest
+
+from umfit.timing import MeasurementError, Thresholds, crossing, measure_arc, measure_edge
+
+VDD = 1.8
+THRESHOLDS = Thresholds()
+TIME = np.linspace(0.0, 10e-9, 20001)
+
+
+def ramp(points):
+    times, levels = zip(*points)
+    return np.interp(TIME, times, levels)
+
+
+def pulse(output_first, capacitance=2e-15):
+    """Input rises over 1 to 2 ns and falls over 5 to 6 ns; the output edges are placed by hand."""
+    vin = ramp([(0, 0), (1e-9, 0), (2e-9, VDD), (5e-9, VDD), (6e-9, 0), (10e-9, 0)])
+    high, low = (0.0, VDD) if output_first == "fall" else (VDD, 0.0)
+    # first output edge: 1.5 to 3.5 ns, second: 5.2 to 6.2 ns
+    vout = ramp([(0, low), (1.5e-9, low), (3.5e-9, high), (5.2e-9, high), (6.2e-9, low), (10e-9, low)])
+    current = -capacitance * np.gradient(vin, TIME)
+    return {"time": TIME, "v(in)": vin, "v(out)": vout, "i(vin)": current}
+
+
+def test_crossing_between_samples():
+    time_points = np.array([0.0, 1.0, 2.0])
+    assert crossing(time_points, np.array([0.0, 0.4, 1.0]), 0.7, True) == pytest.approx(1.5)
+    assert crossing(time_points, np.array([1.0, 0.6, 0.0]), 0.3, False) == pytest.approx(1.5)
+
+
+def test_negative_unate_pulse_by_hand():
+    result = measure_arc(pulse("fall"), VDD, THRESHOLDS, output_rises_first=False)
+    # input 50% at 1.5 ns, output 50% at 2.5 ns; output 80% at 1.9 ns, 20% at 3.1 ns
+    assert result["cell_fall"] == pytest.approx(1.0e-9, rel=1e-4)
+    assert result["fall_transition"] == pytest.approx(1.2e-9, rel=1e-4)
+    # input 50% at 5.5 ns, output 50% at 5.7 ns; 20% at 5.4 ns, 80% at 6.0 ns
+    assert result["cell_rise"] == pytest.approx(0.2e-9, rel=1e-4)
+    assert result["rise_transition"] == pytest.approx(0.6e-9, rel=1e-4)
+
+
+def test_positive_unate_pulse_by_hand():
+    result = measure_arc(pulse("rise"), VDD, THRESHOLDS, output_rises_first=True)
+    assert result["cell_rise"] == pytest.approx(1.0e-9, rel=1e-4)
+    assert result["rise_transition"] == pytest.approx(1.2e-9, rel=1e-4)
+    assert result["cell_fall"] == pytest.approx(0.2e-9, rel=1e-4)
+    assert result["fall_transition"] == pytest.approx(0.6e-9, rel=1e-4)
+
+
+def test_input_charge_gives_capacitance_on_both_edges():
+    result = measure_arc(pulse("fall", capacitance=2.5e-15), VDD, THRESHOLDS, output_rises_first=False)
+    assert result["rise_capacitance"] == pytest.approx(2.5e-15, rel=1e-3)
+    assert result["fall_capacitance"] == pytest.approx(2.5e-15, rel=1e-3)
+
+
+def test_negative_delay_of_a_slow_input():
+    # output falls through 50% at 1.3 ns, before the input reaches 50% at 1.5 ns
+    vin = ramp([(0, 0), (1e-9, 0), (2e-9, VDD), (10e-9, VDD)])
+    vout = ramp([(0, VDD), (1.2e-9, VDD), (1.4e-9, 0), (10e-9, 0)])
+    delay, transition = measure_edge(TIME, vin, vout, VDD, THRESHOLDS, True, False)
+    assert delay == pytest.approx(-0.2e-9, rel=1e-4)
+    assert transition == pytest.approx(0.12e-9, rel=1e-3)
+
+
+def test_slew_derate_scales_the_transition():
+    derated = Thresholds(derate=0.5)
+    result = measure_arc(pulse("fall"), VDD, derated, output_rises_first=False)
+    assert result["fall_transition"] == pytest.approx(2.4e-9, rel=1e-4)
+    assert derated.ramp(1.2e-9) == pytest.approx(1e-9)
+
+
+def test_output_that_never_crosses_fails():
+    waveform = pulse("fall")
+    waveform["v(out)"] = np.full_like(TIME, VDD)
+    with pytest.raises(MeasurementError):
+        measure_arc(waveform, VDD, THRESHOLDS, output_rises_first=False)
+
+
+def test_output_that_stops_short_of_the_rail_fails():
+    waveform = pulse("fall")
+    waveform["v(out)"] = np.clip(waveform["v(out)"], 0.2, VDD)
+    with pytest.raises(MeasurementError, match="not settled"):
+        measure_arc(waveform, VDD, THRESHOLDS, output_rises_first=False)
+
+
+def test_glitch_through_the_delay_threshold_fails():
+    vin = ramp([(0, 0), (1e-9, 0), (2e-9, VDD), (10e-9, VDD)])
+    vout = ramp([(0, VDD), (1.5e-9, VDD), (2e-9, 0.5), (2.2e-9, 1.2), (3e-9, 0), (10e-9, 0)])
+    with pytest.raises(MeasurementError, match="more than once"):
+        measure_edge(TIME, vin, vout, VDD, THRESHOLDS, True, False)
+
+
+def test_wrong_sense_fails():
+    # told the output rises first when it falls first
+    with pytest.raises(MeasurementError):
+        measure_arc(pulse("fall"), VDD, THRESHOLDS, output_rises_first=True)

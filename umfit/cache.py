@@ -1,0 +1,68 @@
+import hashlib
+import json
+import os
+import tempfile
+from pathlib import Path
+
+from .spice import ngspice_version, run_deck
+
+
+def cache_folder():
+    return Path(os.environ.get("UMFIT_CACHE", "build/cache"))
+
+
+def deck_key(text, model_files, version=None):
+    digest = hashlib.sha256()
+    digest.update(text.encode())
+    digest.update(b"\0" + (version or ngspice_version()).encode())
+    for path in model_files:
+        status = os.stat(path)
+        digest.update(f"\0{path}\0{status.st_size}\0{status.st_mtime_ns}".encode())
+    return digest.hexdigest()
+
+
+class Cache:
+    def __init__(self, folder=None):
+        self.folder = Path(folder) if folder else cache_folder()
+
+    def path(self, key):
+        return self.folder / key[:2] / f"{key}.json"
+
+    def get(self, key):
+        path = self.path(key)
+        if not path.is_file():
+            return None
+        with open(path) as entry:
+            return json.load(entry)
+
+    def put(self, key, result):
+        if result is None:
+            raise ValueError("a cache entry needs a result")
+        path = self.path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+
+        # temporary name in the same folder, renamed only once complete
+        handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".", suffix=".part")
+        try:
+            with os.fdopen(handle, "w") as entry:
+                json.dump(result, entry)
+                entry.flush()
+                os.fsync(entry.fileno())
+            os.replace(temporary, path)
+        except BaseException:
+            Path(temporary).unlink(missing_ok=True)
+            raise
+
+    def run(self, text, folder, model_files, outputs, measure):
+        """(result of measure(folder), whether ngspice ran) for a deck, from the cache or a fresh run.
+
+        A run or measurement that fails raises SimulationError and leaves no entry.
+        """
+        key = deck_key(text, model_files)
+        result = self.get(key)
+        if result is not None:
+            return result, False
+        run_deck(text, folder, outputs)
+        result = measure(Path(folder))
+        self.put(key, result)
+        return result, True

@@ -1,0 +1,250 @@
+import argparse
+import json
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import liberty, report, timing
+from .cache import Cache
+from .kit import Corner, Kit, KitError, parse_corner
+from .spice import SimulationError
+
+BUILT_CELLS = ("inv_1", "nand2_1")
+DEFAULT_CORNERS = ("tt_025C_1v80",)
+HEADER_CORNER = "tt_025C_1v80"
+
+
+def budget(line, count, seconds):
+    print(f"budget: {line}: {count}, {seconds:.0f} s", flush=True)
+
+
+def build_liberty(corner, cells, out, runs, workers=0):
+    kit = Kit()
+    header = liberty.read_header(kit.liberty(HEADER_CORNER))
+    setup = timing.Setup(kit, header, corner, Cache(), Path(runs), workers=workers)
+    started = time.monotonic()
+
+    # cells side by side, so that one cell's small decks leave no core idle
+    with ThreadPoolExecutor(max_workers=len(cells)) as threads:
+        results = list(threads.map(lambda name: timing.characterize(setup, name), cells))
+    for result in results:
+        grid = result.grid
+        print(f"{corner.name} {result.name}: max_capacitance {result.max_capacitance * 1e15:.2f} fF, "
+              f"index {len(grid.slews)} x {len(grid.loads)} after {grid.rounds} rounds, worst middle "
+              f"{grid.worst:.2f} of the 1.5% or 0.7 ps bound ({grid.worst_at[2]})"
+              + ("" if grid.converged else ", NOT CONVERGED"), flush=True)
+
+    command = f"umfit liberty --corner {corner.process} --temp {corner.temperature:g} --vdd {corner.voltage:g} " \
+              f"--cells {','.join(cells)}"
+    path = Path(out) / f"umfit__{corner.name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    liberty.write_library(
+        path, header,
+        corner,
+        [timing.liberty_cell(kit, result) for result in results],
+        command,
+    )
+    summary = {
+        result.name: {
+            "max_capacitance": result.max_capacitance,
+            "transition_at_max_capacitance": result.transition_at_limit,
+            "capacitance": result.capacitance,
+            "slews": result.grid.slews,
+            "loads": result.grid.loads,
+            "rounds": result.grid.rounds,
+            "converged": result.grid.converged,
+            "worst_middle": result.grid.worst,
+            "worst_middle_at": result.grid.worst_at,
+        }
+        for result in results
+    }
+    path.with_suffix(".json").write_text(json.dumps(summary, indent=1) + "\n")
+    print(f"wrote {path}")
+    budget(f"liberty {corner.name}, direct ngspice, {len(cells)} cells",
+           f"{setup.decks} decks ({setup.misses} run, {setup.decks - setup.misses} cached), {setup.points} points",
+           time.monotonic() - started)
+    return results
+
+
+def refinement_keys(corner, results):
+    return [f"project:refinement:{result.name}/{corner.name}" for result in results if not result.grid.converged]
+
+
+def command_liberty(arguments):
+    corner = Corner(arguments.corner, arguments.temp, arguments.vdd)
+    cells = [name.strip() for name in arguments.cells.split(",") if name.strip()]
+    for name in cells:
+        timing.stage(name)
+    results = build_liberty(corner, cells, arguments.out, arguments.runs, arguments.workers)
+    open_keys = refinement_keys(corner, results)
+    verdict = "OPEN" if open_keys else "PASS"
+    print(f"{verdict}: {corner.name} written for {', '.join(cells)}"
+          + (f"; index refinement short of its bound: {', '.join(open_keys)}" if open_keys else ""))
+    return 0
+
+
+def command_run(arguments):
+    open_keys = []
+    for name in arguments.corners.split(","):
+        corner = parse_corner(name)
+        results = build_liberty(corner, list(BUILT_CELLS), arguments.out, arguments.runs, arguments.workers)
+        open_keys += refinement_keys(corner, results)
+
+    # an unmet refinement must stand in the pending list, and a met one must leave it
+    listed = {key for key in pending_keys(arguments.pending) if key.startswith("project:refinement:")}
+    unlisted = sorted(set(open_keys) - listed)
+    stale = sorted(listed - set(open_keys))
+    for key in unlisted:
+        print(f"FAIL: {key} is not met and not listed in {arguments.pending}")
+    for key in stale:
+        print(f"FAIL: {key} is met but still listed in {arguments.pending}")
+    if unlisted or stale:
+        return 1
+    print(("OPEN: default job done; pending: " + ", ".join(open_keys)) if open_keys else "PASS: default job done")
+    return 0
+
+
+def pending_keys(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"pending list {path} is missing")
+    keys = []
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            keys.append(line.split()[0])
+    return keys
+
+
+def command_results(arguments):
+    report_data = report.load_report(arguments.report)
+    corner = HEADER_CORNER
+    figure, median = report.kit_median(report_data, corner)
+    cells = [timing.stage(name).cell for name in BUILT_CELLS]
+    worst = report.worst_by_cell(report.arc_errors(report_data), cells)
+    summary_path = Path(arguments.out) / f"umfit__{corner}.json"
+    if not summary_path.is_file():
+        raise report.ReportError(f"{summary_path} is missing; build the library first")
+    summary = json.loads(summary_path.read_text())
+
+    print(f"{figure} = {median:.2f} (limit 25)")
+    for cell, arc in worst.items():
+        print(f"worst arc of {cell}: {arc.item}, table {arc.table_ps:.2f} ps, ngspice {arc.ngspice_ps:.2f} ps, "
+              f"{arc.error_pct:.2f}% ({arc.error_ps:.2f} ps), {arc.share_of_bound:.2f} of the 5% or 2 ps bound")
+    if arguments.write:
+        Path(arguments.write).write_text(results_page(report_data, arguments.report, figure, median, worst, summary))
+        print(f"wrote {arguments.write}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="umfit")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--out", default="build/lib", help="folder for Liberty files")
+    common.add_argument("--runs", default="build/runs", help="folder for ngspice run folders")
+    common.add_argument("--workers", type=int, default=0, help="ngspice processes at once (default: cores)")
+
+    lib = commands.add_parser("liberty", parents=[common], help="write Liberty for one corner")
+    lib.add_argument("--corner", required=True, choices=["tt", "ff", "ss", "sf", "fs"])
+    lib.add_argument("--temp", type=float, required=True, help="degrees Celsius")
+    lib.add_argument("--vdd", type=float, required=True, help="volts")
+    lib.add_argument("--cells", default=",".join(BUILT_CELLS), help="comma-separated, e.g. inv_1,nand2_1")
+    lib.set_defaults(function=command_liberty)
+
+    run = commands.add_parser("run", parents=[common], help="default job")
+    run.add_argument("--corners", default=",".join(DEFAULT_CORNERS))
+    run.add_argument("--pending", default="signoff/pending")
+    run.set_defaults(function=command_run)
+
+    results = commands.add_parser("results", help="kit median and worst arcs from signoff's report.json")
+    results.add_argument("--report", default=str(report.REPORT))
+    results.add_argument("--out", default="build/lib", help="folder of the built Liberty")
+    results.add_argument("--write", help="write the results page, e.g. doc/results.rst")
+    results.set_defaults(function=command_results)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.function(arguments)
+    except (SimulationError, KitError, liberty.HeaderError, timing.CharacterizationError, report.ReportError,
+            KeyError) as error:
+        print(f"FAIL: {error}", file=sys.stderr)
+        return 1
+
+
+def results_page(report_data, report_path, figure, median, worst, summary):
+    made = time.strftime("%Y-%m-%d", time.gmtime(Path(report_path).stat().st_mtime))
+    lines = [
+        "Results",
+        "=======",
+        "",
+        f".. generated by umfit results --write from {report_path} and build/lib; rerun it after make test",
+        "",
+        f"The figures below come from the run of ``make test`` on {made} (signoff {report_data.get('version', '?')},"
+        f" verdict {report_data.get('verdict', '?')}). The tables of tt_025C_1v80 hold direct ngspice runs on the"
+        " index grid of the kit's plain netlists.",
+        "",
+        "Kit comparison",
+        "--------------",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - figure",
+        "     - value (%)",
+        "     - limit (%)",
+        f"   * - {figure}",
+        f"     - {median:.2f}",
+        "     - 25",
+        "",
+        "Arcs re-simulated by signoff",
+        "----------------------------",
+        "",
+        "The worst item of each cell, as a share of the larger of 5% and 2 ps.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - cell",
+        "     - item",
+        "     - table (ps)",
+        "     - ngspice (ps)",
+        "     - error",
+        "     - share of bound",
+    ]
+    for cell, arc in worst.items():
+        lines += [f"   * - {cell}", f"     - {arc.item.split('/', 1)[1]}", f"     - {arc.table_ps:.2f}",
+                  f"     - {arc.ngspice_ps:.2f}", f"     - {arc.error_pct:.2f}% ({arc.error_ps:.2f} ps)",
+                  f"     - {arc.share_of_bound:.2f}"]
+    lines += [
+        "",
+        "Index grids",
+        "-----------",
+        "",
+        "Each index starts from 8 geometric points and gains points, at most 14 an axis, until every interval"
+        " middle is within 1.5% or 0.7 ps of bilinear interpolation. The last column gives the worst middle as a"
+        " share of that bound.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - cell",
+        "     - max_capacitance (fF)",
+        "     - input capacitance, rise / fall (fF)",
+        "     - index (slew x load)",
+        "     - rounds",
+        "     - worst middle",
+    ]
+    for name, cell in summary.items():
+        capacitance = ", ".join(f"{pin} {rise * 1e15:.3f} / {fall * 1e15:.3f}"
+                                for pin, (rise, fall) in cell["capacitance"].items())
+        slew, load, quantity = cell["worst_middle_at"]
+        lines += [f"   * - {name}", f"     - {cell['max_capacitance'] * 1e15:.2f}", f"     - {capacitance}",
+                  f"     - {len(cell['slews'])} x {len(cell['loads'])}", f"     - {cell['rounds']}",
+                  f"     - {cell['worst_middle']:.2f} ({quantity} at {slew * 1e12:.0f} ps, {load * 1e15:.2f} fF)"]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,116 @@
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+LIBRARY = "sky130_fd_sc_hd"
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    temperature: float
+    voltage: float
+
+    @property
+    def name(self):
+        return corner_name(self.process, self.temperature, self.voltage)
+
+
+def corner_name(process, temperature, voltage):
+    if process not in ("tt", "ff", "ss", "sf", "fs"):
+        raise KitError(f"unknown process corner {process!r}")
+    degrees = int(round(temperature))
+    if abs(degrees - temperature) > 1e-9:
+        raise KitError(f"corner temperature must be a whole degree, got {temperature}")
+    hundredths = int(round(voltage * 100))
+    degrees_text = f"n{-degrees:02d}" if degrees < 0 else f"{degrees:03d}"
+    return f"{process}_{degrees_text}C_{hundredths // 100}v{hundredths % 100:02d}"
+
+
+def parse_corner(name):
+    match = re.fullmatch(r"(tt|ff|ss|sf|fs)_(n\d{2}|\d{3})C_(\d)v(\d{2})", name)
+    if not match:
+        raise KitError(f"not a corner name: {name!r}")
+    process, degrees, volts, hundredths = match.groups()
+    temperature = -int(degrees[1:]) if degrees.startswith("n") else int(degrees)
+    return Corner(process, temperature, int(volts) + int(hundredths) / 100)
+
+
+class Kit:
+    def __init__(self, root=None, pdk=None):
+        self.root = Path(root or os.environ.get("PDK_ROOT", "/opt/pdk")) / (pdk or os.environ.get("PDK", "sky130A"))
+        if not self.root.is_dir():
+            raise KitError(f"PDK not found at {self.root}")
+
+    @property
+    def models(self):
+        return self.root / "libs.tech/combined/sky130.lib.spice"
+
+    @property
+    def cell_netlist(self):
+        return self.root / f"libs.ref/{LIBRARY}/spice/{LIBRARY}.spice"
+
+    @property
+    def lef(self):
+        return self.root / f"libs.ref/{LIBRARY}/lef/{LIBRARY}.lef"
+
+    def liberty(self, corner_name):
+        return self.root / f"libs.ref/{LIBRARY}/lib/{LIBRARY}__{corner_name}.lib"
+
+    def ports(self, cell):
+        pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", re.IGNORECASE)
+        with open(self.cell_netlist) as netlist:
+            for line in netlist:
+                match = pattern.match(line.strip())
+                if match:
+                    return match.group(1).split()
+        raise KitError(f"{cell} is not in {self.cell_netlist}")
+
+    def area(self, cell):
+        text = self.lef.read_text()
+        match = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text, re.M | re.S)
+        if not match:
+            raise KitError(f"{cell} is not in {self.lef}")
+        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match.group(1), re.M)
+        if not size:
+            raise KitError(f"{cell} has no SIZE in {self.lef}")
+        return float(size.group(1)) * float(size.group(2))
+
+    def model_files(self, section):
+        return library_files(self.models, section)
+
+
+def library_files(path, section=None):
+    """Every file that `.lib path section` reads, in order, including the library itself."""
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise KitError(f"model file missing: {path}")
+    section = section.lower() if section else None
+    files = [path]
+    inside = section is None
+    for raw in path.read_text().splitlines():
+        line = raw.strip()
+        lower = line.lower()
+        if section is not None:
+            if re.match(rf"^\.lib\s+{re.escape(section)}\s*$", lower):
+                inside = True
+                continue
+            if re.match(rf"^\.endl(\s+{re.escape(section)})?\s*$", lower) and inside:
+                break
+        if not inside:
+            continue
+        match = re.match(r"^\.inc(?:lude)?\s+\"?([^\"\s]+)\"?", line, re.IGNORECASE)
+        if match:
+            files += [file for file in library_files(path.parent / match.group(1)) if file not in files]
+            continue
+        match = re.match(r"^\.lib\s+\"?([^\"\s]+)\"?\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            files += [file for file in library_files(path.parent / match.group(1), match.group(2)) if file not in files]
+    if section is not None and not inside:
+        raise KitError(f"section {section} not found in {path}")
+    return files

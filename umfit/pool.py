@@ -1,0 +1,40 @@
+import os
+from concurrent.futures import ProcessPoolExecutor, as_completed
+
+from tqdm import tqdm
+
+from .spice import SimulationError
+
+
+def worker_count():
+    return int(os.environ.get("UMFIT_WORKERS") or os.cpu_count() or 1)
+
+
+def run_tasks(function, tasks, workers=None, description=None):
+    """Run function(*task) for every task in a local process pool, results in task order.
+
+    Every failure is collected, so a batch reports each failed deck by name rather than the first.
+    """
+    tasks = list(tasks)
+    if not tasks:
+        return []
+    workers = min(workers or worker_count(), len(tasks))
+    results = [None] * len(tasks)
+    failures = []
+    quiet = description is None or os.environ.get("UMFIT_QUIET") is not None
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(function, *task): index for index, task in enumerate(tasks)}
+        # tqdm stays silent off a terminal, so CI logs carry no bars
+        with tqdm(total=len(tasks), desc=description, disable=True if quiet else None, leave=False) as bar:
+            for future in as_completed(futures):
+                index = futures[future]
+                try:
+                    results[index] = future.result()
+                except SimulationError as error:
+                    failures.append(error)
+                bar.update(1)
+    if failures:
+        message = "; ".join(str(error) for error in failures)
+        raise SimulationError(failures[0].deck, f"{len(failures)} of {len(tasks)} decks failed: {message}")
+    return results
+

@@ -1,0 +1,132 @@
+import functools
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+DECKS = Path(__file__).parent / "decks"
+TIMEOUT = 600
+
+# lines that void a run, whatever the exit status
+ERROR_LINE = re.compile(
+    r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|"
+    r"gmin stepping failed|source stepping failed|no such vector|unknown (model|subckt|parameter)|"
+    r"could not find|cannot open|can't find|not a valid .* line|\bignored\b",
+    re.IGNORECASE,
+)
+
+
+class SimulationError(RuntimeError):
+    def __init__(self, deck, message):
+        self.deck = Path(deck)
+        self.message = message
+        super().__init__(f"{self.deck}: {message}")
+
+
+_templates = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(str(DECKS)),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+    trim_blocks=True,
+    lstrip_blocks=True,
+)
+
+
+def spice_temperature(celsius):
+    return float(celsius)
+
+
+def number(value):
+    return f"{value:.6e}"
+
+
+_templates.filters["num"] = number
+
+
+def render(template, temperature, **values):
+    return _templates.get_template(template).render(temperature=spice_temperature(temperature), **values)
+
+
+@functools.lru_cache(maxsize=1)
+def ngspice_version():
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SimulationError("ngspice", f"ngspice cannot be started: {error}") from error
+    for line in result.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip(" *")
+    raise SimulationError("ngspice", "ngspice -v printed no version line")
+
+
+def first_error(log):
+    for line in log.splitlines():
+        if ERROR_LINE.search(line):
+            return line.strip()
+    return None
+
+
+def run_deck(text, folder, outputs=(), timeout=TIMEOUT):
+    """Run one deck with `ngspice -b` in its own folder and return the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.sp"
+    deck.write_text(text)
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=folder,
+            capture_output=True,
+            text=True,
+            timeout=timeout,
+            env=environment,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(deck, f"no result after the {timeout} s time-out") from error
+    except OSError as error:
+        raise SimulationError(deck, f"ngspice cannot be started: {error}") from error
+
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    error = first_error(log)
+    if error:
+        raise SimulationError(deck, error)
+    if result.returncode != 0:
+        raise SimulationError(deck, f"ngspice exited with status {result.returncode}")
+    for name in outputs:
+        path = folder / name
+        if not path.is_file() or path.stat().st_size == 0:
+            raise SimulationError(deck, f"output {name} missing")
+    return log
+
+
+def read_wrdata(path, columns):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(path, "output missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise SimulationError(path, "output empty")
+    header = lines[0].split()
+    expected = ["time", *columns]
+    if [name.lower() for name in header] != [name.lower() for name in expected]:
+        raise SimulationError(path, f"columns {header} where {expected} were expected")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise SimulationError(path, f"unparsed line: {error}") from error
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(expected):
+        raise SimulationError(path, "too few rows or ragged rows")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(path, "non-finite value")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise SimulationError(path, "time is not increasing")
+    return {name: data[:, index] for index, name in enumerate(expected)}

@@ -1,0 +1,47 @@
+# umfit
+
+umfit characterises the ring-oscillator stages of sky130_fd_sc_hd in ngspice and writes Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the sky130A PDK at `$PDK_ROOT` (default /opt/pdk), with the kit's plain cell netlists and `libs.tech/combined/sky130.lib.spice`. Device sweeps, parameter extraction, surrogates, stage chains and the inversion of ring frequencies follow in later work. What is not built yet is listed in signoff/pending.
+
+## Fresh machine
+
+    make run     # creates .venv, installs umfit, writes build/lib/umfit__tt_025C_1v80.lib
+    make test    # the same set-up, then the unit tests, the default job, signoff and the results
+
+`make test` is what CI runs (`.ci/run`). It prints a `budget:` line with the count and time of each part, and ends with the pending list.
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation, one thread a run |
+| OpenSTA (`sta`), Yosys | read the written Liberty (through signoff) |
+| signoff | the project's sign-off, configured in signoff/umfit.toml |
+| Python 3.10 or later | numpy, jinja2, liberty-parser, tqdm and pytest from PyPI, in .venv |
+
+signoff is installed on the machine and is a tool the project needs. `make test` runs `signoff run signoff/umfit.toml` whole on what it has just built and fails when signoff fails. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists every figure not yet met and every part of the requirements not built yet.
+
+## Commands
+
+| command | result |
+|---|---|
+| `umfit liberty --corner tt --temp 25 --vdd 1.8 --cells inv_1,nand2_1` | build/lib/umfit__tt_025C_1v80.lib and a JSON summary beside it |
+| `umfit run` | the default job, and a check that every unmet index refinement is listed in signoff/pending |
+| `umfit results [--write doc/results.rst]` | the kit median and the worst re-simulated arc of each cell, from signoff's report.json |
+
+Inside the Makefile umfit runs as `PYTHONPATH=. .venv/bin/python -m umfit`, so a copy of the project (as signoff makes for a planted fault) runs its own code. `UMFIT_WORKERS` sets the number of ngspice processes (default: the number of cores), `UMFIT_CACHE` moves the result cache from build/cache, and `UMFIT_QUIET` hides progress bars.
+
+## Layout
+
+| path | contents |
+|---|---|
+| umfit/kit.py | PDK paths, corner names, cell ports, LEF areas, model files that a deck loads |
+| umfit/spice.py | deck rendering, ngspice runs, output parsing, `SimulationError` |
+| umfit/cache.py | results keyed by deck text, ngspice version and model files |
+| umfit/pool.py | local process pool |
+| umfit/decks/arc.sp | arc deck template |
+| umfit/timing.py | stage table, edge measurement, max_capacitance, index refinement |
+| umfit/liberty.py | header reader and Liberty writer |
+| umfit/report.py | figures read from signoff's report.json |
+| lib/ | the committed tt_025C_1v80 sample, compared with each rebuild by signoff |
+| doc/ | reference manual: characterisation, design review, results |
+| tests/ | pytest; tests/cases holds inputs written for the tests, tests/faults the planted bugs |
