@@ -9,7 +9,7 @@ INDEX_2 = [10.0, 20.0, 50.0]
 VALUES = np.array([[1.0, 2.0, 3.0], [4.0, 6.0, 9.0], [7.0, 11.0, 10.0]])
 
 
-def by_hand(x, y, i, j):
+def worked_example(x, y, i, j):
     u = (x - INDEX_1[i]) / (INDEX_1[i + 1] - INDEX_1[i])
     v = (y - INDEX_2[j]) / (INDEX_2[j + 1] - INDEX_2[j])
     return ((1 - u) * (1 - v) * VALUES[i, j] + u * (1 - v) * VALUES[i + 1, j]
@@ -26,7 +26,7 @@ def test_bilinear_off_grid_in_both_axes():
     # x = 1.5, y = 12.5: u = 0.5, v = 0.25 in the first cell
     expected = 0.375 * 1.0 + 0.375 * 4.0 + 0.125 * 2.0 + 0.125 * 6.0
     assert bilinear(INDEX_1, INDEX_2, VALUES, 1.5, 12.5) == pytest.approx(expected)
-    assert expected == pytest.approx(by_hand(1.5, 12.5, 0, 0))
+    assert expected == pytest.approx(worked_example(1.5, 12.5, 0, 0))
 
 
 def test_bilinear_in_last_interval_of_both_axes():

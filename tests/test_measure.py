@@ -14,7 +14,7 @@ def ramp(points):
 
 
 def pulse(output_first, capacitance=2e-15):
-    """Input rises over 1 to 2 ns and falls over 5 to 6 ns; the output edges are placed by hand."""
+    """Input rises over 1 to 2 ns and falls over 5 to 6 ns; the output edges are placed at known times."""
     vin = ramp([(0, 0), (1e-9, 0), (2e-9, VDD), (5e-9, VDD), (6e-9, 0), (10e-9, 0)])
     high, low = (0.0, VDD) if output_first == "fall" else (VDD, 0.0)
     # first output edge: 1.5 to 3.5 ns, second: 5.2 to 6.2 ns
@@ -29,7 +29,7 @@ def test_crossing_between_samples():
     assert crossing(time_points, np.array([1.0, 0.6, 0.0]), 0.3, False) == pytest.approx(1.5)
 
 
-def test_negative_unate_pulse_by_hand():
+def test_negative_unate_pulse_with_known_crossings():
     result = measure_arc(pulse("fall"), VDD, THRESHOLDS, output_rises_first=False)
     # input 50% at 1.5 ns, output 50% at 2.5 ns; output 80% at 1.9 ns, 20% at 3.1 ns
     assert result["cell_fall"] == pytest.approx(1.0e-9, rel=1e-4)
@@ -39,7 +39,7 @@ def test_negative_unate_pulse_by_hand():
     assert result["rise_transition"] == pytest.approx(0.6e-9, rel=1e-4)
 
 
-def test_positive_unate_pulse_by_hand():
+def test_positive_unate_pulse_with_known_crossings():
     result = measure_arc(pulse("rise"), VDD, THRESHOLDS, output_rises_first=True)
     assert result["cell_rise"] == pytest.approx(1.0e-9, rel=1e-4)
     assert result["rise_transition"] == pytest.approx(1.2e-9, rel=1e-4)
@@ -66,7 +66,8 @@ def test_slew_derate_scales_the_transition():
     derated = Thresholds(derate=0.5)
     result = measure_arc(pulse("fall"), VDD, derated, output_rises_first=False)
     assert result["fall_transition"] == pytest.approx(2.4e-9, rel=1e-4)
-    assert derated.ramp(1.2e-9) == pytest.approx(1e-9)
+    assert derated.ramp(1.2e-9, True) == pytest.approx(1e-9)
+    assert Thresholds(lower_fall=0.1, upper_fall=0.9).ramp(0.8e-9, False) == pytest.approx(1e-9)
 
 
 def test_output_that_never_crosses_fails():

@@ -24,7 +24,7 @@ def write(tmp_path, items, figures=None):
     return path
 
 
-def test_share_of_bound_by_hand(tmp_path):
+def test_share_of_bound_worked_example(tmp_path):
     # 10.5 ps against 10 ps: 0.5 ps of a 2 ps floor; 210 ps against 200 ps: 10 ps of 5%
     path = write(tmp_path, [item(INV, "delay/A-Y/fall", 10.5, [10.0, 10.0]),
                             item(NAND, "delay/A-Y/rise", 210.0, [200.0])])

@@ -108,7 +108,7 @@ class Thresholds:
             float(header.attributes["slew_derate_from_library"]),
         )
 
-    def ramp(self, slew, rising=True):
+    def ramp(self, slew, rising):
         """Full span of a straight ramp whose threshold-to-threshold time gives this table slew."""
         span = (self.upper_rise - self.lower_rise) if rising else (self.upper_fall - self.lower_fall)
         return slew * self.derate / span
@@ -181,7 +181,8 @@ class Point:
     name: str
     slew: float
     load: float
-    ramp: float
+    rise: float
+    fall: float
     start: float
     width: float
     stop: float
@@ -190,7 +191,8 @@ class Point:
 
 def plan_point(name, slew, load, drive, thresholds):
     """Timing of one input pulse; drive is a pessimistic output transition per farad."""
-    ramp = thresholds.ramp(slew)
+    rise, fall = thresholds.ramp(slew, True), thresholds.ramp(slew, False)
+    ramp = max(rise, fall)
     output = drive * load + 5e-12
     settle = ramp + 6 * output + 100e-12
     start = 10e-12
@@ -198,10 +200,11 @@ def plan_point(name, slew, load, drive, thresholds):
         name=name,
         slew=slew,
         load=load,
-        ramp=ramp,
+        rise=rise,
+        fall=fall,
         start=start,
         width=settle,
-        stop=start + 2 * ramp + 2 * settle,
+        stop=start + rise + fall + 2 * settle,
         max_step=(ramp + output) / 200,
     )
 

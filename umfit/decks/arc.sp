@@ -20,7 +20,7 @@ option numdgt=10
 {% for point in points %}
 
 * {{ point.name }}: slew {{ point.slew | num }} load {{ point.load | num }}
-alter @vin[pulse] = [ 0 {{ vdd }} {{ point.start | num }} {{ point.ramp | num }} {{ point.ramp | num }} {{ point.width | num }} 1 ]
+alter @vin[pulse] = [ 0 {{ vdd }} {{ point.start | num }} {{ point.rise | num }} {{ point.fall | num }} {{ point.width | num }} 1 ]
 alter cload = {{ point.load | num }}
 tran {{ point.max_step | num }} {{ point.stop | num }} 0 {{ point.max_step | num }}
 wrdata {{ point.name }}.txt v(in) v(out) i(vin)
