@@ -47,14 +47,14 @@ Arc decks
 
 The template ``umfit/decks/arc.sp`` places one cell with its input driven by a pulse source, each side input tied to its rail, and a capacitor on the output. The models and the cell netlist are loaded once, and a ``.control`` block then runs one transient per point, changing the pulse and the load with ``alter``. A deck holds at least 16 points wherever the work has that many, and a batch is split into at most one deck a worker of about 96 points each. Each ngspice process runs one thread in its own run folder under ``build/runs``.
 
-Each point drives one input pulse that rises first. The edges are straight ramps whose full span is the table slew times ``slew_derate_from_library``, divided by the share of the swing between the slew thresholds (0.6 for 20% to 80%). The input holds each level until the output has settled, which is judged from a pessimistic output slew per farad. The transient step is limited to 1/200 of the input ramp plus the expected output transition, because coarser steps moved the output transition of inv_1 at 1.5 ns and 0.5 fF by 6%.
+Each point drives one input pulse that rises first. The edges are straight ramps whose full span is the table slew times ``slew_derate_from_library``, divided by the share of the swing between the slew thresholds (0.6 for 20% to 80%). The input holds each level until the output has settled, which is judged from a pessimistic output slew per farad. The transient step is limited to 1/200 of the input ramp plus the expected output transition. In a run of inv_1 at tt and 25 C on 2026-12-19, a limit of 1/50 moved the output transition at 1.5 ns and 0.5 fF by 6%, and 1/200 came within 0.2% of a limit of 1/1000.
 
 Measurement
 -----------
 
-``wrdata`` writes the input voltage, the output voltage and the input source current of each point, and umfit measures them in Python. Delay runs from the input's crossing of its delay threshold to the output's crossing of its own, and may be negative for a slow input on a small load (about -63 ps for inv_1 falling at 1.5 ns and 0.5 fF). Transition runs between the slew thresholds, divided by the slew derate. A point fails when the output never crosses a threshold, crosses its delay threshold more than once, or has not settled within 2% of its rail before the next edge. A failed point fails its deck, and nothing of it is cached or replaced by a default.
+``wrdata`` writes the input voltage, the output voltage and the input source current of each point, and umfit measures them in Python. Delay runs from the input's crossing of its delay threshold to the output's crossing of its own, and may be negative for a slow input on a small load (inv_1 falling at 1.5 ns and 0.5 fF gave -62.9 ps at tt and 25 C in the same run). Transition runs between the slew thresholds, divided by the slew derate. A point fails when the output never crosses a threshold, crosses its delay threshold more than once, or has not settled within 2% of its rail before the next edge. A failed point fails its deck, and nothing of it is cached or replaced by a default.
 
-Input capacitance is the charge drawn from the driving source over each whole edge, divided by the supply. The arc's own input takes the median over every grid point, and each side input is driven in a deck of its own with the other inputs set so that it toggles the output. For inv_1 the result (2.056 fF rise, 2.054 fF fall) agrees within 0.5% with the mean small-signal input capacitance of an AC run over the input swing (2.046 fF), as run by ``tests/test_capacitance.py``.
+Input capacitance is the charge drawn from the driving source over each whole edge, divided by the supply. The arc's own input takes the median over every grid point, and each side input is driven in a deck of its own with the other inputs set so that it toggles the output. ``tests/test_capacitance.py`` compares inv_1 at 100 ps and 2 fF with the mean small-signal input capacitance of its own AC run over the input swing, within 5%. In a run of those two decks on 2026-12-19 the charge gave 2.056 fF on the rising edge and 2.054 fF on the falling one, and the AC run 2.046 fF.
 
 Library header
 --------------

@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 
@@ -47,7 +48,7 @@ def ac_input_capacitance(kit, folder):
     deck = folder / "ac.sp"
     deck.write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300,
-                            env={"OMP_NUM_THREADS": "1", "PATH": "/usr/local/bin:/usr/bin:/bin"})
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert result.returncode == 0, result.stderr
     values = [float(value) for value in re.findall(r"^capacitance\s*=\s*(\S+)", result.stdout, re.M)]
     assert len(values) == len(BIASES), result.stdout[-2000:]

@@ -5,7 +5,7 @@ import pytest
 
 from umfit.liberty import HeaderError, read_header
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ["PDK_ROOT"])
 SHIPPED = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CASES = Path(__file__).parent / "cases"
 

@@ -141,3 +141,9 @@ def test_missing_include(library):
 def test_missing_section(library):
     with pytest.raises(KitError):
         library_files(library, "ss")
+
+
+def test_unset_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError):
+        Kit()

@@ -12,7 +12,7 @@ from liberty.parser import parse_liberty
 from umfit.kit import Corner
 from umfit.liberty import Arc, Cell, PgPin, Pin, Table, read_header, write_library
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ["PDK_ROOT"])
 SHIPPED = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CASES = Path(__file__).parent / "cases"
 

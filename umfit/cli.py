@@ -91,18 +91,20 @@ def command_run(arguments):
         results = build_liberty(corner, list(BUILT_CELLS), arguments.out, arguments.runs, arguments.workers)
         open_keys += refinement_keys(corner, results)
 
-    # an unmet refinement must stand in the pending list, and a met one must leave it
-    listed = {key for key in pending_keys(arguments.pending) if key.startswith("project:refinement:")}
-    unlisted = sorted(set(open_keys) - listed)
-    stale = sorted(listed - set(open_keys))
-    for key in unlisted:
-        print(f"FAIL: {key} is not met and not listed in {arguments.pending}")
-    for key in stale:
-        print(f"FAIL: {key} is met but still listed in {arguments.pending}")
-    if unlisted or stale:
+    problems = refinement_rows(open_keys, arguments.pending)
+    for problem in problems:
+        print(f"FAIL: {problem}")
+    if problems:
         return 1
     print(("OPEN: default job done; pending: " + ", ".join(open_keys)) if open_keys else "PASS: default job done")
     return 0
+
+
+def refinement_rows(open_keys, pending):
+    """An unmet refinement must stand in the pending list, and a met one must leave it."""
+    listed = {key for key in pending_keys(pending) if key.startswith("project:refinement:")}
+    return ([f"{key} is not met and not listed in {pending}" for key in sorted(set(open_keys) - listed)]
+            + [f"{key} is met but still listed in {pending}" for key in sorted(listed - set(open_keys))])
 
 
 def pending_keys(path):

@@ -43,7 +43,10 @@ def parse_corner(name):
 
 class Kit:
     def __init__(self, root=None, pdk=None):
-        self.root = Path(root or os.environ.get("PDK_ROOT", "/opt/pdk")) / (pdk or os.environ.get("PDK", "sky130A"))
+        root = root or os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set")
+        self.root = Path(root) / (pdk or os.environ.get("PDK", "sky130A"))
         if not self.root.is_dir():
             raise KitError(f"PDK not found at {self.root}")
 

@@ -1,0 +1,37 @@
+import pytest
+
+from umfit.cli import pending_keys, refinement_rows
+from umfit.kit import KitError
+
+KEY = "project:refinement:inv_1/tt_025C_1v80"
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_unmet_refinement_that_is_listed_passes(tmp_path):
+    path = write(tmp_path, f"# figures\n{KEY}   worst middle 1.5 times the bound\n")
+    assert refinement_rows([KEY], path) == []
+
+
+def test_unmet_refinement_that_is_not_listed_fails(tmp_path):
+    path = write(tmp_path, "umfit:liberty:sky130_fd_sc_hd__nor2_2/tt_025C_1v80/present  not built yet\n")
+    assert refinement_rows([KEY], path) == [f"{KEY} is not met and not listed in {path}"]
+
+
+def test_met_refinement_that_is_still_listed_fails(tmp_path):
+    path = write(tmp_path, f"{KEY}   stale\n")
+    assert refinement_rows([], path) == [f"{KEY} is met but still listed in {path}"]
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(KitError):
+        pending_keys(tmp_path / "pending")
+
+
+def test_comments_and_blank_lines_are_not_keys(tmp_path):
+    path = write(tmp_path, "\n# a comment\n   # indented comment\nproject:sweeps  not built yet\n")
+    assert pending_keys(path) == ["project:sweeps"]

@@ -1,6 +1,6 @@
 # umfit
 
-umfit characterises the ring-oscillator stages of sky130_fd_sc_hd in ngspice and writes Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the sky130A PDK at `$PDK_ROOT` (default /opt/pdk), with the kit's plain cell netlists and `libs.tech/combined/sky130.lib.spice`. Device sweeps, parameter extraction, surrogates, stage chains and the inversion of ring frequencies follow in later work. What is not built yet is listed in signoff/pending.
+umfit characterises the ring-oscillator stages of sky130_fd_sc_hd in ngspice and writes Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the sky130A PDK under `$PDK_ROOT`, which must be set, with the kit's plain cell netlists and `libs.tech/combined/sky130.lib.spice`. Device sweeps, parameter extraction, surrogates, stage chains and the inversion of ring frequencies follow in later work. What is not built yet is listed in signoff/pending.
 
 ## Fresh machine
 
