@@ -137,7 +137,7 @@ def _header_text(path: Path) -> str:
     except (OSError, UnicodeDecodeError) as error:
         raise HeaderError(f"{path}: cannot read Liberty file ({error})") from None
 
-    # A file without cells already closes its own library group.
+    # a file without cells already closes its own library group
     if found_cell:
         lines.append("}\n")
     return "".join(lines)
@@ -252,7 +252,7 @@ def read_header(path) -> Header:
         default_operating_conditions=default_operating_conditions,
     )
 
-    # Convert the units once here, so a unit umfit cannot scale fails on reading.
+    # units are converted here once, so that a unit umfit cannot scale fails on reading
     _unit_scales(header)
     return header
 
@@ -433,7 +433,7 @@ def _check_corner(corner: Corner) -> None:
 # liberty text
 
 def _format(value: float) -> str:
-    # Adding 0.0 turns -0.0 into 0.0, so a zero never prints with a sign.
+    # adding 0.0 turns -0.0 into 0.0, so that no zero prints with a sign
     return "%.7g" % (float(value) + 0.0)
 
 
@@ -478,7 +478,7 @@ class _Writer:
 
 
 def _template_names(cells: list[Cell], time_unit: float, capacitance_unit: float) -> dict:
-    # Key templates by the written text, so indices equal to the written precision share one.
+    # templates are keyed by the written text, so indices equal at the written precision share one
     templates = {}
     shape_counts = {}
     for cell in cells:
@@ -535,7 +535,7 @@ def write_library(path, header: Header, corner: Corner, cells: list[Cell], gener
     multiplier, unit = header.capacitive_load_unit
     out.line(f'capacitive_load_unit ({_format(multiplier)}, "{unit}") ;')
 
-    # Supplies follow the corner and grounds keep the value read from the kit.
+    # supplies follow the corner, grounds keep the value read from the kit
     for supply, volts in header.voltage_map.items():
         written = corner_voltage if volts != 0.0 else volts
         out.line(f'voltage_map ("{supply}", {_format(written)}) ;')
