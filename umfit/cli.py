@@ -129,7 +129,7 @@ def command_results(arguments):
         raise report.ReportError(f"{summary_path} is missing; build the library first")
     summary = json.loads(summary_path.read_text())
 
-    print(f"{figure} = {median:.2f} (limit 25)")
+    print(f"{figure} = {median:.2f} (limit {report.REFERENCE_PLAIN_PCT:g})")
     for cell, arc in worst.items():
         print(f"worst arc of {cell}: {arc.item}, table {arc.table_ps:.2f} ps, ngspice {arc.ngspice_ps:.2f} ps, "
               f"{arc.error_pct:.2f}% ({arc.error_ps:.2f} ps), {arc.share_of_bound:.2f} of the 5% or 2 ps bound")
@@ -198,7 +198,7 @@ def results_page(report_data, report_path, figure, median, worst, summary):
         "     - limit (%)",
         f"   * - {figure}",
         f"     - {median:.2f}",
-        "     - 25",
+        f"     - {report.REFERENCE_PLAIN_PCT:g}",
         "",
         "Arcs re-simulated by signoff",
         "----------------------------",

@@ -5,6 +5,7 @@ from pathlib import Path
 REPORT = Path("build/signoff/umfit/report.json")
 ARC_PERCENT = 5.0
 ARC_PICOSECONDS = 2.0
+REFERENCE_PLAIN_PCT = 25.0
 
 
 class ReportError(ValueError):

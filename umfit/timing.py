@@ -1,3 +1,4 @@
+import functools
 import itertools
 import threading
 from dataclasses import dataclass, field
@@ -270,7 +271,7 @@ def arc_deck(setup, cell, pin, output, side, points):
     )
 
 
-def _measure_folder(folder, names, vdd, thresholds, output_rises_first):
+def _measure_folder(names, vdd, thresholds, output_rises_first, folder):
     results = []
     for name in names:
         path = Path(folder) / f"{name}.txt"
@@ -283,18 +284,10 @@ def _measure_folder(folder, names, vdd, thresholds, output_rises_first):
     return {"points": results}
 
 
-class _Measure:
-    def __init__(self, names, vdd, thresholds, output_rises_first):
-        self.arguments = (names, vdd, thresholds, output_rises_first)
-
-    def __call__(self, folder):
-        return _measure_folder(folder, *self.arguments)
-
-
 def _run_deck(text, folder, model_files, names, vdd, thresholds, output_rises_first, cache_folder):
     result, ran = Cache(cache_folder).run(
         text, folder, model_files, [f"{name}.txt" for name in names],
-        _Measure(names, vdd, thresholds, output_rises_first),
+        functools.partial(_measure_folder, names, vdd, thresholds, output_rises_first),
     )
     return result["points"], ran
 
