@@ -56,6 +56,11 @@ Measurement
 
 Input capacitance is the charge drawn from the driving source over each whole edge, divided by the supply. The arc's own input takes the median over every grid point, and each side input is driven in a deck of its own with the other inputs set so that it toggles the output. ``tests/test_capacitance.py`` compares inv_1 at 100 ps and 2 fF with the mean small-signal input capacitance of its own AC run over the input swing, within 5%. In a run of those two decks on 2026-12-19 the charge gave 2.056 fF on the rising edge and 2.054 fF on the falling one, and the AC run 2.046 fF.
 
+Conditions and failed runs
+--------------------------
+
+A corner is refused before any run when its temperature lies outside -40 C to 125 C, the range over which the kit's models are qualified, or when its supply is not positive. Every failed deck is reported with its run folder, the point (name, slew and load) where the measurement stopped, and the first error line or the reason. A batch in which several decks fail reports each of them. A cell that does not switch at the requested supply fails in this way. In a run of inv_1 at 0.3 V and tt 25 C on 2026-12-19, the output stayed between 0.298 V and 0.311 V through the first edge of the max_capacitance search and never crossed its 0.15 V threshold. The command then names each failed cell, writes no library and exits with status 1.
+
 Library header
 --------------
 

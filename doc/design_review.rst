@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,33 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - medium
      - At the seven unseen temperatures the predicted ID-VG and ID-VD tables are compared point by point with ngspice, 5% above threshold and 5% or 5 pA below.
      - not built yet (device surrogate); pending row project:id-tables
+   * - 17
+     - A device surrogate fitted over Celsius on principal components of log10 ID missed the 5% or 5 pA bound on every unseen ID table of four short devices at tt (pfet_01v8_hvt by 5.6 times at 73 C). Subthreshold current is exponential in 1/T, the default gmin adds a 1.8 pA floor at VD = 1.8 V, and a reconstruction test of k tables with k components cannot fail.
+     - high
+     - Sweeps run at gmin 1e-17 S, the surrogate fits log10 ID against 1000/T, and its stopping rule judges each new temperature by its measured error before it joins the training set.
+     - not built yet (device surrogate); pending rows project:device-surrogate and project:id-tables
+   * - 18
+     - Rounds sized by the number of workers make the picks, and so the tables, depend on the machine, and picks go stale within a large round (1.14 times the bound with 16-point rounds, 2.24 times with 32). A stop on the predicted spread stopped with a real 1.63 times miss.
+     - high
+     - The round size is fixed in the code, points are picked one at a time with the variance updated after each, and fitting stops on the measured error of each fresh round.
+     - not built yet (timing surrogate); pending row project:timing-surrogate
+   * - 19
+     - Without a working stop, 25 cell and process pairs spend about 7000 points, 44 to 50 min on 2 cores against 11 budgeted.
+     - high
+     - The fresh-round stop of finding 18, and the five cells of a process corner share each round's decks. The budget line is 14 min and the 60-minute CI limit stands.
+     - not built yet (timing surrogate); the ``budget:`` lines of the CI log
+   * - 20
+     - Once Liberty is written from a stored surrogate, the kelvin fault's rebuild reuses it, no deck sees the patch, and the arcs check passes.
+     - high
+     - A surrogate records the keys of its training decks and is refitted when any deck text changes.
+     - not built yet (timing surrogate); the kelvin fault entry
+   * - 21
+     - A leakage run at the default gmin reports gmin current (inv_1 with A = 0 draws 1.92 pA at 25 C against 0.125 pA at gmin 1e-15 S), and signoff's factor of 1.35 accepts either.
+     - high
+     - Leakage runs at gmin 1e-17 S, and a second run at 1e-19 S must agree within 1%.
+     - not built yet (power); pending row project:power
+   * - 22
+     - ``umfit liberty --corner tt --temp 25 --vdd 0.3 --cells inv_1`` ended in ``BrokenProcessPool`` with no deck or point named. SimulationError could not be unpickled in the parent, because its constructor took two arguments and passed one to the base class, so any failed deck in a worker broke the pool. ``--temp 500`` ran for 85 s and wrote a library far outside the models' range.
+     - high
+     - Every error passes all of its fields to the base class, so it crosses the process boundary. The pool collects every failed deck and raises one error that lists each, and names the deck of a worker that ends without returning. A corner refuses a temperature outside -40 C to 125 C and a supply that is not positive before any run. An output that never crosses its delay threshold fails its point with the threshold and the voltages it stayed between, and the command names each failed cell and writes no library.
+     - tests/test_pool.py (pickling, three real decks of which two fail, a worker that exits); tests/test_cli.py (-41 C, 126 C, 0 V and -1 V refused with no run, -40 C and 125 C accepted, inv_1 at 0.3 V); tests/test_kit.py; tests/test_measure.py

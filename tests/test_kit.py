@@ -22,8 +22,10 @@ def kit():
 )
 def test_corner_round_trip(process, temperature, voltage, name):
     assert corner_name(process, temperature, voltage) == name
-    assert parse_corner(name) == Corner(process, temperature, pytest.approx(voltage))
-    assert parse_corner(name).name == name
+    corner = parse_corner(name)
+    assert (corner.process, corner.temperature) == (process, temperature)
+    assert corner.voltage == pytest.approx(voltage)
+    assert corner.name == name
 
 
 @pytest.mark.parametrize("name", ["tt_25C_1v8", "xx_025C_1v80", "tt_025C_1v8", "tt_-40C_1v80", "tt_025_1v80", ""])
@@ -42,6 +44,35 @@ def test_fractional_temperature():
 def test_unknown_process():
     with pytest.raises(KitError):
         corner_name("xx", 25, 1.8)
+
+
+# conditions the models cover
+
+@pytest.mark.parametrize("temperature", [-40, 125])
+def test_temperature_range_ends_accepted(temperature):
+    assert Corner("tt", temperature, 1.8).temperature == temperature
+
+
+@pytest.mark.parametrize("temperature", [-41, 126, -40.5, 125.5, 500, float("nan"), float("inf")])
+def test_temperature_outside_the_models_refused(temperature):
+    with pytest.raises(KitError, match="outside the models' -40 C to 125 C"):
+        Corner("tt", temperature, 1.8)
+
+
+@pytest.mark.parametrize("name", ["tt_n41C_1v80", "ss_126C_1v80"])
+def test_corner_name_outside_the_models_refused(name):
+    with pytest.raises(KitError, match="outside"):
+        parse_corner(name)
+
+
+@pytest.mark.parametrize("voltage", [0.0, -1.0, -1e-9, float("nan")])
+def test_supply_not_positive_refused(voltage):
+    with pytest.raises(KitError, match="not positive"):
+        Corner("tt", 25, voltage)
+
+
+def test_small_positive_supply_accepted():
+    assert Corner("tt", 25, 0.3).name == "tt_025C_0v30"
 
 
 # installed PDK

@@ -73,7 +73,23 @@ def test_slew_derate_scales_the_transition():
 def test_output_that_never_crosses_fails():
     waveform = pulse("fall")
     waveform["v(out)"] = np.full_like(TIME, VDD)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match=r"never crosses its falling threshold \(0.9 V\) after the input rises"):
+        measure_arc(waveform, VDD, THRESHOLDS, output_rises_first=False)
+
+
+def test_output_that_never_rises_fails():
+    # first edge falls as it should, then the output stays below 50% after the input falls
+    waveform = pulse("fall")
+    waveform["v(out)"] = np.minimum(waveform["v(out)"], 0.85)
+    with pytest.raises(MeasurementError, match=r"never crosses its rising threshold \(0.9 V\) after the input falls"):
+        measure_arc(waveform, VDD, THRESHOLDS, output_rises_first=False)
+
+
+def test_output_just_past_its_threshold_is_not_called_stuck():
+    # the output reaches 50% and stops there, so the settle check, not the switching check, rejects it
+    waveform = pulse("fall")
+    waveform["v(out)"] = np.maximum(waveform["v(out)"], 0.5 * VDD - 1e-3)
+    with pytest.raises(MeasurementError, match="not settled"):
         measure_arc(waveform, VDD, THRESHOLDS, output_rises_first=False)
 
 

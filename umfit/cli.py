@@ -27,7 +27,15 @@ def build_liberty(corner, cells, out, runs, workers=0):
 
     # cells side by side, so that one cell's small decks leave no core idle
     with ThreadPoolExecutor(max_workers=len(cells)) as threads:
-        results = list(threads.map(lambda name: timing.characterize(setup, name), cells))
+        futures = {name: threads.submit(timing.characterize, setup, name) for name in cells}
+    results, failed = [], []
+    for name, future in futures.items():
+        try:
+            results.append(future.result())
+        except (SimulationError, timing.CharacterizationError) as error:
+            failed.append(f"{name} at {corner.name}: {error}")
+    if failed:
+        raise timing.CharacterizationError("\n".join(failed) + "\nno library written")
     for result in results:
         grid = result.grid
         print(f"{corner.name} {result.name}: max_capacitance {result.max_capacitance * 1e15:.2f} fF, "

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -10,11 +11,20 @@ class KitError(ValueError):
     pass
 
 
+PROCESSES = ("tt", "ff", "ss", "sf", "fs")
+
+# the range over which the kit's device models are qualified
+TEMPERATURE_RANGE = (-40.0, 125.0)
+
+
 @dataclass(frozen=True)
 class Corner:
     process: str
     temperature: float
     voltage: float
+
+    def __post_init__(self):
+        corner_name(self.process, self.temperature, self.voltage)
 
     @property
     def name(self):
@@ -22,8 +32,13 @@ class Corner:
 
 
 def corner_name(process, temperature, voltage):
-    if process not in ("tt", "ff", "ss", "sf", "fs"):
+    if process not in PROCESSES:
         raise KitError(f"unknown process corner {process!r}")
+    low, high = TEMPERATURE_RANGE
+    if not (math.isfinite(temperature) and low <= temperature <= high):
+        raise KitError(f"temperature {temperature:g} C lies outside the models' {low:g} C to {high:g} C")
+    if not (math.isfinite(voltage) and voltage > 0):
+        raise KitError(f"supply {voltage:g} V is not positive")
     degrees = int(round(temperature))
     if abs(degrees - temperature) > 1e-9:
         raise KitError(f"corner temperature must be a whole degree, got {temperature}")

@@ -1,5 +1,6 @@
 import os
 from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures.process import BrokenProcessPool
 
 from tqdm import tqdm
 
@@ -10,14 +11,18 @@ def worker_count():
     return int(os.environ.get("UMFIT_WORKERS") or os.cpu_count() or 1)
 
 
-def run_tasks(function, tasks, workers=None, description=None):
+def run_tasks(function, tasks, workers=None, description=None, names=None):
     """Run function(*task) for every task in a local process pool, results in task order.
 
     Every failure is collected, so a batch reports each failed deck by name rather than the first.
+    names gives each task's run folder or deck, for a worker that ends without returning an error.
     """
     tasks = list(tasks)
     if not tasks:
         return []
+    names = list(names) if names is not None else [f"task {index}" for index in range(len(tasks))]
+    if len(names) != len(tasks):
+        raise ValueError(f"{len(names)} names for {len(tasks)} tasks")
     workers = min(workers or worker_count(), len(tasks))
     results = [None] * len(tasks)
     failures = []
@@ -31,10 +36,15 @@ def run_tasks(function, tasks, workers=None, description=None):
                 try:
                     results[index] = future.result()
                 except SimulationError as error:
-                    failures.append(error)
+                    failures.append((index, error))
+                except BrokenProcessPool as error:
+                    failures.append((index, SimulationError(
+                        names[index], f"worker process ended before returning a result ({error})")))
                 bar.update(1)
     if failures:
-        message = "; ".join(str(error) for error in failures)
-        raise SimulationError(failures[0].deck, f"{len(failures)} of {len(tasks)} decks failed: {message}")
+        failures = [error for _, error in sorted(failures, key=lambda pair: pair[0])]
+        if len(tasks) == 1:
+            raise failures[0]
+        raise SimulationError(failures[0].deck, f"{len(failures)} of {len(tasks)} decks failed",
+                              failures=failures)
     return results
-

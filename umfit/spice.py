@@ -20,10 +20,20 @@ ERROR_LINE = re.compile(
 
 
 class SimulationError(RuntimeError):
-    def __init__(self, deck, message):
+    def __init__(self, deck, message, point=None, failures=()):
         self.deck = Path(deck)
         self.message = message
-        super().__init__(f"{self.deck}: {message}")
+        self.point = point
+        self.failures = tuple(failures)
+
+        # every field goes into args, which is what a pool worker pickles back to its caller
+        super().__init__(self.deck, message, point, self.failures)
+
+    def __str__(self):
+        where = f"{self.deck}: {self.point}" if self.point else str(self.deck)
+        lines = [f"{where}: {self.message}"]
+        lines += [f"  {failure}" for failure in self.failures]
+        return "\n".join(lines)
 
 
 _templates = jinja2.Environment(

@@ -152,6 +152,19 @@ def measure_arc(waveform, vdd, thresholds, output_rises_first, settle_fraction=0
     first = time_points <= t_fall
     second = time_points >= t_fall
 
+    # an output that never reaches its delay threshold did not switch, whatever the settling says
+    for mask, input_rising in ((first, True), (second, False)):
+        output_rising = output_rises_first if input_rising else not output_rises_first
+        level = (thresholds.output_rise if output_rising else thresholds.output_fall) * vdd
+        values = vout[mask]
+        if (values.max() < level) if output_rising else (values.min() > level):
+            window = time_points[mask]
+            raise MeasurementError(
+                f"output never crosses its {'rising' if output_rising else 'falling'} threshold ({level:.4g} V) "
+                f"after the input {'rises' if input_rising else 'falls'} ({window[0] * 1e9:.4g} ns to "
+                f"{window[-1] * 1e9:.4g} ns); it stays between {values.min():.4g} V and {values.max():.4g} V"
+            )
+
     rail_first = vdd if output_rises_first else 0.0
     rail_second = vdd - rail_first
     for mask, rail, label in ((first, rail_first, "first"), (second, rail_second, "second")):
@@ -271,23 +284,28 @@ def arc_deck(setup, cell, pin, output, side, points):
     )
 
 
-def _measure_folder(names, vdd, thresholds, output_rises_first, folder):
+def point_label(name, slew, load):
+    return f"{name} (slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF)"
+
+
+def _measure_folder(points, vdd, thresholds, output_rises_first, folder):
     results = []
-    for name in names:
+    for name, slew, load in points:
         path = Path(folder) / f"{name}.txt"
-        waveform = read_wrdata(path, ["v(in)", "v(out)", "i(vin)"])
         try:
+            waveform = read_wrdata(path, ["v(in)", "v(out)", "i(vin)"])
             results.append(measure_arc(waveform, vdd, thresholds, output_rises_first))
-        except MeasurementError as error:
-            raise SimulationError(Path(folder) / "deck.sp", f"{name}: {error}") from error
+        except (SimulationError, MeasurementError) as error:
+            reason = error.message if isinstance(error, SimulationError) else str(error)
+            raise SimulationError(Path(folder) / "deck.sp", reason, point=point_label(name, slew, load)) from error
         path.unlink()
     return {"points": results}
 
 
-def _run_deck(text, folder, model_files, names, vdd, thresholds, output_rises_first, cache_folder):
+def _run_deck(text, folder, model_files, points, vdd, thresholds, output_rises_first, cache_folder):
     result, ran = Cache(cache_folder).run(
-        text, folder, model_files, [f"{name}.txt" for name in names],
-        functools.partial(_measure_folder, names, vdd, thresholds, output_rises_first),
+        text, folder, model_files, [f"{name}.txt" for name, _, _ in points],
+        functools.partial(_measure_folder, points, vdd, thresholds, output_rises_first),
     )
     return result["points"], ran
 
@@ -312,10 +330,11 @@ def simulate(setup, name, pin, points_xy, drive, side=None, label="grid"):
         points = [plan_point(f"p{index:03d}", slew, load, drive, thresholds) for index, (slew, load) in enumerate(chunk)]
         text = arc_deck(setup, stage_spec.cell, pin, stage_spec.output, side, points)
         folder = setup.folder(name, label)
-        tasks.append((text, folder, model_files, [point.name for point in points], setup.corner.voltage,
-                      thresholds, rises_first, setup.cache.folder))
+        tasks.append((text, folder, model_files, [(point.name, point.slew, point.load) for point in points],
+                       setup.corner.voltage, thresholds, rises_first, setup.cache.folder))
 
-    outcomes = run_tasks(_run_deck, tasks, workers, description=f"{name} {label}")
+    outcomes = run_tasks(_run_deck, tasks, workers, description=f"{name} {label}",
+                         names=[task[1] / "deck.sp" for task in tasks])
     with setup.lock:
         setup.decks += len(tasks)
         setup.points += len(points_xy)

@@ -28,6 +28,8 @@ signoff is installed on the machine and is a tool the project needs. `make test`
 | `umfit run` | the default job, and a check that every unmet index refinement is listed in signoff/pending |
 | `umfit results [--write doc/results.rst]` | the kit median and the worst re-simulated arc of each cell, from signoff's report.json |
 
+A temperature outside -40 C to 125 C, the range of the kit's models, or a supply that is not positive is refused before any run. A deck that fails is named with its run folder and point, and no library is written for a corner where a cell failed.
+
 Inside the Makefile umfit runs as `PYTHONPATH=. .venv/bin/python -m umfit`, so a copy of the project (as signoff makes for a planted fault) runs its own code. `UMFIT_WORKERS` sets the number of ngspice processes (default: the number of cores), `UMFIT_CACHE` moves the result cache from build/cache, and `UMFIT_QUIET` hides progress bars.
 
 ## Layout
