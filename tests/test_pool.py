@@ -1,5 +1,6 @@
 import os
 import pickle
+import time
 from pathlib import Path
 
 import pytest
@@ -42,6 +43,14 @@ def square(value):
 
 def ends_abruptly(value):
     os._exit(3)
+
+
+def fails_unexpectedly(value, marker_folder):
+    if value == 0:
+        raise ZeroDivisionError("not a deck failure")
+    time.sleep(0.2)
+    Path(marker_folder, f"{value}").touch()
+    return value
 
 
 def entries(folder):
@@ -123,6 +132,15 @@ def test_worker_that_ends_abruptly_is_named(tmp_path):
 
     assert {str(failure.deck) for failure in caught.value.failures} == {"runs/a/deck.sp", "runs/b/deck.sp"}
     assert all("worker process ended" in failure.message for failure in caught.value.failures)
+
+
+def test_other_errors_pass_through_and_drop_queued_work(tmp_path):
+    tasks = [(value, tmp_path) for value in range(12)]
+
+    with pytest.raises(ZeroDivisionError, match="not a deck failure"):
+        run_tasks(fails_unexpectedly, tasks, workers=1)
+
+    assert len(list(tmp_path.iterdir())) < 11
 
 
 def test_results_come_back_in_task_order():

@@ -31,16 +31,22 @@ def run_tasks(function, tasks, workers=None, description=None, names=None):
         futures = {pool.submit(function, *task): index for index, task in enumerate(tasks)}
         # tqdm stays silent off a terminal, so CI logs carry no bars
         with tqdm(total=len(tasks), desc=description, disable=True if quiet else None, leave=False) as bar:
-            for future in as_completed(futures):
-                index = futures[future]
-                try:
-                    results[index] = future.result()
-                except SimulationError as error:
-                    failures.append((index, error))
-                except BrokenProcessPool as error:
-                    failures.append((index, SimulationError(
-                        names[index], f"worker process ended before returning a result ({error})")))
-                bar.update(1)
+            try:
+                for future in as_completed(futures):
+                    index = futures[future]
+                    try:
+                        results[index] = future.result()
+                    except SimulationError as error:
+                        failures.append((index, error))
+                    except BrokenProcessPool as error:
+                        failures.append((index, SimulationError(
+                            names[index], f"worker process ended before returning a result ({error})")))
+                    bar.update(1)
+
+            # anything but a failed deck is a fault of the program, so queued decks are dropped
+            except BaseException:
+                pool.shutdown(wait=False, cancel_futures=True)
+                raise
     if failures:
         failures = [error for _, error in sorted(failures, key=lambda pair: pair[0])]
         if len(tasks) == 1:
