@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import liberty, report, timing
 from .cache import Cache
-from .kit import Corner, Kit, KitError, parse_corner
+from .kit import PROCESSES, Corner, Kit, KitError, parse_corner
 from .spice import SimulationError
 
 BUILT_CELLS = ("inv_1", "nand2_1")
@@ -157,7 +157,7 @@ def main(argv=None):
     common.add_argument("--workers", type=int, default=0, help="ngspice processes at once (default: cores)")
 
     lib = commands.add_parser("liberty", parents=[common], help="write Liberty for one corner")
-    lib.add_argument("--corner", required=True, choices=["tt", "ff", "ss", "sf", "fs"])
+    lib.add_argument("--corner", required=True, choices=PROCESSES)
     lib.add_argument("--temp", type=float, required=True, help="degrees Celsius")
     lib.add_argument("--vdd", type=float, required=True, help="volts")
     lib.add_argument("--cells", default=",".join(BUILT_CELLS), help="comma-separated, e.g. inv_1,nand2_1")

@@ -48,7 +48,7 @@ def corner_name(process, temperature, voltage):
 
 
 def parse_corner(name):
-    match = re.fullmatch(r"(tt|ff|ss|sf|fs)_(n\d{2}|\d{3})C_(\d)v(\d{2})", name)
+    match = re.fullmatch(rf"({'|'.join(PROCESSES)})_(n\d{{2}}|\d{{3}})C_(\d)v(\d{{2}})", name)
     if not match:
         raise KitError(f"not a corner name: {name!r}")
     process, degrees, volts, hundredths = match.groups()

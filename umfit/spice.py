@@ -79,11 +79,15 @@ def first_error(log):
     return None
 
 
+def deck_path(folder):
+    return Path(folder) / "deck.sp"
+
+
 def run_deck(text, folder, outputs=(), timeout=TIMEOUT):
     """Run one deck with `ngspice -b` in its own folder and return the log text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "deck.sp"
+    deck = deck_path(folder)
     deck.write_text(text)
     for name in outputs:
         (folder / name).unlink(missing_ok=True)

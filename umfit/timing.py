@@ -8,7 +8,7 @@ import numpy as np
 
 from .cache import Cache
 from .pool import run_tasks, worker_count
-from .spice import SimulationError, read_wrdata, render
+from .spice import SimulationError, deck_path, read_wrdata, render
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SUPPLY_PORTS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
@@ -152,11 +152,13 @@ def measure_arc(waveform, vdd, thresholds, output_rises_first, settle_fraction=0
     first = time_points <= t_fall
     second = time_points >= t_fall
 
-    # an output that never reaches its delay threshold did not switch, whatever the settling says
-    for mask, input_rising in ((first, True), (second, False)):
-        output_rising = output_rises_first if input_rising else not output_rises_first
-        level = (thresholds.output_rise if output_rising else thresholds.output_fall) * vdd
+    halves = ((first, True, "first"), (second, False, "second"))
+    for mask, input_rising, label in halves:
+        output_rising = output_rises_first == input_rising
         values = vout[mask]
+
+        # an output that never reaches its delay threshold did not switch, whatever the settling says
+        level = (thresholds.output_rise if output_rising else thresholds.output_fall) * vdd
         if (values.max() < level) if output_rising else (values.min() > level):
             window = time_points[mask]
             raise MeasurementError(
@@ -165,15 +167,13 @@ def measure_arc(waveform, vdd, thresholds, output_rises_first, settle_fraction=0
                 f"{window[-1] * 1e9:.4g} ns); it stays between {values.min():.4g} V and {values.max():.4g} V"
             )
 
-    rail_first = vdd if output_rises_first else 0.0
-    rail_second = vdd - rail_first
-    for mask, rail, label in ((first, rail_first, "first"), (second, rail_second, "second")):
-        if abs(vout[mask][-1] - rail) > settle_fraction * vdd:
+        rail = vdd if output_rising else 0.0
+        if abs(values[-1] - rail) > settle_fraction * vdd:
             raise MeasurementError(f"output not settled to {rail:.3g} V at the end of the {label} edge")
 
     result = {}
-    for mask, input_rising in ((first, True), (second, False)):
-        output_rising = output_rises_first if input_rising else not output_rises_first
+    for mask, input_rising, _ in halves:
+        output_rising = output_rises_first == input_rising
         delay, transition = measure_edge(
             time_points[mask], vin[mask], vout[mask], vdd, thresholds, input_rising, output_rising
         )
@@ -297,7 +297,7 @@ def _measure_folder(points, vdd, thresholds, output_rises_first, folder):
             results.append(measure_arc(waveform, vdd, thresholds, output_rises_first))
         except (SimulationError, MeasurementError) as error:
             reason = error.message if isinstance(error, SimulationError) else str(error)
-            raise SimulationError(Path(folder) / "deck.sp", reason, point=point_label(name, slew, load)) from error
+            raise SimulationError(deck_path(folder), reason, point=point_label(name, slew, load)) from error
         path.unlink()
     return {"points": results}
 
@@ -334,7 +334,7 @@ def simulate(setup, name, pin, points_xy, drive, side=None, label="grid"):
                        setup.corner.voltage, thresholds, rises_first, setup.cache.folder))
 
     outcomes = run_tasks(_run_deck, tasks, workers, description=f"{name} {label}",
-                         names=[task[1] / "deck.sp" for task in tasks])
+                         names=[deck_path(task[1]) for task in tasks])
     with setup.lock:
         setup.decks += len(tasks)
         setup.points += len(points_xy)
