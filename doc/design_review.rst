@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -36,12 +36,12 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - A W and L swap gives devices without a model, so every sweep deck crashes and nothing is out of tolerance.
      - high
      - Short and long devices sweep in separate decks, and the swap is caught on I_on of the long devices against a DC deck that the check writes itself.
-     - not built yet (device sweeps)
+     - the wl_swap fault entry (nfet_01v8 5/1 at tt 27 C reads 27.75 uA against 685.4 uA, and the five short decks fail for lack of a model and are listed)
    * - 6
      - pfet_01v8_lvt at ff 125 C has less than a decade of subthreshold current above VGS = 0, so no slope window exists.
      - high
      - The gate sweep starts in reverse bias (-0.5 V, -1.0 V for the 5 V device), and I_leak is the fit evaluated at VGS = 0.
-     - not built yet (extraction)
+     - ``umfit extract`` in CI accepts every fit at all five corners and -40, 27 and 125 C; tests/test_extract.py
    * - 7
      - A device surrogate miss listed as pending ends in SIGNOFF OPEN, so the nfet_01v8 for nfet_01v8_lvt fault is never caught.
      - high
@@ -122,3 +122,13 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - high
      - Every error passes all of its fields to the base class, so it crosses the process boundary. The pool collects every failed deck and raises one error that lists each, and names the deck of a worker that ends without returning. A corner refuses a temperature outside -40 C to 125 C and a supply that is not positive before any run. An output that never crosses its delay threshold fails its point with the threshold and the voltages it stayed between, and the command names each failed cell and writes no library.
      - tests/test_pool.py (pickling, three real decks of which two fail, a worker that exits); tests/test_cli.py (-41 C, 126 C, 0 V and -1 V refused with no run, -40 C and 125 C accepted, inv_1 at 0.3 V); tests/test_kit.py; tests/test_measure.py
+   * - 23
+     - The check of extracted VTH against BSIM4's operating-point vth was to take its bound from the measured spread and still catch a 100 mV substitution. At tt 27 C ten of the twelve device and geometry pairs lie within 32 mV, but pfet_01v8_lvt lies 185 mV (1/0.35) and 174 mV (5/1) above, because its gm stays within 90% of its peak over 0.56 V and the fitted line crosses the axis well above BSIM4's threshold. A bound that admits it cannot catch a shift below about 200 mV.
+     - medium
+     - The bound is 50 mV, from the 32 mV of the ten pairs. The two pfet_01v8_lvt pairs stand in signoff/pending by name with their measured difference, and the check fails when a miss is not listed or a listed pair passes. The peak-gm substitution moves VTH by 204 mV to 702 mV, and the kelvin fault moved the short devices at tt by 110 mV to 470 mV in its trial run (its long deck stops at 398 C on a negative Vsat), so both are caught on the other devices.
+     - ``umfit check``; tests/test_checks.py; pending rows project:vth-bsim4
+   * - 24
+     - The plan drives the 5 V device from scaled VCVS copies of the shared 1.8 V sources. One gain cannot serve it: its gate range of -1.0 V to 5.0 V needs a gain of 2.61 on the -0.5 V to 1.8 V sweep, its linear drain of 0.1 V a gain of 2 on 0.05 V, and VDD a gain of 2.78, and the scaled gate steps would be 13 mV instead of 5 mV.
+     - low
+     - The 5 V device has a gate and a drain source of its own in the same deck and sweeps after the 1.8 V devices, with its own 5 mV and 10 mV steps. The PMOS still take inverting VCVS copies of the shared 1.8 V sources.
+     - tests/test_devices.py

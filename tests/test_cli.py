@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from umfit import cli
+from umfit import cli, devices
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -82,3 +82,42 @@ def test_cell_that_does_not_switch_is_named_and_nothing_is_written(tmp_path):
     assert "p000 (slew 1500 ps, load 5 fF): output never crosses its falling threshold (0.15 V)" in first
     assert result.stderr.splitlines()[-1] == "no library written"
     assert not (tmp_path / "lib").exists()
+
+
+# device commands
+
+@pytest.mark.parametrize("arguments, reason", [
+    (["sweep", "--temps=-40,130"], "temperature 130 C lies outside the models' -40 C to 125 C"),
+    (["sweep", "--corners", "tt,nokit"], "unknown process corner 'nokit'"),
+    (["extract", "--temps", ""], "no temperature given"),
+])
+def test_device_conditions_refused_before_any_run(tmp_path, arguments, reason):
+    result = umfit(arguments, tmp_path, path=recording_ngspice(tmp_path))
+
+    assert result.returncode != 0
+    assert result.stderr.splitlines() == [f"FAIL: {reason}"]
+    assert not (tmp_path / "ngspice-calls").exists()
+
+
+def test_extract_without_sweeps_fails(tmp_path):
+    result = umfit(["extract", "--sweeps", str(tmp_path / "sweeps"), "--corners", "ss"], tmp_path)
+
+    assert result.returncode == 1
+    assert result.stderr.splitlines() == [f"FAIL: {tmp_path / 'sweeps' / 'ss.npz'}: sweep file missing"]
+
+
+def test_extract_lists_every_fit_not_accepted_and_fails(tmp_path):
+    from test_devices import synthetic_sweeps
+
+    devices.save_sweeps(tmp_path / "sweeps" / "sf.npz", "sf", synthetic_sweeps("sf"), devices.TEMPERATURES)
+    result = umfit(["extract", "--sweeps", str(tmp_path / "sweeps"), "--corners", "sf", "--plots", "",
+                    "--params", str(tmp_path / "params.csv")], tmp_path)
+
+    assert result.returncode == 1
+    lines = result.stdout.splitlines()
+    header = lines.index("fits not accepted (180):")
+    assert lines[header + 1].split() == ["device", "geometry", "corner", "temperature", "parameter", "reason"]
+    assert lines[header + 2].split()[:5] == ["nfet_01v8", "0.65/0.15", "sf", "-40", "gm_max"]
+    assert lines[header + 2].endswith("peak of gm at the sweep end (VG = 1.800 V)")
+    assert lines[-1] == "FAIL: 180 fits not accepted over 36 curve sets"
+    assert (tmp_path / "params.csv").is_file()

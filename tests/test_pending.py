@@ -1,9 +1,10 @@
 import pytest
 
-from umfit.cli import pending_keys, refinement_rows
+from umfit.cli import listed_rows, pending_keys
 from umfit.kit import KitError
 
-KEY = "project:refinement:inv_1/tt_025C_1v80"
+PREFIX = "project:refinement:"
+KEY = PREFIX + "inv_1/tt_025C_1v80"
 
 
 def write(tmp_path, text):
@@ -14,17 +15,17 @@ def write(tmp_path, text):
 
 def test_unmet_refinement_that_is_listed_passes(tmp_path):
     path = write(tmp_path, f"# figures\n{KEY}   worst middle 1.5 times the bound\n")
-    assert refinement_rows([KEY], path) == []
+    assert listed_rows([KEY], path, PREFIX) == []
 
 
 def test_unmet_refinement_that_is_not_listed_fails(tmp_path):
     path = write(tmp_path, "umfit:liberty:sky130_fd_sc_hd__nor2_2/tt_025C_1v80/present  not built yet\n")
-    assert refinement_rows([KEY], path) == [f"{KEY} is not met and not listed in {path}"]
+    assert listed_rows([KEY], path, PREFIX) == [f"{KEY} is not met and not listed in {path}"]
 
 
 def test_met_refinement_that_is_still_listed_fails(tmp_path):
     path = write(tmp_path, f"{KEY}   stale\n")
-    assert refinement_rows([], path) == [f"{KEY} is met but still listed in {path}"]
+    assert listed_rows([], path, PREFIX) == [f"{KEY} is met but still listed in {path}"]
 
 
 def test_missing_pending_list_fails(tmp_path):

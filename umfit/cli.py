@@ -5,9 +5,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import liberty, report, timing
+from . import checks, devices, extract, liberty, plots, report, spice, timing
 from .cache import Cache
-from .kit import PROCESSES, Corner, Kit, KitError, parse_corner
+from .kit import PROCESSES, TEMPERATURE_RANGE, Corner, Kit, KitError, parse_corner
 from .spice import SimulationError
 
 BUILT_CELLS = ("inv_1", "nand2_1")
@@ -93,26 +93,174 @@ def command_liberty(arguments):
 
 
 def command_run(arguments):
+    corners = [parse_corner(name) for name in arguments.corners.split(",")]
+    status = sweep(devices.PROCESSES, devices.TEMPERATURES, arguments.sweeps, arguments.runs, arguments.workers)
+    status = status or extract_parameters(devices.PROCESSES, devices.TEMPERATURES, arguments.sweeps,
+                                          arguments.params, arguments.plots)
+    if status:
+        print("FAIL: default job stopped at the device parameters")
+        return status
+
     open_keys = []
-    for name in arguments.corners.split(","):
-        corner = parse_corner(name)
+    for corner in corners:
         results = build_liberty(corner, list(BUILT_CELLS), arguments.out, arguments.runs, arguments.workers)
         open_keys += refinement_keys(corner, results)
-
-    problems = refinement_rows(open_keys, arguments.pending)
+    problems = listed_rows(open_keys, arguments.pending, "project:refinement:")
     for problem in problems:
         print(f"FAIL: {problem}")
-    if problems:
+
+    check_status, check_keys = check_devices(arguments.runs, arguments.workers, arguments.pending)
+    if problems or check_status:
+        print("FAIL: default job done with failures above")
         return 1
+    open_keys += check_keys
     print(("OPEN: default job done; pending: " + ", ".join(open_keys)) if open_keys else "PASS: default job done")
     return 0
 
 
-def refinement_rows(open_keys, pending):
-    """An unmet refinement must stand in the pending list, and a met one must leave it."""
-    listed = {key for key in pending_keys(pending) if key.startswith("project:refinement:")}
+def listed_rows(open_keys, pending, prefix):
+    """An unmet figure must stand in the pending list under its key, and a met one must leave it."""
+    listed = {key for key in pending_keys(pending) if key.startswith(prefix)}
     return ([f"{key} is not met and not listed in {pending}" for key in sorted(set(open_keys) - listed)]
             + [f"{key} is met but still listed in {pending}" for key in sorted(listed - set(open_keys))])
+
+
+# device sweeps, extraction and their checks
+
+def temperature_list(text):
+    values = [float(item) for item in text.split(",") if item.strip()]
+    low, high = TEMPERATURE_RANGE
+    for value in values:
+        if not low <= value <= high:
+            raise KitError(f"temperature {value:g} C lies outside the models' {low:g} C to {high:g} C")
+    if not values:
+        raise KitError("no temperature given")
+    return tuple(values)
+
+
+def process_list(text):
+    names = [item.strip() for item in text.split(",") if item.strip()]
+    for name in names:
+        if name not in PROCESSES:
+            raise KitError(f"unknown process corner {name!r}")
+    if not names:
+        raise KitError("no process corner given")
+    return tuple(names)
+
+
+def sweep(processes, temperatures, out, runs, workers):
+    plan = devices.SweepPlan(Kit(), Path(runs), Cache(), temperatures, workers)
+    started = time.monotonic()
+    sweeps, _ = devices.run_sweeps(plan, processes)
+    for process in processes:
+        path = Path(out) / f"{process}.npz"
+        devices.save_sweeps(path, process, [item for item in sweeps if item.process == process], temperatures)
+        print(f"wrote {path}")
+    budget(f"device sweeps, {len(processes)} corners by {len(temperatures)} temperatures",
+           f"{plan.decks} decks ({plan.runs_made} run, {plan.decks - plan.runs_made} cached), {len(sweeps)} curve sets",
+           time.monotonic() - started)
+    return 0
+
+
+def extract_parameters(processes, temperatures, folder, params, plot_folder, tables=None):
+    sweeps = []
+    for process in processes:
+        sweeps += devices.load_sweeps(Path(folder) / f"{process}.npz", temperatures)
+    extractions, fitted, rejections = extract.extract_all(sweeps)
+    extract.write_parameters(params, extractions, fitted)
+    print(f"wrote {params}")
+    if plot_folder:
+        written = plots.write_plots(plot_folder, extractions)
+        print(f"wrote {len(written)} plots under {plot_folder}")
+    if tables:
+        Path(tables).write_text(extraction_tables(extractions, fitted))
+        print(f"wrote {tables}")
+    if rejections:
+        print(f"\nfits not accepted ({len(rejections)}):")
+        print(extract.rejection_table(rejections))
+        print(f"FAIL: {len(rejections)} fits not accepted over {len(sweeps)} curve sets")
+        return 1
+    print(f"PASS: every fit of {len(sweeps)} curve sets accepted")
+    return 0
+
+
+def check_devices(runs, workers, pending, tables=None):
+    """The device checks; returns the exit status and the keys of listed misses."""
+    kit, cache = Kit(), Cache()
+    started = time.monotonic()
+    plan = devices.SweepPlan(kit, Path(runs), cache, devices.TEMPERATURES, workers)
+    sweeps, failures = devices.run_sweeps(plan, PROCESSES, keep_going=True)
+    extractions, _, _ = extract.extract_all(sweeps)
+    thresholds, currents = checks.reference_values(kit, cache, runs, workers, PROCESSES)
+    comparisons, missing = checks.compare(extractions, thresholds, currents,
+                                          [(process, geometry) for process, geometry, _ in failures])
+
+    failed = [f"sweep deck of the {geometry} devices at {process} failed, so none of its values were compared: "
+              f"{error}" for process, geometry, error in failures]
+    failed += missing
+    failed += [str(item) for item in comparisons if item.check == "i_on" and not item.passed]
+    threshold_misses = [item for item in comparisons if item.check == "vth" and not item.passed]
+    open_keys = [checks.pending_key(item) for item in threshold_misses]
+    listed = set(pending_keys(pending))
+    for item in threshold_misses:
+        print(f"{'OPEN' if checks.pending_key(item) in listed else 'FAIL'}: {item}")
+    failed += listed_rows(open_keys, pending, "project:vth-bsim4:")
+    for line in failed:
+        print(f"FAIL: {line}")
+
+    for check, text in (("vth", "VTH against BSIM4's vth"), ("i_on", "I_on against the DC deck")):
+        chosen = [item for item in comparisons if item.check == check]
+        if chosen:
+            passed = sum(item.passed for item in chosen)
+            print(f"{text}: {passed} of {len(chosen)} within bound, worst {checks.worst(chosen, check)}")
+    if tables:
+        Path(tables).write_text(check_tables(comparisons))
+        print(f"wrote {tables}")
+    budget("device checks", f"{plan.decks} sweep decks ({plan.runs_made} run), {1 + len(PROCESSES)} check decks",
+           time.monotonic() - started)
+    return (1 if failed else 0), open_keys
+
+
+def command_sweep(arguments):
+    return sweep(process_list(arguments.corners), temperature_list(arguments.temps), arguments.sweeps,
+                 arguments.runs, arguments.workers)
+
+
+def command_extract(arguments):
+    return extract_parameters(process_list(arguments.corners), temperature_list(arguments.temps), arguments.sweeps,
+                              arguments.params, arguments.plots, arguments.tables)
+
+
+def check_tables(comparisons):
+    """Generated part of doc/extraction.rst: VTH against BSIM4 and the worst I_on of each device."""
+    made = time.strftime("%Y-%m-%d", time.gmtime())
+    lines = [f".. generated by umfit check --tables on {made} ({spice.ngspice_version().split()[0]}); "
+             "rerun it to renew it", ""]
+    rows = [[item.device, item.label.split()[1], f"{1e3 * item.value:.1f}", f"{1e3 * item.reference:.1f}",
+             f"{1e3 * (item.value - item.reference):+.1f}", f"{item.share:.2f}"]
+            for item in sorted((item for item in comparisons if item.check == "vth"),
+                               key=lambda entry: (entry.geometry != "short", entry.device))]
+    lines += report.list_table(["device", "W/L (um)", "VTH extracted (mV)", "BSIM4 vth (mV)", "difference (mV)",
+                                "share of bound"], rows,
+                               intro=["VTH against BSIM4", "~~~~~~~~~~~~~~~~~", ""])
+    rows = []
+    for name in sorted({item.device for item in comparisons if item.check == "i_on"}):
+        worst = checks.worst([item for item in comparisons if item.check == "i_on" and item.device == name], "i_on")
+        rows.append([name, worst.label, f"{1e6 * worst.value:.4g}", f"{1e6 * worst.reference:.4g}",
+                     f"{100 * (worst.value / worst.reference - 1):+.3f}%", f"{worst.share:.3f}"])
+    lines += report.list_table(["device", "worst point", "sweep (uA)", "DC deck (uA)", "difference",
+                                "share of bound"], rows,
+                               intro=["I_on against the DC deck", "~~~~~~~~~~~~~~~~~~~~~~~~", ""])
+    return "\n".join(lines[:-1]) + "\n"
+
+
+def command_check(arguments):
+    status, open_keys = check_devices(arguments.runs, arguments.workers, arguments.pending, arguments.tables)
+    if status:
+        print("FAIL: device checks")
+    else:
+        print("OPEN: device checks pass but for " + ", ".join(open_keys) if open_keys else "PASS: device checks")
+    return status
 
 
 def pending_keys(path):
@@ -163,7 +311,30 @@ def main(argv=None):
     lib.add_argument("--cells", default=",".join(BUILT_CELLS), help="comma-separated, e.g. inv_1,nand2_1")
     lib.set_defaults(function=command_liberty)
 
-    run = commands.add_parser("run", parents=[common], help="default job")
+    devices_common = argparse.ArgumentParser(add_help=False)
+    devices_common.add_argument("--sweeps", default="build/sweeps", help="folder of CORNER.npz sweep files")
+    devices_common.add_argument("--params", default="build/params.csv")
+    devices_common.add_argument("--plots", default="build/plots", help="folder for PNG plots ('' for none)")
+    device_set = argparse.ArgumentParser(add_help=False)
+    device_set.add_argument("--corners", default=",".join(PROCESSES), help="process corners, e.g. tt,ff")
+    device_set.add_argument("--temps", default=",".join(f"{value:g}" for value in devices.TEMPERATURES),
+                            help="degrees Celsius, e.g. -40,27,125")
+
+    sweep_command = commands.add_parser("sweep", parents=[common, devices_common, device_set],
+                                        help="ID-VG and ID-VD sweeps of the six devices")
+    sweep_command.set_defaults(function=command_sweep)
+    extract_command = commands.add_parser("extract", parents=[common, devices_common, device_set],
+                                          help="device parameters from the sweeps")
+    extract_command.add_argument("--tables", help="write the generated tables of doc/extraction.rst, e.g. "
+                                                  "doc/extraction_tables.rst")
+    extract_command.set_defaults(function=command_extract)
+    check_command = commands.add_parser("check", parents=[common], help="the project's own device checks")
+    check_command.add_argument("--pending", default="signoff/pending")
+    check_command.add_argument("--tables", help="write the generated tables of the checks, e.g. "
+                                                "doc/device_checks_tables.rst")
+    check_command.set_defaults(function=command_check)
+
+    run = commands.add_parser("run", parents=[common, devices_common], help="default job")
     run.add_argument("--corners", default=",".join(DEFAULT_CORNERS))
     run.add_argument("--pending", default="signoff/pending")
     run.set_defaults(function=command_run)
@@ -198,62 +369,73 @@ def results_page(report_data, report_path, figure, median, worst, summary):
         "Kit comparison",
         "--------------",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - figure",
-        "     - value (%)",
-        "     - limit (%)",
-        f"   * - {figure}",
-        f"     - {median:.2f}",
-        f"     - {report.REFERENCE_PLAIN_PCT:g}",
-        "",
-        "Arcs re-simulated by signoff",
-        "----------------------------",
-        "",
-        "The worst item of each cell, as a share of the larger of 5% and 2 ps.",
-        "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - cell",
-        "     - item",
-        "     - table (ps)",
-        "     - ngspice (ps)",
-        "     - error",
-        "     - share of bound",
     ]
-    for cell, arc in worst.items():
-        lines += [f"   * - {cell}", f"     - {arc.item.split('/', 1)[1]}", f"     - {arc.table_ps:.2f}",
-                  f"     - {arc.ngspice_ps:.2f}", f"     - {arc.error_pct:.2f}% ({arc.error_ps:.2f} ps)",
-                  f"     - {arc.share_of_bound:.2f}"]
-    lines += [
-        "",
-        "Index grids",
-        "-----------",
-        "",
-        "Each index starts from 8 geometric points and gains points, at most 14 an axis, until every interval"
-        " middle is within 1.5% or 0.7 ps of bilinear interpolation. The last column gives the worst middle as a"
-        " share of that bound.",
-        "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - cell",
-        "     - max_capacitance (fF)",
-        "     - input capacitance, rise / fall (fF)",
-        "     - index (slew x load)",
-        "     - rounds",
-        "     - worst middle",
-    ]
+    lines += report.list_table(["figure", "value (%)", "limit (%)"],
+                               [[figure, f"{median:.2f}", f"{report.REFERENCE_PLAIN_PCT:g}"]])
+    lines += ["Arcs re-simulated by signoff", "----------------------------", "",
+              "The worst item of each cell, as a share of the larger of 5% and 2 ps.", ""]
+    lines += report.list_table(
+        ["cell", "item", "table (ps)", "ngspice (ps)", "error", "share of bound"],
+        [[cell, arc.item.split("/", 1)[1], f"{arc.table_ps:.2f}", f"{arc.ngspice_ps:.2f}",
+          f"{arc.error_pct:.2f}% ({arc.error_ps:.2f} ps)", f"{arc.share_of_bound:.2f}"] for cell, arc in worst.items()])
+    lines += ["Index grids", "-----------", "",
+              "Each index starts from 8 geometric points and gains points, at most 14 an axis, until every interval"
+              " middle is within 1.5% or 0.7 ps of bilinear interpolation. The last column gives the worst middle as a"
+              " share of that bound.", ""]
+    rows = []
     for name, cell in summary.items():
         capacitance = ", ".join(f"{pin} {rise * 1e15:.3f} / {fall * 1e15:.3f}"
                                 for pin, (rise, fall) in cell["capacitance"].items())
         slew, load, quantity = cell["worst_middle_at"]
-        lines += [f"   * - {name}", f"     - {cell['max_capacitance'] * 1e15:.2f}", f"     - {capacitance}",
-                  f"     - {len(cell['slews'])} x {len(cell['loads'])}", f"     - {cell['rounds']}",
-                  f"     - {cell['worst_middle']:.2f} ({quantity} at {slew * 1e12:.0f} ps, {load * 1e15:.2f} fF)"]
-    return "\n".join(lines) + "\n"
+        rows.append([name, f"{cell['max_capacitance'] * 1e15:.2f}", capacitance,
+                     f"{len(cell['slews'])} x {len(cell['loads'])}", cell["rounds"],
+                     f"{cell['worst_middle']:.2f} ({quantity} at {slew * 1e12:.0f} ps, {load * 1e15:.2f} fF)"])
+    lines += report.list_table(["cell", "max_capacitance (fF)", "input capacitance, rise / fall (fF)",
+                                "index (slew x load)", "rounds", "worst middle"], rows)
+    return "\n".join(lines[:-1]) + "\n"
+
+
+def extraction_tables(extractions, fitted, process="tt", temperature=27.0):
+    """Generated part of doc/extraction.rst: parameters at one corner and the 78 K extrapolation."""
+    chosen = [item for item in extractions if item.sweep.process == process and item.sweep.temperature == temperature]
+    if not chosen:
+        raise KitError(f"no extraction at {process} {temperature:g} C for the tables")
+    made = time.strftime("%Y-%m-%d", time.gmtime())
+    lines = [f".. generated by umfit extract --tables on {made} from the sweeps of umfit sweep "
+             f"({spice.ngspice_version().split()[0]}); rerun both to renew it", ""]
+
+    def number(value, scale=1.0, digits=4):
+        return "rejected" if value is None else f"{value * scale:.{digits}g}"
+
+    rows = []
+    for item in sorted(chosen, key=lambda entry: (entry.sweep.geometry != "short", entry.sweep.device.name)):
+        values = item.values
+        coefficient = fitted[(item.sweep.device.name, item.sweep.geometry, process)]
+        rows.append([item.sweep.device.name, extract.geometry_text(item.sweep), number(values["vth"], 1e3),
+                     number(values["gm_max"], 1e6), number(values["n"], digits=3), number(values["i_leak"], 1e12),
+                     number(values["i_zero"], 1e12), number(values["i_on"], 1e6),
+                     number(coefficient["dvth_dt"], 1e3, 3), number(coefficient["dn_dt"], 1e3, 2),
+                     number(coefficient["e_a"], digits=3)])
+    lines += report.list_table(
+        ["device", "W/L (um)", "VTH (mV)", "gm_max (uS)", "n", "I_leak (pA)", "ID at VGS = 0 (pA)", "I_on (uA)",
+         "dVTH/dT (mV/K)", "dn/dT (1e-3/K)", "E_a (eV)"], rows,
+        intro=[f"Parameters at {process} {temperature:g} C", "~" * len(f"Parameters at {process} {temperature:g} C"),
+               ""])
+
+    rows = []
+    for key, items in sorted(extract.group(extractions).items()):
+        if key[2] != process:
+            continue
+        try:
+            warm, cold, rise = extract.extrapolated_rise(items)
+        except extract.FitError:
+            rows.append([key[0], extract.geometry_text(items[0].sweep), "rejected", "rejected", "rejected"])
+            continue
+        rows.append([key[0], extract.geometry_text(items[0].sweep), f"{warm * 1e3:.1f}", f"{cold * 1e3:.1f}",
+                     f"{100 * rise:+.1f}%"])
+    lines += report.list_table(["device", "W/L (um)", "VTH at 300 K (mV)", "VTH at 78 K, extrapolated (mV)", "rise"],
+                               rows, intro=["Extrapolation to 78 K", "~~~~~~~~~~~~~~~~~~~~~", ""])
+    return "\n".join(lines[:-1]) + "\n"
 
 
 if __name__ == "__main__":

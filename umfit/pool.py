@@ -11,11 +11,12 @@ def worker_count():
     return int(os.environ.get("UMFIT_WORKERS") or os.cpu_count() or 1)
 
 
-def run_tasks(function, tasks, workers=None, description=None, names=None):
+def run_tasks(function, tasks, workers=None, description=None, names=None, keep_going=False):
     """Run function(*task) for every task in a local process pool, results in task order.
 
     Every failure is collected, so a batch reports each failed deck by name rather than the first.
     names gives each task's run folder or deck, for a worker that ends without returning an error.
+    With keep_going, a failed deck's SimulationError takes its place among the results instead.
     """
     tasks = list(tasks)
     if not tasks:
@@ -47,6 +48,10 @@ def run_tasks(function, tasks, workers=None, description=None, names=None):
             except BaseException:
                 pool.shutdown(wait=False, cancel_futures=True)
                 raise
+    if failures and keep_going:
+        for index, error in failures:
+            results[index] = error
+        return results
     if failures:
         failures = [error for _, error in sorted(failures, key=lambda pair: pair[0])]
         if len(tasks) == 1:

@@ -12,6 +12,14 @@ class ReportError(ValueError):
     pass
 
 
+def list_table(header, rows, intro=()):
+    """reStructuredText list-table lines."""
+    lines = [*intro, ".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines += [f"   * - {row[0]}", *(f"     - {value}" for value in row[1:])]
+    return lines + [""]
+
+
 @dataclass
 class ArcError:
     cell: str

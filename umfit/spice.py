@@ -56,8 +56,13 @@ def number(value):
 _templates.filters["num"] = number
 
 
-def render(template, temperature, **values):
-    return _templates.get_template(template).render(temperature=spice_temperature(temperature), **values)
+def render(template, temperature=None, temperatures=None, **values):
+    """Render a deck; every temperature passes through spice_temperature on its way in."""
+    if temperature is not None:
+        values["temperature"] = spice_temperature(temperature)
+    if temperatures is not None:
+        values["temperatures"] = [spice_temperature(value) for value in temperatures]
+    return _templates.get_template(template).render(**values)
 
 
 @functools.lru_cache(maxsize=1)
@@ -73,9 +78,16 @@ def ngspice_version():
 
 
 def first_error(log):
-    for line in log.splitlines():
-        if ERROR_LINE.search(line):
-            return line.strip()
+    """The first error line; where it only points at a deck line, the message that follows it too."""
+    lines = log.splitlines()
+    for index, line in enumerate(lines):
+        if not ERROR_LINE.search(line):
+            continue
+        if line.rstrip().endswith(":"):
+            for following in lines[index + 1:index + 6]:
+                if ERROR_LINE.search(following):
+                    return f"{following.strip()} ({line.strip().rstrip(':')})"
+        return line.strip()
     return None
 
 
@@ -121,8 +133,8 @@ def run_deck(text, folder, outputs=(), timeout=TIMEOUT):
     return log
 
 
-def read_wrdata(path, columns):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, columns, scale="time"):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames; scale names its first column."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(path, "output missing")
@@ -130,7 +142,7 @@ def read_wrdata(path, columns):
     if not lines:
         raise SimulationError(path, "output empty")
     header = lines[0].split()
-    expected = ["time", *columns]
+    expected = [scale, *columns]
     if [name.lower() for name in header] != [name.lower() for name in expected]:
         raise SimulationError(path, f"columns {header} where {expected} were expected")
     try:
@@ -142,5 +154,5 @@ def read_wrdata(path, columns):
     if not np.all(np.isfinite(data)):
         raise SimulationError(path, "non-finite value")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise SimulationError(path, "time is not increasing")
+        raise SimulationError(path, f"{scale} is not increasing")
     return {name: data[:, index] for index, name in enumerate(expected)}

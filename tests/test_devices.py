@@ -1,0 +1,224 @@
+import re
+
+import numpy as np
+import pytest
+
+from umfit import devices, spice
+from umfit.cache import Cache
+from umfit.kit import Kit
+from umfit.spice import SimulationError
+
+
+class FakeKit:
+    models = "/pdk/libs.tech/combined/sky130.lib.spice"
+
+
+def deck(geometry="short", temperatures=devices.TEMPERATURES):
+    return devices.sweep_deck(FakeKit(), "tt", geometry, temperatures)
+
+
+# bias plans
+
+def test_gate_sweep_of_the_core_devices():
+    gate = devices.gate_voltages(devices.device("nfet_01v8"))
+    assert gate[0] == -0.5 and gate[-1] == 1.8
+    assert gate.size == 461
+    assert np.allclose(np.diff(gate), 0.005)
+    assert np.any(gate == 0.0)
+
+
+def test_gate_sweep_of_the_5v_device_starts_deeper():
+    gate = devices.gate_voltages(devices.device("nfet_g5v0d10v5"))
+    assert gate[0] == -1.0 and gate[-1] == 5.0
+    assert gate.size == 1201
+
+
+def test_output_curves_from_0p3_vdd_to_vdd():
+    assert np.allclose(devices.output_gates(devices.device("pfet_01v8")), [0.54, 0.855, 1.17, 1.485, 1.8])
+    assert np.allclose(devices.output_gates(devices.device("nfet_g5v0d10v5")), [1.5, 2.375, 3.25, 4.125, 5.0])
+    drain = devices.drain_voltages(devices.device("nfet_01v8"))
+    assert drain[0] == 0.0 and drain[-1] == 1.8 and drain.size == 181
+
+
+def test_span_that_is_not_whole_steps_is_refused():
+    with pytest.raises(ValueError):
+        devices.steps(-0.5, 1.8, 0.007)
+
+
+def test_unknown_device_and_geometry_are_refused():
+    with pytest.raises(KeyError):
+        devices.device("nokit_nfet")
+    with pytest.raises(KeyError):
+        devices.device("nfet_01v8").size("medium")
+
+
+# deck text
+
+def test_short_and_long_devices_sweep_in_their_own_decks():
+    short, long = deck("short"), deck("long")
+    assert "sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in short
+    assert "sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35" in short
+    assert "w=5.0 l=1.0" not in short
+    assert long.count("w=5.0 l=1.0") == len(devices.DEVICES)
+
+
+def test_every_device_has_its_own_ammeter():
+    text = deck()
+    ammeters = re.findall(r"^vid_(\S+) ", text, re.M)
+    assert sorted(ammeters) == sorted(entry.name for entry in devices.DEVICES)
+
+
+def test_pmos_see_inverted_copies_of_the_shared_sources():
+    text = deck()
+    assert "egate_v1p8_p gate_v1p8_p 0 gate_v1p8 0 -1" in text
+    assert "edrain_v1p8_p drain_v1p8_p 0 drain_v1p8 0 -1" in text
+    assert re.search(r"^xpfet_01v8 d_pfet_01v8 gate_v1p8_p 0 0 ", text, re.M)
+    assert re.search(r"^vid_pfet_01v8 drain_v1p8_p ", text, re.M)
+    assert re.search(r"^xnfet_01v8 d_nfet_01v8 gate_v1p8 0 0 ", text, re.M)
+
+
+def test_sweeps_at_low_gmin_and_every_temperature_in_one_session():
+    text = deck(temperatures=(-40.0, 27.0, 125.0))
+    assert ".options gmin=1e-17" in text
+    assert text.count(".lib ") == 1
+    assert re.findall(r"^option temp=(\S+)$", text, re.M) == ["-40.0", "27.0", "125.0"]
+    assert "dc vgate_v1p8 -0.5 1.8 0.005" in text
+    assert "dc vgate_v5 -1.0 5.0 0.005" in text
+    assert "alter vdrain_v5 = 0.1" in text and "alter vdrain_v1p8 = 0.05" in text
+    assert text.count("dc vdrain_v1p8 0 1.8 0.01") == 3 * devices.OUTPUT_CURVES
+
+
+def test_deck_temperatures_pass_through_spice_temperature(monkeypatch):
+    monkeypatch.setattr(spice, "spice_temperature", lambda celsius: float(celsius) + 1000.0)
+    assert re.findall(r"^option temp=(\S+)$", deck(temperatures=(27.0,)), re.M) == ["1027.0"]
+
+
+# reading a finished deck
+
+def write_outputs(folder, temperatures, rows=None, value=None):
+    """wrdata files as the deck writes them; every device carries polarity * 1e-6 * (index + 1)."""
+    for step in range(len(temperatures)):
+        for entry in devices.supply_classes("short"):
+            first = devices.device(entry["devices"][0]["name"])
+            names = [member["name"] for member in entry["devices"]]
+            sweeps = {"linear": devices.gate_voltages(first), "saturation": devices.gate_voltages(first)}
+            sweeps.update({f"output{index}": devices.drain_voltages(first) for index in range(devices.OUTPUT_CURVES)})
+            for sweep, bias in sweeps.items():
+                header = " v-sweep " + " ".join(f"i(vid_{name})" for name in names)
+                lines = [header]
+                for point in bias[:rows]:
+                    currents = [devices.device(name).polarity * 1e-6 * (index + 1) for index, name in enumerate(names)]
+                    lines.append(" ".join(f"{number:.10e}" for number in [point, *currents]))
+                if value is not None:
+                    lines[3] = lines[3].rsplit(" ", 1)[0] + f" {value}"
+                (folder / f"t{step}_{entry['name']}_{sweep}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_measured_currents_are_magnitudes_in_conduction(tmp_path):
+    write_outputs(tmp_path, (27.0,))
+    result = devices.measure_sweeps((27.0,), tmp_path)
+    curves = result["27"]
+    assert np.allclose(curves["nfet_01v8"]["linear"], 1e-6)
+    assert np.allclose(curves["pfet_01v8"]["saturation"], 3e-6)
+    assert np.allclose(curves["nfet_g5v0d10v5"]["output"][4], 1e-6)
+    assert not list(tmp_path.glob("*.txt"))
+
+
+def test_truncated_sweep_file_fails(tmp_path):
+    write_outputs(tmp_path, (27.0,), rows=200)
+    with pytest.raises(SimulationError, match="does not match the plan"):
+        devices.measure_sweeps((27.0,), tmp_path)
+
+
+def test_garbled_sweep_file_fails(tmp_path):
+    write_outputs(tmp_path, (27.0,), value="1.0e-06x")
+    with pytest.raises(SimulationError, match="unparsed line"):
+        devices.measure_sweeps((27.0,), tmp_path)
+
+
+def test_missing_sweep_file_fails(tmp_path):
+    write_outputs(tmp_path, (27.0,))
+    (tmp_path / "t0_v5_output3.txt").unlink()
+    with pytest.raises(SimulationError, match="output missing"):
+        devices.measure_sweeps((27.0,), tmp_path)
+
+
+# sweep files
+
+def synthetic_sweeps(process="tt", temperatures=(-40.0, 27.0, 125.0)):
+    sweeps = []
+    for geometry in devices.GEOMETRIES:
+        for entry in devices.DEVICES:
+            gate, drain, gates = devices.gate_voltages(entry), devices.drain_voltages(entry), devices.output_gates(entry)
+            for temperature in temperatures:
+                scale = 1e-6 * (1 + temperature / 400)
+                sweeps.append(devices.make_sweep(entry, geometry, process, temperature, scale * np.exp(gate),
+                                                 2 * scale * np.exp(gate), np.outer(gates, drain) * scale))
+    return sweeps
+
+
+def test_sweep_file_round_trip(tmp_path):
+    path = tmp_path / "tt.npz"
+    sweeps = synthetic_sweeps()
+    devices.save_sweeps(path, "tt", sweeps, (-40.0, 27.0, 125.0))
+    loaded = devices.load_sweeps(path)
+    assert len(loaded) == len(sweeps)
+    for before, after in zip(sweeps, loaded):
+        assert (after.device.name, after.geometry, after.temperature) == (before.device.name, before.geometry,
+                                                                          before.temperature)
+        assert np.array_equal(before.saturation, after.saturation)
+        assert np.array_equal(before.output, after.output)
+
+
+def test_sweep_file_with_a_missing_temperature_fails(tmp_path):
+    path = tmp_path / "tt.npz"
+    devices.save_sweeps(path, "tt", synthetic_sweeps(temperatures=(-40.0, 125.0)), (-40.0, 125.0))
+    with pytest.raises(SimulationError, match="no sweep at 27 C"):
+        devices.load_sweeps(path)
+
+
+def test_sweep_file_with_a_missing_curve_fails(tmp_path):
+    path = tmp_path / "tt.npz"
+    sweeps = [sweep for sweep in synthetic_sweeps()
+              if not (sweep.device.name == "pfet_01v8_hvt" and sweep.geometry == "long" and sweep.temperature == 27)]
+    devices.save_sweeps(path, "tt", sweeps, (-40.0, 27.0, 125.0))
+    with pytest.raises(SimulationError, match="pfet_01v8_hvt/long/27/linear missing"):
+        devices.load_sweeps(path)
+
+
+def test_truncated_sweep_file_on_disk_fails(tmp_path):
+    path = tmp_path / "tt.npz"
+    devices.save_sweeps(path, "tt", synthetic_sweeps(), (-40.0, 27.0, 125.0))
+    path.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
+    with pytest.raises(SimulationError, match="unreadable"):
+        devices.load_sweeps(path)
+
+
+def test_missing_sweep_file_on_disk_fails(tmp_path):
+    with pytest.raises(SimulationError, match="missing"):
+        devices.load_sweeps(tmp_path / "ss.npz")
+
+
+def test_curve_of_the_wrong_length_fails():
+    entry = devices.device("nfet_01v8")
+    gate, drain = devices.gate_voltages(entry), devices.drain_voltages(entry)
+    with pytest.raises(SimulationError, match="planned"):
+        devices.make_sweep(entry, "short", "tt", 27.0, gate[:-1], gate, np.zeros((5, drain.size)))
+    with pytest.raises(SimulationError, match="non-finite"):
+        devices.make_sweep(entry, "short", "tt", 27.0, gate * np.nan, gate, np.zeros((5, drain.size)))
+
+
+# one real deck
+
+def test_real_sweep_of_the_short_devices_at_27c(tmp_path):
+    plan = devices.SweepPlan(Kit(), tmp_path / "runs", Cache(tmp_path / "cache"), (27.0,), workers=1)
+    sweeps, failures = devices.run_sweeps(plan, ("tt",), ("short",))
+    assert failures == []
+    assert plan.runs_made == 1
+    assert len(sweeps) == len(devices.DEVICES)
+    for sweep in sweeps:
+        # conducting at VDD, and off at VGS = 0 by at least three decades
+        assert sweep.saturation[-1] > 50e-6
+        zero = np.flatnonzero(sweep.gate == 0.0)[0]
+        assert 0 < sweep.saturation[zero] < 1e-3 * sweep.saturation[-1]
+        assert np.all(np.diff(sweep.output[:, -1]) > 0)

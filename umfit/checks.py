@@ -1,0 +1,238 @@
+import functools
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .cache import Cache
+from .devices import DEVICES, GEOMETRIES, TEMPERATURES
+from .pool import run_tasks
+from .spice import SimulationError, deck_path
+
+# extracted VTH against BSIM4's vth at the linear drain voltage; 10 of the 12 device and geometry pairs at
+# tt 27 C lie within 32 mV, and the peak-gm substitution moves VTH by 204 mV or more
+VTH_BOUND = 0.050
+VTH_PROCESS = "tt"
+VTH_TEMPERATURE = 27.0
+ION_BOUND = 0.05
+
+PRINTED = re.compile(r"^(\S+)\s+=\s+(\S+)\s*$")
+MARK = re.compile(r"^temperature\s+(\S+)\s*$")
+
+
+@dataclass(frozen=True)
+class Comparison:
+    check: str
+    device: str
+    geometry: str
+    label: str
+    value: float
+    reference: float
+    bound: float
+
+    @property
+    def error(self):
+        raise NotImplementedError
+
+    @property
+    def passed(self):
+        return self.error <= self.bound
+
+    @property
+    def share(self):
+        return self.error / self.bound
+
+
+class ThresholdComparison(Comparison):
+    @property
+    def error(self):
+        return abs(self.value - self.reference)
+
+    def __str__(self):
+        return (f"VTH of {self.label}: {self.value:.4f} V extracted against BSIM4's vth {self.reference:.4f} V, "
+                f"{1e3 * (self.value - self.reference):+.1f} mV (bound {1e3 * self.bound:g} mV)")
+
+
+class CurrentComparison(Comparison):
+    @property
+    def error(self):
+        if self.reference == 0:
+            return math.inf
+        return abs(self.value / self.reference - 1)
+
+    def __str__(self):
+        return (f"I_on of {self.label}: {1e6 * self.value:.4g} uA in the sweep against {1e6 * self.reference:.4g} uA "
+                f"in the DC deck, {100 * (self.value / self.reference - 1):+.2f}% (bound {100 * self.bound:g}%)")
+
+
+def instance(entry, geometry):
+    return f"x{entry.name}_{geometry}"
+
+
+def model_instance(entry, geometry):
+    return f"@m.{instance(entry, geometry)}.m{entry.model}"
+
+
+def device_lines(kit_models, process, bias):
+    """Every device and geometry with its own sources; bias(entry) gives (gate, drain) magnitudes."""
+    lines = [f'.lib "{kit_models}" {process}', ""]
+    for geometry in GEOMETRIES:
+        for entry in DEVICES:
+            width, length = entry.size(geometry)
+            gate, drain = bias(entry)
+            sign = entry.polarity
+            name = f"{entry.name}_{geometry}"
+            lines += [
+                f"vg_{name} g_{name} 0 {sign * gate:g}",
+                f"vd_{name} d_{name} 0 {sign * drain:g}",
+                f"{instance(entry, geometry)} d_{name} g_{name} 0 0 {entry.model} w={width:g} l={length:g}",
+            ]
+    return lines
+
+
+def threshold_deck(kit_models):
+    lines = ["* BSIM4 vth of every device at the linear drain voltage, written by the check"]
+    lines += device_lines(kit_models, VTH_PROCESS, lambda entry: (entry.vdd / 2, entry.linear))
+    names = [f"{model_instance(entry, geometry)}[vth]" for geometry in GEOMETRIES for entry in DEVICES]
+    lines += ["", ".control", "set num_threads=1", f"option temp={VTH_TEMPERATURE:g}", "op", "echo temperature "
+              f"{VTH_TEMPERATURE:g}"]
+    lines += [f"print {name}" for name in names]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def on_current_deck(kit_models, process, temperatures=TEMPERATURES):
+    lines = [f"* I_on of every device at VGS = VDS = VDD at {process}, written by the check"]
+    lines += device_lines(kit_models, process, lambda entry: (entry.vdd, entry.vdd))
+    lines += ["", ".control", "set num_threads=1"]
+    for temperature in temperatures:
+        lines += [f"option temp={temperature:g}", "op", f"echo temperature {temperature:g}"]
+        lines += [f"print i(vd_{entry.name}_{geometry})" for geometry in GEOMETRIES for entry in DEVICES]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_printed(log, names, temperatures):
+    """{temperature: {name: value}} from the print lines after each temperature mark; all must be there."""
+    values, current = {}, None
+    wanted = {name.lower() for name in names}
+    for line in log.splitlines():
+        mark = MARK.match(line.strip())
+        if mark:
+            current = float(mark.group(1))
+            if current in values:
+                raise SimulationError("log", f"temperature {current:g} C printed twice")
+            values[current] = {}
+            continue
+        match = PRINTED.match(line.strip())
+        if not match or match.group(1).lower() not in wanted:
+            continue
+        if current is None:
+            raise SimulationError("log", f"{match.group(1)} printed before any temperature")
+        try:
+            number = float(match.group(2))
+        except ValueError as error:
+            raise SimulationError("log", f"unparsed value in {line.strip()!r}") from error
+        if not math.isfinite(number):
+            raise SimulationError("log", f"non-finite value in {line.strip()!r}")
+        name = match.group(1).lower()
+        if name in values[current]:
+            raise SimulationError("log", f"{match.group(1)} printed twice at {current:g} C")
+        values[current][name] = number
+    for temperature in temperatures:
+        if float(temperature) not in values:
+            raise SimulationError("log", f"nothing printed at {temperature:g} C")
+        missing = wanted - set(values[float(temperature)])
+        if missing:
+            raise SimulationError("log", f"{', '.join(sorted(missing))} not printed at {temperature:g} C")
+    return values
+
+
+def _measure_printed(names, temperatures, folder):
+    log = (Path(folder) / "ngspice.log").read_text()
+    try:
+        values = read_printed(log, names, temperatures)
+    except SimulationError as error:
+        raise SimulationError(deck_path(folder), error.message) from error
+    return {f"{temperature:g}": values[float(temperature)] for temperature in temperatures}
+
+
+def _run_printed(text, folder, model_files, names, temperatures, cache_folder):
+    result, _ = Cache(cache_folder).run(
+        text, folder, model_files, [], functools.partial(_measure_printed, names, tuple(temperatures)))
+    return result
+
+
+def reference_values(kit, cache, runs, workers=0, processes=()):
+    """BSIM4's vth at tt 27 C and the DC on-current of every device at each process and temperature."""
+    threshold_names = [f"{model_instance(entry, geometry)}[vth]" for geometry in GEOMETRIES for entry in DEVICES]
+    current_names = [f"i(vd_{entry.name}_{geometry})" for geometry in GEOMETRIES for entry in DEVICES]
+    folder = Path(runs) / "checks"
+    tasks = [(threshold_deck(kit.models), folder / "vth", kit.model_files(VTH_PROCESS), threshold_names,
+              (VTH_TEMPERATURE,), cache.folder)]
+    tasks += [(on_current_deck(kit.models, process), folder / f"ion_{process}", kit.model_files(process),
+               current_names, TEMPERATURES, cache.folder) for process in processes]
+    names = [deck_path(task[1]) for task in tasks]
+    results = run_tasks(_run_printed, tasks, workers, "check decks", names)
+
+    thresholds = {}
+    for geometry in GEOMETRIES:
+        for entry in DEVICES:
+            value = results[0][f"{VTH_TEMPERATURE:g}"][f"{model_instance(entry, geometry)}[vth]".lower()]
+            thresholds[(entry.name, geometry)] = abs(value)
+    currents = {}
+    for process, result in zip(processes, results[1:]):
+        for temperature in TEMPERATURES:
+            for geometry in GEOMETRIES:
+                for entry in DEVICES:
+                    value = result[f"{temperature:g}"][f"i(vd_{entry.name}_{geometry})"]
+                    # current leaves the drain source's positive terminal into an NMOS drain
+                    currents[(entry.name, geometry, process, temperature)] = -entry.polarity * value
+    return thresholds, currents
+
+
+def compare(extractions, thresholds, currents, failed_decks=()):
+    """Every comparison that the extractions allow, and every expected value that is missing.
+
+    Values of a deck that failed, given as (process, geometry), are left out without a line of their own,
+    since the failed deck is reported.
+    """
+    comparisons, missing = [], []
+    found = {(item.sweep.device.name, item.sweep.geometry, item.sweep.process, item.sweep.temperature): item
+             for item in extractions}
+    failed_decks = set(failed_decks)
+    for (name, geometry), reference in sorted(thresholds.items()):
+        item = found.get((name, geometry, VTH_PROCESS, VTH_TEMPERATURE))
+        if (VTH_PROCESS, geometry) in failed_decks:
+            continue
+        if item is None:
+            missing.append(f"VTH of {name} {geometry} at {VTH_PROCESS} {VTH_TEMPERATURE:g} C: no sweep")
+        elif item.values["vth"] is None:
+            missing.append(f"VTH of {item.sweep.label}: not extracted")
+        else:
+            comparisons.append(ThresholdComparison("vth", name, geometry, item.sweep.label, item.values["vth"],
+                                                   reference, VTH_BOUND))
+    for key, reference in sorted(currents.items()):
+        item = found.get(key)
+        if (key[2], key[1]) in failed_decks:
+            continue
+        if item is None:
+            missing.append(f"I_on of {key[0]} {key[1]} at {key[2]} {key[3]:g} C: no sweep")
+        elif item.values["i_on"] is None:
+            missing.append(f"I_on of {item.sweep.label}: not extracted")
+        else:
+            comparisons.append(CurrentComparison("i_on", key[0], key[1], item.sweep.label, item.values["i_on"],
+                                                 reference, ION_BOUND))
+    return comparisons, missing
+
+
+def worst(comparisons, check):
+    """The comparison of one check with the largest share of its bound; the first of equal shares."""
+    chosen = [item for item in comparisons if item.check == check]
+    if not chosen:
+        raise ValueError(f"no {check} comparison")
+    return max(chosen, key=lambda item: item.share)
+
+
+def pending_key(comparison):
+    return f"project:vth-bsim4:{comparison.device}/{comparison.geometry}"

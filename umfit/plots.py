@@ -1,0 +1,91 @@
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from .extract import group  # noqa: E402
+
+COLOURS = {-40.0: "tab:blue", 27.0: "tab:green", 125.0: "tab:red"}
+STYLES = {"short": "-", "long": "--"}
+
+
+def colour(temperature):
+    return COLOURS.get(temperature, "tab:gray")
+
+
+def transfer_plot(path, items):
+    """ID-VG of one device and corner on a log scale, both drain voltages, every geometry and temperature."""
+    figure, axes = plt.subplots(1, 2, figsize=(10, 4.2), sharey=True)
+    first = items[0].sweep
+    for item in sorted(items, key=lambda entry: (entry.sweep.geometry, entry.sweep.temperature)):
+        sweep = item.sweep
+        size = "{:g}/{:g}".format(*sweep.size)
+        for axis, current in zip(axes, (sweep.linear, sweep.saturation)):
+            axis.semilogy(sweep.gate, np.abs(current), STYLES[sweep.geometry], color=colour(sweep.temperature),
+                          linewidth=1, label=f"{size}, {sweep.temperature:g} C")
+        if item.vth_line is not None and item.values["vth"] is not None:
+            axes[0].plot(item.values["vth"], np.interp(item.values["vth"], sweep.gate, np.abs(sweep.linear)), "k|",
+                         markersize=10)
+        if item.slope_line is not None:
+            window = sweep.gate[item.slope_line.start:item.slope_line.stop]
+            axes[1].semilogy(window, 10 ** item.slope_line(window), "k-", linewidth=2.5, alpha=0.4)
+    axes[0].set_title(f"VD = {first.device.linear:g} V (VTH marked)")
+    axes[1].set_title(f"VD = {first.device.vdd:g} V (fitted decade shaded)")
+    for axis in axes:
+        axis.set_xlabel("|VG| (V)")
+        axis.grid(True, which="both", alpha=0.3)
+    axes[0].set_ylabel("|ID| (A)")
+    axes[1].legend(fontsize=7, ncol=2)
+    figure.suptitle(f"{first.device.model} at {first.process}")
+    figure.subplots_adjust(left=0.08, right=0.98, bottom=0.12, top=0.86, wspace=0.22)
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def arrhenius_plot(path, items):
+    """Extrapolated leakage and slope factor against 1000/T, as in the report's Arrhenius plot."""
+    figure, (leak_axis, slope_axis) = plt.subplots(1, 2, figsize=(10, 4.2))
+    first = items[0].sweep
+    by_geometry = {}
+    for item in items:
+        by_geometry.setdefault(item.sweep.geometry, []).append(item)
+    for geometry, entries in sorted(by_geometry.items()):
+        entries = sorted(entries, key=lambda entry: entry.sweep.temperature)
+        inverse = np.array([1000.0 / (entry.sweep.temperature + 273.15) for entry in entries])
+        size = "{:g}/{:g}".format(*entries[0].sweep.size)
+        for axis, name in ((leak_axis, "i_leak"), (slope_axis, "n")):
+            values = np.array([np.nan if entry.values[name] is None else entry.values[name] for entry in entries])
+            plot = axis.semilogy if name == "i_leak" else axis.plot
+            plot(inverse, values, STYLES[geometry] + "o", label=size)
+        simulated = np.array([np.nan if entry.values["i_zero"] is None else abs(entry.values["i_zero"])
+                              for entry in entries])
+        leak_axis.semilogy(inverse, simulated, "x", color="gray", label=f"{size}, simulated at VGS = 0")
+    leak_axis.set_ylabel("I_leak at VGS = 0 (A)")
+    slope_axis.set_ylabel("slope factor n")
+    for axis in (leak_axis, slope_axis):
+        axis.set_xlabel("1000/T (1/K)")
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.suptitle(f"{first.device.model} at {first.process}")
+    figure.subplots_adjust(left=0.08, right=0.98, bottom=0.12, top=0.86, wspace=0.22)
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def write_plots(folder, extractions):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    by_corner = {}
+    for (name, _, process), items in group(extractions).items():
+        by_corner.setdefault((name, process), []).extend(items)
+    written = []
+    for (name, process), items in sorted(by_corner.items()):
+        for kind, draw in (("idvg", transfer_plot), ("arrhenius", arrhenius_plot)):
+            path = folder / f"{kind}_{name}_{process}.png"
+            draw(path, items)
+            written.append(path)
+    return written
