@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from umfit import devices, spice
+from umfit import devices, extract, spice
 from umfit.cache import Cache
 from umfit.kit import Kit
 from umfit.spice import SimulationError
@@ -210,9 +210,16 @@ def test_curve_of_the_wrong_length_fails():
 
 # one real deck
 
-def test_real_sweep_of_the_short_devices_at_27c(tmp_path):
-    plan = devices.SweepPlan(Kit(), tmp_path / "runs", Cache(tmp_path / "cache"), (27.0,), workers=1)
+@pytest.fixture(scope="module")
+def real_sweeps(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("real")
+    plan = devices.SweepPlan(Kit(), folder / "runs", Cache(folder / "cache"), (27.0,), workers=1)
     sweeps, failures = devices.run_sweeps(plan, ("tt",), ("short",))
+    return plan, sweeps, failures
+
+
+def test_real_sweep_of_the_short_devices_at_27c(real_sweeps):
+    plan, sweeps, failures = real_sweeps
     assert failures == []
     assert plan.runs_made == 1
     assert len(sweeps) == len(devices.DEVICES)
@@ -222,3 +229,22 @@ def test_real_sweep_of_the_short_devices_at_27c(tmp_path):
         zero = np.flatnonzero(sweep.gate == 0.0)[0]
         assert 0 < sweep.saturation[zero] < 1e-3 * sweep.saturation[-1]
         assert np.all(np.diff(sweep.output[:, -1]) > 0)
+
+
+def test_real_slope_factor_and_leakage_against_a_hand_calculation(real_sweeps):
+    _, sweeps, _ = real_sweeps
+    sweep = next(item for item in sweeps if item.device.name == "nfet_01v8")
+    result = extract.extract(sweep)
+    assert result.rejected == []
+
+    # two points of the fitted window, one decade apart, and the exponential through them taken to VGS = 0
+    line = result.slope_line
+    low, high = line.start, line.stop - 1
+    gate, current = sweep.gate, sweep.saturation
+    swing = (gate[high] - gate[low]) / np.log10(current[high] / current[low])
+    kelvin = 27.0 + 273.15
+    n = swing / (np.log(10) * 8.617333262e-5 * kelvin)
+    leak = current[low] * 10 ** (-gate[low] / swing)
+    assert result.values["n"] == pytest.approx(n, rel=0.03)
+    assert result.values["i_leak"] == pytest.approx(leak, rel=0.05)
+    assert 1.3 < n < 1.7

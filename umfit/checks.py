@@ -201,28 +201,21 @@ def compare(extractions, thresholds, currents, failed_decks=()):
     found = {(item.sweep.device.name, item.sweep.geometry, item.sweep.process, item.sweep.temperature): item
              for item in extractions}
     failed_decks = set(failed_decks)
-    for (name, geometry), reference in sorted(thresholds.items()):
-        item = found.get((name, geometry, VTH_PROCESS, VTH_TEMPERATURE))
-        if (VTH_PROCESS, geometry) in failed_decks:
+    wanted = [("vth", "VTH", ThresholdComparison, VTH_BOUND, (name, geometry, VTH_PROCESS, VTH_TEMPERATURE), reference)
+              for (name, geometry), reference in sorted(thresholds.items())]
+    wanted += [("i_on", "I_on", CurrentComparison, ION_BOUND, key, reference)
+               for key, reference in sorted(currents.items())]
+    for check, text, kind, bound, key, reference in wanted:
+        name, geometry, process, temperature = key
+        if (process, geometry) in failed_decks:
             continue
-        if item is None:
-            missing.append(f"VTH of {name} {geometry} at {VTH_PROCESS} {VTH_TEMPERATURE:g} C: no sweep")
-        elif item.values["vth"] is None:
-            missing.append(f"VTH of {item.sweep.label}: not extracted")
-        else:
-            comparisons.append(ThresholdComparison("vth", name, geometry, item.sweep.label, item.values["vth"],
-                                                   reference, VTH_BOUND))
-    for key, reference in sorted(currents.items()):
         item = found.get(key)
-        if (key[2], key[1]) in failed_decks:
-            continue
         if item is None:
-            missing.append(f"I_on of {key[0]} {key[1]} at {key[2]} {key[3]:g} C: no sweep")
-        elif item.values["i_on"] is None:
-            missing.append(f"I_on of {item.sweep.label}: not extracted")
+            missing.append(f"{text} of {name} {geometry} at {process} {temperature:g} C: no sweep")
+        elif item.values[check] is None:
+            missing.append(f"{text} of {item.sweep.label}: not extracted")
         else:
-            comparisons.append(CurrentComparison("i_on", key[0], key[1], item.sweep.label, item.values["i_on"],
-                                                 reference, ION_BOUND))
+            comparisons.append(kind(check, name, geometry, item.sweep.label, item.values[check], reference, bound))
     return comparisons, missing
 
 

@@ -94,9 +94,8 @@ def command_liberty(arguments):
 
 def command_run(arguments):
     corners = [parse_corner(name) for name in arguments.corners.split(",")]
-    status = sweep(devices.PROCESSES, devices.TEMPERATURES, arguments.sweeps, arguments.runs, arguments.workers)
-    status = status or extract_parameters(devices.PROCESSES, devices.TEMPERATURES, arguments.sweeps,
-                                          arguments.params, arguments.plots)
+    sweeps = sweep(devices.PROCESSES, devices.TEMPERATURES, arguments.sweeps, arguments.runs, arguments.workers)
+    status, extractions = extract_parameters(sweeps, arguments.params, arguments.plots)
     if status:
         print("FAIL: default job stopped at the device parameters")
         return status
@@ -109,7 +108,8 @@ def command_run(arguments):
     for problem in problems:
         print(f"FAIL: {problem}")
 
-    check_status, check_keys = check_devices(arguments.runs, arguments.workers, arguments.pending)
+    check_status, check_keys = check_devices(arguments.runs, arguments.workers, arguments.pending,
+                                             extractions=extractions)
     if problems or check_status:
         print("FAIL: default job done with failures above")
         return 1
@@ -159,13 +159,12 @@ def sweep(processes, temperatures, out, runs, workers):
     budget(f"device sweeps, {len(processes)} corners by {len(temperatures)} temperatures",
            f"{plan.decks} decks ({plan.runs_made} run, {plan.decks - plan.runs_made} cached), {len(sweeps)} curve sets",
            time.monotonic() - started)
-    return 0
+    return sweeps
 
 
-def extract_parameters(processes, temperatures, folder, params, plot_folder, tables=None):
-    sweeps = []
-    for process in processes:
-        sweeps += devices.load_sweeps(Path(folder) / f"{process}.npz", temperatures)
+def extract_parameters(sweeps, params, plot_folder, tables=None):
+    """Writes the parameters, plots and tables; returns the exit status and the extractions."""
+    started = time.monotonic()
     extractions, fitted, rejections = extract.extract_all(sweeps)
     extract.write_parameters(params, extractions, fitted)
     print(f"wrote {params}")
@@ -175,22 +174,29 @@ def extract_parameters(processes, temperatures, folder, params, plot_folder, tab
     if tables:
         Path(tables).write_text(extraction_tables(extractions, fitted))
         print(f"wrote {tables}")
+    budget("device extraction and plots", f"{len(sweeps)} curve sets", time.monotonic() - started)
     if rejections:
         print(f"\nfits not accepted ({len(rejections)}):")
         print(extract.rejection_table(rejections))
         print(f"FAIL: {len(rejections)} fits not accepted over {len(sweeps)} curve sets")
-        return 1
+        return 1, extractions
     print(f"PASS: every fit of {len(sweeps)} curve sets accepted")
-    return 0
+    return 0, extractions
 
 
-def check_devices(runs, workers, pending, tables=None):
-    """The device checks; returns the exit status and the keys of listed misses."""
+def check_devices(runs, workers, pending, tables=None, extractions=None):
+    """The device checks; returns the exit status and the keys of listed misses.
+
+    Without extractions the sweeps are taken through the cache, so that a changed deck is run again, and a
+    failed deck is reported while the others are still judged.
+    """
     kit, cache = Kit(), Cache()
     started = time.monotonic()
     plan = devices.SweepPlan(kit, Path(runs), cache, devices.TEMPERATURES, workers)
-    sweeps, failures = devices.run_sweeps(plan, PROCESSES, keep_going=True)
-    extractions, _, _ = extract.extract_all(sweeps)
+    failures = []
+    if extractions is None:
+        sweeps, failures = devices.run_sweeps(plan, PROCESSES, keep_going=True)
+        extractions, _, _ = extract.extract_all(sweeps)
     thresholds, currents = checks.reference_values(kit, cache, runs, workers, PROCESSES)
     comparisons, missing = checks.compare(extractions, thresholds, currents,
                                           [(process, geometry) for process, geometry, _ in failures])
@@ -216,19 +222,24 @@ def check_devices(runs, workers, pending, tables=None):
     if tables:
         Path(tables).write_text(check_tables(comparisons))
         print(f"wrote {tables}")
-    budget("device checks", f"{plan.decks} sweep decks ({plan.runs_made} run), {1 + len(PROCESSES)} check decks",
-           time.monotonic() - started)
+    taken = f"{plan.decks} sweep decks ({plan.runs_made} run) and " if plan.decks else ""
+    budget("device checks", f"{taken}{1 + len(PROCESSES)} check decks", time.monotonic() - started)
     return (1 if failed else 0), open_keys
 
 
 def command_sweep(arguments):
-    return sweep(process_list(arguments.corners), temperature_list(arguments.temps), arguments.sweeps,
-                 arguments.runs, arguments.workers)
+    sweep(process_list(arguments.corners), temperature_list(arguments.temps), arguments.sweeps, arguments.runs,
+          arguments.workers)
+    return 0
 
 
 def command_extract(arguments):
-    return extract_parameters(process_list(arguments.corners), temperature_list(arguments.temps), arguments.sweeps,
-                              arguments.params, arguments.plots, arguments.tables)
+    temperatures = temperature_list(arguments.temps)
+    sweeps = []
+    for process in process_list(arguments.corners):
+        sweeps += devices.load_sweeps(Path(arguments.sweeps) / f"{process}.npz", temperatures)
+    status, _ = extract_parameters(sweeps, arguments.params, arguments.plots, arguments.tables)
+    return status
 
 
 def check_tables(comparisons):
