@@ -451,3 +451,25 @@ def test_sweep_with_a_garbled_point_at_zero_gate_fails():
 
     with pytest.raises(SimulationError, match="non-finite"):
         devices.make_sweep(NFET, "short", "tt", ROOM, linear, saturation, output)
+
+
+# comparison at 78 K
+
+def test_rise_toward_78_kelvin_of_a_known_line():
+    items = known_extractions()
+    warm_by_hand = items[0].values["vth"] + (-0.00087) * (300.0 - (items[0].sweep.temperature + 273.15))
+
+    warm, cold, rise = extract.extrapolated_rise(items)
+
+    assert warm == pytest.approx(warm_by_hand, rel=1e-9)
+    assert cold - warm == pytest.approx(-0.00087 * (78.0 - 300.0), rel=1e-9)
+    assert rise == pytest.approx(cold / warm_by_hand - 1, rel=1e-9)
+    assert rise > 0
+
+
+def test_rise_without_every_threshold_fails():
+    items = known_extractions()
+    items[2].values["vth"] = None
+
+    with pytest.raises(FitError):
+        extract.extrapolated_rise(items)
