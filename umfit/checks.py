@@ -90,26 +90,38 @@ def device_lines(kit_models, process, bias):
     return lines
 
 
-def threshold_deck(kit_models):
-    lines = ["* BSIM4 vth of every device at the linear drain voltage, written by the check"]
-    lines += device_lines(kit_models, VTH_PROCESS, lambda entry: (entry.vdd / 2, entry.linear))
-    names = [f"{model_instance(entry, geometry)}[vth]" for geometry in GEOMETRIES for entry in DEVICES]
-    lines += ["", ".control", "set num_threads=1", f"option temp={VTH_TEMPERATURE:g}", "op", "echo temperature "
-              f"{VTH_TEMPERATURE:g}"]
-    lines += [f"print {name}" for name in names]
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+def pairs():
+    return [(entry, geometry) for geometry in GEOMETRIES for entry in DEVICES]
 
 
-def on_current_deck(kit_models, process, temperatures=TEMPERATURES):
-    lines = [f"* I_on of every device at VGS = VDS = VDD at {process}, written by the check"]
-    lines += device_lines(kit_models, process, lambda entry: (entry.vdd, entry.vdd))
+def threshold_names():
+    return [f"{model_instance(entry, geometry)}[vth]" for entry, geometry in pairs()]
+
+
+def current_names():
+    return [f"i(vd_{entry.name}_{geometry})" for entry, geometry in pairs()]
+
+
+def check_deck(title, kit_models, process, bias, names, temperatures):
+    """A deck of every device alone at one bias, printing names after each temperature mark."""
+    lines = [f"* {title}, written by the check"]
+    lines += device_lines(kit_models, process, bias)
     lines += ["", ".control", "set num_threads=1"]
     for temperature in temperatures:
         lines += [f"option temp={temperature:g}", "op", f"echo temperature {temperature:g}"]
-        lines += [f"print i(vd_{entry.name}_{geometry})" for geometry in GEOMETRIES for entry in DEVICES]
+        lines += [f"print {name}" for name in names]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def threshold_deck(kit_models):
+    return check_deck("BSIM4 vth of every device at the linear drain voltage", kit_models, VTH_PROCESS,
+                      lambda entry: (entry.vdd / 2, entry.linear), threshold_names(), (VTH_TEMPERATURE,))
+
+
+def on_current_deck(kit_models, process, temperatures=TEMPERATURES):
+    return check_deck(f"I_on of every device at VGS = VDS = VDD at {process}", kit_models, process,
+                      lambda entry: (entry.vdd, entry.vdd), current_names(), temperatures)
 
 
 def read_printed(log, names, temperatures):
@@ -165,29 +177,24 @@ def _run_printed(text, folder, model_files, names, temperatures, cache_folder):
 
 def reference_values(kit, cache, runs, workers=0, processes=()):
     """BSIM4's vth at tt 27 C and the DC on-current of every device at each process and temperature."""
-    threshold_names = [f"{model_instance(entry, geometry)}[vth]" for geometry in GEOMETRIES for entry in DEVICES]
-    current_names = [f"i(vd_{entry.name}_{geometry})" for geometry in GEOMETRIES for entry in DEVICES]
     folder = Path(runs) / "checks"
-    tasks = [(threshold_deck(kit.models), folder / "vth", kit.model_files(VTH_PROCESS), threshold_names,
+    tasks = [(threshold_deck(kit.models), folder / "vth", kit.model_files(VTH_PROCESS), threshold_names(),
               (VTH_TEMPERATURE,), cache.folder)]
     tasks += [(on_current_deck(kit.models, process), folder / f"ion_{process}", kit.model_files(process),
-               current_names, TEMPERATURES, cache.folder) for process in processes]
+               current_names(), TEMPERATURES, cache.folder) for process in processes]
     names = [deck_path(task[1]) for task in tasks]
     results = run_tasks(_run_printed, tasks, workers, "check decks", names)
 
-    thresholds = {}
-    for geometry in GEOMETRIES:
-        for entry in DEVICES:
-            value = results[0][f"{VTH_TEMPERATURE:g}"][f"{model_instance(entry, geometry)}[vth]".lower()]
-            thresholds[(entry.name, geometry)] = abs(value)
+    printed = results[0][f"{VTH_TEMPERATURE:g}"]
+    thresholds = {(entry.name, geometry): abs(printed[name.lower()])
+                  for (entry, geometry), name in zip(pairs(), threshold_names())}
     currents = {}
     for process, result in zip(processes, results[1:]):
         for temperature in TEMPERATURES:
-            for geometry in GEOMETRIES:
-                for entry in DEVICES:
-                    value = result[f"{temperature:g}"][f"i(vd_{entry.name}_{geometry})"]
-                    # current leaves the drain source's positive terminal into an NMOS drain
-                    currents[(entry.name, geometry, process, temperature)] = -entry.polarity * value
+            printed = result[f"{temperature:g}"]
+            for (entry, geometry), name in zip(pairs(), current_names()):
+                # current leaves the drain source's positive terminal into an NMOS drain
+                currents[(entry.name, geometry, process, temperature)] = -entry.polarity * printed[name]
     return thresholds, currents
 
 

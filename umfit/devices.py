@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .cache import Cache
-from .kit import PROCESSES
+from .kit import PROCESSES, check_process, check_temperature
 from .pool import run_tasks
 from .spice import SimulationError, deck_path, read_wrdata, render
 
@@ -36,6 +36,9 @@ class Device:
         if geometry not in GEOMETRIES:
             raise KeyError(f"unknown geometry {geometry!r}")
         return getattr(self, geometry)
+
+    def size_text(self, geometry):
+        return "{:g}/{:g}".format(*self.size(geometry))
 
 
 # W/L in um; pfet_01v8_lvt has no model below L = 0.35 um
@@ -94,9 +97,12 @@ class Sweep:
         return self.device.size(self.geometry)
 
     @property
+    def size_text(self):
+        return self.device.size_text(self.geometry)
+
+    @property
     def label(self):
-        width, length = self.size
-        return f"{self.device.name} {width:g}/{length:g} at {self.process} {self.temperature:g} C"
+        return f"{self.device.name} {self.size_text} at {self.process} {self.temperature:g} C"
 
 
 # decks
@@ -128,13 +134,11 @@ def supply_classes(geometry):
 
 
 def sweep_deck(kit, process, geometry, temperatures=TEMPERATURES):
-    if process not in PROCESSES:
-        raise KeyError(f"unknown process corner {process!r}")
     return render(
         "devices.sp",
-        temperatures=temperatures,
+        temperatures=[check_temperature(value) for value in temperatures],
         geometry=geometry,
-        process=process,
+        process=check_process(process),
         models=kit.models,
         classes=supply_classes(geometry),
     )

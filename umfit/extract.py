@@ -287,21 +287,16 @@ def extract_all(sweeps):
     for item in extractions:
         sweep = item.sweep
         for error in item.rejected:
-            rejections.append(Rejection(sweep.device.name, geometry_text(sweep), sweep.process,
+            rejections.append(Rejection(sweep.device.name, sweep.size_text, sweep.process,
                                         f"{sweep.temperature:g}", error.parameter, error.reason))
     fitted = {}
     for key, items in group(extractions).items():
         fitted[key], errors = coefficients(items)
         sweep = items[0].sweep
         for error in errors:
-            rejections.append(Rejection(sweep.device.name, geometry_text(sweep), sweep.process, "all",
+            rejections.append(Rejection(sweep.device.name, sweep.size_text, sweep.process, "all",
                                         error.parameter, error.reason))
     return extractions, fitted, rejections
-
-
-def geometry_text(sweep):
-    width, length = sweep.size
-    return f"{width:g}/{length:g}"
 
 
 def write_parameters(path, extractions, fitted):

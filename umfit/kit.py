@@ -31,12 +31,22 @@ class Corner:
         return corner_name(self.process, self.temperature, self.voltage)
 
 
-def corner_name(process, temperature, voltage):
+def check_process(process):
     if process not in PROCESSES:
         raise KitError(f"unknown process corner {process!r}")
+    return process
+
+
+def check_temperature(temperature):
     low, high = TEMPERATURE_RANGE
     if not (math.isfinite(temperature) and low <= temperature <= high):
         raise KitError(f"temperature {temperature:g} C lies outside the models' {low:g} C to {high:g} C")
+    return temperature
+
+
+def corner_name(process, temperature, voltage):
+    check_process(process)
+    check_temperature(temperature)
     if not (math.isfinite(voltage) and voltage > 0):
         raise KitError(f"supply {voltage:g} V is not positive")
     degrees = int(round(temperature))

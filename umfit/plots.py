@@ -23,7 +23,7 @@ def transfer_plot(path, items):
     first = items[0].sweep
     for item in sorted(items, key=lambda entry: (entry.sweep.geometry, entry.sweep.temperature)):
         sweep = item.sweep
-        size = "{:g}/{:g}".format(*sweep.size)
+        size = sweep.size_text
         for axis, current in zip(axes, (sweep.linear, sweep.saturation)):
             axis.semilogy(sweep.gate, np.abs(current), STYLES[sweep.geometry], color=colour(sweep.temperature),
                           linewidth=1, label=f"{size}, {sweep.temperature:g} C")
@@ -56,7 +56,7 @@ def arrhenius_plot(path, items):
     for geometry, entries in sorted(by_geometry.items()):
         entries = sorted(entries, key=lambda entry: entry.sweep.temperature)
         inverse = np.array([1000.0 / (entry.sweep.temperature + 273.15) for entry in entries])
-        size = "{:g}/{:g}".format(*entries[0].sweep.size)
+        size = entries[0].sweep.size_text
         for axis, name in ((leak_axis, "i_leak"), (slope_axis, "n")):
             values = np.array([np.nan if entry.values[name] is None else entry.values[name] for entry in entries])
             plot = axis.semilogy if name == "i_leak" else axis.plot
