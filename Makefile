@@ -7,7 +7,7 @@ LIB = build/lib/umfit__tt_025C_1v80.lib
 # the work tree comes first on the path, so a copy of the project runs its own code
 UMFIT = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m umfit
 
-.PHONY: run test venv lib unit check signoff results clean
+.PHONY: run test venv lib surrogate unit check signoff results clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -22,13 +22,16 @@ run: venv
 lib: venv
 	$(UMFIT) liberty $(CORNER_FLAGS) --cells $(CELLS)
 
+surrogate: venv
+	$(UMFIT) fit --devices
+
 unit: venv
 	@start=$$(date +%s); \
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -p no:cacheprovider --junitxml=build/pytest.xml; status=$$?; \
 	count=$$($(VENV)/bin/python -c "import xml.etree.ElementTree as t; print(t.parse('build/pytest.xml').getroot().find('testsuite').get('tests'))"); \
 	echo "budget: unit tests: $$count tests, $$(( $$(date +%s) - start )) s"; exit $$status
 
-# the extraction tests and the device checks, both run even when the first fails
+# the extraction tests, the device checks and the device surrogate's validation, all run even when one fails
 check: venv
 	@status=0; \
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -p no:cacheprovider tests/test_extract.py || status=1; \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 and 26 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - A cap of 180 of 896 points exceeds one fifth of the grid.
      - low
      - The surrogate budget is one fifth of the full grid rounded down.
-     - not built yet (surrogates)
+     - tests/test_surrogate.py refuses an eighth device temperature of 35; the timing surrogate is not built yet
    * - 4
      - With an 8-point geometric slew index, bilinear interpolation misses the simulated delay between grid points by up to 10% in the top two slew intervals.
      - high
@@ -40,13 +40,13 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 6
      - pfet_01v8_lvt at ff 125 C has less than a decade of subthreshold current above VGS = 0, so no slope window exists.
      - high
-     - The gate sweep starts in reverse bias (-0.5 V, -1.0 V for the 5 V device), and I_leak is the fit evaluated at VGS = 0.
+     - The gate sweep starts in reverse bias, now at -1.0 V for every device (finding 25), and I_leak is the fit evaluated at VGS = 0.
      - ``umfit extract`` in CI accepts every fit at all five corners and -40, 27 and 125 C; tests/test_extract.py
    * - 7
      - A device surrogate miss listed as pending ends in SIGNOFF OPEN, so the nfet_01v8 for nfet_01v8_lvt fault is never caught.
      - high
      - A device surrogate miss fails CI. Only cells, arcs and corners of the written library are left out and listed.
-     - not built yet (device surrogate)
+     - the lvt_substitution fault entry, caught by VTH out of 5 mV at the seven validation temperatures
    * - 8
      - write_path_spice stops on the kit's netlist (error 1605), and its deck has no corner and fails at 125 C on 1e-4 ohm links.
      - high
@@ -91,12 +91,12 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - The predicted ID tables are never compared with ngspice, so a table wrong in order or scale passes every check.
      - medium
      - At the seven unseen temperatures the predicted ID-VG and ID-VD tables are compared point by point with ngspice, 5% above threshold and 5% or 5 pA below.
-     - not built yet (device surrogate); pending row project:id-tables
+     - ``umfit check``: every point with VD > 0 of the three ID tables at -33, -7, 18, 47, 73, 98 and 117 C for every device, geometry and corner (doc/surrogate.rst)
    * - 17
      - A device surrogate fitted over Celsius on principal components of log10 ID missed the 5% or 5 pA bound on every unseen ID table of four short devices at tt (pfet_01v8_hvt by 5.6 times at 73 C). Subthreshold current is exponential in 1/T, the default gmin adds a 1.8 pA floor at VD = 1.8 V, and a reconstruction test of k tables with k components cannot fail.
      - high
      - Sweeps run at gmin 1e-17 S, the surrogate fits log10 ID against 1000/T, and its stopping rule judges each new temperature by its measured error before it joins the training set.
-     - not built yet (device surrogate); pending rows project:device-surrogate and project:id-tables
+     - the ID-table validation of ``umfit check`` at the seven unseen temperatures; tests/test_surrogate.py (the stopping rule just inside and just past a third, the component count)
    * - 18
      - Rounds sized by the number of workers make the picks, and so the tables, depend on the machine, and picks go stale within a large round (1.14 times the bound with 16-point rounds, 2.24 times with 32). A stop on the predicted spread stopped with a real 1.63 times miss.
      - high
@@ -111,7 +111,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - Once Liberty is written from a stored surrogate, the kelvin fault's rebuild reuses it, no deck sees the patch, and the arcs check passes.
      - high
      - A surrogate records the keys of its training decks and is refitted when any deck text changes.
-     - not built yet (timing surrogate); the kelvin fault entry
+     - the device surrogate stores its training decks' keys and ``umfit check`` refuses a stale one (tests/test_cli.py); the timing surrogate is not built yet; the kelvin fault entry
    * - 21
      - A leakage run at the default gmin reports gmin current (inv_1 with A = 0 draws 1.92 pA at 25 C against 0.125 pA at gmin 1e-15 S), and signoff's factor of 1.35 accepts either.
      - high
@@ -132,3 +132,13 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - low
      - The 5 V device has a gate and a drain source of its own in the same deck and sweeps after the 1.8 V devices, with its own 5 mV and 10 mV steps. The PMOS still take inverting VCVS copies of the shared 1.8 V sources.
      - tests/test_devices.py
+   * - 25
+     - The gate sweep of the 1.8 V devices started at -0.5 V. At hot temperatures the steepest subthreshold window of the leaky PMOS began at the first sweep point, so n and I_leak were fitted on a clipped window and bent with temperature: pfet_01v8_lvt 1/0.35 from 40 C at fs and from 60 C at ff, pfet_01v8 1/0.15 from 110 C at ff, whose n rose from 1.833 at 110 C to 1.858 at 125 C. The device surrogate missed that I_leak by 1.21 times the bound at 117 C.
+     - medium
+     - Every device sweeps its gate from -1.0 V. The deepest window then starts at -0.78 V (pfet_01v8_lvt 1/0.35 at fs 125 C), and a window that starts at the first sweep point is rejected.
+     - tests/test_extract.py (a window at the sweep start and one a step in); ``umfit extract`` accepts every fit of the three sweep temperatures
+   * - 26
+     - Short PMOS at VD = VDD show two nearly equal peaks of subthreshold slope, one just above the off-state floor and one below strong inversion. Taking the steeper alone moved the window of pfet_01v8 1/0.15 at ff from -0.085 V at -35 C to 0.41 V at -40 C, where the two slopes differ by 2%, and I_leak fell 2.7 times (5.7e-11 A to 2.1e-11 A). No fit over temperature follows such a step, and the device surrogate missed I_leak at -33 C by 2.7 times the bound.
+     - high
+     - Each local peak of the window slope along VG is a candidate, and of those within 5% of the steepest the one nearest VGS = 0 is taken, since I_leak is the line at VGS = 0. Over the 35 grid temperatures no window then moves by more than 0.1 V between neighbouring temperatures at any corner.
+     - tests/test_extract.py (the nearer window in both orders, just inside and just past 5%); the device surrogate's validation

@@ -20,31 +20,31 @@ Sweeps
      - 5/1
      - 1.8
      - 0.05
-     - -0.5 to 1.8
+     - -1.0 to 1.8
    * - sky130_fd_pr__nfet_01v8_lvt
      - 0.65/0.15
      - 5/1
      - 1.8
      - 0.05
-     - -0.5 to 1.8
+     - -1.0 to 1.8
    * - sky130_fd_pr__pfet_01v8
      - 1/0.15
      - 5/1
      - 1.8
      - 0.05
-     - -0.5 to 1.8
+     - -1.0 to 1.8
    * - sky130_fd_pr__pfet_01v8_hvt
      - 1/0.15
      - 5/1
      - 1.8
      - 0.05
-     - -0.5 to 1.8
+     - -1.0 to 1.8
    * - sky130_fd_pr__pfet_01v8_lvt
      - 1/0.35
      - 5/1
      - 1.8
      - 0.05
-     - -0.5 to 1.8
+     - -1.0 to 1.8
    * - sky130_fd_pr__nfet_g5v0d10v5
      - 0.75/0.5
      - 5/1
@@ -54,7 +54,7 @@ Sweeps
 
 The short geometries of nfet_01v8 and pfet_01v8_hvt are those of the cells' transistors, and pfet_01v8_lvt has no model below L = 0.35 um. PMOS biases and currents are given as magnitudes.
 
-Each process corner (tt, ff, ss, sf, fs) has two decks (``umfit/decks/devices.sp``), one for the six short devices and one for the six long ones, so that a geometry without a model fails its own deck and no other. A deck loads ``libs.tech/combined/sky130.lib.spice`` once and loops over temperature with ``option temp`` and over bias with ``alter``. The 1.8 V devices share one gate and one drain source, the PMOS through inverting VCVS copies, and each device has its own zero-volt ammeter in its drain. The 5 V device has a gate and a drain source of its own in the same deck (design review, finding 24). At each temperature the deck sweeps ID-VG at the linear VD and at VD = VDD in 5 mV steps, and ID-VD in 10 mV steps at five gate voltages from 0.3 VDD to VDD. The gate starts in reverse bias, so that a decade of subthreshold current lies below VTH even at 125 C (finding 6).
+Each process corner (tt, ff, ss, sf, fs) has two decks (``umfit/decks/devices.sp``), one for the six short devices and one for the six long ones, so that a geometry without a model fails its own deck and no other. A deck loads ``libs.tech/combined/sky130.lib.spice`` once and loops over temperature with ``option temp`` and over bias with ``alter``. The 1.8 V devices share one gate and one drain source, the PMOS through inverting VCVS copies, and each device has its own zero-volt ammeter in its drain. The 5 V device has a gate and a drain source of its own in the same deck (design review, finding 24). At each temperature the deck sweeps ID-VG at the linear VD and at VD = VDD in 5 mV steps, and ID-VD in 10 mV steps at five gate voltages from 0.3 VDD to VDD. The gate starts at -1.0 V, in reverse bias, so that a decade of subthreshold current lies below VTH even at 125 C (findings 6 and 25).
 
 The decks set gmin to 1e-17 S and abstol to 1e-18 A. At ngspice's default gmin of 1e-12 S each junction carries 1.8 pA at 1.8 V, far above the off current of the long devices at -40 C, and with the default abstol of 1e-12 A the current of nfet_01v8 5/1 at -40 C and 0.24 V came out 1.4% low (4.92 pA against 4.99 pA).
 
@@ -77,7 +77,7 @@ Extraction
      - peak not at a sweep end
    * - n
      - S / (ln 10 kT/q), with S the inverse slope of log10 ID against VG at VD = VDD over the steepest window below VTH in which ID rises one decade
-     - R^2 >= 0.999, 1 <= n <= 3, such a window exists
+     - R^2 >= 0.999, 1 <= n <= 3, such a window exists and does not start at the first sweep point
    * - I_leak
      - the subthreshold line at VGS = 0, VD = VDD, written beside the simulated ID at VGS = 0
      - its line accepted
@@ -91,7 +91,7 @@ Extraction
      - activation energy from ln I_leak against 1/kT
      - every temperature accepted
 
-Each window of the slope fit starts at a sweep point and ends at the first point one decade above it. The steepest fitted slope wins. Two peaks of gm, or two windows, whose values differ by less than one part in 1e9 count as equal, and the first along VG is taken, because rounding in the derivative and the fit would otherwise decide.
+Each window of the slope fit starts at a sweep point and ends at the first point one decade above it. The fitted slopes of successive windows rise and fall along VG, and each local peak is a candidate. Of the peaks within 5% of the steepest, the one nearest VGS = 0 is taken, because I_leak is that line evaluated at VGS = 0 (finding 26). The short PMOS at VD = VDD show two such peaks, one just above the off-state floor and one below strong inversion, and taking the steeper alone made I_leak of pfet_01v8 1/0.15 at ff jump 2.7 times between -40 C and -35 C. A window that starts at the first sweep point is rejected, since a steeper one may lie below the sweep. Two peaks of gm, or two windows, whose values differ by less than one part in 1e9 count as equal, and the first along VG is taken, because rounding in the derivative and the fit would otherwise decide.
 
 ``umfit extract`` writes every accepted value to ``build/params.csv``, one row per device, geometry, corner and temperature with the temperature coefficients repeated on each row, and leaves a rejected field empty. It ends with a table of every fit that was not accepted (device, geometry, corner, temperature, parameter, reason) and exits with status 1 when that table has a row. ``build/plots/idvg_DEVICE_CORNER.png`` shows the ID-VG curves on a log scale with VTH and the fitted decade marked, and ``build/plots/arrhenius_DEVICE_CORNER.png`` shows I_leak, the simulated ID at VGS = 0 and n against 1000/T.
 

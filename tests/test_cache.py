@@ -72,8 +72,9 @@ def test_same_deck_hits(tmp_path, monkeypatch, model):
     first = run(cache, tmp_path, model, measure)
     second = run(cache, tmp_path, model, measure)
 
-    assert first == ({"value": 1.0}, True)
-    assert second == ({"value": 1.0}, False)
+    assert first[:2] == ({"value": 1.0}, True)
+    assert second[:2] == ({"value": 1.0}, False)
+    assert second.cpu_seconds == first.cpu_seconds
     assert measure.calls == 1
     assert calls.read_text().split() == ["run"]
 

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from umfit import cli, devices
+from umfit import cli, devices, surrogate
+from umfit.kit import Kit
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -121,3 +122,38 @@ def test_extract_lists_every_fit_not_accepted_and_fails(tmp_path):
     assert lines[header + 2].endswith("peak of gm at the sweep end (VG = 1.800 V)")
     assert lines[-1] == "FAIL: 180 fits not accepted over 36 curve sets"
     assert (tmp_path / "params.csv").is_file()
+
+
+# device surrogate check
+
+class StoredFit:
+    def __init__(self, process, geometry, key):
+        self.process, self.geometry = process, geometry
+        self.label = f"{process} {geometry}"
+        self.decks = [(devices.TEMPERATURES, key)]
+
+
+def test_surrogate_check_without_a_stored_surrogate_fails(tmp_path):
+    with pytest.raises(surrogate.SurrogateError, match="missing"):
+        cli.check_surrogate(tmp_path / "runs", 1, tmp_path / "surrogate")
+
+
+@pytest.mark.parametrize("stale", [True, False])
+def test_surrogate_trained_on_changed_decks_is_refused_unjudged(monkeypatch, tmp_path, capsys, stale):
+    kit = Kit()
+
+    def stored(folder, process, geometry, names):
+        _, key = surrogate.deck_of(kit, process, geometry, devices.TEMPERATURES)
+        return StoredFit(process, geometry, "0" * 64 if stale and (process, geometry) == ("ff", "long") else key)
+
+    def validated(plan, fits):
+        raise AssertionError("validation ran")
+
+    monkeypatch.setattr(surrogate, "load", stored)
+    monkeypatch.setattr(surrogate, "validate", validated)
+    if stale:
+        assert cli.check_surrogate(tmp_path / "runs", 1, tmp_path / "surrogate") == 1
+        assert "FAIL: device surrogate of ff long was trained on decks that have changed" in capsys.readouterr().out
+    else:
+        with pytest.raises(AssertionError, match="validation ran"):
+            cli.check_surrogate(tmp_path / "runs", 1, tmp_path / "surrogate")

@@ -21,13 +21,13 @@ def deck(geometry="short", temperatures=devices.TEMPERATURES):
 
 def test_gate_sweep_of_the_core_devices():
     gate = devices.gate_voltages(devices.device("nfet_01v8"))
-    assert gate[0] == -0.5 and gate[-1] == 1.8
-    assert gate.size == 461
+    assert gate[0] == -1.0 and gate[-1] == 1.8
+    assert gate.size == 561
     assert np.allclose(np.diff(gate), 0.005)
     assert np.any(gate == 0.0)
 
 
-def test_gate_sweep_of_the_5v_device_starts_deeper():
+def test_gate_sweep_of_the_5v_device():
     gate = devices.gate_voltages(devices.device("nfet_g5v0d10v5"))
     assert gate[0] == -1.0 and gate[-1] == 5.0
     assert gate.size == 1201
@@ -82,7 +82,7 @@ def test_sweeps_at_low_gmin_and_every_temperature_in_one_session():
     assert ".options gmin=1e-17" in text
     assert text.count(".lib ") == 1
     assert re.findall(r"^option temp=(\S+)$", text, re.M) == ["-40.0", "27.0", "125.0"]
-    assert "dc vgate_v1p8 -0.5 1.8 0.005" in text
+    assert "dc vgate_v1p8 -1.0 1.8 0.005" in text
     assert "dc vgate_v5 -1.0 5.0 0.005" in text
     assert "alter vdrain_v5 = 0.1" in text and "alter vdrain_v1p8 = 0.05" in text
     assert text.count("dc vdrain_v1p8 0 1.8 0.01") == 3 * devices.OUTPUT_CURVES

@@ -173,7 +173,7 @@ def bending_then_rising(gate=GATE):
     return 2.3e-9 * np.exp(gate / 0.137)
 
 
-@pytest.mark.parametrize("curve, where", [(rising_then_bending, "-0.500"), (bending_then_rising, "1.800")])
+@pytest.mark.parametrize("curve, where", [(rising_then_bending, "-1.000"), (bending_then_rising, "1.800")])
 @pytest.mark.parametrize("parameter, fit", [
     ("gm_max", lambda current: extract.gm_max(GATE, current)),
     ("vth", lambda current: extract.threshold(GATE, current, VD)),
@@ -271,6 +271,22 @@ def test_rise_just_over_a_decade_below_vth_is_accepted():
     assert fit.swing == pytest.approx(1 / slope, rel=1e-9)
 
 
+@pytest.mark.parametrize("start, accepted", [(GATE[0], False), (GATE[1], True)])
+def test_window_at_the_sweep_start_is_rejected(start, accepted):
+    # 8 decades per volt from start for one decade, then 2 decades per volt
+    knots = [(GATE[0], -12.0), (start, -12.0), (start + 0.125, -11.0), (GATE[-1], -11.0 + 2 * (GATE[-1] - start - 0.125))]
+    current = decades(knots)
+
+    if accepted:
+        fit = extract.subthreshold(GATE, current, 0.8, ROOM)
+        assert GATE[fit.line.start] == start
+        return
+    with pytest.raises(FitError) as caught:
+        extract.subthreshold(GATE, current, 0.8, ROOM)
+    assert caught.value.parameter == "n"
+    assert "sweep start" in caught.value.reason
+
+
 @pytest.mark.parametrize("n", [0.996, 3.004])
 def test_slope_factor_just_outside_its_range_is_rejected(n):
     with pytest.raises(FitError) as caught:
@@ -309,15 +325,48 @@ def test_steepest_window_wins_in_either_order(steep_first):
     assert low <= GATE[fit.line.start] and GATE[fit.line.stop - 1] <= high
 
 
-def test_equal_windows_pick_the_first():
-    # 16 decades per volt from -0.3125 V to -0.125 V and again from 0.0625 V to 0.25 V
-    knots = [(-0.3125, -13.5), (-0.125, -10.5), (0.0625, -9.75), (0.25, -6.75), (1.75, -3.75)]
+def test_equal_windows_pick_the_one_nearer_zero():
+    # 16 decades per volt from -0.3125 V to -0.125 V and again from 0.1015625 V to 0.2890625 V
+    knots = [(-0.3125, -13.5), (-0.125, -10.5), (0.1015625, -9.75), (0.2890625, -6.75), (1.75, -3.75)]
 
     fit = extract.subthreshold(BINARY_GATE, decades(knots, BINARY_GATE), 0.375, ROOM)
 
     assert fit.n == pytest.approx(1 / (16 * swing_of(1.0, ROOM)), rel=1e-9)
-    assert BINARY_GATE[fit.line.stop - 1] <= -0.125
-    assert fit.leak == pytest.approx(10 ** -8.5, rel=1e-6)
+    assert BINARY_GATE[fit.line.start] == 0.1015625
+    assert fit.leak == pytest.approx(10 ** (-9.75 - 16 * 0.1015625), rel=1e-6)
+
+
+def two_runs(near, far, near_first):
+    """log10 ID with a run at near decades per volt around VGS = 0 and one at far decades per volt 0.45 V off it"""
+    if near_first:
+        knots = [(-0.5, -12.0), (0.0, -12.0), (0.3, -12.0 + 0.3 * near), (0.45, -12.0 + 0.3 * near + 0.3),
+                 (0.75, -12.0 + 0.3 * near + 0.3 + 0.3 * far), (1.8, -12.0 + 0.3 * near + 0.3 + 0.3 * far + 1.05)]
+        return decades(knots), (0.0, 0.3)
+    knots = [(-0.5, -12.0), (-0.2, -12.0 + 0.3 * far), (-0.05, -12.0 + 0.3 * far + 0.3),
+             (0.25, -12.0 + 0.3 * far + 0.3 + 0.3 * near), (1.8, -12.0 + 0.3 * far + 0.3 + 0.3 * near + 1.55)]
+    return decades(knots), (-0.05, 0.25)
+
+
+@pytest.mark.parametrize("near_first", [True, False])
+@pytest.mark.parametrize("share", [0.0, 0.049])
+def test_window_nearest_zero_wins_within_five_percent(near_first, share):
+    current, (low, high) = two_runs(6.0, 6.0 / (1 - share), near_first)
+
+    fit = extract.subthreshold(GATE, current, 0.8, ROOM)
+
+    assert fit.n == pytest.approx(1 / (6.0 * swing_of(1.0, ROOM)), rel=1e-6)
+    assert low - 1e-9 <= GATE[fit.line.start] and GATE[fit.line.stop - 1] <= high + 1e-9
+
+
+@pytest.mark.parametrize("near_first", [True, False])
+def test_steeper_window_wins_just_past_five_percent(near_first):
+    far = 6.0 / 0.949
+    current, (low, high) = two_runs(6.0, far, near_first)
+
+    fit = extract.subthreshold(GATE, current, 0.8, ROOM)
+
+    assert fit.n == pytest.approx(1 / (far * swing_of(1.0, ROOM)), rel=1e-6)
+    assert not (low - 1e-9 <= GATE[fit.line.start] and GATE[fit.line.stop - 1] <= high + 1e-9)
 
 
 @pytest.mark.parametrize("high_first", [True, False])

@@ -33,7 +33,7 @@ def read_output(folder):
 
 
 def cached_run(text, folder, cache_folder):
-    result, _ = Cache(cache_folder).run(text, folder, [], ["out.txt"], read_output)
+    result, *_ = Cache(cache_folder).run(text, folder, [], ["out.txt"], read_output)
     return result["v"]
 
 

@@ -1,10 +1,21 @@
 import hashlib
 import json
 import os
+import resource
 import tempfile
 from pathlib import Path
+from typing import NamedTuple
 
-from .spice import ngspice_version, run_deck
+from .spice import SimulationError, ngspice_version, run_deck
+
+# entries hold the result and the CPU time of the run that made it
+FORMAT = "umfit cache 2"
+
+
+class Run(NamedTuple):
+    result: object
+    ran: bool
+    cpu_seconds: float
 
 
 def cache_folder():
@@ -13,6 +24,7 @@ def cache_folder():
 
 def deck_key(text, model_files, version=None):
     digest = hashlib.sha256()
+    digest.update(FORMAT.encode() + b"\0")
     digest.update(text.encode())
     digest.update(b"\0" + (version or ngspice_version()).encode())
     for path in model_files:
@@ -54,15 +66,23 @@ class Cache:
             raise
 
     def run(self, text, folder, model_files, outputs, measure):
-        """(result of measure(folder), whether ngspice ran) for a deck, from the cache or a fresh run.
+        """Run of a deck from the cache or from ngspice: measure(folder), whether it ran, and its CPU seconds.
 
-        A run or measurement that fails raises SimulationError and leaves no entry.
+        A cached entry gives the CPU seconds of the run that made it. A run or measurement that fails raises
+        SimulationError and leaves no entry.
         """
         key = deck_key(text, model_files)
-        result = self.get(key)
-        if result is not None:
-            return result, False
+        entry = self.get(key)
+        if entry is not None:
+            if not isinstance(entry, dict) or sorted(entry) != ["cpu_seconds", "result"]:
+                raise SimulationError(self.path(key), "cache entry is not a result with its CPU seconds")
+            return Run(entry["result"], False, entry["cpu_seconds"])
+
+        # a pool worker runs one deck at a time, so its children's time is this run's
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         run_deck(text, folder, outputs)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         result = measure(Path(folder))
-        self.put(key, result)
-        return result, True
+        self.put(key, {"result": result, "cpu_seconds": cpu_seconds})
+        return Run(result, True, cpu_seconds)

@@ -170,7 +170,7 @@ def _measure_printed(names, temperatures, folder):
 
 
 def _run_printed(text, folder, model_files, names, temperatures, cache_folder):
-    result, _ = Cache(cache_folder).run(
+    result, *_ = Cache(cache_folder).run(
         text, folder, model_files, [], functools.partial(_measure_printed, names, tuple(temperatures)))
     return result
 

@@ -1,11 +1,13 @@
 import argparse
 import json
 import sys
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import nullcontext
 from pathlib import Path
 
-from . import checks, devices, extract, liberty, plots, report, timing
+from . import checks, devices, extract, liberty, plots, report, surrogate, timing
 from .cache import Cache
 from .kit import PROCESSES, Corner, Kit, KitError, check_process, check_temperature, parse_corner
 from .spice import SimulationError
@@ -110,6 +112,8 @@ def command_run(arguments):
 
     check_status, check_keys = check_devices(arguments.runs, arguments.workers, arguments.pending,
                                              extractions=extractions)
+    fit_surrogate(arguments.runs, arguments.workers, arguments.surrogate, arguments.plots)
+    check_status = check_surrogate(arguments.runs, arguments.workers, arguments.surrogate) or check_status
     if problems or check_status:
         print("FAIL: default job done with failures above")
         return 1
@@ -220,6 +224,125 @@ def check_devices(runs, workers, pending, tables=None, extractions=None):
     return (1 if failed else 0), open_keys
 
 
+# device surrogate
+
+SURROGATE = "build/surrogate/devices"
+
+
+def fit_surrogate(runs, workers, folder, plot_folder=None, tables=None, full_grid=False):
+    """Trains, stores and validates the device surrogate; the gate itself is umfit check."""
+    kit = Kit()
+    started = time.monotonic()
+    # the full-grid comparison runs both sides afresh, so that their CPU seconds come from this run
+    fresh = tempfile.TemporaryDirectory(prefix="cache-", dir=Path(runs).parent) if full_grid else nullcontext()
+    with fresh as fresh_folder:
+        cache = Cache(fresh_folder) if full_grid else Cache()
+        plan = devices.SweepPlan(kit, Path(runs), cache, workers=workers)
+        fits = surrogate.fit_devices(plan)
+        fit_seconds = time.monotonic() - started
+        for fit in fits:
+            surrogate.save(folder, fit)
+            last = fit.rounds[-1] if fit.rounds else None
+            print(f"{fit.label}: {len(fit.temperatures)} temperatures ({', '.join(f'{value:g}' for value in fit.temperatures)}"
+                  f" C), stopped {'within a third of every bound' if fit.stopped == 'converged' else 'at the budget'}"
+                  + (f", last new temperature {last.measured:.2f} of the bound ({last.worst} at {last.temperature:g} C)"
+                     if last else ""), flush=True)
+        print(f"wrote {len(fits)} corner and geometry surrogates under {folder}")
+        spent = sorted({len(fit.temperatures) for fit in fits})
+        spent = f"{spent[0]}" if len(spent) == 1 else f"{spent[0]} to {spent[-1]}"
+        round_decks = sum(len(fit.decks) - 1 for fit in fits)
+        budget("device surrogate",
+               f"{len(fits)} start decks ({len(surrogate.START)} temperatures) and {round_decks} round decks, "
+               f"{spent} of {len(surrogate.GRID)} temperatures a corner and geometry (limit {surrogate.BUDGET}), "
+               f"{plan.runs_made} decks run, {plan.cpu_seconds:.0f} ngspice CPU s over its decks (a cached deck as "
+               f"first run)", fit_seconds)
+        if full_grid:
+            compare_full_grid(kit, runs, workers, cache, fits, plan)
+
+    started = time.monotonic()
+    check_plan = devices.SweepPlan(kit, Path(runs), Cache(), workers=workers)
+    results, _ = surrogate.validate(check_plan, fits)
+    surrogate.write_validation(Path(folder) / "validation.csv", results)
+    print(f"wrote {Path(folder) / 'validation.csv'}")
+    if plot_folder:
+        written = plots.write_surrogate_plots(plot_folder, fits, results, [entry.name for entry in devices.DEVICES])
+        print(f"wrote {len(written)} plots under {plot_folder}")
+    if tables:
+        Path(tables).write_text(report.surrogate_tables(fits, results))
+        print(f"wrote {tables}")
+    summarize_validation(results)
+    budget("device surrogate validation",
+           f"{check_plan.decks} decks at {len(surrogate.VALIDATION)} temperatures ({check_plan.runs_made} run, "
+           f"{check_plan.cpu_seconds:.0f} ngspice CPU s), {len(results)} figures and tables",
+           time.monotonic() - started)
+    return fits, results
+
+
+def compare_full_grid(kit, runs, workers, cache, fits, plan):
+    """Sweeps of every grid temperature in one deck per corner and geometry, against what the surrogate spent."""
+    started = time.monotonic()
+    grid_plan = devices.SweepPlan(kit, Path(runs), cache, workers=workers)
+    decks = [(fit.process, fit.geometry, surrogate.GRID) for fit in fits]
+    sweeps, _ = devices.run_decks(grid_plan, decks, label="full_grid")
+    results = []
+    for fit in fits:
+        unseen = [sweep for sweep in sweeps if (sweep.process, sweep.geometry) == (fit.process, fit.geometry)
+                  and sweep.temperature not in fit.temperatures]
+        results += surrogate.judge(fit, unseen)
+    spent = sum(len(fit.temperatures) for fit in fits)
+    print(f"surrogate against the {len(surrogate.GRID)}-temperature grid at the temperatures it never saw: worst "
+          f"{max(item.share for item in results):.2f} of the bound over {len(results)} figures and tables")
+    summarize_validation(results)
+    budget("device surrogate against the full grid",
+           f"surrogate {spent} temperature sweeps in {plan.decks} decks, {plan.cpu_seconds:.0f} ngspice CPU s; "
+           f"full grid {len(surrogate.GRID) * len(fits)} temperature sweeps in {grid_plan.decks} decks, "
+           f"{grid_plan.cpu_seconds:.0f} ngspice CPU s", time.monotonic() - started)
+
+
+def summarize_validation(results):
+    for figure, text in surrogate.FIGURES.items():
+        chosen = [item for item in results if item.figure == figure]
+        if not chosen:
+            raise surrogate.SurrogateError(f"no {text} judged")
+        worst = surrogate.worst(chosen)
+        print(f"surrogate {text}: {sum(item.passed for item in chosen)} of {len(chosen)} within "
+              f"{surrogate.BOUNDS[figure]}, worst {worst.share:.2f} of the bound ({worst.label} {worst.temperature:g} C)")
+
+
+def check_surrogate(runs, workers, folder):
+    """The device surrogate against direct sweeps at the validation temperatures; returns the exit status."""
+    kit = Kit()
+    started = time.monotonic()
+    names = [entry.name for entry in devices.DEVICES]
+    fits = [surrogate.load(folder, process, geometry, names) for process in PROCESSES for geometry in devices.GEOMETRIES]
+    stale = [(fit, surrogate.stale_decks(kit, fit)) for fit in fits]
+    stale = [(fit, decks) for fit, decks in stale if decks]
+    for fit, decks in stale:
+        print(f"FAIL: device surrogate of {fit.label} was trained on decks that have changed since (at "
+              f"{'; '.join(', '.join(f'{value:g}' for value in temperatures) for temperatures in decks)} C); "
+              f"rerun umfit fit --devices")
+    if stale:
+        return 1
+
+    plan = devices.SweepPlan(kit, Path(runs), Cache(), workers=workers)
+    results, _ = surrogate.validate(plan, fits)
+    misses = surrogate.misses(results)
+    for line in misses:
+        print(f"FAIL: {line}")
+    summarize_validation(results)
+    budget("device surrogate check", f"{plan.decks} validation decks ({plan.runs_made} run), {len(results)} "
+                                     f"figures and tables", time.monotonic() - started)
+    return 1 if misses else 0
+
+
+def command_fit(arguments):
+    if not arguments.devices:
+        raise KitError("name what to fit: --devices")
+    fit_surrogate(arguments.runs, arguments.workers, arguments.surrogate, arguments.plots, arguments.tables,
+                  arguments.full_grid)
+    return 0
+
+
 def command_sweep(arguments):
     sweep(process_list(arguments.corners), temperature_list(arguments.temps), arguments.sweeps, arguments.runs,
           arguments.workers)
@@ -237,6 +360,7 @@ def command_extract(arguments):
 
 def command_check(arguments):
     status, open_keys = check_devices(arguments.runs, arguments.workers, arguments.pending, arguments.tables)
+    status = check_surrogate(arguments.runs, arguments.workers, arguments.surrogate) or status
     if status:
         print("FAIL: device checks")
     else:
@@ -313,11 +437,23 @@ def main(argv=None):
     check_command.add_argument("--pending", default="signoff/pending")
     check_command.add_argument("--tables", help="write the generated tables of the checks, e.g. "
                                                 "doc/device_checks_tables.rst")
+    check_command.add_argument("--surrogate", default=SURROGATE, help="folder of the device surrogate")
     check_command.set_defaults(function=command_check)
+
+    fit_command = commands.add_parser("fit", parents=[common], help="train a surrogate adaptively")
+    fit_command.add_argument("--devices", action="store_true", help="the device surrogate over temperature")
+    fit_command.add_argument("--surrogate", default=SURROGATE, help="folder for the device surrogate")
+    fit_command.add_argument("--plots", default="build/plots", help="folder for PNG plots ('' for none)")
+    fit_command.add_argument("--tables", help="write the generated tables of doc/surrogate.rst, e.g. "
+                                              "doc/surrogate_tables.rst")
+    fit_command.add_argument("--full-grid", action="store_true",
+                             help="also sweep all 35 grid temperatures, both sides without the cache, and compare")
+    fit_command.set_defaults(function=command_fit)
 
     run = commands.add_parser("run", parents=[common, devices_common], help="default job")
     run.add_argument("--corners", default=",".join(DEFAULT_CORNERS))
     run.add_argument("--pending", default="signoff/pending")
+    run.add_argument("--surrogate", default=SURROGATE, help="folder for the device surrogate")
     run.set_defaults(function=command_run)
 
     results = commands.add_parser("results", help="kit median and worst arcs from signoff's report.json")
@@ -330,7 +466,7 @@ def main(argv=None):
     try:
         return arguments.function(arguments)
     except (SimulationError, KitError, liberty.HeaderError, timing.CharacterizationError, report.ReportError,
-            KeyError) as error:
+            surrogate.SurrogateError, KeyError) as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 1
 

@@ -43,11 +43,11 @@ class Device:
 
 # W/L in um; pfet_01v8_lvt has no model below L = 0.35 um
 DEVICES = (
-    Device("nfet_01v8", 1, 1.8, 0.05, -0.5, (0.65, 0.15), (5.0, 1.0)),
-    Device("nfet_01v8_lvt", 1, 1.8, 0.05, -0.5, (0.65, 0.15), (5.0, 1.0)),
-    Device("pfet_01v8", -1, 1.8, 0.05, -0.5, (1.0, 0.15), (5.0, 1.0)),
-    Device("pfet_01v8_hvt", -1, 1.8, 0.05, -0.5, (1.0, 0.15), (5.0, 1.0)),
-    Device("pfet_01v8_lvt", -1, 1.8, 0.05, -0.5, (1.0, 0.35), (5.0, 1.0)),
+    Device("nfet_01v8", 1, 1.8, 0.05, -1.0, (0.65, 0.15), (5.0, 1.0)),
+    Device("nfet_01v8_lvt", 1, 1.8, 0.05, -1.0, (0.65, 0.15), (5.0, 1.0)),
+    Device("pfet_01v8", -1, 1.8, 0.05, -1.0, (1.0, 0.15), (5.0, 1.0)),
+    Device("pfet_01v8_hvt", -1, 1.8, 0.05, -1.0, (1.0, 0.15), (5.0, 1.0)),
+    Device("pfet_01v8_lvt", -1, 1.8, 0.05, -1.0, (1.0, 0.35), (5.0, 1.0)),
     Device("nfet_g5v0d10v5", 1, 5.0, 0.1, -1.0, (0.75, 0.5), (5.0, 1.0)),
 )
 
@@ -235,35 +235,41 @@ class SweepPlan:
     workers: int = 0
     decks: int = 0
     runs_made: int = 0
+    cpu_seconds: float = 0.0
 
-    def folder(self, process, geometry):
-        return Path(self.runs) / "sweeps" / f"{process}_{geometry}"
+    def folder(self, process, geometry, label="sweeps"):
+        return Path(self.runs) / label / f"{process}_{geometry}"
 
 
 def run_sweeps(plan, processes=PROCESSES, geometries=GEOMETRIES, keep_going=False):
-    """Sweeps of every device in one deck per corner and geometry, and the decks that failed.
+    """Sweeps of every device at the plan's temperatures, one deck per corner and geometry."""
+    decks = [(process, geometry, plan.temperatures) for process in processes for geometry in geometries]
+    return run_decks(plan, decks, keep_going=keep_going)
+
+
+def run_decks(plan, decks, label="sweeps", keep_going=False):
+    """Sweeps of every device for each (process, geometry, temperatures) deck, and the decks that failed.
 
     Without keep_going the first list is all there is, since any failed deck raises. The plan counts the
-    decks that ngspice ran.
+    decks, those that ngspice ran, and the CPU seconds of their runs.
     """
-    decks = [(process, geometry) for process in processes for geometry in geometries]
     tasks, names = [], []
-    for process, geometry in decks:
-        folder = plan.folder(process, geometry)
-        tasks.append((sweep_deck(plan.kit, process, geometry, plan.temperatures), folder,
-                      plan.kit.model_files(process), tuple(plan.temperatures), plan.cache.folder))
+    for process, geometry, temperatures in decks:
+        folder = plan.folder(process, geometry, label)
+        tasks.append((sweep_deck(plan.kit, process, geometry, temperatures), folder,
+                      plan.kit.model_files(process), tuple(temperatures), plan.cache.folder))
         names.append(deck_path(folder))
-    results = run_tasks(_run_sweep, tasks, plan.workers, "sweeps", names, keep_going=keep_going)
+    results = run_tasks(_run_sweep, tasks, plan.workers, label, names, keep_going=keep_going)
 
     sweeps, failures = [], []
     plan.decks += len(decks)
-    for (process, geometry), outcome in zip(decks, results):
+    for (process, geometry, temperatures), outcome in zip(decks, results):
         if isinstance(outcome, SimulationError):
             failures.append((process, geometry, outcome))
             continue
-        result, ran = outcome
-        plan.runs_made += ran
-        sweeps += sweeps_from_result(result, process, geometry, plan.temperatures)
+        plan.runs_made += outcome.ran
+        plan.cpu_seconds += outcome.cpu_seconds
+        sweeps += sweeps_from_result(outcome.result, process, geometry, temperatures)
     return sweeps, failures
 
 

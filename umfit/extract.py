@@ -16,6 +16,8 @@ SLOPE_R2 = 0.999
 SLOPE_RANGE = (1.0, 3.0)
 DECADE = 1.0
 
+WINDOW_SHARE = 0.05
+
 # relative difference below which two candidates count as equal; rounding in np.gradient and np.polyfit
 # otherwise picks the later of two equal peaks or windows
 TIE = 1e-9
@@ -146,7 +148,15 @@ def steepest_window(gate, current, limit):
                 break
     if not candidates:
         return None
-    return candidates[first_of_largest([line.slope for line in candidates])]
+    slopes = [line.slope for line in candidates]
+    steepest = max(slopes)
+    level = TIE * abs(steepest)
+    peaks = [line for index, line in enumerate(candidates)
+             if (index == 0 or slopes[index] >= slopes[index - 1] - level)
+             and (index == len(candidates) - 1 or slopes[index] >= slopes[index + 1] - level)
+             and line.slope >= (1 - WINDOW_SHARE) * steepest - level]
+    distances = [max(gate[line.start], -gate[line.stop - 1], 0.0) for line in peaks]
+    return peaks[first_of_largest([-distance for distance in distances])]
 
 
 def subthreshold(gate, current, vth, temperature):
@@ -154,6 +164,8 @@ def subthreshold(gate, current, vth, temperature):
     line = steepest_window(gate, current, vth)
     if line is None:
         raise FitError("n", "no window of one decade below VTH")
+    if line.start == 0:
+        raise FitError("n", f"window starts at the sweep start ({gate[0]:g} V), so a steeper one may lie below it")
     if line.slope <= 0:
         raise FitError("n", "current falls across the window")
     if line.r2 < SLOPE_R2:

@@ -89,3 +89,52 @@ def write_plots(folder, extractions):
             draw(path, items)
             written.append(path)
     return written
+
+
+CORNER_COLOURS = {"tt": "tab:green", "ff": "tab:blue", "ss": "tab:red", "sf": "tab:purple", "fs": "tab:orange"}
+
+
+def surrogate_plot(path, name, fits, checks, temperatures):
+    """VTH, n and I_leak of one device against temperature: the surrogate as lines, training points as
+    circles and the simulated validation points as crosses."""
+    figures = (("vth", "VTH (V)", False), ("n", "slope factor n", False), ("i_leak", "I_leak at VGS = 0 (A)", True))
+    geometries = sorted({fit.geometry for fit in fits}, key=lambda value: value != "short")
+    figure, axes = plt.subplots(len(geometries), 3, figsize=(13, 3.6 * len(geometries)), squeeze=False)
+    for row, geometry in zip(axes, geometries):
+        for fit in (item for item in fits if item.geometry == geometry):
+            model, colour = fit.models[name], CORNER_COLOURS.get(fit.process, "tab:gray")
+            predicted = [model.predict(value, tables=False).scalars for value in temperatures]
+            trained = sorted(fit.samples[name], key=lambda item: item.temperature)
+            judged = sorted((item for item in checks if (item.device, item.geometry, item.process)
+                             == (name, geometry, fit.process)), key=lambda item: item.temperature)
+            for axis, (figure_name, label, logarithmic) in zip(row, figures):
+                plot = axis.semilogy if logarithmic else axis.plot
+                plot(temperatures, [values[figure_name] for values in predicted], "-", color=colour, linewidth=1,
+                     label=fit.process)
+                plot([item.temperature for item in trained], [item.scalars[figure_name] for item in trained], "o",
+                     color=colour, markersize=4)
+                chosen = [item for item in judged if item.figure == figure_name]
+                plot([item.temperature for item in chosen], [item.simulated for item in chosen], "x", color=colour,
+                     markersize=6)
+                axis.set_ylabel(label)
+        for axis in row:
+            axis.set_xlabel("temperature (C)")
+            axis.grid(True, which="both", alpha=0.3)
+        row[0].set_title(f"{geometry}: lines surrogate, circles trained, crosses validation", fontsize=9, loc="left")
+    axes[0][2].legend(fontsize=7)
+    figure.suptitle(f"sky130_fd_pr__{name}")
+    figure.subplots_adjust(left=0.07, right=0.98, bottom=0.08, top=0.9, wspace=0.3, hspace=0.35)
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def write_surrogate_plots(folder, fits, checks, names):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    temperatures = np.arange(-40.0, 125.5, 1.0)
+    written = []
+    for name in names:
+        path = folder / f"surrogate_{name}.png"
+        surrogate_plot(path, name, fits, checks, temperatures)
+        written.append(path)
+    return written

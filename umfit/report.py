@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import checks, devices, extract, spice
+from .surrogate import BOUNDS, BUDGET, FIGURES, GRID
 
 REPORT = Path("build/signoff/umfit/report.json")
 ARC_PERCENT = 5.0
@@ -171,4 +172,34 @@ def check_tables(comparisons):
                      f"{100 * (worst.value / worst.reference - 1):+.3f}%", f"{worst.share:.3f}"])
     lines += list_table(["device", "worst point", "sweep (uA)", "DC deck (uA)", "difference", "share of bound"],
                         rows, intro=heading("I_on against the DC deck"))
+    return page(lines)
+
+
+# generated tables of doc/surrogate.rst
+
+def surrogate_tables(fits, checks):
+    """Generated part of doc/surrogate.rst: training temperatures of each deck and the worst validation errors."""
+    lines = generated("umfit fit --devices --tables", "rerun it to renew it")
+    rows = []
+    for fit in fits:
+        last = fit.rounds[-1] if fit.rounds else None
+        rows.append([f"{fit.process} {fit.geometry}", ", ".join(f"{value:g}" for value in fit.temperatures),
+                     f"{len(fit.temperatures)} of {len(GRID)}",
+                     "within a third" if fit.stopped == "converged" else f"budget of {BUDGET}",
+                     "" if last is None else f"{last.measured:.2f} ({last.worst} at {last.temperature:g} C)"])
+    lines += list_table(["corner and geometry", "training temperatures (C)", "spent", "stopped at",
+                         "last new temperature, share of bound"], rows, intro=heading("Training"))
+
+    figures = list(FIGURES)
+    rows = []
+    for entry in devices.DEVICES:
+        row = [entry.name]
+        for figure in figures:
+            chosen = [item for item in checks if item.device == entry.name and item.figure == figure]
+            if not chosen:
+                raise ReportError(f"no validation of {FIGURES[figure]} for {entry.name}")
+            row.append(f"{max(item.share for item in chosen):.2f}")
+        rows.append(row)
+    header = ["device"] + [f"{FIGURES[figure]} ({BOUNDS[figure]})" for figure in figures]
+    lines += list_table(header, rows, intro=heading("Worst validation error, as a share of its bound"))
     return page(lines)

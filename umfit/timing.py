@@ -303,7 +303,7 @@ def _measure_folder(points, vdd, thresholds, output_rises_first, folder):
 
 
 def _run_deck(text, folder, model_files, points, vdd, thresholds, output_rises_first, cache_folder):
-    result, ran = Cache(cache_folder).run(
+    result, ran, _ = Cache(cache_folder).run(
         text, folder, model_files, [f"{name}.txt" for name, _, _ in points],
         functools.partial(_measure_folder, points, vdd, thresholds, output_rises_first),
     )

@@ -1,10 +1,10 @@
 # umfit
 
-umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact parameters, and it characterises the ring-oscillator stages of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the sky130A PDK under `$PDK_ROOT`, which must be set, with the kit's plain cell netlists and `libs.tech/combined/sky130.lib.spice`. Surrogates, stage chains and the inversion of ring frequencies follow in later work. What is not built yet is listed in signoff/pending.
+umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact parameters, and it characterises the ring-oscillator stages of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the sky130A PDK under `$PDK_ROOT`, which must be set, with the kit's plain cell netlists and `libs.tech/combined/sky130.lib.spice`. A Gaussian-process surrogate predicts the device parameters and ID tables at any temperature from -40 C to 125 C. The timing surrogate, stage chains and the inversion of ring frequencies follow in later work. What is not built yet is listed in signoff/pending.
 
 ## Fresh machine
 
-    make run     # creates .venv, installs umfit, sweeps and extracts the devices, writes build/lib/umfit__tt_025C_1v80.lib, runs the device checks
+    make run     # creates .venv, installs umfit, sweeps and extracts the devices, writes build/lib/umfit__tt_025C_1v80.lib, runs the device checks, fits and checks the device surrogate
     make test    # the same set-up, then the unit tests, the default job, signoff and the results
 
 `make test` is what CI runs (`.ci/run`). It prints a `budget:` line with the count and time of each part, and ends with the pending list.
@@ -16,7 +16,7 @@ umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact para
 | ngspice 45 | every simulation, one thread a run |
 | OpenSTA (`sta`), Yosys | read the written Liberty (through signoff) |
 | signoff | the project's sign-off, configured in signoff/umfit.toml |
-| Python 3.10 or later | numpy, jinja2, liberty-parser, tqdm, matplotlib and pytest from PyPI, in .venv |
+| Python 3.10 or later | numpy, jinja2, liberty-parser, tqdm, matplotlib, scikit-learn, threadpoolctl and pytest from PyPI, in .venv |
 
 signoff is installed on the machine and is a tool the project needs. `make test` runs `signoff run signoff/umfit.toml` whole on what it has just built and fails when signoff fails. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists every figure not yet met and every part of the requirements not built yet.
 
@@ -26,9 +26,10 @@ signoff is installed on the machine and is a tool the project needs. `make test`
 |---|---|
 | `umfit sweep [--corners tt,ff] [--temps=-40,27,125]` | build/sweeps/CORNER.npz, ID-VG and ID-VD of the six devices at both geometries |
 | `umfit extract [--tables doc/extraction_tables.rst]` | build/params.csv and build/plots/; prints every fit not accepted and exits 1 when there is one |
-| `umfit check [--tables doc/device_checks_tables.rst]` | extracted VTH against BSIM4's vth and I_on against a DC deck, both in decks of its own |
+| `umfit check [--tables doc/device_checks_tables.rst]` | extracted VTH against BSIM4's vth and I_on against a DC deck, both in decks of its own, and the device surrogate against direct sweeps at seven temperatures it never saw |
+| `umfit fit --devices [--tables doc/surrogate_tables.rst] [--full-grid]` | build/surrogate/devices/ (one surrogate a corner and geometry, with validation.csv) and build/plots/surrogate_DEVICE.png; `--full-grid` also sweeps all 35 grid temperatures without the cache and compares the CPU time and the error |
 | `umfit liberty --corner tt --temp 25 --vdd 1.8 --cells inv_1,nand2_1` | build/lib/umfit__tt_025C_1v80.lib and a JSON summary beside it |
-| `umfit run` | the default job: sweep, extract, liberty and check, and a check that every unmet figure is listed in signoff/pending |
+| `umfit run` | the default job: sweep, extract, liberty, the device checks, the device surrogate and its check, and a check that every unmet figure is listed in signoff/pending |
 | `umfit results [--write doc/results.rst]` | the kit median and the worst re-simulated arc of each cell, from signoff's report.json |
 
 A temperature outside -40 C to 125 C, the range of the kit's models, or a supply that is not positive is refused before any run. A deck that fails is named with its run folder and point, and no library is written for a corner where a cell failed.
@@ -47,10 +48,11 @@ Inside the Makefile umfit runs as `PYTHONPATH=. .venv/bin/python -m umfit`, so a
 | umfit/devices.py | device table, bias plans, sweep decks and files |
 | umfit/extract.py | VTH, gm_max, slope factor, leakage, I_on, temperature coefficients and the acceptance rules |
 | umfit/checks.py | the device checks and their own decks |
-| umfit/plots.py | ID-VG and Arrhenius plots |
+| umfit/surrogate.py | device surrogate: Gaussian processes over 1000/T, principal components of the ID tables, adaptive training, validation |
+| umfit/plots.py | ID-VG, Arrhenius and surrogate plots |
 | umfit/timing.py | stage table, edge measurement, max_capacitance, index refinement |
 | umfit/liberty.py | header reader and Liberty writer |
 | umfit/report.py | figures read from signoff's report.json |
 | lib/ | the committed tt_025C_1v80 sample, compared with each rebuild by signoff |
-| doc/ | reference manual: device parameters, characterisation, design review, results |
+| doc/ | reference manual: device parameters, device surrogate, characterisation, design review, results |
 | tests/ | pytest; tests/cases holds inputs written for the tests, tests/faults the planted bugs |
