@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 and 26 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,8 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - high
      - Each local peak of the window slope along VG is a candidate, and of those within 5% of the steepest the one nearest VGS = 0 is taken, since I_leak is the line at VGS = 0. Over the 35 grid temperatures no window then moves by more than 0.1 V between neighbouring temperatures at any corner.
      - tests/test_extract.py (the nearer window in both orders, just inside and just past 5%); the device surrogate's validation
+   * - 27
+     - The device surrogate spends 7 of 35 temperatures for each corner and geometry, 70 temperature sweeps in 50 decks and 355 ngspice CPU s, while all 35 temperatures take 350 sweeps in 10 decks and 165 CPU s (``umfit fit --devices --full-grid`` on 2026-12-20). Each round deck loads the models, about 5 s, for one temperature that sweeps in about 0.3 s.
+     - low
+     - None in the device work. A round needs the measured error of its temperature before the next pick, so the rounds cannot share a deck, and a device deck that loops over temperature is cheap. The figure is printed by ``--full-grid`` and stated in doc/surrogate.rst. The timing surrogate, whose points cost a transient each, keeps the plan's rounds of 16 points shared by five cells.
+     - ``umfit fit --devices --full-grid`` (not in CI)

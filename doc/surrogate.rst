@@ -18,7 +18,7 @@ Model
    * - ID-VG at the linear VD, ID-VG at VDD, ID-VD at the five gate voltages
      - scores of the principal components (scikit-learn PCA) of log10 |ID| over the training temperatures, one table per point of the sweep with VD > 0
 
-Each output is least-squares terms in x, a line from three temperatures and a parabola from four, plus a Gaussian process (scikit-learn GaussianProcessRegressor) of what the terms leave. The kernel is a constant times a Matern kernel (nu = 2.5) plus a white-noise term, the outputs are normalised, and the hyperparameters are searched from random_state 0 with two restarts. The length scale is held at 1.0 or more in x, against a span of 1.78 from -40 C to 125 C, because shorter scales fitted seven points exactly and fell back to the mean between them. Subthreshold current is exponential in 1/T, so the terms carry most of log10 ID and the process only the bend. The scores of one table share one process.
+Each output is least-squares terms in x, a line from three temperatures and a parabola from four, plus a Gaussian process (scikit-learn GaussianProcessRegressor) of what the terms leave. The kernel is a constant times a Matern kernel (nu = 2.5) plus a white-noise term, the outputs are normalised, and the hyperparameters are searched from random_state 0 with two restarts. The length scale is held at 1.0 or more in x, against a span of 1.78 from -40 C to 125 C, because shorter scales fitted seven points exactly and fell back to the mean between them. Subthreshold current is exponential in 1/T, so the terms carry most of log10 ID and the process only the bend. The scores of one table share one process. In trial fits, a constant mean with length scales down to 0.1 missed the unseen ID tables by up to 2.1 times the bound (on sweeps from -0.5 V), a line in x with the present length scales by up to 1.13 times, and the parabola kept within 0.64 of it.
 
 The number of components of a table is chosen by the error of the tables left out. Each inner training temperature is left out in turn and predicted from the others, once for each number of trailing components dropped, and the count with the least worst error is kept (the fewest dropped of equal errors). The end temperatures are never left out, because the surrogate is not used outside them. A count whose own training tables are rebuilt worse than 0.1 of the bound is not taken, since no temperature can come closer than that. k training tables with k - 1 components reproduce themselves, so only a left-out table can judge the count.
 
@@ -56,7 +56,33 @@ Validation
 
 The planted fault ``tests/faults/lvt_substitution.patch`` trains the nfet_01v8_lvt surrogate on the sweeps of nfet_01v8. Its ``[[fault]]`` entry rebuilds the surrogate with ``make surrogate`` in signoff's copy and runs ``make check``, which must print a VTH miss of nfet_01v8_lvt.
 
+Cost
+----
+
+``umfit fit --devices --full-grid`` trains the surrogate and sweeps all 35 grid temperatures in one deck per corner and geometry, both without the result cache, so that both sides are measured in one run. It is not part of CI. The run of 2026-12-20 on this machine (6 workers) gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - side
+     - temperature sweeps
+     - decks
+     - ngspice CPU time (s)
+   * - surrogate, 7 of 35 temperatures for each corner and geometry
+     - 70
+     - 50
+     - 355
+   * - full grid
+     - 350
+     - 10
+     - 165
+
+The surrogate spends a fifth of the temperatures but more than twice the CPU time, because each round deck loads the models (about 5 s) for one temperature that takes about 0.3 s to sweep (design review, finding 27). At the 28 grid temperatures that each corner and geometry never saw, the same surrogate kept every figure and table point within 0.78 of its bound (ID-VG at the linear VD of pfet_01v8 1/0.15 at sf 110 C).
+
 Results
 -------
+
+The tables below come from ``umfit fit --devices --tables doc/surrogate_tables.rst`` on 2026-12-20, after ``umfit sweep`` and ``umfit extract``. Five short decks stopped at the budget of 7 temperatures and five long decks within a third of every bound, and every one of the 3360 validation figures and tables lies within its bound, the worst at 0.64.
+
 
 .. include:: surrogate_tables.rst

@@ -3,6 +3,7 @@ import pytest
 
 from umfit import devices, surrogate
 from umfit.extract import KELVIN
+from umfit.kit import KitError
 from umfit.surrogate import (BUDGET, GRID, SCALARS, START, STOP_SHARE, TABLES, VTH_BOUND, Check, Curve, DeckFit,
                              DeviceModel, Prediction, Sample, SurrogateError, Table, component_count, current_bound,
                              inverse_temperature, load, misses, pick, save, scalar_share, table_shares, worst)
@@ -95,6 +96,14 @@ def test_device_model_holds_tables_in_the_last_interval():
             assert table_shares(prediction.tables[name], truth.tables[name]).max() <= 1.0
 
 
+@pytest.mark.parametrize("temperature", [-40.5, 125.5])
+def test_model_refuses_temperatures_outside_the_models(start_fit, temperature):
+    model = next(iter(start_fit.models.values()))
+    with pytest.raises(KitError):
+        model.predict(temperature)
+    assert model.predict(temperature + (0.5 if temperature < 0 else -0.5)).scalars["vth"] > 0
+
+
 # bounds
 
 def test_current_bound_is_five_percent_above_100_pa():
@@ -171,7 +180,7 @@ def test_stopping_follows_the_worst_device(names):
     fit = stub_fit(START, {name: Stub(vth_error=vth_errors[name]) for name in names})
     fit.add(60.0, 0.5, {name: measured(60.0) for name in names})
     assert fit.stopped == ""
-    assert fit.rounds[-1].worst == "pfet_01v8 vth"
+    assert fit.rounds[-1].worst == "pfet_01v8 VTH"
     assert fit.rounds[-1].measured == pytest.approx(0.4)
 
 

@@ -16,7 +16,7 @@ from threadpoolctl import threadpool_limits
 from .cache import deck_key
 from .devices import DEVICES, GEOMETRIES, drain_voltages, gate_voltages, output_gates, run_decks, sweep_deck
 from .extract import KELVIN, TIE, extract, first_of_largest
-from .kit import PROCESSES
+from .kit import PROCESSES, check_temperature
 from .pool import run_tasks
 
 # full grid, start and validation temperatures (C)
@@ -39,6 +39,11 @@ RESTARTS = 2
 SCALARS = ("vth", "n", "i_leak", "i_on", "gm_max")
 LOGARITHMIC = ("i_leak", "i_on")
 TABLES = ("linear", "saturation", "output")
+
+FIGURES = {"vth": "VTH", "n": "n", "i_leak": "I_leak", "i_on": "I_on", "gm_max": "gm_max",
+           "linear": "ID-VG at the linear VD", "saturation": "ID-VG at VDD", "output": "ID-VD"}
+BOUNDS = {"vth": "5 mV", "n": "0.02", "i_leak": "5% or 5 pA", "i_on": "5%", "gm_max": "5%",
+          "linear": "5% or 5 pA", "saturation": "5% or 5 pA", "output": "5% or 5 pA"}
 
 
 class SurrogateError(ValueError):
@@ -122,8 +127,8 @@ def trend(x, count):
 
 
 def kernel():
-    # a length scale of at least 1 K^-1 x 1000, over a span of 1.78, because the curves are smooth in 1/T and
-    # shorter scales overfit seven points and fall back to the mean between them
+    # length scales below 1.0 in 1000/T (the range spans 1.78) fitted seven points exactly and fell back to
+    # the mean between them, so the search stays above it
     return (ConstantKernel(1.0, (1e-3, 1e3)) * Matern(2.0, (1.0, 100.0), nu=2.5)
             + WhiteKernel(1e-6, (1e-10, 1e-2)))
 
@@ -310,6 +315,7 @@ class DeviceModel:
         }
 
     def predict(self, temperature, tables=True):
+        temperature = check_temperature(temperature)
         scalars, spreads = {}, {}
         for name, curve in self.scalars.items():
             mean, deviation = curve.predict([temperature])
@@ -432,7 +438,7 @@ class DeckFit:
 
         misses = [(name, miss) for name, item in new.items() for miss in errors(self.models[name], item)]
         name, worst = misses[first_of_largest([miss.share for _, miss in misses])]
-        self.rounds.append(Round(temperature, predicted, worst.share, f"{name} {worst.figure}"))
+        self.rounds.append(Round(temperature, predicted, worst.share, f"{name} {FIGURES[worst.figure]}"))
         for name, item in new.items():
             self.samples[name].append(item)
         if worst.share <= STOP_SHARE:
@@ -611,12 +617,6 @@ class Check:
         where = f" ({self.where})" if self.where else ""
         return (f"{text} of {self.label} {self.temperature:g} C{where}: {values}, {self.share:.2f} of the bound "
                 f"({BOUNDS[self.figure]})")
-
-
-FIGURES = {"vth": "VTH", "n": "n", "i_leak": "I_leak", "i_on": "I_on", "gm_max": "gm_max",
-           "linear": "ID-VG at the linear VD", "saturation": "ID-VG at VDD", "output": "ID-VD"}
-BOUNDS = {"vth": "5 mV", "n": "0.02", "i_leak": "5% or 5 pA", "i_on": "5%", "gm_max": "5%",
-          "linear": "5% or 5 pA", "saturation": "5% or 5 pA", "output": "5% or 5 pA"}
 
 
 def table_point(entry, table, index):
