@@ -143,7 +143,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - Each local peak of the window slope along VG is a candidate, and of those within 5% of the steepest the one nearest VGS = 0 is taken, since I_leak is the line at VGS = 0. Over the 35 grid temperatures no window then moves by more than 0.1 V between neighbouring temperatures at any corner.
      - tests/test_extract.py (the nearer window in both orders, just inside and just past 5%); the device surrogate's validation
    * - 27
-     - The device surrogate spends 7 of 35 temperatures for each corner and geometry, 70 temperature sweeps in 50 decks and 355 ngspice CPU s, while all 35 temperatures take 350 sweeps in 10 decks and 165 CPU s (``umfit fit --devices --full-grid`` on 2026-12-20). Each round deck loads the models, about 5 s, for one temperature that sweeps in about 0.3 s.
+     - The device surrogate spends 7 of 35 temperatures for each corner and geometry, 70 temperature sweeps in 50 decks and 355 ngspice CPU s, while all 35 temperatures take 350 sweeps in 10 decks and 165 CPU s (``umfit fit --devices --full-grid`` on 2026-12-20). Each round deck loads the models, about 5 s, for one temperature that sweeps in about 0.3 s. In CI on 2 cores training and validation took 347 s and 95 s against 3 min budgeted.
      - low
      - None in the device work. A round needs the measured error of its temperature before the next pick, so the rounds cannot share a deck, and a device deck that loops over temperature is cheap. The figure is printed by ``--full-grid`` and stated in doc/surrogate.rst. The timing surrogate, whose points cost a transient each, keeps the plan's rounds of 16 points shared by five cells.
      - ``umfit fit --devices --full-grid`` (not in CI)

@@ -58,7 +58,7 @@ Each process corner (tt, ff, ss, sf, fs) has two decks (``umfit/decks/devices.sp
 
 The decks set gmin to 1e-17 S and abstol to 1e-18 A. At ngspice's default gmin of 1e-12 S each junction carries 1.8 pA at 1.8 V, far above the off current of the long devices at -40 C, and with the default abstol of 1e-12 A the current of nfet_01v8 5/1 at -40 C and 0.24 V came out 1.4% low (4.92 pA against 4.99 pA).
 
-``umfit sweep`` writes ``build/sweeps/CORNER.npz`` for the default temperatures of -40, 27 and 125 C (``--temps=-40,27,125``). The ten decks took 47 s on 2 cores in the CI run of 2026-12-20 on a clean clone, about 6 s of ngspice each and 5 s of that the model load.
+``umfit sweep`` writes ``build/sweeps/CORNER.npz`` for the default temperatures of -40, 27 and 125 C (``--temps=-40,27,125``). The ten decks took 46 s on 2 cores in the CI run of 2026-12-20 on a clean clone, about 7 s of ngspice each and 5 s of that the model load.
 
 Extraction
 ----------

@@ -77,7 +77,7 @@ Cost
      - 10
      - 165
 
-The surrogate spends a fifth of the temperatures but more than twice the CPU time, because each round deck loads the models (about 5 s) for one temperature that takes about 0.3 s to sweep (design review, finding 27). At the 28 grid temperatures that each corner and geometry never saw, the same surrogate kept every figure and table point within 0.78 of its bound (ID-VG at the linear VD of pfet_01v8 1/0.15 at sf 110 C).
+In the CI run of 2026-12-20 on 2 cores, training took 347 s (402 ngspice CPU s over 50 decks, and the Gaussian-process fits in the same pool) and the validation 95 s, against 3 min for both in the plan's budget. The surrogate spends a fifth of the temperatures but more than twice the CPU time, because each round deck loads the models (about 5 s) for one temperature that takes about 0.3 s to sweep (design review, finding 27). At the 28 grid temperatures that each corner and geometry never saw, the same surrogate kept every figure and table point within 0.78 of its bound (ID-VG at the linear VD of pfet_01v8 1/0.15 at sf 110 C).
 
 Results
 -------

@@ -157,3 +157,21 @@ def test_surrogate_trained_on_changed_decks_is_refused_unjudged(monkeypatch, tmp
     else:
         with pytest.raises(AssertionError, match="validation ran"):
             cli.check_surrogate(tmp_path / "runs", 1, tmp_path / "surrogate")
+
+
+@pytest.mark.parametrize("share, status", [(1.001, 1), (0.999, 0)])
+def test_surrogate_check_fails_on_a_miss(monkeypatch, tmp_path, capsys, share, status):
+    kit = Kit()
+
+    def stored(folder, process, geometry, names):
+        return StoredFit(process, geometry, surrogate.deck_of(kit, process, geometry, devices.TEMPERATURES)[1])
+
+    judged = [surrogate.Check(figure, "nfet_01v8_lvt", "short", "tt", "nfet_01v8_lvt 0.65/0.15 at tt", -33.0,
+                              0.5, 0.5 - share * 0.005 if figure == "vth" else 0.5, share if figure == "vth" else 0.1)
+              for figure in surrogate.FIGURES]
+    monkeypatch.setattr(surrogate, "load", stored)
+    monkeypatch.setattr(surrogate, "validate", lambda plan, fits: (judged, []))
+
+    assert cli.check_surrogate(tmp_path / "runs", 1, tmp_path / "surrogate") == status
+    failed = "FAIL: VTH of nfet_01v8_lvt 0.65/0.15 at tt -33 C" in capsys.readouterr().out
+    assert failed == bool(status)

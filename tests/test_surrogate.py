@@ -335,3 +335,34 @@ def test_load_of_an_npz_without_a_table(tmp_path, start_fit):
     np.savez(path, **arrays)
     with pytest.raises(SurrogateError, match="27/output"):
         load(tmp_path, "tt", "short", [NFET.name])
+
+
+# training samples
+
+def sweep_extraction(values, scale=1.0):
+    gate = devices.gate_voltages(NFET)
+    drain, gates = devices.drain_voltages(NFET), devices.output_gates(NFET)
+    linear = scale * subthreshold(gate, 27.0, 1.0)
+    output = np.tile(1e-6 * (drain + 0.01), (gates.size, 1))
+    sweep = devices.make_sweep(NFET, "short", "tt", 27.0, linear, linear, output)
+    return type("Extraction", (), {"sweep": sweep, "values": values})()
+
+
+FIGURES_AT_27C = {"vth": 0.45, "n": 1.4, "i_leak": 3e-12, "i_on": 5e-4, "gm_max": 2e-4}
+
+
+def test_sample_of_a_full_extraction():
+    item = surrogate.sample(sweep_extraction(dict(FIGURES_AT_27C)))
+    assert item.scalars == FIGURES_AT_27C
+    assert item.tables["output"].size == devices.OUTPUT_CURVES * (devices.drain_voltages(NFET).size - 1)
+
+
+def test_sample_with_a_rejected_fit_fails():
+    with pytest.raises(SurrogateError, match="n not accepted"):
+        surrogate.sample(sweep_extraction(dict(FIGURES_AT_27C, n=None)))
+
+
+@pytest.mark.parametrize("scale", [0.0, -1.0])
+def test_sample_with_a_current_that_is_not_positive_fails(scale):
+    with pytest.raises(SurrogateError, match="not positive"):
+        surrogate.sample(sweep_extraction(dict(FIGURES_AT_27C), scale))

@@ -112,9 +112,9 @@ def command_run(arguments):
 
     check_status, check_keys = check_devices(arguments.runs, arguments.workers, arguments.pending,
                                              extractions=extractions)
-    # the surrogate was trained just now, so its own validation is the check
-    _, results = fit_surrogate(arguments.runs, arguments.workers, arguments.surrogate, arguments.plots)
-    check_status = report_misses(results) or check_status
+    # the check reads the stored surrogate back, so it judges what later commands will load
+    fit_surrogate(arguments.runs, arguments.workers, arguments.surrogate, arguments.plots)
+    check_status = check_surrogate(arguments.runs, arguments.workers, arguments.surrogate) or check_status
     if problems or check_status:
         print("FAIL: default job done with failures above")
         return 1
@@ -231,7 +231,7 @@ SURROGATE = "build/surrogate/devices"
 
 
 def fit_surrogate(runs, workers, folder, plot_folder=None, tables=None, full_grid=False):
-    """Trains, stores and validates the device surrogate; umfit check, and umfit run on these results, gate it."""
+    """Trains, stores and validates the device surrogate; umfit check gates it."""
     kit = Kit()
     started = time.monotonic()
     # the full-grid comparison runs both sides afresh, so that their CPU seconds come from this run
@@ -327,17 +327,12 @@ def check_surrogate(runs, workers, folder):
 
     plan = devices.SweepPlan(kit, Path(runs), Cache(), workers=workers)
     results, _ = surrogate.validate(plan, fits)
-    status = report_misses(results)
-    summarize_validation(results)
-    budget("device surrogate check", f"{plan.decks} validation decks ({plan.runs_made} run), {len(results)} "
-                                     f"figures and tables", time.monotonic() - started)
-    return status
-
-
-def report_misses(results):
     misses = surrogate.misses(results)
     for line in misses:
         print(f"FAIL: {line}")
+    summarize_validation(results)
+    budget("device surrogate check", f"{plan.decks} validation decks ({plan.runs_made} run), {len(results)} "
+                                     f"figures and tables", time.monotonic() - started)
     return 1 if misses else 0
 
 

@@ -411,8 +411,9 @@ class DeckFit:
     def stale(self):
         return self.models is None or self.fitted != self.temperatures
 
-    def fit(self):
-        self.models = fit_models(self.samples)
+    def fit(self, models=None):
+        """Fit the models on the current samples, or take models already fitted on them."""
+        self.models = fit_models(self.samples) if models is None else models
         self.fitted = self.temperatures
 
     def choose(self):
@@ -566,7 +567,7 @@ def fit_devices(plan, processes=PROCESSES, geometries=GEOMETRIES, label="surroga
         models = run_tasks(_fit_deck, [(fit.samples,) for fit in stale], plan.workers, "surrogate fits",
                            [fit.label for fit in stale])
         for fit, fitted in zip(stale, models):
-            fit.models, fit.fitted = fitted, fit.temperatures
+            fit.fit(fitted)
         picks = [(fit, fit.choose()) for fit in fits]
         picks = [(fit, chosen) for fit, chosen in picks if chosen is not None]
         if not picks:
