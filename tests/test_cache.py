@@ -1,11 +1,12 @@
 import os
+import sys
 from pathlib import Path
 
 import pytest
 
 import umfit.cache
 from umfit.cache import Cache, deck_key
-from umfit.spice import ngspice_version
+from umfit.spice import SimulationError, ngspice_version
 
 DECK = "cached deck\nv1 in 0 1.8\n.end\n"
 VERSION = "ngspice-45 : Circuit level simulation program"
@@ -174,3 +175,29 @@ def test_interrupted_put(tmp_path, monkeypatch, name, replacement):
 
     assert files(tmp_path / "cache") == []
     assert cache.get(key) is None
+
+
+@pytest.mark.parametrize("entry", [{"value": 1.0}, {"result": {"value": 1.0}}, [1.0]])
+def test_entry_without_its_cpu_seconds_fails(tmp_path, monkeypatch, model, entry):
+    fake_ngspice(tmp_path, monkeypatch)
+    cache = Cache(tmp_path / "cache")
+    cache.put(deck_key(DECK, [model]), entry)
+
+    with pytest.raises(SimulationError, match="CPU seconds"):
+        run(cache, tmp_path, model, Measure())
+
+
+def test_cpu_seconds_of_a_run_against_a_known_load(tmp_path, monkeypatch, model):
+    fake_ngspice(tmp_path, monkeypatch)
+    script = tmp_path / "bin" / "ngspice"
+
+    # the fake simulator spends 0.4 s of CPU before it writes its output
+    busy = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.4:\n    pass\n"
+    script.write_text(script.read_text().replace("echo '1.0' > out.txt\n",
+                                                 f"{sys.executable} -c '{busy}'\necho '1.0' > out.txt\n"))
+    cache = Cache(tmp_path / "cache")
+    first = run(cache, tmp_path, model, Measure())
+    second = run(cache, tmp_path, model, Measure())
+
+    assert first.ran and 0.4 <= first.cpu_seconds < 0.8
+    assert not second.ran and second.cpu_seconds == first.cpu_seconds

@@ -16,6 +16,7 @@ SLOPE_R2 = 0.999
 SLOPE_RANGE = (1.0, 3.0)
 DECADE = 1.0
 
+# slope peaks within this share of the steepest count as equal, and the one nearest VGS = 0 is taken
 WINDOW_SHARE = 0.05
 
 # relative difference below which two candidates count as equal; rounding in np.gradient and np.polyfit
