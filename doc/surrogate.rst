@@ -16,11 +16,11 @@ Model
    * - I_leak, I_on
      - the natural logarithm of the extracted value
    * - ID-VG at the linear VD, ID-VG at VDD, ID-VD at the five gate voltages
-     - scores of the principal components (scikit-learn PCA) of log10 |ID| over the training temperatures, one table per point of the sweep with VD > 0
+     - scores of the principal components (scikit-learn PCA) of log10 |ID| over the training temperatures, each table holding every point of its sweep with VD > 0
 
 Each output is least-squares terms in x, a line from three temperatures and a parabola from four, plus a Gaussian process (scikit-learn GaussianProcessRegressor) of what the terms leave. The kernel is a constant times a Matern kernel (nu = 2.5) plus a white-noise term, the outputs are normalised, and the hyperparameters are searched from random_state 0 with two restarts. The length scale is held at 1.0 or more in x, against a span of 1.78 from -40 C to 125 C, because shorter scales fitted seven points exactly and fell back to the mean between them. Subthreshold current is exponential in 1/T, so the terms carry most of log10 ID and the process only the bend. The scores of one table share one process. In trial fits, a constant mean with length scales down to 0.1 missed the unseen ID tables by up to 2.1 times the bound (on sweeps from -0.5 V), a line in x with the present length scales by up to 1.13 times, and the parabola kept within 0.64 of it.
 
-The number of components of a table is chosen by the error of the tables left out. Each inner training temperature is left out in turn and predicted from the others, once for each number of trailing components dropped, and the count with the least worst error is kept (the fewest dropped of equal errors). The end temperatures are never left out, because the surrogate is not used outside them. A count whose own training tables are rebuilt worse than 0.1 of the bound is not taken, since no temperature can come closer than that. k training tables with k - 1 components reproduce themselves, so only a left-out table can judge the count.
+The number of components of a table is chosen by the error of the tables left out. Each inner training temperature is left out in turn and predicted from the others, once for each number of trailing components dropped, and the count with the least worst error is kept (the fewest dropped of equal errors). The left-out fits reuse the kernel hyperparameters of the fit on every component, which saves their search. The end temperatures are never left out, because the surrogate is not used outside them. A count whose own training tables are rebuilt worse than 0.1 of the bound is not taken, since no temperature can come closer than that. k training tables with k - 1 components reproduce themselves, so only a left-out table can judge the count.
 
 Training
 --------
