@@ -67,8 +67,7 @@ class Stub:
 
 def stub_fit(temperatures, models):
     fit = DeckFit("tt", "short", {name: [measured(value) for value in temperatures] for name in models})
-    fit.models = models
-    fit.fitted = fit.temperatures
+    fit.fit(models)
     return fit
 
 
