@@ -303,7 +303,7 @@ def test_save_and_load_give_the_same_predictions(tmp_path, start_fit):
     save(tmp_path, start_fit)
     loaded = load(tmp_path, "tt", "short", [NFET.name])
     assert loaded.temperatures == start_fit.temperatures
-    assert not loaded.stale
+    assert not loaded.needs_fit
     for temperature in (-7.0, 73.0, 117.0):
         before, after = start_fit.models[NFET.name].predict(temperature), loaded.models[NFET.name].predict(temperature)
         for name in SCALARS:

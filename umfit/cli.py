@@ -113,8 +113,9 @@ def command_run(arguments):
     check_status, check_keys = check_devices(arguments.runs, arguments.workers, arguments.pending,
                                              extractions=extractions)
     # the check reads the stored surrogate back, so it judges what later commands will load
-    fit_surrogate(arguments.runs, arguments.workers, arguments.surrogate, arguments.plots)
-    check_status = check_surrogate(arguments.runs, arguments.workers, arguments.surrogate) or check_status
+    fit_surrogate(arguments.runs, arguments.workers, arguments.surrogate)
+    check_status = check_surrogate(arguments.runs, arguments.workers, arguments.surrogate,
+                                   arguments.plots) or check_status
     if problems or check_status:
         print("FAIL: default job done with failures above")
         return 1
@@ -230,8 +231,8 @@ def check_devices(runs, workers, pending, tables=None, extractions=None):
 SURROGATE = "build/surrogate/devices"
 
 
-def fit_surrogate(runs, workers, folder, plot_folder=None, tables=None, full_grid=False):
-    """Trains, stores and validates the device surrogate; umfit check gates it."""
+def fit_surrogate(runs, workers, folder, full_grid=False):
+    """Trains and stores the device surrogate; check_surrogate validates what was stored."""
     kit = Kit()
     started = time.monotonic()
     # the full-grid comparison runs both sides afresh, so that their CPU seconds come from this run
@@ -259,24 +260,7 @@ def fit_surrogate(runs, workers, folder, plot_folder=None, tables=None, full_gri
                f"first run)", fit_seconds)
         if full_grid:
             compare_full_grid(kit, runs, workers, cache, fits, plan)
-
-    started = time.monotonic()
-    check_plan = devices.SweepPlan(kit, Path(runs), Cache(), workers=workers)
-    results, _ = surrogate.validate(check_plan, fits)
-    surrogate.write_validation(Path(folder) / "validation.csv", results)
-    print(f"wrote {Path(folder) / 'validation.csv'}")
-    if plot_folder:
-        written = plots.write_surrogate_plots(plot_folder, fits, results, [entry.name for entry in devices.DEVICES])
-        print(f"wrote {len(written)} plots under {plot_folder}")
-    if tables:
-        Path(tables).write_text(report.surrogate_tables(fits, results))
-        print(f"wrote {tables}")
-    summarize_validation(results)
-    budget("device surrogate validation",
-           f"{check_plan.decks} decks at {len(surrogate.VALIDATION)} temperatures ({check_plan.runs_made} run, "
-           f"{check_plan.cpu_seconds:.0f} ngspice CPU s), {len(results)} figures and tables",
-           time.monotonic() - started)
-    return fits, results
+    return fits
 
 
 def compare_full_grid(kit, runs, workers, cache, fits, plan):
@@ -310,8 +294,11 @@ def summarize_validation(results):
               f"{surrogate.BOUNDS[figure]}, worst {worst.share:.2f} of the bound ({worst.label} {worst.temperature:g} C)")
 
 
-def check_surrogate(runs, workers, folder):
-    """The device surrogate against direct sweeps at the validation temperatures; returns the exit status."""
+def check_surrogate(runs, workers, folder, plot_folder=None, tables=None):
+    """The stored device surrogate against direct sweeps at the validation temperatures; returns the exit status.
+
+    Writes validation.csv beside the surrogate, and the plots and doc tables where asked.
+    """
     kit = Kit()
     started = time.monotonic()
     names = [entry.name for entry in devices.DEVICES]
@@ -327,20 +314,31 @@ def check_surrogate(runs, workers, folder):
 
     plan = devices.SweepPlan(kit, Path(runs), Cache(), workers=workers)
     results, _ = surrogate.validate(plan, fits)
+    surrogate.write_validation(Path(folder) / "validation.csv", results)
+    print(f"wrote {Path(folder) / 'validation.csv'}")
+    if plot_folder:
+        written = plots.write_surrogate_plots(plot_folder, fits, results, names)
+        print(f"wrote {len(written)} plots under {plot_folder}")
+    if tables:
+        Path(tables).write_text(report.surrogate_tables(fits, results))
+        print(f"wrote {tables}")
     misses = surrogate.misses(results)
     for line in misses:
         print(f"FAIL: {line}")
     summarize_validation(results)
-    budget("device surrogate check", f"{plan.decks} validation decks ({plan.runs_made} run), {len(results)} "
-                                     f"figures and tables", time.monotonic() - started)
+    budget("device surrogate validation",
+           f"{plan.decks} decks at {len(surrogate.VALIDATION)} temperatures ({plan.runs_made} run, "
+           f"{plan.cpu_seconds:.0f} ngspice CPU s), {len(results)} figures and tables", time.monotonic() - started)
     return 1 if misses else 0
 
 
 def command_fit(arguments):
     if not arguments.devices:
         raise KitError("name what to fit: --devices")
-    fit_surrogate(arguments.runs, arguments.workers, arguments.surrogate, arguments.plots, arguments.tables,
-                  arguments.full_grid)
+    fit_surrogate(arguments.runs, arguments.workers, arguments.surrogate, arguments.full_grid)
+
+    # a miss is printed here but gates only umfit check, so that a planted fault's rebuild still completes
+    check_surrogate(arguments.runs, arguments.workers, arguments.surrogate, arguments.plots, arguments.tables)
     return 0
 
 

@@ -408,7 +408,7 @@ class DeckFit:
         return tuple(sorted(found))
 
     @property
-    def stale(self):
+    def needs_fit(self):
         return self.models is None or self.fitted != self.temperatures
 
     def fit(self, models=None):
@@ -432,7 +432,7 @@ class DeckFit:
                                  f"past the budget of {BUDGET} of {len(GRID)}")
         if temperature in self.temperatures:
             raise SurrogateError(f"{self.label}: {temperature:g} C is already trained on")
-        if self.stale:
+        if self.needs_fit:
             raise SurrogateError(f"{self.label}: models not fitted on the current temperatures")
         if sorted(new) != sorted(self.samples):
             raise SurrogateError(f"{self.label}: samples of {sorted(new)} where {sorted(self.samples)} train")
@@ -563,10 +563,10 @@ def fit_devices(plan, processes=PROCESSES, geometries=GEOMETRIES, label="surroga
         fits.append(DeckFit(process, geometry, samples, decks=[deck_of(plan.kit, process, geometry, temperatures)]))
 
     while True:
-        stale = [fit for fit in fits if fit.stale]
-        models = run_tasks(_fit_deck, [(fit.samples,) for fit in stale], plan.workers, "surrogate fits",
-                           [fit.label for fit in stale])
-        for fit, fitted in zip(stale, models):
+        unfitted = [fit for fit in fits if fit.needs_fit]
+        models = run_tasks(_fit_deck, [(fit.samples,) for fit in unfitted], plan.workers, "surrogate fits",
+                           [fit.label for fit in unfitted])
+        for fit, fitted in zip(unfitted, models):
             fit.fit(fitted)
         picks = [(fit, fit.choose()) for fit in fits]
         picks = [(fit, chosen) for fit, chosen in picks if chosen is not None]
