@@ -45,21 +45,21 @@ Only the ring arc is characterised, so the B to Y arcs of nand2_1 are absent fro
 Arc decks
 ---------
 
-The template ``umfit/decks/arc.sp`` places one cell with its input driven by a pulse source, each side input tied to its rail, and a capacitor on the output. The models and the cell netlist are loaded once, and a ``.control`` block then runs one transient per point, changing the pulse and the load with ``alter``. A deck holds at least 16 points wherever the work has that many, and a batch is split into at most one deck a worker of about 96 points each. Each ngspice process runs one thread in its own run folder under ``build/runs``.
+Each input pin of a cell at a process corner is one circuit (``umfit/decks/arc.sp``): the models, the kit's cell netlist, one cell with its input driven by a pulse source, each side input on a source of its own, and a capacitor on the output. An ngspice session in pipe mode sources the circuit once, and every point is then a request of its own (``umfit/decks/arc.control``) that resets the circuit, sets the temperature, sets the supply, the side inputs, the pulse and the load with ``alter``, runs one transient and writes it with ``wrdata``. A request sets every value it depends on, so its result is the same whichever session serves it and whatever that session ran before. The sessions and their worker threads are described under Simulation below.
 
 Each point drives one input pulse that rises first. The edges are straight ramps whose full span is the table slew times ``slew_derate_from_library``, divided by the share of the swing between the slew thresholds (0.6 for 20% to 80%). The input holds each level until the output has settled, which is judged from a pessimistic output slew per farad. The transient step is limited to 1/200 of the input ramp plus the expected output transition. In a run of inv_1 at tt and 25 C on 2026-12-19, a limit of 1/50 moved the output transition at 1.5 ns and 0.5 fF by 6%, and 1/200 came within 0.2% of a limit of 1/1000.
 
 Measurement
 -----------
 
-``wrdata`` writes the input voltage, the output voltage and the input source current of each point, and umfit measures them in Python. Delay runs from the input's crossing of its delay threshold to the output's crossing of its own, and may be negative for a slow input on a small load (inv_1 falling at 1.5 ns and 0.5 fF gave -62.9 ps at tt and 25 C in the same run). Transition runs between the slew thresholds, divided by the slew derate. A point fails when the output never crosses a threshold, crosses its delay threshold more than once, or has not settled within 2% of its rail before the next edge. A failed point fails its deck, and nothing of it is cached or replaced by a default.
+``wrdata`` writes the input voltage, the output voltage and the input source current of each point, and umfit measures them in Python. Delay runs from the input's crossing of its delay threshold to the output's crossing of its own, and may be negative for a slow input on a small load (inv_1 falling at 1.5 ns and 0.5 fF gave -62.9 ps at tt and 25 C in the same run). Transition runs between the slew thresholds, divided by the slew derate. A point fails when the output never crosses a threshold, crosses its delay threshold more than once, or has not settled within 2% of its rail before the next edge. A failed point fails its request, and nothing of it is cached or replaced by a default.
 
-Input capacitance is the charge drawn from the driving source over each whole edge, divided by the supply. The arc's own input takes the median over every grid point, and each side input is driven in a deck of its own with the other inputs set so that it toggles the output. ``tests/test_capacitance.py`` compares inv_1 at 100 ps and 2 fF with the mean small-signal input capacitance of its own AC run over the input swing, within 5%. In a run of those two decks on 2026-12-19 the charge gave 2.056 fF on the rising edge and 2.054 fF on the falling one, and the AC run 2.046 fF.
+Input capacitance is the charge drawn from the driving source over each whole edge, divided by the supply. The arc's own input takes the median over every grid point, and each side input is driven in a circuit of its own with the other inputs set so that it toggles the output. ``tests/test_capacitance.py`` compares inv_1 at 100 ps and 2 fF with the mean small-signal input capacitance of its own AC run over the input swing, within 5%. In a run of those two decks on 2026-12-19 the charge gave 2.056 fF on the rising edge and 2.054 fF on the falling one, and the AC run 2.046 fF.
 
 Conditions and failed runs
 --------------------------
 
-A corner is refused before any run when its temperature lies outside -40 C to 125 C, the range over which the kit's models are qualified, or when its supply is not positive. Every failed deck is reported with its run folder, the point (name, slew and load) where the measurement stopped, and the first error line or the reason. A batch in which several decks fail reports each of them. A cell that does not switch at the requested supply fails in this way. In a run of inv_1 at 0.3 V and tt 25 C on 2026-12-19, the output stayed between 0.298 V and 0.311 V through the first edge of the max_capacitance search and never crossed its 0.15 V threshold. The command then names each failed cell, writes no library and exits with status 1.
+A corner is refused before any run when its temperature lies outside -40 C to 125 C, the range over which the kit's models are qualified, or when its supply is not positive or lies above 1.95 V, the highest supply among the kit's sky130_fd_sc_hd corners (ff_100C_1v95 and ff_n40C_1v95). Every failed request is reported with its deck (``failed.sp`` in its session folder), the point (name, slew and load) where the measurement stopped, and the first error line or the reason. A batch in which several requests fail reports each of them. A cell that does not switch at the requested supply fails in this way. In a run of inv_1 at 0.3 V and tt 25 C on 2026-12-19, the output stayed between 0.298 V and 0.311 V through the first edge of the max_capacitance search and never crossed its 0.15 V threshold. The command then names each failed cell, writes no library and exits with status 1.
 
 Library header
 --------------
@@ -73,7 +73,22 @@ The slew index runs from 5 ps to 1.5 ns and the load index from 0.5 fF to the ce
 
 max_capacitance is the load at which the slower output transition reaches default_max_transition (1.5 ns) with an input slew of 1.5 ns. It is read off 48 geometric loads from 5 fF to 2 pF by linear interpolation between the two loads that bracket it, and the grid corner at 1.5 ns and max_capacitance must give back 1.5 ns within 1%.
 
+Simulation
+----------
+
+Reading ``libs.tech/combined/sky130.lib.spice`` costs 7 to 12 CPU seconds, against about 0.1 s for an arc transient and 0.02 s for a reset, so no run loads the models for a single point. One pool of worker threads (``UMFIT_WORKERS``, by default one a core) serves a whole command, and each worker drives its own ngspice processes in pipe mode (``ngspice -p``), one a circuit, each with one thread. A circuit is loaded by its home worker and kept there for the whole command. A worker with nothing of its own to do loads another worker's circuit only when that circuit's queue holds more than a load's worth of work, measured from the loads and requests so far, and only while the loads of the command stay within its circuits plus its workers. A pool keeps at most 64 sessions (about 80 MB each) and closes the least recently used above that.
+
+Each request ends at an echoed marker, matched as a whole line, because pipe mode echoes every command line and the marker's own ``echo`` would otherwise end it early. stderr is merged into stdout, so an error line always arrives before the marker. A line asking "y/n ?" (ngspice's question after a parameter error), an error line, a session that exits, a missing or unreadable output, or no marker within 600 s fails the request. Its session is then killed, ``failed.sp`` (the circuit and the request as ``ngspice -b`` would read them) is written beside it, and the error names that deck and the point. The worker's next request on that circuit starts a new session. A non-finite number is refused before a request is written. Switch values are never changed with ``alterparam`` in a session, because ``reset`` keeps them (design review, finding 28), so a circuit with other switch values is a circuit of its own.
+
+The CPU time of each load and each request is read from the kernel's accounting of the session's own threads (``/proc/PID/task/*/schedstat``) before and after, since the resource usage of a child is only counted once it has exited. ``umfit`` prints a ``budget:`` line for each part with its model loads, the requests run and cached, and the ngspice CPU seconds, and a last line for the whole command.
+
+The same slice, inv_1 and nand2_1 at tt_025C_1v80 from a fresh cache on 2 workers (cores pinned with ``taskset``), was run at the parent commit (one ``ngspice -b`` process a deck) and with sessions, one after the other in one run on 2026-12-20. A wrapper on ``PATH`` counted the ngspice processes and their CPU time.
+
+SLICE_TABLE
+
+Both runs wrote the same library, byte for byte.
+
 Cache
 -----
 
-Measured results are cached under ``build/cache`` (or ``$UMFIT_CACHE``) by the SHA-256 of the deck text, the ngspice version line, and the path, size and modification time of every model file that the deck's ``.lib`` line reads. An entry is written to a temporary name in the cache folder and renamed when complete, so an interrupted write leaves no entry. A run that fails is never cached.
+Measured results are cached under ``build/cache`` (or ``$UMFIT_CACHE``), one entry a request, by the SHA-256 of the deck text as ``ngspice -b`` would read it (the circuit followed by the request as its control block), the ngspice version line, and the path, size and modification time of every model file that the circuit's ``.lib`` line reads. An entry holds the result and the CPU seconds of the request that made it. It is written to a temporary name in the cache folder and renamed when complete, so an interrupted write leaves no entry. A request that fails is never cached. Since a device sweep is one request a temperature, the sweeps, the device surrogate, its validation and ``--full-grid`` share their entries.

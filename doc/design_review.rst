@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 2
      - Adaptive rounds of one point a deck pay a 4 s to 6 s model load per point, about 2.4 h on 2 cores.
      - high
-     - Every arc deck holds at least 16 points and loads the models once. A round of index refinement is split into at most one deck a worker, about 96 points each.
-     - the ``budget:`` lines of the CI log
+     - Every circuit is loaded once by an ngspice session in pipe mode, which then answers one request a point, and one pool serves the whole command. A circuit stays on its home worker, so a round of any size costs no load.
+     - the ``budget:`` lines of the CI log, which give the model loads of each part
    * - 3
      - A cap of 180 of 896 points exceeds one fifth of the grid.
      - low
@@ -145,5 +145,30 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 27
      - The device surrogate spends 7 of 35 temperatures for each corner and geometry, 70 temperature sweeps in 50 decks and 355 ngspice CPU s, while all 35 temperatures take 350 sweeps in 10 decks and 165 CPU s (``umfit fit --devices --full-grid`` on 2026-12-20). Each round deck loads the models, about 5 s, for one temperature that sweeps in about 0.3 s. In CI on 2 cores training and validation took 347 s and 95 s against 3 min budgeted.
      - low
-     - None in the device work. A round needs the measured error of its temperature before the next pick, so the rounds cannot share a deck, and a device deck that loops over temperature is cheap. The figure is printed by ``--full-grid`` and stated in doc/surrogate.rst. The timing surrogate, whose points cost a transient each, keeps the plan's rounds of 16 points shared by five cells.
+     - Each corner and geometry is one circuit, loaded once by a session, and every temperature is a request of its own (finding 31). The figures are printed by ``--full-grid`` and stated in doc/surrogate.rst.
      - ``umfit fit --devices --full-grid`` (not in CI)
+   * - 28
+     - ``alterparam`` survives ``reset``. After one request set sw_vth0_sky130_fd_pr__nfet_01v8 = 0.05, a later request that set no switch read 1.806e-07 A instead of 2.355e-06 A (nfet_01v8 0.65/0.15 at VG 0.8 V, VD 0.05 V, tt 27 C), and that value would have been cached under the plain deck's key.
+     - high
+     - No request sends ``alterparam``. Switch values belong to the circuit text, so a circuit with other values is another circuit with its own session and cache keys.
+     - tests/test_session.py, test_switched_copy_leaves_the_plain_circuit_alone (a plain request after one on a copy with another switch value, bit for bit against a fresh session) and test_request_output_does_not_depend_on_its_predecessors
+   * - 29
+     - A switch written as ``nan`` makes ngspice ask "Run Spice anyway? y/n ?" in pipe mode and read every later line, the marker's echo included, as its answer. With count limits alone CI would hang until its own limit with no point named.
+     - high
+     - A "y/n ?" line, even one without its newline, fails the request and kills the session, a load or request without its marker in 600 s fails, and a non-finite number is refused before a request is written.
+     - tests/test_session.py, test_nan_switch_refused_before_any_process and test_numparam_question_fails_at_once (an undefined switch, failed within 10 s under a 60 s limit)
+   * - 30
+     - ``getrusage(RUSAGE_CHILDREN)``, which the cache used, read 0.0 s over a 10 s load and 20 requests and all 10.67 s once the session had exited, so every entry's CPU seconds and the budget lines would be wrong and would vary with the number of workers.
+     - medium
+     - The CPU time of each load and request is read from the session's own threads in ``/proc`` before and after.
+     - tests/test_session.py, test_load_seconds_match_a_batch_run_of_the_library (within 20% of ``ngspice -b`` on the library and a resistor, and a request's time positive and below its load's)
+   * - 31
+     - A fixed number of sessions a worker thrashes: with eight a worker, 25 timing circuits on 2 workers and rounds side by side, a least-recently-used cache never hits, about 250 loads for 10 rounds instead of 25. On 8 workers the same rule gives 25 loads, so the development machine would not show it.
+     - high
+     - Each circuit has a home worker for the whole command, a pool holds at most 64 sessions, and another worker loads a circuit only for more than a load's worth of its queue while the loads stay within the circuits plus the workers.
+     - tests/test_session.py, test_spreading_keeps_loads_within_circuits_plus_workers (2 workers, results equal with 1, 2 and 8) and test_sixty_fifth_session_closes_the_least_recently_used; the ``budget:`` lines of the CI log
+   * - 32
+     - With stderr on a pipe of its own, an error line arrived after the stdout marker in 2 of 300 requests, and the failed request's ``op`` printed a normal result that would have been cached. Pipe mode also echoes each command, so a marker searched for inside a line ends the request at the echo of its own ``echo``.
+     - medium
+     - stderr is merged into stdout, and the marker is matched as a whole line.
+     - tests/test_session.py, test_failed_request_kills_its_session (an error line just before the marker, a killed session, a missing output, an unknown command, a missing vector), test_output_ending_without_the_marker_fails and test_marker_inside_an_echoed_line_does_not_end_the_request

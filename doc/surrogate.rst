@@ -25,7 +25,7 @@ The number of components of a table is chosen by the error of the tables left ou
 Training
 --------
 
-The grid holds -40 C to 125 C in 5 C steps and 27 C, 35 temperatures. Training starts from the three sweep temperatures (-40, 27 and 125 C), whose decks ``umfit sweep`` has already run. Each round adds one temperature to every corner and geometry that is still training, in one deck of the six devices that loads the models once. The temperature is the grid point, not yet trained on, whose predicted standard deviation is largest relative to its tolerance, over the six devices, their five figures and every table point. Before the new temperature joins the training set, its sweep is extracted and compared with the surrogate's prediction. Training of that corner and geometry stops when the worst error is within a third of every bound, or when 7 temperatures (one fifth of 35, rounded down) have been spent.
+The grid holds -40 C to 125 C in 5 C steps and 27 C, 35 temperatures. Training starts from the three sweep temperatures (-40, 27 and 125 C), whose requests ``umfit sweep`` has already run and cached. Each round adds one temperature to every corner and geometry that is still training, as one request to the session that holds that corner and geometry's circuit, so a round loads no models. The temperature is the grid point, not yet trained on, whose predicted standard deviation is largest relative to its tolerance, over the six devices, their five figures and every table point. Before the new temperature joins the training set, its sweep is extracted and compared with the surrogate's prediction. Training of that corner and geometry stops when the worst error is within a third of every bound, or when 7 temperatures (one fifth of 35, rounded down) have been spent.
 
 .. list-table::
    :header-rows: 1
@@ -47,37 +47,37 @@ The grid holds -40 C to 125 C in 5 C steps and 27 C, 35 temperatures. Training s
 
 The bound on gm_max is the project's own, since the specification sets none. For a table point the tolerance of the standard deviation is the bound at the predicted current, so points below 100 pA are held to 5 pA.
 
-Each corner and geometry is stored as ``build/surrogate/devices/CORNER_GEOMETRY.json`` (training temperatures, rounds, fitted hyperparameters, component counts and the cache key of every training deck) and ``.npz`` (the training values and tables). Loading restores the models from the stored hyperparameters without a search. ``umfit check`` refuses a surrogate whose training decks no longer render to the keys it stored, so a change in deck rendering never reaches the checks through a stale surrogate (design review, finding 20).
+Each corner and geometry is stored as ``build/surrogate/devices/CORNER_GEOMETRY.json`` (training temperatures, rounds, fitted hyperparameters, component counts and the cache key of every training request) and ``.npz`` (the training values and tables). Loading restores the models from the stored hyperparameters without a search. ``umfit check`` refuses a surrogate whose training requests no longer render to the keys it stored, so a change in deck rendering never reaches the checks through a stale surrogate (design review, finding 20).
 
 Validation
 ----------
 
-``umfit check`` sweeps every device at -33, -7, 18, 47, 73, 98 and 117 C, one deck per corner and geometry, extracts the parameters by the method of doc/extraction.rst, and compares the surrogate with them and with every table point. Every miss fails the check and CI. A miss is never listed as pending (finding 7). ``build/surrogate/devices/validation.csv`` holds every comparison, and ``build/plots/surrogate_DEVICE.png`` draws VTH, n and I_leak against temperature with the training points and the validation points marked.
+``umfit check`` sweeps every device at -33, -7, 18, 47, 73, 98 and 117 C, a request a temperature on each corner and geometry's circuit, extracts the parameters by the method of doc/extraction.rst, and compares the surrogate with them and with every table point. Every miss fails the check and CI. A miss is never listed as pending (finding 7). ``build/surrogate/devices/validation.csv`` holds every comparison, and ``build/plots/surrogate_DEVICE.png`` draws VTH, n and I_leak against temperature with the training points and the validation points marked.
 
 The planted fault ``tests/faults/lvt_substitution.patch`` trains the nfet_01v8_lvt surrogate on the sweeps of nfet_01v8. Its ``[[fault]]`` entry rebuilds the surrogate with ``make surrogate`` in signoff's copy and runs ``make check``, which must print a VTH miss of nfet_01v8_lvt.
 
 Cost
 ----
 
-``umfit fit --devices --full-grid`` trains the surrogate and sweeps all 35 grid temperatures in one deck per corner and geometry, both without the result cache, so that both sides are measured in one run. It is not part of CI. The run of 2026-12-20 on this machine (6 workers) gave these figures.
+Each corner and geometry is one circuit, which an ngspice session loads once (7 to 12 CPU seconds), and each temperature is one request to it (about 0.5 s for the six devices' sweeps). ``umfit fit --devices --full-grid`` trains the surrogate on a fresh cache, then sweeps all 35 grid temperatures of every corner and geometry on a cache and a pool of their own, so that both sides pay their own model loads in one run. It is not part of CI. The run of 2026-12-20 on this machine (6 workers) gave these figures.
 
 .. list-table::
    :header-rows: 1
 
    * - side
      - temperature sweeps
-     - decks
+     - model loads
      - ngspice CPU time (s)
    * - surrogate, 7 of 35 temperatures for each corner and geometry
      - 70
-     - 50
-     - 355
+     - 10
+     - 133 (95 loading)
    * - full grid
      - 350
-     - 10
-     - 165
+     - 16
+     - 317 (142 loading)
 
-In the CI run of 2026-12-20 on 2 cores, training took 347 s (402 ngspice CPU s over 50 decks, and the Gaussian-process fits in the same pool) and the validation 95 s, against 3 min for both in the plan's budget. The surrogate spends a fifth of the temperatures but more than twice the CPU time, because each round deck loads the models (about 5 s) for one temperature that takes about 0.3 s to sweep (design review, finding 27). At the 28 grid temperatures that each corner and geometry never saw, the same surrogate kept every figure and table point within 0.78 of its bound (ID-VG at the linear VD of pfet_01v8 1/0.15 at sf 110 C).
+The surrogate spent 0.42 of the full grid's ngspice CPU time. The full grid loaded six circuits a second time, because idle workers took over part of the longest queues (doc/characterisation.rst, Simulation). Before the sessions, when every round was a deck of its own that loaded the models, the surrogate cost 355 ngspice CPU seconds in 50 decks against 165 for the full grid (design review, finding 27). The Gaussian-process fits now take most of the surrogate's time: 160 s of wall time in that run against 133 ngspice CPU seconds spread over 6 workers. At the 28 grid temperatures that each corner and geometry never saw, the surrogate kept every figure and table point within 0.78 of its bound (13440 figures and tables).
 
 Results
 -------

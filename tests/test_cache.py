@@ -1,4 +1,5 @@
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -6,16 +7,19 @@ import pytest
 
 import umfit.cache
 from umfit.cache import Cache, deck_key
+from umfit.pool import Pool
+from umfit.session import Circuit, Request, batch_deck
 from umfit.spice import SimulationError, ngspice_version
 
 DECK = "cached deck\nv1 in 0 1.8\n.end\n"
 VERSION = "ngspice-45 : Circuit level simulation program"
+REAL_NGSPICE = shutil.which("ngspice")
 
 
-def fake_ngspice(tmp_path, monkeypatch, version="ngspice-45"):
+def versioned_ngspice(tmp_path, monkeypatch, version):
+    """ngspice itself, but for the version it reports."""
     folder = tmp_path / "bin"
     folder.mkdir(exist_ok=True)
-    calls = tmp_path / "calls"
     script = folder / "ngspice"
     script.write_text(
         "#!/bin/sh\n"
@@ -23,13 +27,53 @@ def fake_ngspice(tmp_path, monkeypatch, version="ngspice-45"):
         f'    echo "** {version} : Circuit level simulation program"\n'
         "    exit 0\n"
         "fi\n"
-        f"echo run >> '{calls}'\n"
-        "echo '1.0' > out.txt\n"
+        f'exec "{REAL_NGSPICE}" "$@"\n'
     )
     script.chmod(0o755)
     monkeypatch.setenv("PATH", str(folder), prepend=os.pathsep)
     ngspice_version.cache_clear()
-    return calls
+
+
+# pipe mode with a known CPU load: 0.3 s to source the circuit and 0.4 s for each op
+BUSY_NGSPICE = r"""import sys
+import time
+
+
+def busy(seconds):
+    start = time.process_time()
+    while time.process_time() - start < seconds:
+        pass
+
+
+if sys.argv[1:] == ["-v"]:
+    print("** ngspice-45 : Circuit level simulation program")
+    sys.exit()
+for line in sys.stdin:
+    words = line.split()
+    if not words:
+        continue
+    if words[0] == "source":
+        busy(0.3)
+    elif words[0] == "op":
+        busy(0.4)
+    elif words[0] == "wrdata":
+        with open(words[1], "w") as output:
+            output.write("1.0\n")
+    elif words[0] == "echo":
+        print(" ".join(words[1:]), flush=True)
+    elif words[0] == "quit":
+        break
+"""
+
+
+def busy_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir(exist_ok=True)
+    script = folder / "ngspice"
+    script.write_text(f"#!{sys.executable}\n" + BUSY_NGSPICE)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", str(folder), prepend=os.pathsep)
+    ngspice_version.cache_clear()
 
 
 @pytest.fixture(autouse=True)
@@ -46,17 +90,34 @@ def model(tmp_path):
     return path
 
 
+@pytest.fixture
+def pool(tmp_path):
+    with Pool(tmp_path / "runs", workers=1) as pool:
+        yield pool
+
+
 class Measure:
     def __init__(self):
         self.calls = 0
 
-    def __call__(self, folder):
+    def __call__(self, folder, log):
         self.calls += 1
-        return {"value": float((folder / "out.txt").read_text())}
+        return {"value": float((folder / "out.txt").read_text().split()[-1])}
 
 
-def run(cache, tmp_path, model, measure):
-    return cache.run(DECK, tmp_path / "run", [model], ["out.txt"], measure)
+def job(model, measure):
+    text = f'cached deck\n.include "{model}"\nv1 in 0 1.8\nr1 in out 10k\nm1 out in 0 0 nch w=1u l=1u\n'
+    request = Request("op", "op\nwrdata out.txt v(out)\n", ("out.txt",), measure)
+    return Circuit("cached", text, (str(model),)), request
+
+
+def job_key(model):
+    circuit, request = job(model, None)
+    return deck_key(batch_deck(circuit.text, request.text), circuit.model_files)
+
+
+def run(pool, cache, model, measure):
+    return pool.run([job(model, measure)], cache, "cache")[0]
 
 
 def files(folder):
@@ -65,26 +126,24 @@ def files(folder):
 
 # hits and misses
 
-def test_same_deck_hits(tmp_path, monkeypatch, model):
-    calls = fake_ngspice(tmp_path, monkeypatch)
+def test_same_deck_hits(tmp_path, model, pool):
     cache = Cache(tmp_path / "cache")
     measure = Measure()
 
-    first = run(cache, tmp_path, model, measure)
-    second = run(cache, tmp_path, model, measure)
+    first = run(pool, cache, model, measure)
+    second = run(pool, cache, model, measure)
 
-    assert first[:2] == ({"value": 1.0}, True)
-    assert second[:2] == ({"value": 1.0}, False)
-    assert second.cpu_seconds == first.cpu_seconds
+    assert 0 < first["value"] < 1.8
+    assert second == first
     assert measure.calls == 1
-    assert calls.read_text().split() == ["run"]
+    counts = pool.part("cache")
+    assert (counts.loads, counts.requests, counts.cached) == (1, 1, 1)
 
 
-def test_model_size_misses(tmp_path, monkeypatch, model):
-    fake_ngspice(tmp_path, monkeypatch)
+def test_model_size_misses(tmp_path, model, pool):
     cache = Cache(tmp_path / "cache")
     measure = Measure()
-    run(cache, tmp_path, model, measure)
+    run(pool, cache, model, measure)
     status = model.stat()
 
     # keep the old time stamp so that only the size differs
@@ -93,34 +152,48 @@ def test_model_size_misses(tmp_path, monkeypatch, model):
     os.utime(model, ns=(status.st_atime_ns, status.st_mtime_ns))
 
     assert model.stat().st_mtime_ns == status.st_mtime_ns
-    assert run(cache, tmp_path, model, measure)[1] is True
+    run(pool, cache, model, measure)
     assert measure.calls == 2
+    assert pool.part("cache").requests == 2
 
 
-def test_model_mtime_misses(tmp_path, monkeypatch, model):
-    fake_ngspice(tmp_path, monkeypatch)
+def test_model_mtime_misses(tmp_path, model, pool):
     cache = Cache(tmp_path / "cache")
     measure = Measure()
-    run(cache, tmp_path, model, measure)
+    run(pool, cache, model, measure)
     status = model.stat()
 
     os.utime(model, ns=(status.st_atime_ns, status.st_mtime_ns + 1_000_000_000))
 
     assert model.stat().st_size == status.st_size
-    assert run(cache, tmp_path, model, measure)[1] is True
+    run(pool, cache, model, measure)
     assert measure.calls == 2
+    assert pool.part("cache").requests == 2
+
+
+def test_changed_model_reaches_a_loaded_circuit(tmp_path, model, pool):
+    cache = Cache(tmp_path / "cache")
+    before = run(pool, cache, model, Measure())
+
+    model.write_text(".model nch nmos level=1 vto=1.5\n")
+    after = run(pool, cache, model, Measure())
+
+    # a higher threshold lets less current through, so the output sits higher
+    assert after["value"] > before["value"]
 
 
 def test_version_misses(tmp_path, monkeypatch, model):
-    fake_ngspice(tmp_path, monkeypatch, "ngspice-44")
+    versioned_ngspice(tmp_path, monkeypatch, "ngspice-44")
     cache = Cache(tmp_path / "cache")
     measure = Measure()
-    run(cache, tmp_path, model, measure)
+    with Pool(tmp_path / "runs", workers=1) as pool:
+        run(pool, cache, model, measure)
 
-    fake_ngspice(tmp_path, monkeypatch, "ngspice-45")
+        versioned_ngspice(tmp_path, monkeypatch, "ngspice-45")
+        run(pool, cache, model, measure)
 
-    assert run(cache, tmp_path, model, measure)[1] is True
     assert measure.calls == 2
+    assert len(files(tmp_path / "cache")) == 2
 
 
 def test_key_depends_on_version(model):
@@ -178,26 +251,27 @@ def test_interrupted_put(tmp_path, monkeypatch, name, replacement):
 
 
 @pytest.mark.parametrize("entry", [{"value": 1.0}, {"result": {"value": 1.0}}, [1.0]])
-def test_entry_without_its_cpu_seconds_fails(tmp_path, monkeypatch, model, entry):
-    fake_ngspice(tmp_path, monkeypatch)
+def test_entry_without_its_cpu_seconds_fails(tmp_path, model, pool, entry):
     cache = Cache(tmp_path / "cache")
-    cache.put(deck_key(DECK, [model]), entry)
+    cache.put(job_key(model), entry)
+    measure = Measure()
 
     with pytest.raises(SimulationError, match="CPU seconds"):
-        run(cache, tmp_path, model, Measure())
+        run(pool, cache, model, measure)
+    assert measure.calls == 0
+    assert pool.part("cache").loads == 0
 
 
-def test_cpu_seconds_of_a_run_against_a_known_load(tmp_path, monkeypatch, model):
-    fake_ngspice(tmp_path, monkeypatch)
-    script = tmp_path / "bin" / "ngspice"
-
-    # the fake simulator spends 0.4 s of CPU before it writes its output
-    busy = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.4:\n    pass\n"
-    script.write_text(script.read_text().replace("echo '1.0' > out.txt\n",
-                                                 f"{sys.executable} -c '{busy}'\necho '1.0' > out.txt\n"))
+def test_cpu_seconds_of_a_request_against_a_known_load(tmp_path, monkeypatch, model):
+    busy_ngspice(tmp_path, monkeypatch)
     cache = Cache(tmp_path / "cache")
-    first = run(cache, tmp_path, model, Measure())
-    second = run(cache, tmp_path, model, Measure())
+    with Pool(tmp_path / "runs", workers=1) as pool:
+        first = run(pool, cache, model, Measure())
+        second = run(pool, cache, model, Measure())
+        counts = pool.part("cache")
 
-    assert first.ran and 0.4 <= first.cpu_seconds < 0.8
-    assert not second.ran and second.cpu_seconds == first.cpu_seconds
+    assert first == second == {"value": 1.0}
+    assert (counts.loads, counts.requests, counts.cached) == (1, 1, 1)
+    assert 0.3 <= counts.load_seconds < 0.7
+    assert 0.4 <= counts.request_seconds < 0.8
+    assert cache.lookup(job_key(model)) == {"result": first, "cpu_seconds": counts.request_seconds}

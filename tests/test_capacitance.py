@@ -9,6 +9,7 @@ from umfit import timing
 from umfit.cache import Cache
 from umfit.kit import Corner, Kit
 from umfit.liberty import read_header
+from umfit.pool import Pool
 
 CORNER = Corner("tt", 25, 1.8)
 BIASES = np.linspace(0.0, 1.8, 37)
@@ -20,7 +21,8 @@ def setup(tmp_path_factory):
     kit = Kit()
     header = read_header(kit.liberty(CORNER.name))
     folder = tmp_path_factory.mktemp("capacitance")
-    return timing.Setup(kit, header, CORNER, Cache(folder / "cache"), folder / "runs")
+    with Pool(folder / "runs", workers=1) as pool:
+        yield timing.Setup(kit, header, CORNER, Cache(folder / "cache"), pool)
 
 
 def ac_input_capacitance(kit, folder):

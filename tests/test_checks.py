@@ -5,6 +5,9 @@ from types import SimpleNamespace
 import pytest
 
 from umfit import checks, devices, spice
+from umfit.cache import Cache
+from umfit.pool import Pool
+from umfit.session import Circuit
 from umfit.spice import SimulationError, first_error
 
 
@@ -57,29 +60,73 @@ def test_worst_of_nothing_fails():
         checks.worst([current(685e-6)], "vth")
 
 
-# decks written by the check
+# circuits and requests written by the check
+
+class FakeKit:
+    models = "/pdk/sky130.lib.spice"
+
+    def model_files(self, process):
+        return ()
+
+
+def on_current_requests():
+    return [checks.check_request(checks.on_bias, checks.current_names(), value).text for value in devices.TEMPERATURES]
+
 
 def test_check_decks_do_not_pass_through_the_deck_rendering(monkeypatch):
-    before = checks.threshold_deck("/pdk/sky130.lib.spice"), checks.on_current_deck("/pdk/sky130.lib.spice", "ss")
+    def written():
+        return (checks.threshold_circuit(FakeKit()).text, checks.on_current_circuit(FakeKit(), "ss").text,
+                *on_current_requests())
+
+    before = written()
     monkeypatch.setattr(spice, "spice_temperature", lambda celsius: float(celsius) + 273.15)
-    after = checks.threshold_deck("/pdk/sky130.lib.spice"), checks.on_current_deck("/pdk/sky130.lib.spice", "ss")
+    after = written()
     assert before == after
-    assert re.findall(r"^option temp=(\S+)$", after[1], re.M) == ["-40", "27", "125"]
+    assert [re.findall(r"^option temp=(\S+)$", text, re.M) for text in on_current_requests()] == [
+        ["-40"], ["27"], ["125"]]
 
 
 def test_check_decks_hold_both_geometries_with_their_own_sizes():
-    text = checks.on_current_deck("/pdk/sky130.lib.spice", "ff")
+    text = checks.on_current_circuit(FakeKit(), "ff").text
+    assert '.lib "/pdk/sky130.lib.spice" ff' in text
     assert "sky130_fd_pr__nfet_01v8 w=5 l=1" in text
     assert "sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in text
     assert "vg_pfet_01v8_short g_pfet_01v8_short 0 -1.8" in text
     assert "vd_nfet_g5v0d10v5_long d_nfet_g5v0d10v5_long 0 5" in text
 
+    request = on_current_requests()[0]
+    assert "alter vg_pfet_01v8_short = -1.8" in request
+    assert "alter vd_nfet_g5v0d10v5_long = 5" in request
+    assert "print i(vd_pfet_01v8_hvt_long)" in request
+
 
 def test_threshold_deck_biases_at_the_linear_drain_voltage():
-    text = checks.threshold_deck("/pdk/sky130.lib.spice")
+    text = checks.threshold_circuit(FakeKit()).text
+    assert '.lib "/pdk/sky130.lib.spice" tt' in text
     assert "vd_pfet_01v8_hvt_short d_pfet_01v8_hvt_short 0 -0.05" in text
     assert "vd_nfet_g5v0d10v5_long d_nfet_g5v0d10v5_long 0 0.1" in text
-    assert "print @m.xpfet_01v8_lvt_long.msky130_fd_pr__pfet_01v8_lvt[vth]" in text
+
+    request = checks.check_request(checks.threshold_bias, checks.threshold_names(), checks.VTH_TEMPERATURE).text
+    assert "alter vd_pfet_01v8_hvt_short = -0.05" in request
+    assert "print @m.xpfet_01v8_lvt_long.msky130_fd_pr__pfet_01v8_lvt[vth]" in request
+
+
+def test_request_values_read_from_a_session(tmp_path):
+    # 10 kOhm resistors stand in for the devices, so the check's own requests run without the kit
+    lines = ["* resistors in place of the check devices"]
+    for entry, geometry in checks.pairs():
+        name = f"{entry.name}_{geometry}"
+        lines += [f"vg_{name} g_{name} 0 0", f"vd_{name} d_{name} 0 0", f"r_{name} d_{name} 0 10k"]
+    circuit = Circuit("checks/resistors", "\n".join(lines) + "\n", ())
+    names = checks.current_names()
+    jobs = [(circuit, checks.check_request(checks.on_bias, names, value)) for value in (-40.0, 125.0)]
+
+    with Pool(tmp_path / "runs", workers=1) as pool:
+        cold, hot = pool.run(jobs, Cache(tmp_path / "cache"), "checks")
+
+    assert cold == hot
+    for entry, geometry in checks.pairs():
+        assert cold[f"i(vd_{entry.name}_{geometry})"] == pytest.approx(-entry.polarity * entry.vdd / 10e3)
 
 
 # reading what the check decks print

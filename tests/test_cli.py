@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from umfit import cli, devices, surrogate
+from umfit import cli, devices, flow, surrogate
 from umfit.kit import Kit
+from umfit.pool import Pool
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -54,7 +55,7 @@ def test_conditions_outside_the_models_refused(tmp_path, option, value, reason):
 @pytest.mark.parametrize("temperature", [-40.0, 125.0])
 def test_range_ends_reach_characterisation(monkeypatch, tmp_path, temperature):
     corners = []
-    monkeypatch.setattr(cli, "build_liberty", lambda corner, *rest: corners.append(corner) or [])
+    monkeypatch.setattr(flow, "build_liberty", lambda pool, corner, *rest: corners.append(corner) or [])
 
     status = cli.main(["liberty", "--corner", "tt", "--temp", str(temperature), "--vdd", "1.8", "--cells", "inv_1",
                        "--out", str(tmp_path / "lib"), "--runs", str(tmp_path / "runs")])
@@ -78,10 +79,10 @@ def test_cell_that_does_not_switch_is_named_and_nothing_is_written(tmp_path):
 
     assert result.returncode == 1
     assert "Traceback" not in result.stderr
-    first = result.stderr.splitlines()[0]
-    assert first.startswith("FAIL: inv_1 at tt_025C_0v30: ")
-    assert "p000 (slew 1500 ps, load 5 fF): output never crosses its falling threshold (0.15 V)" in first
-    assert result.stderr.splitlines()[-1] == "no library written"
+    lines = result.stderr.splitlines()
+    assert lines[0].startswith("FAIL: inv_1 at tt_025C_0v30: ")
+    assert "maxcap-0 (slew 1500 ps, load 5 fF): output never crosses its falling threshold (0.15 V)" in lines[1]
+    assert lines[-1] == "no library written"
     assert not (tmp_path / "lib").exists()
 
 
@@ -127,51 +128,64 @@ def test_extract_lists_every_fit_not_accepted_and_fails(tmp_path):
 # device surrogate check
 
 class StoredFit:
-    def __init__(self, process, geometry, key):
+    def __init__(self, process, geometry, keys):
         self.process, self.geometry = process, geometry
         self.label = f"{process} {geometry}"
-        self.decks = [(devices.TEMPERATURES, key)]
+        self.decks = list(zip(devices.TEMPERATURES, keys))
 
 
-def test_surrogate_check_without_a_stored_surrogate_fails(tmp_path):
+def training_keys(kit, process, geometry):
+    return [surrogate.deck_of(kit, process, geometry, value)[1] for value in devices.TEMPERATURES]
+
+
+@pytest.fixture
+def pool(tmp_path):
+    with Pool(tmp_path / "runs", workers=1) as pool:
+        yield pool
+
+
+def test_surrogate_check_without_a_stored_surrogate_fails(tmp_path, pool):
     with pytest.raises(surrogate.SurrogateError, match="missing"):
-        cli.check_surrogate(tmp_path / "runs", 1, tmp_path / "surrogate")
+        flow.check_surrogate(pool, tmp_path / "surrogate")
 
 
 @pytest.mark.parametrize("stale", [True, False])
-def test_surrogate_trained_on_changed_decks_is_refused_unjudged(monkeypatch, tmp_path, capsys, stale):
+def test_surrogate_trained_on_changed_decks_is_refused_unjudged(monkeypatch, tmp_path, capsys, pool, stale):
     kit = Kit()
 
     def stored(folder, process, geometry, names):
-        _, key = surrogate.deck_of(kit, process, geometry, devices.TEMPERATURES)
-        return StoredFit(process, geometry, "0" * 64 if stale and (process, geometry) == ("ff", "long") else key)
+        keys = training_keys(kit, process, geometry)
+        if stale and (process, geometry) == ("ff", "long"):
+            keys[1] = "0" * 64
+        return StoredFit(process, geometry, keys)
 
-    def validated(plan, fits):
+    def validated(plan, fits, **options):
         raise AssertionError("validation ran")
 
     monkeypatch.setattr(surrogate, "load", stored)
     monkeypatch.setattr(surrogate, "validate", validated)
     if stale:
-        assert cli.check_surrogate(tmp_path / "runs", 1, tmp_path / "surrogate") == 1
-        assert "FAIL: device surrogate of ff long was trained on decks that have changed" in capsys.readouterr().out
+        assert flow.check_surrogate(pool, tmp_path / "surrogate") == 1
+        assert ("FAIL: device surrogate of ff long was trained on decks that have changed since (at 27 C)"
+                in capsys.readouterr().out)
     else:
         with pytest.raises(AssertionError, match="validation ran"):
-            cli.check_surrogate(tmp_path / "runs", 1, tmp_path / "surrogate")
+            flow.check_surrogate(pool, tmp_path / "surrogate")
 
 
 @pytest.mark.parametrize("share, status", [(1.001, 1), (0.999, 0)])
-def test_surrogate_check_fails_on_a_miss(monkeypatch, tmp_path, capsys, share, status):
+def test_surrogate_check_fails_on_a_miss(monkeypatch, tmp_path, capsys, pool, share, status):
     kit = Kit()
 
     def stored(folder, process, geometry, names):
-        return StoredFit(process, geometry, surrogate.deck_of(kit, process, geometry, devices.TEMPERATURES)[1])
+        return StoredFit(process, geometry, training_keys(kit, process, geometry))
 
     judged = [surrogate.Check(figure, "nfet_01v8_lvt", "short", "tt", "nfet_01v8_lvt 0.65/0.15 at tt", -33.0,
                               0.5, 0.5 - share * 0.005 if figure == "vth" else 0.5, share if figure == "vth" else 0.1)
               for figure in surrogate.FIGURES]
     monkeypatch.setattr(surrogate, "load", stored)
-    monkeypatch.setattr(surrogate, "validate", lambda plan, fits: (judged, []))
+    monkeypatch.setattr(surrogate, "validate", lambda plan, fits, **options: (judged, []))
 
-    assert cli.check_surrogate(tmp_path / "runs", 1, tmp_path / "surrogate") == status
+    assert flow.check_surrogate(pool, tmp_path / "surrogate") == status
     failed = "FAIL: VTH of nfet_01v8_lvt 0.65/0.15 at tt -33 C" in capsys.readouterr().out
     assert failed == bool(status)

@@ -6,15 +6,19 @@ import pytest
 from umfit import devices, extract, spice
 from umfit.cache import Cache
 from umfit.kit import Kit
+from umfit.pool import Pool
 from umfit.spice import SimulationError
 
 
 class FakeKit:
     models = "/pdk/libs.tech/combined/sky130.lib.spice"
 
+    def model_files(self, process):
+        return ()
 
-def deck(geometry="short", temperatures=devices.TEMPERATURES):
-    return devices.sweep_deck(FakeKit(), "tt", geometry, temperatures)
+
+def deck(geometry="short", temperature=27.0):
+    return devices.sweep_deck(FakeKit(), "tt", geometry, temperature)
 
 
 # bias plans
@@ -77,70 +81,99 @@ def test_pmos_see_inverted_copies_of_the_shared_sources():
     assert re.search(r"^xnfet_01v8 d_nfet_01v8 gate_v1p8 0 0 ", text, re.M)
 
 
-def test_sweeps_at_low_gmin_and_every_temperature_in_one_session():
-    text = deck(temperatures=(-40.0, 27.0, 125.0))
-    assert ".options gmin=1e-17" in text
-    assert text.count(".lib ") == 1
-    assert re.findall(r"^option temp=(\S+)$", text, re.M) == ["-40.0", "27.0", "125.0"]
-    assert "dc vgate_v1p8 -1.0 1.8 0.005" in text
-    assert "dc vgate_v5 -1.0 5.0 0.005" in text
-    assert "alter vdrain_v5 = 0.1" in text and "alter vdrain_v1p8 = 0.05" in text
-    assert text.count("dc vdrain_v1p8 0 1.8 0.01") == 3 * devices.OUTPUT_CURVES
+def test_circuit_loads_the_models_once_and_each_request_sets_its_own_temperature():
+    circuit = devices.sweep_circuit(FakeKit(), "tt", "short").text
+    assert ".options gmin=1e-17" in circuit
+    assert circuit.count(".lib ") == 1
+    assert ".control" not in circuit and "option temp" not in circuit
+
+    requests = [devices.sweep_request("short", value).text for value in (-40.0, 27.0, 125.0)]
+    assert [re.findall(r"^option temp=(\S+)$", text, re.M) for text in requests] == [["-40.0"], ["27.0"], ["125.0"]]
+    for text in requests:
+        assert text.startswith("reset\n")
+        assert "dc vgate_v1p8 -1.0 1.8 0.005" in text
+        assert "dc vgate_v5 -1.0 5.0 0.005" in text
+        assert "alter vdrain_v5 = 0.1" in text and "alter vdrain_v1p8 = 0.05" in text
+        assert text.count("dc vdrain_v1p8 0 1.8 0.01") == devices.OUTPUT_CURVES
+
+
+def test_request_sets_every_source_of_the_circuit():
+    circuit = devices.sweep_circuit(FakeKit(), "tt", "long").text
+    request = devices.sweep_request("long", 27.0).text
+    sources = re.findall(r"^(v\S+) \S+ \S+ 0$", circuit, re.M)
+    altered = set(re.findall(r"^alter (\S+) = ", request, re.M))
+    assert {name for name in sources if not name.startswith("vid_")} == altered
+
+    # each request hands the circuit on with its sources back at 0 V
+    for name in altered:
+        assert re.findall(rf"^alter {name} = (\S+)$", request, re.M)[-1] == "0"
+
+
+def test_batch_deck_is_the_circuit_and_one_request():
+    text = deck(temperature=125.0)
+    assert text.startswith(devices.sweep_circuit(FakeKit(), "tt", "short").text.rstrip())
+    assert re.findall(r"^option temp=(\S+)$", text, re.M) == ["125.0"]
+    assert text.count(".control") == 1 and text.rstrip().endswith("quit\n.endc\n.end")
 
 
 def test_deck_temperatures_pass_through_spice_temperature(monkeypatch):
     monkeypatch.setattr(spice, "spice_temperature", lambda celsius: float(celsius) + 1000.0)
-    assert re.findall(r"^option temp=(\S+)$", deck(temperatures=(27.0,)), re.M) == ["1027.0"]
+    assert re.findall(r"^option temp=(\S+)$", deck(temperature=27.0), re.M) == ["1027.0"]
 
 
-# reading a finished deck
+# reading a finished request
 
-def write_outputs(folder, temperatures, rows=None, value=None):
-    """wrdata files as the deck writes them; every device carries polarity * 1e-6 * (index + 1)."""
-    for step in range(len(temperatures)):
-        for entry in devices.supply_classes("short"):
-            first = devices.device(entry["devices"][0]["name"])
-            names = [member["name"] for member in entry["devices"]]
-            sweeps = {"linear": devices.gate_voltages(first), "saturation": devices.gate_voltages(first)}
-            sweeps.update({f"output{index}": devices.drain_voltages(first) for index in range(devices.OUTPUT_CURVES)})
-            for sweep, bias in sweeps.items():
-                header = " v-sweep " + " ".join(f"i(vid_{name})" for name in names)
-                lines = [header]
-                for point in bias[:rows]:
-                    currents = [devices.device(name).polarity * 1e-6 * (index + 1) for index, name in enumerate(names)]
-                    lines.append(" ".join(f"{number:.10e}" for number in [point, *currents]))
-                if value is not None:
-                    lines[3] = lines[3].rsplit(" ", 1)[0] + f" {value}"
-                (folder / f"t{step}_{entry['name']}_{sweep}.txt").write_text("\n".join(lines) + "\n")
+def write_outputs(folder, rows=None, value=None):
+    """wrdata files as the request writes them; every device carries polarity * 1e-6 * (index + 1)."""
+    for entry in devices.supply_classes("short"):
+        first = devices.device(entry["devices"][0]["name"])
+        names = [member["name"] for member in entry["devices"]]
+        sweeps = {"linear": devices.gate_voltages(first), "saturation": devices.gate_voltages(first)}
+        sweeps.update({f"output{index}": devices.drain_voltages(first) for index in range(devices.OUTPUT_CURVES)})
+        for sweep, bias in sweeps.items():
+            header = " v-sweep " + " ".join(f"i(vid_{name})" for name in names)
+            lines = [header]
+            for point in bias[:rows]:
+                currents = [devices.device(name).polarity * 1e-6 * (index + 1) for index, name in enumerate(names)]
+                lines.append(" ".join(f"{number:.10e}" for number in [point, *currents]))
+            if value is not None:
+                lines[3] = lines[3].rsplit(" ", 1)[0] + f" {value}"
+            (folder / f"{entry['name']}_{sweep}.txt").write_text("\n".join(lines) + "\n")
 
 
 def test_measured_currents_are_magnitudes_in_conduction(tmp_path):
-    write_outputs(tmp_path, (27.0,))
-    result = devices.measure_sweeps((27.0,), tmp_path)
-    curves = result["27"]
+    write_outputs(tmp_path)
+    curves = devices.measure_sweep(tmp_path)
     assert np.allclose(curves["nfet_01v8"]["linear"], 1e-6)
     assert np.allclose(curves["pfet_01v8"]["saturation"], 3e-6)
     assert np.allclose(curves["nfet_g5v0d10v5"]["output"][4], 1e-6)
-    assert not list(tmp_path.glob("*.txt"))
+
+
+def test_request_names_every_file_its_measure_reads(tmp_path):
+    # the session clears these before each request and fails on any that is not written again
+    write_outputs(tmp_path)
+    outputs = devices.sweep_request("short", 27.0).outputs
+    assert sorted(outputs) == sorted(path.name for path in tmp_path.glob("*.txt"))
+    assert devices.sweep_request("long", -40.0).outputs == outputs
 
 
 def test_truncated_sweep_file_fails(tmp_path):
-    write_outputs(tmp_path, (27.0,), rows=200)
+    write_outputs(tmp_path, rows=200)
     with pytest.raises(SimulationError, match="does not match the plan"):
-        devices.measure_sweeps((27.0,), tmp_path)
+        devices.measure_sweep(tmp_path)
 
 
 def test_garbled_sweep_file_fails(tmp_path):
-    write_outputs(tmp_path, (27.0,), value="1.0e-06x")
+    write_outputs(tmp_path, value="1.0e-06x")
     with pytest.raises(SimulationError, match="unparsed line"):
-        devices.measure_sweeps((27.0,), tmp_path)
+        devices.measure_sweep(tmp_path)
 
 
 def test_missing_sweep_file_fails(tmp_path):
-    write_outputs(tmp_path, (27.0,))
-    (tmp_path / "t0_v5_output3.txt").unlink()
+    write_outputs(tmp_path)
+    (tmp_path / "v5_output3.txt").unlink()
     with pytest.raises(SimulationError, match="output missing"):
-        devices.measure_sweeps((27.0,), tmp_path)
+        devices.measure_sweep(tmp_path)
 
 
 # sweep files
@@ -208,20 +241,22 @@ def test_curve_of_the_wrong_length_fails():
         devices.make_sweep(entry, "short", "tt", 27.0, gate * np.nan, gate, np.zeros((5, drain.size)))
 
 
-# one real deck
+# one real circuit
 
 @pytest.fixture(scope="module")
 def real_sweeps(tmp_path_factory):
     folder = tmp_path_factory.mktemp("real")
-    plan = devices.SweepPlan(Kit(), folder / "runs", Cache(folder / "cache"), (27.0,), workers=1)
-    sweeps, failures = devices.run_sweeps(plan, ("tt",), ("short",))
-    return plan, sweeps, failures
+    with Pool(folder / "runs", workers=1) as pool:
+        plan = devices.SweepPlan(Kit(), pool, Cache(folder / "cache"), (27.0,))
+        sweeps, failures = devices.run_sweeps(plan, ("tt",), ("short",))
+        yield plan, sweeps, failures
 
 
 def test_real_sweep_of_the_short_devices_at_27c(real_sweeps):
     plan, sweeps, failures = real_sweeps
     assert failures == []
-    assert plan.runs_made == 1
+    counts = plan.pool.part("device sweeps")
+    assert (counts.loads, counts.requests, counts.cached) == (1, 1, 0)
     assert len(sweeps) == len(devices.DEVICES)
     for sweep in sweeps:
         # conducting at VDD, and off at VGS = 0 by at least three decades

@@ -1,6 +1,6 @@
 import pytest
 
-from umfit.cli import listed_rows, pending_keys
+from umfit.flow import listed_rows, pending_keys
 from umfit.kit import KitError
 
 PREFIX = "project:refinement:"

@@ -8,33 +8,32 @@ import pytest
 from umfit.cache import Cache
 from umfit.kit import KitError
 from umfit.liberty import HeaderError
-from umfit.pool import run_tasks
+from umfit.pool import Pool, run_tasks
 from umfit.report import ReportError
-from umfit.spice import SimulationError
+from umfit.session import Circuit, Request
+from umfit.spice import SimulationError, run_deck
 from umfit.timing import CharacterizationError, MeasurementError
 
-GOOD = """divider
+DIVIDER = """divider
 v1 in 0 1.8
 r1 in out 1k
 r2 out 0 2k
-.control
-op
-wrdata out.txt v(out)
-.endc
-.end
 """
 
-UNKNOWN_MODEL = GOOD.replace("r2 out 0 2k", "m1 out in 0 0 nosuch_model w=1u l=1u")
-MISSING_OUTPUT = GOOD.replace("wrdata out.txt", "wrdata other.txt")
+UNKNOWN_MODEL = DIVIDER.replace("r2 out 0 2k", "m1 out in 0 0 nosuch_model w=1u l=1u")
 
 
-def read_output(folder):
+def read_output(folder, log):
     return {"v": float(Path(folder, "out.txt").read_text().split()[-1])}
 
 
-def cached_run(text, folder, cache_folder):
-    result, *_ = Cache(cache_folder).run(text, folder, [], ["out.txt"], read_output)
-    return result["v"]
+def request(name, output="out.txt"):
+    return Request(name, f"op\nwrdata {output} v(out)\n", ("out.txt",), read_output)
+
+
+GOOD = (Circuit("divider", DIVIDER, ()), request("good"))
+UNKNOWN = (Circuit("unknown-model", UNKNOWN_MODEL, ()), request("unknown-model"))
+MISSING = (Circuit("divider", DIVIDER, ()), request("missing-output", "other.txt"))
 
 
 def square(value):
@@ -94,36 +93,54 @@ def test_other_errors_survive_pickle(error):
     assert str(copy) == str(error)
 
 
-# the real process pool and real ngspice
+# real ngspice sessions
 
-def test_batch_names_every_failed_deck(tmp_path):
-    decks = {"good": GOOD, "unknown-model": UNKNOWN_MODEL, "missing-output": MISSING_OUTPUT}
-    cache_folder = tmp_path / "cache"
-    tasks = [(text, tmp_path / name, cache_folder) for name, text in decks.items()]
-
-    with pytest.raises(SimulationError) as caught:
-        run_tasks(cached_run, tasks, workers=3)
+def test_batch_names_every_failed_request(tmp_path):
+    cache = Cache(tmp_path / "cache")
+    with Pool(tmp_path / "runs", workers=2) as pool:
+        with pytest.raises(SimulationError) as caught:
+            pool.run([GOOD, UNKNOWN, MISSING], cache, "batch")
+        counts = pool.part("batch")
 
     error = caught.value
-    assert error.message == "2 of 3 decks failed"
-    assert [failure.deck for failure in error.failures] == [
-        tmp_path / "unknown-model" / "deck.sp", tmp_path / "missing-output" / "deck.sp"]
-    assert "can't find model 'nosuch_model'" in error.failures[0].message
-    assert error.failures[1].message == "output out.txt missing"
-    assert "unknown-model/deck.sp" in str(error) and "missing-output/deck.sp" in str(error)
+    assert error.message == "2 of 3 requests failed"
+    unknown, missing = error.failures
+    assert (unknown.deck.name, unknown.point) == ("circuit.sp", "load")
+    assert unknown.deck.parent.name.startswith("unknown-model-")
+    assert "can't find model 'nosuch_model'" in unknown.message
+    assert (missing.deck.name, missing.point, missing.message) == ("failed.sp", "missing-output",
+                                                                   "output out.txt missing")
+    assert missing.deck.parent.name.startswith("divider-")
+    assert "unknown-model-" in str(error) and "missing-output: output out.txt missing" in str(error)
+    assert (counts.requests, counts.failed) == (1, 2)
 
-    # only the deck that ran cleanly is cached
-    assert len(entries(cache_folder)) == 1
-    assert run_tasks(cached_run, tasks[:1], workers=1) == [pytest.approx(1.2)]
+    # the failed request is left as a batch deck that fails the same way by hand
+    with pytest.raises(SimulationError, match="output out.txt missing"):
+        run_deck(missing.deck.read_text(), tmp_path / "by-hand", ["out.txt"], timeout=30)
+
+    # only the request that ran cleanly is cached
+    assert len(entries(tmp_path / "cache")) == 1
+    with Pool(tmp_path / "again", workers=1) as pool:
+        assert pool.run([GOOD], cache, "again") == [{"v": pytest.approx(1.2)}]
+        assert (pool.part("again").cached, pool.part("again").loads) == (1, 0)
 
 
-def test_single_failed_deck_reaches_the_caller_as_itself(tmp_path):
-    with pytest.raises(SimulationError) as caught:
-        run_tasks(cached_run, [(MISSING_OUTPUT, tmp_path / "only", tmp_path / "cache")], workers=1)
+def test_single_failed_request_reaches_the_caller_as_itself(tmp_path):
+    with Pool(tmp_path / "runs", workers=1) as pool, pytest.raises(SimulationError) as caught:
+        pool.run([MISSING], Cache(tmp_path / "cache"), "single")
 
-    assert caught.value.deck == tmp_path / "only" / "deck.sp"
+    assert (caught.value.deck.name, caught.value.point) == ("failed.sp", "missing-output")
     assert caught.value.failures == ()
     assert entries(tmp_path / "cache") == []
+
+
+def test_keep_going_puts_each_error_in_its_place(tmp_path):
+    with Pool(tmp_path / "runs", workers=2) as pool:
+        good, unknown, missing = pool.run([GOOD, UNKNOWN, MISSING], Cache(tmp_path / "cache"), "kept",
+                                          keep_going=True)
+
+    assert good == {"v": pytest.approx(1.2)}
+    assert [error.point for error in (unknown, missing)] == ["load", "missing-output"]
 
 
 def test_worker_that_ends_abruptly_is_named(tmp_path):

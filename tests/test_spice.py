@@ -5,7 +5,9 @@ import numpy as np
 import pytest
 
 from umfit.cache import Cache
-from umfit.spice import SimulationError, ngspice_version, read_wrdata, run_deck
+from umfit.pool import Pool
+from umfit.session import Circuit, Request
+from umfit.spice import MeasurementError, SimulationError, ngspice_version, read_wrdata, run_deck
 
 DECK = "fake deck\nv1 in 0 1.8\n.end\n"
 WAVE = """ time            v(out)
@@ -127,39 +129,6 @@ def test_nonzero_exit(tmp_path, monkeypatch):
         run_deck(DECK, tmp_path / "run", ["out.txt"])
 
 
-# failures through the cache
-
-FAILURES = [
-    pytest.param(writes_wave() + "echo 'Error: no such vector v(nowhere)'\n", id="error-line"),
-    pytest.param(writes_wave("other.txt"), id="missing-output"),
-    pytest.param(writes_wave() + "exit 1\n", id="nonzero-exit"),
-]
-
-
-@pytest.mark.parametrize("body", FAILURES)
-def test_failed_run_not_cached(tmp_path, monkeypatch, body):
-    fake_ngspice(tmp_path, monkeypatch, body)
-    cache = Cache(tmp_path / "cache")
-    measured = []
-
-    with pytest.raises(SimulationError):
-        cache.run(DECK, tmp_path / "run", [], ["out.txt"], measured.append)
-    assert measured == []
-    assert entries(tmp_path / "cache") == []
-
-
-def test_failed_measure_not_cached(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, writes_wave())
-    cache = Cache(tmp_path / "cache")
-
-    def measure(folder):
-        raise SimulationError(folder / "out.txt", "no crossing")
-
-    with pytest.raises(SimulationError, match="no crossing"):
-        cache.run(DECK, tmp_path / "run", [], ["out.txt"], measure)
-    assert entries(tmp_path / "cache") == []
-
-
 # real ngspice
 
 DIVIDER = """resistor divider
@@ -197,3 +166,54 @@ def test_real_bad_deck(tmp_path, line):
 
     with pytest.raises(SimulationError):
         run_deck(deck, tmp_path / "run", ["divider.txt"], timeout=30)
+
+
+# failures through a session
+
+def read_divider(folder, log):
+    return {"v": float(Path(folder, "divider.txt").read_text().split()[-1])}
+
+
+def divider_job(commands, measure=read_divider):
+    circuit = Circuit("divider", DIVIDER.split(".control")[0], ())
+    return circuit, Request("divider", commands, ("divider.txt",), measure)
+
+
+FAILURES = [
+    pytest.param("op\nwrdata divider.txt v(out)\nwrdata other.txt v(nowhere)\n", "no such vector",
+                 id="error-line"),
+    pytest.param("op\nwrdata other.txt v(out)\n", "divider.txt missing", id="missing-output"),
+    pytest.param("op\nwrdata divider.txt v(out)\nquit\n", "session ended", id="session-ended"),
+]
+
+
+@pytest.mark.parametrize("commands, message", FAILURES)
+def test_failed_request_not_cached(tmp_path, commands, message):
+    measured = []
+
+    with Pool(tmp_path / "runs", workers=1) as pool, pytest.raises(SimulationError, match=message):
+        pool.run([divider_job(commands, lambda folder, log: measured.append(folder))], Cache(tmp_path / "cache"),
+                 "failures")
+    assert measured == []
+    assert entries(tmp_path / "cache") == []
+
+
+@pytest.mark.parametrize("error", [SimulationError("divider.txt", "no crossing"), MeasurementError("no crossing")],
+                         ids=lambda error: type(error).__name__)
+def test_failed_measure_not_cached(tmp_path, error):
+    def measure(folder, log):
+        raise error
+
+    with Pool(tmp_path / "runs", workers=1) as pool, pytest.raises(SimulationError, match="no crossing"):
+        pool.run([divider_job("op\nwrdata divider.txt v(out)\n", measure)], Cache(tmp_path / "cache"), "failures")
+    assert entries(tmp_path / "cache") == []
+
+
+def test_clean_request_is_cached(tmp_path):
+    cache = Cache(tmp_path / "cache")
+
+    with Pool(tmp_path / "runs", workers=1) as pool:
+        result = pool.run([divider_job("op\nwrdata divider.txt v(out)\n")], cache, "clean")
+
+    assert result == [{"v": pytest.approx(1.2)}]
+    assert len(entries(tmp_path / "cache")) == 1

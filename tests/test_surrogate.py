@@ -73,7 +73,8 @@ def stub_fit(temperatures, models):
 
 @pytest.fixture(scope="module")
 def start_fit():
-    fit = DeckFit("tt", "short", {NFET.name: [measured(value) for value in START]})
+    decks = [(value, f"{index}" * 64) for index, value in enumerate(START)]
+    fit = DeckFit("tt", "short", {NFET.name: [measured(value) for value in START]}, decks=decks)
     fit.fit()
     return fit
 
@@ -303,6 +304,7 @@ def test_save_and_load_give_the_same_predictions(tmp_path, start_fit):
     save(tmp_path, start_fit)
     loaded = load(tmp_path, "tt", "short", [NFET.name])
     assert loaded.temperatures == start_fit.temperatures
+    assert loaded.decks == start_fit.decks
     assert not loaded.needs_fit
     for temperature in (-7.0, 73.0, 117.0):
         before, after = start_fit.models[NFET.name].predict(temperature), loaded.models[NFET.name].predict(temperature)

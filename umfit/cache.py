@@ -1,21 +1,13 @@
 import hashlib
 import json
 import os
-import resource
 import tempfile
 from pathlib import Path
-from typing import NamedTuple
 
-from .spice import SimulationError, ngspice_version, run_deck
+from .spice import SimulationError, ngspice_version
 
-# entries hold the result and the CPU time of the run that made it
-FORMAT = "umfit cache 2"
-
-
-class Run(NamedTuple):
-    result: object
-    ran: bool
-    cpu_seconds: float
+# entries hold the result and the CPU time of the request that made it
+FORMAT = "umfit cache 3"
 
 
 def cache_folder():
@@ -65,24 +57,9 @@ class Cache:
             Path(temporary).unlink(missing_ok=True)
             raise
 
-    def run(self, text, folder, model_files, outputs, measure):
-        """Run of a deck from the cache or from ngspice: measure(folder), whether it ran, and its CPU seconds.
-
-        A cached entry gives the CPU seconds of the run that made it. A run or measurement that fails raises
-        SimulationError and leaves no entry.
-        """
-        key = deck_key(text, model_files)
+    def lookup(self, key):
+        """A stored result with the CPU seconds of the request that made it, or None."""
         entry = self.get(key)
-        if entry is not None:
-            if not isinstance(entry, dict) or sorted(entry) != ["cpu_seconds", "result"]:
-                raise SimulationError(self.path(key), "cache entry is not a result with its CPU seconds")
-            return Run(entry["result"], False, entry["cpu_seconds"])
-
-        # a pool worker runs one deck at a time, so its children's time is this run's
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        run_deck(text, folder, outputs)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        result = measure(Path(folder))
-        self.put(key, {"result": result, "cpu_seconds": cpu_seconds})
-        return Run(result, True, cpu_seconds)
+        if entry is not None and (not isinstance(entry, dict) or sorted(entry) != ["cpu_seconds", "result"]):
+            raise SimulationError(self.path(key), "cache entry is not a result with its CPU seconds")
+        return entry

@@ -2,12 +2,10 @@ import functools
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
-from .cache import Cache
 from .devices import DEVICES, GEOMETRIES, TEMPERATURES
-from .pool import run_tasks
-from .spice import SimulationError, deck_path
+from .session import Circuit, Request
+from .spice import SimulationError
 
 # extracted VTH against BSIM4's vth at the linear drain voltage; 10 of the 12 device and geometry pairs at
 # tt 27 C lie within 32 mV, and the peak-gm substitution moves VTH by 204 mV or more
@@ -102,26 +100,42 @@ def current_names():
     return [f"i(vd_{entry.name}_{geometry})" for entry, geometry in pairs()]
 
 
-def check_deck(title, kit_models, process, bias, names, temperatures):
-    """A deck of every device alone at one bias, printing names after each temperature mark."""
-    lines = [f"* {title}, written by the check"]
-    lines += device_lines(kit_models, process, bias)
-    lines += ["", ".control", "set num_threads=1"]
-    for temperature in temperatures:
-        lines += [f"option temp={temperature:g}", "op", f"echo temperature {temperature:g}"]
-        lines += [f"print {name}" for name in names]
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+def check_circuit(title, kit, process, bias, name):
+    lines = [f"* {title}, written by the check"] + device_lines(kit.models, process, bias)
+    return Circuit(name, "\n".join(lines) + "\n", tuple(kit.model_files(process)))
 
 
-def threshold_deck(kit_models):
-    return check_deck("BSIM4 vth of every device at the linear drain voltage", kit_models, VTH_PROCESS,
-                      lambda entry: (entry.vdd / 2, entry.linear), threshold_names(), (VTH_TEMPERATURE,))
+def check_request(bias, names, temperature):
+    """One operating point of every device at one temperature, printed after a temperature mark."""
+    lines = ["reset", f"option temp={temperature:g}"]
+    for geometry in GEOMETRIES:
+        for entry in DEVICES:
+            gate, drain = bias(entry)
+            name = f"{entry.name}_{geometry}"
+            lines += [f"alter vg_{name} = {entry.polarity * gate:g}", f"alter vd_{name} = {entry.polarity * drain:g}"]
+    lines += ["op", f"echo temperature {temperature:g}"]
+    lines += [f"print {name}" for name in names]
+    lines += ["destroy all"]
+    return Request(f"{temperature:g} C", "\n".join(lines) + "\n", (),
+                   functools.partial(_measure_printed, tuple(names), float(temperature)))
 
 
-def on_current_deck(kit_models, process, temperatures=TEMPERATURES):
-    return check_deck(f"I_on of every device at VGS = VDS = VDD at {process}", kit_models, process,
-                      lambda entry: (entry.vdd, entry.vdd), current_names(), temperatures)
+def threshold_bias(entry):
+    return entry.vdd / 2, entry.linear
+
+
+def on_bias(entry):
+    return entry.vdd, entry.vdd
+
+
+def threshold_circuit(kit):
+    return check_circuit("BSIM4 vth of every device at the linear drain voltage", kit, VTH_PROCESS,
+                         threshold_bias, "checks/vth")
+
+
+def on_current_circuit(kit, process):
+    return check_circuit(f"I_on of every device at VGS = VDS = VDD at {process}", kit, process, on_bias,
+                         f"checks/ion_{process}")
 
 
 def read_printed(log, names, temperatures):
@@ -160,41 +174,29 @@ def read_printed(log, names, temperatures):
     return values
 
 
-def _measure_printed(names, temperatures, folder):
-    log = (Path(folder) / "ngspice.log").read_text()
-    try:
-        values = read_printed(log, names, temperatures)
-    except SimulationError as error:
-        raise SimulationError(deck_path(folder), error.message) from error
-    return {f"{temperature:g}": values[float(temperature)] for temperature in temperatures}
+def _measure_printed(names, temperature, folder, log):
+    return read_printed(log, names, (temperature,))[temperature]
 
 
-def _run_printed(text, folder, model_files, names, temperatures, cache_folder):
-    result, *_ = Cache(cache_folder).run(
-        text, folder, model_files, [], functools.partial(_measure_printed, names, tuple(temperatures)))
-    return result
-
-
-def reference_values(kit, cache, runs, workers=0, processes=()):
+def reference_values(kit, pool, cache, processes=(), part="device checks"):
     """BSIM4's vth at tt 27 C and the DC on-current of every device at each process and temperature."""
-    folder = Path(runs) / "checks"
-    tasks = [(threshold_deck(kit.models), folder / "vth", kit.model_files(VTH_PROCESS), threshold_names(),
-              (VTH_TEMPERATURE,), cache.folder)]
-    tasks += [(on_current_deck(kit.models, process), folder / f"ion_{process}", kit.model_files(process),
-               current_names(), TEMPERATURES, cache.folder) for process in processes]
-    names = [deck_path(task[1]) for task in tasks]
-    results = run_tasks(_run_printed, tasks, workers, "check decks", names)
+    jobs = [(threshold_circuit(kit), check_request(threshold_bias, threshold_names(), VTH_TEMPERATURE))]
+    for process in processes:
+        circuit = on_current_circuit(kit, process)
+        jobs += [(circuit, check_request(on_bias, current_names(), temperature)) for temperature in TEMPERATURES]
+    results = pool.run(jobs, cache, part, description="check requests")
 
-    printed = results[0][f"{VTH_TEMPERATURE:g}"]
+    printed = results[0]
     thresholds = {(entry.name, geometry): abs(printed[name.lower()])
                   for (entry, geometry), name in zip(pairs(), threshold_names())}
     currents = {}
-    for process, result in zip(processes, results[1:]):
+    values = iter(results[1:])
+    for process in processes:
         for temperature in TEMPERATURES:
-            printed = result[f"{temperature:g}"]
+            printed = next(values)
             for (entry, geometry), name in zip(pairs(), current_names()):
                 # current leaves the drain source's positive terminal into an NMOS drain
-                currents[(entry.name, geometry, process, temperature)] = -entry.polarity * printed[name]
+                currents[(entry.name, geometry, process, temperature)] = -entry.polarity * printed[name.lower()]
     return thresholds, currents
 
 

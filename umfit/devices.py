@@ -1,4 +1,3 @@
-import functools
 import math
 import zipfile
 from dataclasses import dataclass
@@ -8,8 +7,8 @@ import numpy as np
 
 from .cache import Cache
 from .kit import PROCESSES, check_process, check_temperature
-from .pool import run_tasks
-from .spice import SimulationError, deck_path, read_wrdata, render
+from .session import Circuit, Request, batch_deck
+from .spice import SimulationError, read_wrdata, render
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 GEOMETRIES = ("short", "long")
@@ -133,23 +132,28 @@ def supply_classes(geometry):
     return classes
 
 
-def sweep_deck(kit, process, geometry, temperatures=TEMPERATURES):
-    return render(
-        "devices.sp",
-        temperatures=[check_temperature(value) for value in temperatures],
-        geometry=geometry,
-        process=check_process(process),
-        models=kit.models,
-        classes=supply_classes(geometry),
-    )
+def sweep_circuit(kit, process, geometry):
+    text = render("devices.sp", geometry=geometry, process=check_process(process), models=kit.models,
+                  classes=supply_classes(geometry))
+    return Circuit(f"devices/{process}_{geometry}", text, tuple(kit.model_files(process)))
 
 
-def output_names(temperatures):
+def sweep_request(geometry, temperature):
+    temperature = check_temperature(temperature)
+    text = render("devices.control", temperature=temperature, classes=supply_classes(geometry))
+    return Request(f"{temperature:g} C", text, tuple(output_names()), measure_sweep)
+
+
+def sweep_deck(kit, process, geometry, temperature):
+    """The sweep of one temperature as `ngspice -b` reads it; its text is the cache key."""
+    return batch_deck(sweep_circuit(kit, process, geometry).text, sweep_request(geometry, temperature).text)
+
+
+def output_names():
     names = []
-    for step in range(len(temperatures)):
-        for entry in supply_classes(GEOMETRIES[0]):
-            sweeps = ["linear", "saturation"] + [f"output{index}" for index in range(OUTPUT_CURVES)]
-            names += [f"t{step}_{entry['name']}_{sweep}.txt" for sweep in sweeps]
+    for entry in supply_classes(GEOMETRIES[0]):
+        sweeps = ["linear", "saturation"] + [f"output{index}" for index in range(OUTPUT_CURVES)]
+        names += [f"{entry['name']}_{sweep}.txt" for sweep in sweeps]
     return names
 
 
@@ -160,53 +164,37 @@ def _read_curve(path, names, bias):
     return {name: data[f"i(vid_{name})"] for name in names}
 
 
-def measure_sweeps(temperatures, folder):
-    """Currents of every device at every temperature, as lists, from a finished deck's folder."""
+def measure_sweep(folder, log=None):
+    """Currents of every device at one temperature, as lists, from a finished request's folder."""
     folder = Path(folder)
-    result = {}
-    for step, temperature in enumerate(temperatures):
-        curves = {}
-        for entry in supply_classes(GEOMETRIES[0]):
-            names = [member["name"] for member in entry["devices"]]
-            first = device(names[0])
-            prefix = folder / f"t{step}_{entry['name']}"
-            linear = _read_curve(f"{prefix}_linear.txt", names, gate_voltages(first))
-            saturation = _read_curve(f"{prefix}_saturation.txt", names, gate_voltages(first))
-            outputs = [_read_curve(f"{prefix}_output{index}.txt", names, drain_voltages(first))
-                       for index in range(OUTPUT_CURVES)]
-            for name in names:
-                sign = device(name).polarity
-                curves[name] = {
-                    "linear": (sign * linear[name]).tolist(),
-                    "saturation": (sign * saturation[name]).tolist(),
-                    "output": [(sign * curve[name]).tolist() for curve in outputs],
-                }
-        result[f"{temperature:g}"] = curves
-    for name in output_names(temperatures):
-        (folder / name).unlink()
-    return result
+    curves = {}
+    for entry in supply_classes(GEOMETRIES[0]):
+        names = [member["name"] for member in entry["devices"]]
+        first = device(names[0])
+        prefix = folder / entry["name"]
+        linear = _read_curve(f"{prefix}_linear.txt", names, gate_voltages(first))
+        saturation = _read_curve(f"{prefix}_saturation.txt", names, gate_voltages(first))
+        outputs = [_read_curve(f"{prefix}_output{index}.txt", names, drain_voltages(first))
+                   for index in range(OUTPUT_CURVES)]
+        for name in names:
+            sign = device(name).polarity
+            curves[name] = {
+                "linear": (sign * linear[name]).tolist(),
+                "saturation": (sign * saturation[name]).tolist(),
+                "output": [(sign * curve[name]).tolist() for curve in outputs],
+            }
+    return curves
 
 
-def _run_sweep(text, folder, model_files, temperatures, cache_folder):
-    return Cache(cache_folder).run(
-        text, folder, model_files, output_names(temperatures),
-        functools.partial(measure_sweeps, temperatures),
-    )
-
-
-def sweeps_from_result(result, process, geometry, temperatures):
-    """Sweep objects from a deck's result, failing on any missing or malformed curve."""
+def sweeps_from_result(result, process, geometry, temperature):
+    """Sweep objects from one temperature's result, failing on any missing or malformed curve."""
     sweeps = []
-    for temperature in temperatures:
-        key = f"{temperature:g}"
-        if key not in result:
-            raise SimulationError(f"{process} {geometry}", f"no curves at {temperature:g} C")
-        for entry in DEVICES:
-            curves = result[key].get(entry.name)
-            if curves is None:
-                raise SimulationError(f"{process} {geometry}", f"no curves of {entry.name} at {temperature:g} C")
-            sweeps.append(make_sweep(entry, geometry, process, temperature, curves["linear"],
-                                     curves["saturation"], curves["output"]))
+    for entry in DEVICES:
+        curves = result.get(entry.name)
+        if curves is None:
+            raise SimulationError(f"{process} {geometry}", f"no curves of {entry.name} at {temperature:g} C")
+        sweeps.append(make_sweep(entry, geometry, process, temperature, curves["linear"],
+                                 curves["saturation"], curves["output"]))
     return sweeps
 
 
@@ -229,47 +217,41 @@ def make_sweep(entry, geometry, process, temperature, linear, saturation, output
 @dataclass
 class SweepPlan:
     kit: object
-    runs: Path
+    pool: object
     cache: Cache
     temperatures: tuple = TEMPERATURES
-    workers: int = 0
-    decks: int = 0
-    runs_made: int = 0
-    cpu_seconds: float = 0.0
-
-    def folder(self, process, geometry, label="sweeps"):
-        return Path(self.runs) / label / f"{process}_{geometry}"
 
 
-def run_sweeps(plan, processes=PROCESSES, geometries=GEOMETRIES, keep_going=False):
-    """Sweeps of every device at the plan's temperatures, one deck per corner and geometry."""
+def run_sweeps(plan, processes=PROCESSES, geometries=GEOMETRIES, part="device sweeps", keep_going=False):
+    """Sweeps of every device at the plan's temperatures, one circuit per corner and geometry."""
     decks = [(process, geometry, plan.temperatures) for process in processes for geometry in geometries]
-    return run_decks(plan, decks, keep_going=keep_going)
+    return run_decks(plan, decks, part, keep_going=keep_going)
 
 
-def run_decks(plan, decks, label="sweeps", keep_going=False):
-    """Sweeps of every device for each (process, geometry, temperatures) deck, and the decks that failed.
+def run_decks(plan, decks, part, keep_going=False):
+    """Sweeps of every device for each (process, geometry, temperatures), and the circuits that failed.
 
-    Without keep_going the first list is all there is, since any failed deck raises. The plan counts the
-    decks, those that ngspice ran, and the CPU seconds of their runs.
+    Each temperature is a request of its own, so a sweep is shared through the cache by every command
+    that asks for that corner, geometry and temperature. Without keep_going any failure raises.
     """
-    tasks, names = [], []
+    jobs, labels = [], []
     for process, geometry, temperatures in decks:
-        folder = plan.folder(process, geometry, label)
-        tasks.append((sweep_deck(plan.kit, process, geometry, temperatures), folder,
-                      plan.kit.model_files(process), tuple(temperatures), plan.cache.folder))
-        names.append(deck_path(folder))
-    results = run_tasks(_run_sweep, tasks, plan.workers, label, names, keep_going=keep_going)
+        circuit = sweep_circuit(plan.kit, process, geometry)
+        for temperature in temperatures:
+            jobs.append((circuit, sweep_request(geometry, temperature)))
+            labels.append((process, geometry, float(temperature)))
+    results = plan.pool.run(jobs, plan.cache, part, description=part, keep_going=keep_going)
 
     sweeps, failures = [], []
-    plan.decks += len(decks)
-    for (process, geometry, temperatures), outcome in zip(decks, results):
+    failed = set()
+    for (process, geometry, temperature), outcome in zip(labels, results):
         if isinstance(outcome, SimulationError):
-            failures.append((process, geometry, outcome))
+            if (process, geometry) not in failed:
+                failures.append((process, geometry, outcome))
+                failed.add((process, geometry))
             continue
-        plan.runs_made += outcome.ran
-        plan.cpu_seconds += outcome.cpu_seconds
-        sweeps += sweeps_from_result(outcome.result, process, geometry, temperatures)
+        sweeps += sweeps_from_result(outcome, process, geometry, temperature)
+    sweeps = [sweep for sweep in sweeps if (sweep.process, sweep.geometry) not in failed]
     return sweeps, failures
 
 

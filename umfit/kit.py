@@ -1,3 +1,4 @@
+import functools
 import math
 import os
 import re
@@ -15,6 +16,9 @@ PROCESSES = ("tt", "ff", "ss", "sf", "fs")
 
 # the range over which the kit's device models are qualified
 TEMPERATURE_RANGE = (-40.0, 125.0)
+
+# the highest supply among the kit's sky130_fd_sc_hd corners (ff_100C_1v95)
+MAX_SUPPLY = 1.95
 
 
 @dataclass(frozen=True)
@@ -49,6 +53,8 @@ def corner_name(process, temperature, voltage):
     check_temperature(temperature)
     if not (math.isfinite(voltage) and voltage > 0):
         raise KitError(f"supply {voltage:g} V is not positive")
+    if voltage > MAX_SUPPLY + 1e-9:
+        raise KitError(f"supply {voltage:g} V lies above {MAX_SUPPLY:g} V, the highest of the kit's corners")
     degrees = int(round(temperature))
     if abs(degrees - temperature) > 1e-9:
         raise KitError(f"corner temperature must be a whole degree, got {temperature}")
@@ -118,6 +124,13 @@ def library_files(path, section=None):
     path = Path(path).resolve()
     if not path.is_file():
         raise KitError(f"model file missing: {path}")
+    status = path.stat()
+    return list(_library_files(path, section, status.st_size, status.st_mtime_ns))
+
+
+# the combined library takes most of a second to walk, and every circuit asks for it
+@functools.lru_cache(maxsize=256)
+def _library_files(path, section, size, mtime):
     section = section.lower() if section else None
     files = [path]
     inside = section is None
@@ -141,4 +154,4 @@ def library_files(path, section=None):
             files += [file for file in library_files(path.parent / match.group(1), match.group(2)) if file not in files]
     if section is not None and not inside:
         raise KitError(f"section {section} not found in {path}")
-    return files
+    return tuple(files)

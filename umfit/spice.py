@@ -1,4 +1,5 @@
 import functools
+import math
 import os
 import re
 import subprocess
@@ -14,9 +15,14 @@ TIMEOUT = 600
 ERROR_LINE = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|"
     r"gmin stepping failed|source stepping failed|no such vector|unknown (model|subckt|parameter)|"
-    r"could not find|cannot open|can't find|not a valid .* line|\bignored\b",
+    r"could not find|cannot open|can't find|not a valid .* line|\bignored\b|no such command|"
+    r"vector \S+ is not available",
     re.IGNORECASE,
 )
+
+
+class MeasurementError(ValueError):
+    """A waveform that ngspice wrote whole but that gives no figure, such as an output that never switches."""
 
 
 class SimulationError(RuntimeError):
@@ -50,6 +56,8 @@ def spice_temperature(celsius):
 
 
 def number(value):
+    if not math.isfinite(value):
+        raise SimulationError("deck", f"non-finite value {value!r} refused")
     return f"{value:.6e}"
 
 

@@ -17,7 +17,7 @@ from .cache import deck_key
 from .devices import DEVICES, GEOMETRIES, drain_voltages, gate_voltages, output_gates, run_decks, sweep_deck
 from .extract import KELVIN, TIE, extract, first_of_largest
 from .kit import PROCESSES, check_temperature
-from .pool import run_tasks
+from .pool import Processes
 
 # full grid, start and validation temperatures (C)
 GRID = tuple(sorted({float(value) for value in range(-40, 126, 5)} | {27.0}))
@@ -476,7 +476,7 @@ def save(folder, fit):
         "geometry": fit.geometry,
         "temperatures": list(fit.temperatures),
         "stopped": fit.stopped,
-        "decks": [{"temperatures": list(temperatures), "key": key} for temperatures, key in fit.decks],
+        "decks": [{"temperature": temperature, "key": key} for temperature, key in fit.decks],
         "rounds": [vars(item) for item in fit.rounds],
         "models": {name: model.state() for name, model in fit.models.items()},
     }
@@ -514,7 +514,7 @@ def load(folder, process, geometry, names):
                 samples[name].append(Sample(temperature, dict(zip(SCALARS, map(float, scalars))),
                                             {table: arrays[f"{prefix}/{table}"] for table in TABLES}))
         fit = DeckFit(process, geometry, samples,
-                      decks=[(tuple(item["temperatures"]), item["key"]) for item in summary["decks"]],
+                      decks=[(float(item["temperature"]), item["key"]) for item in summary["decks"]],
                       rounds=[Round(**item) for item in summary["rounds"]], stopped=summary["stopped"])
         fit.models = {name: DeviceModel(samples[name], summary["models"][name]) for name in names}
     except KeyError as error:
@@ -531,9 +531,9 @@ def training_samples(sweeps):
     return {entry.name: sample(extract(by_device[entry.name])) for entry in DEVICES}
 
 
-def deck_of(kit, process, geometry, temperatures):
-    text = sweep_deck(kit, process, geometry, temperatures)
-    return tuple(temperatures), deck_key(text, kit.model_files(process))
+def deck_of(kit, process, geometry, temperature):
+    text = sweep_deck(kit, process, geometry, temperature)
+    return float(temperature), deck_key(text, kit.model_files(process))
 
 
 def grouped(sweeps):
@@ -543,48 +543,58 @@ def grouped(sweeps):
     return groups
 
 
-def _fit_deck(samples):
-    # one thread a worker, as for ngspice; BLAS threads only slow the small matrices down
+def advance(fit):
+    """Fit a corner and geometry on its samples where needed, and pick its next temperature."""
+    # one thread a process, as for ngspice; BLAS threads only slow the small matrices down
     with threadpool_limits(1):
-        return fit_models(samples)
+        if fit.needs_fit:
+            fit.fit()
+        return fit, fit.choose()
 
 
-def fit_devices(plan, processes=PROCESSES, geometries=GEOMETRIES, label="surrogate"):
-    """Adaptive training of every corner and geometry; the rounds of all decks run side by side."""
+def fit_devices(plan, processes=PROCESSES, geometries=GEOMETRIES, part="device surrogate", workers=0):
+    """Adaptive training of every corner and geometry; the rounds of all circuits run side by side."""
     decks = [(process, geometry, START) for process in processes for geometry in geometries]
-    sweeps, _ = run_decks(plan, decks, label=label)
-    groups = grouped(sweeps)
-    fits = []
-    for process, geometry, temperatures in decks:
-        samples = {entry.name: [] for entry in DEVICES}
-        for temperature in temperatures:
-            for name, item in training_samples(groups[(process, geometry, temperature)]).items():
-                samples[name].append(item)
-        fits.append(DeckFit(process, geometry, samples, decks=[deck_of(plan.kit, process, geometry, temperatures)]))
-
-    while True:
-        unfitted = [fit for fit in fits if fit.needs_fit]
-        models = run_tasks(_fit_deck, [(fit.samples,) for fit in unfitted], plan.workers, "surrogate fits",
-                           [fit.label for fit in unfitted])
-        for fit, fitted in zip(unfitted, models):
-            fit.fit(fitted)
-        picks = [(fit, fit.choose()) for fit in fits]
-        picks = [(fit, chosen) for fit, chosen in picks if chosen is not None]
-        if not picks:
-            return fits
-
-        round_decks = [(fit.process, fit.geometry, (temperature,)) for fit, (temperature, _) in picks]
-        sweeps, _ = run_decks(plan, round_decks, label=label)
+    with Processes(workers) as fitting:
+        sweeps, _ = run_decks(plan, decks, part)
         groups = grouped(sweeps)
-        for fit, (temperature, predicted) in picks:
-            fit.add(temperature, predicted, training_samples(groups[(fit.process, fit.geometry, temperature)]))
-            fit.decks.append(deck_of(plan.kit, fit.process, fit.geometry, (temperature,)))
+        starts = [(process, geometry, temperature) for process, geometry, temperatures in decks
+                  for temperature in temperatures]
+        samples = dict(zip(starts, fitting.run(training_samples, [(groups[start],) for start in starts],
+                                               "surrogate extraction")))
+        fits = []
+        for process, geometry, temperatures in decks:
+            trained = {entry.name: [samples[(process, geometry, value)][entry.name] for value in temperatures]
+                       for entry in DEVICES}
+            fits.append(DeckFit(process, geometry, trained,
+                                decks=[deck_of(plan.kit, process, geometry, value) for value in temperatures]))
+
+        while True:
+            active = [index for index, fit in enumerate(fits) if fit.needs_fit or not fit.stopped]
+            advanced = fitting.run(advance, [(fits[index],) for index in active], "surrogate fits",
+                                   [fits[index].label for index in active])
+            picks = []
+            for index, (fit, chosen) in zip(active, advanced):
+                fits[index] = fit
+                if chosen is not None:
+                    picks.append((fit, chosen))
+            if not picks:
+                return fits
+
+            round_decks = [(fit.process, fit.geometry, (temperature,)) for fit, (temperature, _) in picks]
+            sweeps, _ = run_decks(plan, round_decks, part)
+            groups = grouped(sweeps)
+            samples = fitting.run(training_samples, [(groups[(fit.process, fit.geometry, temperature)],)
+                                                     for fit, (temperature, _) in picks], "surrogate extraction")
+            for (fit, (temperature, predicted)), new in zip(picks, samples):
+                fit.add(temperature, predicted, new)
+                fit.decks.append(deck_of(plan.kit, fit.process, fit.geometry, temperature))
 
 
 def stale_decks(kit, fit):
     """Training decks whose text, ngspice or model files have changed since the fit."""
-    return [temperatures for temperatures, key in fit.decks
-            if deck_of(kit, fit.process, fit.geometry, temperatures)[1] != key]
+    return [temperature for temperature, key in fit.decks
+            if deck_of(kit, fit.process, fit.geometry, temperature)[1] != key]
 
 
 @dataclass(frozen=True)
@@ -643,15 +653,14 @@ def judge(fit, sweeps):
     return checks
 
 
-def validate(plan, fits, label="validation"):
-    sweeps, _ = run_decks(plan, [(fit.process, fit.geometry, VALIDATION) for fit in fits], label=label)
+def validate(plan, fits, part="device surrogate validation", workers=0):
+    sweeps, _ = run_decks(plan, [(fit.process, fit.geometry, VALIDATION) for fit in fits], part)
     by_deck = {}
     for sweep in sweeps:
         by_deck.setdefault((sweep.process, sweep.geometry), []).append(sweep)
-    checks = []
-    for fit in fits:
-        checks += judge(fit, by_deck[(fit.process, fit.geometry)])
-    return checks, sweeps
+    with Processes(workers) as judging:
+        judged = judging.run(judge, [(fit, by_deck[(fit.process, fit.geometry)]) for fit in fits], "surrogate judging")
+    return [item for checks in judged for item in checks], sweeps
 
 
 def worst(checks):

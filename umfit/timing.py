@@ -1,23 +1,16 @@
 import functools
 import itertools
-import threading
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from .cache import Cache
-from .pool import run_tasks, worker_count
-from .spice import SimulationError, deck_path, read_wrdata, render
+from .session import Circuit, Request, batch_deck
+from .spice import MeasurementError, read_wrdata, render
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SUPPLY_PORTS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
-DECK_POINTS = 16
-DECK_TARGET = 96
-
-
-class MeasurementError(ValueError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -229,23 +222,15 @@ class Setup:
     header: object
     corner: object
     cache: Cache
-    runs: Path
-    workers: int = 0
-    decks: int = 0
-    points: int = 0
-    misses: int = 0
-    counters: dict = field(default_factory=dict)
-    lock: object = field(default_factory=threading.Lock)
+    pool: object
 
     @property
     def thresholds(self):
         return Thresholds.from_header(self.header)
 
-    def folder(self, cell, label):
-        with self.lock:
-            count = self.counters.get((cell, label), 0)
-            self.counters[(cell, label)] = count + 1
-        return self.runs / self.corner.name / cell / f"{label}-{count}"
+    @property
+    def part(self):
+        return f"liberty {self.corner.name}"
 
 
 def connections(kit, cell, pin, output, side):
@@ -265,53 +250,46 @@ def connections(kit, cell, pin, output, side):
     return nodes
 
 
-def arc_deck(setup, cell, pin, output, side, points):
-    vdd = setup.corner.voltage
-    return render(
+def arc_circuit(kit, process, cell, pin, output, side):
+    text = render(
         "arc.sp",
-        setup.corner.temperature,
         cell=cell,
         pin=pin,
         output=output,
-        corner=setup.corner.name,
-        models=setup.kit.models,
-        process=setup.corner.process,
-        netlist=setup.kit.cell_netlist,
-        vdd=vdd,
-        side=[(name, vdd if level else 0) for name, level in side],
-        connections=connections(setup.kit, cell, pin, output, side),
-        points=points,
+        process=process,
+        models=kit.models,
+        netlist=kit.cell_netlist,
+        side=list(side),
+        connections=connections(kit, cell, pin, output, side),
     )
+    held = "".join(f"_{name}{level}" for name, level in side)
+    return Circuit(f"arcs/{process}/{cell.split('__')[-1]}_{pin}{held}", text, tuple(kit.model_files(process)))
+
+
+def arc_request(corner, side, point, measure):
+    vdd = corner.voltage
+    text = render("arc.control", corner.temperature, vdd=vdd, point=point,
+                  side=[(name, vdd if level else 0) for name, level in side])
+    return Request(point_label(point.name, point.slew, point.load), text, ("arc.txt",), measure)
+
+
+def arc_deck(setup, cell, pin, output, side, point):
+    """One point as `ngspice -b` reads it; its text is the cache key."""
+    circuit = arc_circuit(setup.kit, setup.corner.process, cell, pin, output, side)
+    return batch_deck(circuit.text, arc_request(setup.corner, side, point, None).text)
 
 
 def point_label(name, slew, load):
     return f"{name} (slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF)"
 
 
-def _measure_folder(points, vdd, thresholds, output_rises_first, folder):
-    results = []
-    for name, slew, load in points:
-        path = Path(folder) / f"{name}.txt"
-        try:
-            waveform = read_wrdata(path, ["v(in)", "v(out)", "i(vin)"])
-            results.append(measure_arc(waveform, vdd, thresholds, output_rises_first))
-        except (SimulationError, MeasurementError) as error:
-            reason = error.message if isinstance(error, SimulationError) else str(error)
-            raise SimulationError(deck_path(folder), reason, point=point_label(name, slew, load)) from error
-        path.unlink()
-    return {"points": results}
-
-
-def _run_deck(text, folder, model_files, points, vdd, thresholds, output_rises_first, cache_folder):
-    result, ran, _ = Cache(cache_folder).run(
-        text, folder, model_files, [f"{name}.txt" for name, _, _ in points],
-        functools.partial(_measure_folder, points, vdd, thresholds, output_rises_first),
-    )
-    return result["points"], ran
+def measure_point(vdd, thresholds, output_rises_first, folder, log=None):
+    waveform = read_wrdata(Path(folder) / "arc.txt", ["v(in)", "v(out)", "i(vin)"])
+    return measure_arc(waveform, vdd, thresholds, output_rises_first)
 
 
 def simulate(setup, name, pin, points_xy, drive, side=None, label="grid"):
-    """Measure every (slew, load) point of one input pin, in decks of at least 16 points."""
+    """Measure every (slew, load) point of one input pin, a request each."""
     stage_spec = stage(name)
     side = stage_spec.side if side is None else side
     inputs = input_pins(setup.kit, stage_spec)
@@ -319,31 +297,14 @@ def simulate(setup, name, pin, points_xy, drive, side=None, label="grid"):
         side = sensitizing_state(stage_spec.function, pin, inputs)
     rises_first = output_rises_with_input(stage_spec.function, pin, side)
     thresholds = setup.thresholds
+    circuit = arc_circuit(setup.kit, setup.corner.process, stage_spec.cell, pin, stage_spec.output, side)
+    measure = functools.partial(measure_point, setup.corner.voltage, thresholds, rises_first)
 
-    points_xy = list(points_xy)
-    workers = setup.workers or worker_count()
-    count = max(1, min(workers, len(points_xy) // DECK_POINTS, -(-len(points_xy) // DECK_TARGET)))
-    chunks = [points_xy[index::count] for index in range(count)]
-    model_files = setup.kit.model_files(setup.corner.process)
-    tasks = []
-    for chunk in chunks:
-        points = [plan_point(f"p{index:03d}", slew, load, drive, thresholds) for index, (slew, load) in enumerate(chunk)]
-        text = arc_deck(setup, stage_spec.cell, pin, stage_spec.output, side, points)
-        folder = setup.folder(name, label)
-        tasks.append((text, folder, model_files, [(point.name, point.slew, point.load) for point in points],
-                       setup.corner.voltage, thresholds, rises_first, setup.cache.folder))
-
-    outcomes = run_tasks(_run_deck, tasks, workers, description=f"{name} {label}",
-                         names=[deck_path(task[1]) for task in tasks])
-    with setup.lock:
-        setup.decks += len(tasks)
-        setup.points += len(points_xy)
-        setup.misses += sum(1 for _, missed in outcomes if missed)
-
-    measured = {}
-    for chunk, (results, _) in zip(chunks, outcomes):
-        measured.update(zip(chunk, results))
-    return [measured[point] for point in points_xy]
+    jobs = []
+    for index, (slew, load) in enumerate(points_xy):
+        point = plan_point(f"{label}-{index}", slew, load, drive, thresholds)
+        jobs.append((circuit, arc_request(setup.corner, side, point, measure)))
+    return setup.pool.run(jobs, setup.cache, setup.part, description=f"{name} {label}")
 
 
 def input_pins(kit, stage_spec):

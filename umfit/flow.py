@@ -1,0 +1,324 @@
+import json
+import tempfile
+import time
+from contextlib import nullcontext
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import checks, devices, extract, liberty, plots, report, surrogate, timing
+from .cache import Cache
+from .kit import PROCESSES, Kit, KitError
+from .pool import Pool
+from .spice import SimulationError
+
+BUILT_CELLS = ("inv_1", "nand2_1")
+HEADER_CORNER = "tt_025C_1v80"
+SURROGATE = "build/surrogate/devices"
+
+
+def budget(line, count, seconds):
+    print(f"budget: {line}: {count}, {seconds:.0f} s", flush=True)
+
+
+def pending_keys(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"pending list {path} is missing")
+    keys = []
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            keys.append(line.split()[0])
+    return keys
+
+
+def listed_rows(open_keys, pending, prefix):
+    """An unmet figure must stand in the pending list under its key, and a met one must leave it."""
+    listed = {key for key in pending_keys(pending) if key.startswith(prefix)}
+    return ([f"{key} is not met and not listed in {pending}" for key in sorted(set(open_keys) - listed)]
+            + [f"{key} is met but still listed in {pending}" for key in sorted(listed - set(open_keys))])
+
+
+# liberty
+
+def build_liberty(pool, corner, cells, out):
+    kit = Kit()
+    header = liberty.read_header(kit.liberty(HEADER_CORNER))
+    setup = timing.Setup(kit, header, corner, Cache(), pool)
+    started = time.monotonic()
+
+    # cells side by side, so that one cell's short batches leave no worker idle
+    with ThreadPoolExecutor(max_workers=len(cells)) as threads:
+        futures = {name: threads.submit(timing.characterize, setup, name) for name in cells}
+    results, failed = [], []
+    for name, future in futures.items():
+        try:
+            results.append(future.result())
+        except (SimulationError, timing.CharacterizationError) as error:
+            failed.append(f"{name} at {corner.name}: {error}")
+    if failed:
+        raise timing.CharacterizationError("\n".join(failed) + "\nno library written")
+    for result in results:
+        grid = result.grid
+        print(f"{corner.name} {result.name}: max_capacitance {result.max_capacitance * 1e15:.2f} fF, "
+              f"index {len(grid.slews)} x {len(grid.loads)} after {grid.rounds} rounds, worst middle "
+              f"{grid.worst:.2f} of the 1.5% or 0.7 ps bound ({grid.worst_at[2]})"
+              + ("" if grid.converged else ", NOT CONVERGED"), flush=True)
+
+    command = f"umfit liberty --corner {corner.process} --temp {corner.temperature:g} --vdd {corner.voltage:g} " \
+              f"--cells {','.join(cells)}"
+    path = Path(out) / f"umfit__{corner.name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    liberty.write_library(path, header, corner, [timing.liberty_cell(kit, result) for result in results], command)
+    summary = {
+        result.name: {
+            "max_capacitance": result.max_capacitance,
+            "transition_at_max_capacitance": result.transition_at_limit,
+            "capacitance": result.capacitance,
+            "slews": result.grid.slews,
+            "loads": result.grid.loads,
+            "rounds": result.grid.rounds,
+            "converged": result.grid.converged,
+            "worst_middle": result.grid.worst,
+            "worst_middle_at": result.grid.worst_at,
+        }
+        for result in results
+    }
+    path.with_suffix(".json").write_text(json.dumps(summary, indent=1) + "\n")
+    print(f"wrote {path}")
+    points = sum(len(result.grid.values) for result in results)
+    budget(f"liberty {corner.name}, direct ngspice, {len(cells)} cells",
+           f"{pool.part(setup.part)}, {points} grid points", time.monotonic() - started)
+    return results
+
+
+def refinement_keys(corner, results):
+    return [f"project:refinement:{result.name}/{corner.name}" for result in results if not result.grid.converged]
+
+
+# device sweeps, extraction and their checks
+
+def sweep(pool, processes, temperatures, out):
+    plan = devices.SweepPlan(Kit(), pool, Cache(), temperatures)
+    started = time.monotonic()
+    sweeps, _ = devices.run_sweeps(plan, processes)
+    for process in processes:
+        path = Path(out) / f"{process}.npz"
+        devices.save_sweeps(path, process, [item for item in sweeps if item.process == process], temperatures)
+        print(f"wrote {path}")
+    budget(f"device sweeps, {len(processes)} corners by {len(temperatures)} temperatures",
+           f"{pool.part('device sweeps')}, {len(sweeps)} curve sets", time.monotonic() - started)
+    return sweeps
+
+
+def extract_parameters(sweeps, params, plot_folder, tables=None):
+    """Writes the parameters, plots and tables; returns the exit status and the extractions."""
+    started = time.monotonic()
+    extractions, fitted, rejections = extract.extract_all(sweeps)
+    extract.write_parameters(params, extractions, fitted)
+    print(f"wrote {params}")
+    if plot_folder:
+        written = plots.write_plots(plot_folder, extractions)
+        print(f"wrote {len(written)} plots under {plot_folder}")
+    if tables:
+        Path(tables).write_text(report.extraction_tables(extractions, fitted))
+        print(f"wrote {tables}")
+    budget("device extraction and plots", f"{len(sweeps)} curve sets", time.monotonic() - started)
+    if rejections:
+        print(f"\nfits not accepted ({len(rejections)}):")
+        print(extract.rejection_table(rejections))
+        print(f"FAIL: {len(rejections)} fits not accepted over {len(sweeps)} curve sets")
+        return 1, extractions
+    print(f"PASS: every fit of {len(sweeps)} curve sets accepted")
+    return 0, extractions
+
+
+def check_devices(pool, pending, tables=None, extractions=None):
+    """The device checks; returns the exit status and the keys of listed misses.
+
+    Without extractions the sweeps are taken through the cache, so that a changed deck is run again, and a
+    failed circuit is reported while the others are still judged.
+    """
+    kit, cache = Kit(), Cache()
+    started = time.monotonic()
+    failures = []
+    if extractions is None:
+        plan = devices.SweepPlan(kit, pool, cache, devices.TEMPERATURES)
+        sweeps, failures = devices.run_sweeps(plan, PROCESSES, part="device checks", keep_going=True)
+        extractions, _, _ = extract.extract_all(sweeps)
+    thresholds, currents = checks.reference_values(kit, pool, cache, PROCESSES)
+    comparisons, missing = checks.compare(extractions, thresholds, currents,
+                                          [(process, geometry) for process, geometry, _ in failures])
+
+    failed = [f"sweep of the {geometry} devices at {process} failed, so none of its values were compared: "
+              f"{error}" for process, geometry, error in failures]
+    failed += missing
+    failed += [str(item) for item in comparisons if item.check == "i_on" and not item.passed]
+    threshold_misses = [item for item in comparisons if item.check == "vth" and not item.passed]
+    open_keys = [checks.pending_key(item) for item in threshold_misses]
+    listed = set(pending_keys(pending))
+    for item in threshold_misses:
+        print(f"{'OPEN' if checks.pending_key(item) in listed else 'FAIL'}: {item}")
+    failed += listed_rows(open_keys, pending, "project:vth-bsim4:")
+    for line in failed:
+        print(f"FAIL: {line}")
+
+    for check, text in (("vth", "VTH against BSIM4's vth"), ("i_on", "I_on against the DC deck")):
+        chosen = [item for item in comparisons if item.check == check]
+        if chosen:
+            passed = sum(item.passed for item in chosen)
+            print(f"{text}: {passed} of {len(chosen)} within bound, worst {checks.worst(chosen, check)}")
+    if tables:
+        Path(tables).write_text(report.check_tables(comparisons))
+        print(f"wrote {tables}")
+    budget("device checks", f"{pool.part('device checks')}", time.monotonic() - started)
+    return (1 if failed else 0), open_keys
+
+
+# device surrogate
+
+def fit_surrogate(pool, folder, full_grid=False):
+    """Trains and stores the device surrogate; check_surrogate validates what was stored."""
+    kit = Kit()
+    started = time.monotonic()
+
+    # the full-grid comparison runs both sides afresh, so that their CPU seconds come from this run
+    fresh = tempfile.TemporaryDirectory(prefix="cache-", dir=pool.runs) if full_grid else nullcontext()
+    with fresh as fresh_folder:
+        cache = Cache(fresh_folder) if full_grid else Cache()
+        plan = devices.SweepPlan(kit, pool, cache)
+        fits = surrogate.fit_devices(plan, workers=pool.workers)
+        fit_seconds = time.monotonic() - started
+        for fit in fits:
+            surrogate.save(folder, fit)
+            last = fit.rounds[-1] if fit.rounds else None
+            print(f"{fit.label}: {len(fit.temperatures)} temperatures ({', '.join(f'{value:g}' for value in fit.temperatures)}"
+                  f" C), stopped {'within a third of every bound' if fit.stopped == 'converged' else 'at the budget'}"
+                  + (f", last new temperature {last.measured:.2f} of the bound ({last.worst} at {last.temperature:g} C)"
+                     if last else ""), flush=True)
+        print(f"wrote {len(fits)} corner and geometry surrogates under {folder}")
+        spent = sorted({len(fit.temperatures) for fit in fits})
+        spent = f"{spent[0]}" if len(spent) == 1 else f"{spent[0]} to {spent[-1]}"
+        counts = pool.part("device surrogate")
+        budget("device surrogate",
+               f"{len(fits)} circuits, {spent} of {len(surrogate.GRID)} temperatures a corner and geometry (limit "
+               f"{surrogate.BUDGET}), {counts}", fit_seconds)
+        if full_grid:
+            compare_full_grid(kit, pool, fits, counts)
+    return fits
+
+
+def compare_full_grid(kit, pool, fits, counts):
+    """Sweeps of every grid temperature on a pool and cache of their own, against what the surrogate spent."""
+    started = time.monotonic()
+    fresh = tempfile.TemporaryDirectory(prefix="cache-", dir=pool.runs)
+    with fresh as fresh_folder, Pool(pool.runs / "full_grid", pool.workers) as grid_pool:
+        plan = devices.SweepPlan(kit, grid_pool, Cache(fresh_folder))
+        decks = [(fit.process, fit.geometry, surrogate.GRID) for fit in fits]
+        sweeps, _ = devices.run_decks(plan, decks, "full grid")
+        grid = grid_pool.part("full grid")
+    results = []
+    for fit in fits:
+        unseen = [sweep for sweep in sweeps if (sweep.process, sweep.geometry) == (fit.process, fit.geometry)
+                  and sweep.temperature not in fit.temperatures]
+        results += surrogate.judge(fit, unseen)
+    print(f"surrogate against the {len(surrogate.GRID)}-temperature grid at the temperatures it never saw: worst "
+          f"{max(item.share for item in results):.2f} of the bound over {len(results)} figures and tables")
+    summarize_validation(results)
+    spent = sum(len(fit.temperatures) for fit in fits)
+    budget("device surrogate against the full grid",
+           f"surrogate {spent} temperature sweeps, {counts.seconds:.0f} ngspice CPU s ({counts}); full grid "
+           f"{len(surrogate.GRID) * len(fits)} temperature sweeps, {grid.seconds:.0f} ngspice CPU s ({grid}); ratio "
+           f"{counts.seconds / grid.seconds:.2f}", time.monotonic() - started)
+
+
+def summarize_validation(results):
+    for figure, text in surrogate.FIGURES.items():
+        chosen = [item for item in results if item.figure == figure]
+        if not chosen:
+            raise surrogate.SurrogateError(f"no {text} judged")
+        worst = surrogate.worst(chosen)
+        print(f"surrogate {text}: {sum(item.passed for item in chosen)} of {len(chosen)} within "
+              f"{surrogate.BOUNDS[figure]}, worst {worst.share:.2f} of the bound ({worst.label} {worst.temperature:g} C)")
+
+
+def check_surrogate(pool, folder, plot_folder=None, tables=None):
+    """The stored device surrogate against direct sweeps at the validation temperatures; returns the exit status.
+
+    Writes validation.csv beside the surrogate, and the plots and doc tables where asked.
+    """
+    kit = Kit()
+    started = time.monotonic()
+    names = [entry.name for entry in devices.DEVICES]
+    fits = [surrogate.load(folder, process, geometry, names) for process in PROCESSES for geometry in devices.GEOMETRIES]
+    stale = [(fit, surrogate.stale_decks(kit, fit)) for fit in fits]
+    stale = [(fit, temperatures) for fit, temperatures in stale if temperatures]
+    for fit, temperatures in stale:
+        print(f"FAIL: device surrogate of {fit.label} was trained on decks that have changed since (at "
+              f"{', '.join(f'{value:g}' for value in temperatures)} C); rerun umfit fit --devices")
+    if stale:
+        return 1
+
+    plan = devices.SweepPlan(kit, pool, Cache())
+    results, _ = surrogate.validate(plan, fits, workers=pool.workers)
+    surrogate.write_validation(Path(folder) / "validation.csv", results)
+    print(f"wrote {Path(folder) / 'validation.csv'}")
+    if plot_folder:
+        written = plots.write_surrogate_plots(plot_folder, fits, results, names)
+        print(f"wrote {len(written)} plots under {plot_folder}")
+    if tables:
+        Path(tables).write_text(report.surrogate_tables(fits, results))
+        print(f"wrote {tables}")
+    misses = surrogate.misses(results)
+    for line in misses:
+        print(f"FAIL: {line}")
+    summarize_validation(results)
+    budget("device surrogate validation",
+           f"{len(surrogate.VALIDATION)} temperatures, {pool.part('device surrogate validation')}, {len(results)} "
+           f"figures and tables", time.monotonic() - started)
+    return 1 if misses else 0
+
+
+# the default job
+
+def default_job(pool, corners, sweeps_folder, params, plots_folder, out, pending, surrogate_folder):
+    """Every stage on one pool; returns the failures and the keys of listed misses."""
+    sweeps = sweep(pool, devices.PROCESSES, devices.TEMPERATURES, sweeps_folder)
+    status, extractions = extract_parameters(sweeps, params, plots_folder)
+    if status:
+        return ["default job stopped at the device parameters"], []
+
+    open_keys = []
+    for corner in corners:
+        results = build_liberty(pool, corner, list(BUILT_CELLS), out)
+        open_keys += refinement_keys(corner, results)
+    problems = listed_rows(open_keys, pending, "project:refinement:")
+
+    check_status, check_keys = check_devices(pool, pending, extractions=extractions)
+    # the check reads the stored surrogate back, so it judges what later commands will load
+    fit_surrogate(pool, surrogate_folder)
+    check_status = check_surrogate(pool, surrogate_folder, plots_folder) or check_status
+    if check_status:
+        problems.append("device checks")
+    return problems, open_keys + check_keys
+
+
+def load_excess(loads, circuits, workers, failed):
+    """Loads past the circuits plus the workers, a failed request or load allowing one reload each."""
+    return max(0, loads - (circuits + workers + failed))
+
+
+def total_line(pool, started):
+    """The budget line of the whole command; returns 1 where the loads went past their limit."""
+    counts = list(pool.counts.values())
+    loads = sum(item.loads for item in counts)
+    failed = sum(item.failed for item in counts)
+    budget("ngspice, whole command",
+           f"{loads} model loads for {pool.circuits} circuits on {pool.workers} workers, "
+           f"{sum(item.requests for item in counts)} requests run and {sum(item.cached for item in counts)} cached, "
+           f"{failed} failed, {sum(item.seconds for item in counts):.0f} ngspice CPU s", time.monotonic() - started)
+    excess = load_excess(loads, pool.circuits, pool.workers, failed)
+    if excess:
+        print(f"FAIL: {loads} model loads for {pool.circuits} circuits on {pool.workers} workers, {excess} past the "
+              f"circuits plus the workers")
+        return 1
+    return 0

@@ -26,33 +26,38 @@ signoff is installed on the machine and is a tool the project needs. `make test`
 |---|---|
 | `umfit sweep [--corners tt,ff] [--temps=-40,27,125]` | build/sweeps/CORNER.npz, ID-VG and ID-VD of the six devices at both geometries |
 | `umfit extract [--tables doc/extraction_tables.rst]` | build/params.csv and build/plots/; prints every fit not accepted and exits 1 when there is one |
-| `umfit check [--tables doc/device_checks_tables.rst]` | extracted VTH against BSIM4's vth and I_on against a DC deck, both in decks of its own, and the device surrogate against direct sweeps at seven temperatures it never saw |
-| `umfit fit --devices [--tables doc/surrogate_tables.rst] [--full-grid]` | build/surrogate/devices/ (one surrogate a corner and geometry, with validation.csv) and build/plots/surrogate_DEVICE.png; `--full-grid` also sweeps all 35 grid temperatures without the cache and compares the CPU time and the error |
+| `umfit check [--tables doc/device_checks_tables.rst]` | extracted VTH against BSIM4's vth and I_on against a DC operating point, both in circuits of its own, and the device surrogate against direct sweeps at seven temperatures it never saw |
+| `umfit fit --devices [--tables doc/surrogate_tables.rst] [--full-grid]` | build/surrogate/devices/ (one surrogate a corner and geometry, with validation.csv) and build/plots/surrogate_DEVICE.png; `--full-grid` runs the surrogate on a fresh cache, then sweeps all 35 grid temperatures on a fresh cache and pool of their own, and compares the ngspice CPU time and the error |
 | `umfit liberty --corner tt --temp 25 --vdd 1.8 --cells inv_1,nand2_1` | build/lib/umfit__tt_025C_1v80.lib and a JSON summary beside it |
 | `umfit run` | the default job: sweep, extract, liberty, the device checks, the device surrogate and its check, and a check that every unmet figure is listed in signoff/pending |
 | `umfit results [--write doc/results.rst]` | the kit median and the worst re-simulated arc of each cell, from signoff's report.json |
 
-A temperature outside -40 C to 125 C, the range of the kit's models, or a supply that is not positive is refused before any run. A deck that fails is named with its run folder and point, and no library is written for a corner where a cell failed.
+A temperature outside -40 C to 125 C, the range of the kit's models, or a supply that is not positive or lies above 1.95 V (the highest of the kit's sky130_fd_sc_hd corners) is refused before any run. A request that fails is named with its deck and point, and no library is written for a corner where a cell failed.
 
-Inside the Makefile umfit runs as `PYTHONPATH=. .venv/bin/python -m umfit`, so a copy of the project (as signoff makes for a planted fault) runs its own code. `UMFIT_WORKERS` sets the number of ngspice processes (default: the number of cores), `UMFIT_CACHE` moves the result cache from build/cache, and `UMFIT_QUIET` hides progress bars.
+Every command runs ngspice in long-lived sessions (`ngspice -p`), one a circuit, which load the models once and then answer one request a point or temperature. One pool of worker threads serves the whole command, and its budget lines give the model loads, the requests and the ngspice CPU seconds of each part. doc/characterisation.rst describes the sessions and the cache.
+
+Inside the Makefile umfit runs as `PYTHONPATH=. .venv/bin/python -m umfit`, so a copy of the project (as signoff makes for a planted fault) runs its own code. `UMFIT_WORKERS` (or `--workers`) sets the number of worker threads, each with its own ngspice sessions (default: the number of cores), `UMFIT_CACHE` moves the result cache from build/cache, and `UMFIT_QUIET` hides progress bars.
 
 ## Layout
 
 | path | contents |
 |---|---|
 | umfit/kit.py | PDK paths, corner names, cell ports, LEF areas, model files that a deck loads |
-| umfit/spice.py | deck rendering, ngspice runs, output parsing, `SimulationError` |
+| umfit/spice.py | deck rendering, output parsing, error lines, `SimulationError`, and `ngspice -b` runs for the tests |
+| umfit/session.py | ngspice sessions in pipe mode: a circuit sourced once, requests answered in turn |
 | umfit/cache.py | results keyed by deck text, ngspice version and model files |
-| umfit/pool.py | local process pool |
-| umfit/decks/ | deck templates (devices.sp, arc.sp) |
-| umfit/devices.py | device table, bias plans, sweep decks and files |
+| umfit/pool.py | the worker threads and their sessions, with each circuit on a home worker, and Python processes for the surrogate fits |
+| umfit/decks/ | circuit templates (devices.sp, arc.sp) and their requests (devices.control, arc.control) |
+| umfit/devices.py | device table, bias plans, sweep circuits and requests, sweep files |
 | umfit/extract.py | VTH, gm_max, slope factor, leakage, I_on, temperature coefficients and the acceptance rules |
 | umfit/checks.py | the device checks and their own decks |
 | umfit/surrogate.py | device surrogate: Gaussian processes over 1000/T, principal components of the ID tables, adaptive training, validation |
 | umfit/plots.py | ID-VG, Arrhenius and surrogate plots |
 | umfit/timing.py | stage table, edge measurement, max_capacitance, index refinement |
 | umfit/liberty.py | header reader and Liberty writer |
-| umfit/report.py | figures read from signoff's report.json |
+| umfit/report.py | figures read from signoff's report.json, and the generated tables and results page of doc/ |
+| umfit/flow.py | the stages of `umfit run`, sharing one pool |
+| umfit/cli.py | the umfit command: arguments and verdicts |
 | lib/ | the committed tt_025C_1v80 sample, compared with each rebuild by signoff |
 | doc/ | reference manual: device parameters, device surrogate, characterisation, design review, results |
 | tests/ | pytest; tests/cases holds inputs written for the tests, tests/faults the planted bugs |
