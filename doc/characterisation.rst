@@ -84,9 +84,26 @@ The CPU time of each load and each request is read from the kernel's accounting 
 
 The same slice, inv_1 and nand2_1 at tt_025C_1v80 from a fresh cache on 2 workers (cores pinned with ``taskset``), was run at the parent commit (one ``ngspice -b`` process a deck) and with sessions, one after the other in one run on 2026-12-20. A wrapper on ``PATH`` counted the ngspice processes and their CPU time.
 
-SLICE_TABLE
+.. list-table::
+   :header-rows: 1
 
-Both runs wrote the same library, byte for byte.
+   * - run
+     - ngspice processes (model loads)
+     - requests or decks
+     - ngspice CPU time (s)
+     - wall time (s)
+   * - parent commit, one ``ngspice -b`` a deck
+     - 19
+     - 19 decks of 1556 points
+     - 295
+     - 170
+   * - sessions
+     - 3
+     - 1556 requests
+     - 213
+     - 148
+
+Both runs wrote the same library, byte for byte. The loads fell from 19 to one a circuit, but a request costs more than a point inside a deck, about 0.02 s of reset and the exchange with the session, so the CPU time fell by 28% and the wall time by 13%. The rest of the wall time is the measurement and the index refinement in Python between rounds.
 
 Cache
 -----

@@ -8,7 +8,7 @@ import pytest
 from umfit.cache import Cache
 from umfit.kit import KitError
 from umfit.liberty import HeaderError
-from umfit.pool import Pool, run_tasks
+from umfit.pool import Pool, run_tasks, worker_count
 from umfit.report import ReportError
 from umfit.session import Circuit, Request
 from umfit.spice import SimulationError, run_deck
@@ -167,3 +167,13 @@ def test_results_come_back_in_task_order():
 def test_names_must_match_the_tasks():
     with pytest.raises(ValueError, match="2 names for 3 tasks"):
         run_tasks(square, [(1,), (2,), (3,)], names=["a", "b"])
+
+
+def test_workers_follow_the_cores_this_process_may_use(monkeypatch):
+    monkeypatch.delenv("UMFIT_WORKERS", raising=False)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(os, "cpu_count", lambda: 8)
+
+    assert worker_count() == 2
+    monkeypatch.setenv("UMFIT_WORKERS", "3")
+    assert worker_count() == 3

@@ -22,7 +22,8 @@ REQUEST_GUESS = 0.5
 
 
 def worker_count():
-    return int(os.environ.get("UMFIT_WORKERS") or os.cpu_count() or 1)
+    # the cores this process may run on, which taskset or a container can hold below os.cpu_count()
+    return int(os.environ.get("UMFIT_WORKERS") or len(os.sched_getaffinity(0)) or 1)
 
 
 def quiet(description):
