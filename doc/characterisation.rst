@@ -80,6 +80,8 @@ Reading ``libs.tech/combined/sky130.lib.spice`` costs 7 to 12 CPU seconds, again
 
 Each request ends at an echoed marker, matched as a whole line, because pipe mode echoes every command line and the marker's own ``echo`` would otherwise end it early. stderr is merged into stdout, so an error line always arrives before the marker. A line asking "y/n ?" (ngspice's question after a parameter error), an error line, a session that exits, a missing or unreadable output, or no marker within 600 s fails the request. Its session is then killed, ``failed.sp`` (the circuit and the request as ``ngspice -b`` would read them) is written beside it, and the error names that deck and the point. The worker's next request on that circuit starts a new session. A non-finite number is refused before a request is written. Switch values are never changed with ``alterparam`` in a session, because ``reset`` keeps them (design review, finding 28), so a circuit with other switch values is a circuit of its own.
 
+A request's result does not depend on the worker or session that serves it, so the written files do not depend on the number of workers. ``umfit fit --devices`` followed by ``umfit liberty --corner tt --temp 25 --vdd 1.8`` was run on 2026-12-20 with 1, 2 and 8 workers, each on a fresh cache. The stored device surrogates, ``validation.csv`` and ``umfit__tt_025C_1v80.lib`` of the three runs were identical byte for byte, and the library was identical to the committed sample. These runs are not part of CI, where ``tests/test_session.py`` compares the results of 1, 2 and 8 workers on small circuits whose queues make the workers share a circuit.
+
 The CPU time of each load and each request is read from the kernel's accounting of the session's own threads (``/proc/PID/task/*/schedstat``) before and after, since the resource usage of a child is only counted once it has exited. ``umfit`` prints a ``budget:`` line for each part with its model loads, the requests run and cached, and the ngspice CPU seconds, and a last line for the whole command.
 
 The same slice, inv_1 and nand2_1 at tt_025C_1v80 from a fresh cache on 2 workers (cores pinned with ``taskset``), was run at the parent commit (one ``ngspice -b`` process a deck) and with sessions, one after the other in one run on 2026-12-20. A wrapper on ``PATH`` counted the ngspice processes and their CPU time.

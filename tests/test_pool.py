@@ -114,7 +114,7 @@ def test_batch_names_every_failed_request(tmp_path):
     assert "unknown-model-" in str(error) and "missing-output: output out.txt missing" in str(error)
     assert (counts.requests, counts.failed) == (1, 2)
 
-    # the failed request is left as a batch deck that fails the same way by hand
+    # the failed request is left as a batch deck that fails the same way under ngspice -b
     with pytest.raises(SimulationError, match="output out.txt missing"):
         run_deck(missing.deck.read_text(), tmp_path / "by-hand", ["out.txt"], timeout=30)
 

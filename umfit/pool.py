@@ -201,11 +201,14 @@ class Pool:
         results = [None] * len(jobs)
         failures = []
         waiting = []
+        circuits = {}
         for index, (circuit, request) in enumerate(jobs):
             try:
                 check_finite(circuit.text, circuit.name)
                 check_finite(request.text, f"{circuit.name}: {request.name}")
                 key = deck_key(batch_deck(circuit.text, request.text), circuit.model_files)
+                if circuit not in circuits:
+                    circuits[circuit] = circuit_key(circuit)
             except SimulationError as error:
                 failures.append((index, error))
                 continue
@@ -219,7 +222,7 @@ class Pool:
                 self.sequence += 1
                 job = Job(self.sequence, circuit, request, cache, part)
                 job.key = key
-                self._queue(job)
+                self._queue(job, circuits[circuit])
             waiting.append((index, job))
 
         with tqdm(total=len(waiting), desc=description, disable=True if quiet(description) else None,
@@ -237,8 +240,7 @@ class Pool:
 
     # scheduling
 
-    def _queue(self, job):
-        key = circuit_key(job.circuit)
+    def _queue(self, job, key):
         if key not in self.home:
             self.home[key] = min(range(self.workers), key=lambda worker: (self._pending(worker), self._homed(worker),
                                                                          worker))
