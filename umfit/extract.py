@@ -135,29 +135,39 @@ def steepest_window(gate, current, limit):
     gate = np.asarray(gate, dtype=float)
     current = np.asarray(current, dtype=float)
     usable = (gate <= limit) & (current > 0)
-    candidates = []
+    logs = [math.log10(value) if ok else None for value, ok in zip(current.tolist(), usable.tolist())]
+    windows = []
     count = len(gate)
     for start in range(count):
-        if not usable[start]:
+        if logs[start] is None:
             continue
-        base = math.log10(current[start])
+        base = logs[start]
         for stop in range(start + 1, count):
-            if not usable[stop]:
+            if logs[stop] is None:
                 break
-            if math.log10(current[stop]) - base >= DECADE:
-                candidates.append(line_fit(gate, np.log10(np.where(usable, current, 1.0)), start, stop + 1))
+            if logs[stop] - base >= DECADE:
+                windows.append((start, stop + 1))
                 break
-    if not candidates:
+    if not windows:
         return None
-    slopes = [line.slope for line in candidates]
+
+    # slopes of every run from running sums; only the chosen run is fitted in full
+    fitted = np.log10(np.where(usable, current, 1.0))
+    sums = [np.concatenate(([0.0], np.cumsum(values))) for values in (gate, fitted, gate * gate, gate * fitted)]
+    slopes = []
+    for start, stop in windows:
+        points = stop - start
+        x, y, xx, xy = (total[stop] - total[start] for total in sums)
+        slopes.append((points * xy - x * y) / (points * xx - x * x))
     steepest = max(slopes)
     level = TIE * abs(steepest)
-    peaks = [line for index, line in enumerate(candidates)
+    peaks = [window for index, window in enumerate(windows)
              if (index == 0 or slopes[index] >= slopes[index - 1] - level)
-             and (index == len(candidates) - 1 or slopes[index] >= slopes[index + 1] - level)
-             and line.slope >= (1 - WINDOW_SHARE) * steepest - level]
-    distances = [max(gate[line.start], -gate[line.stop - 1], 0.0) for line in peaks]
-    return peaks[first_of_largest([-distance for distance in distances])]
+             and (index == len(windows) - 1 or slopes[index] >= slopes[index + 1] - level)
+             and slopes[index] >= (1 - WINDOW_SHARE) * steepest - level]
+    distances = [max(gate[start], -gate[stop - 1], 0.0) for start, stop in peaks]
+    start, stop = peaks[first_of_largest([-distance for distance in distances])]
+    return line_fit(gate, fitted, start, stop)
 
 
 def subthreshold(gate, current, vth, temperature):
