@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, and findings 33 and 34 from building that move, each shown by the run it names. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,13 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - medium
      - stderr is merged into stdout, and the marker is matched as a whole line.
      - tests/test_session.py, test_failed_request_kills_its_session (an error line just before the marker, a killed session, a missing output, an unknown command, a missing vector), test_output_ending_without_the_marker_fails and test_marker_inside_an_echoed_line_does_not_end_the_request
+   * - 33
+     - Every failed request killed its session, a waveform whose output never crossed its threshold among them. ``umfit liberty --corner tt --temp 25 --vdd 0.3 --cells inv_1`` then loaded the models again for each of the 48 points of the max_capacitance search and took 280 s on 8 workers, past the test's 300 s limit on 2.
+     - medium
+     - A waveform that ngspice wrote whole but that gives no figure (``MeasurementError``) fails its point and leaves the session as it is. Every other failure still kills the session. The command now fails in 11 s.
+     - tests/test_session.py, test_waveform_without_a_figure_keeps_its_session; tests/test_cli.py (inv_1 at 0.3 V)
+   * - 34
+     - The number of workers followed ``os.cpu_count()``, which counts every core of the machine. A CI run held to 2 cores with ``taskset`` started 8 workers, loaded 11 sessions for the 3 arc circuits of tt_025C_1v80, and spawned 8 processes for the surrogate fits.
+     - low
+     - The default is the number of cores that the process may run on (``os.sched_getaffinity``), and ``UMFIT_WORKERS`` still overrides it.
+     - tests/test_pool.py, test_workers_follow_the_cores_this_process_may_use

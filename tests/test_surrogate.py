@@ -6,7 +6,8 @@ from umfit.extract import KELVIN
 from umfit.kit import KitError
 from umfit.surrogate import (BUDGET, GRID, SCALARS, START, STOP_SHARE, TABLES, VTH_BOUND, Check, Curve, DeckFit,
                              DeviceModel, Prediction, Sample, SurrogateError, Table, component_count, current_bound,
-                             inverse_temperature, load, misses, pick, save, scalar_share, table_shares, worst)
+                             inverse_temperature, load, misses, pick, save, scalar_share, spread_share, table_shares,
+                             worst)
 
 BOLTZMANN = 8.617333262e-5
 TRAINING = (-40.0, -10.0, 27.0, 50.0, 75.0, 100.0, 125.0)
@@ -52,6 +53,9 @@ class Stub:
         self.vth_error = vth_error
         self.in_tables = in_tables
 
+    def spread_shares(self, temperatures):
+        return np.array([spread_share(self.predict(temperature)) for temperature in temperatures])
+
     def predict(self, temperature):
         item = measured(temperature)
         spreads = {name: 0.0 for name in SCALARS}
@@ -94,6 +98,27 @@ def test_device_model_holds_tables_in_the_last_interval():
         prediction, truth = model.predict(temperature), measured(temperature)
         for name in TABLES:
             assert table_shares(prediction.tables[name], truth.tables[name]).max() <= 1.0
+
+
+def test_spreads_in_one_pass_match_the_prediction_at_each_temperature(start_fit):
+    model = start_fit.models[NFET.name]
+    temperatures = [-40.0, -12.5, 33.0, 124.0]
+
+    shares = model.spread_shares(temperatures)
+
+    assert shares.tolist() == pytest.approx([spread_share(model.predict(value)) for value in temperatures], rel=1e-9)
+
+
+def test_plotted_curves_match_the_prediction_at_each_temperature(start_fit):
+    model = start_fit.models[NFET.name]
+    temperatures = np.array((-40.0, -12.5, 33.0, 124.0))
+
+    curves = model.scalar_curves(temperatures)
+
+    for index, temperature in enumerate(temperatures):
+        single = model.predict(temperature, tables=False).scalars
+        for name in SCALARS:
+            assert curves[name][index] == pytest.approx(single[name], rel=1e-9)
 
 
 @pytest.mark.parametrize("temperature", [-40.5, 125.5])

@@ -103,14 +103,13 @@ def surrogate_plot(path, name, fits, checks, temperatures):
     for row, geometry in zip(axes, geometries):
         for fit in (item for item in fits if item.geometry == geometry):
             model, colour = fit.models[name], CORNER_COLOURS.get(fit.process, "tab:gray")
-            predicted = [model.predict(value, tables=False).scalars for value in temperatures]
+            predicted = model.scalar_curves(temperatures)
             trained = sorted(fit.samples[name], key=lambda item: item.temperature)
             judged = sorted((item for item in checks if (item.device, item.geometry, item.process)
                              == (name, geometry, fit.process)), key=lambda item: item.temperature)
             for axis, (figure_name, label, logarithmic) in zip(row, figures):
                 plot = axis.semilogy if logarithmic else axis.plot
-                plot(temperatures, [values[figure_name] for values in predicted], "-", color=colour, linewidth=1,
-                     label=fit.process)
+                plot(temperatures, predicted[figure_name], "-", color=colour, linewidth=1, label=fit.process)
                 plot([item.temperature for item in trained], [item.scalars[figure_name] for item in trained], "o",
                      color=colour, markersize=4)
                 chosen = [item for item in judged if item.figure == figure_name]

@@ -314,6 +314,31 @@ class DeviceModel:
                        for name, table in self.tables.items()},
         }
 
+    def spread_shares(self, temperatures):
+        """spread_share of the prediction at each temperature, all temperatures in one pass."""
+        temperatures = [check_temperature(value) for value in temperatures]
+        shares = np.full(len(temperatures), -np.inf)
+        for name, curve in self.scalars.items():
+            mean, deviation = curve.predict(temperatures)
+            if name in LOGARITHMIC:
+                value = np.exp(mean)
+                spread = value * deviation / np.array([scalar_bound(name, item) for item in value])
+            else:
+                spread = deviation / np.array([scalar_bound(name, item) for item in mean])
+            shares = np.maximum(shares, spread)
+        for table in self.tables.values():
+            currents, spread = table.predict(temperatures)
+            shares = np.maximum(shares, (currents * math.log(10) * spread / current_bound(currents)).max(axis=1))
+        return shares
+
+    def scalar_curves(self, temperatures):
+        """The predicted figures at many temperatures in one pass, as a plot draws them."""
+        curves = {}
+        for name, curve in self.scalars.items():
+            mean, _ = curve.predict(temperatures)
+            curves[name] = np.exp(mean) if name in LOGARITHMIC else mean
+        return curves
+
     def predict(self, temperature, tables=True):
         temperature = check_temperature(temperature)
         scalars, spreads = {}, {}
@@ -371,9 +396,9 @@ def pick(models, candidates):
     candidates = sorted(candidates)
     if not candidates:
         raise SurrogateError("no candidate temperature left")
-    shares = [max(spread_share(model.predict(temperature)) for model in models) for temperature in candidates]
+    shares = np.max([model.spread_shares(candidates) for model in models], axis=0)
     index = first_of_largest(shares)
-    return candidates[index], shares[index]
+    return candidates[index], float(shares[index])
 
 
 # one corner and geometry
