@@ -36,8 +36,11 @@ class Processes:
     def __init__(self, workers=None):
         self.workers = workers or worker_count()
 
-        # spawned, since forking a process whose threads drive ngspice sessions is unsafe
-        self.executor = ProcessPoolExecutor(max_workers=self.workers, mp_context=multiprocessing.get_context("spawn"))
+        # forked from a server process, since forking a process whose threads drive ngspice sessions is unsafe
+        # and spawning each worker afresh imports scikit-learn every time
+        context = multiprocessing.get_context("forkserver")
+        context.set_forkserver_preload(["umfit.surrogate"])
+        self.executor = ProcessPoolExecutor(max_workers=self.workers, mp_context=context)
 
     def __enter__(self):
         return self

@@ -568,13 +568,10 @@ def grouped(sweeps):
     return groups
 
 
-def advance(fit):
-    """Fit a corner and geometry on its samples where needed, and pick its next temperature."""
+def fit_device(samples):
     # one thread a process, as for ngspice; BLAS threads only slow the small matrices down
     with threadpool_limits(1):
-        if fit.needs_fit:
-            fit.fit()
-        return fit, fit.choose()
+        return DeviceModel(samples)
 
 
 def fit_devices(plan, processes=PROCESSES, geometries=GEOMETRIES, part="device surrogate", workers=0):
@@ -595,14 +592,19 @@ def fit_devices(plan, processes=PROCESSES, geometries=GEOMETRIES, part="device s
                                 decks=[deck_of(plan.kit, process, geometry, value) for value in temperatures]))
 
         while True:
-            active = [index for index, fit in enumerate(fits) if fit.needs_fit or not fit.stopped]
-            advanced = fitting.run(advance, [(fits[index],) for index in active], "surrogate fits",
-                                   [fits[index].label for index in active])
-            picks = []
-            for index, (fit, chosen) in zip(active, advanced):
-                fits[index] = fit
-                if chosen is not None:
-                    picks.append((fit, chosen))
+            # a task a device, so that the fits of the last few corners still share out over the processes
+            unfitted = [(fit, name) for fit in fits if fit.needs_fit for name in fit.samples]
+            models = fitting.run(fit_device, [(fit.samples[name],) for fit, name in unfitted], "surrogate fits",
+                                 [f"{fit.label} {name}" for fit, name in unfitted])
+            fitted = {}
+            for (fit, name), model in zip(unfitted, models):
+                fitted.setdefault(id(fit), {})[name] = model
+            for fit in fits:
+                if id(fit) in fitted:
+                    fit.fit(fitted[id(fit)])
+            with threadpool_limits(1):
+                picks = [(fit, fit.choose()) for fit in fits]
+            picks = [(fit, chosen) for fit, chosen in picks if chosen is not None]
             if not picks:
                 return fits
 
