@@ -107,6 +107,47 @@ The same slice, inv_1 and nand2_1 at tt_025C_1v80 from a fresh cache on 2 worker
 
 Both runs wrote the same library, byte for byte. The loads fell from 19 to one a circuit, but a request costs more than a point inside a deck, about 0.02 s of reset and the exchange with the session, so the CPU time fell by 28% and the wall time by 13%. The rest of the wall time is the measurement and the index refinement in Python between rounds.
 
+The whole of ``.ci/run`` was run on 2026-12-20 on clean clones held to 2 cores with ``taskset``, first at the parent commit of the sessions (931c7b4) and an hour later at commit c6c5738, with nothing else running. The same parent commit had taken 1256 s on this machine in the run that closed the device surrogate work, so the machine ran at about half that speed on this day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - parent, ``ngspice -b`` a deck (s)
+     - sessions (s)
+   * - install
+     - 71
+     - 70
+   * - unit tests
+     - 162 (324 tests)
+     - 199 (364 tests)
+   * - device sweeps
+     - 64
+     - 48
+   * - extraction and plots
+     - 63
+     - 41
+   * - tt_025C_1v80 of inv_1 and nand2_1
+     - 196
+     - 122
+   * - device checks
+     - 37
+     - 25
+   * - device surrogate
+     - 585
+     - 228
+   * - device surrogate validation
+     - 193
+     - 35
+   * - signoff with 6 planted faults
+     - 1071
+     - 667
+   * - total
+     - 2451
+     - 1446
+
+The surrogate's time is now almost all Gaussian-process fitting, and the faults' time is mostly the rebuilds of the kelvin fault (Liberty at 398 C) and of the lvt fault (the whole device surrogate). Part of the gain in extraction, the surrogate and its validation comes from a faster subthreshold window search and from predicting every candidate temperature in one pass, neither of which changed a result.
+
 Cache
 -----
 
