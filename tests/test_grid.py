@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from umfit.timing import QUANTITIES, bilinear, interpolation_error, refine_grid, split_points
+from umfit.grid import QUANTITIES, bilinear, interpolation_error, refine_grid, split_points
 
 # corners 1, 3, 7, 10 all differ, and the last interval is uneven
 INDEX_1 = [1.0, 2.0, 4.0]

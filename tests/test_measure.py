@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from umfit.timing import MeasurementError, Thresholds, crossing, measure_arc, measure_edge
+from umfit.measure import Thresholds, crossing, measure_arc, measure_edge
+from umfit.spice import MeasurementError
 
 VDD = 1.8
 THRESHOLDS = Thresholds()

@@ -12,7 +12,8 @@ from umfit.pool import Pool, run_tasks, worker_count
 from umfit.report import ReportError
 from umfit.session import Circuit, Request
 from umfit.spice import SimulationError, run_deck
-from umfit.timing import CharacterizationError, MeasurementError
+from umfit.spice import MeasurementError
+from umfit.timing import CharacterizationError
 
 DIVIDER = """divider
 v1 in 0 1.8

@@ -11,7 +11,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from umfit import cli, devices, flow, spice, timing
+from umfit import cells, cli, devices, flow, measure, spice, timing
 from umfit.cache import Cache, deck_key
 from umfit.kit import Corner, Kit, KitError
 from umfit.pool import Pool, circuit_key
@@ -32,7 +32,7 @@ r1 in out 1k
 r2 out 0 2k
 """
 
-INVERTER = timing.stage("inv_1")
+INVERTER = cells.stage("inv_1")
 CORNER = Corner("tt", 25, 1.8)
 SLEW, LOAD = 100e-12, 5e-15
 SWITCH = "sw_vth0_sky130_fd_pr__nfet_01v8"
@@ -76,7 +76,7 @@ def killer(process, failure):
 
 
 def arc_request(corner, slew, load, measure=output_files):
-    point = timing.plan_point("p0", slew, load, timing.SEARCH_DRIVE, timing.Thresholds())
+    point = timing.plan_point("p0", slew, load, timing.SEARCH_DRIVE, measure.Thresholds())
     return timing.arc_request(corner, INVERTER.side, point, measure)
 
 
@@ -123,7 +123,7 @@ def device_session(tmp_path_factory):
 def batch_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("batch")
     kit = Kit()
-    point = timing.plan_point("p0", SLEW, LOAD, timing.SEARCH_DRIVE, timing.Thresholds())
+    point = timing.plan_point("p0", SLEW, LOAD, timing.SEARCH_DRIVE, measure.Thresholds())
     decks = {
         "devices": (devices.sweep_deck(kit, "tt", "short", 27), devices.sweep_request("short", 27).outputs),
         "arc": (timing.arc_deck(SimpleNamespace(kit=kit, corner=CORNER), INVERTER.cell, INVERTER.input,
@@ -182,12 +182,12 @@ def test_device_sweep_matches_the_batch_run(device_session, batch_runs):
 
 def test_arc_point_matches_the_batch_run(arc_pool, batch_runs, tmp_path):
     batch = batch_runs["arc"]
-    measure = functools.partial(timing.measure_point, CORNER.voltage, timing.Thresholds(), False)
-    request = arc_request(CORNER, SLEW, LOAD, measure)
+    measure_arc = functools.partial(timing.measure_point, CORNER.voltage, measure.Thresholds(), False)
+    request = arc_request(CORNER, SLEW, LOAD, measure_arc)
     assert batch.deck == batch_deck(arc_pool.circuit.text, request.text)
 
     in_session, = uncached(arc_pool.pool, [(arc_pool.circuit, request)], tmp_path)
-    in_batch = measure(batch.folder)
+    in_batch = measure_arc(batch.folder)
 
     assert in_session.keys() == in_batch.keys()
     for quantity, value in in_batch.items():

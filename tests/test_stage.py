@@ -1,7 +1,8 @@
 import pytest
 
 from umfit.kit import Kit
-from umfit.timing import STAGES, connections, evaluate, input_pins, output_rises_with_input, sensitizing_state
+from umfit.cells import STAGES, evaluate, input_pins, output_rises_with_input, sensitizing_state
+from umfit.timing import connections
 
 
 def test_functions_follow_their_truth_tables():

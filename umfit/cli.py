@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import devices, flow, liberty, report, surrogate, timing
+from . import cells, devices, flow, liberty, report, surrogate, timing
 from .flow import BUILT_CELLS, HEADER_CORNER, SURROGATE
 from .kit import PROCESSES, Corner, KitError, check_process, check_temperature, parse_corner
 from .pool import Pool
@@ -19,18 +19,18 @@ def pool_of(arguments):
 
 def command_liberty(arguments):
     corner = Corner(arguments.corner, arguments.temp, arguments.vdd)
-    cells = [name.strip() for name in arguments.cells.split(",") if name.strip()]
-    for name in cells:
-        timing.stage(name)
+    names = [name.strip() for name in arguments.cells.split(",") if name.strip()]
+    for name in names:
+        cells.stage(name)
     started = time.monotonic()
     with pool_of(arguments) as pool:
-        results = flow.build_liberty(pool, corner, cells, arguments.out)
+        results = flow.build_liberty(pool, corner, names, arguments.out)
         status = flow.total_line(pool, started)
     open_keys = flow.refinement_keys(corner, results)
     if status:
         return status
     verdict = "OPEN" if open_keys else "PASS"
-    print(f"{verdict}: {corner.name} written for {', '.join(cells)}"
+    print(f"{verdict}: {corner.name} written for {', '.join(names)}"
           + (f"; index refinement short of its bound: {', '.join(open_keys)}" if open_keys else ""))
     return 0
 
@@ -111,7 +111,7 @@ def command_results(arguments):
     report_data = report.load_report(arguments.report)
     corner = HEADER_CORNER
     figure, median = report.kit_median(report_data, corner)
-    cells = [timing.stage(name).cell for name in BUILT_CELLS]
+    cells = [cells.stage(name).cell for name in BUILT_CELLS]
     worst = report.worst_by_cell(report.arc_errors(report_data), cells)
     summary_path = Path(arguments.out) / f"umfit__{corner}.json"
     if not summary_path.is_file():

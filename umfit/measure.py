@@ -1,0 +1,122 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from .spice import MeasurementError
+
+
+def crossing(time_points, voltage, level, rising):
+    """Time of the first crossing of level in the given direction, linearly interpolated."""
+    above = voltage >= level
+    if rising:
+        candidates = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        candidates = np.nonzero(above[:-1] & ~above[1:])[0]
+    if candidates.size == 0:
+        raise MeasurementError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V")
+    index = candidates[0]
+    v0, v1 = voltage[index], voltage[index + 1]
+    t0, t1 = time_points[index], time_points[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    input_rise: float = 0.5
+    input_fall: float = 0.5
+    output_rise: float = 0.5
+    output_fall: float = 0.5
+    lower_rise: float = 0.2
+    lower_fall: float = 0.2
+    upper_rise: float = 0.8
+    upper_fall: float = 0.8
+    derate: float = 1.0
+
+    @classmethod
+    def from_header(cls, header):
+        value = header.thresholds
+        return cls(
+            value["input_threshold_pct_rise"], value["input_threshold_pct_fall"],
+            value["output_threshold_pct_rise"], value["output_threshold_pct_fall"],
+            value["slew_lower_threshold_pct_rise"], value["slew_lower_threshold_pct_fall"],
+            value["slew_upper_threshold_pct_rise"], value["slew_upper_threshold_pct_fall"],
+            float(header.attributes["slew_derate_from_library"]),
+        )
+
+    def ramp(self, slew, rising):
+        """Full span of a straight ramp whose threshold-to-threshold time gives this table slew."""
+        span = (self.upper_rise - self.lower_rise) if rising else (self.upper_fall - self.lower_fall)
+        return slew * self.derate / span
+
+
+def measure_edge(time_points, vin, vout, vdd, thresholds, input_rising, output_rising):
+    """Delay and transition of one output edge, input threshold to output threshold."""
+    input_level = (thresholds.input_rise if input_rising else thresholds.input_fall) * vdd
+    output_level = (thresholds.output_rise if output_rising else thresholds.output_fall) * vdd
+    t_in = crossing(time_points, vin, input_level, input_rising)
+    t_out = crossing(time_points, vout, output_level, output_rising)
+    if output_rising:
+        t_lower = crossing(time_points, vout, thresholds.lower_rise * vdd, True)
+        t_upper = crossing(time_points, vout, thresholds.upper_rise * vdd, True)
+        transition = t_upper - t_lower
+    else:
+        t_upper = crossing(time_points, vout, thresholds.upper_fall * vdd, False)
+        t_lower = crossing(time_points, vout, thresholds.lower_fall * vdd, False)
+        transition = t_lower - t_upper
+    if transition <= 0:
+        raise MeasurementError("output thresholds crossed out of order")
+
+    # a second pass through the delay threshold means a glitch, and no delay is defined
+    after = time_points > t_out
+    beyond = vout[after] >= output_level if output_rising else vout[after] <= output_level
+    if beyond.size and not np.all(beyond):
+        raise MeasurementError("output crosses its delay threshold more than once")
+    return t_out - t_in, transition / thresholds.derate
+
+
+def measure_arc(waveform, vdd, thresholds, output_rises_first, settle_fraction=0.02):
+    """Both output edges of an input pulse that rises first, and the input charge of each edge."""
+    time_points, vin, vout, current = waveform["time"], waveform["v(in)"], waveform["v(out)"], waveform["i(vin)"]
+
+    # split where the input starts to fall
+    t_high = crossing(time_points, vin, (1 - 1e-3) * vdd, True)
+    t_fall = crossing(time_points, vin, (1 - 1e-3) * vdd, False)
+    if not t_high < t_fall:
+        raise MeasurementError("input pulse is out of order")
+    first = time_points <= t_fall
+    second = time_points >= t_fall
+
+    halves = ((first, True, "first"), (second, False, "second"))
+    for mask, input_rising, label in halves:
+        output_rising = output_rises_first == input_rising
+        values = vout[mask]
+
+        # an output that never reaches its delay threshold did not switch, whatever the settling says
+        level = (thresholds.output_rise if output_rising else thresholds.output_fall) * vdd
+        if (values.max() < level) if output_rising else (values.min() > level):
+            window = time_points[mask]
+            raise MeasurementError(
+                f"output never crosses its {'rising' if output_rising else 'falling'} threshold ({level:.4g} V) "
+                f"after the input {'rises' if input_rising else 'falls'} ({window[0] * 1e9:.4g} ns to "
+                f"{window[-1] * 1e9:.4g} ns); it stays between {values.min():.4g} V and {values.max():.4g} V"
+            )
+
+        rail = vdd if output_rising else 0.0
+        if abs(values[-1] - rail) > settle_fraction * vdd:
+            raise MeasurementError(f"output not settled to {rail:.3g} V at the end of the {label} edge")
+
+    result = {}
+    for mask, input_rising, _ in halves:
+        output_rising = output_rises_first == input_rising
+        delay, transition = measure_edge(
+            time_points[mask], vin[mask], vout[mask], vdd, thresholds, input_rising, output_rising
+        )
+        edge = "rise" if output_rising else "fall"
+        result[f"cell_{edge}"] = delay
+        result[f"{edge}_transition"] = transition
+
+        # charge leaves the source's positive terminal while the input rises
+        charge = np.trapezoid(current[mask], time_points[mask])
+        capacitance = (-charge if input_rising else charge) / vdd
+        result["rise_capacitance" if input_rising else "fall_capacitance"] = capacitance
+    return result
