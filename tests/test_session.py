@@ -11,9 +11,10 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from umfit import cells, cli, devices, flow, measure, spice, timing
+from umfit import cells, cli, devices, flow, spice, timing
 from umfit.cache import Cache, deck_key
 from umfit.kit import Corner, Kit, KitError
+from umfit.measure import Thresholds
 from umfit.pool import Pool, circuit_key
 from umfit.session import Circuit, Request, Session, batch_deck
 from umfit.spice import MeasurementError, SimulationError
@@ -75,9 +76,9 @@ def killer(process, failure):
     return timer
 
 
-def arc_request(corner, slew, load, measure=output_files):
-    point = timing.plan_point("p0", slew, load, timing.SEARCH_DRIVE, measure.Thresholds())
-    return timing.arc_request(corner, INVERTER.side, point, measure)
+def arc_request(corner, slew, load, measure_point=output_files):
+    point = timing.plan_point("p0", slew, load, timing.SEARCH_DRIVE, Thresholds())
+    return timing.arc_request(corner, INVERTER.side, point, measure_point)
 
 
 def switched(circuit, value):
@@ -123,7 +124,7 @@ def device_session(tmp_path_factory):
 def batch_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("batch")
     kit = Kit()
-    point = timing.plan_point("p0", SLEW, LOAD, timing.SEARCH_DRIVE, measure.Thresholds())
+    point = timing.plan_point("p0", SLEW, LOAD, timing.SEARCH_DRIVE, Thresholds())
     decks = {
         "devices": (devices.sweep_deck(kit, "tt", "short", 27), devices.sweep_request("short", 27).outputs),
         "arc": (timing.arc_deck(SimpleNamespace(kit=kit, corner=CORNER), INVERTER.cell, INVERTER.input,
@@ -182,12 +183,12 @@ def test_device_sweep_matches_the_batch_run(device_session, batch_runs):
 
 def test_arc_point_matches_the_batch_run(arc_pool, batch_runs, tmp_path):
     batch = batch_runs["arc"]
-    measure_arc = functools.partial(timing.measure_point, CORNER.voltage, measure.Thresholds(), False)
-    request = arc_request(CORNER, SLEW, LOAD, measure_arc)
+    measure_point = functools.partial(timing.measure_point, CORNER.voltage, Thresholds(), False)
+    request = arc_request(CORNER, SLEW, LOAD, measure_point)
     assert batch.deck == batch_deck(arc_pool.circuit.text, request.text)
 
     in_session, = uncached(arc_pool.pool, [(arc_pool.circuit, request)], tmp_path)
-    in_batch = measure_arc(batch.folder)
+    in_batch = measure_point(batch.folder)
 
     assert in_session.keys() == in_batch.keys()
     for quantity, value in in_batch.items():
