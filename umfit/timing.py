@@ -1,11 +1,21 @@
 import functools
-from dataclasses import dataclass
+import json
+import math
+import warnings
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
+from sklearn.exceptions import ConvergenceWarning
+from sklearn.gaussian_process import GaussianProcessRegressor
+from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
+from threadpoolctl import threadpool_limits
 
-from .cache import Cache
+from .cache import Cache, deck_key
 from .cells import PG_TYPES, SUPPLY_PORTS, Stage, input_pins, output_rises_with_input, sensitizing_state, stage
+from .kit import Corner, check_temperature
 from .grid import QUANTITIES, Grid, geometric_index, refine_grid, round_index
 from .measure import Thresholds, measure_arc
 from .session import Circuit, Request, batch_deck
@@ -47,6 +57,13 @@ def plan_point(name, slew, load, drive, thresholds):
     )
 
 
+@dataclass(frozen=True)
+class Condition:
+    """Temperature and supply of a request, which need not make a corner of whole degrees."""
+    temperature: float
+    voltage: float
+
+
 @dataclass
 class Setup:
     kit: object
@@ -54,6 +71,7 @@ class Setup:
     corner: object
     cache: Cache
     pool: object
+    label: str = ""
 
     @property
     def thresholds(self):
@@ -61,7 +79,7 @@ class Setup:
 
     @property
     def part(self):
-        return f"liberty {self.corner.name}"
+        return self.label or f"liberty {self.corner.name}"
 
 
 def connections(kit, cell, pin, output, side):
@@ -120,7 +138,19 @@ def measure_point(vdd, thresholds, output_rises_first, folder, log=None):
 
 
 def simulate(setup, name, pin, points_xy, drive, side=None, label="grid"):
-    """Measure every (slew, load) point of one input pin, a request each."""
+    """Measure every (slew, load) point of one input pin at the setup's corner, a request each."""
+    temperature = setup.corner.temperature
+    return simulate_at(setup, name, pin, [(temperature, slew, load) for slew, load in points_xy], drive, side, label)
+
+
+def simulate_at(setup, name, pin, points, drive, side=None, label="grid", part=None):
+    """Measure every (temperature, slew, load) point of one input pin, a request each."""
+    circuit, requests = arc_requests(setup, name, pin, points, drive, side, label)
+    return setup.pool.run([(circuit, request) for request in requests], setup.cache, part or setup.part,
+                          description=f"{name} {label}")
+
+
+def arc_requests(setup, name, pin, points, drive, side=None, label="grid"):
     stage_spec = stage(name)
     side = stage_spec.side if side is None else side
     inputs = input_pins(setup.kit, stage_spec)
@@ -131,11 +161,12 @@ def simulate(setup, name, pin, points_xy, drive, side=None, label="grid"):
     circuit = arc_circuit(setup.kit, setup.corner.process, stage_spec.cell, pin, stage_spec.output, side)
     measure = functools.partial(measure_point, setup.corner.voltage, thresholds, rises_first)
 
-    jobs = []
-    for index, (slew, load) in enumerate(points_xy):
-        point = plan_point(f"{label}-{index}", slew, load, drive, thresholds)
-        jobs.append((circuit, arc_request(setup.corner, side, point, measure)))
-    return setup.pool.run(jobs, setup.cache, setup.part, description=f"{name} {label}")
+    requests = []
+    for index, (temperature, slew, load) in enumerate(points):
+        condition = Condition(check_temperature(temperature), setup.corner.voltage)
+        point = plan_point(f"{label}-{index} at {temperature:g} C", slew, load, drive, thresholds)
+        requests.append(arc_request(condition, side, point, measure))
+    return circuit, requests
 
 
 # one cell at one corner
@@ -152,6 +183,7 @@ class CellTiming:
     transition_at_limit: float
     capacitance: dict
     grid: Grid
+    capacitance_error: float = None
 
 
 SLEW_RANGE = (5e-12, 1.5e-9)
@@ -257,3 +289,526 @@ def liberty_cell(kit, timing):
     pins.append(liberty.Pin(spec.output, "output", function=spec.function,
                             max_capacitance=timing.max_capacitance, arcs=[arc]))
     return liberty.Cell(spec.cell, kit.area(spec.cell), pg_pins, pins)
+
+
+# timing surrogate of one cell at one process corner and supply
+
+GRID_TEMPERATURES = (-40.0, -25.0, -10.0, 5.0, 20.0, 25.0, 27.0, 35.0, 50.0, 65.0, 80.0, 95.0, 110.0, 125.0)
+AXIS_POINTS = 10
+ROUND_POINTS = 16
+BUDGET = len(GRID_TEMPERATURES) * AXIS_POINTS ** 2 // 5
+STOP_SHARE = 1.0 / 3.0
+DELAY_SHARE = 0.05
+DELAY_FLOOR = 2e-12
+LOAD_MARGIN = 1.1
+MAX_CAPACITANCE_SHARE = 0.02
+SEED = 0
+RESTARTS = 1
+DELAYS = ("cell_rise", "cell_fall")
+SURROGATE_FOLDER = Path("build/surrogate/timing")
+
+
+class SurrogateError(ValueError):
+    pass
+
+
+def bound(value):
+    """5% or 2 ps of a delay or transition, whichever is larger."""
+    return np.maximum(DELAY_SHARE * np.abs(value), DELAY_FLOOR)
+
+
+def input_rises(quantity, rises_with_input):
+    output_rising = quantity in ("cell_rise", "rise_transition")
+    return output_rising == rises_with_input
+
+
+def ramp_offset(thresholds, slew, input_rising):
+    """Time from the start of the input ramp to its delay threshold."""
+    level = thresholds.input_rise if input_rising else thresholds.input_fall
+    return level * thresholds.ramp(slew, input_rising)
+
+
+def fitted_values(values, slews, rises_with_input, thresholds):
+    """ln(delay + ramp/2) of both delays and ln of both transitions, a column a quantity.
+
+    A slow input on a small load gives a negative delay, whose output still crosses after the ramp starts,
+    so the shifted delay is positive wherever the cell works.
+    """
+    values, slews = np.atleast_2d(np.asarray(values, dtype=float)), np.atleast_1d(np.asarray(slews, dtype=float))
+    fitted = np.empty_like(values)
+    for column, quantity in enumerate(QUANTITIES):
+        shifted = values[:, column].copy()
+        if quantity in DELAYS:
+            shifted += ramp_offset(thresholds, slews, input_rises(quantity, rises_with_input))
+        bad = np.flatnonzero(~(shifted > 0))
+        if bad.size:
+            index = bad[0]
+            raise SurrogateError(
+                f"{quantity} of {values[index, column]:.4g} s at slew {slews[index]:.4g} s gives "
+                f"{shifted[index]:.4g} s from the start of the input ramp, which is not positive")
+        fitted[:, column] = np.log(shifted)
+    return fitted
+
+
+def table_values(fitted, slews, rises_with_input, thresholds):
+    """The inverse of fitted_values."""
+    fitted, slews = np.atleast_2d(fitted), np.atleast_1d(np.asarray(slews, dtype=float))
+    values = np.exp(fitted)
+    for column, quantity in enumerate(QUANTITIES):
+        if quantity in DELAYS:
+            values[:, column] -= ramp_offset(thresholds, slews, input_rises(quantity, rises_with_input))
+    return values
+
+
+@dataclass(frozen=True)
+class Box:
+    """Temperature, input slew and load of the training grid."""
+    top_load: float
+
+    @property
+    def slews(self):
+        return geometric_index(*SLEW_RANGE, AXIS_POINTS)
+
+    @property
+    def loads(self):
+        return geometric_index(MIN_LOAD, self.top_load, AXIS_POINTS)
+
+    def grid(self):
+        return [(temperature, slew, load) for temperature in GRID_TEMPERATURES for slew in self.slews
+                for load in self.loads]
+
+    def start(self):
+        """The corners of the box and its centre, in ln slew and ln load."""
+        low, high = (GRID_TEMPERATURES[0], SLEW_RANGE[0], MIN_LOAD), (GRID_TEMPERATURES[-1], SLEW_RANGE[1],
+                                                                       self.top_load)
+        corners = [(temperature, round_index(slew), round_index(load))
+                   for temperature in (low[0], high[0]) for slew in (low[1], high[1]) for load in (low[2], high[2])]
+        centre = ((low[0] + high[0]) / 2, round_index(math.sqrt(low[1] * high[1])),
+                  round_index(math.sqrt(low[2] * high[2])))
+        return corners + [centre]
+
+    def unit(self, points):
+        """Points scaled into the unit cube: temperature, ln slew, ln load."""
+        points = np.atleast_2d(np.asarray(points, dtype=float))
+        low = np.array([GRID_TEMPERATURES[0], math.log(SLEW_RANGE[0]), math.log(MIN_LOAD)])
+        high = np.array([GRID_TEMPERATURES[-1], math.log(SLEW_RANGE[1]), math.log(self.top_load)])
+        scaled = np.column_stack([points[:, 0], np.log(points[:, 1]), np.log(points[:, 2])])
+        return (scaled - low) / (high - low)
+
+
+def round_fits(spent, budget=BUDGET, size=ROUND_POINTS):
+    """Whether another round stays within the budget of points."""
+    return spent + size <= budget
+
+
+def stops(share):
+    return share <= STOP_SHARE
+
+
+def kernel():
+    return (ConstantKernel(1.0, (1e-3, 1e3)) * Matern([0.5, 0.5, 0.5], (1e-2, 1e2), nu=2.5)
+            + WhiteKernel(1e-6, (1e-10, 1e-3)))
+
+
+def fit_theta(unit_points, values):
+    """Hyperparameters of one quantity's Gaussian process, found by a seeded search."""
+    # one thread a process, as for ngspice; BLAS threads only slow the small matrices down
+    with threadpool_limits(1), warnings.catch_warnings():
+        # a length scale at its bound is no fault here, since every round is judged on simulated points
+        warnings.simplefilter("ignore", ConvergenceWarning)
+        process = GaussianProcessRegressor(kernel(), normalize_y=True, n_restarts_optimizer=RESTARTS,
+                                           random_state=SEED)
+        process.fit(unit_points, values)
+    return process.kernel_.theta.tolist()
+
+
+def fixed_process(unit_points, values, theta):
+    process = GaussianProcessRegressor(kernel().clone_with_theta(np.asarray(theta, dtype=float)),
+                                       normalize_y=True, optimizer=None)
+    return process.fit(unit_points, values)
+
+
+def sequential_picks(covariances, tolerances, count):
+    """Candidates picked one at a time, each where the predicted standard deviation over its tolerance is
+    largest once the candidates picked before it are taken as known.
+
+    covariances holds the posterior covariance of the candidates for each quantity, tolerances a column a
+    quantity. A Gaussian process's variance needs no simulated value, so the picks follow from the training
+    points alone. Returns the indices and the share of each pick; the first of equal candidates wins.
+    """
+    covariances = [np.array(matrix, dtype=float) for matrix in covariances]
+    tolerances = np.asarray(tolerances, dtype=float)
+    if tolerances.shape != (covariances[0].shape[0], len(covariances)):
+        raise SurrogateError(f"tolerances of shape {tolerances.shape} for {len(covariances)} covariances of "
+                             f"{covariances[0].shape[0]} candidates")
+    if count > tolerances.shape[0]:
+        raise SurrogateError(f"{count} picks from {tolerances.shape[0]} candidates")
+    picked, shares = [], []
+    for _ in range(count):
+        variance = np.column_stack([np.diag(matrix) for matrix in covariances])
+        share = (np.sqrt(np.clip(variance, 0.0, None)) / tolerances).max(axis=1)
+        share[picked] = -np.inf
+        index = int(np.flatnonzero(share == share.max())[0])
+        picked.append(index)
+        shares.append(float(share[index]))
+
+        # the picked point as known: condition every quantity's covariance on it
+        for matrix in covariances:
+            column = matrix[:, index].copy()
+            if column[index] > 0:
+                matrix -= np.outer(column, column) / column[index]
+    return picked, shares
+
+
+class TimingModel:
+    """Gaussian processes of ln(delay + ramp/2) and ln transition over temperature, ln slew and ln load."""
+
+    def __init__(self, box, points, values, rises_with_input, thresholds, thetas):
+        self.box = box
+        self.rises_with_input = rises_with_input
+        self.thresholds = thresholds
+        points = np.asarray(points, dtype=float)
+        values = np.asarray(values, dtype=float)
+        if points.ndim != 2 or points.shape[1] != 3 or values.shape != (points.shape[0], len(QUANTITIES)):
+            raise SurrogateError(f"{values.shape} values for points of shape {points.shape}")
+        if len(thetas) != len(QUANTITIES):
+            raise SurrogateError(f"{len(thetas)} kernels for {len(QUANTITIES)} quantities")
+        unit = box.unit(points)
+        fitted = fitted_values(values, points[:, 1], rises_with_input, thresholds)
+        with threadpool_limits(1):
+            self.processes = [fixed_process(unit, fitted[:, column], theta) for column, theta in enumerate(thetas)]
+
+    def fitted(self, points, covariance=False):
+        points = np.atleast_2d(np.asarray(points, dtype=float))
+        unit = self.box.unit(points)
+        with threadpool_limits(1):
+            if not covariance:
+                return np.column_stack([process.predict(unit) for process in self.processes])
+            results = [process.predict(unit, return_cov=True) for process in self.processes]
+        return np.column_stack([mean for mean, _ in results]), [matrix for _, matrix in results]
+
+    def predict(self, points):
+        """Delays and transitions, a column a quantity as in QUANTITIES."""
+        points = np.atleast_2d(np.asarray(points, dtype=float))
+        return table_values(self.fitted(points), points[:, 1], self.rises_with_input, self.thresholds)
+
+    def picks(self, candidates, count):
+        candidates = np.atleast_2d(np.asarray(candidates, dtype=float))
+        mean, covariances = self.fitted(candidates, covariance=True)
+        values = table_values(mean, candidates[:, 1], self.rises_with_input, self.thresholds)
+
+        # a change d in a fitted value moves its delay or transition by exp(fitted) d
+        tolerances = bound(values) / np.exp(mean)
+        return sequential_picks(covariances, tolerances, count)
+
+
+def error_shares(predicted, simulated):
+    """Error of each predicted delay and transition as a share of 5% or 2 ps of the simulated one."""
+    predicted, simulated = np.asarray(predicted, dtype=float), np.asarray(simulated, dtype=float)
+    if predicted.shape != simulated.shape:
+        raise SurrogateError(f"{predicted.shape} predictions against {simulated.shape} simulated values")
+    return np.abs(predicted - simulated) / bound(simulated)
+
+
+def worst_share(shares):
+    """Row, column and value of the largest share; the first of equal shares wins."""
+    shares = np.asarray(shares, dtype=float)
+    flat = int(np.flatnonzero(shares.ravel() == shares.max())[0])
+    row, column = divmod(flat, shares.shape[1])
+    return row, column, float(shares[row, column])
+
+
+# training
+
+@dataclass(frozen=True)
+class Round:
+    points: int
+    predicted: float
+    measured: float
+    worst: str
+
+
+@dataclass
+class CellFit:
+    """Training points, values and kernels of one cell's surrogate at one process corner and supply."""
+    name: str
+    process: str
+    voltage: float
+    box: Box
+    drive: float
+    end_capacitance: tuple
+    points: list = field(default_factory=list)
+    values: list = field(default_factory=list)
+    keys: list = field(default_factory=list)
+    thetas: list = None
+    rounds: list = field(default_factory=list)
+    stopped: str = ""
+    model: TimingModel = None
+    fitted: int = 0
+
+    @property
+    def label(self):
+        return f"{self.name} at {self.process} {self.voltage:g} V"
+
+    @property
+    def part(self):
+        return f"timing surrogate {self.process} {self.name}"
+
+    @property
+    def needs_fit(self):
+        return self.model is None or self.fitted != len(self.points)
+
+    def fit(self, thetas, thresholds):
+        self.model = TimingModel(self.box, self.points, self.values,
+                                 output_rises_with_input(stage(self.name).function, stage(self.name).input,
+                                                         stage(self.name).side), thresholds, thetas)
+        self.thetas = [list(theta) for theta in thetas]
+        self.fitted = len(self.points)
+
+    def choose(self):
+        """The next round's points and the share of each pick, or None once stopped."""
+        if self.stopped:
+            return None
+        if not round_fits(len(self.points)):
+            self.stopped = "budget"
+            return None
+        if self.needs_fit:
+            raise SurrogateError(f"{self.label}: kernels not fitted on the current points")
+        trained = set(self.points)
+        candidates = [point for point in self.box.grid() if point not in trained]
+        picked, shares = self.model.picks(candidates, ROUND_POINTS)
+        return [candidates[index] for index in picked], shares
+
+    def add(self, points, values, shares):
+        """Judge a fresh round against the current kernels, then train on it."""
+        if not round_fits(len(self.points), size=len(points)):
+            raise SurrogateError(f"{self.label}: {len(points)} more points would pass the budget of {BUDGET} "
+                                 f"with {len(self.points)} spent")
+        if self.needs_fit:
+            raise SurrogateError(f"{self.label}: kernels not fitted on the current points")
+        values = np.asarray(values, dtype=float)
+        errors = error_shares(self.model.predict(points), values)
+        row, column, worst = worst_share(errors)
+        temperature, slew, load = points[row]
+        self.rounds.append(Round(len(self.points) + len(points), max(shares), worst,
+                                 f"{QUANTITIES[column]} at {temperature:g} C, {point_label('', slew, load).strip()}"))
+        self.points += [tuple(point) for point in points]
+        self.values += values.tolist()
+        if stops(worst):
+            self.stopped = "converged"
+        return worst
+
+
+def training_setup(kit, header, process, voltage, cache, pool, name=""):
+    label = f"timing surrogate {process} {name}".strip()
+    return Setup(kit, header, Corner(process, 27.0, voltage), cache, pool, label)
+
+
+def deck_keys(setup, name, points, drive):
+    circuit, requests = arc_requests(setup, name, stage(name).input, points, drive)
+    return [deck_key(batch_deck(circuit.text, request.text), circuit.model_files) for request in requests]
+
+
+def start_fit(setup, name):
+    """The box from max_capacitance at both ends of the temperature range, measured directly."""
+    ends = []
+    for temperature in (GRID_TEMPERATURES[0], GRID_TEMPERATURES[-1]):
+        corner = Corner(setup.corner.process, temperature, setup.corner.voltage)
+        ends.append((temperature, find_max_capacitance(replace(setup, corner=corner), name)))
+    capacitances = [capacitance for _, capacitance in ends]
+    box = Box(round_index(LOAD_MARGIN * max(capacitances)))
+    drive = 1.3 * setup.header.default_max_transition_s / min(capacitances)
+    return CellFit(name, setup.corner.process, setup.corner.voltage, box, drive, tuple(ends))
+
+
+def side_by_side(function, items):
+    """function(item) for each item in threads of their own, so that every cell's requests share the pool."""
+    items = list(items)
+    if not items:
+        return []
+    with ThreadPoolExecutor(max_workers=len(items)) as threads:
+        futures = [threads.submit(function, item) for item in items]
+    return [future.result() for future in futures]
+
+
+def fit_kernels(fits, fitting, thresholds):
+    unfitted = [fit for fit in fits if fit.needs_fit]
+    tasks, names = [], []
+    for fit in unfitted:
+        unit = fit.box.unit(fit.points)
+        rises = output_rises_with_input(stage(fit.name).function, stage(fit.name).input, stage(fit.name).side)
+        fitted = fitted_values(fit.values, np.asarray(fit.points)[:, 1], rises, thresholds)
+        for column, quantity in enumerate(QUANTITIES):
+            tasks.append((unit, fitted[:, column]))
+            names.append(f"{fit.label} {quantity}")
+    thetas = fitting.run(fit_theta, tasks, "timing surrogate fits", names)
+    for index, fit in enumerate(unfitted):
+        fit.fit(thetas[index * len(QUANTITIES):(index + 1) * len(QUANTITIES)], thresholds)
+
+
+def train(setup, names, fitting):
+    """Adaptive training of each cell at the setup's process and supply, the rounds of all cells side by side."""
+    thresholds = setup.thresholds
+
+    def cell_setup(name):
+        return replace(setup, label=f"timing surrogate {setup.corner.process} {name}")
+
+    fits = side_by_side(lambda name: start_fit(cell_setup(name), name), names)
+
+    def simulate_round(item):
+        fit, points = item
+        results = simulate_at(cell_setup(fit.name), fit.name, stage(fit.name).input, points, fit.drive,
+                              label="surrogate")
+        return [[result[quantity] for quantity in QUANTITIES] for result in results]
+
+    starts = [fit.box.start() for fit in fits]
+    for fit, points, values in zip(fits, starts, side_by_side(simulate_round, zip(fits, starts))):
+        fit.points, fit.values = list(points), values
+        fit.keys = deck_keys(cell_setup(fit.name), fit.name, points, fit.drive)
+
+    while True:
+        fit_kernels(fits, fitting, thresholds)
+        picks = [(fit, fit.choose()) for fit in fits]
+        picks = [(fit, chosen) for fit, chosen in picks if chosen is not None]
+        if not picks:
+            return fits
+        rounds = side_by_side(simulate_round, [(fit, points) for fit, (points, _) in picks])
+        for (fit, (points, shares)), values in zip(picks, rounds):
+            fit.add(points, values, shares)
+            fit.keys += deck_keys(cell_setup(fit.name), fit.name, points, fit.drive)
+
+
+def stale(setup, fit):
+    """Whether any training deck's text, ngspice or model files changed since the fit."""
+    cell = replace(setup, label=fit.part)
+    return deck_keys(cell, fit.name, fit.points, fit.drive) != list(fit.keys)
+
+
+# surrogate files
+
+def surrogate_path(folder, process, voltage, name):
+    return Path(folder) / f"{process}_{round(voltage * 100) // 100}v{round(voltage * 100) % 100:02d}_{name}.json"
+
+
+def save_fit(folder, fit):
+    path = surrogate_path(folder, fit.process, fit.voltage, fit.name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    summary = {
+        "cell": fit.name,
+        "process": fit.process,
+        "voltage": fit.voltage,
+        "top_load": fit.box.top_load,
+        "drive": fit.drive,
+        "end_capacitance": [list(item) for item in fit.end_capacitance],
+        "stopped": fit.stopped,
+        "rounds": [vars(item) for item in fit.rounds],
+        "quantities": list(QUANTITIES),
+        "thetas": fit.thetas,
+        "points": [list(point) for point in fit.points],
+        "values": fit.values,
+        "keys": fit.keys,
+    }
+    temporary = path.with_name(path.name + ".part")
+    temporary.write_text(json.dumps(summary, indent=1) + "\n")
+    temporary.replace(path)
+    return path
+
+
+def load_fit(folder, process, voltage, name, thresholds):
+    """A stored surrogate, its kernels restored without a search."""
+    path = surrogate_path(folder, process, voltage, name)
+    if not path.is_file():
+        raise SurrogateError(f"{path} is missing; run umfit fit --timing")
+    try:
+        summary = json.loads(path.read_text())
+        if (summary["cell"], summary["process"], summary["voltage"]) != (name, process, voltage):
+            raise SurrogateError(f"{path} holds {summary['cell']} at {summary['process']} {summary['voltage']} V")
+        if summary["quantities"] != list(QUANTITIES):
+            raise SurrogateError(f"{path} holds {summary['quantities']}")
+        points = [tuple(float(value) for value in point) for point in summary["points"]]
+        if len(summary["keys"]) != len(points) or any(len(point) != 3 for point in points):
+            raise SurrogateError(f"{path}: {len(points)} points with {len(summary['keys'])} deck keys")
+        fit = CellFit(name, process, voltage, Box(float(summary["top_load"])), float(summary["drive"]),
+                      tuple(tuple(item) for item in summary["end_capacitance"]), points,
+                      [[float(value) for value in row] for row in summary["values"]], list(summary["keys"]),
+                      rounds=[Round(**item) for item in summary["rounds"]], stopped=summary["stopped"])
+        fit.fit(summary["thetas"], thresholds)
+    except SurrogateError:
+        raise
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SurrogateError(f"{path}: unreadable ({type(error).__name__}: {error})") from error
+    return fit
+
+
+# liberty tables from the surrogate
+
+def worst_predicted_transition(fit, temperature, slew, loads):
+    values = fit.model.predict([(temperature, slew, load) for load in np.atleast_1d(loads)])
+    return np.maximum(values[:, QUANTITIES.index("rise_transition")], values[:, QUANTITIES.index("fall_transition")])
+
+
+def surrogate_max_capacitance(fit, temperature, limit):
+    """Load at which the slower predicted output edge reaches limit under an input of that slew."""
+    if not SLEW_RANGE[0] <= limit <= SLEW_RANGE[1] * (1 + 1e-9):
+        raise SurrogateError(f"default_max_transition {limit:.4g} s lies outside the slews the surrogate knows")
+
+    def excess(log_load):
+        return float(worst_predicted_transition(fit, temperature, limit, [math.exp(log_load)])[0]) - limit
+
+    low, high = math.log(MIN_LOAD), math.log(fit.box.top_load)
+    if not excess(low) < 0 < excess(high):
+        raise SurrogateError(f"{fit.label}: predicted transition at {temperature:g} C never reaches {limit:.4g} s "
+                             f"between {MIN_LOAD:.4g} F and {fit.box.top_load:.4g} F")
+    return round_index(math.exp(brentq(excess, low, high, xtol=1e-9)))
+
+
+def capacitance_error(fit, temperature, limit, capacitance, simulated):
+    """Share by which max_capacitance misses, from a direct transition at it and the surrogate's slope."""
+    step = 0.01 * capacitance
+    low, high = worst_predicted_transition(fit, temperature, limit, [capacitance - step, capacitance + step])
+    slope = (high - low) / (2 * step)
+    if not slope > 0:
+        raise SurrogateError(f"{fit.label}: predicted transition does not rise with load at {capacitance:.4g} F")
+    return float((limit - simulated) / slope / capacitance)
+
+
+def pin_capacitance(setup, name, drive):
+    """Charge over swing of every input pin, the others held as the arc or a sensitizing state needs."""
+    capacitance = {}
+    for pin in input_pins(setup.kit, stage(name)):
+        results = simulate(setup, name, pin, CAPACITANCE_POINTS, drive, label=f"cap-{pin}")
+        capacitance[pin] = edge_capacitance(results, f"{name} pin {pin}")
+    return capacitance
+
+
+def characterize_from(setup, fit, max_points=16):
+    """Tables at the setup's corner from the surrogate; max_capacitance and pin capacitance from direct runs."""
+    name, temperature = fit.name, setup.corner.temperature
+    limit = setup.header.default_max_transition_s
+    max_capacitance = surrogate_max_capacitance(fit, temperature, limit)
+    checked, = simulate(setup, name, stage(name).input, [(limit, max_capacitance)], fit.drive, label="maxcap check")
+    at_limit = worst_transition(checked)
+    error = capacitance_error(fit, temperature, limit, max_capacitance, at_limit)
+    if abs(error) > MAX_CAPACITANCE_SHARE:
+        raise CharacterizationError(
+            f"{name}: max_capacitance {max_capacitance * 1e15:.2f} fF from the surrogate misses the direct run by "
+            f"{100 * error:+.2f}% (transition {at_limit:.4g} s against {limit:.4g} s), past "
+            f"{100 * MAX_CAPACITANCE_SHARE:g}%")
+    capacitance = pin_capacitance(setup, name, fit.drive)
+
+    def predicted(points):
+        values = fit.model.predict([(temperature, slew, load) for slew, load in points])
+        return [dict(zip(QUANTITIES, row)) for row in values]
+
+    slews = geometric_index(*SLEW_RANGE, INDEX_POINTS)
+    loads = geometric_index(MIN_LOAD, max_capacitance, INDEX_POINTS)
+    loads[-1] = max_capacitance
+    grid = refine_grid(slews, loads, predicted, max_points=max_points)
+    return CellTiming(name, stage(name), max_capacitance, at_limit, capacitance, grid, error)
+
+
+def surrogate_miss(fit):
+    """The last fresh round's worst error, where training stopped at the budget still past the bound."""
+    if fit.stopped == "budget" and fit.rounds and fit.rounds[-1].measured > 1.0:
+        return fit.rounds[-1]
+    return None
