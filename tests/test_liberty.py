@@ -187,3 +187,41 @@ def test_missing_header_attribute_raises(tmp_path, header):
         write_library(
             tmp_path / "bad.lib", replace(header, attributes=attributes), CORNER, [make_inverter()], GENERATOR
         )
+
+
+def stage_timing(name):
+    """A characterised stage cell with made-up tables, as liberty_cell receives it."""
+    from umfit.cells import STAGES, input_pins
+    from umfit.grid import Grid
+    from umfit.kit import Kit
+    from umfit.timing import CellTiming
+
+    values = {
+        (slew, load): {quantity: make_table(origin).values[row][column] for quantity, origin in ORIGINS.items()}
+        for row, slew in enumerate(TRANSITIONS) for column, load in enumerate(LOADS)
+    }
+    grid = Grid(list(TRANSITIONS), list(LOADS), values, 1, 0.5, None, True)
+    capacitance = {pin: (1.6e-15, 1.8e-15) for pin in input_pins(Kit(), STAGES[name])}
+    return CellTiming(name, STAGES[name], LOADS[-1], 1.5e-9, capacitance, grid)
+
+
+def test_only_the_xor2_timing_group_carries_a_when(tmp_path, header):
+    from umfit.kit import Kit
+    from umfit.timing import liberty_cell
+
+    names = ["inv_1", "nand2_1", "nor2_2", "clkinv_4", "xor2_1"]
+    path = tmp_path / "stages.lib"
+    write_library(path, header, CORNER, [liberty_cell(Kit(), stage_timing(name)) for name in names], GENERATOR)
+    library = parse_liberty(path.read_text())
+    for name in names:
+        cell = library.get_group("cell", f"sky130_fd_sc_hd__{name}")
+        assert cell["area"] > 0
+        assert {group.args[0] for group in cell.get_groups("pg_pin")} == {"VPWR", "VGND", "VPB", "VNB"}
+        output = cell.get_group("pin", "X" if name == "xor2_1" else "Y")
+        timing = output.get_group("timing")
+        assert (timing["related_pin"], timing["timing_sense"], timing["timing_type"]) == (
+            "A", "negative_unate", "combinational")
+        assert timing.get_attributes("when") == (["B"] if name == "xor2_1" else [])
+    xor = library.get_group("cell", "sky130_fd_sc_hd__xor2_1")
+    assert xor.get_group("pin", "X")["function"] == "(A&!B)|(!A&B)"
+    assert xor.get_group("pin", "B")["capacitance"] == pytest.approx(0.0017)

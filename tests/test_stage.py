@@ -1,7 +1,7 @@
 import pytest
 
 from umfit.kit import Kit
-from umfit.cells import STAGES, evaluate, input_pins, output_rises_with_input, sensitizing_state
+from umfit.cells import STAGES, arc_when, evaluate, input_pins, output_rises_with_input, sensitizing_state
 from umfit.timing import connections
 
 
@@ -50,3 +50,33 @@ def test_nand2_connections_follow_the_netlist_port_order():
 def test_port_without_a_connection_fails():
     with pytest.raises(ValueError):
         connections(Kit(), "sky130_fd_sc_hd__nand2_1", "A", "Y", ())
+
+
+XOR = "(A&!B)|(!A&B)"
+
+
+@pytest.mark.parametrize("side, expected", [((("B", 1),), "B"), ((("B", 0),), "!B")])
+def test_arc_of_a_pin_not_unate_names_its_held_side_state(side, expected):
+    assert arc_when(XOR, "A", side, ["A", "B"]) == expected
+
+
+def test_xor2_stage_arc_has_when_b():
+    spec = STAGES["xor2_1"]
+    assert arc_when(spec.function, spec.input, spec.side, input_pins(Kit(), spec)) == "B"
+
+
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "nor2_2", "clkinv_4"])
+def test_unate_stage_arc_has_no_when(name):
+    spec = STAGES[name]
+    assert arc_when(spec.function, spec.input, spec.side, input_pins(Kit(), spec)) is None
+
+
+def test_when_of_a_pin_that_never_toggles_fails():
+    with pytest.raises(ValueError, match="never changes"):
+        arc_when("!A", "B", (("A", 1),), ["A", "B"])
+
+
+def test_when_that_leaves_the_arc_not_unate_fails():
+    # C is neither held nor fixed by the side state, so A keeps both senses
+    with pytest.raises(ValueError, match="not unate"):
+        arc_when("(A&!(B^C))|(!A&(B^C))", "A", (("B", 1),), ["A", "B", "C"])

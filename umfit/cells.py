@@ -54,5 +54,39 @@ def output_rises_with_input(function, pin, side):
     return high
 
 
+def toggle_senses(function, pin, inputs, held=()):
+    """Whether the output rises with pin, for each state of the other inputs that agrees with held and
+    under which pin toggles the output."""
+    held = dict(held)
+    unknown = sorted(set(held) - set(inputs))
+    if unknown or pin in held:
+        raise ValueError(f"held state {held} names {', '.join(unknown) or pin}, not a side input of {pin}")
+    free = [name for name in inputs if name != pin and name not in held]
+    senses = set()
+    for levels in itertools.product((0, 1), repeat=len(free)):
+        state = {**held, **dict(zip(free, levels))}
+        low, high = evaluate(function, {**state, pin: 0}), evaluate(function, {**state, pin: 1})
+        if low != high:
+            senses.add(high)
+    if not senses:
+        raise ValueError(f"{pin} never changes {function}" + (f" with {held}" if held else ""))
+    return senses
+
+
+def held_expression(side):
+    """A held side state in Liberty syntax: B for B = 1, !B for B = 0, joined by &."""
+    return "&".join(name if level else f"!{name}" for name, level in side)
+
+
+def arc_when(function, pin, side, inputs):
+    """The when of an arc from pin: None where pin is unate in function, else the held side state,
+    which must toggle the output and leave one sense."""
+    if len(toggle_senses(function, pin, inputs)) == 1:
+        return None
+    if len(toggle_senses(function, pin, inputs, side)) > 1:
+        raise ValueError(f"{pin} is not unate in {function} with {dict(side)} held")
+    return held_expression(side)
+
+
 def input_pins(kit, stage_spec):
     return [port for port in kit.ports(stage_spec.cell) if port not in SUPPLY_PORTS and port != stage_spec.output]

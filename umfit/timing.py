@@ -238,6 +238,7 @@ def characterize(setup, name, max_points=14):
 
 def liberty_cell(kit, timing):
     from . import liberty
+    from .cells import arc_when
 
     spec = timing.stage
     ports = kit.ports(spec.cell)
@@ -247,10 +248,12 @@ def liberty_cell(kit, timing):
         for quantity in QUANTITIES
     }
     sense = "positive_unate" if output_rises_with_input(spec.function, spec.input, spec.side) else "negative_unate"
-    arc = liberty.Arc(spec.input, sense, "combinational", **tables)
+    inputs = input_pins(kit, spec)
+    arc = liberty.Arc(spec.input, sense, "combinational", **tables,
+                      when=arc_when(spec.function, spec.input, spec.side, inputs))
 
     pins = []
-    for pin in input_pins(kit, spec):
+    for pin in inputs:
         rise, fall = timing.capacitance[pin]
         pins.append(liberty.Pin(pin, "input", capacitance=(rise + fall) / 2, rise_capacitance=rise,
                                 fall_capacitance=fall))
