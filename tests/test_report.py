@@ -1,8 +1,10 @@
 import json
+from pathlib import Path
 
 import pytest
 
-from umfit.report import ReportError, arc_errors, kit_median, load_report, worst_by_cell
+from umfit import cli, plots
+from umfit.report import ReportError, arc_errors, kit_errors, kit_median, load_report, worst_by_cell
 
 INV = "sky130_fd_sc_hd__inv_1"
 NAND = "sky130_fd_sc_hd__nand2_1"
@@ -96,3 +98,81 @@ def test_report_without_arcs_check_fails(tmp_path):
     path.write_text(json.dumps({"figures": {}, "checks": {"liberty": {}}}))
     with pytest.raises(ReportError):
         arc_errors(load_report(path))
+
+
+# errors against the kit's tables, from signoff's models/reference.CORNER.csv
+
+CASE = Path(__file__).parent / "cases" / "kit_reference.csv"
+
+
+def case_lines():
+    return CASE.read_text().splitlines()
+
+
+def write_csv(tmp_path, lines):
+    path = tmp_path / "reference.tt_025C_1v80.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kit_medians_in_either_order(tmp_path, order):
+    header, *rows = case_lines()
+    found = kit_errors(write_csv(tmp_path, [header, *rows[::order]]), [INV, NAND])
+    # inv_1: +10, -3, +4, -20, -2 -> |e| 2 3 4 10 20, median 4
+    assert found[INV].median_abs == pytest.approx(4.0)
+    assert found[INV].count == 5
+    assert found[INV].median_signed("delay rise") == pytest.approx(4.0)   # +10 and -2
+    assert found[INV].errors["slew fall"] == [pytest.approx(-20.0)]
+    # nand2_1, an even count: +1, -20, +50, -5 -> |e| 1 5 20 50, median (5 + 20) / 2
+    assert found[NAND].median_abs == pytest.approx(12.5)
+    assert found[NAND].median_signed("slew rise") == pytest.approx(50.0)
+
+
+def test_missing_reference_fails(tmp_path):
+    with pytest.raises(ReportError, match="absent.csv"):
+        kit_errors(tmp_path / "absent.csv", [INV])
+
+
+def test_missing_column_fails(tmp_path):
+    lines = [line.rsplit(",", 1)[0] for line in case_lines()]
+    with pytest.raises(ReportError, match="no column kit_ps"):
+        kit_errors(write_csv(tmp_path, lines), [INV, NAND])
+
+
+@pytest.mark.parametrize("value", ["1O0.0", "nan", "inf", ""])
+def test_garbled_number_fails_naming_its_line(tmp_path, value):
+    lines = case_lines()
+    lines[3] = lines[3].replace(",104.0,", f",{value},")
+    path = write_csv(tmp_path, lines)
+    with pytest.raises(ReportError, match=f"{path.name}:4: "):
+        kit_errors(path, [INV, NAND])
+
+
+def test_cell_without_rows_fails(tmp_path):
+    path = write_csv(tmp_path, [line for line in case_lines() if NAND not in line])
+    with pytest.raises(ReportError, match="no rows of sky130_fd_sc_hd__nand2_1"):
+        kit_errors(path, [INV, NAND])
+
+
+def test_kit_error_plot_written(tmp_path):
+    found = kit_errors(CASE, [INV, NAND])
+    written = plots.write_kit_error_plots(tmp_path / "plots", found, "tt_025C_1v80")
+    assert [path.name for path in written] == ["kit_error_inv_1.png", "kit_error_nand2_1.png"]
+    assert written[0].read_bytes()[:4] == b"\x89PNG"
+
+
+def test_results_writes_histograms_and_the_page(tmp_path):
+    report = write(tmp_path, [item(INV, "delay/A-Y/fall", 10.0, [10.0]), item(NAND, "delay/A-Y/fall", 1, [1])])
+    (tmp_path / "models").mkdir()
+    (tmp_path / "models" / "reference.tt_025C_1v80.csv").write_text(CASE.read_text())
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / "umfit__tt_025C_1v80.json").write_text("{}")
+    page = tmp_path / "results.rst"
+
+    assert cli.main(["results", "--report", str(report), "--out", str(tmp_path / "lib"),
+                     "--plots", str(tmp_path / "plots"), "--write", str(page)]) == 0
+    assert (tmp_path / "plots" / "kit_error_nand2_1.png").is_file()
+    text = page.read_text()
+    assert "   * - sky130_fd_sc_hd__nand2_1\n     - 4\n     - 12.50\n     - +1.00 / -20.00 / +50.00 / -5.00" in text
+    assert str(tmp_path / "models" / "reference.tt_025C_1v80.csv") in text

@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, devices, flow, liberty, report, surrogate, timing
+from . import cells, devices, flow, liberty, plots, report, surrogate, timing
 from .flow import BUILT_CELLS, HEADER_CORNER, SURROGATE
 from .kit import PROCESSES, Corner, KitError, check_process, check_temperature, parse_corner
 from .pool import Pool
@@ -111,8 +111,10 @@ def command_results(arguments):
     report_data = report.load_report(arguments.report)
     corner = HEADER_CORNER
     figure, median = report.kit_median(report_data, corner)
-    cells = [cells.stage(name).cell for name in BUILT_CELLS]
-    worst = report.worst_by_cell(report.arc_errors(report_data), cells)
+    library = [cells.stage(name).cell for name in BUILT_CELLS]
+    worst = report.worst_by_cell(report.arc_errors(report_data), library)
+    reference = report.reference_csv(arguments.report, corner)
+    kit = report.kit_errors(reference, library)
     summary_path = Path(arguments.out) / f"umfit__{corner}.json"
     if not summary_path.is_file():
         raise report.ReportError(f"{summary_path} is missing; build the library first")
@@ -122,8 +124,15 @@ def command_results(arguments):
     for cell, arc in worst.items():
         print(f"worst arc of {cell}: {arc.item}, table {arc.table_ps:.2f} ps, ngspice {arc.ngspice_ps:.2f} ps, "
               f"{arc.error_pct:.2f}% ({arc.error_ps:.2f} ps), {arc.share_of_bound:.2f} of the 5% or 2 ps bound")
+    for cell, item in kit.items():
+        print(f"kit error of {cell}: median absolute {item.median_abs:.2f}% over {item.count} delay and slew "
+              f"entries of {reference}")
+    if arguments.plots:
+        for path in plots.write_kit_error_plots(arguments.plots, kit, corner):
+            print(f"wrote {path}")
     if arguments.write:
-        Path(arguments.write).write_text(report.results_page(report_data, arguments.report, figure, median, worst, summary))
+        Path(arguments.write).write_text(report.results_page(report_data, arguments.report, figure, median, worst,
+                                                             summary, kit, reference, arguments.plots))
         print(f"wrote {arguments.write}")
     return 0
 
@@ -184,9 +193,12 @@ def main(argv=None):
     run.add_argument("--surrogate", default=SURROGATE, help="folder for the device surrogate")
     run.set_defaults(function=command_run)
 
-    results = commands.add_parser("results", help="kit median and worst arcs from signoff's report.json")
+    results = commands.add_parser("results", help="kit median and worst arcs from signoff's report.json, and "
+                                                  "each cell's error against the kit's tables")
     results.add_argument("--report", default=str(report.REPORT))
     results.add_argument("--out", default="build/lib", help="folder of the built Liberty")
+    results.add_argument("--plots", default="build/plots",
+                         help="folder for the kit error histograms, kit_error_CELL.png ('' for none)")
     results.add_argument("--write", help="write the results page, e.g. doc/results.rst")
     results.set_defaults(function=command_results)
 

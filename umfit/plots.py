@@ -137,3 +137,47 @@ def write_surrogate_plots(folder, fits, checks, names):
         surrogate_plot(path, name, fits, checks, temperatures)
         written.append(path)
     return written
+
+
+KIT_PANELS = (("delay rise", "delay fall"), ("slew rise", "slew fall"))
+
+
+def kit_error_plot(path, item, corner):
+    """Histograms of one cell's signed error against the kit's tables: delay and slew, rise and fall, on
+    shared bins."""
+    every = np.array([value for values in item.errors.values() for value in values])
+    low, high = every.min(), every.max()
+    # bins as wide as a 25th of the middle 90%, so that a long tail keeps the bulk resolved, at most 200
+    spread = np.subtract(*np.percentile(every, [95, 5]))
+    width = max(spread / 25, (high - low) / 200, 1e-3)
+    bins = low + width * np.arange(int(np.ceil((high - low) / width)) + 2) - width / 2
+    figure, axes = plt.subplots(2, 2, figsize=(10, 6.4), sharex=True)
+    for row, kinds in zip(axes, KIT_PANELS):
+        for axis, kind in zip(row, kinds):
+            values = item.errors[kind]
+            if values:
+                axis.hist(values, bins=bins, color="tab:blue" if kind.startswith("delay") else "tab:orange")
+                axis.set_title(f"{kind}: {len(values)} entries, median {item.median_signed(kind):+.2f}%", fontsize=9)
+            else:
+                axis.set_title(f"{kind}: no entries", fontsize=9)
+            axis.axvline(0.0, color="k", linewidth=0.8)
+            axis.grid(True, alpha=0.3)
+        row[0].set_ylabel("entries")
+    for axis in axes[1]:
+        axis.set_xlabel("(umfit - kit) / kit (%)")
+    figure.suptitle(f"{item.cell} at {corner}: median absolute error {item.median_abs:.2f}% over {item.count} entries")
+    figure.subplots_adjust(left=0.08, right=0.98, bottom=0.1, top=0.88, wspace=0.18, hspace=0.3)
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def write_kit_error_plots(folder, found, corner):
+    """build/plots/kit_error_CELL.png for every cell of found (report.kit_errors), CELL its short name."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for item in found.values():
+        path = folder / f"kit_error_{item.short}.png"
+        kit_error_plot(path, item, corner)
+        written.append(path)
+    return written

@@ -1,6 +1,9 @@
+import csv
 import json
+import math
+import statistics
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import checks, devices, extract, spice
@@ -99,6 +102,80 @@ def worst_by_cell(errors, cells):
     if missing:
         raise ReportError(f"report has no re-simulated arc of {', '.join(missing)}")
     return {cell: worst[cell] for cell in cells}
+
+
+# errors against the kit's own tables, from the rows that signoff's reference check wrote
+
+KINDS = {"cell_rise": "delay rise", "cell_fall": "delay fall", "rise_transition": "slew rise",
+         "fall_transition": "slew fall"}
+REFERENCE_COLUMNS = ("cell", "arc", "table", "index", "own_ps", "kit_ps")
+
+
+def reference_csv(report_path, corner):
+    """models/reference.CORNER.csv of the same signoff run as report_path."""
+    return Path(report_path).parent / "models" / f"reference.{corner}.csv"
+
+
+@dataclass
+class KitErrors:
+    cell: str
+    errors: dict = field(default_factory=lambda: {kind: [] for kind in KINDS.values()})
+
+    @property
+    def count(self):
+        return sum(len(values) for values in self.errors.values())
+
+    @property
+    def median_abs(self):
+        """Median over every delay and slew entry of the cell of |own - kit| / kit, in percent."""
+        return statistics.median(abs(value) for values in self.errors.values() for value in values)
+
+    def median_signed(self, kind):
+        values = self.errors[kind]
+        return statistics.median(values) if values else None
+
+    @property
+    def short(self):
+        return self.cell.split("__", 1)[-1]
+
+
+def kit_errors(path, cells):
+    """Signed error of every delay and slew entry against the kit's table, in percent of the kit's value, by
+    cell (in the order of cells) and kind. Each row of the file is one index point of one table of one arc:
+    cell, arc, timing_type, table (cell_rise, cell_fall, rise_transition, fall_transition), index (the
+    point's position in the library's table) and the two values in ps."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no kit comparison; run signoff's reference check first")
+    found = {cell: KitErrors(cell) for cell in cells}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [name for name in REFERENCE_COLUMNS if name not in (reader.fieldnames or [])]
+        if missing:
+            raise ReportError(f"{path}:1: no column {', '.join(missing)}")
+        for row in reader:
+            where = f"{path}:{reader.line_num}"
+            if None in row or None in row.values():
+                raise ReportError(f"{where}: {len(reader.fieldnames)} fields expected")
+            cell, table = row["cell"], row["table"]
+            if cell not in found:
+                raise ReportError(f"{where}: cell {cell!r} is not in the library ({', '.join(cells)})")
+            if table not in KINDS:
+                raise ReportError(f"{where}: table {table!r} is none of {', '.join(KINDS)}")
+            try:
+                index = [int(word) for word in row["index"].split()]
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            except ValueError as error:
+                raise ReportError(f"{where}: does not parse ({error})") from None
+            if not index:
+                raise ReportError(f"{where}: no index")
+            if not (math.isfinite(own) and math.isfinite(kit)) or kit == 0:
+                raise ReportError(f"{where}: own_ps {row['own_ps']} and kit_ps {row['kit_ps']} give no finite error")
+            found[cell].errors[KINDS[table]].append(100 * (own - kit) / abs(kit))
+    empty = [cell for cell, item in found.items() if not item.count]
+    if empty:
+        raise ReportError(f"{path}: no rows of {', '.join(empty)}")
+    return found
 
 
 def generated(command, note):
@@ -205,7 +282,7 @@ def surrogate_tables(fits, checks):
     return page(lines)
 
 
-def results_page(report_data, report_path, figure, median, worst, summary):
+def results_page(report_data, report_path, figure, median, worst, summary, kit, reference, plots=""):
     made = time.strftime("%Y-%m-%d", time.gmtime(Path(report_path).stat().st_mtime))
     lines = [
         "Results",
@@ -223,6 +300,19 @@ def results_page(report_data, report_path, figure, median, worst, summary):
     ]
     lines += list_table(["figure", "value (%)", "limit (%)"],
                                [[figure, f"{median:.2f}", f"{REFERENCE_PLAIN_PCT:g}"]])
+    histograms = f" The histograms are {Path(plots) / 'kit_error_CELL.png'}." if plots else ""
+    lines += [f"Each cell's median absolute error of its delay and slew entries against the kit's tables, in percent"
+              f" of the kit's value, from {reference} of the same signoff run; the last column gives the median"
+              f" signed error of each kind, (umfit - kit) / kit.{histograms}", ""]
+
+    def signed(item, kind):
+        value = item.median_signed(kind)
+        return "none" if value is None else f"{value:+.2f}"
+
+    lines += list_table(
+        ["cell", "entries", "median absolute error (%)", "delay rise / fall, slew rise / fall (%)"],
+        [[cell, item.count, f"{item.median_abs:.2f}", " / ".join(signed(item, kind) for kind in KINDS.values())]
+         for cell, item in kit.items()])
     lines += ["Arcs re-simulated by signoff", "----------------------------", "",
               "The worst item of each cell, as a share of the larger of 5% and 2 ps.", ""]
     lines += list_table(
