@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV ?= .venv
 CORNER_FLAGS = --corner tt --temp 25 --vdd 1.8
-CELLS = inv_1,nand2_1
+CELLS = inv_1,nand2_1,nor2_2,clkinv_4,xor2_1
 LIB = build/lib/umfit__tt_025C_1v80.lib
 
 # the work tree comes first on the path, so a copy of the project runs its own code
@@ -31,7 +31,7 @@ unit: venv
 	count=$$($(VENV)/bin/python -c "import xml.etree.ElementTree as t; print(t.parse('build/pytest.xml').getroot().find('testsuite').get('tests'))"); \
 	echo "budget: unit tests: $$count tests, $$(( $$(date +%s) - start )) s"; exit $$status
 
-# the extraction tests, the device checks and the device surrogate's validation, all run even when one fails
+# the extraction tests, the device checks, the device surrogate's validation and max_capacitance, all run even when one fails
 check: venv
 	@status=0; \
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -p no:cacheprovider tests/test_extract.py || status=1; \

@@ -5,38 +5,50 @@ import time
 from pathlib import Path
 
 from . import cells, devices, flow, liberty, plots, report, surrogate, timing
-from .flow import BUILT_CELLS, HEADER_CORNER, SURROGATE
+from .flow import CELLS, HEADER_CORNER, SURROGATE, TIMING_SURROGATE
 from .kit import PROCESSES, Corner, KitError, check_process, check_temperature, parse_corner
 from .pool import Pool
 from .spice import SimulationError
 
-DEFAULT_CORNERS = ("tt_025C_1v80",)
+CONFIGURATION = "signoff/umfit.toml"
 
 
 def pool_of(arguments):
     return Pool(Path(arguments.runs) / "sessions", arguments.workers)
 
 
-def command_liberty(arguments):
-    corner = Corner(arguments.corner, arguments.temp, arguments.vdd)
-    names = [name.strip() for name in arguments.cells.split(",") if name.strip()]
+def cell_list(text):
+    names = [name.strip() for name in text.split(",") if name.strip()]
     for name in names:
         cells.stage(name)
+    if not names:
+        raise KitError("no cell given")
+    return names
+
+
+def command_liberty(arguments):
+    corner = Corner(arguments.corner, arguments.temp, arguments.vdd)
+    names = cell_list(arguments.cells)
     started = time.monotonic()
     with pool_of(arguments) as pool:
-        results = flow.build_liberty(pool, corner, names, arguments.out)
+        results, left_out = flow.build_liberty(pool, corner, names, arguments.out, arguments.direct,
+                                               arguments.surrogate)
         status = flow.total_line(pool, started)
-    open_keys = flow.refinement_keys(corner, results)
     if status:
         return status
+    open_keys = flow.refinement_keys(corner, results) + flow.left_out_keys(corner, left_out)
+    written = [result.name for result in results]
     verdict = "OPEN" if open_keys else "PASS"
-    print(f"{verdict}: {corner.name} written for {', '.join(names)}"
-          + (f"; index refinement short of its bound: {', '.join(open_keys)}" if open_keys else ""))
+    print(f"{verdict}: {corner.name} written for {', '.join(written)}"
+          + (f"; open: {', '.join(open_keys)}" if open_keys else ""))
     return 0
 
 
 def command_run(arguments):
-    corners = [parse_corner(name) for name in arguments.corners.split(",")]
+    if arguments.corners:
+        corners = [parse_corner(name.strip()) for name in arguments.corners.split(",") if name.strip()]
+    else:
+        corners = flow.signoff_corners(CONFIGURATION)
     started = time.monotonic()
     with pool_of(arguments) as pool:
         problems, open_keys = flow.default_job(pool, corners, arguments.sweeps, arguments.params, arguments.plots,
@@ -67,15 +79,25 @@ def process_list(text):
 
 
 def command_fit(arguments):
-    if not arguments.devices:
-        raise KitError("name what to fit: --devices")
+    if not (arguments.devices or arguments.timing):
+        raise KitError("name what to fit: --devices, --timing or both")
     started = time.monotonic()
     with pool_of(arguments) as pool:
-        flow.fit_surrogate(pool, arguments.surrogate, arguments.full_grid)
+        status = 0
+        if arguments.devices:
+            flow.fit_surrogate(pool, arguments.surrogate, arguments.full_grid)
 
-        # a miss is printed here but gates only umfit check, so that a planted fault's rebuild still completes
-        flow.check_surrogate(pool, arguments.surrogate, arguments.plots, arguments.tables)
-        return flow.total_line(pool, started)
+            # a miss is printed here but gates only umfit check, so that a planted fault's rebuild still completes
+            flow.check_surrogate(pool, arguments.surrogate, arguments.plots, arguments.tables)
+        if arguments.timing:
+            names = cell_list(arguments.cells)
+            Corner(arguments.corner, 27.0, arguments.vdd)
+            if arguments.against_direct:
+                flow.compare_direct(pool, names, Corner(arguments.corner, 25.0, arguments.vdd))
+            else:
+                flow.timing_fits(pool, arguments.corner, arguments.vdd, names, arguments.timing_surrogate,
+                                 refit=arguments.refit)
+        return flow.total_line(pool, started) or status
 
 
 def command_sweep(arguments):
@@ -99,6 +121,7 @@ def command_check(arguments):
     with pool_of(arguments) as pool:
         status, open_keys = flow.check_devices(pool, arguments.pending, arguments.tables)
         status = flow.check_surrogate(pool, arguments.surrogate) or status
+        status = flow.check_max_capacitance(pool, arguments.timing_surrogate) or status
         status = flow.total_line(pool, started) or status
     if status:
         print("FAIL: device checks")
@@ -111,7 +134,7 @@ def command_results(arguments):
     report_data = report.load_report(arguments.report)
     corner = HEADER_CORNER
     figure, median = report.kit_median(report_data, corner)
-    library = [cells.stage(name).cell for name in BUILT_CELLS]
+    library = [cells.stage(name).cell for name in CELLS]
     worst = report.worst_by_cell(report.arc_errors(report_data), library)
     reference = report.reference_csv(arguments.report, corner)
     kit = report.kit_errors(reference, library)
@@ -150,7 +173,10 @@ def main(argv=None):
     lib.add_argument("--corner", required=True, choices=PROCESSES)
     lib.add_argument("--temp", type=float, required=True, help="degrees Celsius")
     lib.add_argument("--vdd", type=float, required=True, help="volts")
-    lib.add_argument("--cells", default=",".join(BUILT_CELLS), help="comma-separated, e.g. inv_1,nand2_1")
+    lib.add_argument("--cells", default=",".join(CELLS), help="comma-separated, e.g. inv_1,nand2_1")
+    lib.add_argument("--direct", action="store_true",
+                     help="simulate every table point and interval middle instead of reading the timing surrogate")
+    lib.add_argument("--surrogate", default=TIMING_SURROGATE, help="folder of the timing surrogates")
     lib.set_defaults(function=command_liberty)
 
     devices_common = argparse.ArgumentParser(add_help=False)
@@ -175,6 +201,7 @@ def main(argv=None):
     check_command.add_argument("--tables", help="write the generated tables of the checks, e.g. "
                                                 "doc/device_checks_tables.rst")
     check_command.add_argument("--surrogate", default=SURROGATE, help="folder of the device surrogate")
+    check_command.add_argument("--timing-surrogate", default=TIMING_SURROGATE, help="folder of the timing surrogates")
     check_command.set_defaults(function=command_check)
 
     fit_command = commands.add_parser("fit", parents=[common], help="train a surrogate adaptively")
@@ -185,10 +212,20 @@ def main(argv=None):
                                               "doc/surrogate_tables.rst")
     fit_command.add_argument("--full-grid", action="store_true",
                              help="also sweep all 35 grid temperatures, both sides without the cache, and compare")
+    fit_command.add_argument("--timing", action="store_true",
+                             help="the timing surrogates over temperature, input slew and load")
+    fit_command.add_argument("--corner", default="tt", choices=PROCESSES, help="process corner of the timing surrogates")
+    fit_command.add_argument("--vdd", type=float, default=1.8, help="volts")
+    fit_command.add_argument("--cells", default=",".join(CELLS), help="comma-separated, e.g. inv_1,nand2_1")
+    fit_command.add_argument("--timing-surrogate", default=TIMING_SURROGATE, help="folder of the timing surrogates")
+    fit_command.add_argument("--refit", action="store_true", help="train the timing surrogates even where current")
+    fit_command.add_argument("--against-direct", action="store_true",
+                             help="train afresh and characterise the direct grid at 25 C, each on a cache of its "
+                                  "own, and compare their ngspice work")
     fit_command.set_defaults(function=command_fit)
 
     run = commands.add_parser("run", parents=[common, devices_common], help="default job")
-    run.add_argument("--corners", default=",".join(DEFAULT_CORNERS))
+    run.add_argument("--corners", default="", help=f"corner names (default: the corners of {CONFIGURATION})")
     run.add_argument("--pending", default="signoff/pending")
     run.add_argument("--surrogate", default=SURROGATE, help="folder for the device surrogate")
     run.set_defaults(function=command_run)
@@ -206,7 +243,7 @@ def main(argv=None):
     try:
         return arguments.function(arguments)
     except (SimulationError, KitError, liberty.HeaderError, timing.CharacterizationError, report.ReportError,
-            surrogate.SurrogateError, KeyError) as error:
+            surrogate.SurrogateError, timing.SurrogateError, KeyError) as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 1
 

@@ -1,19 +1,20 @@
 import json
 import tempfile
 import time
+import tomllib
 from contextlib import nullcontext
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import checks, devices, extract, liberty, plots, report, surrogate, timing
+from . import cells, checks, devices, extract, liberty, plots, report, surrogate, timing
 from .cache import Cache
-from .kit import PROCESSES, Kit, KitError
-from .pool import Pool
+from .kit import PROCESSES, Corner, Kit, KitError, parse_corner
+from .pool import Pool, Processes
 from .spice import SimulationError
 
-BUILT_CELLS = ("inv_1", "nand2_1")
+CELLS = ("inv_1", "nand2_1", "nor2_2", "clkinv_4", "xor2_1")
 HEADER_CORNER = "tt_025C_1v80"
 SURROGATE = "build/surrogate/devices"
+TIMING_SURROGATE = "build/surrogate/timing"
 
 
 def budget(line, count, seconds):
@@ -38,41 +39,106 @@ def listed_rows(open_keys, pending, prefix):
             + [f"{key} is met but still listed in {pending}" for key in sorted(listed - set(open_keys))])
 
 
-# liberty
+# timing surrogate and liberty
 
-def build_liberty(pool, corner, cells, out):
+def timing_setup(pool, corner, cache=None):
     kit = Kit()
-    header = liberty.read_header(kit.liberty(HEADER_CORNER))
-    setup = timing.Setup(kit, header, corner, Cache(), pool)
-    started = time.monotonic()
+    return timing.Setup(kit, liberty.read_header(kit.liberty(HEADER_CORNER)), corner, cache or Cache(), pool)
 
-    # cells side by side, so that one cell's short batches leave no worker idle
-    with ThreadPoolExecutor(max_workers=len(cells)) as threads:
-        futures = {name: threads.submit(timing.characterize, setup, name) for name in cells}
-    results, failed = [], []
-    for name, future in futures.items():
+
+def timing_fits(pool, process, voltage, names, folder=TIMING_SURROGATE, refit=False, cache=None):
+    """Stored timing surrogates, with those missing or trained on decks that have changed trained afresh."""
+    setup = timing_setup(pool, Corner(process, 27.0, voltage), cache)
+    thresholds = setup.thresholds
+    fits, wanted = {}, []
+    for name in names:
+        if refit:
+            wanted.append(name)
+            continue
         try:
-            results.append(future.result())
-        except (SimulationError, timing.CharacterizationError) as error:
-            failed.append(f"{name} at {corner.name}: {error}")
-    if failed:
-        raise timing.CharacterizationError("\n".join(failed) + "\nno library written")
+            fit = timing.load_fit(folder, process, voltage, name, thresholds)
+        except timing.SurrogateError as error:
+            print(f"{name} at {process}: {error}", flush=True)
+            wanted.append(name)
+            continue
+        if timing.stale(setup, fit):
+            print(f"{fit.label}: training decks have changed since the fit; training afresh", flush=True)
+            wanted.append(name)
+            continue
+        fits[name] = fit
+    if wanted:
+        started = time.monotonic()
+        with Processes(pool.workers) as fitting:
+            trained = timing.train(setup, wanted, fitting)
+        for fit in trained:
+            timing.save_fit(folder, fit)
+            fits[fit.name] = fit
+            last = fit.rounds[-1]
+            print(f"{fit.label}: {len(fit.points)} points in {len(fit.rounds)} rounds, stopped "
+                  f"{'within a third of the bound' if fit.stopped == 'converged' else 'at the budget'}, last round "
+                  f"{last.measured:.2f} of the 5% or 2 ps bound ({last.worst}); max_capacitance "
+                  + ", ".join(f"{capacitance * 1e15:.2f} fF at {temperature:g} C"
+                              for temperature, capacitance in fit.end_capacitance), flush=True)
+            budget(f"timing surrogate {process} {fit.name}",
+                   f"{len(fit.points)} of {len(fit.box.grid())} points (limit {timing.BUDGET}), "
+                   f"{len(fit.rounds)} rounds of {timing.ROUND_POINTS}, {pool.part(fit.part)}",
+                   time.monotonic() - started)
+        print(f"wrote {len(trained)} timing surrogates under {folder}")
+    return [fits[name] for name in names]
+
+
+def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGATE):
+    """Writes the library of the cells that pass; returns their timing and the cells left out with the reason."""
+    setup = timing_setup(pool, corner)
+    kit = setup.kit
+    started = time.monotonic()
+    left_out = []
+    if direct:
+        # cells side by side, so that one cell's short batches leave no worker idle
+        outcomes = timing.side_by_side(lambda name: attempt(timing.characterize, setup, name), cells)
+    else:
+        fits = timing_fits(pool, corner.process, corner.voltage, cells, folder)
+        chosen = []
+        for fit in fits:
+            miss = timing.surrogate_miss(fit)
+            if miss:
+                left_out.append((fit.name, f"surrogate stopped at the budget of {timing.BUDGET} points with its last "
+                                           f"round {miss.measured:.2f} of the 5% or 2 ps bound ({miss.worst})"))
+            else:
+                chosen.append(fit)
+        outcomes = timing.side_by_side(lambda fit: attempt(timing.characterize_from, setup, fit), chosen)
+    results = []
+    for outcome in outcomes:
+        if isinstance(outcome, tuple):
+            left_out.append(outcome)
+        else:
+            results.append(outcome)
+    for name, reason in left_out:
+        print(f"{name} at {corner.name} left out of the library: {reason}", flush=True)
+    if not results:
+        raise timing.CharacterizationError(f"no cell characterised at {corner.name}, so no library written")
     for result in results:
         grid = result.grid
-        print(f"{corner.name} {result.name}: max_capacitance {result.max_capacitance * 1e15:.2f} fF, "
+        checked = ("" if result.capacitance_error is None
+                   else f" ({100 * result.capacitance_error:+.2f}% against a direct run)")
+        print(f"{corner.name} {result.name}: max_capacitance {result.max_capacitance * 1e15:.2f} fF{checked}, "
               f"index {len(grid.slews)} x {len(grid.loads)} after {grid.rounds} rounds, worst middle "
               f"{grid.worst:.2f} of the 1.5% or 0.7 ps bound ({grid.worst_at[2]})"
               + ("" if grid.converged else ", NOT CONVERGED"), flush=True)
 
+    source = "--direct " if direct else ""
     command = f"umfit liberty --corner {corner.process} --temp {corner.temperature:g} --vdd {corner.voltage:g} " \
-              f"--cells {','.join(cells)}"
+              f"{source}--cells {','.join(cells)}"
     path = Path(out) / f"umfit__{corner.name}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
-    liberty.write_library(path, header, corner, [timing.liberty_cell(kit, result) for result in results], command)
+    liberty.write_library(path, setup.header, corner, [timing.liberty_cell(kit, result) for result in results],
+                          command)
     summary = {
         result.name: {
+            "source": "direct" if direct else "surrogate",
             "max_capacitance": result.max_capacitance,
             "transition_at_max_capacitance": result.transition_at_limit,
+            "max_capacitance_error": result.capacitance_error,
             "capacitance": result.capacitance,
             "slews": result.grid.slews,
             "loads": result.grid.loads,
@@ -83,16 +149,69 @@ def build_liberty(pool, corner, cells, out):
         }
         for result in results
     }
+    summary["left out"] = dict(left_out)
     path.with_suffix(".json").write_text(json.dumps(summary, indent=1) + "\n")
     print(f"wrote {path}")
-    points = sum(len(result.grid.values) for result in results)
-    budget(f"liberty {corner.name}, direct ngspice, {len(cells)} cells",
-           f"{pool.part(setup.part)}, {points} grid points", time.monotonic() - started)
-    return results
+    if direct:
+        points = sum(len(result.grid.values) for result in results)
+        budget(f"liberty {corner.name}, direct ngspice, {len(cells)} cells",
+               f"{pool.part(setup.part)}, {points} grid points", time.monotonic() - started)
+    else:
+        budget(f"liberty {corner.name} from the timing surrogate, {len(results)} cells",
+               f"{pool.part(setup.part)} for max_capacitance and pin capacitance", time.monotonic() - started)
+    return results, left_out
+
+
+def attempt(function, setup, item):
+    """function(setup, item), or the cell's name and the reason where it cannot be characterised."""
+    name = item if isinstance(item, str) else item.name
+    try:
+        return function(setup, item)
+    except (SimulationError, timing.CharacterizationError, timing.SurrogateError) as error:
+        return name, str(error)
 
 
 def refinement_keys(corner, results):
     return [f"project:refinement:{result.name}/{corner.name}" for result in results if not result.grid.converged]
+
+
+def left_out_keys(corner, left_out):
+    return [f"umfit:liberty:{cells.stage(name).cell}/{corner.name}/present" for name, _ in left_out]
+
+
+def corner_rows(open_keys, pending, corners):
+    """listed_rows for the cells left out of the libraries of these corners."""
+    names = {corner.name for corner in corners}
+    listed = set()
+    for key in pending_keys(pending):
+        parts = key.removeprefix("umfit:liberty:").split("/")
+        if key.startswith("umfit:liberty:") and len(parts) == 3 and parts[1] in names and parts[2] == "present":
+            listed.add(key)
+    return ([f"{key} is left out but not listed in {pending}" for key in sorted(set(open_keys) - listed)]
+            + [f"{key} is built but still listed in {pending}" for key in sorted(listed - set(open_keys))])
+
+
+def compare_direct(pool, names, corner):
+    """The surrogate's training against the direct grid of one corner, each on a pool and cache of its own."""
+    started = time.monotonic()
+    with tempfile.TemporaryDirectory(prefix="cache-", dir=pool.runs) as folder:
+        fits = timing_fits(pool, corner.process, corner.voltage, names, Path(folder) / "surrogate", refit=True,
+                           cache=Cache(Path(folder) / "cache"))
+        trained = [pool.part(fit.part) for fit in fits]
+    with tempfile.TemporaryDirectory(prefix="cache-", dir=pool.runs) as folder, \
+            Pool(pool.runs / "direct_grid", pool.workers) as grid_pool:
+        setup = timing_setup(grid_pool, corner, Cache(folder))
+        results = timing.side_by_side(lambda name: timing.characterize(setup, name), names)
+        direct = grid_pool.part(setup.part)
+    points = sum(len(fit.points) for fit in fits)
+    grid_points = sum(len(result.grid.values) for result in results)
+    seconds = sum(item.seconds for item in trained)
+    requests = sum(item.requests for item in trained)
+    budget(f"timing surrogate against the direct grid of {corner.name}, {', '.join(names)}",
+           f"surrogate {points} training points, {requests} requests, {seconds:.0f} ngspice CPU s; direct grid "
+           f"{grid_points} points, {direct.requests} requests, {direct.seconds:.0f} ngspice CPU s; ratio "
+           f"{requests / direct.requests:.2f} in requests and {seconds / direct.seconds:.2f} in CPU s",
+           time.monotonic() - started)
 
 
 # device sweeps, extraction and their checks
@@ -287,18 +406,23 @@ def default_job(pool, corners, sweeps_folder, params, plots_folder, out, pending
     if status:
         return ["default job stopped at the device parameters"], []
 
-    open_keys = []
+    open_keys, left_keys = [], []
+    for process, voltage in sorted({(corner.process, corner.voltage) for corner in corners}):
+        timing_fits(pool, process, voltage, CELLS)
     for corner in corners:
-        results = build_liberty(pool, corner, list(BUILT_CELLS), out)
+        results, left_out = build_liberty(pool, corner, list(CELLS), out)
         open_keys += refinement_keys(corner, results)
-    problems = listed_rows(open_keys, pending, "project:refinement:")
+        left_keys += left_out_keys(corner, left_out)
+    problems = listed_rows(open_keys, pending, "project:refinement:") + corner_rows(left_keys, pending, corners)
+    open_keys += left_keys
 
     check_status, check_keys = check_devices(pool, pending, extractions=extractions)
+    check_status = check_max_capacitance(pool) or check_status
     # the check reads the stored surrogate back, so it judges what later commands will load
     fit_surrogate(pool, surrogate_folder)
     check_status = check_surrogate(pool, surrogate_folder, plots_folder) or check_status
     if check_status:
-        problems.append("device checks")
+        problems.append("device and max_capacitance checks")
     return problems, open_keys + check_keys
 
 
@@ -322,3 +446,69 @@ def total_line(pool, started):
               f"circuits plus the workers")
         return 1
     return 0
+
+
+def capacitance_share(predicted, measured):
+    """Share by which a predicted max_capacitance misses the measured one."""
+    if not (measured > 0 and predicted > 0):
+        raise timing.SurrogateError(f"max_capacitance {predicted:.4g} F against {measured:.4g} F")
+    return predicted / measured - 1
+
+
+def check_max_capacitance(pool, folder=TIMING_SURROGATE, corner=Corner("tt", 25.0, 1.8), names=CELLS):
+    """max_capacitance from each stored surrogate against a direct search at one corner; returns the exit status."""
+    started = time.monotonic()
+    setup = timing_setup(pool, corner)
+    setup = timing.Setup(setup.kit, setup.header, corner, setup.cache, pool, "max_capacitance check")
+    limit = setup.header.default_max_transition_s
+    failed = []
+    fits = []
+    for name in names:
+        fit = timing.load_fit(folder, corner.process, corner.voltage, name, setup.thresholds)
+        if timing.stale(setup, fit):
+            failed.append(f"timing surrogate of {fit.label} was trained on decks that have changed since; rerun "
+                          f"umfit fit --timing")
+        fits.append(fit)
+    if failed:
+        for line in failed:
+            print(f"FAIL: {line}")
+        return 1
+    measured = timing.side_by_side(lambda name: timing.find_max_capacitance(setup, name), names)
+    for fit, direct in zip(fits, measured):
+        predicted = timing.surrogate_max_capacitance(fit, corner.temperature, limit)
+        share = capacitance_share(predicted, direct)
+        line = (f"max_capacitance of {fit.name} at {corner.name}: surrogate {predicted * 1e15:.2f} fF, direct search "
+                f"{direct * 1e15:.2f} fF, {100 * share:+.2f}% (bound {100 * timing.MAX_CAPACITANCE_SHARE:g}%)")
+        if abs(share) > timing.MAX_CAPACITANCE_SHARE:
+            failed.append(line)
+            print(f"FAIL: {line}")
+        else:
+            print(line)
+    budget("max_capacitance check", f"{len(names)} cells, {pool.part(setup.part)}", time.monotonic() - started)
+    return 1 if failed else 0
+
+
+def signoff_corners(path):
+    """Corners of a signoff configuration and the files that it includes, in their order."""
+    path = Path(path)
+    names, seen = [], set()
+
+    def read(file):
+        if file in seen:
+            return
+        seen.add(file)
+        if not file.is_file():
+            raise KitError(f"signoff configuration {file} is missing")
+        try:
+            data = tomllib.loads(file.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise KitError(f"{file}: {error}") from error
+        include = data.get("include", [])
+        for item in [include] if isinstance(include, str) else include:
+            read(Path(item))
+        names.extend(entry["name"] for entry in data.get("corner", []))
+
+    read(path)
+    if not names:
+        raise KitError(f"{path} names no corner")
+    return [parse_corner(name) for name in names]
