@@ -1,0 +1,371 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from umfit import flow, timing
+from umfit.cache import Cache
+from umfit.kit import Corner, Kit, KitError
+from umfit.liberty import read_header
+from umfit.measure import Thresholds
+from umfit.pool import Pool, Processes
+from umfit.timing import (BUDGET, GRID_TEMPERATURES, QUANTITIES, ROUND_POINTS, Box, CellFit, Round, SurrogateError,
+                          TimingModel, fit_theta, fitted_values, round_fits, sequential_picks, stops, table_values)
+
+THRESHOLDS = Thresholds()
+BOX = Box(150e-15)
+
+
+# analytic stand-in for a cell: every quantity differs at every corner of the box
+
+def transition(points):
+    points = np.atleast_2d(points)
+    temperature, slew, load = points[:, 0], points[:, 1], points[:, 2]
+    return (8e-12 + 0.1 * slew + 9e3 * load) * (1 + 1.5e-3 * (temperature - 25)) * np.array([[1.0], [1.3]])
+
+
+def analytic(points):
+    """cell_rise, cell_fall, rise_transition, fall_transition of an inverting cell, a row a point."""
+    points = np.atleast_2d(points)
+    slew = points[:, 1]
+    rise, fall = transition(points)
+    return np.column_stack([0.55 * rise - 0.2 * slew, 0.5 * fall - 0.25 * slew, rise, fall])
+
+
+def model_on(points):
+    points = np.asarray(points, dtype=float)
+    values = analytic(points)
+    unit = BOX.unit(points)
+    fitted = fitted_values(values, points[:, 1], False, THRESHOLDS)
+    thetas = [fit_theta(unit, fitted[:, column]) for column in range(len(QUANTITIES))]
+    return TimingModel(BOX, points, values, False, THRESHOLDS, thetas)
+
+
+# the transform
+
+def test_negative_delay_goes_through_the_transform_and_back():
+    # inv_1 falling at 1.5 ns and 0.5 fF, tt 27 C: the output falls about 63 ps before the input crosses 50%
+    values = np.array([[120e-12, -63e-12, 310e-12, 140e-12]])
+    fitted = fitted_values(values, [1.5e-9], False, THRESHOLDS)
+    assert fitted[0, 1] == pytest.approx(math.log(1.5e-9 / 0.6 / 2 - 63e-12))
+    np.testing.assert_allclose(table_values(fitted, [1.5e-9], False, THRESHOLDS), values, rtol=1e-12)
+
+
+@pytest.mark.parametrize("delay", [-1.25e-9, -1.3e-9])
+def test_delay_before_the_ramp_starts_fails(delay):
+    # half the ramp of a 1.5 ns slew is 1.25 ns, so the output cannot cross before the ramp begins
+    with pytest.raises(SurrogateError, match="not positive"):
+        fitted_values(np.array([[120e-12, delay, 310e-12, 140e-12]]), [1.5e-9], False, THRESHOLDS)
+
+
+def test_non_finite_value_fails():
+    with pytest.raises(SurrogateError, match="not positive"):
+        fitted_values(np.array([[120e-12, 20e-12, np.nan, 140e-12]]), [1e-10], False, THRESHOLDS)
+
+
+@pytest.fixture(scope="module")
+def tt_setup(tmp_path_factory):
+    kit = Kit()
+    folder = tmp_path_factory.mktemp("negative")
+    with Pool(folder / "runs", workers=1) as pool:
+        yield timing.Setup(kit, read_header(kit.liberty("tt_025C_1v80")), Corner("tt", 27, 1.8),
+                           Cache(folder / "cache"), pool)
+
+
+def test_inv_1_negative_delay_against_ngspice(tt_setup):
+    result, = timing.simulate(tt_setup, "inv_1", "A", [(1.5e-9, 0.5e-15)], timing.SEARCH_DRIVE)
+    assert -75e-12 < result["cell_fall"] < -50e-12
+    values = np.array([[result[quantity] for quantity in QUANTITIES]])
+    fitted = fitted_values(values, [1.5e-9], False, tt_setup.thresholds)
+    np.testing.assert_allclose(table_values(fitted, [1.5e-9], False, tt_setup.thresholds), values, rtol=1e-12)
+
+
+# the Gaussian processes on an analytic cell
+
+@pytest.fixture(scope="module")
+def analytic_model():
+    temperatures = np.linspace(-40, 125, 5)
+    slews = np.geomspace(5e-12, 1.5e-9, 5)
+    loads = np.geomspace(0.5e-15, BOX.top_load, 5)
+    points = [(t, s, c) for t in temperatures for s in slews for c in loads]
+    return model_on(points)
+
+
+def halfway(low, high, geometric):
+    return math.sqrt(low * high) if geometric else (low + high) / 2
+
+
+@pytest.mark.parametrize("point", [
+    (halfway(83.75, 125, False), 1e-10, 1e-14),                                    # last temperature interval
+    (30.0, halfway(np.geomspace(5e-12, 1.5e-9, 5)[-2], 1.5e-9, True), 1e-14),    # last slew interval
+    (30.0, 1e-10, halfway(np.geomspace(0.5e-15, 150e-15, 5)[-2], 150e-15, True)),  # last load interval
+    (-20.0, 2e-11, 2e-15),                                                          # off the points in every axis
+    (110.0, 1.2e-9, 120e-15),
+])
+def test_surrogate_off_its_training_points(analytic_model, point):
+    predicted = analytic_model.predict([point])[0]
+    expected = analytic([point])[0]
+    assert np.all(timing.error_shares(predicted, expected) < 1.0), (predicted, expected)
+
+
+def test_box_starts_from_its_corners_and_centre():
+    start = BOX.start()
+    assert len(start) == 9 and len(set(start)) == 9
+    grid = set(BOX.grid())
+    assert all(point in grid for point in start[:8])
+    assert start[8][0] == 42.5 and start[8] not in grid
+    assert len(grid) == len(GRID_TEMPERATURES) * 100 == 5 * BUDGET
+
+
+# adaptive picks
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pick_takes_the_largest_spread_over_tolerance_in_either_order(order):
+    variances = np.array([4.0, 1.0])[list(order)]
+    covariance = np.diag(variances)
+    tolerances = np.ones((2, 1))
+    picked, shares = sequential_picks([covariance], tolerances, 1)
+    assert picked == [order.index(0)] and shares == [2.0]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_tolerance_decides_between_equal_spreads(order):
+    tolerances = np.array([[0.5], [1.0]])[list(order)]
+    picked, _ = sequential_picks([np.eye(2)], tolerances, 1)
+    assert picked == [order.index(0)]
+
+
+def test_a_pick_takes_the_points_it_explains_out_of_the_next():
+    # candidates 0 and 1 move together; 2 is independent with a smaller spread
+    covariance = np.array([[1.0, 0.99, 0.0], [0.99, 1.0, 0.0], [0.0, 0.0, 0.64]])
+    picked, shares = sequential_picks([covariance], np.ones((3, 1)), 2)
+    assert picked == [0, 2]
+    assert shares == pytest.approx([1.0, 0.8])
+
+
+def test_picks_fail_on_mismatched_tolerances():
+    with pytest.raises(SurrogateError, match="tolerances"):
+        sequential_picks([np.eye(3)], np.ones((2, 1)), 1)
+
+
+def test_budget_rule_just_past_its_limit():
+    assert BUDGET == 280
+    assert round_fits(BUDGET - ROUND_POINTS)
+    assert not round_fits(BUDGET - ROUND_POINTS + 1)
+
+
+def test_stop_just_inside_and_just_past_a_third():
+    assert stops(1 / 3)
+    assert not stops(1 / 3 + 1e-6)
+
+
+def fit_on(points):
+    fit = CellFit("inv_1", "tt", 1.8, BOX, 2e4, ((-40.0, 1e-13), (125.0, 1.2e-13)), list(points),
+                  analytic(points).tolist(), ["key"] * len(points))
+    model = model_on(points)
+    fit.model, fit.thetas, fit.fitted = model, [process.kernel_.theta.tolist() for process in model.processes], len(points)
+    return fit
+
+
+@pytest.mark.parametrize("offset, stopped", [(0.33, "converged"), (0.34, "")])
+def test_a_fresh_round_stops_training_only_within_a_third(analytic_model, offset, stopped):
+    fit = fit_on(BOX.start())
+    fresh = BOX.grid()[::80][:ROUND_POINTS]
+    predicted = fit.model.predict(fresh)
+
+    # simulated values placed so that the worst prediction misses by exactly the given share of its bound
+    simulated = predicted.copy()
+    simulated[3, 2] = predicted[3, 2] / (1 - offset * 0.05) if predicted[3, 2] > 40e-12 else predicted[3, 2] + offset * 2e-12
+    share = fit.add(fresh, simulated, [1.0] * ROUND_POINTS)
+    assert share == pytest.approx(offset, rel=1e-6)
+    assert fit.stopped == stopped
+    assert len(fit.points) == 9 + ROUND_POINTS and fit.needs_fit
+
+
+def test_a_round_past_the_budget_is_refused():
+    fit = fit_on(BOX.start())
+    fit.points = fit.points + [(0.0, 1e-11, 1e-15)] * (BUDGET - ROUND_POINTS - 8)
+    with pytest.raises(SurrogateError, match="budget"):
+        fit.add(BOX.grid()[:ROUND_POINTS], analytic(BOX.grid()[:ROUND_POINTS]), [1.0] * ROUND_POINTS)
+
+
+def test_budget_spent_stops_without_picking():
+    fit = fit_on(BOX.start())
+    fit.points = fit.points + [(0.0, 1e-11, 1e-15)] * (BUDGET - ROUND_POINTS - 8)
+    fit.fitted = len(fit.points)
+    assert fit.choose() is None and fit.stopped == "budget"
+
+
+@pytest.mark.parametrize("stopped, measured, miss", [("budget", 1.01, True), ("budget", 1.0, False),
+                                                      ("converged", 0.3, False)])
+def test_a_cell_is_left_out_only_when_training_ends_past_the_bound(stopped, measured, miss):
+    fit = CellFit("inv_1", "tt", 1.8, BOX, 2e4, (), rounds=[Round(265, 2.0, measured, "cell_fall")], stopped=stopped)
+    assert (timing.surrogate_miss(fit) is not None) == miss
+
+
+# training on any number of workers
+
+def stand_in(monkeypatch):
+    """Training with the analytic cell in place of ngspice."""
+    def start_fit(setup, name):
+        return CellFit(name, "tt", 1.8, BOX, 2e4, ((-40.0, 1e-13), (125.0, 1.2e-13)))
+
+    def simulate_at(setup, name, pin, points, drive, side=None, label="grid", part=None):
+        return [dict(zip(QUANTITIES, row)) for row in analytic(points)]
+
+    monkeypatch.setattr(timing, "start_fit", start_fit)
+    monkeypatch.setattr(timing, "simulate_at", simulate_at)
+    monkeypatch.setattr(timing, "deck_keys", lambda setup, name, points, drive: [f"{point}" for point in points])
+
+
+def test_picks_and_tables_equal_on_1_2_and_8_workers(monkeypatch, tmp_path):
+    stand_in(monkeypatch)
+
+    # two rounds are enough to show the picks and fits do not depend on the workers
+    monkeypatch.setattr(timing, "round_fits", lambda spent, budget=BUDGET, size=ROUND_POINTS: spent + size <= 41)
+    setup = timing.Setup(None, None, Corner("tt", 27, 1.8), None, None)
+    monkeypatch.setattr(timing.Setup, "thresholds", property(lambda self: THRESHOLDS))
+    texts, tables = [], []
+    for workers in (1, 2, 8):
+        with Processes(workers) as fitting:
+            fits = timing.train(setup, ["inv_1", "nand2_1"], fitting)
+        texts.append([timing.save_fit(tmp_path / str(workers), fit).read_text() for fit in fits])
+        tables.append([fit.model.predict([(47.0, 3e-10, 2e-14), (47.0, 1.5e-9, 1.4e-13)]) for fit in fits])
+        assert all(fit.stopped for fit in fits)
+    assert texts[0] == texts[1] == texts[2]
+    for other in tables[1:]:
+        for first, second in zip(tables[0], other):
+            np.testing.assert_array_equal(first, second)
+
+
+# surrogate files and changed decks
+
+def stored(tmp_path):
+    fit = fit_on(BOX.start())
+    fit.stopped = "converged"
+    return fit, timing.save_fit(tmp_path, fit)
+
+
+def test_surrogate_file_round_trip(tmp_path):
+    fit, path = stored(tmp_path)
+    loaded = timing.load_fit(tmp_path, "tt", 1.8, "inv_1", THRESHOLDS)
+    assert loaded.points == fit.points and loaded.keys == fit.keys
+    np.testing.assert_array_equal(loaded.model.predict([(47.0, 1e-10, 1e-14)]), fit.model.predict([(47.0, 1e-10, 1e-14)]))
+
+
+def test_missing_surrogate_file_fails(tmp_path):
+    with pytest.raises(SurrogateError, match="missing"):
+        timing.load_fit(tmp_path, "tt", 1.8, "inv_1", THRESHOLDS)
+
+
+@pytest.mark.parametrize("garble", ["truncated", "no_keys", "other_cell", "short_point"])
+def test_garbled_surrogate_file_fails(tmp_path, garble):
+    _, path = stored(tmp_path)
+    text = path.read_text()
+    if garble == "truncated":
+        path.write_text(text[:len(text) // 2])
+    else:
+        data = json.loads(text)
+        if garble == "no_keys":
+            del data["keys"]
+        elif garble == "other_cell":
+            data["cell"] = "nand2_1"
+        else:
+            data["points"][3] = data["points"][3][:2]
+        path.write_text(json.dumps(data))
+    with pytest.raises(SurrogateError):
+        timing.load_fit(tmp_path, "tt", 1.8, "inv_1", THRESHOLDS)
+
+
+@pytest.fixture
+def recorded_training(monkeypatch):
+    trained = []
+
+    def train(setup, names, fitting):
+        trained.append(list(names))
+        fits = [fit_on(BOX.start()) for _ in names]
+        for fit in fits:
+            fit.rounds, fit.stopped = [Round(25, 1.0, 0.3, "cell_fall")], "converged"
+        return fits
+
+    monkeypatch.setattr(timing, "train", train)
+    monkeypatch.setattr(flow, "Processes", lambda workers: Processes(1))
+    return trained
+
+
+def test_changed_deck_text_refits_and_unchanged_reuses(monkeypatch, tmp_path, recorded_training):
+    kit = Kit()
+    header = read_header(kit.liberty("tt_025C_1v80"))
+    setup = timing.Setup(kit, header, Corner("tt", 27, 1.8), Cache(tmp_path / "cache"), None)
+    fit = fit_on(BOX.start())
+    fit.keys = timing.deck_keys(setup, "inv_1", fit.points, fit.drive)
+    timing.save_fit(tmp_path, fit)
+    pool = type("FakePool", (), {"workers": 1, "part": lambda self, name: ""})()
+
+    flow.timing_fits(pool, "tt", 1.8, ["inv_1"], tmp_path)
+    assert recorded_training == []
+
+    # a temperature written in kelvin, as the planted fault does, changes every deck's text
+    original = timing.arc_request
+    monkeypatch.setattr(timing, "arc_request", lambda condition, side, point, measure: original(
+        timing.Condition(condition.temperature + 273.15, condition.voltage), side, point, measure))
+    assert timing.stale(setup, timing.load_fit(tmp_path, "tt", 1.8, "inv_1", setup.thresholds))
+    flow.timing_fits(pool, "tt", 1.8, ["inv_1"], tmp_path)
+    assert recorded_training == [["inv_1"]]
+
+
+# max_capacitance on the surrogate
+
+def test_max_capacitance_on_the_surrogate_meets_the_limit(analytic_model):
+    fit = CellFit("inv_1", "tt", 1.8, BOX, 2e4, ())
+    fit.model = analytic_model
+    capacitance = timing.surrogate_max_capacitance(fit, 25.0, 1.5e-9)
+
+    # the slower (fall) transition of the analytic cell reaches 1.5 ns at this load, by hand
+    expected = (1.5e-9 / 1.3 - 8e-12 - 0.1 * 1.5e-9) / 9e3
+    assert capacitance == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("predicted, measured, passes", [(102.0, 100.0, True), (102.1, 100.0, False),
+                                                         (98.0, 100.0, True), (97.9, 100.0, False)])
+def test_max_capacitance_share_just_past_its_bound(predicted, measured, passes):
+    share = flow.capacitance_share(predicted * 1e-15, measured * 1e-15)
+    assert (abs(share) <= timing.MAX_CAPACITANCE_SHARE + 1e-12) == passes
+
+
+def test_max_capacitance_share_refuses_a_missing_value():
+    with pytest.raises(SurrogateError):
+        flow.capacitance_share(0.0, 100e-15)
+
+
+# corners and pending rows
+
+def test_signoff_corners_follow_includes(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "limits.toml").write_text('[[corner]]\nname = "tt_025C_1v80"\n')
+    (tmp_path / "own.toml").write_text('include = "limits.toml"\n[[corner]]\nname = "tt_047C_1v80"\n')
+    assert [corner.name for corner in flow.signoff_corners("own.toml")] == ["tt_025C_1v80", "tt_047C_1v80"]
+
+
+@pytest.mark.parametrize("text", ['include = "absent.toml"\n', "[[corner]\n", "kind = 'models'\n",
+                                  '[[corner]]\nname = "nokit_025C_1v80"\n'])
+def test_signoff_corners_fail_on_a_bad_configuration(tmp_path, monkeypatch, text):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "own.toml").write_text(text)
+    with pytest.raises(KitError):
+        flow.signoff_corners("own.toml")
+
+
+def test_left_out_cells_must_stand_in_pending(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("umfit:liberty:sky130_fd_sc_hd__xor2_1/tt_025C_1v80/present  its reason\n"
+                       "umfit:liberty:sky130_fd_sc_hd__nor2_2/ss_125C_1v80/present  another corner\n")
+    corners = [Corner("tt", 25, 1.8), Corner("tt", 47, 1.8)]
+    keys = flow.left_out_keys(corners[0], [("xor2_1", "reason")])
+    assert flow.corner_rows(keys, pending, corners) == []
+    assert flow.corner_rows([], pending, corners) == [
+        f"umfit:liberty:sky130_fd_sc_hd__xor2_1/tt_025C_1v80/present is built but still listed in {pending}"]
+    missing = flow.left_out_keys(corners[1], [("inv_1", "reason")])
+    assert flow.corner_rows(keys + missing, pending, corners) == [
+        f"umfit:liberty:sky130_fd_sc_hd__inv_1/tt_047C_1v80/present is left out but not listed in {pending}"]
