@@ -93,7 +93,7 @@ def command_fit(arguments):
             names = cell_list(arguments.cells)
             Corner(arguments.corner, 27.0, arguments.vdd)
             if arguments.against_direct:
-                flow.compare_direct(pool, names, Corner(arguments.corner, 25.0, arguments.vdd))
+                flow.compare_direct(pool, names, Corner(arguments.corner, 25.0, arguments.vdd), arguments.tables)
             else:
                 flow.timing_fits(pool, arguments.corner, arguments.vdd, names, arguments.timing_surrogate,
                                  refit=arguments.refit)
@@ -209,7 +209,8 @@ def main(argv=None):
     fit_command.add_argument("--surrogate", default=SURROGATE, help="folder for the device surrogate")
     fit_command.add_argument("--plots", default="build/plots", help="folder for PNG plots ('' for none)")
     fit_command.add_argument("--tables", help="write the generated tables of doc/surrogate.rst, e.g. "
-                                              "doc/surrogate_tables.rst")
+                                              "doc/surrogate_tables.rst, or with --against-direct those of "
+                                              "doc/results.rst, e.g. doc/timing_cost_tables.rst")
     fit_command.add_argument("--full-grid", action="store_true",
                              help="also sweep all 35 grid temperatures, both sides without the cache, and compare")
     fit_command.add_argument("--timing", action="store_true",

@@ -191,7 +191,7 @@ def corner_rows(open_keys, pending, corners):
             + [f"{key} is built but still listed in {pending}" for key in sorted(listed - set(open_keys))])
 
 
-def compare_direct(pool, names, corner):
+def compare_direct(pool, names, corner, tables=None):
     """The surrogate's training against the direct grid of one corner, each on a pool and cache of its own."""
     started = time.monotonic()
     with tempfile.TemporaryDirectory(prefix="cache-", dir=pool.runs) as folder:
@@ -212,6 +212,9 @@ def compare_direct(pool, names, corner):
            f"{grid_points} points, {direct.requests} requests, {direct.seconds:.0f} ngspice CPU s; ratio "
            f"{requests / direct.requests:.2f} in requests and {seconds / direct.seconds:.2f} in CPU s",
            time.monotonic() - started)
+    if tables:
+        Path(tables).write_text(report.timing_cost_tables(fits, trained, corner, results, direct))
+        print(f"wrote {tables}")
 
 
 # device sweeps, extraction and their checks

@@ -282,6 +282,28 @@ def surrogate_tables(fits, checks):
     return page(lines)
 
 
+def timing_cost_tables(fits, trained, corner, results, direct):
+    """Generated part of doc/results.rst: the timing surrogate's training against the direct grid, from one run."""
+    lines = generated("umfit fit --timing --against-direct --tables", "rerun it to renew it")
+    rows = []
+    for fit, counts in zip(fits, trained):
+        last = fit.rounds[-1]
+        rows.append([fit.name, f"{len(fit.points)}", f"{len(fit.rounds)}", f"{last.measured:.2f}",
+                     f"{counts.requests}", f"{counts.loads}", f"{counts.seconds:.0f}"])
+    lines += list_table(["cell", "training points", "rounds", "last round, share of bound", "requests", "model loads",
+                         "ngspice CPU s"], rows, intro=heading("Training of the timing surrogate"))
+    points = sum(len(result.grid.values) for result in results)
+    requests = sum(counts.requests for counts in trained)
+    seconds = sum(counts.seconds for counts in trained)
+    rows = [["timing surrogate, -40 C to 125 C", f"{sum(len(fit.points) for fit in fits)}", f"{requests}",
+             f"{seconds:.0f}"],
+            [f"direct grid, {corner.name} alone", f"{points}", f"{direct.requests}", f"{direct.seconds:.0f}"],
+            ["ratio", "", f"{requests / direct.requests:.2f}", f"{seconds / direct.seconds:.2f}"]]
+    lines += list_table(["", "simulated points", "requests", "ngspice CPU s"], rows,
+                        intro=heading(f"Surrogate against the direct grid ({', '.join(fit.name for fit in fits)})"))
+    return page(lines)
+
+
 def results_page(report_data, report_path, figure, median, worst, summary, kit, reference, plots=""):
     made = time.strftime("%Y-%m-%d", time.gmtime(Path(report_path).stat().st_mtime))
     lines = [
