@@ -18,29 +18,29 @@ Stages
      - A to Y, negative_unate
      - none
      - ``!A``
-     - tt_025C_1v80
+     - tt_025C_1v80, tt_047C_1v80
    * - sky130_fd_sc_hd__nand2_1
      - A to Y, negative_unate
      - B = 1
      - ``!(A&B)``
-     - tt_025C_1v80
+     - tt_025C_1v80, tt_047C_1v80
    * - sky130_fd_sc_hd__nor2_2
      - A to Y, negative_unate
      - B = 0
      - ``!(A|B)``
-     - not yet
+     - tt_025C_1v80, tt_047C_1v80
    * - sky130_fd_sc_hd__clkinv_4
      - A to Y, negative_unate
      - none
      - ``!A``
-     - not yet
+     - tt_025C_1v80, tt_047C_1v80
    * - sky130_fd_sc_hd__xor2_1
      - A to X when B, negative_unate
      - B = 1
      - ``(A&!B)|(!A&B)``
-     - not yet
+     - tt_025C_1v80, tt_047C_1v80
 
-Only the ring arc is characterised, so the B to Y arcs of nand2_1 are absent from the library and a path through B is not timed. The timing sense is derived from the function with the side input applied.
+Only the ring arc is characterised, so the B arcs of nand2_1, nor2_2 and xor2_1 are absent from the library and a path through B is not timed. The timing sense is derived from the function with the side input applied. An arc whose pin is not unate in the cell's function carries its held side state as ``when``, so xor2_1's A to X arc is written with ``when : "B"``, and the other four cells' arcs carry none. The tables of both corners are written from the timing surrogate (doc/timing_surrogate.rst).
 
 Arc decks
 ---------
@@ -54,12 +54,12 @@ Measurement
 
 ``wrdata`` writes the input voltage, the output voltage and the input source current of each point, and umfit measures them in Python. Delay runs from the input's crossing of its delay threshold to the output's crossing of its own, and may be negative for a slow input on a small load (inv_1 falling at 1.5 ns and 0.5 fF gave -62.9 ps at tt and 25 C in the same run). Transition runs between the slew thresholds, divided by the slew derate. A point fails when the output never crosses a threshold, crosses its delay threshold more than once, or has not settled within 2% of its rail before the next edge. A failed point fails its request, and nothing of it is cached or replaced by a default.
 
-Input capacitance is the charge drawn from the driving source over each whole edge, divided by the supply. The arc's own input takes the median over every grid point, and each side input is driven in a circuit of its own with the other inputs set so that it toggles the output. ``tests/test_capacitance.py`` compares inv_1 at 100 ps and 2 fF with the mean small-signal input capacitance of its own AC run over the input swing, within 5%. In a run of those two decks on 2026-12-19 the charge gave 2.056 fF on the rising edge and 2.054 fF on the falling one, and the AC run 2.046 fF.
+Input capacitance is the charge drawn from the driving source over each whole edge, divided by the supply. Every input is driven at 100 ps and at 1 ns into 2 fF at the corner being written, side inputs in circuits of their own with the other inputs set so that they toggle the output, and the median of the two is written for each edge. On the direct grid (``umfit liberty --direct``) the arc's own input takes the median over every grid point instead. ``tests/test_capacitance.py`` compares inv_1 at 100 ps and 2 fF with the mean small-signal input capacitance of its own AC run over the input swing, within 5%. In a run of those two decks on 2026-12-19 the charge gave 2.056 fF on the rising edge and 2.054 fF on the falling one, and the AC run 2.046 fF.
 
 Conditions and failed runs
 --------------------------
 
-A corner is refused before any run when its temperature lies outside -40 C to 125 C, the range over which the kit's models are qualified, or when its supply is not positive or lies above 1.95 V, the highest supply among the kit's sky130_fd_sc_hd corners (ff_100C_1v95 and ff_n40C_1v95). Every failed request is reported with its deck (``failed.sp`` in its session folder), the point (name, slew and load) where the measurement stopped, and the first error line or the reason. A batch in which several requests fail reports each of them. A cell that does not switch at the requested supply fails in this way. In a run of inv_1 at 0.3 V and tt 25 C on 2026-12-19, the output stayed between 0.298 V and 0.311 V through the first edge of the max_capacitance search and never crossed its 0.15 V threshold. The command then names each failed cell, writes no library and exits with status 1.
+A corner is refused before any run when its temperature lies outside -40 C to 125 C, the range over which the kit's models are qualified, or when its supply is not positive or lies above 1.95 V, the highest supply among the kit's sky130_fd_sc_hd corners (ff_100C_1v95 and ff_n40C_1v95). Every failed request is reported with its deck (``failed.sp`` in its session folder), the point (name, slew and load) where the measurement stopped, and the first error line or the reason. A batch in which several requests fail reports each of them. A cell that does not switch at the requested supply fails in this way. In a run of inv_1 at 0.3 V and tt 25 C on 2026-12-19, the output stayed between 0.298 V and 0.311 V through the first edge of the max_capacitance search and never crossed its 0.15 V threshold. The command then names each failed cell, leaves it out of the library and exits with status 1, and where no cell is left it writes no library. ``tests/test_cli.py`` runs inv_1 at 0.3 V, where the timing surrogate's first max_capacitance search (at -40 C) fails.
 
 Library header
 --------------
@@ -69,9 +69,9 @@ The header of the shipped ``sky130_fd_sc_hd__tt_025C_1v80.lib`` is read with the
 Index grids
 -----------
 
-The slew index runs from 5 ps to 1.5 ns and the load index from 0.5 fF to the cell's max_capacitance, each from 8 geometric points. Every interval middle, and every middle between four grid points, is simulated and compared with bilinear interpolation of the grid, as a table look-up would make it. An interval whose middle misses the larger of 1.5% and 0.7 ps is split evenly, the worst interval first. A round spends at most half of the points that an axis has left before 14, so that later rounds can still reach an interval that stays out. Every point of the final grid has been simulated.
+The slew index runs from 5 ps to 1.5 ns and the load index from 0.5 fF to the cell's max_capacitance, each from 8 geometric points. Every interval middle, and every middle between four grid points, is evaluated and compared with bilinear interpolation of the grid, as a table look-up would make it. An interval whose middle misses the larger of 1.5% and 0.7 ps is split evenly, the worst interval first. A round spends at most half of the points that an axis has left before its limit, so that later rounds can still reach an interval that stays out. The values come from the timing surrogate, with at most 16 points an axis. ``umfit liberty --direct`` simulates every grid point and middle instead, at most 14 points an axis.
 
-max_capacitance is the load at which the slower output transition reaches default_max_transition (1.5 ns) with an input slew of 1.5 ns. It is read off 48 geometric loads from 5 fF to 2 pF by linear interpolation between the two loads that bracket it, and the grid corner at 1.5 ns and max_capacitance must give back 1.5 ns within 1%.
+max_capacitance is the load at which the slower output transition reaches default_max_transition (1.5 ns) with an input slew of 1.5 ns. The direct search reads it off 48 geometric loads from 5 fF to 2 pF by linear interpolation between the two loads that bracket it, and on the direct grid the corner at 1.5 ns and max_capacitance must give back 1.5 ns within 1%. The timing surrogate finds it on its own prediction and checks it against one direct run (doc/timing_surrogate.rst).
 
 Simulation
 ----------

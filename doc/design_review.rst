@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, and findings 33 and 34 from building that move, each shown by the run it names. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 and 36 from building the timing surrogate, each shown by the run it names. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 1
      - A timing surrogate that fits ln delay fails on negative delays, which a slow input on a small load gives (inv_1 falling at 1.5 ns and 0.5 fF is about -63 ps at tt 27 C).
      - high
-     - The surrogate fits ln(delay + ramp/2), the time from the start of the input ramp to the output's 50% crossing, with its tolerance set from 5% or 2 ps of the delay. The direct tables of tt_025C_1v80 already hold negative delays as measured, and the writer accepts them.
-     - not built yet (timing surrogate); tests/test_measure.py measures a negative delay, tests/test_liberty.py writes one
+     - The surrogate fits ln(delay + ramp/2), the time from the start of the input ramp to the output's 50% crossing, with its tolerance set from 5% or 2 ps of the delay.
+     - tests/test_timing_surrogate.py (inv_1 at 1.5 ns and 0.5 fF simulated, negative, and taken through the transform and back; a shifted delay of zero and below refused); signoff arcs on the written tables
    * - 2
      - Adaptive rounds of one point a deck pay a 4 s to 6 s model load per point, about 2.4 h on 2 cores.
      - high
@@ -26,12 +26,12 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - A cap of 180 of 896 points exceeds one fifth of the grid.
      - low
      - The surrogate budget is one fifth of the full grid rounded down.
-     - tests/test_surrogate.py refuses an eighth device temperature of 35; the timing surrogate is not built yet
+     - tests/test_surrogate.py refuses an eighth device temperature of 35; tests/test_timing_surrogate.py (a round to 280 timing points runs, one to 281 does not, and a round past the budget is refused)
    * - 4
      - With an 8-point geometric slew index, bilinear interpolation misses the simulated delay between grid points by up to 10% in the top two slew intervals.
      - high
-     - The index gains points, at most 14 an axis, where an interval middle misses 1.5% or 0.7 ps of the interpolation. Each failing interval is split evenly, worst first, with half of the remaining points of an axis spent in a round. At 14 points the worst middle of inv_1 is still 1.55 times that bound, and of nand2_1 1.37 times, both in cell_fall at large slew and small load. Those figures stand in signoff/pending, and signoff's own 5% or 2 ps check between points passes.
-     - tests/test_grid.py; signoff arcs between points; pending rows project:refinement
+     - The index gains points where an interval middle misses 1.5% or 0.7 ps of the interpolation, each failing interval split evenly, worst first, with half of the remaining points of an axis spent in a round. The middles are evaluated on the timing surrogate, at most 16 points an axis (the direct grid of ``umfit liberty --direct`` simulates them, at most 14). On the surrogate nand2_1, nor2_2 and xor2_1 meet the bound, and inv_1 and clkinv_4 stop at 1.19 and 1.34 times it at 25 C (finding 36). Those figures stand in signoff/pending, and signoff's own 5% or 2 ps check between points passes.
+     - tests/test_grid.py; signoff arcs between points at tt_025C_1v80 and tt_047C_1v80; pending rows project:refinement
    * - 5
      - A W and L swap gives devices without a model, so every sweep deck crashes and nothing is out of tolerance.
      - high
@@ -101,17 +101,17 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - Rounds sized by the number of workers make the picks, and so the tables, depend on the machine, and picks go stale within a large round (1.14 times the bound with 16-point rounds, 2.24 times with 32). A stop on the predicted spread stopped with a real 1.63 times miss.
      - high
      - The round size is fixed in the code, points are picked one at a time with the variance updated after each, and fitting stops on the measured error of each fresh round.
-     - not built yet (timing surrogate); pending row project:timing-surrogate
+     - tests/test_timing_surrogate.py (picks in both orders, a pick conditioning the next, the stop just inside and just past a third, two-round trainings with 1, 2 and 8 fitting processes giving identical files and tables); signoff rebuilt
    * - 19
      - Without a working stop, 25 cell and process pairs spend about 7000 points, 44 to 50 min on 2 cores against 11 budgeted.
      - high
      - The fresh-round stop of finding 18, and the five cells of a process corner share each round's decks. The budget line is 14 min and the 60-minute CI limit stands.
-     - not built yet (timing surrogate); the ``budget:`` lines of the CI log
+     - the ``budget:`` lines of the CI log, one a cell with its points, rounds, model loads and ngspice CPU seconds
    * - 20
      - Once Liberty is written from a stored surrogate, the kelvin fault's rebuild reuses it, no deck sees the patch, and the arcs check passes.
      - high
      - A surrogate records the keys of its training decks and is refitted when any deck text changes.
-     - the device surrogate stores its training decks' keys and ``umfit check`` refuses a stale one (tests/test_cli.py); the timing surrogate is not built yet; the kelvin fault entry
+     - the device surrogate stores its training decks' keys and ``umfit check`` refuses a stale one (tests/test_cli.py); the timing surrogate is trained afresh when a key differs (tests/test_timing_surrogate.py, a temperature rendered in kelvin); the kelvin fault entry, whose ``make lib`` trains the tt surrogates afresh
    * - 21
      - A leakage run at the default gmin reports gmin current (inv_1 with A = 0 draws 1.92 pA at 25 C against 0.125 pA at gmin 1e-15 S), and signoff's factor of 1.35 accepts either.
      - high
@@ -182,3 +182,13 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - low
      - The default is the number of cores that the process may run on (``os.sched_getaffinity``), and ``UMFIT_WORKERS`` still overrides it.
      - tests/test_pool.py, test_workers_follow_the_cores_this_process_may_use
+   * - 35
+     - The timing surrogate's load axis must reach every temperature's max_capacitance, but the temperature that gives the largest one differs by cell. Direct searches at tt on 2026-12-20 gave 130.4 fF at -40 C and 152.2 fF at 125 C for inv_1, but 782.2 fF at -40 C and 749.7 fF at 125 C for clkinv_4, so a box set at one end would leave the other cell's tables outside it.
+     - medium
+     - The box is set from direct searches at both ends of the temperature range, with 10% above the larger. A max_capacitance found on the surrogate above the box is refused.
+     - the ``max_capacitance`` lines that ``umfit fit --timing`` prints for each cell; tests/test_timing_surrogate.py
+   * - 36
+     - Index refinement on the surrogate cannot meet 0.7 ps where the surrogate's own error is of that size. Training stops at a third of 2 ps, about 0.67 ps, and inv_1's worst middle at 25 C (41.6 ps, 7.3 fF, fall_transition) stayed at 1.19 times the 1.5% or 0.7 ps bound with 16 points an axis, while clkinv_4 stopped at 1.34 times in the curvature of its largest slews.
+     - low
+     - None yet. Both rows stand in signoff/pending, and signoff's 5% or 2 ps check between grid points passes at both tt corners.
+     - pending rows project:refinement:inv_1 and clkinv_4

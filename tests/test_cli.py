@@ -55,7 +55,7 @@ def test_conditions_outside_the_models_refused(tmp_path, option, value, reason):
 @pytest.mark.parametrize("temperature", [-40.0, 125.0])
 def test_range_ends_reach_characterisation(monkeypatch, tmp_path, temperature):
     corners = []
-    monkeypatch.setattr(flow, "build_liberty", lambda pool, corner, *rest: corners.append(corner) or [])
+    monkeypatch.setattr(flow, "build_liberty", lambda pool, corner, *rest: corners.append(corner) or ([], []))
 
     status = cli.main(["liberty", "--corner", "tt", "--temp", str(temperature), "--vdd", "1.8", "--cells", "inv_1",
                        "--out", str(tmp_path / "lib"), "--runs", str(tmp_path / "runs")])
@@ -81,7 +81,7 @@ def test_cell_that_does_not_switch_is_named_and_nothing_is_written(tmp_path):
     assert "Traceback" not in result.stderr
     lines = result.stderr.splitlines()
     assert lines[0].startswith("FAIL: inv_1 at tt_025C_0v30: ")
-    assert "maxcap-0 (slew 1500 ps, load 5 fF): output never crosses its falling threshold (0.15 V)" in lines[1]
+    assert "maxcap-0 at -40 C (slew 1500 ps, load 5 fF): output never crosses its falling threshold (0.15 V)" in lines[1]
     assert lines[-1] == "no library written"
     assert not (tmp_path / "lib").exists()
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from umfit import cli, plots
+from umfit import cli, plots, report
 from umfit.report import ReportError, arc_errors, kit_errors, kit_median, load_report, worst_by_cell
 
 INV = "sky130_fd_sc_hd__inv_1"
@@ -167,7 +167,11 @@ def test_results_writes_histograms_and_the_page(tmp_path):
     (tmp_path / "models").mkdir()
     (tmp_path / "models" / "reference.tt_025C_1v80.csv").write_text(CASE.read_text())
     (tmp_path / "lib").mkdir()
-    (tmp_path / "lib" / "umfit__tt_025C_1v80.json").write_text("{}")
+    cell = {"source": "surrogate", "index_limit": 16, "max_capacitance": 140e-15, "capacitance": {"A": [2e-15, 2e-15]},
+            "slews": [5e-12, 1.5e-9], "loads": [0.5e-15, 140e-15], "rounds": 1, "worst_middle": 0.5,
+            "worst_middle_at": [1e-10, 1e-14, "cell_fall"]}
+    (tmp_path / "lib" / "umfit__tt_025C_1v80.json").write_text(json.dumps({"inv_1": cell, "nand2_1": cell,
+                                                                           "left out": {}}))
     page = tmp_path / "results.rst"
 
     assert cli.main(["results", "--report", str(report), "--out", str(tmp_path / "lib"),
@@ -176,3 +180,24 @@ def test_results_writes_histograms_and_the_page(tmp_path):
     text = page.read_text()
     assert "   * - sky130_fd_sc_hd__nand2_1\n     - 4\n     - 12.50\n     - +1.00 / -20.00 / +50.00 / -5.00" in text
     assert str(tmp_path / "models" / "reference.tt_025C_1v80.csv") in text
+
+
+@pytest.mark.parametrize("sources, text", [(["surrogate", "surrogate"], "written from the timing surrogate"),
+                                           (["direct", "direct"], "direct ngspice runs")])
+def test_page_names_the_source_of_the_tables(sources, text):
+    summary = {name: {"source": source, "index_limit": 16} for name, source in zip(["inv_1", "nand2_1"], sources)}
+    summary["left out"] = {}
+    assert text in report.source_text(summary)
+
+
+@pytest.mark.parametrize("order", [("direct", "surrogate"), ("surrogate", "direct")])
+def test_page_refuses_mixed_sources_in_either_order(order):
+    summary = {name: {"source": source, "index_limit": 16} for name, source in zip(["inv_1", "nand2_1"], order)}
+    with pytest.raises(ReportError, match="mixes"):
+        report.source_text(summary)
+
+
+def test_page_refuses_mixed_index_limits():
+    summary = {"inv_1": {"source": "direct", "index_limit": 14}, "nand2_1": {"source": "direct", "index_limit": 16}}
+    with pytest.raises(ReportError, match="mixes"):
+        report.refinement_cap(summary)

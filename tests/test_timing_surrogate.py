@@ -144,6 +144,19 @@ def test_a_pick_takes_the_points_it_explains_out_of_the_next():
     assert shares == pytest.approx([1.0, 0.8])
 
 
+def test_posterior_columns_match_the_whole_covariance(analytic_model):
+    process = analytic_model.processes[1]
+    candidates = BOX.unit(BOX.grid()[::7])
+    mean, whole = process.predict(candidates, return_cov=True)
+    posterior = timing.Posterior(process, candidates)
+    scale = np.abs(whole).max()
+    np.testing.assert_allclose(posterior.diagonal, np.diag(whole), rtol=0, atol=1e-6 * scale)
+    for index in (0, 57, len(candidates) - 1):
+        np.testing.assert_allclose(posterior.column(index), whole[:, index], rtol=0, atol=1e-6 * scale)
+    tolerances = np.ones((len(candidates), 1))
+    assert sequential_picks([posterior], tolerances, 8)[0] == sequential_picks([whole], tolerances, 8)[0]
+
+
 def test_picks_fail_on_mismatched_tolerances():
     with pytest.raises(SurrogateError, match="tolerances"):
         sequential_picks([np.eye(3)], np.ones((2, 1)), 1)
@@ -229,7 +242,8 @@ def test_picks_and_tables_equal_on_1_2_and_8_workers(monkeypatch, tmp_path):
     texts, tables = [], []
     for workers in (1, 2, 8):
         with Processes(workers) as fitting:
-            fits = timing.train(setup, ["inv_1", "nand2_1"], fitting)
+            fits, failed = timing.train(setup, ["inv_1", "nand2_1"], fitting)
+        assert failed == []
         texts.append([timing.save_fit(tmp_path / str(workers), fit).read_text() for fit in fits])
         tables.append([fit.model.predict([(47.0, 3e-10, 2e-14), (47.0, 1.5e-9, 1.4e-13)]) for fit in fits])
         assert all(fit.stopped for fit in fits)
@@ -287,7 +301,7 @@ def recorded_training(monkeypatch):
         fits = [fit_on(BOX.start()) for _ in names]
         for fit in fits:
             fit.rounds, fit.stopped = [Round(25, 1.0, 0.3, "cell_fall")], "converged"
-        return fits
+        return fits, []
 
     monkeypatch.setattr(timing, "train", train)
     monkeypatch.setattr(flow, "Processes", lambda workers: Processes(1))
@@ -369,3 +383,11 @@ def test_left_out_cells_must_stand_in_pending(tmp_path):
     missing = flow.left_out_keys(corners[1], [("inv_1", "reason")])
     assert flow.corner_rows(keys + missing, pending, corners) == [
         f"umfit:liberty:sky130_fd_sc_hd__inv_1/tt_047C_1v80/present is left out but not listed in {pending}"]
+
+
+def test_max_capacitance_beyond_the_box_fails(analytic_model):
+    # the box's top load bounds the search: the analytic cell reaches 1.5 ns only near 111 fF
+    fit = CellFit("inv_1", "tt", 1.8, Box(50e-15), 2e4, ())
+    fit.model = analytic_model
+    with pytest.raises(SurrogateError, match="never reaches"):
+        timing.surrogate_max_capacitance(fit, 25.0, 1.5e-9)

@@ -36,11 +36,14 @@ def command_liberty(arguments):
         status = flow.total_line(pool, started)
     if status:
         return status
-    open_keys = flow.refinement_keys(corner, results) + flow.left_out_keys(corner, left_out)
-    written = [result.name for result in results]
+    open_keys = flow.refinement_keys(corner, results)
+    written = ", ".join(result.name for result in results)
+    if left_out:
+        print(f"FAIL: {corner.name} written for {written} only; left out: "
+              + "; ".join(f"{name} ({reason})" for name, reason in left_out))
+        return 1
     verdict = "OPEN" if open_keys else "PASS"
-    print(f"{verdict}: {corner.name} written for {', '.join(written)}"
-          + (f"; open: {', '.join(open_keys)}" if open_keys else ""))
+    print(f"{verdict}: {corner.name} written for {written}" + (f"; open: {', '.join(open_keys)}" if open_keys else ""))
     return 0
 
 
@@ -134,14 +137,16 @@ def command_results(arguments):
     report_data = report.load_report(arguments.report)
     corner = HEADER_CORNER
     figure, median = report.kit_median(report_data, corner)
-    library = [cells.stage(name).cell for name in CELLS]
-    worst = report.worst_by_cell(report.arc_errors(report_data), library)
-    reference = report.reference_csv(arguments.report, corner)
-    kit = report.kit_errors(reference, library)
     summary_path = Path(arguments.out) / f"umfit__{corner}.json"
     if not summary_path.is_file():
         raise report.ReportError(f"{summary_path} is missing; build the library first")
     summary = json.loads(summary_path.read_text())
+    library = [cells.stage(name).cell for name in report.built_cells(summary)]
+    if not library:
+        raise report.ReportError(f"{summary_path} names no cell")
+    worst = report.worst_by_cell(report.arc_errors(report_data), library)
+    reference = report.reference_csv(arguments.report, corner)
+    kit = report.kit_errors(reference, library)
 
     print(f"{figure} = {median:.2f} (limit {report.REFERENCE_PLAIN_PCT:g})")
     for cell, arc in worst.items():

@@ -47,10 +47,13 @@ def timing_setup(pool, corner, cache=None):
 
 
 def timing_fits(pool, process, voltage, names, folder=TIMING_SURROGATE, refit=False, cache=None):
-    """Stored timing surrogates, with those missing or trained on decks that have changed trained afresh."""
+    """Stored timing surrogates, with those missing or trained on decks that have changed trained afresh.
+
+    Returns the fits, and the name and error of each cell whose training runs failed.
+    """
     setup = timing_setup(pool, Corner(process, 27.0, voltage), cache)
     thresholds = setup.thresholds
-    fits, wanted = {}, []
+    fits, wanted, failed = {}, [], []
     for name in names:
         if refit:
             wanted.append(name)
@@ -69,7 +72,9 @@ def timing_fits(pool, process, voltage, names, folder=TIMING_SURROGATE, refit=Fa
     if wanted:
         started = time.monotonic()
         with Processes(pool.workers) as fitting:
-            trained = timing.train(setup, wanted, fitting)
+            trained, failed = timing.train(setup, wanted, fitting)
+        for name, error in failed:
+            print(f"FAIL: timing surrogate of {name} at {process} {voltage:g} V: {error}", flush=True)
         for fit in trained:
             timing.save_fit(folder, fit)
             fits[fit.name] = fit
@@ -84,7 +89,7 @@ def timing_fits(pool, process, voltage, names, folder=TIMING_SURROGATE, refit=Fa
                    f"{len(fit.rounds)} rounds of {timing.ROUND_POINTS}, {pool.part(fit.part)}",
                    time.monotonic() - started)
         print(f"wrote {len(trained)} timing surrogates under {folder}")
-    return [fits[name] for name in names]
+    return [fits[name] for name in names if name in fits], failed
 
 
 def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGATE):
@@ -97,7 +102,8 @@ def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGAT
         # cells side by side, so that one cell's short batches leave no worker idle
         outcomes = timing.side_by_side(lambda name: attempt(timing.characterize, setup, name), cells)
     else:
-        fits = timing_fits(pool, corner.process, corner.voltage, cells, folder)
+        fits, failed = timing_fits(pool, corner.process, corner.voltage, cells, folder)
+        left_out += failed
         chosen = []
         for fit in fits:
             miss = timing.surrogate_miss(fit)
@@ -116,7 +122,8 @@ def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGAT
     for name, reason in left_out:
         print(f"{name} at {corner.name} left out of the library: {reason}", flush=True)
     if not results:
-        raise timing.CharacterizationError(f"no cell characterised at {corner.name}, so no library written")
+        raise timing.CharacterizationError("\n".join(f"{name} at {corner.name}: {reason}" for name, reason in left_out)
+                                           + "\nno library written")
     for result in results:
         grid = result.grid
         checked = ("" if result.capacitance_error is None
@@ -136,6 +143,7 @@ def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGAT
     summary = {
         result.name: {
             "source": "direct" if direct else "surrogate",
+            "index_limit": timing.DIRECT_INDEX_LIMIT if direct else timing.SURROGATE_INDEX_LIMIT,
             "max_capacitance": result.max_capacitance,
             "transition_at_max_capacitance": result.transition_at_limit,
             "max_capacitance_error": result.capacitance_error,
@@ -195,8 +203,10 @@ def compare_direct(pool, names, corner, tables=None):
     """The surrogate's training against the direct grid of one corner, each on a pool and cache of its own."""
     started = time.monotonic()
     with tempfile.TemporaryDirectory(prefix="cache-", dir=pool.runs) as folder:
-        fits = timing_fits(pool, corner.process, corner.voltage, names, Path(folder) / "surrogate", refit=True,
-                           cache=Cache(Path(folder) / "cache"))
+        fits, failed = timing_fits(pool, corner.process, corner.voltage, names, Path(folder) / "surrogate",
+                                   refit=True, cache=Cache(Path(folder) / "cache"))
+        if failed:
+            raise timing.CharacterizationError(f"training failed for {', '.join(name for name, _ in failed)}")
         trained = [pool.part(fit.part) for fit in fits]
     with tempfile.TemporaryDirectory(prefix="cache-", dir=pool.runs) as folder, \
             Pool(pool.runs / "direct_grid", pool.workers) as grid_pool:
@@ -410,6 +420,7 @@ def default_job(pool, corners, sweeps_folder, params, plots_folder, out, pending
         return ["default job stopped at the device parameters"], []
 
     open_keys, left_keys = [], []
+    # trained once for every corner of a process and supply, so a failure is reported where each corner is written
     for process, voltage in sorted({(corner.process, corner.voltage) for corner in corners}):
         timing_fits(pool, process, voltage, CELLS)
     for corner in corners:

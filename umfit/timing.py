@@ -7,6 +7,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
+from scipy.linalg import cho_solve
 from scipy.optimize import brentq
 from sklearn.exceptions import ConvergenceWarning
 from sklearn.gaussian_process import GaussianProcessRegressor
@@ -19,7 +20,7 @@ from .kit import Corner, check_temperature
 from .grid import QUANTITIES, Grid, geometric_index, refine_grid, round_index
 from .measure import Thresholds, measure_arc
 from .session import Circuit, Request, batch_deck
-from .spice import read_wrdata, render
+from .spice import SimulationError, read_wrdata, render
 
 
 # arc decks
@@ -189,6 +190,8 @@ class CellTiming:
 SLEW_RANGE = (5e-12, 1.5e-9)
 MIN_LOAD = 0.5e-15
 INDEX_POINTS = 8
+DIRECT_INDEX_LIMIT = 14
+SURROGATE_INDEX_LIMIT = 16
 SEARCH_LOADS = (5e-15, 2e-12, 48)
 SEARCH_DRIVE = 2e4
 CAPACITANCE_POINTS = ((100e-12, 2e-15), (1e-9, 2e-15))
@@ -238,7 +241,7 @@ def edge_capacitance(results, label):
     return rise, fall
 
 
-def characterize(setup, name, max_points=14):
+def characterize(setup, name, max_points=DIRECT_INDEX_LIMIT):
     limit = setup.header.default_max_transition_s
     max_capacitance = find_max_capacitance(setup, name)
     drive = 1.3 * limit / max_capacitance
@@ -431,6 +434,39 @@ def fixed_process(unit_points, values, theta):
     return process.fit(unit_points, values)
 
 
+class Matrix:
+    """A covariance held whole."""
+
+    def __init__(self, matrix):
+        self.matrix = np.asarray(matrix, dtype=float)
+        self.diagonal = np.diag(self.matrix).copy()
+
+    def column(self, index):
+        return self.matrix[:, index].copy()
+
+
+class Posterior:
+    """Posterior covariance of a fitted process over candidate points, formed one column at a time.
+
+    The picks need only the diagonal and the picked columns, which saves forming the whole matrix.
+    """
+
+    def __init__(self, process, unit_points):
+        self.process, self.points = process, unit_points
+        _, deviation = process.predict(unit_points, return_std=True)
+        self.diagonal = deviation ** 2
+        self.cross = process.kernel_(unit_points, process.X_train_)
+        self.solved = cho_solve((process.L_, True), self.cross.T, check_finite=False)
+        self.scale = float(np.asarray(process._y_train_std).ravel()[0]) ** 2
+
+    def column(self, index):
+        prior = self.process.kernel_(self.points, self.points[index:index + 1])[:, 0]
+
+        # the white-noise term only reaches a point's covariance with itself
+        prior[index] = self.process.kernel_.diag(self.points[index:index + 1])[0]
+        return (prior - self.cross @ self.solved[:, index]) * self.scale
+
+
 def sequential_picks(covariances, tolerances, count):
     """Candidates picked one at a time, each where the predicted standard deviation over its tolerance is
     largest once the candidates picked before it are taken as known.
@@ -439,27 +475,33 @@ def sequential_picks(covariances, tolerances, count):
     quantity. A Gaussian process's variance needs no simulated value, so the picks follow from the training
     points alone. Returns the indices and the share of each pick; the first of equal candidates wins.
     """
-    covariances = [np.array(matrix, dtype=float) for matrix in covariances]
+    covariances = [item if isinstance(item, (Matrix, Posterior)) else Matrix(item) for item in covariances]
     tolerances = np.asarray(tolerances, dtype=float)
-    if tolerances.shape != (covariances[0].shape[0], len(covariances)):
+    if tolerances.shape != (covariances[0].diagonal.size, len(covariances)):
         raise SurrogateError(f"tolerances of shape {tolerances.shape} for {len(covariances)} covariances of "
-                             f"{covariances[0].shape[0]} candidates")
+                             f"{covariances[0].diagonal.size} candidates")
     if count > tolerances.shape[0]:
         raise SurrogateError(f"{count} picks from {tolerances.shape[0]} candidates")
+
+    # the covariance conditioned on the picks is the prior one less a sum of outer products, so only its
+    # diagonal and the picked columns are ever formed
+    variance = np.column_stack([matrix.diagonal for matrix in covariances])
+    vectors = [[] for _ in covariances]
     picked, shares = [], []
     for _ in range(count):
-        variance = np.column_stack([np.diag(matrix) for matrix in covariances])
         share = (np.sqrt(np.clip(variance, 0.0, None)) / tolerances).max(axis=1)
         share[picked] = -np.inf
         index = int(np.flatnonzero(share == share.max())[0])
         picked.append(index)
         shares.append(float(share[index]))
-
-        # the picked point as known: condition every quantity's covariance on it
-        for matrix in covariances:
-            column = matrix[:, index].copy()
+        for quantity, matrix in enumerate(covariances):
+            column = matrix.column(index)
+            for vector in vectors[quantity]:
+                column -= vector * vector[index]
             if column[index] > 0:
-                matrix -= np.outer(column, column) / column[index]
+                vector = column / math.sqrt(column[index])
+                vectors[quantity].append(vector)
+                variance[:, quantity] -= vector ** 2
     return picked, shares
 
 
@@ -481,14 +523,10 @@ class TimingModel:
         with threadpool_limits(1):
             self.processes = [fixed_process(unit, fitted[:, column], theta) for column, theta in enumerate(thetas)]
 
-    def fitted(self, points, covariance=False):
-        points = np.atleast_2d(np.asarray(points, dtype=float))
-        unit = self.box.unit(points)
+    def fitted(self, points):
+        unit = self.box.unit(np.atleast_2d(np.asarray(points, dtype=float)))
         with threadpool_limits(1):
-            if not covariance:
-                return np.column_stack([process.predict(unit) for process in self.processes])
-            results = [process.predict(unit, return_cov=True) for process in self.processes]
-        return np.column_stack([mean for mean, _ in results]), [matrix for _, matrix in results]
+            return np.column_stack([process.predict(unit) for process in self.processes])
 
     def predict(self, points):
         """Delays and transitions, a column a quantity as in QUANTITIES."""
@@ -497,12 +535,15 @@ class TimingModel:
 
     def picks(self, candidates, count):
         candidates = np.atleast_2d(np.asarray(candidates, dtype=float))
-        mean, covariances = self.fitted(candidates, covariance=True)
+        mean = self.fitted(candidates)
         values = table_values(mean, candidates[:, 1], self.rises_with_input, self.thresholds)
 
         # a change d in a fitted value moves its delay or transition by exp(fitted) d
         tolerances = bound(values) / np.exp(mean)
-        return sequential_picks(covariances, tolerances, count)
+        unit = self.box.unit(candidates)
+        with threadpool_limits(1):
+            covariances = [Posterior(process, unit) for process in self.processes]
+            return sequential_picks(covariances, tolerances, count)
 
 
 def error_shares(predicted, simulated):
@@ -650,13 +691,35 @@ def fit_kernels(fits, fitting, thresholds):
 
 
 def train(setup, names, fitting):
-    """Adaptive training of each cell at the setup's process and supply, the rounds of all cells side by side."""
+    """Adaptive training of each cell at the setup's process and supply, the rounds of all cells side by side.
+
+    Returns the trained fits, and the name and error of each cell whose runs failed, which trains no further.
+    """
     thresholds = setup.thresholds
+    failed = []
 
     def cell_setup(name):
         return replace(setup, label=f"timing surrogate {setup.corner.process} {name}")
 
-    fits = side_by_side(lambda name: start_fit(cell_setup(name), name), names)
+    def attempted(function):
+        def run(item):
+            try:
+                return function(item)
+            except (SimulationError, CharacterizationError, SurrogateError) as error:
+                return error
+        return run
+
+    def kept(items, outcomes):
+        survivors = []
+        for item, outcome in zip(items, outcomes):
+            if isinstance(outcome, Exception):
+                failed.append((item if isinstance(item, str) else item[0].name, str(outcome)))
+            else:
+                survivors.append((item, outcome))
+        return survivors
+
+    fits = [fit for _, fit in kept(names, side_by_side(attempted(lambda name: start_fit(cell_setup(name), name)),
+                                                       names))]
 
     def simulate_round(item):
         fit, points = item
@@ -664,21 +727,29 @@ def train(setup, names, fitting):
                               label="surrogate")
         return [[result[quantity] for quantity in QUANTITIES] for result in results]
 
-    starts = [fit.box.start() for fit in fits]
-    for fit, points, values in zip(fits, starts, side_by_side(simulate_round, zip(fits, starts))):
+    items = [(fit, fit.box.start()) for fit in fits]
+    fits = []
+    for (fit, points), values in kept(items, side_by_side(attempted(simulate_round), items)):
         fit.points, fit.values = list(points), values
         fit.keys = deck_keys(cell_setup(fit.name), fit.name, points, fit.drive)
+        fits.append(fit)
 
     while True:
         fit_kernels(fits, fitting, thresholds)
         picks = [(fit, fit.choose()) for fit in fits]
         picks = [(fit, chosen) for fit, chosen in picks if chosen is not None]
         if not picks:
-            return fits
-        rounds = side_by_side(simulate_round, [(fit, points) for fit, (points, _) in picks])
-        for (fit, (points, shares)), values in zip(picks, rounds):
+            return fits, failed
+        items = [(fit, points) for fit, (points, _) in picks]
+        outcomes = side_by_side(attempted(simulate_round), items)
+        for (fit, (points, shares)), values in zip(picks, outcomes):
+            if isinstance(values, Exception):
+                continue
             fit.add(points, values, shares)
             fit.keys += deck_keys(cell_setup(fit.name), fit.name, points, fit.drive)
+        kept(items, outcomes)
+        lost = {name for name, _ in failed}
+        fits = [fit for fit in fits if fit.name not in lost]
 
 
 def stale(setup, fit):
@@ -784,7 +855,7 @@ def pin_capacitance(setup, name, drive):
     return capacitance
 
 
-def characterize_from(setup, fit, max_points=16):
+def characterize_from(setup, fit, max_points=SURROGATE_INDEX_LIMIT):
     """Tables at the setup's corner from the surrogate; max_capacitance and pin capacitance from direct runs."""
     name, temperature = fit.name, setup.corner.temperature
     limit = setup.header.default_max_transition_s

@@ -1,10 +1,10 @@
 # umfit
 
-umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact parameters, and it characterises the ring-oscillator stages of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the sky130A PDK under `$PDK_ROOT`, which must be set, with the kit's plain cell netlists and `libs.tech/combined/sky130.lib.spice`. A Gaussian-process surrogate predicts the device parameters and ID tables at any temperature from -40 C to 125 C. The timing surrogate, stage chains and the inversion of ring frequencies follow in later work. What is not built yet is listed in signoff/pending.
+umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact parameters, and it characterises the ring-oscillator stages of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the sky130A PDK under `$PDK_ROOT`, which must be set, with the kit's plain cell netlists and `libs.tech/combined/sky130.lib.spice`. Gaussian-process surrogates predict the device parameters and ID tables, and the delay and transition of each ring stage's arc, at any temperature from -40 C to 125 C, and Liberty is written from the timing surrogate at the requested temperature. Other process corners, power, stage chains and the inversion of ring frequencies follow in later work. What is not built yet is listed in signoff/pending.
 
 ## Fresh machine
 
-    make run     # creates .venv, installs umfit, sweeps and extracts the devices, writes build/lib/umfit__tt_025C_1v80.lib, runs the device checks, fits and checks the device surrogate
+    make run     # creates .venv, installs umfit, sweeps and extracts the devices, trains the tt timing surrogates, writes the libraries of the corners in signoff/umfit.toml, runs the device and max_capacitance checks, fits and checks the device surrogate
     make test    # the same set-up, then the unit tests, the default job, signoff and the results
 
 `make test` is what CI runs (`.ci/run`). It prints a `budget:` line with the count and time of each part, and ends with the pending list.
@@ -26,13 +26,15 @@ signoff is installed on the machine and is a tool the project needs. `make test`
 |---|---|
 | `umfit sweep [--corners tt,ff] [--temps=-40,27,125]` | build/sweeps/CORNER.npz, ID-VG and ID-VD of the six devices at both geometries |
 | `umfit extract [--tables doc/extraction_tables.rst]` | build/params.csv and build/plots/; prints every fit not accepted and exits 1 when there is one |
-| `umfit check [--tables doc/device_checks_tables.rst]` | extracted VTH against BSIM4's vth and I_on against a DC operating point, both in circuits of its own, and the device surrogate against direct sweeps at seven temperatures it never saw |
+| `umfit check [--tables doc/device_checks_tables.rst]` | extracted VTH against BSIM4's vth and I_on against a DC operating point, both in circuits of its own, the device surrogate against direct sweeps at seven temperatures it never saw, and each cell's max_capacitance from the timing surrogate against a direct search at tt_025C_1v80 |
 | `umfit fit --devices [--tables doc/surrogate_tables.rst] [--full-grid]` | build/surrogate/devices/ (one surrogate a corner and geometry, with validation.csv) and build/plots/surrogate_DEVICE.png; `--full-grid` runs the surrogate on a fresh cache, then sweeps all 35 grid temperatures on a fresh cache and pool of their own, and compares the ngspice CPU time and the error |
-| `umfit liberty --corner tt --temp 25 --vdd 1.8 --cells inv_1,nand2_1` | build/lib/umfit__tt_025C_1v80.lib and a JSON summary beside it |
-| `umfit run` | the default job: sweep, extract, liberty, the device checks, the device surrogate and its check, and a check that every unmet figure is listed in signoff/pending |
-| `umfit results [--write doc/results.rst]` | the kit median and the worst re-simulated arc of each cell, from signoff's report.json |
+| `umfit fit --timing [--corner tt] [--vdd 1.8] [--cells inv_1,nand2_1] [--refit]` | build/surrogate/timing/PROCESS_SUPPLY_CELL.json, trained where missing or where a training deck has changed |
+| `umfit fit --timing --cells inv_1,nand2_1 --against-direct [--tables doc/timing_cost_tables.rst]` | the timing surrogate trained on a fresh cache against the direct grid of tt_025C_1v80 on a fresh cache and pool of its own, in points, requests and ngspice CPU seconds |
+| `umfit liberty --corner tt --temp 47 --vdd 1.8 [--cells inv_1,nand2_1] [--direct]` | build/lib/umfit__tt_047C_1v80.lib from the timing surrogate (trained first where needed), or from direct runs on the index grid with `--direct`, and a JSON summary beside it |
+| `umfit run [--corners tt_025C_1v80,tt_047C_1v80]` | the default job: sweep, extract, the timing surrogates, liberty at each corner of signoff/umfit.toml, the device and max_capacitance checks, the device surrogate and its check, and a check that every unmet figure and every cell left out is listed in signoff/pending |
+| `umfit results [--write doc/results.rst] [--plots build/plots]` | the kit median and the worst re-simulated arc of each cell, from signoff's report.json, and each cell's error against the kit's tables from the same run's models/reference.tt_025C_1v80.csv, drawn as build/plots/kit_error_CELL.png |
 
-A temperature outside -40 C to 125 C, the range of the kit's models, or a supply that is not positive or lies above 1.95 V (the highest of the kit's sky130_fd_sc_hd corners) is refused before any run. A request that fails is named with its deck and point, and no library is written for a corner where a cell failed.
+A temperature outside -40 C to 125 C, the range of the kit's models, or a supply that is not positive or lies above 1.95 V (the highest of the kit's sky130_fd_sc_hd corners) is refused before any run. A request that fails is named with its deck and point. A cell that cannot be characterised, or whose timing surrogate ends at its budget past the 5% or 2 ps bound, is left out of the library with its reason, and `umfit run` fails unless it stands in signoff/pending.
 
 Every command runs ngspice in long-lived sessions (`ngspice -p`), one a circuit, which load the models once and then answer one request a point or temperature. One pool of worker threads serves the whole command, and its budget lines give the model loads, the requests and the ngspice CPU seconds of each part. doc/characterisation.rst describes the sessions and the cache.
 
@@ -52,12 +54,15 @@ Inside the Makefile umfit runs as `PYTHONPATH=. .venv/bin/python -m umfit`, so a
 | umfit/extract.py | VTH, gm_max, slope factor, leakage, I_on, temperature coefficients and the acceptance rules |
 | umfit/checks.py | the device checks and their own decks |
 | umfit/surrogate.py | device surrogate: Gaussian processes over 1000/T, principal components of the ID tables, adaptive training, validation |
-| umfit/plots.py | ID-VG, Arrhenius and surrogate plots |
-| umfit/timing.py | stage table, edge measurement, max_capacitance, index refinement |
+| umfit/plots.py | ID-VG, Arrhenius, surrogate and kit error plots |
+| umfit/cells.py | the stage table: cells, functions, side inputs, sensitizing states and `when` |
+| umfit/measure.py | edge delay, transition and input charge on waveforms |
+| umfit/grid.py | index grids, the bilinear look-up and index refinement |
+| umfit/timing.py | arc circuits and requests, the direct grid, max_capacitance, the timing surrogate and the tables written from it |
 | umfit/liberty.py | header reader and Liberty writer |
 | umfit/report.py | figures read from signoff's report.json, and the generated tables and results page of doc/ |
 | umfit/flow.py | the stages of `umfit run`, sharing one pool |
 | umfit/cli.py | the umfit command: arguments and verdicts |
-| lib/ | the committed tt_025C_1v80 sample, compared with each rebuild by signoff |
-| doc/ | reference manual: device parameters, device surrogate, characterisation, design review, results |
+| lib/ | the committed tt_025C_1v80 sample of the five cells, written from the timing surrogate by `umfit run` and compared with each rebuild by signoff |
+| doc/ | reference manual: device parameters, device surrogate, characterisation, timing surrogate, design review, results |
 | tests/ | pytest; tests/cases holds inputs written for the tests, tests/faults the planted bugs |
