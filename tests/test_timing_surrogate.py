@@ -336,7 +336,7 @@ def test_max_capacitance_on_the_surrogate_meets_the_limit(analytic_model):
     fit.model = analytic_model
     capacitance = timing.surrogate_max_capacitance(fit, 25.0, 1.5e-9)
 
-    # the slower (fall) transition of the analytic cell reaches 1.5 ns at this load, by hand
+    # the slower (fall) transition of the analytic cell reaches 1.5 ns at this load, solved from its formula
     expected = (1.5e-9 / 1.3 - 8e-12 - 0.1 * 1.5e-9) / 9e3
     assert capacitance == pytest.approx(expected, rel=0.01)
 

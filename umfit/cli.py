@@ -249,7 +249,7 @@ def main(argv=None):
     try:
         return arguments.function(arguments)
     except (SimulationError, KitError, liberty.HeaderError, timing.CharacterizationError, report.ReportError,
-            surrogate.SurrogateError, timing.SurrogateError, KeyError) as error:
+            surrogate.SurrogateError, KeyError) as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 1
 

@@ -15,12 +15,14 @@ from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
 from threadpoolctl import threadpool_limits
 
 from .cache import Cache, deck_key
+from .extract import first_of_largest
 from .cells import PG_TYPES, SUPPLY_PORTS, Stage, input_pins, output_rises_with_input, sensitizing_state, stage
 from .kit import Corner, check_temperature
 from .grid import QUANTITIES, Grid, geometric_index, refine_grid, round_index
 from .measure import Thresholds, measure_arc
 from .session import Circuit, Request, batch_deck
 from .spice import SimulationError, read_wrdata, render
+from .surrogate import SEED, STOP_SHARE, SurrogateError
 
 
 # arc decks
@@ -222,11 +224,11 @@ def find_max_capacitance(setup, name):
     return round_index(crossing_load(loads, [worst_transition(result) for result in results], limit)[2])
 
 
-def side_pin_capacitance(setup, name, drive):
-    """Charge over swing of each input pin other than the arc's, with the others sensitizing it."""
+def pin_capacitance(setup, name, drive, skipped=()):
+    """Charge over swing of each input pin, the others held as the arc or a sensitizing state needs."""
     capacitance = {}
     for pin in input_pins(setup.kit, stage(name)):
-        if pin == stage(name).input:
+        if pin in skipped:
             continue
         results = simulate(setup, name, pin, CAPACITANCE_POINTS, drive, label=f"cap-{pin}")
         capacitance[pin] = edge_capacitance(results, f"{name} pin {pin}")
@@ -245,7 +247,7 @@ def characterize(setup, name, max_points=DIRECT_INDEX_LIMIT):
     limit = setup.header.default_max_transition_s
     max_capacitance = find_max_capacitance(setup, name)
     drive = 1.3 * limit / max_capacitance
-    capacitance = side_pin_capacitance(setup, name, drive)
+    capacitance = pin_capacitance(setup, name, drive, skipped=(stage(name).input,))
 
     slews = geometric_index(*SLEW_RANGE, INDEX_POINTS)
     loads = geometric_index(MIN_LOAD, max_capacitance, INDEX_POINTS)
@@ -303,19 +305,12 @@ GRID_TEMPERATURES = (-40.0, -25.0, -10.0, 5.0, 20.0, 25.0, 27.0, 35.0, 50.0, 65.
 AXIS_POINTS = 10
 ROUND_POINTS = 16
 BUDGET = len(GRID_TEMPERATURES) * AXIS_POINTS ** 2 // 5
-STOP_SHARE = 1.0 / 3.0
 DELAY_SHARE = 0.05
 DELAY_FLOOR = 2e-12
 LOAD_MARGIN = 1.1
 MAX_CAPACITANCE_SHARE = 0.02
-SEED = 0
 RESTARTS = 1
 DELAYS = ("cell_rise", "cell_fall")
-SURROGATE_FOLDER = Path("build/surrogate/timing")
-
-
-class SurrogateError(ValueError):
-    pass
 
 
 def bound(value):
@@ -491,7 +486,7 @@ def sequential_picks(covariances, tolerances, count):
     for _ in range(count):
         share = (np.sqrt(np.clip(variance, 0.0, None)) / tolerances).max(axis=1)
         share[picked] = -np.inf
-        index = int(np.flatnonzero(share == share.max())[0])
+        index = first_of_largest(share)
         picked.append(index)
         shares.append(float(share[index]))
         for quantity, matrix in enumerate(covariances):
@@ -557,8 +552,7 @@ def error_shares(predicted, simulated):
 def worst_share(shares):
     """Row, column and value of the largest share; the first of equal shares wins."""
     shares = np.asarray(shares, dtype=float)
-    flat = int(np.flatnonzero(shares.ravel() == shares.max())[0])
-    row, column = divmod(flat, shares.shape[1])
+    row, column = divmod(first_of_largest(shares.ravel()), shares.shape[1])
     return row, column, float(shares[row, column])
 
 
@@ -641,11 +635,6 @@ class CellFit:
         if stops(worst):
             self.stopped = "converged"
         return worst
-
-
-def training_setup(kit, header, process, voltage, cache, pool, name=""):
-    label = f"timing surrogate {process} {name}".strip()
-    return Setup(kit, header, Corner(process, 27.0, voltage), cache, pool, label)
 
 
 def deck_keys(setup, name, points, drive):
@@ -844,15 +833,6 @@ def capacitance_error(fit, temperature, limit, capacitance, simulated):
     if not slope > 0:
         raise SurrogateError(f"{fit.label}: predicted transition does not rise with load at {capacitance:.4g} F")
     return float((limit - simulated) / slope / capacitance)
-
-
-def pin_capacitance(setup, name, drive):
-    """Charge over swing of every input pin, the others held as the arc or a sensitizing state needs."""
-    capacitance = {}
-    for pin in input_pins(setup.kit, stage(name)):
-        results = simulate(setup, name, pin, CAPACITANCE_POINTS, drive, label=f"cap-{pin}")
-        capacitance[pin] = edge_capacitance(results, f"{name} pin {pin}")
-    return capacitance
 
 
 def characterize_from(setup, fit, max_points=SURROGATE_INDEX_LIMIT):
