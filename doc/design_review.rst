@@ -16,7 +16,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - A timing surrogate that fits ln delay fails on negative delays, which a slow input on a small load gives (inv_1 falling at 1.5 ns and 0.5 fF is about -63 ps at tt 27 C).
      - high
      - The surrogate fits ln(delay + ramp/2), the time from the start of the input ramp to the output's 50% crossing, with its tolerance set from 5% or 2 ps of the delay.
-     - tests/test_timing_surrogate.py (inv_1 at 1.5 ns and 0.5 fF simulated, negative, and taken through the transform and back; a shifted delay of zero and below refused); signoff arcs on the written tables
+     - tests/test_timing_surrogate.py, test_inv_1_negative_delay_against_ngspice (inv_1 at 1.5 ns and 0.5 fF simulated, negative, and taken through the transform and back) and test_delay_before_the_ramp_starts_fails; signoff arcs on the written tables
    * - 2
      - Adaptive rounds of one point a deck pay a 4 s to 6 s model load per point, about 2.4 h on 2 cores.
      - high
@@ -26,7 +26,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - A cap of 180 of 896 points exceeds one fifth of the grid.
      - low
      - The surrogate budget is one fifth of the full grid rounded down.
-     - tests/test_surrogate.py refuses an eighth device temperature of 35; tests/test_timing_surrogate.py (a round to 280 timing points runs, one to 281 does not, and a round past the budget is refused)
+     - tests/test_surrogate.py refuses an eighth device temperature of 35; tests/test_timing_surrogate.py, test_budget_rule_just_past_its_limit (a round to 280 timing points runs, one to 281 does not) and test_a_round_past_the_budget_is_refused
    * - 4
      - With an 8-point geometric slew index, bilinear interpolation misses the simulated delay between grid points by up to 10% in the top two slew intervals.
      - high
@@ -101,7 +101,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - Rounds sized by the number of workers make the picks, and so the tables, depend on the machine, and picks go stale within a large round (1.14 times the bound with 16-point rounds, 2.24 times with 32). A stop on the predicted spread stopped with a real 1.63 times miss.
      - high
      - The round size is fixed in the code, points are picked one at a time with the variance updated after each, and fitting stops on the measured error of each fresh round.
-     - tests/test_timing_surrogate.py (picks in both orders, a pick conditioning the next, the stop just inside and just past a third, two-round trainings with 1, 2 and 8 fitting processes giving identical files and tables); signoff rebuilt
+     - tests/test_timing_surrogate.py, test_pick_takes_the_largest_spread_over_tolerance_in_either_order, test_a_pick_takes_the_points_it_explains_out_of_the_next, test_a_fresh_round_stops_training_only_within_a_third (0.33 and 0.34 of the bound) and test_picks_and_tables_equal_on_1_2_and_8_workers (two-round trainings on an analytic cell give identical files and tables); signoff rebuilt
    * - 19
      - Without a working stop, 25 cell and process pairs spend about 7000 points, 44 to 50 min on 2 cores against 11 budgeted.
      - high
@@ -111,7 +111,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - Once Liberty is written from a stored surrogate, the kelvin fault's rebuild reuses it, no deck sees the patch, and the arcs check passes.
      - high
      - A surrogate records the keys of its training decks and is refitted when any deck text changes.
-     - the device surrogate stores its training decks' keys and ``umfit check`` refuses a stale one (tests/test_cli.py); the timing surrogate is trained afresh when a key differs (tests/test_timing_surrogate.py, a temperature rendered in kelvin); the kelvin fault entry, whose ``make lib`` trains the tt surrogates afresh
+     - the device surrogate stores its training decks' keys and ``umfit check`` refuses a stale one (tests/test_cli.py); tests/test_timing_surrogate.py, test_changed_deck_text_refits_and_unchanged_reuses (a temperature rendered in kelvin trains afresh); the kelvin fault entry, whose ``make lib`` trains the tt surrogates afresh and whose tables signoff's arcs check fails
    * - 21
      - A leakage run at the default gmin reports gmin current (inv_1 with A = 0 draws 1.92 pA at 25 C against 0.125 pA at gmin 1e-15 S), and signoff's factor of 1.35 accepts either.
      - high

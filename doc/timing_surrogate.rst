@@ -38,7 +38,7 @@ Each cell is stored as ``build/surrogate/timing/PROCESS_SUPPLY_CELL.json``, for 
 Liberty from the surrogate
 --------------------------
 
-At the requested temperature, max_capacitance is the load at which the slower predicted output transition reaches default_max_transition (1.5 ns) with an input slew of 1.5 ns, found by Brent's method in ln load. One direct run at that load and slew then gives the transition, and the surrogate's slope there turns the difference into a capacitance error, which must be within 2%. ``umfit check`` and ``umfit run`` also compare each cell's max_capacitance at tt_025C_1v80 with the direct search of doc/characterisation.rst (48 loads), within 2%.
+At the requested temperature, max_capacitance is the load at which the slower predicted output transition reaches default_max_transition (1.5 ns) with an input slew of 1.5 ns, found by Brent's method in ln load. One direct run at that load and slew then gives the transition, and the surrogate's slope there turns the difference into a capacitance error, which must be within 2%. ``umfit check`` and ``umfit run`` also compare each cell's max_capacitance at tt_025C_1v80 with the direct search of doc/characterisation.rst (48 loads), within 2%, and ``tests/test_timing_surrogate.py`` makes the same comparison for a surrogate of inv_1 trained on eight loads under the slowest input at tt 27 C.
 
 The slew and load indexes start from 8 geometric points each and are refined as in doc/characterisation.rst, with every interval middle evaluated on the surrogate, so refinement costs no run, and with at most 16 points an axis. The pin capacitance of every input is measured directly at the requested temperature, at 100 ps and 1 ns with a 2 fF load, the median of the two for each edge.
 

@@ -341,6 +341,24 @@ def test_max_capacitance_on_the_surrogate_meets_the_limit(analytic_model):
     assert capacitance == pytest.approx(expected, rel=0.01)
 
 
+def test_max_capacitance_from_a_surrogate_against_a_direct_search(tt_setup):
+    # a surrogate trained on the slowest input alone, at the search's temperature
+    limit = tt_setup.header.default_max_transition_s
+    box = Box(300e-15)
+    points = [(27.0, limit, load) for load in np.geomspace(60e-15, 280e-15, 8)]
+    results = timing.simulate(tt_setup, "inv_1", "A", [(slew, load) for _, slew, load in points], 2e4)
+    values = np.array([[result[quantity] for quantity in QUANTITIES] for result in results])
+    unit = box.unit(points)
+    fitted = fitted_values(values, [limit] * len(points), False, tt_setup.thresholds)
+    thetas = [fit_theta(unit, fitted[:, column]) for column in range(len(QUANTITIES))]
+    fit = CellFit("inv_1", "tt", 1.8, box, 2e4, ())
+    fit.model = TimingModel(box, points, values, False, tt_setup.thresholds, thetas)
+
+    predicted = timing.surrogate_max_capacitance(fit, 27.0, limit)
+    direct = timing.find_max_capacitance(tt_setup, "inv_1")
+    assert abs(flow.capacitance_share(predicted, direct)) <= timing.MAX_CAPACITANCE_SHARE
+
+
 @pytest.mark.parametrize("predicted, measured, passes", [(102.0, 100.0, True), (102.1, 100.0, False),
                                                          (98.0, 100.0, True), (97.9, 100.0, False)])
 def test_max_capacitance_share_just_past_its_bound(predicted, measured, passes):
