@@ -74,14 +74,18 @@ def test_run_refuses_a_corner_outside_the_models(tmp_path):
 
 # a supply at which the cell does not switch
 
-def test_cell_that_does_not_switch_is_named_and_nothing_is_written(tmp_path):
-    result = umfit(["liberty", "--corner", "tt", "--temp", "25", "--vdd", "0.3", "--cells", "inv_1"], tmp_path)
+@pytest.mark.parametrize("source, where", [([], "-40 C"), (["--direct"], "25 C")])
+def test_cell_that_does_not_switch_is_named_and_nothing_is_written(tmp_path, source, where):
+    # the surrogate's training searches max_capacitance at -40 C first, the direct grid at the corner itself
+    result = umfit(["liberty", "--corner", "tt", "--temp", "25", "--vdd", "0.3", "--cells", "inv_1"] + source,
+                   tmp_path)
 
     assert result.returncode == 1
     assert "Traceback" not in result.stderr
     lines = result.stderr.splitlines()
     assert lines[0].startswith("FAIL: inv_1 at tt_025C_0v30: ")
-    assert "maxcap-0 at -40 C (slew 1500 ps, load 5 fF): output never crosses its falling threshold (0.15 V)" in lines[1]
+    assert (f"maxcap-0 at {where} (slew 1500 ps, load 5 fF): output never crosses its falling threshold (0.15 V)"
+            in lines[1])
     assert lines[-1] == "no library written"
     assert not (tmp_path / "lib").exists()
 
