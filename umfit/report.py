@@ -323,7 +323,7 @@ def results_page(report_data, report_path, figure, median, worst, summary, kit, 
                                [[figure, f"{median:.2f}", f"{REFERENCE_PLAIN_PCT:g}"]])
     histograms = f" The histograms are {Path(plots) / 'kit_error_CELL.png'}." if plots else ""
     lines += [f"Each cell's median absolute error of its delay and slew entries against the kit's tables, in percent"
-              f" of the kit's value, from {reference} of the same signoff run; the last column gives the median"
+              f" of the kit's value, comes from {reference} of the same signoff run. The last column gives the median"
               f" signed error of each kind, (umfit - kit) / kit.{histograms}", ""]
 
     def signed(item, kind):
@@ -359,8 +359,9 @@ def results_page(report_data, report_path, figure, median, worst, summary, kit, 
         lines += ["Cells left out of tt_025C_1v80:", ""] + [f"* {name}: {reason}" for name, reason in left_out.items()]
         lines += [""]
     lines += ["Timing surrogate against the direct grid", "----------------------------------------", "",
-              "The timing surrogate's training, from -40 C to 125 C, against the direct grid of tt_025C_1v80 alone,"
-              " each from a cache of its own in one run. This run is not part of CI.", "",
+              "The timing surrogate's training, from -40 C to 125 C, is compared with the direct grid of"
+              " tt_025C_1v80 alone, each from a cache of its own in one run of ``umfit fit --timing --against-direct``"
+              " on the date that the tables name. This run is not part of CI.", "",
               ".. include:: timing_cost_tables.rst"]
     return page(lines)
 
