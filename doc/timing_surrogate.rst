@@ -47,7 +47,7 @@ The slew and load indexes start from 8 geometric points each and are refined as 
 Results
 -------
 
-The CI run of 2026-12-20 on a clean clone held to 2 cores (commit 91af55b) trained the tt surrogates as below, in 293 s of wall time and 245 ngspice CPU seconds for the five cells together, and wrote tt_025C_1v80 and tt_047C_1v80. signoff's arcs check passed all 96 items of the five cells at both corners, the worst at 0.64 of the 5% or 2 ps bound (nor2_2's rise delay between grid points at 25 C). 47 C is not on the training grid, and its worst item was 0.29 of the bound. A run of ``umfit run`` with 6 workers the same day gave the same points and the same library, byte for byte.
+The CI run of 2026-12-20 on a clean clone held to 2 cores (commit 91af55b) trained the tt surrogates as below, in 293 s of wall time and 245 ngspice CPU seconds for the five cells together, and wrote tt_025C_1v80 and tt_047C_1v80. signoff's arcs check passed all 96 items of the five cells at both corners, the worst at 0.64 of the 5% or 2 ps bound (nor2_2's rise delay between grid points at 25 C). 47 C is not on the training grid, and its worst item was 0.44 of the bound, nor2_2's rise delay between grid points again. A run of ``umfit run`` with 6 workers the same day gave the same points and the same library, byte for byte.
 
 .. list-table::
    :header-rows: 1
