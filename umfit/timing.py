@@ -224,12 +224,11 @@ def find_max_capacitance(setup, name):
     return round_index(crossing_load(loads, [worst_transition(result) for result in results], limit)[2])
 
 
-def pin_capacitance(setup, name, drive, skipped=()):
-    """Charge over swing of each input pin, the others held as the arc or a sensitizing state needs."""
+def pin_capacitance(setup, name, drive, pins=None):
+    """Charge over swing of the input pins (every one by default), the others held as the arc or a sensitizing
+    state needs."""
     capacitance = {}
-    for pin in input_pins(setup.kit, stage(name)):
-        if pin in skipped:
-            continue
+    for pin in input_pins(setup.kit, stage(name)) if pins is None else pins:
         results = simulate(setup, name, pin, CAPACITANCE_POINTS, drive, label=f"cap-{pin}")
         capacitance[pin] = edge_capacitance(results, f"{name} pin {pin}")
     return capacitance
@@ -247,7 +246,8 @@ def characterize(setup, name, max_points=DIRECT_INDEX_LIMIT):
     limit = setup.header.default_max_transition_s
     max_capacitance = find_max_capacitance(setup, name)
     drive = 1.3 * limit / max_capacitance
-    capacitance = pin_capacitance(setup, name, drive, skipped=(stage(name).input,))
+    side_pins = [pin for pin in input_pins(setup.kit, stage(name)) if pin != stage(name).input]
+    capacitance = pin_capacitance(setup, name, drive, side_pins)
 
     slews = geometric_index(*SLEW_RANGE, INDEX_POINTS)
     loads = geometric_index(MIN_LOAD, max_capacitance, INDEX_POINTS)
