@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 and 36 from building the timing surrogate, each shown by the run it names. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, each shown by the run it names. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,8 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - low
      - None yet. Both rows stand in signoff/pending, and signoff's 5% or 2 ps check between grid points passes at both tt corners.
      - pending rows project:refinement:inv_1 and clkinv_4
+   * - 37
+     - The plan's budget gives signoff 10 minutes with 4 faults, including the kelvin fault's rebuild. With 6 faults and the rebuild now training the five tt timing surrogates afresh (about 300 s on 2 cores), signoff took 632 s and 746 s in the two CI runs of 2026-12-20 (commits 91af55b and ca74374), which ended in 1549 s and 1773 s in all.
+     - low
+     - None needed yet, since the whole of CI stays within the plan's 48 minutes. The process corners of the next work add four more surrogates to train in CI but none to the kelvin fault's rebuild, which writes tt_025C_1v80 alone.
+     - the ``budget:`` lines of the CI log
