@@ -2,6 +2,7 @@ import json
 import tempfile
 import time
 import tomllib
+from dataclasses import replace
 from contextlib import nullcontext
 from pathlib import Path
 
@@ -92,8 +93,12 @@ def timing_fits(pool, process, voltage, names, folder=TIMING_SURROGATE, refit=Fa
     return [fits[name] for name in names if name in fits], failed
 
 
-def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGATE):
-    """Writes the library of the cells that pass; returns their timing and the cells left out with the reason."""
+def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGATE, trained=None):
+    """Writes the library of the cells that pass; returns their timing and the cells left out with the reason.
+
+    trained, where given, holds what timing_fits returned for the corner's process and supply, so that a
+    command writing several corners loads and checks the surrogates once.
+    """
     setup = timing_setup(pool, corner)
     kit = setup.kit
     started = time.monotonic()
@@ -102,7 +107,8 @@ def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGAT
         # cells side by side, so that one cell's short batches leave no worker idle
         outcomes = timing.side_by_side(lambda name: attempt(timing.characterize, setup, name), cells)
     else:
-        fits, failed = timing_fits(pool, corner.process, corner.voltage, cells, folder)
+        fits, failed = trained if trained is not None else timing_fits(pool, corner.process, corner.voltage, cells,
+                                                                       folder)
         left_out += failed
         chosen = []
         for fit in fits:
@@ -420,11 +426,12 @@ def default_job(pool, corners, sweeps_folder, params, plots_folder, out, pending
         return ["default job stopped at the device parameters"], []
 
     open_keys, left_keys = [], []
-    # trained once for every corner of a process and supply, so a failure is reported where each corner is written
-    for process, voltage in sorted({(corner.process, corner.voltage) for corner in corners}):
-        timing_fits(pool, process, voltage, CELLS)
+    # trained once for every corner of a process and supply
+    trained = {(process, voltage): timing_fits(pool, process, voltage, CELLS)
+               for process, voltage in sorted({(corner.process, corner.voltage) for corner in corners})}
     for corner in corners:
-        results, left_out = build_liberty(pool, corner, list(CELLS), out)
+        results, left_out = build_liberty(pool, corner, list(CELLS), out,
+                                          trained=trained[(corner.process, corner.voltage)])
         open_keys += refinement_keys(corner, results)
         left_keys += left_out_keys(corner, left_out)
     problems = listed_rows(open_keys, pending, "project:refinement:") + corner_rows(left_keys, pending, corners)
@@ -472,8 +479,7 @@ def capacitance_share(predicted, measured):
 def check_max_capacitance(pool, folder=TIMING_SURROGATE, corner=Corner("tt", 25.0, 1.8), names=CELLS):
     """max_capacitance from each stored surrogate against a direct search at one corner; returns the exit status."""
     started = time.monotonic()
-    setup = timing_setup(pool, corner)
-    setup = timing.Setup(setup.kit, setup.header, corner, setup.cache, pool, "max_capacitance check")
+    setup = replace(timing_setup(pool, corner), label="max_capacitance check")
     limit = setup.header.default_max_transition_s
     failed = []
     fits = []

@@ -58,9 +58,14 @@ def corner_name(process, temperature, voltage):
     degrees = int(round(temperature))
     if abs(degrees - temperature) > 1e-9:
         raise KitError(f"corner temperature must be a whole degree, got {temperature}")
-    hundredths = int(round(voltage * 100))
     degrees_text = f"n{-degrees:02d}" if degrees < 0 else f"{degrees:03d}"
-    return f"{process}_{degrees_text}C_{hundredths // 100}v{hundredths % 100:02d}"
+    return f"{process}_{degrees_text}C_{supply_name(voltage)}"
+
+
+def supply_name(voltage):
+    """A supply as the kit names it in a corner, 1v80 for 1.8 V."""
+    hundredths = int(round(voltage * 100))
+    return f"{hundredths // 100}v{hundredths % 100:02d}"
 
 
 def parse_corner(name):

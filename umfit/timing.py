@@ -17,7 +17,7 @@ from threadpoolctl import threadpool_limits
 from .cache import Cache, deck_key
 from .extract import first_of_largest
 from .cells import PG_TYPES, SUPPLY_PORTS, Stage, input_pins, output_rises_with_input, sensitizing_state, stage
-from .kit import Corner, check_temperature
+from .kit import Corner, check_temperature, supply_name
 from .grid import QUANTITIES, Grid, geometric_index, refine_grid, round_index
 from .measure import Thresholds, measure_arc
 from .session import Circuit, Request, batch_deck
@@ -596,10 +596,13 @@ class CellFit:
     def needs_fit(self):
         return self.model is None or self.fitted != len(self.points)
 
+    @property
+    def rises_with_input(self):
+        spec = stage(self.name)
+        return output_rises_with_input(spec.function, spec.input, spec.side)
+
     def fit(self, thetas, thresholds):
-        self.model = TimingModel(self.box, self.points, self.values,
-                                 output_rises_with_input(stage(self.name).function, stage(self.name).input,
-                                                         stage(self.name).side), thresholds, thetas)
+        self.model = TimingModel(self.box, self.points, self.values, self.rises_with_input, thresholds, thetas)
         self.thetas = [list(theta) for theta in thetas]
         self.fitted = len(self.points)
 
@@ -669,8 +672,7 @@ def fit_kernels(fits, fitting, thresholds):
     tasks, names = [], []
     for fit in unfitted:
         unit = fit.box.unit(fit.points)
-        rises = output_rises_with_input(stage(fit.name).function, stage(fit.name).input, stage(fit.name).side)
-        fitted = fitted_values(fit.values, np.asarray(fit.points)[:, 1], rises, thresholds)
+        fitted = fitted_values(fit.values, np.asarray(fit.points)[:, 1], fit.rises_with_input, thresholds)
         for column, quantity in enumerate(QUANTITIES):
             tasks.append((unit, fitted[:, column]))
             names.append(f"{fit.label} {quantity}")
@@ -750,7 +752,7 @@ def stale(setup, fit):
 # surrogate files
 
 def surrogate_path(folder, process, voltage, name):
-    return Path(folder) / f"{process}_{round(voltage * 100) // 100}v{round(voltage * 100) % 100:02d}_{name}.json"
+    return Path(folder) / f"{process}_{supply_name(voltage)}_{name}.json"
 
 
 def save_fit(folder, fit):
