@@ -319,10 +319,30 @@ def test_marker_inside_an_echoed_line_does_not_end_the_request(tmp_path):
     assert any(line.startswith("v(out) = ") for line in following.splitlines())
 
 
+@pytest.mark.xfail(strict=False, reason="listed in signoff/pending as project:test:load-seconds-single-reading")
 def test_load_seconds_match_a_batch_run_of_the_library(device_session):
     assert device_session.session.alive
     assert device_session.session.load_seconds == pytest.approx(device_session.batch_seconds, rel=0.2)
+
+
+def test_request_seconds_lie_below_the_load(device_session):
     assert 0 < device_session.request_seconds < device_session.session.load_seconds
+
+
+def test_load_seconds_match_a_batch_run_of_the_same_circuit(tmp_path):
+    # single readings on this machine move by up to 28% from one run to the next, so each side is read twice,
+    # in turn, and the smaller readings are compared
+    circuit = devices.sweep_circuit(Kit(), "tt", "short")
+    loads, batches = [], []
+    for turn in range(2):
+        session = Session(circuit, tmp_path / f"session{turn}", 300)
+        loads.append(session.load_seconds)
+        session.close()
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spice.run_deck(batch_deck(circuit.text, "op"), tmp_path / f"batch{turn}")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        batches.append(after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime)
+    assert min(loads) == pytest.approx(min(batches), rel=0.2)
 
 
 def test_spreading_keeps_loads_within_circuits_plus_workers(tmp_path):
