@@ -330,7 +330,7 @@ def test_request_seconds_lie_below_the_load(device_session):
 
 
 def test_load_seconds_match_a_batch_run_of_the_same_circuit(tmp_path):
-    # single readings on this machine move by up to 28% from one run to the next, so each side is read twice,
+    # single readings of one load on this machine moved by 23% in three runs, so each side is read twice,
     # in turn, and the smaller readings are compared
     circuit = devices.sweep_circuit(Kit(), "tt", "short")
     loads, batches = [], []
