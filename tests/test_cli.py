@@ -64,6 +64,27 @@ def test_range_ends_reach_characterisation(monkeypatch, tmp_path, temperature):
     assert [corner.temperature for corner in corners] == [temperature]
 
 
+@pytest.mark.parametrize("arguments", [
+    ["liberty", "--corner", "nokit", "--temp", "25", "--vdd", "1.8"],
+    ["fit", "--timing", "--corner", "tt,nokit"],
+    ["run", "--corners", "nokit_025C_1v80"],
+])
+def test_process_the_kit_lacks_refused_before_any_run(tmp_path, arguments):
+    result = umfit(arguments, tmp_path, path=recording_ngspice(tmp_path))
+
+    assert result.returncode != 0
+    assert "nokit" in result.stderr
+    assert not (tmp_path / "ngspice-calls").exists()
+
+
+def test_all_corners_are_every_process_at_the_sweep_temperatures_and_the_kit_corner():
+    names = [corner.name for corner in flow.all_corners()]
+
+    assert len(names) == len(set(names)) == 16
+    assert {"ff_n40C_1v80", "ss_125C_1v80", "sf_027C_1v80", "fs_n40C_1v80", "tt_027C_1v80",
+            "tt_025C_1v80"} <= set(names)
+
+
 def test_run_refuses_a_corner_outside_the_models(tmp_path):
     result = umfit(["run", "--corners", "tt_126C_1v80"], tmp_path, path=recording_ngspice(tmp_path))
 

@@ -18,6 +18,9 @@ def kit():
         ("tt", 25, 1.8, "tt_025C_1v80"),
         ("ff", -40, 1.8, "ff_n40C_1v80"),
         ("ss", 125, 1.8, "ss_125C_1v80"),
+        ("sf", 27, 1.8, "sf_027C_1v80"),
+        ("fs", 27, 1.8, "fs_027C_1v80"),
+        ("ss", -33, 1.8, "ss_n33C_1v80"),
     ],
 )
 def test_corner_round_trip(process, temperature, voltage, name):
@@ -42,8 +45,8 @@ def test_fractional_temperature():
 
 
 def test_unknown_process():
-    with pytest.raises(KitError):
-        corner_name("xx", 25, 1.8)
+    with pytest.raises(KitError, match="unknown process corner 'nokit'"):
+        corner_name("nokit", 25, 1.8)
 
 
 # conditions the models cover

@@ -9,7 +9,7 @@ from umfit.cache import Cache
 from umfit.kit import Corner, Kit, KitError
 from umfit.liberty import read_header
 from umfit.measure import Thresholds
-from umfit.pool import Pool, Processes
+from umfit.pool import Counts, Pool, Processes
 from umfit.timing import (BUDGET, GRID_TEMPERATURES, QUANTITIES, ROUND_POINTS, Box, CellFit, Round, SurrogateError,
                           TimingModel, fit_theta, fitted_values, round_fits, sequential_picks, stops, table_values)
 
@@ -222,7 +222,8 @@ def test_a_cell_is_left_out_only_when_training_ends_past_the_bound(stopped, meas
 def stand_in(monkeypatch):
     """Training with the analytic cell in place of ngspice."""
     def start_fit(setup, name):
-        return CellFit(name, "tt", 1.8, BOX, 2e4, ((-40.0, 1e-13), (125.0, 1.2e-13)))
+        # two rounds are enough to show the picks and fits do not depend on the workers
+        return CellFit(name, setup.corner.process, 1.8, BOX, 2e4, ((-40.0, 1e-13), (125.0, 1.2e-13)), budget=41)
 
     def simulate_at(setup, name, pin, points, drive, side=None, label="grid", part=None):
         return [dict(zip(QUANTITIES, row)) for row in analytic(points)]
@@ -235,14 +236,13 @@ def stand_in(monkeypatch):
 def test_picks_and_tables_equal_on_1_2_and_8_workers(monkeypatch, tmp_path):
     stand_in(monkeypatch)
 
-    # two rounds are enough to show the picks and fits do not depend on the workers
-    monkeypatch.setattr(timing, "round_fits", lambda spent, budget=BUDGET, size=ROUND_POINTS: spent + size <= 41)
-    setup = timing.Setup(None, None, Corner("tt", 27, 1.8), None, None)
     monkeypatch.setattr(timing.Setup, "thresholds", property(lambda self: THRESHOLDS))
+    cells = [(timing.Setup(None, None, Corner(process, 27, 1.8), None, None), name)
+             for process in ("tt", "ss") for name in ("inv_1", "nand2_1")]
     texts, tables = [], []
     for workers in (1, 2, 8):
         with Processes(workers) as fitting:
-            fits, failed = timing.train(setup, ["inv_1", "nand2_1"], fitting)
+            fits, failed = timing.train(cells, fitting)
         assert failed == []
         texts.append([timing.save_fit(tmp_path / str(workers), fit).read_text() for fit in fits])
         tables.append([fit.model.predict([(47.0, 3e-10, 2e-14), (47.0, 1.5e-9, 1.4e-13)]) for fit in fits])
@@ -296,9 +296,9 @@ def test_garbled_surrogate_file_fails(tmp_path, garble):
 def recorded_training(monkeypatch):
     trained = []
 
-    def train(setup, names, fitting):
-        trained.append(list(names))
-        fits = [fit_on(BOX.start()) for _ in names]
+    def train(cells, fitting):
+        trained.append([name for _, name in cells])
+        fits = [fit_on(BOX.start()) for _ in cells]
         for fit in fits:
             fit.rounds, fit.stopped = [Round(25, 1.0, 0.3, "cell_fall")], "converged"
         return fits, []
@@ -315,9 +315,9 @@ def test_changed_deck_text_refits_and_unchanged_reuses(monkeypatch, tmp_path, re
     fit = fit_on(BOX.start())
     fit.keys = timing.deck_keys(setup, "inv_1", fit.points, fit.drive)
     timing.save_fit(tmp_path, fit)
-    pool = type("FakePool", (), {"workers": 1, "part": lambda self, name: ""})()
+    pool = type("FakePool", (), {"workers": 1, "part": lambda self, name: Counts()})()
 
-    flow.timing_fits(pool, "tt", 1.8, ["inv_1"], tmp_path)
+    flow.timing_fits(pool, ["tt"], 1.8, ["inv_1"], tmp_path)
     assert recorded_training == []
 
     # a temperature written in kelvin, as the planted fault does, changes every deck's text
@@ -325,7 +325,7 @@ def test_changed_deck_text_refits_and_unchanged_reuses(monkeypatch, tmp_path, re
     monkeypatch.setattr(timing, "arc_request", lambda condition, side, point, measure: original(
         timing.Condition(condition.temperature + 273.15, condition.voltage), side, point, measure))
     assert timing.stale(setup, timing.load_fit(tmp_path, "tt", 1.8, "inv_1", setup.thresholds))
-    flow.timing_fits(pool, "tt", 1.8, ["inv_1"], tmp_path)
+    flow.timing_fits(pool, ["tt"], 1.8, ["inv_1"], tmp_path)
     assert recorded_training == [["inv_1"]]
 
 

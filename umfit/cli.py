@@ -48,7 +48,11 @@ def command_liberty(arguments):
 
 
 def command_run(arguments):
-    if arguments.corners:
+    if arguments.corners and arguments.all_corners:
+        raise KitError("give --corners or --all-corners, not both")
+    if arguments.all_corners:
+        corners = flow.all_corners()
+    elif arguments.corners:
         corners = [parse_corner(name.strip()) for name in arguments.corners.split(",") if name.strip()]
     else:
         corners = flow.signoff_corners(CONFIGURATION)
@@ -94,12 +98,17 @@ def command_fit(arguments):
             flow.check_surrogate(pool, arguments.surrogate, arguments.plots, arguments.tables)
         if arguments.timing:
             names = cell_list(arguments.cells)
-            Corner(arguments.corner, 27.0, arguments.vdd)
+            processes = process_list(arguments.corner)
+            for process in processes:
+                Corner(process, 27.0, arguments.vdd)
             if arguments.against_direct:
-                flow.compare_direct(pool, names, Corner(arguments.corner, 25.0, arguments.vdd), arguments.tables)
+                if len(processes) != 1:
+                    raise KitError("--against-direct takes one process corner")
+                flow.compare_direct(pool, names, Corner(processes[0], 25.0, arguments.vdd), arguments.tables)
             else:
-                flow.timing_fits(pool, arguments.corner, arguments.vdd, names, arguments.timing_surrogate,
-                                 refit=arguments.refit)
+                trained = flow.timing_fits(pool, processes, arguments.vdd, names, arguments.timing_surrogate,
+                                           refit=arguments.refit)
+                status = 1 if any(failed for _, failed in trained.values()) else status
         return flow.total_line(pool, started) or status
 
 
@@ -220,7 +229,8 @@ def main(argv=None):
                              help="also sweep all 35 grid temperatures, both sides without the cache, and compare")
     fit_command.add_argument("--timing", action="store_true",
                              help="the timing surrogates over temperature, input slew and load")
-    fit_command.add_argument("--corner", default="tt", choices=PROCESSES, help="process corner of the timing surrogates")
+    fit_command.add_argument("--corner", default="tt",
+                             help="process corners of the timing surrogates, comma-separated, e.g. tt,ff")
     fit_command.add_argument("--vdd", type=float, default=1.8, help="volts")
     fit_command.add_argument("--cells", default=",".join(CELLS), help="comma-separated, e.g. inv_1,nand2_1")
     fit_command.add_argument("--timing-surrogate", default=TIMING_SURROGATE, help="folder of the timing surrogates")
@@ -232,6 +242,8 @@ def main(argv=None):
 
     run = commands.add_parser("run", parents=[common, devices_common], help="default job")
     run.add_argument("--corners", default="", help=f"corner names (default: the corners of {CONFIGURATION})")
+    run.add_argument("--all-corners", action="store_true",
+                     help="every process at -40, 27 and 125 C, and tt_025C_1v80, at 1.8 V")
     run.add_argument("--pending", default="signoff/pending")
     run.add_argument("--surrogate", default=SURROGATE, help="folder for the device surrogate")
     run.set_defaults(function=command_run)

@@ -47,50 +47,58 @@ def timing_setup(pool, corner, cache=None):
     return timing.Setup(kit, liberty.read_header(kit.liberty(HEADER_CORNER)), corner, cache or Cache(), pool)
 
 
-def timing_fits(pool, process, voltage, names, folder=TIMING_SURROGATE, refit=False, cache=None):
-    """Stored timing surrogates, with those missing or trained on decks that have changed trained afresh.
+def timing_fits(pool, processes, voltage, names, folder=TIMING_SURROGATE, refit=False, cache=None):
+    """Stored timing surrogates, with those missing or trained on decks that have changed trained afresh, every
+    process side by side.
 
-    Returns the fits, and the name and error of each cell whose training runs failed.
+    Returns, for each process, its fits and the name and error of each cell whose training runs failed.
     """
-    setup = timing_setup(pool, Corner(process, 27.0, voltage), cache)
-    thresholds = setup.thresholds
-    fits, wanted, failed = {}, [], []
-    for name in names:
-        if refit:
-            wanted.append(name)
-            continue
-        try:
-            fit = timing.load_fit(folder, process, voltage, name, thresholds)
-        except timing.SurrogateError as error:
-            print(f"{name} at {process}: {error}", flush=True)
-            wanted.append(name)
-            continue
-        if timing.stale(setup, fit):
-            print(f"{fit.label}: training decks have changed since the fit; training afresh", flush=True)
-            wanted.append(name)
-            continue
-        fits[name] = fit
+    setups = {process: timing_setup(pool, Corner(process, 27.0, voltage), cache) for process in processes}
+    fits, wanted = {}, []
+    for process, setup in setups.items():
+        for name in names:
+            if refit:
+                wanted.append((setup, name))
+                continue
+            try:
+                fit = timing.load_fit(folder, process, voltage, name, setup.thresholds)
+            except timing.SurrogateError as error:
+                print(f"{name} at {process}: {error}", flush=True)
+                wanted.append((setup, name))
+                continue
+            if timing.stale(setup, fit):
+                print(f"{fit.label}: training decks have changed since the fit; training afresh", flush=True)
+                wanted.append((setup, name))
+                continue
+            fits[(process, name)] = fit
+
+    failed = []
     if wanted:
         started = time.monotonic()
         with Processes(pool.workers) as fitting:
-            trained, failed = timing.train(setup, wanted, fitting)
-        for name, error in failed:
+            trained, failed = timing.train(wanted, fitting)
+        seconds = time.monotonic() - started
+        for process, name, error in failed:
             print(f"FAIL: timing surrogate of {name} at {process} {voltage:g} V: {error}", flush=True)
         for fit in trained:
             timing.save_fit(folder, fit)
-            fits[fit.name] = fit
+            fits[(fit.process, fit.name)] = fit
             last = fit.rounds[-1]
             print(f"{fit.label}: {len(fit.points)} points in {len(fit.rounds)} rounds, stopped "
                   f"{'within a third of the bound' if fit.stopped == 'converged' else 'at the budget'}, last round "
                   f"{last.measured:.2f} of the 5% or 2 ps bound ({last.worst}); max_capacitance "
                   + ", ".join(f"{capacitance * 1e15:.2f} fF at {temperature:g} C"
                               for temperature, capacitance in fit.end_capacitance), flush=True)
-            budget(f"timing surrogate {process} {fit.name}",
+            budget(f"timing surrogate {fit.process} {fit.name}",
                    f"{len(fit.points)} of {len(fit.box.grid())} points (limit {timing.BUDGET}), "
-                   f"{len(fit.rounds)} rounds of {timing.ROUND_POINTS}, {pool.part(fit.part)}",
-                   time.monotonic() - started)
+                   f"{len(fit.rounds)} rounds of {timing.ROUND_POINTS}, {pool.part(fit.part)}", seconds)
         print(f"wrote {len(trained)} timing surrogates under {folder}")
-    return [fits[name] for name in names if name in fits], failed
+        points = sum(len(fit.points) for fit in trained)
+        budget(f"timing surrogates, {len(trained)} cells and processes",
+               f"{points} points, {sum(pool.part(fit.part).seconds for fit in trained):.0f} ngspice CPU s", seconds)
+    return {process: ([fits[(process, name)] for name in names if (process, name) in fits],
+                      [(name, error) for failed_process, name, error in failed if failed_process == process])
+            for process in processes}
 
 
 def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGATE, trained=None):
@@ -107,8 +115,8 @@ def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGAT
         # cells side by side, so that one cell's short batches leave no worker idle
         outcomes = timing.side_by_side(lambda name: attempt(timing.characterize, setup, name), cells)
     else:
-        fits, failed = trained if trained is not None else timing_fits(pool, corner.process, corner.voltage, cells,
-                                                                       folder)
+        fits, failed = trained if trained is not None else timing_fits(pool, [corner.process], corner.voltage, cells,
+                                                                       folder)[corner.process]
         left_out += failed
         chosen = []
         for fit in fits:
@@ -209,8 +217,8 @@ def compare_direct(pool, names, corner, tables=None):
     """The surrogate's training against the direct grid of one corner, each on a pool and cache of its own."""
     started = time.monotonic()
     with tempfile.TemporaryDirectory(prefix="cache-", dir=pool.runs) as folder:
-        fits, failed = timing_fits(pool, corner.process, corner.voltage, names, Path(folder) / "surrogate",
-                                   refit=True, cache=Cache(Path(folder) / "cache"))
+        fits, failed = timing_fits(pool, [corner.process], corner.voltage, names, Path(folder) / "surrogate",
+                                   refit=True, cache=Cache(Path(folder) / "cache"))[corner.process]
         if failed:
             raise timing.CharacterizationError(f"training failed for {', '.join(name for name, _ in failed)}")
         trained = [pool.part(fit.part) for fit in fits]
@@ -427,8 +435,12 @@ def default_job(pool, corners, sweeps_folder, params, plots_folder, out, pending
 
     open_keys, left_keys = [], []
     # trained once for every corner of a process and supply
-    trained = {(process, voltage): timing_fits(pool, process, voltage, CELLS)
-               for process, voltage in sorted({(corner.process, corner.voltage) for corner in corners})}
+    trained = {}
+    for voltage in sorted({corner.voltage for corner in corners}):
+        processes = [process for process in PROCESSES if any(corner.process == process and corner.voltage == voltage
+                                                             for corner in corners)]
+        for process, outcome in timing_fits(pool, processes, voltage, CELLS).items():
+            trained[(process, voltage)] = outcome
     for corner in corners:
         results, left_out = build_liberty(pool, corner, list(CELLS), out,
                                           trained=trained[(corner.process, corner.voltage)])
@@ -506,6 +518,15 @@ def check_max_capacitance(pool, folder=TIMING_SURROGATE, corner=Corner("tt", 25.
             print(line)
     budget("max_capacitance check", f"{len(names)} cells, {pool.part(setup.part)}", time.monotonic() - started)
     return 1 if failed else 0
+
+
+ALL_TEMPERATURES = (-40.0, 27.0, 125.0)
+
+
+def all_corners(voltage=1.8):
+    """Every process at the sweep temperatures, and the corner of the kit's shipped tables."""
+    corners = [Corner(process, temperature, voltage) for process in PROCESSES for temperature in ALL_TEMPERATURES]
+    return corners + [parse_corner(HEADER_CORNER)]
 
 
 def signoff_corners(path):

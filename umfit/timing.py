@@ -411,13 +411,23 @@ def kernel():
             + WhiteKernel(1e-6, (1e-10, 1e-3)))
 
 
-def fit_theta(unit_points, values):
-    """Hyperparameters of one quantity's Gaussian process, found by a seeded search."""
+def fit_theta(unit_points, values, start=None):
+    """Hyperparameters of one quantity's Gaussian process, found by a seeded search.
+
+    Given the previous round's hyperparameters as start, one search runs from them and no restart is drawn.
+    On 184 to 264 points of clkinv_4 this reached the same likelihood as a cold search with a restart in a
+    third of its time.
+    """
+    if start is None:
+        initial, restarts = kernel(), RESTARTS
+    else:
+        initial, restarts = kernel().clone_with_theta(np.asarray(start, dtype=float)), 0
+
     # one thread a process, as for ngspice; BLAS threads only slow the small matrices down
     with threadpool_limits(1), warnings.catch_warnings():
         # a length scale at its bound is no fault here, since every round is judged on simulated points
         warnings.simplefilter("ignore", ConvergenceWarning)
-        process = GaussianProcessRegressor(kernel(), normalize_y=True, n_restarts_optimizer=RESTARTS,
+        process = GaussianProcessRegressor(initial, normalize_y=True, n_restarts_optimizer=restarts,
                                            random_state=SEED)
         process.fit(unit_points, values)
     return process.kernel_.theta.tolist()
@@ -583,6 +593,7 @@ class CellFit:
     stopped: str = ""
     model: TimingModel = None
     fitted: int = 0
+    budget: int = BUDGET
 
     @property
     def label(self):
@@ -610,7 +621,7 @@ class CellFit:
         """The next round's points and the share of each pick, or None once stopped."""
         if self.stopped:
             return None
-        if not round_fits(len(self.points)):
+        if not round_fits(len(self.points), self.budget):
             self.stopped = "budget"
             return None
         if self.needs_fit:
@@ -622,8 +633,8 @@ class CellFit:
 
     def add(self, points, values, shares):
         """Judge a fresh round against the current kernels, then train on it."""
-        if not round_fits(len(self.points), size=len(points)):
-            raise SurrogateError(f"{self.label}: {len(points)} more points would pass the budget of {BUDGET} "
+        if not round_fits(len(self.points), self.budget, len(points)):
+            raise SurrogateError(f"{self.label}: {len(points)} more points would pass the budget of {self.budget} "
                                  f"with {len(self.points)} spent")
         if self.needs_fit:
             raise SurrogateError(f"{self.label}: kernels not fitted on the current points")
@@ -667,80 +678,64 @@ def side_by_side(function, items):
     return [future.result() for future in futures]
 
 
-def fit_kernels(fits, fitting, thresholds):
-    unfitted = [fit for fit in fits if fit.needs_fit]
-    tasks, names = [], []
-    for fit in unfitted:
-        unit = fit.box.unit(fit.points)
-        fitted = fitted_values(fit.values, np.asarray(fit.points)[:, 1], fit.rises_with_input, thresholds)
-        for column, quantity in enumerate(QUANTITIES):
-            tasks.append((unit, fitted[:, column]))
-            names.append(f"{fit.label} {quantity}")
-    thetas = fitting.run(fit_theta, tasks, "timing surrogate fits", names)
-    for index, fit in enumerate(unfitted):
-        fit.fit(thetas[index * len(QUANTITIES):(index + 1) * len(QUANTITIES)], thresholds)
+def search_and_pick(fit, thresholds):
+    """Kernels of a fit on its current points, each search starting from the previous round's, and the next
+    round's picks; runs in a fitting process, so the fit comes back with its kernels and state."""
+    unit = fit.box.unit(fit.points)
+    fitted = fitted_values(fit.values, np.asarray(fit.points)[:, 1], fit.rises_with_input, thresholds)
+    thetas = [fit_theta(unit, fitted[:, column], fit.thetas[column] if fit.thetas else None)
+              for column in range(len(QUANTITIES))]
+    fit.fit(thetas, thresholds)
+    return fit.thetas, fit.choose(), fit.stopped
 
 
-def train(setup, names, fitting):
-    """Adaptive training of each cell at the setup's process and supply, the rounds of all cells side by side.
+def train(cells, fitting):
+    """Adaptive training of each (setup, cell name) pair, every cell and process in a thread of its own.
 
-    Returns the trained fits, and the name and error of each cell whose runs failed, which trains no further.
+    A cell's kernel search and picks run in the fitting processes while other cells simulate, so neither the
+    ngspice workers nor the fitting processes wait for a whole round of every cell. Each cell's picks depend
+    on its own points alone, whatever the order in which cells finish. Returns the trained fits, and the
+    process, name and error of each cell whose runs failed, which trains no further.
     """
-    thresholds = setup.thresholds
-    failed = []
+    setups = {(setup.corner.process, name): replace(setup, label=f"timing surrogate {setup.corner.process} {name}")
+              for setup, name in cells}
+    if not setups:
+        return [], []
+    thresholds = next(iter(setups.values())).thresholds
 
-    def cell_setup(name):
-        return replace(setup, label=f"timing surrogate {setup.corner.process} {name}")
-
-    def attempted(function):
-        def run(item):
-            try:
-                return function(item)
-            except (SimulationError, CharacterizationError, SurrogateError) as error:
-                return error
-        return run
-
-    def kept(items, outcomes):
-        survivors = []
-        for item, outcome in zip(items, outcomes):
-            if isinstance(outcome, Exception):
-                failed.append((item if isinstance(item, str) else item[0].name, str(outcome)))
-            else:
-                survivors.append((item, outcome))
-        return survivors
-
-    fits = [fit for _, fit in kept(names, side_by_side(attempted(lambda name: start_fit(cell_setup(name), name)),
-                                                       names))]
-
-    def simulate_round(item):
-        fit, points = item
-        results = simulate_at(cell_setup(fit.name), fit.name, stage(fit.name).input, points, fit.drive,
-                              label="surrogate")
+    def simulate_round(setup, fit, points):
+        results = simulate_at(setup, fit.name, stage(fit.name).input, points, fit.drive, label="surrogate")
         return [[result[quantity] for quantity in QUANTITIES] for result in results]
 
-    items = [(fit, fit.box.start()) for fit in fits]
-    fits = []
-    for (fit, points), values in kept(items, side_by_side(attempted(simulate_round), items)):
-        fit.points, fit.values = list(points), values
-        fit.keys = deck_keys(cell_setup(fit.name), fit.name, points, fit.drive)
-        fits.append(fit)
+    def one(key):
+        setup = setups[key]
+        try:
+            fit = start_fit(setup, key[1])
+            points = fit.box.start()
+            fit.points, fit.values = list(points), simulate_round(setup, fit, points)
+            fit.keys = deck_keys(setup, fit.name, points, fit.drive)
+            while True:
+                # the model itself stays here, since only its kernels cross between processes
+                model, fit.model = fit.model, None
+                thetas, chosen, fit.stopped = fitting.run(search_and_pick, [(fit, thresholds)], None,
+                                                          [fit.label])[0]
+                fit.model = model
+                fit.fit(thetas, thresholds)
+                if chosen is None:
+                    return fit
+                points, shares = chosen
+                fit.add(points, simulate_round(setup, fit, points), shares)
+                fit.keys += deck_keys(setup, fit.name, points, fit.drive)
+        except (SimulationError, CharacterizationError, SurrogateError) as error:
+            return error
 
-    while True:
-        fit_kernels(fits, fitting, thresholds)
-        picks = [(fit, fit.choose()) for fit in fits]
-        picks = [(fit, chosen) for fit, chosen in picks if chosen is not None]
-        if not picks:
-            return fits, failed
-        items = [(fit, points) for fit, (points, _) in picks]
-        outcomes = side_by_side(attempted(simulate_round), items)
-        for (fit, (points, shares)), values in zip(picks, outcomes):
-            if isinstance(values, Exception):
-                continue
-            fit.add(points, values, shares)
-            fit.keys += deck_keys(cell_setup(fit.name), fit.name, points, fit.drive)
-        kept(items, outcomes)
-        lost = {name for name, _ in failed}
-        fits = [fit for fit in fits if fit.name not in lost]
+    fits, failed = [], []
+    for key, outcome in zip(setups, side_by_side(one, setups)):
+        if isinstance(outcome, Exception):
+            failed.append((*key, str(outcome)))
+        else:
+            fits.append(outcome)
+    return fits, failed
 
 
 def stale(setup, fit):
