@@ -2,15 +2,28 @@ import math
 import os
 import shutil
 import subprocess
-from dataclasses import replace
+from dataclasses import fields, is_dataclass, replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
+from liberty.types import EscapedString
 
 from umfit.kit import Corner
-from umfit.liberty import Arc, Cell, PgPin, Pin, Table, read_header, write_library
+from umfit.liberty import (
+    POWER_TABLE_NAMES,
+    TABLE_NAMES,
+    Arc,
+    Cell,
+    HeaderError,
+    Leakage,
+    PgPin,
+    Pin,
+    Table,
+    read_header,
+    write_library,
+)
 
 PDK_ROOT = Path(os.environ["PDK_ROOT"])
 SHIPPED = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -38,19 +51,53 @@ def make_table(origin):
     return Table(list(TRANSITIONS), list(LOADS), values)
 
 
-def make_inverter():
-    arc = Arc("A", "negative_unate", "combinational", **{name: make_table(origin) for name, origin in ORIGINS.items()})
-    pg_pins = [
+def make_power_table(origin):
+    values = [
+        [origin + 4e-16 * row + 9e-16 * column for column in range(len(LOADS))]
+        for row in range(len(TRANSITIONS))
+    ]
+    return Table(list(TRANSITIONS), list(LOADS), values)
+
+
+def make_pg_pins():
+    return [
         PgPin("VPWR", "primary_power", "VPWR"),
         PgPin("VGND", "primary_ground", "VGND"),
         PgPin("VPB", "nwell", "VPB"),
         PgPin("VNB", "pwell", "VNB"),
     ]
+
+
+def make_timing():
+    return {name: make_table(origin) for name, origin in ORIGINS.items()}
+
+
+def make_inverter():
+    arc = Arc("A", "negative_unate", "combinational", **make_timing())
     pins = [
         Pin("A", "input", capacitance=1.7e-15, rise_capacitance=1.6e-15, fall_capacitance=1.8e-15),
         Pin("Y", "output", function="!A", max_capacitance=3.2e-14, arcs=[arc]),
     ]
-    return Cell("umfit_inv", 3.75, pg_pins, pins)
+    return Cell("umfit_inv", 3.75, make_pg_pins(), pins)
+
+
+def make_nand():
+    # the fall energy starts below zero, as the internal energy of a falling output can
+    arc_a = Arc("A", "negative_unate", "combinational", **make_timing(), when="B",
+                rise_power=make_power_table(2.5e-15), fall_power=make_power_table(-1.2e-15))
+    arc_b = Arc("B", "negative_unate", "combinational", **make_timing(), rise_power=make_power_table(3.1e-15))
+    pins = [
+        Pin("A", "input", capacitance=1.7e-15, rise_capacitance=1.6e-15, fall_capacitance=1.8e-15),
+        Pin("B", "input", capacitance=1.9e-15),
+        Pin("Y", "output", function="!(A&B)", max_capacitance=3.2e-14, arcs=[arc_a, arc_b]),
+    ]
+    leakage = [
+        Leakage("!A&!B", 3e-12),
+        Leakage("!A&B", 5.5e-12),
+        Leakage("A&!B", 4.25e-12),
+        Leakage("A&B", 1.125e-11),
+    ]
+    return Cell("umfit_nand", 4.5, make_pg_pins(), pins, leakage)
 
 
 @pytest.fixture
@@ -123,29 +170,38 @@ def test_rebuild_is_identical(tmp_path, header, written):
     assert again.read_bytes() == written.read_bytes()
 
 
-def test_opensta_reads_without_warning(written):
+def assert_opensta_reads(path, tmp_path):
     assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {{{path}}}\nputs \"read [get_full_name [get_libs *]]\"\n")
     result = subprocess.run(
-        ["sta", "-no_init", "-no_splash"],
-        input=f"read_liberty {{{written}}}\nexit\n",
+        ["sta", "-no_init", "-no_splash", "-exit", str(script)],
         capture_output=True,
         text=True,
         timeout=120,
     )
-    assert result.returncode == 0
-    assert result.stdout + result.stderr == ""
+    assert result.returncode == 0, result.stderr
+    assert (result.stdout + result.stderr).splitlines() == [f"read umfit__{CORNER.name}"]
 
 
-def test_yosys_reads(written):
+def assert_yosys_reads(path):
     assert shutil.which("yosys"), "yosys is not on PATH"
     result = subprocess.run(
-        ["yosys", "-q", "-p", f"read_liberty -lib {written}"],
+        ["yosys", "-q", "-p", f"read_liberty -lib {path}"],
         capture_output=True,
         text=True,
         timeout=120,
     )
     assert result.returncode == 0, result.stderr
     assert result.stdout + result.stderr == ""
+
+
+def test_opensta_reads_without_warning(written, tmp_path):
+    assert_opensta_reads(written, tmp_path)
+
+
+def test_yosys_reads(written):
+    assert_yosys_reads(written)
 
 
 def short_row(cell):
@@ -225,3 +281,367 @@ def test_only_the_xor2_timing_group_carries_a_when(tmp_path, header):
     xor = library.get_group("cell", "sky130_fd_sc_hd__xor2_1")
     assert xor.get_group("pin", "X")["function"] == "(A&!B)|(!A&B)"
     assert xor.get_group("pin", "B")["capacitance"] == pytest.approx(0.0017)
+
+
+# reading a written library back into the model
+
+def plain(value):
+    return value.value if isinstance(value, EscapedString) else value
+
+
+def expect_items(group, attributes, groups=()):
+    names = {attribute.name for attribute in group.attributes}
+    assert names <= set(attributes), f"{group.group_name} {group.args} has unread {names - set(attributes)}"
+    kinds = {child.group_name for child in group.groups}
+    assert kinds <= set(groups), f"{group.group_name} {group.args} has unread {kinds - set(groups)}"
+
+
+def read_templates(library):
+    templates = {}
+    for kind, variable_1 in (("lu_table_template", "input_net_transition"),
+                             ("power_lut_template", "input_transition_time")):
+        for group in library.get_groups(kind):
+            expect_items(group, ("variable_1", "variable_2", "index_1", "index_2"))
+            assert plain(group["variable_1"]) == variable_1
+            assert plain(group["variable_2"]) == "total_output_net_capacitance"
+            templates[kind, plain(group.args[0])] = (group.get_array("index_1")[0], group.get_array("index_2")[0])
+    return templates
+
+
+def read_table(group, kind, templates, units, value_scale):
+    expect_items(group, ("index_1", "index_2", "values"))
+    index_1 = group.get_array("index_1")[0]
+    index_2 = group.get_array("index_2")[0]
+    template_1, template_2 = templates[kind, plain(group.args[0])]
+    assert np.array_equal(index_1, template_1) and np.array_equal(index_2, template_2)
+    values = group.get_array("values")
+    assert values.shape == (len(index_1), len(index_2))
+    return Table(list(index_1 * units["time"]), list(index_2 * units["capacitance"]),
+                 (values * value_scale).tolist())
+
+
+def optional(group, name, scale):
+    value = group.get(name)
+    return None if value is None else value * scale
+
+
+def read_pin(group, pg_names, templates, units):
+    expect_items(group, ("direction", "capacitance", "rise_capacitance", "fall_capacitance", "function",
+                         "max_capacitance", "related_power_pin", "related_ground_pin"),
+                 ("timing", "internal_power"))
+    assert plain(group.get("related_power_pin")) == ("VPWR" if "VPWR" in pg_names else None)
+    assert plain(group.get("related_ground_pin")) == ("VGND" if "VGND" in pg_names else None)
+
+    arcs = []
+    for timing in group.get_groups("timing"):
+        expect_items(timing, ("related_pin", "timing_sense", "timing_type", "when"), TABLE_NAMES)
+        tables = {
+            name: read_table(timing.get_group(name), "lu_table_template", templates, units, units["time"])
+            for name in TABLE_NAMES
+        }
+        arcs.append(Arc(plain(timing["related_pin"]), plain(timing["timing_sense"]), plain(timing["timing_type"]),
+                        **tables, when=plain(timing.get("when"))))
+
+    for power in group.get_groups("internal_power"):
+        expect_items(power, ("related_pin", "when"), POWER_TABLE_NAMES)
+        condition = (plain(power["related_pin"]), plain(power.get("when")))
+        matches = [arc for arc in arcs if (arc.related_pin, arc.when) == condition]
+        assert len(matches) == 1, f"internal_power {condition} matches {len(matches)} timing groups"
+        for name in POWER_TABLE_NAMES:
+            tables = power.get_groups(name)
+            assert len(tables) <= 1
+            if tables:
+                setattr(matches[0], name, read_table(tables[0], "power_lut_template", templates, units,
+                                                     units["energy"]))
+
+    capacitance = units["capacitance"]
+    return Pin(
+        plain(group.args[0]),
+        plain(group["direction"]),
+        capacitance=optional(group, "capacitance", capacitance),
+        rise_capacitance=optional(group, "rise_capacitance", capacitance),
+        fall_capacitance=optional(group, "fall_capacitance", capacitance),
+        function=plain(group.get("function")),
+        max_capacitance=optional(group, "max_capacitance", capacitance),
+        arcs=arcs,
+    )
+
+
+def read_cell(group, templates, units):
+    expect_items(group, ("area", "cell_leakage_power"), ("pg_pin", "leakage_power", "pin"))
+    pg_pins = []
+    for pg_pin in group.get_groups("pg_pin"):
+        expect_items(pg_pin, ("pg_type", "voltage_name"))
+        pg_pins.append(PgPin(plain(pg_pin.args[0]), plain(pg_pin["pg_type"]), plain(pg_pin["voltage_name"])))
+    pg_names = {pg_pin.name for pg_pin in pg_pins}
+
+    leakage = []
+    for state in group.get_groups("leakage_power"):
+        expect_items(state, ("when", "value"))
+        leakage.append(Leakage(plain(state["when"]), state["value"] * units["leakage"]))
+    assert ("cell_leakage_power" in group) == bool(leakage)
+
+    pins = [read_pin(pin, pg_names, templates, units) for pin in group.get_groups("pin")]
+    return Cell(plain(group.args[0]), group["area"], pg_pins, pins, leakage)
+
+
+def read_back(path):
+    """The header, cells and cell_leakage_power of a written library, in the units it states."""
+    header = read_header(path)
+    library = parse_liberty(Path(path).read_text())
+    expect_items(library, ("technology", "capacitive_load_unit", "voltage_map", "default_operating_conditions",
+                           *header.attributes),
+                 ("operating_conditions", "lu_table_template", "power_lut_template", "cell"))
+    for conditions in library.get_groups("operating_conditions"):
+        expect_items(conditions, ("voltage", "process", "temperature", "tree_type"))
+    units = {
+        "time": header.time_unit_s,
+        "capacitance": header.capacitance_unit_f,
+        "energy": header.energy_unit_j,
+        "leakage": header.leakage_power_unit_w,
+    }
+    templates = read_templates(library)
+    cells = [read_cell(group, templates, units) for group in library.get_groups("cell")]
+    mean_leakage = {
+        plain(group.args[0]): group["cell_leakage_power"] * units["leakage"]
+        for group in library.get_groups("cell") if "cell_leakage_power" in group
+    }
+    return header, cells, mean_leakage
+
+
+# written units of each model field, and a comparison at the written precision
+
+FIELD_UNITS = {
+    "capacitance": "capacitance",
+    "rise_capacitance": "capacitance",
+    "fall_capacitance": "capacitance",
+    "max_capacitance": "capacitance",
+    "power": "leakage",
+}
+
+
+def field_scales(owner, name, units, values_scale):
+    if isinstance(owner, Table):
+        return {"index_1": units["time"], "index_2": units["capacitance"], "values": values_scale}[name], None
+    if name in TABLE_NAMES:
+        return 1.0, units["time"]
+    if name in POWER_TABLE_NAMES:
+        return 1.0, units["energy"]
+    unit = FIELD_UNITS.get(name)
+    return (units[unit] if unit else 1.0), None
+
+
+def digits(value, scale):
+    return "%.7g" % (value / scale + 0.0)
+
+
+def assert_same(expected, found, units, where="", scale=1.0, values_scale=None):
+    if is_dataclass(expected):
+        assert type(found) is type(expected), where
+        for item in fields(expected):
+            item_scale, item_values = field_scales(expected, item.name, units, values_scale)
+            assert_same(getattr(expected, item.name), getattr(found, item.name), units, f"{where}.{item.name}",
+                        item_scale, item_values)
+    elif isinstance(expected, (list, tuple)):
+        assert isinstance(found, (list, tuple)) and len(found) == len(expected), where
+        for position, (left, right) in enumerate(zip(expected, found)):
+            assert_same(left, right, units, f"{where}[{position}]", scale, values_scale)
+    elif isinstance(expected, str) or expected is None:
+        assert found == expected, where
+    else:
+        assert not isinstance(found, str) and digits(found, scale) == digits(expected, scale), where
+
+
+def header_units(header):
+    return {
+        "time": header.time_unit_s,
+        "capacitance": header.capacitance_unit_f,
+        "energy": header.energy_unit_j,
+        "leakage": header.leakage_power_unit_w,
+    }
+
+
+def comparable(attributes):
+    return {name: value if isinstance(value, str) else digits(value, 1.0) for name, value in attributes.items()}
+
+
+@pytest.mark.parametrize("header_path", [SHIPPED, CASES / "header_small.lib"])
+def test_every_value_reads_back(tmp_path, header_path):
+    header = read_header(header_path)
+    cells = [make_inverter(), make_nand()]
+    path = tmp_path / "power.lib"
+    write_library(path, header, CORNER, cells, GENERATOR)
+    found_header, found_cells, mean_leakage = read_back(path)
+
+    units = header_units(header)
+    assert_same(cells, found_cells, units)
+    assert mean_leakage.keys() == {"umfit_nand"}
+    assert digits(mean_leakage["umfit_nand"], units["leakage"]) == digits(6e-12, units["leakage"])
+
+    # the kit's header with the corner's conditions and supplies
+    volts = 1.6 / header.voltage_unit_v
+    assert found_header.library == "umfit__ss_100C_1v60"
+    assert found_header.technology == header.technology
+    assert comparable(found_header.attributes) == comparable(
+        dict(header.attributes, nom_process=1.0, nom_temperature=100.0, nom_voltage=volts))
+    assert found_header.capacitive_load_unit == header.capacitive_load_unit
+    assert found_header.voltage_map == {
+        supply: pytest.approx(volts if value else 0.0, rel=1e-12) for supply, value in header.voltage_map.items()
+    }
+    assert list(found_header.voltage_map) == list(header.voltage_map)
+    assert found_header.operating_conditions == {
+        "ss_100C_1v60": {"voltage": pytest.approx(volts, rel=1e-12), "process": 1.0, "temperature": 100.0,
+                         "tree_type": "balanced_tree"},
+    }
+    assert found_header.default_operating_conditions == "ss_100C_1v60"
+
+    # every table has the same index, so one template of each kind serves all
+    library = parse_liberty(path.read_text())
+    assert len(library.get_groups("lu_table_template")) == 1
+    assert len(library.get_groups("power_lut_template")) == 1
+
+
+def test_power_and_leakage_by_hand(tmp_path, header):
+    path = tmp_path / "nand.lib"
+    write_library(path, header, CORNER, [make_nand()], GENERATOR)
+    library = parse_liberty(path.read_text())
+    cell = library.get_group("cell", "umfit_nand")
+
+    # 1 pF at 1 V makes 1 pJ, and leakage is in 1 nW
+    output = cell.get_group("pin", "Y")
+    from_a, from_b = output.get_groups("internal_power")
+    assert (from_a["related_pin"], from_a["when"]) == ("A", "B")
+    assert from_a.get_group("rise_power").get_array("values")[0, 0] == 0.0025
+    assert from_a.get_group("fall_power").get_array("values")[0, 0] == -0.0012
+    assert from_b["related_pin"] == "B" and "when" not in from_b
+    assert from_b.get_groups("fall_power") == []
+    assert from_b.get_group("rise_power").get_array("values")[0, 0] == 0.0031
+    template = library.get_group("power_lut_template", from_a.get_group("rise_power").args[0])
+    assert template["variable_1"] == "input_transition_time"
+
+    states = {group["when"].value: group["value"] for group in cell.get_groups("leakage_power")}
+    assert states == {"!A&!B": 0.003, "!A&B": 0.0055, "A&!B": 0.00425, "A&B": 0.01125}
+    assert cell["cell_leakage_power"] == 0.006
+
+
+def test_energy_unit_follows_the_header(tmp_path, header):
+    path = tmp_path / "millivolts.lib"
+    attributes = dict(header.attributes, voltage_unit="1mV")
+    write_library(path, replace(header, attributes=attributes), CORNER, [make_nand()], GENERATOR)
+    cell = parse_liberty(path.read_text()).get_group("cell", "umfit_nand")
+
+    # 1 pF at 1 mV makes 1e-18 J
+    power = cell.get_group("pin", "Y").get_groups("internal_power")[0]
+    assert power.get_group("rise_power").get_array("values")[0, 0] == 2500.0
+
+
+@pytest.mark.parametrize(
+    "unit, written_value",
+    [("1pW", 3.0), ("10nW", 0.0003), ("1uW", 3e-06), ("1mW", 3e-09), ("1W", 3e-12)],
+)
+def test_leakage_unit_scales(tmp_path, header, unit, written_value):
+    path = tmp_path / "leakage.lib"
+    attributes = dict(header.attributes, leakage_power_unit=unit)
+    write_library(path, replace(header, attributes=attributes), CORNER, [make_nand()], GENERATOR)
+    cell = parse_liberty(path.read_text()).get_group("cell", "umfit_nand")
+    assert cell.get_groups("leakage_power")[0]["value"] == written_value
+
+
+@pytest.mark.parametrize("unit", ["1nV", "1kW", "0nW", "-1nW", "nW1", ""])
+def test_garbled_leakage_unit_raises(tmp_path, header, unit):
+    attributes = dict(header.attributes, leakage_power_unit=unit)
+    with pytest.raises(HeaderError, match="leakage_power_unit"):
+        write_library(tmp_path / "bad.lib", replace(header, attributes=attributes), CORNER, [make_nand()], GENERATOR)
+
+
+def test_header_with_garbled_leakage_unit_raises():
+    with pytest.raises(HeaderError, match="leakage_power_unit"):
+        read_header(CASES / "header_leakage_unit.lib")
+
+
+def negative_leakage(cell):
+    cell.leakage[3].power = -1e-18
+
+
+def infinite_leakage(cell):
+    cell.leakage[0].power = math.inf
+
+
+def duplicate_when(cell):
+    cell.leakage[2].when = "!A & B"
+
+
+def garbled_when(cell):
+    cell.leakage[0].when = "A;B"
+
+
+def short_power_row(cell):
+    cell.pins[2].arcs[0].rise_power.values[2].pop()
+
+
+def missing_power_row(cell):
+    cell.pins[2].arcs[0].fall_power.values.pop()
+
+
+def flat_power_index(cell):
+    power = cell.pins[2].arcs[1].rise_power
+    power.index_2[1] = power.index_2[0]
+
+
+def nan_power(cell):
+    cell.pins[2].arcs[0].fall_power.values[0][1] = math.nan
+
+
+def power_not_a_table(cell):
+    cell.pins[2].arcs[0].fall_power = [[1e-15]]
+
+
+def test_zero_leakage_is_written(tmp_path, header):
+    cell = make_nand()
+    cell.leakage[3].power = 0.0
+    path = tmp_path / "zero.lib"
+    write_library(path, header, CORNER, [cell], GENERATOR)
+    states = parse_liberty(path.read_text()).get_group("cell", "umfit_nand").get_groups("leakage_power")
+    assert states[3]["value"] == 0.0
+
+
+@pytest.mark.parametrize(
+    "damage, message",
+    [
+        (negative_leakage, "negative"),
+        (infinite_leakage, "finite"),
+        (duplicate_when, "twice"),
+        (garbled_when, "expression"),
+        (short_power_row, "index_2 points"),
+        (missing_power_row, "rows"),
+        (flat_power_index, "increase"),
+        (nan_power, "finite"),
+        (power_not_a_table, "Table"),
+    ],
+)
+def test_bad_power_raises(tmp_path, header, damage, message):
+    cell = make_nand()
+    damage(cell)
+    with pytest.raises(ValueError, match=message):
+        write_library(tmp_path / "bad.lib", header, CORNER, [cell], GENERATOR)
+
+
+@pytest.mark.parametrize("table_name", ["cell_rise", "rise_power"])
+@pytest.mark.parametrize("second, fails", [(1.00000004e-11, True), (1.000001e-11, False)])
+def test_index_at_the_written_precision(tmp_path, header, table_name, second, fails):
+    # 1.00000004e-11 s and 1e-11 s are both written as 0.01 ns
+    cell = make_nand()
+    table = getattr(cell.pins[2].arcs[0], table_name)
+    table.index_1[:] = [1e-11, second, 1.5e-9]
+    if fails:
+        with pytest.raises(ValueError, match="written precision"):
+            write_library(tmp_path / "close.lib", header, CORNER, [cell], GENERATOR)
+    else:
+        write_library(tmp_path / "close.lib", header, CORNER, [cell], GENERATOR)
+
+
+def test_opensta_and_yosys_read_power(tmp_path, header):
+    path = tmp_path / "power.lib"
+    write_library(path, header, CORNER, [make_inverter(), make_nand()], GENERATOR)
+    assert_opensta_reads(path, tmp_path)
+    assert_yosys_reads(path)

@@ -7,7 +7,7 @@ from numbers import Real
 from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
-from liberty.types import EscapedString, WithUnit
+from liberty.types import Attribute, EscapedString, Group, WithUnit
 
 from .kit import Corner
 
@@ -48,6 +48,7 @@ THRESHOLD_ATTRIBUTES = tuple(name for name in NUMBER_ATTRIBUTES if "_pct_" in na
 TIME_SCALES = {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}
 CAPACITANCE_SCALES = {"ff": 1e-15, "pf": 1e-12}
 VOLTAGE_SCALES = {"mv": 1e-3, "v": 1.0}
+LEAKAGE_SCALES = {"pw": 1e-12, "nw": 1e-9, "uw": 1e-6, "mw": 1e-3, "w": 1.0}
 
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 DIRECTIONS = ("input", "output", "inout", "internal")
@@ -64,6 +65,7 @@ PG_TYPES = (
     "deeppwell",
 )
 TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLE_NAMES = ("rise_power", "fall_power")
 
 
 def _split_unit(text: str, scales: dict[str, float], what: str) -> float:
@@ -76,6 +78,8 @@ def _split_unit(text: str, scales: dict[str, float], what: str) -> float:
         multiplier = float(digits) if digits else 1.0
     except ValueError:
         raise HeaderError(f"{what} {text!r} is not a number with a unit") from None
+    if not math.isfinite(multiplier) or multiplier <= 0.0:
+        raise HeaderError(f"{what} {text!r} must have a positive multiplier")
     return multiplier * scales[suffix]
 
 
@@ -107,6 +111,15 @@ class Header:
         return multiplier * CAPACITANCE_SCALES[unit.lower()]
 
     @property
+    def leakage_power_unit_w(self) -> float:
+        return _split_unit(str(self.attributes["leakage_power_unit"]), LEAKAGE_SCALES, "leakage_power_unit")
+
+    @property
+    def energy_unit_j(self) -> float:
+        # liberty declares no energy unit, and internal power is read in load units times volts squared
+        return self.capacitance_unit_f * self.voltage_unit_v ** 2
+
+    @property
     def default_max_transition_s(self) -> float:
         return float(self.attributes["default_max_transition"]) * self.time_unit_s
 
@@ -115,8 +128,23 @@ class Header:
         return {name: float(self.attributes[name]) / 100.0 for name in THRESHOLD_ATTRIBUTES}
 
 
-def _unit_scales(header: Header) -> tuple[float, float, float]:
-    return header.time_unit_s, header.capacitance_unit_f, header.voltage_unit_v
+@dataclass
+class _Units:
+    time: float
+    capacitance: float
+    voltage: float
+    energy: float
+    leakage: float
+
+
+def _unit_scales(header: Header) -> _Units:
+    return _Units(
+        time=header.time_unit_s,
+        capacitance=header.capacitance_unit_f,
+        voltage=header.voltage_unit_v,
+        energy=header.energy_unit_j,
+        leakage=header.leakage_power_unit_w,
+    )
 
 
 # header reading
@@ -276,6 +304,8 @@ class Arc:
     rise_transition: Table
     fall_transition: Table
     when: str | None = None
+    rise_power: Table | None = None
+    fall_power: Table | None = None
 
 
 @dataclass
@@ -298,11 +328,18 @@ class PgPin:
 
 
 @dataclass
+class Leakage:
+    when: str
+    power: float
+
+
+@dataclass
 class Cell:
     name: str
     area: float
     pg_pins: list[PgPin]
     pins: list[Pin]
+    leakage: list[Leakage] = field(default_factory=list)
 
 
 # validation
@@ -342,6 +379,8 @@ def _check_index(index, what: str) -> None:
 
 
 def _check_table(table: Table, what: str) -> None:
+    if not isinstance(table, Table):
+        raise ValueError(f"{what} must be a Table, found {type(table).__name__}")
     _check_index(table.index_1, f"{what} index_1")
     _check_index(table.index_2, f"{what} index_2")
     if len(table.values) != len(table.index_1):
@@ -409,6 +448,21 @@ def _check_cell(cell: Cell, voltage_map: dict[str, float]) -> None:
                 _expression(arc.when, f"{arc_where} when")
             for table_name in TABLE_NAMES:
                 _check_table(getattr(arc, table_name), f"{arc_where} {table_name}")
+            for table_name in POWER_TABLE_NAMES:
+                if getattr(arc, table_name) is not None:
+                    _check_table(getattr(arc, table_name), f"{arc_where} {table_name}")
+
+    states = set()
+    for state in cell.leakage:
+        _expression(state.when, f"{cell.name} leakage when")
+        where = f"{cell.name} leakage when {state.when}"
+        # states that differ only in spacing are the same state
+        key = "".join(state.when.split())
+        if key in states:
+            raise ValueError(f"{where} is given twice")
+        states.add(key)
+        if _finite(state.power, where) < 0.0:
+            raise ValueError(f"{where} is negative ({state.power} W)")
 
 
 def _check_header(header: Header) -> None:
@@ -419,6 +473,9 @@ def _check_header(header: Header) -> None:
         _finite(header.attributes[name], f"header {name}")
     if not header.voltage_map:
         raise ValueError("header has no voltage_map")
+    for supply, volts in header.voltage_map.items():
+        _name(supply, "header voltage_map name")
+        _finite(volts, f"header voltage_map {supply}")
     _name(header.technology, "header technology")
 
 
@@ -441,57 +498,42 @@ def _row(values, scale: float) -> str:
     return ", ".join(_format(value / scale) for value in values)
 
 
-def _simple(name: str, value) -> str:
+def _value(value):
     if isinstance(value, str):
-        return f'{name} : "{value}" ;'
-    return f"{name} : {_format(value)} ;"
+        return EscapedString(value)
+    # the package prints a float by its repr, so the float is rounded first to keep 7 significant digits
+    return float(_format(value))
 
 
-class _Writer:
-    def __init__(self):
-        self.lines: list[str] = []
-        self.depth = 0
-
-    def line(self, text: str = "") -> None:
-        self.lines.append("    " * self.depth + text if text else "")
-
-    def open(self, text: str) -> None:
-        self.line(text + " {")
-        self.depth += 1
-
-    def close(self) -> None:
-        self.depth -= 1
-        self.line("}")
-
-    def array(self, name: str, rows: list[str]) -> None:
-        if len(rows) == 1:
-            self.line(f'{name} ("{rows[0]}") ;')
-            return
-        self.line(f'{name} ("{rows[0]}", \\')
-        pad = " " * (len(name) + 2)
-        for row in rows[1:-1]:
-            self.line(f'{pad}"{row}", \\')
-        self.line(f'{pad}"{rows[-1]}") ;')
-
-    def text(self) -> str:
-        return "\n".join(self.lines) + "\n"
+def _attribute(name: str, value) -> Attribute:
+    return Attribute(name, _value(value))
 
 
-def _template_names(cells: list[Cell], time_unit: float, capacitance_unit: float) -> dict:
+def _array(name: str, rows: list[str]) -> Attribute:
+    return Attribute(name, [EscapedString(row) for row in rows])
+
+
+def _index_key(table: Table, units: _Units) -> tuple[str, str]:
+    return _row(table.index_1, units.time), _row(table.index_2, units.capacitance)
+
+
+def _template_names(cells: list[Cell], table_names: tuple[str, ...], prefix: str, units: _Units) -> dict:
     # templates are keyed by the written text, so indices equal at the written precision share one
     templates = {}
     shape_counts = {}
     for cell in cells:
         for pin in cell.pins:
             for arc in pin.arcs:
-                for table_name in TABLE_NAMES:
+                for table_name in table_names:
                     table = getattr(arc, table_name)
-                    key = (_row(table.index_1, time_unit), _row(table.index_2, capacitance_unit))
+                    if table is None:
+                        continue
+                    key = _index_key(table, units)
                     if key in templates:
                         continue
                     shape = (len(table.index_1), len(table.index_2))
                     shape_counts[shape] = shape_counts.get(shape, 0) + 1
-                    templates[key] = f"umfit_slew_load_{shape[0]}x{shape[1]}_{shape_counts[shape]}"
+                    templates[key] = f"{prefix}_{shape[0]}x{shape[1]}_{shape_counts[shape]}"
     return templates
 
 
@@ -499,6 +541,94 @@ def _check_written_index(index: str, what: str) -> None:
     points = [float(point) for point in index.split(", ")]
     if any(later <= earlier for earlier, later in zip(points, points[1:])):
         raise ValueError(f"{what} has points closer than the written precision")
+
+
+def _template_group(kind: str, name: str, variable_1: str, key: tuple[str, str]) -> Group:
+    index_1, index_2 = key
+    return Group(kind, [EscapedString(name)], attributes=[
+        _attribute("variable_1", variable_1),
+        _attribute("variable_2", "total_output_net_capacitance"),
+        _array("index_1", [index_1]),
+        _array("index_2", [index_2]),
+    ])
+
+
+def _table_group(name: str, templates: dict, table: Table, units: _Units, value_scale: float) -> Group:
+    key = _index_key(table, units)
+    return Group(name, [EscapedString(templates[key])], attributes=[
+        _array("index_1", [key[0]]),
+        _array("index_2", [key[1]]),
+        _array("values", [_row(row, value_scale) for row in table.values]),
+    ])
+
+
+def _pin_group(pin: Pin, pg_names: set[str], units: _Units, templates: dict, power_templates: dict) -> Group:
+    attributes = [_attribute("direction", pin.direction)]
+    for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        value = getattr(pin, name)
+        if value is not None:
+            attributes.append(_attribute(name, value / units.capacitance))
+    if pin.function is not None:
+        attributes.append(_attribute("function", pin.function))
+    if pin.max_capacitance is not None:
+        attributes.append(_attribute("max_capacitance", pin.max_capacitance / units.capacitance))
+    if "VPWR" in pg_names:
+        attributes.append(_attribute("related_power_pin", "VPWR"))
+    if "VGND" in pg_names:
+        attributes.append(_attribute("related_ground_pin", "VGND"))
+
+    groups = []
+    for arc in pin.arcs:
+        timing = [
+            _attribute("related_pin", arc.related_pin),
+            _attribute("timing_sense", arc.timing_sense),
+            _attribute("timing_type", arc.timing_type),
+        ]
+        if arc.when is not None:
+            timing.append(_attribute("when", arc.when))
+        tables = [_table_group(name, templates, getattr(arc, name), units, units.time) for name in TABLE_NAMES]
+        groups.append(Group("timing", attributes=timing, groups=tables))
+
+    # internal power
+    for arc in pin.arcs:
+        tables = [
+            _table_group(name, power_templates, getattr(arc, name), units, units.energy)
+            for name in POWER_TABLE_NAMES
+            if getattr(arc, name) is not None
+        ]
+        if not tables:
+            continue
+        condition = [_attribute("related_pin", arc.related_pin)]
+        if arc.when is not None:
+            condition.append(_attribute("when", arc.when))
+        groups.append(Group("internal_power", attributes=condition, groups=tables))
+
+    return Group("pin", [EscapedString(pin.name)], attributes=attributes, groups=groups)
+
+
+def _cell_group(cell: Cell, units: _Units, templates: dict, power_templates: dict) -> Group:
+    attributes = [_attribute("area", cell.area)]
+    groups = [
+        Group("pg_pin", [EscapedString(pg_pin.name)], attributes=[
+            _attribute("pg_type", pg_pin.pg_type),
+            _attribute("voltage_name", pg_pin.voltage_name),
+        ])
+        for pg_pin in cell.pg_pins
+    ]
+
+    if cell.leakage:
+        mean = sum(float(state.power) for state in cell.leakage) / len(cell.leakage)
+        attributes.append(_attribute("cell_leakage_power", mean / units.leakage))
+        for state in cell.leakage:
+            groups.append(Group("leakage_power", attributes=[
+                _attribute("when", state.when),
+                _attribute("value", state.power / units.leakage),
+            ]))
+
+    pg_names = {pg_pin.name for pg_pin in cell.pg_pins}
+    for pin in cell.pins:
+        groups.append(_pin_group(pin, pg_names, units, templates, power_templates))
+    return Group("cell", [EscapedString(cell.name)], attributes=attributes, groups=groups)
 
 
 def write_library(path, header: Header, corner: Corner, cells: list[Cell], generator: str) -> None:
@@ -512,98 +642,53 @@ def write_library(path, header: Header, corner: Corner, cells: list[Cell], gener
         if cell_names.count(cell.name) > 1:
             raise ValueError(f"cell {cell.name} is given more than once")
 
-    time_unit, capacitance_unit, voltage_unit = _unit_scales(header)
-    corner_voltage = corner.voltage / voltage_unit
-    templates = _template_names(cells, time_unit, capacitance_unit)
-    for index_1, index_2 in templates:
+    units = _unit_scales(header)
+    corner_voltage = corner.voltage / units.voltage
+    templates = _template_names(cells, TABLE_NAMES, "umfit_slew_load", units)
+    power_templates = _template_names(cells, POWER_TABLE_NAMES, "umfit_power_slew_load", units)
+    for index_1, index_2 in [*templates, *power_templates]:
         _check_written_index(index_1, "transition index")
         _check_written_index(index_2, "load index")
 
-    out = _Writer()
-    out.line(f"/* generated by umfit: {generator} */")
-    out.open(f'library ("umfit__{corner.name}")')
-
     # library attributes
-    out.line(f"technology ({header.technology}) ;")
+    attributes = [Attribute("technology", [header.technology])]
     nominal = {
         "nom_process": 1.0,
         "nom_temperature": float(corner.temperature),
         "nom_voltage": corner_voltage,
     }
     for name in REQUIRED_ATTRIBUTES:
-        out.line(_simple(name, nominal.get(name, header.attributes[name])))
+        attributes.append(_attribute(name, nominal.get(name, header.attributes[name])))
+
+    # unit and supply names are written bare, because the package breaks a complex attribute that holds a
+    # quoted string over several lines as it does a table
     multiplier, unit = header.capacitive_load_unit
-    out.line(f'capacitive_load_unit ({_format(multiplier)}, "{unit}") ;')
+    attributes.append(Attribute("capacitive_load_unit", [_value(multiplier), unit]))
 
     # supplies follow the corner, grounds keep the value read from the kit
     for supply, volts in header.voltage_map.items():
         written = corner_voltage if volts != 0.0 else volts
-        out.line(f'voltage_map ("{supply}", {_format(written)}) ;')
+        attributes.append(Attribute("voltage_map", [supply, _value(written)]))
 
-    out.open(f'operating_conditions ("{corner.name}")')
-    out.line(_simple("voltage", corner_voltage))
-    out.line(_simple("process", 1.0))
-    out.line(_simple("temperature", float(corner.temperature)))
-    out.line(_simple("tree_type", "balanced_tree"))
-    out.close()
-    out.line(_simple("default_operating_conditions", corner.name))
+    # the package writes a group's attributes ahead of its groups, so this comes before the
+    # operating_conditions group it names, and OpenSTA resolves it at the end of the library
+    attributes.append(_attribute("default_operating_conditions", corner.name))
 
-    # table templates
-    for (index_1, index_2), template in templates.items():
-        out.open(f'lu_table_template ("{template}")')
-        out.line(_simple("variable_1", "input_net_transition"))
-        out.line(_simple("variable_2", "total_output_net_capacitance"))
-        out.array("index_1", [index_1])
-        out.array("index_2", [index_2])
-        out.close()
+    # conditions and templates
+    groups = [Group("operating_conditions", [EscapedString(corner.name)], attributes=[
+        _attribute("voltage", corner_voltage),
+        _attribute("process", 1.0),
+        _attribute("temperature", float(corner.temperature)),
+        _attribute("tree_type", "balanced_tree"),
+    ])]
+    for key, name in templates.items():
+        groups.append(_template_group("lu_table_template", name, "input_net_transition", key))
+    for key, name in power_templates.items():
+        groups.append(_template_group("power_lut_template", name, "input_transition_time", key))
 
     # cells
     for cell in cells:
-        pg_names = {pg_pin.name for pg_pin in cell.pg_pins}
-        out.line()
-        out.open(f'cell ("{cell.name}")')
-        out.line(_simple("area", cell.area))
-        for pg_pin in cell.pg_pins:
-            out.open(f'pg_pin ("{pg_pin.name}")')
-            out.line(_simple("pg_type", pg_pin.pg_type))
-            out.line(_simple("voltage_name", pg_pin.voltage_name))
-            out.close()
+        groups.append(_cell_group(cell, units, templates, power_templates))
 
-        for pin in cell.pins:
-            out.open(f'pin ("{pin.name}")')
-            out.line(_simple("direction", pin.direction))
-            for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                value = getattr(pin, name)
-                if value is not None:
-                    out.line(_simple(name, value / capacitance_unit))
-            if pin.function is not None:
-                out.line(_simple("function", pin.function))
-            if pin.max_capacitance is not None:
-                out.line(_simple("max_capacitance", pin.max_capacitance / capacitance_unit))
-            if "VPWR" in pg_names:
-                out.line(_simple("related_power_pin", "VPWR"))
-            if "VGND" in pg_names:
-                out.line(_simple("related_ground_pin", "VGND"))
-
-            for arc in pin.arcs:
-                out.open("timing ()")
-                out.line(_simple("related_pin", arc.related_pin))
-                out.line(_simple("timing_sense", arc.timing_sense))
-                out.line(_simple("timing_type", arc.timing_type))
-                if arc.when is not None:
-                    out.line(_simple("when", arc.when))
-                for table_name in TABLE_NAMES:
-                    table = getattr(arc, table_name)
-                    index_1 = _row(table.index_1, time_unit)
-                    index_2 = _row(table.index_2, capacitance_unit)
-                    out.open(f'{table_name} ("{templates[(index_1, index_2)]}")')
-                    out.array("index_1", [index_1])
-                    out.array("index_2", [index_2])
-                    out.array("values", [_row(row, time_unit) for row in table.values])
-                    out.close()
-                out.close()
-            out.close()
-        out.close()
-
-    out.close()
-    Path(path).write_text(out.text(), encoding="utf-8")
+    library = Group("library", [EscapedString(f"umfit__{corner.name}")], attributes=attributes, groups=groups)
+    Path(path).write_text(f"/* generated by umfit: {generator} */\n{library}\n", encoding="utf-8")
