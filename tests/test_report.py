@@ -54,6 +54,25 @@ def test_worst_of_several_ngspice_values_in_either_order(tmp_path, simulated):
     assert arc_errors(load_report(path))[0].ngspice_ps == 90.0
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_item_of_each_corner_in_either_order(tmp_path, order):
+    items = [item(INV, "delay/A-Y/fall", 50.0, [47.0]), item(NAND, "delay/A-Y/fall", 30.0, [30.5]),
+             {**item(INV, "slew/A-Y/rise", 100.0, [101.0]), "name": f"{INV}/ss_125C_1v80/slew/A-Y/rise"},
+             {**item(NAND, "slew/A-Y/rise", 100.0, [104.0]), "name": f"{NAND}/ss_125C_1v80/slew/A-Y/rise"}]
+    corners = report.worst_by_corner(arc_errors(load_report(write(tmp_path, items[::order]))),
+                                     ["tt_025C_1v80", "ss_125C_1v80"])
+    assert corners["tt_025C_1v80"][0].item == f"{INV}/tt_025C_1v80/delay/A-Y/fall"
+    assert corners["ss_125C_1v80"][0].item == f"{NAND}/ss_125C_1v80/slew/A-Y/rise"
+    assert corners["ss_125C_1v80"][0].share_of_bound == pytest.approx(4 / 5.2)
+    assert [count for _, count in corners.values()] == [2, 2]
+
+
+def test_corner_without_arcs_fails(tmp_path):
+    path = write(tmp_path, [item(INV, "delay/A-Y/fall", 10.0, [10.0])])
+    with pytest.raises(ReportError, match="ss_125C_1v80"):
+        report.worst_by_corner(arc_errors(load_report(path)), ["tt_025C_1v80", "ss_125C_1v80"])
+
+
 def test_kit_median_read(tmp_path):
     assert kit_median(load_report(write(tmp_path, [])), "tt_025C_1v80")[1] == 8.5
 
@@ -173,13 +192,16 @@ def test_results_writes_histograms_and_the_page(tmp_path):
     (tmp_path / "lib" / "umfit__tt_025C_1v80.json").write_text(json.dumps({"inv_1": cell, "nand2_1": cell,
                                                                            "left out": {}}))
     page = tmp_path / "results.rst"
+    configuration = tmp_path / "umfit.toml"
+    configuration.write_text('[[corner]]\nname = "tt_025C_1v80"\n')
 
-    assert cli.main(["results", "--report", str(report), "--out", str(tmp_path / "lib"),
-                     "--plots", str(tmp_path / "plots"), "--write", str(page)]) == 0
+    assert cli.main(["results", "--report", str(report), "--out", str(tmp_path / "lib"), "--config",
+                     str(configuration), "--plots", str(tmp_path / "plots"), "--write", str(page)]) == 0
     assert (tmp_path / "plots" / "kit_error_nand2_1.png").is_file()
     text = page.read_text()
     assert "   * - sky130_fd_sc_hd__nand2_1\n     - 4\n     - 12.50\n     - +1.00 / -20.00 / +50.00 / -5.00" in text
     assert str(tmp_path / "models" / "reference.tt_025C_1v80.csv") in text
+    assert "   * - tt_025C_1v80\n     - 2\n     - inv_1 delay/A-Y/fall" in text
 
 
 @pytest.mark.parametrize("sources, text", [(["surrogate", "surrogate"], "written from the timing surrogate"),

@@ -10,8 +10,9 @@ from umfit.kit import Corner, Kit, KitError
 from umfit.liberty import read_header
 from umfit.measure import Thresholds
 from umfit.pool import Counts, Pool, Processes
-from umfit.timing import (BUDGET, GRID_TEMPERATURES, QUANTITIES, ROUND_POINTS, Box, CellFit, Round, SurrogateError,
-                          TimingModel, fit_theta, fitted_values, round_fits, sequential_picks, stops, table_values)
+from umfit.timing import (BUDGET, COLUMNS, ENERGIES, GRID_TEMPERATURES, QUANTITIES, ROUND_POINTS, Box, CellFit,
+                          EnergyCheck, Round, SurrogateError, TimingModel, fit_theta, fitted_values, round_fits,
+                          sequential_picks, stops, table_values)
 
 THRESHOLDS = Thresholds()
 BOX = Box(150e-15)
@@ -33,13 +34,27 @@ def analytic(points):
     return np.column_stack([0.55 * rise - 0.2 * slew, 0.5 * fall - 0.25 * slew, rise, fall])
 
 
+def energy(points):
+    """Internal energy of the rising and the falling output, a row a point."""
+    points = np.atleast_2d(points)
+    temperature, slew, load = points[:, 0], points[:, 1], points[:, 2]
+    rise = 1e-15 * (1 + slew / 3e-10) * (1 + load / 3e-13) * (1 + 1e-3 * (temperature - 25))
+    return np.column_stack([rise, 0.6 * rise - 0.1e-15])
+
+
+def simulated(points):
+    return np.column_stack([analytic(points), energy(points)])
+
+
 def model_on(points):
     points = np.asarray(points, dtype=float)
-    values = analytic(points)
+    values = simulated(points)
     unit = BOX.unit(points)
-    fitted = fitted_values(values, points[:, 1], False, THRESHOLDS)
+    fitted = fitted_values(values[:, :len(QUANTITIES)], points[:, 1], False, THRESHOLDS)
     thetas = [fit_theta(unit, fitted[:, column]) for column in range(len(QUANTITIES))]
-    return TimingModel(BOX, points, values, False, THRESHOLDS, thetas)
+    energy_thetas = [timing.Energy(BOX, points, values[:, len(QUANTITIES) + column]).theta
+                     for column in range(len(ENERGIES))]
+    return TimingModel(BOX, points, values, False, THRESHOLDS, thetas, energy_thetas)
 
 
 # the transform
@@ -175,9 +190,10 @@ def test_stop_just_inside_and_just_past_a_third():
 
 def fit_on(points):
     fit = CellFit("inv_1", "tt", 1.8, BOX, 2e4, ((-40.0, 1e-13), (125.0, 1.2e-13)), list(points),
-                  analytic(points).tolist(), ["key"] * len(points))
+                  simulated(points).tolist(), ["key"] * len(points), energy_check=EnergyCheck(16, 0.1, "rise_power"))
     model = model_on(points)
     fit.model, fit.thetas, fit.fitted = model, [process.kernel_.theta.tolist() for process in model.processes], len(points)
+    fit.energy_thetas = [list(item.theta) for item in model.energies]
     return fit
 
 
@@ -190,7 +206,7 @@ def test_a_fresh_round_stops_training_only_within_a_third(analytic_model, offset
     # simulated values placed so that the worst prediction misses by exactly the given share of its bound
     simulated = predicted.copy()
     simulated[3, 2] = predicted[3, 2] / (1 - offset * 0.05) if predicted[3, 2] > 40e-12 else predicted[3, 2] + offset * 2e-12
-    share = fit.add(fresh, simulated, [1.0] * ROUND_POINTS)
+    share = fit.add(fresh, np.column_stack([simulated, energy(fresh)]), [1.0] * ROUND_POINTS)
     assert share == pytest.approx(offset, rel=1e-6)
     assert fit.stopped == stopped
     assert len(fit.points) == 9 + ROUND_POINTS and fit.needs_fit
@@ -200,7 +216,7 @@ def test_a_round_past_the_budget_is_refused():
     fit = fit_on(BOX.start())
     fit.points = fit.points + [(0.0, 1e-11, 1e-15)] * (BUDGET - ROUND_POINTS - 8)
     with pytest.raises(SurrogateError, match="budget"):
-        fit.add(BOX.grid()[:ROUND_POINTS], analytic(BOX.grid()[:ROUND_POINTS]), [1.0] * ROUND_POINTS)
+        fit.add(BOX.grid()[:ROUND_POINTS], simulated(BOX.grid()[:ROUND_POINTS]), [1.0] * ROUND_POINTS)
 
 
 def test_budget_spent_stops_without_picking():
@@ -226,7 +242,7 @@ def stand_in(monkeypatch):
         return CellFit(name, setup.corner.process, 1.8, BOX, 2e4, ((-40.0, 1e-13), (125.0, 1.2e-13)), budget=41)
 
     def simulate_at(setup, name, pin, points, drive, side=None, label="grid", part=None):
-        return [dict(zip(QUANTITIES, row)) for row in analytic(points)]
+        return [dict(zip(COLUMNS, row)) for row in simulated(points)]
 
     monkeypatch.setattr(timing, "start_fit", start_fit)
     monkeypatch.setattr(timing, "simulate_at", simulate_at)
@@ -253,6 +269,47 @@ def test_picks_and_tables_equal_on_1_2_and_8_workers(monkeypatch, tmp_path):
             np.testing.assert_array_equal(first, second)
 
 
+# internal energy
+
+@pytest.mark.parametrize("point", [
+    (halfway(83.75, 125, False), 1e-10, 1e-14),
+    (30.0, halfway(np.geomspace(5e-12, 1.5e-9, 5)[-2], 1.5e-9, True), 1e-14),
+    (30.0, 1e-10, halfway(np.geomspace(0.5e-15, 150e-15, 5)[-2], 150e-15, True)),
+    (-20.0, 2e-11, 2e-15),
+])
+def test_energy_off_its_training_points(analytic_model, point):
+    predicted = analytic_model.predict_energy([point])[0]
+    expected = energy([point])[0]
+    assert np.all(np.abs(predicted - expected) < timing.energy_bound(expected)), (predicted, expected)
+
+
+def last_round_fit(scale=1.0):
+    points = [point for point in BOX.grid()[::13]][:9 + 2 * ROUND_POINTS]
+    fit = fit_on(points)
+    fit.values = simulated(points).tolist()
+    for row in fit.values[-ROUND_POINTS:]:
+        row[-2] *= scale
+    fit.rounds = [Round(9 + ROUND_POINTS, 1.0, 0.5, ""), Round(len(points), 1.0, 0.3, "")]
+    return fit
+
+
+def test_energy_judged_on_the_last_round_before_it_joined():
+    thetas, check = timing.search_energy(last_round_fit())
+    assert len(thetas) == len(ENERGIES) and check.points == ROUND_POINTS
+    assert check.measured < 1.0
+
+    # the same round with its rising energy doubled lies far outside what the points before it predict
+    _, check = timing.search_energy(last_round_fit(2.0))
+    assert check.measured > 1.0 and check.worst.startswith("rise_power")
+
+
+def test_energy_without_its_kernels_is_refused():
+    fit = fit_on(BOX.start())
+    fit.fit(fit.thetas, THRESHOLDS)
+    with pytest.raises(SurrogateError, match="no internal energy"):
+        fit.model.predict_energy([(25.0, 1e-10, 1e-14)])
+
+
 # surrogate files and changed decks
 
 def stored(tmp_path):
@@ -273,7 +330,7 @@ def test_missing_surrogate_file_fails(tmp_path):
         timing.load_fit(tmp_path, "tt", 1.8, "inv_1", THRESHOLDS)
 
 
-@pytest.mark.parametrize("garble", ["truncated", "no_keys", "other_cell", "short_point"])
+@pytest.mark.parametrize("garble", ["truncated", "no_keys", "other_cell", "short_point", "no_energy"])
 def test_garbled_surrogate_file_fails(tmp_path, garble):
     _, path = stored(tmp_path)
     text = path.read_text()
@@ -285,6 +342,8 @@ def test_garbled_surrogate_file_fails(tmp_path, garble):
             del data["keys"]
         elif garble == "other_cell":
             data["cell"] = "nand2_1"
+        elif garble == "no_energy":
+            data["energy_thetas"] = None
         else:
             data["points"][3] = data["points"][3][:2]
         path.write_text(json.dumps(data))

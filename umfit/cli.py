@@ -153,7 +153,9 @@ def command_results(arguments):
     library = [cells.stage(name).cell for name in report.built_cells(summary)]
     if not library:
         raise report.ReportError(f"{summary_path} names no cell")
-    worst = report.worst_by_cell(report.arc_errors(report_data), library)
+    errors = report.arc_errors(report_data)
+    worst = report.worst_by_cell(errors, library)
+    corners = report.worst_by_corner(errors, [item.name for item in flow.signoff_corners(arguments.config)])
     reference = report.reference_csv(arguments.report, corner)
     kit = report.kit_errors(reference, library)
 
@@ -161,6 +163,8 @@ def command_results(arguments):
     for cell, arc in worst.items():
         print(f"worst arc of {cell}: {arc.item}, table {arc.table_ps:.2f} ps, ngspice {arc.ngspice_ps:.2f} ps, "
               f"{arc.error_pct:.2f}% ({arc.error_ps:.2f} ps), {arc.share_of_bound:.2f} of the 5% or 2 ps bound")
+    for name, (arc, count) in corners.items():
+        print(f"worst arc at {name}: {arc.item}, {arc.share_of_bound:.2f} of the 5% or 2 ps bound over {count} items")
     for cell, item in kit.items():
         print(f"kit error of {cell}: median absolute {item.median_abs:.2f}% over {item.count} delay and slew "
               f"entries of {reference}")
@@ -169,7 +173,7 @@ def command_results(arguments):
             print(f"wrote {path}")
     if arguments.write:
         Path(arguments.write).write_text(report.results_page(report_data, arguments.report, figure, median, worst,
-                                                             summary, kit, reference, arguments.plots))
+                                                             summary, kit, reference, arguments.plots, corners))
         print(f"wrote {arguments.write}")
     return 0
 
@@ -251,6 +255,7 @@ def main(argv=None):
     results = commands.add_parser("results", help="kit median and worst arcs from signoff's report.json, and "
                                                   "each cell's error against the kit's tables")
     results.add_argument("--report", default=str(report.REPORT))
+    results.add_argument("--config", default=CONFIGURATION, help="signoff configuration whose corners are reported")
     results.add_argument("--out", default="build/lib", help="folder of the built Liberty")
     results.add_argument("--plots", default="build/plots",
                          help="folder for the kit error histograms, kit_error_CELL.png ('' for none)")

@@ -89,6 +89,9 @@ def timing_fits(pool, processes, voltage, names, folder=TIMING_SURROGATE, refit=
                   f"{last.measured:.2f} of the 5% or 2 ps bound ({last.worst}); max_capacitance "
                   + ", ".join(f"{capacitance * 1e15:.2f} fF at {temperature:g} C"
                               for temperature, capacitance in fit.end_capacitance), flush=True)
+            check = fit.energy_check
+            print(f"{fit.label}: internal energy of the last round against a fit made before it joined, worst "
+                  f"{check.measured:.2f} of the 5% or 0.05 fJ bound ({check.worst})", flush=True)
             budget(f"timing surrogate {fit.process} {fit.name}",
                    f"{len(fit.points)} of {len(fit.box.grid())} points (limit {timing.BUDGET}), "
                    f"{len(fit.rounds)} rounds of {timing.ROUND_POINTS}, {pool.part(fit.part)}", seconds)
@@ -191,6 +194,10 @@ def attempt(function, setup, item):
         return function(setup, item)
     except (SimulationError, timing.CharacterizationError, timing.SurrogateError) as error:
         return name, str(error)
+
+
+def energy_keys(fits):
+    return [f"project:energy:{fit.name}/{fit.process}" for fit in fits if fit.energy_check.measured > 1.0]
 
 
 def refinement_keys(corner, results):
@@ -441,12 +448,17 @@ def default_job(pool, corners, sweeps_folder, params, plots_folder, out, pending
                                                              for corner in corners)]
         for process, outcome in timing_fits(pool, processes, voltage, CELLS).items():
             trained[(process, voltage)] = outcome
+            open_keys += energy_keys(outcome[0])
     for corner in corners:
         results, left_out = build_liberty(pool, corner, list(CELLS), out,
                                           trained=trained[(corner.process, corner.voltage)])
         open_keys += refinement_keys(corner, results)
         left_keys += left_out_keys(corner, left_out)
-    problems = listed_rows(open_keys, pending, "project:refinement:") + corner_rows(left_keys, pending, corners)
+    problems = (listed_rows([key for key in open_keys if key.startswith("project:refinement:")], pending,
+                            "project:refinement:")
+                + listed_rows([key for key in open_keys if key.startswith("project:energy:")], pending,
+                              "project:energy:")
+                + corner_rows(left_keys, pending, corners))
     open_keys += left_keys
 
     check_status, check_keys = check_devices(pool, pending, extractions=extractions)

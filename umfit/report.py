@@ -35,6 +35,10 @@ class ArcError:
     ngspice_ps: float
 
     @property
+    def corner(self):
+        return self.item.split("/")[1]
+
+    @property
     def error_ps(self):
         return abs(self.table_ps - self.ngspice_ps)
 
@@ -82,7 +86,7 @@ def arc_errors(report):
         simulated = item.get("ngspice_ps")
         if isinstance(simulated, (int, float)):
             simulated = [simulated]
-        if "/" not in name or not isinstance(simulated, list) or not simulated:
+        if name.count("/") < 2 or not isinstance(simulated, list) or not simulated:
             raise ReportError(f"arcs item {name!r} cannot be read")
         try:
             candidates = [ArcError(name.split("/")[0], name, float(item["table_ps"]), float(value))
@@ -102,6 +106,19 @@ def worst_by_cell(errors, cells):
     if missing:
         raise ReportError(f"report has no re-simulated arc of {', '.join(missing)}")
     return {cell: worst[cell] for cell in cells}
+
+
+def worst_by_corner(errors, corners):
+    """The worst re-simulated item of each corner and the number of items judged there."""
+    worst, counts = {}, {}
+    for arc in errors:
+        counts[arc.corner] = counts.get(arc.corner, 0) + 1
+        if arc.corner not in worst or arc.share_of_bound > worst[arc.corner].share_of_bound:
+            worst[arc.corner] = arc
+    missing = [corner for corner in corners if corner not in worst]
+    if missing:
+        raise ReportError(f"report has no re-simulated arc at {', '.join(missing)}")
+    return {corner: (worst[corner], counts[corner]) for corner in corners}
 
 
 # errors against the kit's own tables, from the rows that signoff's reference check wrote
@@ -304,7 +321,7 @@ def timing_cost_tables(fits, trained, corner, results, direct):
     return page(lines)
 
 
-def results_page(report_data, report_path, figure, median, worst, summary, kit, reference, plots=""):
+def results_page(report_data, report_path, figure, median, worst, summary, kit, reference, plots="", corners=None):
     made = time.strftime("%Y-%m-%d", time.gmtime(Path(report_path).stat().st_mtime))
     lines = [
         "Results",
@@ -335,7 +352,15 @@ def results_page(report_data, report_path, figure, median, worst, summary, kit, 
         [[cell, item.count, f"{item.median_abs:.2f}", " / ".join(signed(item, kind) for kind in KINDS.values())]
          for cell, item in kit.items()])
     lines += ["Arcs re-simulated by signoff", "----------------------------", "",
-              "The worst item of each cell, as a share of the larger of 5% and 2 ps.", ""]
+              "Signoff's arcs check re-simulates delay and slew entries of every corner of signoff/umfit.toml, on and"
+              " between grid points. The tables give the worst item of each corner and of each cell over all"
+              " corners, as a share of the larger of 5% and 2 ps.", ""]
+    if corners:
+        lines += list_table(
+            ["corner", "items", "worst item", "table (ps)", "ngspice (ps)", "error", "share of bound"],
+            [[corner, count, arc.item.split("/", 2)[0].removeprefix("sky130_fd_sc_hd__") + " " + arc.item.split("/", 2)[2],
+              f"{arc.table_ps:.2f}", f"{arc.ngspice_ps:.2f}", f"{arc.error_pct:.2f}% ({arc.error_ps:.2f} ps)",
+              f"{arc.share_of_bound:.2f}"] for corner, (arc, count) in corners.items()])
     lines += list_table(
         ["cell", "item", "table (ps)", "ngspice (ps)", "error", "share of bound"],
         [[cell, arc.item.split("/", 1)[1], f"{arc.table_ps:.2f}", f"{arc.ngspice_ps:.2f}",

@@ -187,6 +187,7 @@ class CellTiming:
     capacitance: dict
     grid: Grid
     capacitance_error: float = None
+    leakage: list = field(default_factory=list)
 
 
 SLEW_RANGE = (5e-12, 1.5e-9)
@@ -280,9 +281,10 @@ def liberty_cell(kit, timing):
     spec = timing.stage
     ports = kit.ports(spec.cell)
     pg_pins = [liberty.PgPin(port, PG_TYPES[port], port) for port in ports if port in PG_TYPES]
+    energies = all(quantity in values for values in timing.grid.values.values() for quantity in ENERGIES)
     tables = {
         quantity: liberty.Table(list(timing.grid.slews), list(timing.grid.loads), timing.grid.table(quantity))
-        for quantity in QUANTITIES
+        for quantity in QUANTITIES + (ENERGIES if energies else ())
     }
     sense = "positive_unate" if output_rises_with_input(spec.function, spec.input, spec.side) else "negative_unate"
     inputs = input_pins(kit, spec)
@@ -296,7 +298,8 @@ def liberty_cell(kit, timing):
                                 fall_capacitance=fall))
     pins.append(liberty.Pin(spec.output, "output", function=spec.function,
                             max_capacitance=timing.max_capacitance, arcs=[arc]))
-    return liberty.Cell(spec.cell, kit.area(spec.cell), pg_pins, pins)
+    leakage = [liberty.Leakage(when, power) for when, power in timing.leakage]
+    return liberty.Cell(spec.cell, kit.area(spec.cell), pg_pins, pins, leakage)
 
 
 # timing surrogate of one cell at one process corner and supply
@@ -312,10 +315,56 @@ MAX_CAPACITANCE_SHARE = 0.02
 RESTARTS = 1
 DELAYS = ("cell_rise", "cell_fall")
 
+# internal energy of the edge where the output rises, and where it falls
+ENERGIES = ("rise_power", "fall_power")
+COLUMNS = QUANTITIES + ENERGIES
+ENERGY_SHARE = 0.05
+ENERGY_FLOOR = 0.05e-15
+
 
 def bound(value):
     """5% or 2 ps of a delay or transition, whichever is larger."""
     return np.maximum(DELAY_SHARE * np.abs(value), DELAY_FLOOR)
+
+
+def energy_bound(value):
+    """5% or 0.05 fJ of an internal energy, whichever is larger."""
+    return np.maximum(ENERGY_SHARE * np.abs(value), ENERGY_FLOOR)
+
+
+def trend_basis(box, points):
+    """Constant, slew, load and temperature, each scaled to the box, of a linear trend."""
+    points = np.atleast_2d(np.asarray(points, dtype=float))
+    return np.column_stack([np.ones(len(points)), points[:, 1] / SLEW_RANGE[1], points[:, 2] / box.top_load,
+                            (points[:, 0] - GRID_TEMPERATURES[0]) / (GRID_TEMPERATURES[-1] - GRID_TEMPERATURES[0])])
+
+
+class Energy:
+    """Internal energy of one edge: a linear trend in slew, load and temperature, and a Gaussian process of what
+    the trend leaves, both on slew and load themselves rather than their logarithms.
+
+    Short-circuit charge grows about linearly with the input ramp and the charge of internal nodes with the
+    load, which in ln slew and ln load is an exponential that a process follows poorly near the top of the box.
+    """
+
+    def __init__(self, box, points, values, theta=None):
+        self.box = box
+        basis = trend_basis(box, points)
+        self.trend = np.linalg.lstsq(basis, values, rcond=None)[0]
+        self.residual = values - basis @ self.trend
+        self.unit = basis[:, 1:]
+        self.theta = fit_theta(self.unit, self.residual) if theta is None else theta
+        with threadpool_limits(1):
+            self.process = fixed_process(self.unit, self.residual, self.theta)
+
+    def search(self, start=None):
+        """Its kernel found afresh by a seeded search."""
+        return fit_theta(self.unit, self.residual, start)
+
+    def predict(self, points):
+        with threadpool_limits(1):
+            basis = trend_basis(self.box, points)
+            return basis @ self.trend + self.process.predict(basis[:, 1:])
 
 
 def input_rises(quantity, rises_with_input):
@@ -511,22 +560,40 @@ def sequential_picks(covariances, tolerances, count):
 
 
 class TimingModel:
-    """Gaussian processes of ln(delay + ramp/2) and ln transition over temperature, ln slew and ln load."""
+    """Gaussian processes of ln(delay + ramp/2) and ln transition over temperature, ln slew and ln load, and of
+    the internal energies where their kernels are given.
 
-    def __init__(self, box, points, values, rises_with_input, thresholds, thetas):
+    values holds a column for each of QUANTITIES, followed by one for each of ENERGIES where energy_thetas is
+    given.
+    """
+
+    def __init__(self, box, points, values, rises_with_input, thresholds, thetas, energy_thetas=None):
         self.box = box
         self.rises_with_input = rises_with_input
         self.thresholds = thresholds
         points = np.asarray(points, dtype=float)
         values = np.asarray(values, dtype=float)
-        if points.ndim != 2 or points.shape[1] != 3 or values.shape != (points.shape[0], len(QUANTITIES)):
+        columns = len(COLUMNS) if energy_thetas is not None else len(QUANTITIES)
+        if points.ndim != 2 or points.shape[1] != 3 or values.ndim != 2 or values.shape[0] != points.shape[0] \
+                or values.shape[1] < columns:
             raise SurrogateError(f"{values.shape} values for points of shape {points.shape}")
         if len(thetas) != len(QUANTITIES):
             raise SurrogateError(f"{len(thetas)} kernels for {len(QUANTITIES)} quantities")
+        if energy_thetas is not None and len(energy_thetas) != len(ENERGIES):
+            raise SurrogateError(f"{len(energy_thetas)} kernels for {len(ENERGIES)} energies")
         unit = box.unit(points)
-        fitted = fitted_values(values, points[:, 1], rises_with_input, thresholds)
+        fitted = fitted_values(values[:, :len(QUANTITIES)], points[:, 1], rises_with_input, thresholds)
         with threadpool_limits(1):
             self.processes = [fixed_process(unit, fitted[:, column], theta) for column, theta in enumerate(thetas)]
+        self.energies = [Energy(box, points, values[:, len(QUANTITIES) + column], theta)
+                         for column, theta in enumerate(energy_thetas)] if energy_thetas is not None else None
+
+    def predict_energy(self, points):
+        """Internal energies, a column for each of ENERGIES."""
+        if self.energies is None:
+            raise SurrogateError("the surrogate holds no internal energy")
+        points = np.atleast_2d(np.asarray(points, dtype=float))
+        return np.column_stack([item.predict(points) for item in self.energies])
 
     def fitted(self, points):
         unit = self.box.unit(np.atleast_2d(np.asarray(points, dtype=float)))
@@ -576,6 +643,14 @@ class Round:
     worst: str
 
 
+@dataclass(frozen=True)
+class EnergyCheck:
+    """Internal energy of the last round against a fit made before that round joined."""
+    points: int
+    measured: float
+    worst: str
+
+
 @dataclass
 class CellFit:
     """Training points, values and kernels of one cell's surrogate at one process corner and supply."""
@@ -594,6 +669,8 @@ class CellFit:
     model: TimingModel = None
     fitted: int = 0
     budget: int = BUDGET
+    energy_thetas: list = None
+    energy_check: EnergyCheck = None
 
     @property
     def label(self):
@@ -612,9 +689,11 @@ class CellFit:
         spec = stage(self.name)
         return output_rises_with_input(spec.function, spec.input, spec.side)
 
-    def fit(self, thetas, thresholds):
-        self.model = TimingModel(self.box, self.points, self.values, self.rises_with_input, thresholds, thetas)
+    def fit(self, thetas, thresholds, energy_thetas=None):
+        self.model = TimingModel(self.box, self.points, self.values, self.rises_with_input, thresholds, thetas,
+                                 energy_thetas)
         self.thetas = [list(theta) for theta in thetas]
+        self.energy_thetas = [list(theta) for theta in energy_thetas] if energy_thetas is not None else None
         self.fitted = len(self.points)
 
     def choose(self):
@@ -639,7 +718,9 @@ class CellFit:
         if self.needs_fit:
             raise SurrogateError(f"{self.label}: kernels not fitted on the current points")
         values = np.asarray(values, dtype=float)
-        errors = error_shares(self.model.predict(points), values)
+        if values.shape != (len(points), len(COLUMNS)):
+            raise SurrogateError(f"{self.label}: {values.shape} values for {len(points)} points")
+        errors = error_shares(self.model.predict(points), values[:, :len(QUANTITIES)])
         row, column, worst = worst_share(errors)
         temperature, slew, load = points[row]
         self.rounds.append(Round(len(self.points) + len(points), max(shares), worst,
@@ -689,6 +770,30 @@ def search_and_pick(fit, thresholds):
     return fit.thetas, fit.choose(), fit.stopped
 
 
+def search_energy(fit):
+    """Kernels of the internal energies on every point, and their error on the last round as predicted from the
+    points before it; runs once training has stopped."""
+    points = np.asarray(fit.points, dtype=float)
+    energies = np.asarray(fit.values, dtype=float)[:, len(QUANTITIES):]
+    seen = len(fit.points) - ROUND_POINTS
+    if not fit.rounds or seen < 1 or energies.shape[1] != len(ENERGIES):
+        raise SurrogateError(f"{fit.label}: no fresh round to judge the internal energy on")
+    thetas, worst = [], (-1.0, 0, 0)
+    for column in range(len(ENERGIES)):
+        before = Energy(fit.box, points[:seen], energies[:seen, column])
+        predicted = before.predict(points[seen:])
+        shares = np.abs(predicted - energies[seen:, column]) / energy_bound(energies[seen:, column])
+        row = first_of_largest(shares)
+        if shares[row] > worst[0]:
+            worst = (float(shares[row]), seen + row, column)
+        thetas.append(Energy(fit.box, points, energies[:, column], before.theta).search(before.theta))
+    share, row, column = worst
+    temperature, slew, load = fit.points[row]
+    label = (f"{ENERGIES[column]} at {temperature:g} C, {point_label('', slew, load).strip()}, "
+             f"{energies[row, column] * 1e15:.4g} fJ")
+    return thetas, EnergyCheck(len(fit.points) - seen, share, label)
+
+
 def train(cells, fitting):
     """Adaptive training of each (setup, cell name) pair, every cell and process in a thread of its own.
 
@@ -705,7 +810,7 @@ def train(cells, fitting):
 
     def simulate_round(setup, fit, points):
         results = simulate_at(setup, fit.name, stage(fit.name).input, points, fit.drive, label="surrogate")
-        return [[result[quantity] for quantity in QUANTITIES] for result in results]
+        return [[result[quantity] for quantity in COLUMNS] for result in results]
 
     def one(key):
         setup = setups[key]
@@ -722,6 +827,10 @@ def train(cells, fitting):
                 fit.model = model
                 fit.fit(thetas, thresholds)
                 if chosen is None:
+                    fit.model = None
+                    energy_thetas, fit.energy_check = fitting.run(search_energy, [(fit,)], None,
+                                                                  [f"{fit.label} energy"])[0]
+                    fit.fit(thetas, thresholds, energy_thetas)
                     return fit
                 points, shares = chosen
                 fit.add(points, simulate_round(setup, fit, points), shares)
@@ -762,8 +871,10 @@ def save_fit(folder, fit):
         "end_capacitance": [list(item) for item in fit.end_capacitance],
         "stopped": fit.stopped,
         "rounds": [vars(item) for item in fit.rounds],
-        "quantities": list(QUANTITIES),
+        "quantities": list(COLUMNS),
         "thetas": fit.thetas,
+        "energy_thetas": fit.energy_thetas,
+        "energy_check": vars(fit.energy_check) if fit.energy_check else None,
         "points": [list(point) for point in fit.points],
         "values": fit.values,
         "keys": fit.keys,
@@ -783,7 +894,7 @@ def load_fit(folder, process, voltage, name, thresholds):
         summary = json.loads(path.read_text())
         if (summary["cell"], summary["process"], summary["voltage"]) != (name, process, voltage):
             raise SurrogateError(f"{path} holds {summary['cell']} at {summary['process']} {summary['voltage']} V")
-        if summary["quantities"] != list(QUANTITIES):
+        if summary["quantities"] != list(COLUMNS):
             raise SurrogateError(f"{path} holds {summary['quantities']}")
         points = [tuple(float(value) for value in point) for point in summary["points"]]
         if len(summary["keys"]) != len(points) or any(len(point) != 3 for point in points):
@@ -791,8 +902,11 @@ def load_fit(folder, process, voltage, name, thresholds):
         fit = CellFit(name, process, voltage, Box(float(summary["top_load"])), float(summary["drive"]),
                       tuple(tuple(item) for item in summary["end_capacitance"]), points,
                       [[float(value) for value in row] for row in summary["values"]], list(summary["keys"]),
-                      rounds=[Round(**item) for item in summary["rounds"]], stopped=summary["stopped"])
-        fit.fit(summary["thetas"], thresholds)
+                      rounds=[Round(**item) for item in summary["rounds"]], stopped=summary["stopped"],
+                      energy_check=EnergyCheck(**summary["energy_check"]))
+        if summary["energy_thetas"] is None:
+            raise SurrogateError(f"{path} holds no internal energy kernels")
+        fit.fit(summary["thetas"], thresholds, summary["energy_thetas"])
     except SurrogateError:
         raise
     except (OSError, ValueError, KeyError, TypeError) as error:
@@ -848,8 +962,9 @@ def characterize_from(setup, fit, max_points=SURROGATE_INDEX_LIMIT):
     capacitance = pin_capacitance(setup, name, fit.drive)
 
     def predicted(points):
-        values = fit.model.predict([(temperature, slew, load) for slew, load in points])
-        return [dict(zip(QUANTITIES, row)) for row in values]
+        conditions = [(temperature, slew, load) for slew, load in points]
+        values = np.column_stack([fit.model.predict(conditions), fit.model.predict_energy(conditions)])
+        return [dict(zip(COLUMNS, row)) for row in values]
 
     slews = geometric_index(*SLEW_RANGE, INDEX_POINTS)
     loads = geometric_index(MIN_LOAD, max_capacitance, INDEX_POINTS)
