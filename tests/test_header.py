@@ -57,3 +57,22 @@ def test_header_stops_at_first_cell():
 def test_bad_header(name, message):
     with pytest.raises(HeaderError, match=message):
         read_header(CASES / name)
+
+
+def test_every_shipped_process_header_measures_as_tt_does():
+    # sf and fs ship no Liberty, and ff and ss ship theirs at other supplies only, so tt's header serves every
+    # process corner at 1.8 V; this holds only while the shipped headers agree on what the tables measure
+    measured = ("time_unit", "voltage_unit", "leakage_power_unit", "slew_derate_from_library")
+    reference = read_header(SHIPPED)
+    shipped = sorted(SHIPPED.parent.glob("sky130_fd_sc_hd__[fs][fs]_*.lib"))
+    assert {path.name.split("__")[1][:2] for path in shipped} == {"ff", "ss"}
+    for path in shipped:
+        header = read_header(path)
+        assert header.thresholds == reference.thresholds, path.name
+        assert header.capacitive_load_unit == reference.capacitive_load_unit, path.name
+        assert {name: header.attributes[name] for name in measured} == \
+            {name: reference.attributes[name] for name in measured}, path.name
+
+        # the ss headers below 1.5 V relax the limit to 5 ns and 10 ns
+        if float(header.attributes["nom_voltage"]) >= 1.5:
+            assert header.default_max_transition_s == reference.default_max_transition_s, path.name
