@@ -112,3 +112,99 @@ def test_wrong_sense_fails():
     # told the output rises first when it falls first
     with pytest.raises(MeasurementError):
         measure_arc(pulse("fall"), VDD, THRESHOLDS, output_rises_first=True)
+
+
+# internal energy
+
+LOAD = 2e-15
+LEAKAGE = (2e-6, 5e-6, 3e-6)
+PEAKS = (20e-6, 30e-6)
+
+
+def supplied(output_first, leakage=LEAKAGE, steps=(1.5e-9, 5.5e-9), peaks=PEAKS, coupling=0.0):
+    """pulse() with the current drawn from the supply: a leakage level for each state, changing at the given
+    times, a triangle of charge on each edge (1.2 to 2.2 ns and 5.2 to 6.0 ns) and, where asked, a coupling
+    current through the input's falling ramp. Every corner lies on a sample, so trapezoids integrate it exactly."""
+    half = 0.25e-12
+    drawn = ramp([(0, leakage[0]), (steps[0] - half, leakage[0]), (steps[0] + half, leakage[1]),
+                  (steps[1] - half, leakage[1]), (steps[1] + half, leakage[2]), (10e-9, leakage[2])])
+    drawn += ramp([(0, 0), (1.2e-9, 0), (1.7e-9, peaks[0]), (2.2e-9, 0), (5.2e-9, 0), (5.6e-9, peaks[1]),
+                   (6.0e-9, 0), (10e-9, 0)])
+    drawn += ramp([(0, 0), (5.0e-9, 0), (5.0005e-9, coupling), (5.9995e-9, coupling), (6.0e-9, 0), (10e-9, 0)])
+    waveform = pulse(output_first)
+    waveform["i(vsupply)"] = -drawn
+    return waveform
+
+
+CHARGES = (0.5 * 1e-9 * PEAKS[0], 0.5 * 0.8e-9 * PEAKS[1])
+
+
+@pytest.mark.parametrize("rises_first", [False, True])
+def test_internal_energy_of_each_edge(rises_first):
+    waveform = supplied("rise" if rises_first else "fall")
+    result = measure_arc(waveform, VDD, THRESHOLDS, output_rises_first=rises_first, load=LOAD)
+
+    first, second = (VDD * charge for charge in CHARGES)
+    rise, fall = (first - LOAD * VDD ** 2, second) if rises_first else (second - LOAD * VDD ** 2, first)
+    assert result["rise_power"] == pytest.approx(rise, rel=1e-9, abs=0)
+    assert result["fall_power"] == pytest.approx(fall, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("rises_first", [False, True])
+def test_load_energy_comes_off_the_rising_edge_only(rises_first):
+    waveform = supplied("rise" if rises_first else "fall")
+    unloaded = measure_arc(waveform, VDD, THRESHOLDS, rises_first, load=0.0)
+    loaded = measure_arc(waveform, VDD, THRESHOLDS, rises_first, load=LOAD)
+
+    assert unloaded["rise_power"] - loaded["rise_power"] == pytest.approx(LOAD * VDD ** 2, rel=1e-9, abs=0)
+    assert loaded["fall_power"] == unloaded["fall_power"]
+
+
+def test_leakage_is_split_at_the_input_crossing():
+    # leakage alone, changing state 0.3 ns before each 50% crossing of the input (1.5 ns and 5.5 ns), so the
+    # subtraction leaves (5 - 2) uA and (3 - 5) uA for 0.3 ns each, at 1.8 V
+    waveform = supplied("fall", steps=(1.2e-9, 5.2e-9), peaks=(0.0, 0.0))
+    result = measure_arc(waveform, VDD, THRESHOLDS, output_rises_first=False, load=0.0)
+
+    assert result["fall_power"] == pytest.approx(1.62e-15, rel=1e-6, abs=0)
+    assert result["rise_power"] == pytest.approx(-1.08e-15, rel=1e-6, abs=0)
+
+
+def test_state_between_the_edges_is_read_before_the_falling_ramp():
+    # the window split (the input's 99.9% crossing) lies inside the falling ramp, where 10 uA of coupling
+    # flows; read there, it would be taken for 3.5 ns of leakage, about 63 fJ
+    coupling = 10e-6
+    waveform = supplied("fall", coupling=coupling)
+    result = measure_arc(waveform, VDD, THRESHOLDS, output_rises_first=False, load=LOAD)
+
+    # the split lies 1 ps into the ramp and each window ends at a sample (0.5 ps apart), so up to 1.5 ps of
+    # the coupling is counted in the first window or in neither
+    sliver = VDD * coupling * 1.5e-12
+    ramp_charge = coupling * (1e-9 - 0.5e-12)
+    assert result["fall_power"] == pytest.approx(VDD * CHARGES[0], rel=0, abs=sliver)
+    assert result["rise_power"] == pytest.approx(VDD * (CHARGES[1] + ramp_charge) - LOAD * VDD ** 2, rel=0,
+                                                 abs=sliver)
+
+
+def test_energy_needs_the_load():
+    result = measure_arc(pulse("fall"), VDD, THRESHOLDS, output_rises_first=False)
+    assert "rise_power" not in result and "fall_power" not in result
+    for load in (-1e-15, float("nan")):
+        with pytest.raises(MeasurementError, match="not a capacitance"):
+            measure_arc(supplied("fall"), VDD, THRESHOLDS, output_rises_first=False, load=load)
+
+
+def test_missing_supply_current_fails():
+    with pytest.raises(MeasurementError, match="no supply current"):
+        measure_arc(pulse("fall"), VDD, THRESHOLDS, output_rises_first=False, load=LOAD)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short"])
+def test_garbled_supply_current_fails(garble):
+    waveform = supplied("fall")
+    if garble == "nan":
+        waveform["i(vsupply)"][5000] = np.nan
+    else:
+        waveform["i(vsupply)"] = waveform["i(vsupply)"][:-1]
+    with pytest.raises(MeasurementError, match="finite samples"):
+        measure_arc(waveform, VDD, THRESHOLDS, output_rises_first=False, load=LOAD)

@@ -11,7 +11,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from umfit import cells, cli, devices, flow, spice, timing
+from umfit import cells, cli, devices, flow, power, spice, timing
 from umfit.cache import Cache, deck_key
 from umfit.kit import Corner, Kit, KitError
 from umfit.measure import Thresholds
@@ -152,6 +152,25 @@ def test_request_output_does_not_depend_on_its_predecessors(arc_pool, tmp_path):
         assert later == arc_pool.first
 
     assert arc_pool.pool.sessions[(0, circuit_key(arc_pool.circuit))] is session
+
+
+def arc_output(folder, log=None):
+    return {"arc.txt": (Path(folder) / "arc.txt").read_bytes().decode()}
+
+
+@pytest.mark.parametrize("gmin", [power.LEAKAGE_GMIN, power.CHECK_GMIN])
+def test_arc_request_after_a_leakage_request_matches_a_fresh_session(arc_pool, tmp_path, gmin):
+    leakage = power.leakage_request(CORNER, INVERTER, (("A", 1),), "A", gmin)
+    plain = arc_request(CORNER, SLEW, LOAD, arc_output)
+
+    reading, later = uncached(arc_pool.pool, [(arc_pool.circuit, leakage), (arc_pool.circuit, plain)], tmp_path)
+
+    # the other tests on this session read every .txt in its folder
+    session = arc_pool.pool.sessions[(0, circuit_key(arc_pool.circuit))]
+    (session.folder / "leakage.txt").unlink()
+
+    assert reading["supply"] < 0
+    assert later == arc_pool.first
 
 
 def test_switched_copy_leaves_the_plain_circuit_alone(arc_pool, tmp_path):

@@ -90,3 +90,10 @@ def arc_when(function, pin, side, inputs):
 
 def input_pins(kit, stage_spec):
     return [port for port in kit.ports(stage_spec.cell) if port not in SUPPLY_PORTS and port != stage_spec.output]
+
+
+def leakage_states(kit, stage_spec):
+    """Every state of the cell's inputs in binary order, each with its when in Liberty syntax."""
+    pins = input_pins(kit, stage_spec)
+    states = [tuple(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))]
+    return [(state, held_expression(state)) for state in states]

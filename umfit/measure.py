@@ -74,8 +74,34 @@ def measure_edge(time_points, vin, vout, vdd, thresholds, input_rising, output_r
     return t_out - t_in, transition / thresholds.derate
 
 
-def measure_arc(waveform, vdd, thresholds, output_rises_first, settle_fraction=0.02):
-    """Both output edges of an input pulse that rises first, and the input charge of each edge."""
+def supply_current(waveform, count):
+    """Current drawn from the supply, positive while it delivers; ngspice gives i(vsupply) the other sign."""
+    current = waveform.get("i(vsupply)")
+    if current is None:
+        raise MeasurementError("no supply current i(vsupply) in the waveform")
+    current = np.asarray(current, dtype=float)
+    if current.shape != (count,) or not np.all(np.isfinite(current)):
+        raise MeasurementError(f"supply current of shape {current.shape} is not {count} finite samples")
+    return -current
+
+
+def internal_energy(time_points, drawn, vin, vdd, input_rising, load_energy, before, after):
+    """Supply energy over one window less the load's share and the leakage of the states either side.
+
+    The current before leaks from the window's start to the input's 50% crossing, and the current after from
+    there to the window's end.
+    """
+    t_in = crossing(time_points, vin, 0.5 * vdd, input_rising)
+    charge = np.trapezoid(drawn, time_points)
+    leakage = before * (t_in - time_points[0]) + after * (time_points[-1] - t_in)
+    return float(vdd * (charge - leakage) - load_energy)
+
+
+def measure_arc(waveform, vdd, thresholds, output_rises_first, settle_fraction=0.02, load=None):
+    """Both output edges of an input pulse that rises first, and the input charge of each edge.
+
+    With the load, the internal energy of each edge too (rise_power and fall_power, in joules).
+    """
     time_points, vin, vout, current = waveform["time"], waveform["v(in)"], waveform["v(out)"], waveform["i(vin)"]
 
     # split where the input starts to fall
@@ -105,6 +131,18 @@ def measure_arc(waveform, vdd, thresholds, output_rises_first, settle_fraction=0
         if abs(values[-1] - rail) > settle_fraction * vdd:
             raise MeasurementError(f"output not settled to {rail:.3g} V at the end of the {label} edge")
 
+    drawn = None
+    if load is not None:
+        if not (np.isfinite(load) and load >= 0):
+            raise MeasurementError(f"load {load!r} F is not a capacitance")
+        drawn = supply_current(waveform, len(time_points))
+
+        # the split lies inside the falling ramp, where gate coupling already draws microamperes, so the state
+        # between the edges is read at the last sample before the input leaves its high level
+        high = np.flatnonzero(first & (vin >= vin[first].max() - 1e-6 * vdd))
+        between = drawn[high[-1]]
+        settled = {True: (drawn[0], between), False: (between, drawn[-1])}
+
     result = {}
     for mask, input_rising, _ in halves:
         output_rising = output_rises_first == input_rising
@@ -119,4 +157,10 @@ def measure_arc(waveform, vdd, thresholds, output_rises_first, settle_fraction=0
         charge = np.trapezoid(current[mask], time_points[mask])
         capacitance = (-charge if input_rising else charge) / vdd
         result["rise_capacitance" if input_rising else "fall_capacitance"] = capacitance
+
+        # the supply charges the load only while the output rises
+        if drawn is not None:
+            load_energy = load * vdd ** 2 if output_rising else 0.0
+            result[f"{edge}_power"] = internal_energy(
+                time_points[mask], drawn[mask], vin[mask], vdd, input_rising, load_energy, *settled[input_rising])
     return result

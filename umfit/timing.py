@@ -135,9 +135,9 @@ def point_label(name, slew, load):
     return f"{name} (slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF)"
 
 
-def measure_point(vdd, thresholds, output_rises_first, folder, log=None):
-    waveform = read_wrdata(Path(folder) / "arc.txt", ["v(in)", "v(out)", "i(vin)"])
-    return measure_arc(waveform, vdd, thresholds, output_rises_first)
+def measure_point(vdd, thresholds, output_rises_first, folder, log=None, load=None):
+    waveform = read_wrdata(Path(folder) / "arc.txt", ["v(in)", "v(out)", "i(vin)", "i(vsupply)"])
+    return measure_arc(waveform, vdd, thresholds, output_rises_first, load=load)
 
 
 def simulate(setup, name, pin, points_xy, drive, side=None, label="grid"):
@@ -168,7 +168,7 @@ def arc_requests(setup, name, pin, points, drive, side=None, label="grid"):
     for index, (temperature, slew, load) in enumerate(points):
         condition = Condition(check_temperature(temperature), setup.corner.voltage)
         point = plan_point(f"{label}-{index} at {temperature:g} C", slew, load, drive, thresholds)
-        requests.append(arc_request(condition, side, point, measure))
+        requests.append(arc_request(condition, side, point, functools.partial(measure, load=point.load)))
     return circuit, requests
 
 
