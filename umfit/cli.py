@@ -134,6 +134,8 @@ def command_check(arguments):
         status, open_keys = flow.check_devices(pool, arguments.pending, arguments.tables)
         status = flow.check_surrogate(pool, arguments.surrogate) or status
         status = flow.check_max_capacitance(pool, arguments.timing_surrogate) or status
+        status = flow.check_leakage(pool) or status
+        status = flow.check_energy(pool, arguments.timing_surrogate) or status
         status = flow.total_line(pool, started) or status
     if status:
         print("FAIL: device checks")

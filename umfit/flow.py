@@ -1,12 +1,13 @@
 import json
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 import time
 import tomllib
 from dataclasses import replace
 from contextlib import nullcontext
 from pathlib import Path
 
-from . import cells, checks, devices, extract, liberty, plots, report, surrogate, timing
+from . import cells, checks, devices, extract, liberty, plots, power, report, surrogate, timing
 from .cache import Cache
 from .kit import PROCESSES, Corner, Kit, KitError, parse_corner
 from .pool import Pool, Processes
@@ -116,7 +117,7 @@ def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGAT
     left_out = []
     if direct:
         # cells side by side, so that one cell's short batches leave no worker idle
-        outcomes = timing.side_by_side(lambda name: attempt(timing.characterize, setup, name), cells)
+        outcomes = timing.side_by_side(lambda name: attempt(with_leakage(timing.characterize), setup, name), cells)
     else:
         fits, failed = trained if trained is not None else timing_fits(pool, [corner.process], corner.voltage, cells,
                                                                        folder)[corner.process]
@@ -129,7 +130,8 @@ def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGAT
                                            f"round {miss.measured:.2f} of the 5% or 2 ps bound ({miss.worst})"))
             else:
                 chosen.append(fit)
-        outcomes = timing.side_by_side(lambda fit: attempt(timing.characterize_from, setup, fit), chosen)
+        outcomes = timing.side_by_side(lambda fit: attempt(with_leakage(timing.characterize_from), setup, fit),
+                                       chosen)
     results = []
     for outcome in outcomes:
         if isinstance(outcome, tuple):
@@ -171,6 +173,7 @@ def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGAT
             "converged": result.grid.converged,
             "worst_middle": result.grid.worst,
             "worst_middle_at": result.grid.worst_at,
+            "leakage": result.leakage,
         }
         for result in results
     }
@@ -192,8 +195,17 @@ def attempt(function, setup, item):
     name = item if isinstance(item, str) else item.name
     try:
         return function(setup, item)
-    except (SimulationError, timing.CharacterizationError, timing.SurrogateError) as error:
+    except (SimulationError, timing.CharacterizationError, timing.SurrogateError, power.LeakageError) as error:
         return name, str(error)
+
+
+def with_leakage(characterize):
+    """characterize, followed by the DC runs of every input state of the cell."""
+    def run(setup, item):
+        result = characterize(setup, item)
+        result.leakage = power.cell_leakage(setup, result.name).states
+        return result
+    return run
 
 
 def energy_keys(fits):
@@ -463,11 +475,13 @@ def default_job(pool, corners, sweeps_folder, params, plots_folder, out, pending
 
     check_status, check_keys = check_devices(pool, pending, extractions=extractions)
     check_status = check_max_capacitance(pool) or check_status
+    check_status = check_leakage(pool) or check_status
+    check_status = check_energy(pool) or check_status
     # the check reads the stored surrogate back, so it judges what later commands will load
     fit_surrogate(pool, surrogate_folder)
     check_status = check_surrogate(pool, surrogate_folder, plots_folder) or check_status
     if check_status:
-        problems.append("device and max_capacitance checks")
+        problems.append("device, max_capacitance, leakage and energy checks")
     return problems, open_keys + check_keys
 
 
@@ -530,6 +544,73 @@ def check_max_capacitance(pool, folder=TIMING_SURROGATE, corner=Corner("tt", 25.
             print(line)
     budget("max_capacitance check", f"{len(names)} cells, {pool.part(setup.part)}", time.monotonic() - started)
     return 1 if failed else 0
+
+
+# sf and fs at a sweep temperature, where the off currents of inv_1's two transistors lie furthest apart
+HAND_CHECK_CORNERS = (Corner("sf", 27.0, 1.8), Corner("fs", 27.0, 1.8))
+ENERGY_CHECK_CORNER = Corner("tt", 25.0, 1.8)
+
+
+def check_leakage(pool, corners=HAND_CHECK_CORNERS):
+    """inv_1's leakage in each state against VDD times the off transistor's swept drain current; returns the
+    exit status."""
+    started = time.monotonic()
+    kit, cache = Kit(), Cache()
+    lines = []
+    for corner in corners:
+        setup = replace(timing_setup(pool, corner, cache), label="leakage hand check")
+        try:
+            leakage = power.cell_leakage(setup, "inv_1")
+            plan = devices.SweepPlan(kit, pool, cache, (corner.temperature,))
+            currents = power.swept_off_currents(plan, corner.process, corner.temperature)
+        except (SimulationError, power.LeakageError) as error:
+            lines.append(f"FAIL inv_1 at {corner.name}: {error}")
+            continue
+        lines += power.hand_check(leakage.states, currents, corner.voltage, f"inv_1 at {corner.name}")
+    for line in lines:
+        print(line.replace(" ", ": ", 1) if line.startswith(("PASS", "FAIL")) else line)
+    budget("leakage hand check", f"{len(corners)} corners, {pool.part('leakage hand check')}",
+           time.monotonic() - started)
+    return 1 if any(line.startswith("FAIL") for line in lines) else 0
+
+
+def energy_point(fit, corner, limit):
+    """A point of the written table: the middle entries of the first slew and load indices."""
+    slews = timing.geometric_index(*timing.SLEW_RANGE, timing.INDEX_POINTS)
+    loads = timing.geometric_index(timing.MIN_LOAD, timing.surrogate_max_capacitance(fit, corner.temperature, limit),
+                                   timing.INDEX_POINTS)
+    middle = timing.INDEX_POINTS // 2
+    return slews[middle], loads[middle]
+
+
+def check_energy(pool, folder=TIMING_SURROGATE, corner=ENERGY_CHECK_CORNER, names=CELLS):
+    """Each cell's internal energy from the stored surrogate at one table point against a supply energy meter in a
+    deck of its own; returns the exit status."""
+    started = time.monotonic()
+    setup = replace(timing_setup(pool, corner), label="energy check")
+    limit = setup.header.default_max_transition_s
+
+    def one(name):
+        try:
+            fit = timing.load_fit(folder, corner.process, corner.voltage, name, setup.thresholds)
+            if timing.stale(setup, fit):
+                return [f"FAIL {name}: timing surrogate trained on decks that have changed since"]
+            slew, load = energy_point(fit, corner, limit)
+            predicted = dict(zip(timing.ENERGIES, fit.model.predict_energy([(corner.temperature, slew, load)])[0]))
+            with tempfile.TemporaryDirectory(prefix="meter-", dir=pool.runs) as run:
+                metered = power.meter_energy(setup, name, slew, load, fit.drive, run)
+        except (SimulationError, timing.SurrogateError) as error:
+            return [f"FAIL {name}: {error}"]
+        return power.check_energy(predicted, metered, f"{name} at {corner.name}, {slew * 1e12:.4g} ps and "
+                                                      f"{load * 1e15:.4g} fF,")
+
+    # a deck of its own loads the models each time, so no more of them run at once than the pool has workers
+    with ThreadPoolExecutor(max_workers=pool.workers) as threads:
+        lines = [line for outcome in threads.map(one, names) for line in outcome]
+    for line in lines:
+        print(line.replace(" ", ": ", 1))
+    budget("energy check", f"{len(names)} cells, one `ngspice -b` deck each", time.monotonic() - started)
+    return 1 if any(line.startswith("FAIL") for line in lines) else 0
 
 
 ALL_TEMPERATURES = (-40.0, 27.0, 125.0)

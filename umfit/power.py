@@ -10,15 +10,12 @@ from .devices import run_decks
 from .kit import check_temperature
 from .session import Request
 from .spice import SimulationError, render, run_deck
-from .timing import arc_circuit, connections, plan_point
+from .timing import arc_circuit, connections, energy_bound, plan_point
 
 # the device sweeps run at gmin 1e-17 too, and 1e-19 shows what gmin still adds
 LEAKAGE_GMIN = 1e-17
 CHECK_GMIN = 1e-19
 GMIN_AGREEMENT = 0.01
-
-ENERGY_SHARE = 0.05
-ENERGY_FLOOR = 0.05e-15
 
 # at gmin 1e-17 inv_1 drew at most 0.15% more than its off transistor (fs 27 C, where the nfet carries 26 fA),
 # and the off currents of the two transistors differ by 29% or more at tt, sf and fs 27 C (sf: 1.08 pA and
@@ -249,10 +246,6 @@ def meter_energy(setup, name, slew, load, drive, folder):
         load_energy = load * vdd ** 2 if output_rising else 0.0
         energies["rise_power" if output_rising else "fall_power"] = metered * FEMTO - leakage - load_energy
     return energies
-
-
-def energy_bound(metered):
-    return max(ENERGY_SHARE * abs(metered), ENERGY_FLOOR)
 
 
 def check_energy(table, metered, label):
