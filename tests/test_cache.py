@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 import umfit.cache
+from umfit import cache as cache_module
 from umfit.cache import Cache, deck_key
 from umfit.pool import Pool
 from umfit.session import Circuit, Request, batch_deck
@@ -203,6 +204,12 @@ def test_key_depends_on_version(model):
 
 def test_key_depends_on_text(model):
     assert deck_key(DECK, [model], version=VERSION) != deck_key(DECK + "* note\n", [model], version=VERSION)
+
+
+def test_key_follows_the_measurement_code(monkeypatch, tmp_path):
+    before = deck_key(DECK, [], version=VERSION)
+    monkeypatch.setattr(cache_module, "measurement_digest", lambda: "changed")
+    assert deck_key(DECK, [], version=VERSION) != before
 
 
 # entries

@@ -117,7 +117,9 @@ def test_wrong_sense_fails():
 # internal energy
 
 LOAD = 2e-15
-LEAKAGE = (2e-6, 5e-6, 3e-6)
+# the state after the second edge is the state at 0 s
+LEAKAGE = (2e-6, 5e-6, 2e-6)
+HELD = -LEAKAGE[1]
 PEAKS = (20e-6, 30e-6)
 
 
@@ -142,7 +144,7 @@ CHARGES = (0.5 * 1e-9 * PEAKS[0], 0.5 * 0.8e-9 * PEAKS[1])
 @pytest.mark.parametrize("rises_first", [False, True])
 def test_internal_energy_of_each_edge(rises_first):
     waveform = supplied("rise" if rises_first else "fall")
-    result = measure_arc(waveform, VDD, THRESHOLDS, output_rises_first=rises_first, load=LOAD)
+    result = measure_arc(waveform, VDD, THRESHOLDS, output_rises_first=rises_first, load=LOAD, held=HELD)
 
     first, second = (VDD * charge for charge in CHARGES)
     rise, fall = (first - LOAD * VDD ** 2, second) if rises_first else (second - LOAD * VDD ** 2, first)
@@ -153,8 +155,8 @@ def test_internal_energy_of_each_edge(rises_first):
 @pytest.mark.parametrize("rises_first", [False, True])
 def test_load_energy_comes_off_the_rising_edge_only(rises_first):
     waveform = supplied("rise" if rises_first else "fall")
-    unloaded = measure_arc(waveform, VDD, THRESHOLDS, rises_first, load=0.0)
-    loaded = measure_arc(waveform, VDD, THRESHOLDS, rises_first, load=LOAD)
+    unloaded = measure_arc(waveform, VDD, THRESHOLDS, rises_first, load=0.0, held=HELD)
+    loaded = measure_arc(waveform, VDD, THRESHOLDS, rises_first, load=LOAD, held=HELD)
 
     assert unloaded["rise_power"] - loaded["rise_power"] == pytest.approx(LOAD * VDD ** 2, rel=1e-9, abs=0)
     assert loaded["fall_power"] == unloaded["fall_power"]
@@ -162,28 +164,49 @@ def test_load_energy_comes_off_the_rising_edge_only(rises_first):
 
 def test_leakage_is_split_at_the_input_crossing():
     # leakage alone, changing state 0.3 ns before each 50% crossing of the input (1.5 ns and 5.5 ns), so the
-    # subtraction leaves (5 - 2) uA and (3 - 5) uA for 0.3 ns each, at 1.8 V
+    # subtraction leaves (5 - 2) uA and (2 - 5) uA for 0.3 ns each, at 1.8 V
     waveform = supplied("fall", steps=(1.2e-9, 5.2e-9), peaks=(0.0, 0.0))
-    result = measure_arc(waveform, VDD, THRESHOLDS, output_rises_first=False, load=0.0)
+    result = measure_arc(waveform, VDD, THRESHOLDS, output_rises_first=False, load=0.0, held=HELD)
 
     assert result["fall_power"] == pytest.approx(1.62e-15, rel=1e-6, abs=0)
-    assert result["rise_power"] == pytest.approx(-1.08e-15, rel=1e-6, abs=0)
+    assert result["rise_power"] == pytest.approx(-1.62e-15, rel=1e-6, abs=0)
 
 
-def test_state_between_the_edges_is_read_before_the_falling_ramp():
-    # the window split (the input's 99.9% crossing) lies inside the falling ramp, where 10 uA of coupling
-    # flows; read there, it would be taken for 3.5 ns of leakage, about 63 fJ
-    coupling = 10e-6
-    waveform = supplied("fall", coupling=coupling)
-    result = measure_arc(waveform, VDD, THRESHOLDS, output_rises_first=False, load=LOAD)
+def test_charging_current_at_the_end_is_not_taken_for_leakage():
+    # 1 uA still charges a large load over the last 2 ns of the rising output, which ends 1.5% short of the
+    # rail; read as leakage it would take 1.8 V x 1 uA x 4.5 ns = 8.1 fJ off the edge
+    load = 100e-15
+    waveform = supplied("fall")
+    tail = ramp([(0, 0), (8e-9, 0), (8.0005e-9, 1e-6), (10e-9, 1e-6)])
+    waveform["i(vsupply)"] = waveform["i(vsupply)"] - tail
+    waveform["v(out)"] = waveform["v(out)"] - 0.015 * VDD * (TIME > 6.2e-9) * (waveform["v(out)"] > 0.5 * VDD)
+    result = measure_arc(waveform, VDD, THRESHOLDS, output_rises_first=False, load=load, held=HELD)
 
-    # the split lies 1 ps into the ramp and each window ends at a sample (0.5 ps apart), so up to 1.5 ps of
-    # the coupling is counted in the first window or in neither
-    sliver = VDD * coupling * 1.5e-12
-    ramp_charge = coupling * (1e-9 - 0.5e-12)
-    assert result["fall_power"] == pytest.approx(VDD * CHARGES[0], rel=0, abs=sliver)
-    assert result["rise_power"] == pytest.approx(VDD * (CHARGES[1] + ramp_charge) - LOAD * VDD ** 2, rel=0,
-                                                 abs=sliver)
+    tail_charge = 1e-6 * (2e-9 - 0.25e-12)
+    expected = VDD * (CHARGES[1] + tail_charge) - load * VDD * 0.985 * VDD
+    assert result["rise_power"] == pytest.approx(expected, rel=1e-9, abs=0)
+    assert result["fall_power"] == pytest.approx(VDD * CHARGES[0], rel=1e-9, abs=0)
+
+
+def test_ringing_between_the_edges_is_not_taken_for_leakage():
+    # the trapezoidal method leaves the supply current alternating by +-0.3 uA from sample to sample while the
+    # input is held high; its charge cancels, but one sample read as leakage would move an edge by about 2 fJ
+    waveform = supplied("fall")
+    flat = (TIME > 3.6e-9) & (TIME < 4.9e-9)
+    ringing = np.where(np.arange(TIME.size) % 2 == 0, 0.3e-6, -0.3e-6) * flat
+    ringing[flat] -= ringing[flat].mean()
+    rung = dict(waveform, **{"i(vsupply)": waveform["i(vsupply)"] - ringing})
+
+    plain = measure_arc(waveform, VDD, THRESHOLDS, output_rises_first=False, load=LOAD, held=HELD)
+    result = measure_arc(rung, VDD, THRESHOLDS, output_rises_first=False, load=LOAD, held=HELD)
+    for quantity in ("rise_power", "fall_power"):
+        assert result[quantity] == pytest.approx(plain[quantity], rel=0, abs=1e-19)
+
+
+def test_energy_needs_the_held_state():
+    for held in (None, float("nan")):
+        with pytest.raises(MeasurementError, match="held high"):
+            measure_arc(supplied("fall"), VDD, THRESHOLDS, output_rises_first=False, load=LOAD, held=held)
 
 
 def test_energy_needs_the_load():
@@ -191,12 +214,12 @@ def test_energy_needs_the_load():
     assert "rise_power" not in result and "fall_power" not in result
     for load in (-1e-15, float("nan")):
         with pytest.raises(MeasurementError, match="not a capacitance"):
-            measure_arc(supplied("fall"), VDD, THRESHOLDS, output_rises_first=False, load=load)
+            measure_arc(supplied("fall"), VDD, THRESHOLDS, output_rises_first=False, load=load, held=HELD)
 
 
 def test_missing_supply_current_fails():
     with pytest.raises(MeasurementError, match="no supply current"):
-        measure_arc(pulse("fall"), VDD, THRESHOLDS, output_rises_first=False, load=LOAD)
+        measure_arc(pulse("fall"), VDD, THRESHOLDS, output_rises_first=False, load=LOAD, held=HELD)
 
 
 @pytest.mark.parametrize("garble", ["nan", "short"])
@@ -207,4 +230,4 @@ def test_garbled_supply_current_fails(garble):
     else:
         waveform["i(vsupply)"] = waveform["i(vsupply)"][:-1]
     with pytest.raises(MeasurementError, match="finite samples"):
-        measure_arc(waveform, VDD, THRESHOLDS, output_rises_first=False, load=LOAD)
+        measure_arc(waveform, VDD, THRESHOLDS, output_rises_first=False, load=LOAD, held=HELD)

@@ -206,3 +206,19 @@ def test_failed_dc_run_fails_the_cell(setup):
     with pytest.raises(SimulationError, match="vnosuch") as caught:
         power.cell_leakage(replace(setup, pool=Garbling(setup.pool, name)), "inv_1")
     assert [failure.point for failure in caught.value.failures] == [name]
+
+
+# the checks of the default job
+
+def test_energy_check_without_a_stored_surrogate_fails(setup, tmp_path, capsys):
+    from umfit import flow
+    assert flow.check_energy(setup.pool, tmp_path / "absent", names=["inv_1"]) == 1
+    assert "FAIL: inv_1" in capsys.readouterr().out
+
+
+def test_energy_point_is_a_point_of_the_first_index(monkeypatch):
+    from umfit import flow
+    monkeypatch.setattr(timing, "surrogate_max_capacitance", lambda fit, temperature, limit: 140e-15)
+    slew, load = flow.energy_point(None, CORNER, 1.5e-9)
+    assert slew in timing.geometric_index(*timing.SLEW_RANGE, timing.INDEX_POINTS)
+    assert load in timing.geometric_index(timing.MIN_LOAD, 140e-15, timing.INDEX_POINTS)

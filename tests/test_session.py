@@ -155,7 +155,7 @@ def test_request_output_does_not_depend_on_its_predecessors(arc_pool, tmp_path):
 
 
 def arc_output(folder, log=None):
-    return {"arc.txt": (Path(folder) / "arc.txt").read_bytes().decode()}
+    return {name: (Path(folder) / name).read_bytes().decode() for name in ("arc.txt", "held.txt")}
 
 
 @pytest.mark.parametrize("gmin", [power.LEAKAGE_GMIN, power.CHECK_GMIN])

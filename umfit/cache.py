@@ -1,3 +1,4 @@
+import functools
 import hashlib
 import json
 import os
@@ -14,9 +15,21 @@ def cache_folder():
     return Path(os.environ.get("UMFIT_CACHE", "build/cache"))
 
 
+# the code that turns a run's outputs into a cached result; a change there must not return old results
+MEASUREMENT = ("spice.py", "measure.py", "power.py", "devices.py")
+
+
+@functools.lru_cache(maxsize=1)
+def measurement_digest():
+    digest = hashlib.sha256()
+    for name in MEASUREMENT:
+        digest.update(name.encode() + b"\0" + (Path(__file__).parent / name).read_bytes())
+    return digest.hexdigest()
+
+
 def deck_key(text, model_files, version=None):
     digest = hashlib.sha256()
-    digest.update(FORMAT.encode() + b"\0")
+    digest.update(FORMAT.encode() + b"\0" + measurement_digest().encode() + b"\0")
     digest.update(text.encode())
     digest.update(b"\0" + (version or ngspice_version()).encode())
     for path in model_files:

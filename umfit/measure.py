@@ -89,7 +89,7 @@ def internal_energy(time_points, drawn, vin, vdd, input_rising, load_energy, bef
     """Supply energy over one window less the load's share and the leakage of the states either side.
 
     The current before leaks from the window's start to the input's 50% crossing, and the current after from
-    there to the window's end.
+    there to the window's end. load_energy is what the supply spent charging the load in the window.
     """
     t_in = crossing(time_points, vin, 0.5 * vdd, input_rising)
     charge = np.trapezoid(drawn, time_points)
@@ -97,10 +97,11 @@ def internal_energy(time_points, drawn, vin, vdd, input_rising, load_energy, bef
     return float(vdd * (charge - leakage) - load_energy)
 
 
-def measure_arc(waveform, vdd, thresholds, output_rises_first, settle_fraction=0.02, load=None):
+def measure_arc(waveform, vdd, thresholds, output_rises_first, settle_fraction=0.02, load=None, held=None):
     """Both output edges of an input pulse that rises first, and the input charge of each edge.
 
-    With the load, the internal energy of each edge too (rise_power and fall_power, in joules).
+    With the load, the internal energy of each edge too (rise_power and fall_power, in joules), for which held
+    is i(vsupply) at the operating point with the input held high (negative while the supply delivers).
     """
     time_points, vin, vout, current = waveform["time"], waveform["v(in)"], waveform["v(out)"], waveform["i(vin)"]
 
@@ -136,12 +137,13 @@ def measure_arc(waveform, vdd, thresholds, output_rises_first, settle_fraction=0
         if not (np.isfinite(load) and load >= 0):
             raise MeasurementError(f"load {load!r} F is not a capacitance")
         drawn = supply_current(waveform, len(time_points))
+        if held is None or not np.isfinite(held):
+            raise MeasurementError(f"supply current with the input held high is {held!r}")
 
-        # the split lies inside the falling ramp, where gate coupling already draws microamperes, so the state
-        # between the edges is read at the last sample before the input leaves its high level
-        high = np.flatnonzero(first & (vin >= vin[first].max() - 1e-6 * vdd))
-        between = drawn[high[-1]]
-        settled = {True: (drawn[0], between), False: (between, drawn[-1])}
+        # leakage of each state from operating points, never from samples between the edges, where the
+        # trapezoidal method rings by microamperes and a large load may still be charging; the state after the
+        # second edge is the one at 0 s
+        settled = {True: (drawn[0], -held), False: (-held, drawn[0])}
 
     result = {}
     for mask, input_rising, _ in halves:
@@ -158,9 +160,11 @@ def measure_arc(waveform, vdd, thresholds, output_rises_first, settle_fraction=0
         capacitance = (-charge if input_rising else charge) / vdd
         result["rise_capacitance" if input_rising else "fall_capacitance"] = capacitance
 
-        # the supply charges the load only while the output rises
+        # the supply charges the load only while the output rises, by as much as the output has risen in the
+        # window, which may stop short of the rail within the settling allowance
         if drawn is not None:
-            load_energy = load * vdd ** 2 if output_rising else 0.0
+            swing = vout[mask][-1] - vout[mask][0]
+            load_energy = load * vdd * swing if output_rising else 0.0
             result[f"{edge}_power"] = internal_energy(
                 time_points[mask], drawn[mask], vin[mask], vdd, input_rising, load_energy, *settled[input_rising])
     return result

@@ -9,7 +9,7 @@ from .cells import input_pins, leakage_states, output_rises_with_input, stage
 from .devices import run_decks
 from .kit import check_temperature
 from .session import Request
-from .spice import SimulationError, render, run_deck
+from .spice import SimulationError, read_operating_point, render, run_deck
 from .timing import arc_circuit, connections, energy_bound, plan_point
 
 # the device sweeps run at gmin 1e-17 too, and 1e-19 shows what gmin still adds
@@ -59,22 +59,7 @@ def leakage_request(condition, spec, state, when, gmin):
 
 def measure_leakage(folder, log=None):
     """ngspice's i(vsupply) at the operating point, negative while the supply delivers."""
-    path = Path(folder) / "leakage.txt"
-    if not path.is_file():
-        raise SimulationError(path, "output missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
-        raise SimulationError(path, f"{len(lines)} lines where a header and one row were expected")
-    header = [name.lower() for name in lines[0]]
-    if header.count("i(vsupply)") != 1:
-        raise SimulationError(path, f"columns {lines[0]} hold no single i(vsupply)")
-    try:
-        current = float(lines[1][header.index("i(vsupply)")])
-    except ValueError as error:
-        raise SimulationError(path, f"unparsed value: {error}") from error
-    if not math.isfinite(current):
-        raise SimulationError(path, "non-finite supply current")
-    return {"supply": current}
+    return {"supply": read_operating_point(Path(folder) / "leakage.txt", "i(vsupply)")}
 
 
 def leakage_jobs(setup, name):
@@ -180,6 +165,7 @@ def hand_check(states, currents, vdd, label):
 
 def meter_deck(setup, name, slew, load, drive):
     spec = stage(name)
+    nodes = connections(setup.kit, spec.cell, spec.input, spec.output, spec.side)
     vdd = setup.corner.voltage
     point = plan_point("meter", slew, load, drive, setup.thresholds)
     text = render(
@@ -192,7 +178,8 @@ def meter_deck(setup, name, slew, load, drive):
         models=setup.kit.models,
         netlist=setup.kit.cell_netlist,
         side=[(pin, vdd if level else 0) for pin, level in spec.side],
-        connections=connections(setup.kit, spec.cell, spec.input, spec.output, spec.side),
+        connections=nodes,
+        held=[{"in": "held_in", "out": "held_out", "vpwr": "held_vpwr"}.get(node, node) for node in nodes],
         vdd=vdd,
         point=point,
         split=point.start + point.rise + point.width,
@@ -200,8 +187,8 @@ def meter_deck(setup, name, slew, load, drive):
     return text, point
 
 
-MEASURES = ("meter_start", "meter_split", "meter_end", "supply_start", "supply_split", "supply_end",
-            "input_rise", "input_fall")
+MEASURES = ("meter_start", "meter_split", "meter_end", "supply_start", "supply_held", "output_start",
+            "output_split", "output_end", "input_rise", "input_fall")
 
 
 def read_measures(log, deck):
@@ -231,19 +218,22 @@ def meter_energy(setup, name, slew, load, drive, folder):
 
     vdd = setup.corner.voltage
     split = point.start + point.rise + point.width
+
+    # the state after the second edge is the one at 0 s, the state between the edges is the held cell's, and
+    # the load takes what the output rose by
     windows = (
         (values["meter_split"] - values["meter_start"], 0.0, split, values["input_rise"],
-         values["supply_start"], values["supply_split"]),
+         values["supply_start"], values["supply_held"], values["output_split"] - values["output_start"]),
         (values["meter_end"] - values["meter_split"], split, point.stop, values["input_fall"],
-         values["supply_split"], values["supply_end"]),
+         values["supply_held"], values["supply_start"], values["output_end"] - values["output_split"]),
     )
     spec = stage(name)
     rises_first = output_rises_with_input(spec.function, spec.input, spec.side)
     energies = {}
-    for index, (metered, start, end, crossing, before, after) in enumerate(windows):
+    for index, (metered, start, end, crossing, before, after, swing) in enumerate(windows):
         output_rising = rises_first == (index == 0)
         leakage = -vdd * (before * (crossing - start) + after * (end - crossing))
-        load_energy = load * vdd ** 2 if output_rising else 0.0
+        load_energy = load * vdd * swing if output_rising else 0.0
         energies["rise_power" if output_rising else "fall_power"] = metered * FEMTO - leakage - load_energy
     return energies
 

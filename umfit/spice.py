@@ -141,6 +141,26 @@ def run_deck(text, folder, outputs=(), timeout=TIMEOUT):
     return log
 
 
+def read_operating_point(path, column):
+    """One value that wrdata wrote of an operating point, its header and a single row."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(path, "output missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise SimulationError(path, f"{len(lines)} lines where a header and one row were expected")
+    header = [name.lower() for name in lines[0]]
+    if header.count(column) != 1:
+        raise SimulationError(path, f"columns {lines[0]} hold no single {column}")
+    try:
+        value = float(lines[1][header.index(column)])
+    except ValueError as error:
+        raise SimulationError(path, f"unparsed value: {error}") from error
+    if not math.isfinite(value):
+        raise SimulationError(path, f"non-finite {column}")
+    return value
+
+
 def read_wrdata(path, columns, scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames; scale names its first column."""
     path = Path(path)

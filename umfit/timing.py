@@ -21,7 +21,7 @@ from .kit import Corner, check_temperature, supply_name
 from .grid import QUANTITIES, Grid, geometric_index, refine_grid, round_index
 from .measure import Thresholds, measure_arc
 from .session import Circuit, Request, batch_deck
-from .spice import SimulationError, read_wrdata, render
+from .spice import SimulationError, read_operating_point, read_wrdata, render
 from .surrogate import SEED, STOP_SHARE, SurrogateError
 
 
@@ -122,7 +122,7 @@ def arc_request(corner, side, point, measure):
     vdd = corner.voltage
     text = render("arc.control", corner.temperature, vdd=vdd, point=point,
                   side=[(name, vdd if level else 0) for name, level in side])
-    return Request(point_label(point.name, point.slew, point.load), text, ("arc.txt",), measure)
+    return Request(point_label(point.name, point.slew, point.load), text, ("held.txt", "arc.txt"), measure)
 
 
 def arc_deck(setup, cell, pin, output, side, point):
@@ -137,7 +137,8 @@ def point_label(name, slew, load):
 
 def measure_point(vdd, thresholds, output_rises_first, folder, log=None, load=None):
     waveform = read_wrdata(Path(folder) / "arc.txt", ["v(in)", "v(out)", "i(vin)", "i(vsupply)"])
-    return measure_arc(waveform, vdd, thresholds, output_rises_first, load=load)
+    held = read_operating_point(Path(folder) / "held.txt", "i(vsupply)")
+    return measure_arc(waveform, vdd, thresholds, output_rises_first, load=load, held=held)
 
 
 def simulate(setup, name, pin, points_xy, drive, side=None, label="grid"):
