@@ -18,29 +18,50 @@ Stages
      - A to Y, negative_unate
      - none
      - ``!A``
-     - tt_025C_1v80, tt_047C_1v80
+     - every corner
    * - sky130_fd_sc_hd__nand2_1
      - A to Y, negative_unate
      - B = 1
      - ``!(A&B)``
-     - tt_025C_1v80, tt_047C_1v80
+     - every corner
    * - sky130_fd_sc_hd__nor2_2
      - A to Y, negative_unate
      - B = 0
      - ``!(A|B)``
-     - tt_025C_1v80, tt_047C_1v80
+     - every corner
    * - sky130_fd_sc_hd__clkinv_4
      - A to Y, negative_unate
      - none
      - ``!A``
-     - tt_025C_1v80, tt_047C_1v80
+     - every corner
    * - sky130_fd_sc_hd__xor2_1
      - A to X when B, negative_unate
      - B = 1
      - ``(A&!B)|(!A&B)``
-     - tt_025C_1v80, tt_047C_1v80
+     - every corner
 
-Only the ring arc is characterised, so the B arcs of nand2_1, nor2_2 and xor2_1 are absent from the library and a path through B is not timed. The timing sense is derived from the function with the side input applied. An arc whose pin is not unate in the cell's function carries its held side state as ``when``, so xor2_1's A to X arc is written with ``when : "B"``, and the other four cells' arcs carry none. The tables of both corners are written from the timing surrogate (doc/timing_surrogate.rst).
+Only the ring arc is characterised, so the B arcs of nand2_1, nor2_2 and xor2_1 are absent from the library and a path through B is not timed. The timing sense is derived from the function with the side input applied. An arc whose pin is not unate in the cell's function carries its held side state as ``when``, so xor2_1's A to X arc is written with ``when : "B"``, and the other four cells' arcs carry none. The tables of every corner are written from the timing surrogate of its process (doc/timing_surrogate.rst).
+
+Corners
+-------
+
+A library is written for one process corner (tt, ff, ss, sf or fs), one whole-degree temperature from -40 C to 125 C and one supply, with ``umfit liberty --corner ss --temp 125 --vdd 1.8``, and is named as the kit names its corners (``umfit__ss_125C_1v80.lib``, ``umfit__ff_n40C_1v80.lib``). The arc decks load the process's own section of the combined models. ``umfit run`` writes the corners of signoff/umfit.toml, which are the CI sample below, and ``umfit run --all-corners`` writes every process at -40, 27 and 125 C and tt_025C_1v80, 16 libraries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - purpose
+   * - tt_025C_1v80
+     - the kit's shipped tables exist here, so signoff compares the median error with them
+   * - ff_n40C_1v80, ss_125C_1v80
+     - the fastest and the slowest ends
+   * - sf_027C_1v80, fs_027C_1v80
+     - the skewed processes
+   * - tt_047C_1v80, ss_n33C_1v80
+     - temperatures that no surrogate trained on
+
+A corner name with a process that the kit lacks, or a temperature past -40 C or 125 C, is refused before any run.
 
 Arc decks
 ---------
@@ -52,9 +73,25 @@ Each point drives one input pulse that rises first. The edges are straight ramps
 Measurement
 -----------
 
-``wrdata`` writes the input voltage, the output voltage and the input source current of each point, and umfit measures them in Python. Delay runs from the input's crossing of its delay threshold to the output's crossing of its own, and may be negative for a slow input on a small load (inv_1 falling at 1.5 ns and 0.5 fF gave -62.9 ps at tt and 25 C in the same run). Transition runs between the slew thresholds, divided by the slew derate. A point fails when the output never crosses a threshold, crosses its delay threshold more than once, or has not settled within 2% of its rail before the next edge. A failed point fails its request, and nothing of it is cached or replaced by a default.
+``wrdata`` writes the input voltage, the output voltage, the input source current and the supply current of each point, and umfit measures them in Python. Delay runs from the input's crossing of its delay threshold to the output's crossing of its own, and may be negative for a slow input on a small load (inv_1 falling at 1.5 ns and 0.5 fF gave -62.9 ps at tt and 25 C in the same run). Transition runs between the slew thresholds, divided by the slew derate. A point fails when the output never crosses a threshold, crosses its delay threshold more than once, or has not settled within 2% of its rail before the next edge. A failed point fails its request, and nothing of it is cached or replaced by a default.
 
 Input capacitance is the charge drawn from the driving source over each whole edge, divided by the supply. Every input is driven at 100 ps and at 1 ns into 2 fF at the corner being written, side inputs in circuits of their own with the other inputs set so that they toggle the output, and the median of the two is written for each edge. On the direct grid (``umfit liberty --direct``) the arc's own input takes the median over every grid point instead. ``tests/test_capacitance.py`` compares inv_1 at 100 ps and 2 fF with the mean small-signal input capacitance of its own AC run over the input swing, within 5%. In a run of those two decks on 2026-12-19 the charge gave 2.056 fF on the rising edge and 2.054 fF on the falling one, and the AC run 2.046 fF.
+
+Internal power
+--------------
+
+The internal energy of an edge is the energy drawn from the supply (``vsupply``, to which VPWR and VPB connect) over its half of the pulse, less what the supply spent charging the load and less leakage. The first half runs from 0 s to the input's 99.9% crossing as it starts to fall, and the second half from there to the end. The load's share is its capacitance times VDD times the output's swing in that half, which is counted only where the output rises, since a falling output discharges the load to ground. The leakage of the state before the input's 50% crossing and of the state after it is subtracted, each over its part of the half. Both states are read from operating points, the input low from the transient's own at 0 s and the input high from an ``op`` that each request runs first with the input held high. Samples between the edges are never used for leakage, since the trapezoidal method makes the supply current alternate there by up to microamperes from one sample to the next (design review, finding 38).
+
+The energies are measured in the same requests as the delays, so the timing surrogate fits them from its training points without a run of their own, and they are written as ``rise_power`` and ``fall_power`` tables of an ``internal_power`` group on the output pin, with the arc's ``related_pin`` and ``when``, in the library's energy unit (capacitive_load_unit times voltage_unit squared, pJ for the kit's header). A falling output's internal energy is negative for every cell at 100 ps and 5 fF, because the supply takes charge back through the pull-up's gate coupling while the input rises (inv_1 at tt 27 C: -1.89 fJ falling, 4.74 fJ rising).
+
+``umfit run`` and ``umfit check`` compare each cell's stored surrogate at tt_025C_1v80 with a second simulation at one point of the written table (the middle entries of the first 8-point slew and load indexes). The deck of that simulation (``umfit/decks/energy.sp``) is run on its own with ``ngspice -b``, integrates the supply's power with a behavioural source into a 1 fF capacitor, and reads the state with the input held high from a second copy of the cell. Each edge must agree within 5% of the meter's value or 0.05 fJ, whichever is larger. In runs at tt 27 C, 100 ps and 5 fF, the measurement and the meter agreed within 0.1% for every cell, while inv_1's rising and falling energies differed by 6.6 fJ, so a swapped edge fails (``tests/test_power.py``).
+
+Leakage
+-------
+
+Leakage is the power drawn from the supply at the operating point of each input state of the cell, every input of the cell driven (inv_1 and clkinv_4 two states, the others four). Each state is a request on the cell's arc circuit with the input and side sources set to its levels and ``option gmin=1e-17``, and a second request at 1e-19 S must give the same power within 1% (design review, finding 21), or the cell fails and is left out. At ngspice's default of 1e-12 S the conductance across the off junctions adds about 1.8 pA at 1.8 V, more than the channel's leakage at -40 C. Every arc request sets 1e-12 S again, although a run on ngspice 45 showed that ``reset`` drops the option. The library holds a ``leakage_power`` group with its ``when`` (``!A&B`` and so on) for every state and ``cell_leakage_power`` as their mean, in the header's leakage_power_unit.
+
+The closest pair of gmin readings in runs of every cell at tt 25 C, sf 27 C and ff -40 C was nand2_1 with both inputs low at tt 25 C, at +0.55%. ``umfit run`` and ``umfit check`` compare inv_1 with a hand calculation at sf and fs 27 C. With A low the nfet is off across the whole supply and the pfet is on with no drain bias, so the cell leaks VDD times the nfet's drain current at VGS = 0 and VDS = VDD, and with A high it leaks what the pfet_01v8_hvt does. Those transistors are nfet_01v8 0.65/0.15 and pfet_01v8_hvt 1/0.15, the short geometries of the device sweeps, and each state must agree with VDD times the swept current within 1%. At sf the two off currents are 1.08 pA and 1.51 pA, 29% apart, so a swapped state fails, and in the runs that set the bound the largest difference was +0.15% (fs, state A low).
 
 Conditions and failed runs
 --------------------------
@@ -64,7 +101,9 @@ A corner is refused before any run when its temperature lies outside -40 C to 12
 Library header
 --------------
 
-The header of the shipped ``sky130_fd_sc_hd__tt_025C_1v80.lib`` is read with the liberty-parser package, up to its first cell. Its units, delay and slew thresholds, slew derate, default_max_transition and voltage map are written back with their read values. The operating conditions and nominal values are those of the corner being written.
+The header of the shipped ``sky130_fd_sc_hd__tt_025C_1v80.lib`` is read with the liberty-parser package, up to its first cell. Its units, delay and slew thresholds, slew derate, default_max_transition and voltage map are written back with their read values. The operating conditions and nominal values are those of the corner being written. The same header serves every process, because the kit ships no Liberty for sf and fs and ships ff and ss only at other supplies. Every shipped ff and ss header agrees with it on thresholds, units and derate, and those at 1.5 V and above on default_max_transition, while the ss headers below 1.5 V relax it to 5 ns or 10 ns (``tests/test_header.py``).
+
+The library is built as liberty-parser's ``Group`` and ``Attribute`` objects, and the package writes the text. Table rows are passed as strings of 7 significant digits, because the package would write numbers with six decimals.
 
 Index grids
 -----------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, each shown by the run it names. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, and findings 38 to 42 from building the process corners and power, each shown by the run it names. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 19
      - Without a working stop, 25 cell and process pairs spend about 7000 points, 44 to 50 min on 2 cores against 11 budgeted.
      - high
-     - The fresh-round stop of finding 18, and the five cells of a process corner share each round's decks. The budget line is 14 min and the 60-minute CI limit stands.
+     - The fresh-round stop of finding 18. Every cell of every process trains in a thread of its own on the one pool, its kernel searches and picks in the fitting processes while other cells simulate, and each search starts from the previous round's hyperparameters (finding 41). The budget line is 14 min and the 60-minute CI limit stands.
      - the ``budget:`` lines of the CI log, one a cell with its points, rounds, model loads and ngspice CPU seconds
    * - 20
      - Once Liberty is written from a stored surrogate, the kelvin fault's rebuild reuses it, no deck sees the patch, and the arcs check passes.
@@ -115,8 +115,8 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 21
      - A leakage run at the default gmin reports gmin current (inv_1 with A = 0 draws 1.92 pA at 25 C against 0.125 pA at gmin 1e-15 S), and signoff's factor of 1.35 accepts either.
      - high
-     - Leakage runs at gmin 1e-17 S, and a second run at 1e-19 S must agree within 1%.
-     - not built yet (power); pending row project:power
+     - Leakage runs at gmin 1e-17 S, and a second run at 1e-19 S must agree within 1%. Both runs are requests on the cell's arc circuit, and every arc request sets the default gmin again.
+     - tests/test_power.py, test_gmin_disagreement_just_past_one_percent_fails and test_gmin_agreement_just_within_one_percent_passes; test_inv_1_leakage_against_its_transistors and the leakage hand check of ``umfit run`` (inv_1 at sf and fs 27 C within 1% of VDD times the off transistor's swept current at gmin 1e-17 S); tests/test_session.py, test_arc_request_after_a_leakage_request_matches_a_fresh_session
    * - 22
      - ``umfit liberty --corner tt --temp 25 --vdd 0.3 --cells inv_1`` ended in ``BrokenProcessPool`` with no deck or point named. SimulationError could not be unpickled in the parent, because its constructor took two arguments and passed one to the base class, so any failed deck in a worker broke the pool. ``--temp 500`` ran for 85 s and wrote a library far outside the models' range.
      - high
@@ -197,3 +197,28 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - low
      - None needed yet, since the whole of CI stays within the plan's 48 minutes. The process corners of the next work add four more surrogates to train in CI but none to the kelvin fault's rebuild, which writes tt_025C_1v80 alone.
      - the ``budget:`` lines of the CI log
+   * - 38
+     - Internal energy read from the arc decks' supply current took the leakage of each state from single samples. Between the edges the trapezoidal method leaves the supply current alternating by up to 7 uA from sample to sample (xor2_1 at sf -40 C, 5 ps and 73 fF), and a large load may still draw a charging current at the last sample. The first timing surrogates at sf then missed their own energy on the last round by 14 times (inv_1) and 229 times (xor2_1) the 5% or 0.05 fJ bound.
+     - high
+     - Each arc request runs an operating point with the input held high before its transient, and the state after the second edge is the transient's own operating point at 0 s. The load's share is its capacitance times VDD times the output's swing in the window. The meter deck of the energy check reads the held state from a second cell held high. The same sf surrogates then missed by 1.03, 2.22 and 1.46 times (inv_1, xor2_1, clkinv_4).
+     - tests/test_measure.py, test_ringing_between_the_edges_is_not_taken_for_leakage and test_charging_current_at_the_end_is_not_taken_for_leakage; the energy check of ``umfit run`` against the meter
+   * - 39
+     - A Gaussian process of internal energy over ln slew and ln load missed an analytic energy that is linear in slew and load by 1.3 times the 5% bound in the last slew interval of a 5 by 5 by 5 training grid, because a straight line in slew is an exponential in ln slew.
+     - medium
+     - Energy is fitted as a linear trend in slew, load and temperature plus a Gaussian process of the remainder, both over slew and load themselves.
+     - tests/test_timing_surrogate.py, test_energy_off_its_training_points (off the grid in every axis and in each last interval)
+   * - 40
+     - The cache keyed a result by the deck text alone, so a change in the code that measures a waveform returned results measured by the old code. Entries written while the first energy definition stood would have outlived its fix.
+     - medium
+     - The key includes a digest of the measuring code (spice.py, measure.py, power.py and devices.py).
+     - tests/test_cache.py, test_key_follows_the_measurement_code
+   * - 41
+     - Training the surrogates of five processes round by round, with every cell waiting for the slowest and each search started afresh with a restart, would take about 30 minutes of CI on 2 cores (368 s for tt alone on 2026-12-20).
+     - high
+     - Cells train in threads of their own, and each kernel search starts from the previous round's hyperparameters without a restart, which reached the same likelihood as a cold search in a third of the time on 184 to 264 points of clkinv_4. tt and ff together trained in 390 s.
+     - the ``budget:`` lines of the CI log; tests/test_timing_surrogate.py, test_picks_and_tables_equal_on_1_2_and_8_workers (two processes and two cells)
+   * - 42
+     - sf and fs ship no Liberty file, and the ss files below 1.5 V set default_max_transition to 5 ns or 10 ns, so reading each process's own header would give no header for two processes and another limit for ss.
+     - low
+     - tt_025C_1v80's header serves every process at 1.8 V. Every shipped ff and ss header agrees with it on thresholds, units and derate, and those at 1.5 V and above on default_max_transition.
+     - tests/test_header.py, test_every_shipped_process_header_measures_as_tt_does

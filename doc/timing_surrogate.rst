@@ -1,12 +1,12 @@
 Timing surrogate
 ================
 
-The timing surrogate predicts the delay and output transition of each ring stage's arc at any temperature from -40 C to 125 C, input slew from 5 ps to 1.5 ns and load from 0.5 fF to 1.1 times the cell's largest max_capacitance over that range. There is one surrogate for each cell at each process corner and supply. ``umfit fit --timing`` trains the surrogates and writes ``build/surrogate/timing/``, and ``umfit liberty --corner tt --temp T --vdd 1.8`` writes its tables from them at any whole-degree temperature in that range. Training and writing share one pool of ngspice sessions (doc/characterisation.rst, Simulation).
+The timing surrogate predicts the delay and output transition of each ring stage's arc at any temperature from -40 C to 125 C, input slew from 5 ps to 1.5 ns and load from 0.5 fF to 1.1 times the cell's largest max_capacitance over that range. It also predicts the internal energy of both output edges. There is one surrogate for each cell at each process corner and supply. ``umfit fit --timing --corner tt,ff,ss,sf,fs`` trains the surrogates and writes ``build/surrogate/timing/``, and ``umfit liberty --corner P --temp T --vdd 1.8`` writes its tables from them at any whole-degree temperature in that range. Training and writing share one pool of ngspice sessions (doc/characterisation.rst, Simulation).
 
 Model
 -----
 
-Each of the four quantities has a Gaussian process of its own (scikit-learn GaussianProcessRegressor) over temperature, ln slew and ln load, each scaled onto 0 to 1 across the box. The kernel is a constant times an anisotropic Matern kernel (nu = 2.5) plus a white-noise term. The outputs are normalised, and the hyperparameters are searched from random_state 0 with one restart.
+Each of the four quantities has a Gaussian process of its own (scikit-learn GaussianProcessRegressor) over temperature, ln slew and ln load, each scaled onto 0 to 1 across the box. The kernel is a constant times an anisotropic Matern kernel (nu = 2.5) plus a white-noise term. The outputs are normalised. The first search of a quantity's hyperparameters starts from the kernel's defaults with one restart from random_state 0, and every later one starts from the hyperparameters of the round before, without a restart. On 184 to 264 points of clkinv_4 at tt, the later searches reached the same log marginal likelihood as a search from the defaults with a restart, in a third of its time.
 
 .. list-table::
    :header-rows: 1
@@ -22,6 +22,13 @@ ramp is the full span of the input edge (the slew divided by 0.6 for 20% to 80% 
 
 The tolerance of every quantity is 5% or 2 ps of the delay or transition itself, whichever is larger. A change d in a fitted value moves its quantity by about d times the quantity's shifted value, so the tolerance of a fitted value is the bound divided by exp of that value.
 
+Internal energy
+---------------
+
+Each edge's internal energy (doc/characterisation.rst, Internal power) is fitted once training has stopped, on every training point, as a linear trend in slew, load and temperature plus a Gaussian process of what the trend leaves, with the same kernel over slew, load and temperature each scaled onto 0 to 1. Short-circuit charge grows about linearly with the input ramp and the charge of internal nodes with the load, and over ln slew and ln load that is an exponential, which a process alone missed by 1.3 times the bound in the last slew interval of an analytic cell (design review, finding 39). The energies take no part in the picks or the stop.
+
+The energy is judged on the last round before it joined. A fit on the points before that round predicts its 16 points, and each must be within 5% of the simulated energy or 0.05 fJ, whichever is larger. A cell and process whose last round misses stands in ``signoff/pending`` as ``project:energy:CELL/PROCESS`` with its measured error, and its library is still written, since the energy is a figure of the project's own. signoff compares each pin's rising plus falling energy within a factor of 1.35.
+
 Training
 --------
 
@@ -29,7 +36,7 @@ The full grid holds 14 temperatures (-40, -25, -10, 5, 20, 25, 27, 35, 50, 65, 8
 
 Training starts from the eight corners of the box and its centre (42.5 C, 86.6 ps and the geometric middle of the load range). Each round then adds 16 points, a size fixed in the code. The points are picked one at a time from the grid points not yet trained on, each where the predicted standard deviation over the tolerance is largest over the four quantities. After each pick the posterior covariance of every quantity is conditioned on that point as if it were known, which needs no simulated value. The picks of a round therefore spread out, and they depend on the training points alone, never on the number of workers.
 
-Before a round joins the training set, its 16 simulated points are compared with the surrogate's prediction. Training of a cell stops when the worst of them is within a third of its tolerance, or when 280 points (one fifth of the grid, rounded down) have been spent. A round runs only while it fits in that budget, so training stops at 265 points at most. The rounds of all five cells run side by side on the pool, each cell's requests going to the session that holds its circuit, and the Gaussian-process fits of every cell and quantity run as tasks on a pool of Python processes.
+Before a round joins the training set, its 16 simulated points are compared with the surrogate's prediction. Training of a cell stops when the worst of them is within a third of its tolerance, or when 280 points (one fifth of the grid, rounded down) have been spent. A round runs only while it fits in that budget, so training stops at 265 points at most. Every cell of every process trains in a thread of its own on the one pool, its requests going to the session that holds its circuit. A cell's kernel searches and picks run as one task on a pool of Python processes while other cells simulate, so neither the ngspice workers nor the fitting processes wait for a whole round of every cell, and a cell's picks depend on its own points alone, whatever the order in which cells finish.
 
 A cell whose training ends at the budget with its last round past the bound is left out of the written library at that process corner and stands in ``signoff/pending`` as ``umfit:liberty:CELL/CORNER/present`` with that error. ``umfit run`` fails when such a cell is not listed there, or when a listed cell was written.
 

@@ -1,10 +1,10 @@
 # umfit
 
-umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact parameters, and it characterises the ring-oscillator stages of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the sky130A PDK under `$PDK_ROOT`, which must be set, with the kit's plain cell netlists and `libs.tech/combined/sky130.lib.spice`. Gaussian-process surrogates predict the device parameters and ID tables, and the delay and transition of each ring stage's arc, at any temperature from -40 C to 125 C, and Liberty is written from the timing surrogate at the requested temperature. Other process corners, power, stage chains and the inversion of ring frequencies follow in later work. What is not built yet is listed in signoff/pending.
+umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact parameters, and it characterises the ring-oscillator stages of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the sky130A PDK under `$PDK_ROOT`, which must be set, with the kit's plain cell netlists and `libs.tech/combined/sky130.lib.spice`. Gaussian-process surrogates predict the device parameters and ID tables, and the delay, transition and internal energy of each ring stage's arc at every process corner (tt, ff, ss, sf, fs), at any temperature from -40 C to 125 C. Liberty is written from the timing surrogate at the requested corner and temperature, with leakage for every input state from DC runs. Stage chains and the inversion of ring frequencies follow in later work. What is not built yet is listed in signoff/pending.
 
 ## Fresh machine
 
-    make run     # creates .venv, installs umfit, sweeps and extracts the devices, trains the tt timing surrogates, writes the libraries of the corners in signoff/umfit.toml, runs the device and max_capacitance checks, fits and checks the device surrogate
+    make run     # creates .venv, installs umfit, sweeps and extracts the devices, trains the timing surrogates of the five processes, writes the libraries of the seven corners in signoff/umfit.toml, runs the device, max_capacitance, leakage and energy checks, fits and checks the device surrogate
     make test    # the same set-up, then the unit tests, the default job, signoff and the results
 
 `make test` is what CI runs (`.ci/run`). It prints a `budget:` line with the count and time of each part, and ends with the pending list.
@@ -26,13 +26,13 @@ signoff is installed on the machine and is a tool the project needs. `make test`
 |---|---|
 | `umfit sweep [--corners tt,ff] [--temps=-40,27,125]` | build/sweeps/CORNER.npz, ID-VG and ID-VD of the six devices at both geometries |
 | `umfit extract [--tables doc/extraction_tables.rst]` | build/params.csv and build/plots/; prints every fit not accepted and exits 1 when there is one |
-| `umfit check [--tables doc/device_checks_tables.rst]` | extracted VTH against BSIM4's vth and I_on against a DC operating point, both in circuits of its own, the device surrogate against direct sweeps at seven temperatures it never saw, and each cell's max_capacitance from the timing surrogate against a direct search at tt_025C_1v80 |
+| `umfit check [--tables doc/device_checks_tables.rst]` | extracted VTH against BSIM4's vth and I_on against a DC operating point, both in circuits of its own, the device surrogate against direct sweeps at seven temperatures it never saw, each cell's max_capacitance from the timing surrogate against a direct search at tt_025C_1v80, inv_1's leakage against VDD times its off transistor's swept current at sf and fs 27 C, and each cell's internal energy at tt_025C_1v80 against a supply energy meter in a deck of its own |
 | `umfit fit --devices [--tables doc/surrogate_tables.rst] [--full-grid]` | build/surrogate/devices/ (one surrogate a corner and geometry, with validation.csv) and build/plots/surrogate_DEVICE.png; `--full-grid` runs the surrogate on a fresh cache, then sweeps all 35 grid temperatures on a fresh cache and pool of their own, and compares the ngspice CPU time and the error |
-| `umfit fit --timing [--corner tt] [--vdd 1.8] [--cells inv_1,nand2_1] [--refit]` | build/surrogate/timing/PROCESS_SUPPLY_CELL.json, trained where missing or where a training deck has changed |
+| `umfit fit --timing [--corner tt,ff,ss,sf,fs] [--vdd 1.8] [--cells inv_1,nand2_1] [--refit]` | build/surrogate/timing/PROCESS_SUPPLY_CELL.json, trained where missing or where a training deck has changed, every cell and process side by side |
 | `umfit fit --timing --cells inv_1,nand2_1 --against-direct [--tables doc/timing_cost_tables.rst]` | the timing surrogate trained on a fresh cache against the direct grid of tt_025C_1v80 on a fresh cache and pool of its own, in points, requests and ngspice CPU seconds |
-| `umfit liberty --corner tt --temp 47 --vdd 1.8 [--cells inv_1,nand2_1] [--direct]` | build/lib/umfit__tt_047C_1v80.lib from the timing surrogate (trained first where needed), or from direct runs on the index grid with `--direct`, and a JSON summary beside it |
-| `umfit run [--corners tt_025C_1v80,tt_047C_1v80]` | the default job: sweep, extract, the timing surrogates, liberty at each corner of signoff/umfit.toml, the device and max_capacitance checks, the device surrogate and its check, and a check that every unmet figure and every cell left out is listed in signoff/pending |
-| `umfit results [--write doc/results.rst] [--plots build/plots]` | the kit median and the worst re-simulated arc of each cell, from signoff's report.json, and each cell's error against the kit's tables from the same run's models/reference.tt_025C_1v80.csv, drawn as build/plots/kit_error_CELL.png |
+| `umfit liberty --corner ss --temp 125 --vdd 1.8 [--cells inv_1,nand2_1] [--direct]` | build/lib/umfit__ss_125C_1v80.lib from the timing surrogate (trained first where needed), or from direct runs on the index grid with `--direct`, with leakage and internal power, and a JSON summary beside it |
+| `umfit run [--corners tt_025C_1v80,ss_n33C_1v80] [--all-corners]` | the default job: sweep, extract, the timing surrogates, liberty at each corner of signoff/umfit.toml (with `--all-corners`, every process at -40, 27 and 125 C and tt_025C_1v80), the device, max_capacitance, leakage and energy checks, the device surrogate and its check, and a check that every unmet figure and every cell left out is listed in signoff/pending |
+| `umfit results [--write doc/results.rst] [--plots build/plots]` | the kit median, the worst re-simulated arc of each corner of signoff/umfit.toml and of each cell, from signoff's report.json, and each cell's error against the kit's tables from the same run's models/reference.tt_025C_1v80.csv, drawn as build/plots/kit_error_CELL.png |
 
 A temperature outside -40 C to 125 C, the range of the kit's models, or a supply that is not positive or lies above 1.95 V (the highest of the kit's sky130_fd_sc_hd corners) is refused before any run. A request that fails is named with its deck and point. A cell that cannot be characterised, or whose timing surrogate ends at its budget past the 5% or 2 ps bound, is left out of the library with its reason, and `umfit run` fails unless it stands in signoff/pending.
 
@@ -47,19 +47,20 @@ Inside the Makefile umfit runs as `PYTHONPATH=. .venv/bin/python -m umfit`, so a
 | umfit/kit.py | PDK paths, corner names, cell ports, LEF areas, model files that a deck loads |
 | umfit/spice.py | deck rendering, output parsing, error lines, `SimulationError`, and `ngspice -b` runs for the tests |
 | umfit/session.py | ngspice sessions in pipe mode: a circuit sourced once, requests answered in turn |
-| umfit/cache.py | results keyed by deck text, ngspice version and model files |
+| umfit/cache.py | results keyed by deck text, measuring code, ngspice version and model files |
 | umfit/pool.py | the worker threads and their sessions, with each circuit on a home worker, and Python processes for the surrogate fits |
-| umfit/decks/ | circuit templates (devices.sp, arc.sp) and their requests (devices.control, arc.control) |
+| umfit/decks/ | circuit templates (devices.sp, arc.sp) and their requests (devices.control, arc.control, leakage.control), and the energy meter deck (energy.sp) |
 | umfit/devices.py | device table, bias plans, sweep circuits and requests, sweep files |
 | umfit/extract.py | VTH, gm_max, slope factor, leakage, I_on, temperature coefficients and the acceptance rules |
 | umfit/checks.py | the device checks and their own decks |
 | umfit/surrogate.py | device surrogate: Gaussian processes over 1000/T, principal components of the ID tables, adaptive training, validation |
 | umfit/plots.py | ID-VG, Arrhenius, surrogate and kit error plots |
 | umfit/cells.py | the stage table: cells, functions, side inputs, sensitizing states and `when` |
-| umfit/measure.py | edge delay, transition and input charge on waveforms |
+| umfit/measure.py | edge delay, transition, input charge and internal energy on waveforms |
+| umfit/power.py | leakage of every input state, inv_1's leakage against its transistors, and the energy meter |
 | umfit/grid.py | index grids, the bilinear look-up and index refinement |
 | umfit/timing.py | arc circuits and requests, the direct grid, max_capacitance, the timing surrogate and the tables written from it |
-| umfit/liberty.py | header reader and Liberty writer |
+| umfit/liberty.py | header reader and Liberty writer, on liberty-parser's groups and attributes |
 | umfit/report.py | figures read from signoff's report.json, and the generated tables and results page of doc/ |
 | umfit/flow.py | the stages of `umfit run`, sharing one pool |
 | umfit/cli.py | the umfit command: arguments and verdicts |
