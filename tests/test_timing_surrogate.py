@@ -269,6 +269,24 @@ def test_picks_and_tables_equal_on_1_2_and_8_workers(monkeypatch, tmp_path):
             np.testing.assert_array_equal(first, second)
 
 
+def test_a_search_from_a_collapsed_length_scale_leaves_it():
+    # a slew length scale of 0.01 fits the grid slews alone and reverts to the mean between them
+    points = np.asarray(BOX.grid()[::7], dtype=float)
+    fitted = fitted_values(analytic(points), points[:, 1], False, THRESHOLDS)
+    start = np.log([1.0, 1.0, 0.01, 1.0, 1e-6])
+    theta = fit_theta(BOX.unit(points), fitted[:, 2], start)
+    assert np.exp(theta[1:4]).min() >= timing.SHORTEST_LENGTH * (1 - 1e-9)
+
+
+def test_stored_length_scale_below_the_bound_is_refused(tmp_path):
+    _, path = stored(tmp_path)
+    data = json.loads(path.read_text())
+    data["thetas"][2][2] = math.log(0.01)
+    path.write_text(json.dumps(data))
+    with pytest.raises(SurrogateError, match="outside the kernel's bounds"):
+        timing.load_fit(tmp_path, "tt", 1.8, "inv_1", THRESHOLDS)
+
+
 # internal energy
 
 @pytest.mark.parametrize("point", [

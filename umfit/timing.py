@@ -353,7 +353,7 @@ class Energy:
         basis = trend_basis(box, points)
         self.trend = np.linalg.lstsq(basis, values, rcond=None)[0]
         self.residual = values - basis @ self.trend
-        self.unit = basis[:, 1:]
+        self.unit = basis[:, 1:4]
         self.theta = fit_theta(self.unit, self.residual) if theta is None else theta
         with threadpool_limits(1):
             self.process = fixed_process(self.unit, self.residual, self.theta)
@@ -365,7 +365,7 @@ class Energy:
     def predict(self, points):
         with threadpool_limits(1):
             basis = trend_basis(self.box, points)
-            return basis @ self.trend + self.process.predict(basis[:, 1:])
+            return basis @ self.trend + self.process.predict(basis[:, 1:4])
 
 
 def input_rises(quantity, rises_with_input):
@@ -456,8 +456,16 @@ def stops(share):
     return share <= STOP_SHARE
 
 
+# Training and its fresh rounds see grid points only, and a search that ended at a length scale of 0.01 in
+# slew (inv_1 and nand2_1 at ss) or load (xor2_1 at fs) fitted every grid point while reverting to the mean
+# between them, up to 140 times the refinement bound, at a log marginal likelihood 200 below the smooth fit.
+# A length scale is kept above a quarter of the box, about two grid intervals, where the smooth fits of every
+# cell and process lay between 0.9 and 42.
+SHORTEST_LENGTH = 0.25
+
+
 def kernel():
-    return (ConstantKernel(1.0, (1e-3, 1e3)) * Matern([0.5, 0.5, 0.5], (1e-2, 1e2), nu=2.5)
+    return (ConstantKernel(1.0, (1e-3, 1e3)) * Matern([0.5, 0.5, 0.5], (SHORTEST_LENGTH, 1e2), nu=2.5)
             + WhiteKernel(1e-6, (1e-10, 1e-3)))
 
 
@@ -907,6 +915,11 @@ def load_fit(folder, process, voltage, name, thresholds):
                       energy_check=EnergyCheck(**summary["energy_check"]))
         if summary["energy_thetas"] is None:
             raise SurrogateError(f"{path} holds no internal energy kernels")
+        bounds = kernel().bounds
+        for theta in summary["thetas"] + summary["energy_thetas"]:
+            if len(theta) != len(bounds) or np.any(np.asarray(theta) < bounds[:, 0] - 1e-9) \
+                    or np.any(np.asarray(theta) > bounds[:, 1] + 1e-9):
+                raise SurrogateError(f"{path} holds hyperparameters outside the kernel's bounds")
         fit.fit(summary["thetas"], thresholds, summary["energy_thetas"])
     except SurrogateError:
         raise
