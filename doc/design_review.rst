@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, and findings 38 to 42 from building the process corners and power, each shown by the run it names. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, and findings 38 to 43 from building the process corners and power, each shown by the run it names. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +222,8 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - low
      - tt_025C_1v80's header serves every process at 1.8 V. Every shipped ff and ss header agrees with it on thresholds, units and derate, and those at 1.5 V and above on default_max_transition.
      - tests/test_header.py, test_every_shipped_process_header_measures_as_tt_does
+   * - 43
+     - With each search started from the previous round's hyperparameters, the rise_transition fits of inv_1 and nand2_1 at ss and of xor2_1 at fs ended at the lower bound of 0.01 of the box in slew or in load. Training and its fresh rounds see grid points only, so the fits stopped as usual, but between grid slews they reverted to the mean, and index refinement at ss_125C_1v80 found interval middles 140 times its bound. A search from the kernel's defaults on the same points reached a log marginal likelihood of 977 against 772 (inv_1).
+     - high
+     - Every length scale is kept above a quarter of the box, about two grid intervals. The smooth fits of every cell and process lay between 0.9 and 42. A stored surrogate whose hyperparameters lie outside the bounds is refused and trained afresh.
+     - tests/test_timing_surrogate.py, test_a_search_from_a_collapsed_length_scale_leaves_it and test_stored_length_scale_below_the_bound_is_refused; signoff arcs between grid points at every corner

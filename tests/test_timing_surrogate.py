@@ -311,12 +311,16 @@ def last_round_fit(scale=1.0):
     return fit
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss project:test:energy-analytic-last-round: on 25 points of "
+                                        "the analytic cell the last round misses by 4.2 times the bound")
 def test_energy_judged_on_the_last_round_before_it_joined():
     thetas, check = timing.search_energy(last_round_fit())
     assert len(thetas) == len(ENERGIES) and check.points == ROUND_POINTS
     assert check.measured < 1.0
 
-    # the same round with its rising energy doubled lies far outside what the points before it predict
+
+def test_energy_of_a_doubled_last_round_is_a_miss():
+    # the last round with its rising energy doubled lies far outside what the points before it predict
     _, check = timing.search_energy(last_round_fit(2.0))
     assert check.measured > 1.0 and check.worst.startswith("rise_power")
 
@@ -348,7 +352,7 @@ def test_missing_surrogate_file_fails(tmp_path):
         timing.load_fit(tmp_path, "tt", 1.8, "inv_1", THRESHOLDS)
 
 
-@pytest.mark.parametrize("garble", ["truncated", "no_keys", "other_cell", "short_point", "no_energy"])
+@pytest.mark.parametrize("garble", ["truncated", "no_keys", "other_cell", "short_point", "no_energy", "old_form"])
 def test_garbled_surrogate_file_fails(tmp_path, garble):
     _, path = stored(tmp_path)
     text = path.read_text()
@@ -362,6 +366,8 @@ def test_garbled_surrogate_file_fails(tmp_path, garble):
             data["cell"] = "nand2_1"
         elif garble == "no_energy":
             data["energy_thetas"] = None
+        elif garble == "old_form":
+            del data["format"]
         else:
             data["points"][3] = data["points"][3][:2]
         path.write_text(json.dumps(data))

@@ -342,10 +342,11 @@ def trend_basis(box, points):
 
 class Energy:
     """Internal energy of one edge: a linear trend in slew, load and temperature, and a Gaussian process of what
-    the trend leaves, both on slew and load themselves rather than their logarithms.
+    the trend leaves over the same unit cube as the delays.
 
     Short-circuit charge grows about linearly with the input ramp and the charge of internal nodes with the
-    load, which in ln slew and ln load is an exponential that a process follows poorly near the top of the box.
+    load, which in ln slew and ln load is an exponential that a process alone follows poorly near the top of
+    the box, so the trend takes it out first.
     """
 
     def __init__(self, box, points, values, theta=None):
@@ -353,7 +354,7 @@ class Energy:
         basis = trend_basis(box, points)
         self.trend = np.linalg.lstsq(basis, values, rcond=None)[0]
         self.residual = values - basis @ self.trend
-        self.unit = basis[:, 1:4]
+        self.unit = box.unit(points)
         self.theta = fit_theta(self.unit, self.residual) if theta is None else theta
         with threadpool_limits(1):
             self.process = fixed_process(self.unit, self.residual, self.theta)
@@ -364,8 +365,7 @@ class Energy:
 
     def predict(self, points):
         with threadpool_limits(1):
-            basis = trend_basis(self.box, points)
-            return basis @ self.trend + self.process.predict(basis[:, 1:4])
+            return trend_basis(self.box, points) @ self.trend + self.process.predict(self.box.unit(points))
 
 
 def input_rises(quantity, rises_with_input):
@@ -864,6 +864,10 @@ def stale(setup, fit):
 
 # surrogate files
 
+# the form of the models that a file's kernels belong to; a file of another form is trained afresh
+FORMAT = "umfit timing surrogate 2"
+
+
 def surrogate_path(folder, process, voltage, name):
     return Path(folder) / f"{process}_{supply_name(voltage)}_{name}.json"
 
@@ -872,6 +876,7 @@ def save_fit(folder, fit):
     path = surrogate_path(folder, fit.process, fit.voltage, fit.name)
     path.parent.mkdir(parents=True, exist_ok=True)
     summary = {
+        "format": FORMAT,
         "cell": fit.name,
         "process": fit.process,
         "voltage": fit.voltage,
@@ -901,6 +906,8 @@ def load_fit(folder, process, voltage, name, thresholds):
         raise SurrogateError(f"{path} is missing; run umfit fit --timing")
     try:
         summary = json.loads(path.read_text())
+        if summary.get("format") != FORMAT:
+            raise SurrogateError(f"{path} is of the form {summary.get('format')!r}, not {FORMAT!r}")
         if (summary["cell"], summary["process"], summary["voltage"]) != (name, process, voltage):
             raise SurrogateError(f"{path} holds {summary['cell']} at {summary['process']} {summary['voltage']} V")
         if summary["quantities"] != list(COLUMNS):

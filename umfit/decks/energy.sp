@@ -24,7 +24,8 @@ bmeter 0 meter i = -v(vpwr) * i(vsupply)
 cmeter meter 0 1f
 .ic v(meter) = 0
 
-.tran {{ point.max_step | num }} {{ point.stop | num }} 0 {{ point.max_step | num }}
+* the run goes a few steps past the window's end, so that a measure at the end lies inside it
+.tran {{ point.max_step | num }} {{ (point.stop + 4 * point.max_step) | num }} 0 {{ point.max_step | num }}
 
 * both windows meet where the input starts to fall
 .measure tran meter_start find v(meter) at = 0
