@@ -200,13 +200,13 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 38
      - Internal energy read from the arc decks' supply current took the leakage of each state from single samples. Between the edges the trapezoidal method leaves the supply current alternating by up to 7 uA from sample to sample (xor2_1 at sf -40 C, 5 ps and 73 fF), and a large load may still draw a charging current at the last sample. The first timing surrogates at sf then missed their own energy on the last round by 14 times (inv_1) and 229 times (xor2_1) the 5% or 0.05 fJ bound.
      - high
-     - Each arc request runs an operating point with the input held high before its transient, and the state after the second edge is the transient's own operating point at 0 s. The load's share is its capacitance times VDD times the output's swing in the window. The meter deck of the energy check reads the held state from a second cell held high. The same sf surrogates then missed by 1.03, 2.22 and 1.46 times (inv_1, xor2_1, clkinv_4).
+     - Each arc request runs an operating point with the input held high before its transient, and the state after the second edge is the transient's own operating point at 0 s. The load's share is its capacitance times VDD times the output's swing in the window. The meter deck of the energy check reads the held state from a second cell held high. The same sf surrogates then missed by 1.03, 2.22 and 1.46 times (inv_1, xor2_1, clkinv_4), before the energy took the form of finding 39.
      - tests/test_measure.py, test_ringing_between_the_edges_is_not_taken_for_leakage and test_charging_current_at_the_end_is_not_taken_for_leakage; the energy check of ``umfit run`` against the meter
    * - 39
      - A Gaussian process of internal energy over ln slew and ln load missed an analytic energy that is linear in slew and load by 1.3 times the 5% bound in the last slew interval of a 5 by 5 by 5 training grid, because a straight line in slew is an exponential in ln slew.
      - medium
-     - Energy is fitted as a linear trend in slew, load and temperature plus a Gaussian process of the remainder, both over slew and load themselves.
-     - tests/test_timing_surrogate.py, test_energy_off_its_training_points (off the grid in every axis and in each last interval)
+     - Energy is fitted as a linear trend in slew, load and temperature plus a Gaussian process of the remainder over the delays' unit cube. On the 25 surrogates of the CI sample the last rounds then missed by at most 3.66 times the bound (nand2_1 at ff), against 16.7 times with the process over slew and load themselves and 3.99 times with cross terms of slew, load and temperature added to the trend. The analytic cell's last round, fitted on 25 points, misses by 4.18 times.
+     - tests/test_timing_surrogate.py, test_energy_off_its_training_points (off the grid in every axis and in each last interval); the listed miss project:test:energy-analytic-last-round
    * - 40
      - The cache keyed a result by the deck text alone, so a change in the code that measures a waveform returned results measured by the old code. Entries written while the first energy definition stood would have outlived its fix.
      - medium

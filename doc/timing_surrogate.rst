@@ -54,48 +54,92 @@ The slew and load indexes start from 8 geometric points each and are refined as 
 Results
 -------
 
-The CI run of 2026-12-20 on a clean clone held to 2 cores (commit 91af55b) trained the tt surrogates as below, in 293 s of wall time and 245 ngspice CPU seconds for the five cells together, and wrote tt_025C_1v80 and tt_047C_1v80. signoff's arcs check passed all 96 items of the five cells at both corners, the worst at 0.64 of the 5% or 2 ps bound (nor2_2's rise delay between grid points at 25 C). 47 C is not on the training grid, and its worst item was 0.44 of the bound, nor2_2's rise delay between grid points again. A run of ``umfit run`` with 6 workers the same day gave the same points and the same library, byte for byte.
+The surrogates of the five processes were trained together by ``umfit run`` on 6 workers from a fresh cache at commit e344edd on 2026-12-20, and written into the seven corners of the CI sample. signoff's run on those libraries ended in SIGNOFF PASS, its arcs check passing all 487 items, and doc/results.rst gives the worst item of each corner. The unseen temperatures gave 0.44 of the 5% or 2 ps bound at tt_047C_1v80 and 0.84 at ss_n33C_1v80, the worst of all corners. The picks and fits do not depend on the number of workers (design review, finding 18), so the CI run of each commit trains the same points.
+
+The training points of each cell and process, with the last round's worst error as a share of the 5% or 2 ps bound in parentheses, were as follows. Training stops within a third of the bound, or at the budget (265 points) with the last round within the bound.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - training points
-     - rounds
-     - last round, share of bound
-     - max_capacitance at 25 C (fF)
-     - against the direct search
+     - tt
+     - ff
+     - ss
+     - sf
+     - fs
    * - inv_1
-     - 201
-     - 12
-     - 0.32
-     - 140.33
-     - -0.58%
+     - 217 (0.32)
+     - 217 (0.29)
+     - 249 (0.20)
+     - 233 (0.21)
+     - 169 (0.26)
    * - nand2_1
-     - 233
-     - 14
-     - 0.32
-     - 140.32
-     - -0.42%
+     - 201 (0.33)
+     - 217 (0.31)
+     - 265 (0.20)
+     - 201 (0.33)
+     - 233 (0.27)
    * - nor2_2
-     - 217
-     - 13
-     - 0.32
-     - 140.82
-     - -0.03%
+     - 169 (0.32)
+     - 185 (0.29)
+     - 169 (0.26)
+     - 233 (0.21)
+     - 185 (0.28)
    * - clkinv_4
-     - 265
-     - 16
-     - 0.27
-     - 847.43
-     - +0.09%
+     - 233 (0.27)
+     - 249 (0.25)
+     - 265 (0.27)
+     - 265 (0.68)
+     - 249 (0.29)
    * - xor2_1
-     - 137
-     - 8
-     - 0.33
-     - 69.68
-     - -0.02%
+     - 121 (0.33)
+     - 169 (0.15)
+     - 121 (0.27)
+     - 153 (0.13)
+     - 105 (0.31)
 
-Index refinement on the surrogate met its bound for nand2_1, nor2_2 and xor2_1 at both corners. inv_1 and clkinv_4 stopped at 16 points an axis with the worst middle at 1.19 and 1.34 times the 1.5% or 0.7 ps bound at 25 C (1.21 and 1.41 at 47 C), and stand in ``signoff/pending``. The worst middle of inv_1 lies at 41.6 ps and 7.3 fF, where 0.7 ps is about the surrogate's own stopping error (a third of 2 ps), so more index points there would follow the surrogate's error rather than the cell. clkinv_4 misses at 977 ps and 149 fF, in the curvature of the largest slews. Both pass signoff's 5% or 2 ps check between grid points.
+The internal energy's error on the last round before it joined, as a share of the 5% or 0.05 fJ bound, was as follows. Every miss is a falling-output energy, between -11 fJ and 0.16 fJ at the worst point, and each stands in ``signoff/pending``. Each cell's energy at tt_025C_1v80 was within 0.16 of its bound against the meter deck of doc/characterisation.rst.
 
-The surrogate's cost against the direct grid is given in doc/results.rst.
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt
+     - ff
+     - ss
+     - sf
+     - fs
+   * - inv_1
+     - 0.34
+     - 1.58
+     - 0.27
+     - 0.12
+     - 1.14
+   * - nand2_1
+     - 0.63
+     - 3.66
+     - 0.21
+     - 0.83
+     - 0.12
+   * - nor2_2
+     - 0.87
+     - 1.87
+     - 2.92
+     - 1.12
+     - 0.90
+   * - clkinv_4
+     - 0.22
+     - 0.48
+     - 1.39
+     - 0.24
+     - 0.37
+   * - xor2_1
+     - 1.03
+     - 1.42
+     - 0.76
+     - 1.02
+     - 1.36
+
+Index refinement on the surrogate met its bound for 18 of the 35 cells and corners. The others stopped at the index limit with the worst middle between 1.01 and 1.69 times the 1.5% or 0.7 ps bound, and stand in ``signoff/pending``. At tt_025C_1v80 the worst middle of inv_1 lies at 41.6 ps and 7.3 fF, where 0.7 ps is about the surrogate's own stopping error (a third of 2 ps), so more index points there would follow the surrogate's error rather than the cell. clkinv_4 misses in the curvature of the largest slews. All of them pass signoff's 5% or 2 ps check between grid points.
+
+The surrogate's cost against the direct grid of tt_025C_1v80 is given in doc/results.rst, from the run of issue 8's code.
