@@ -220,22 +220,6 @@ def negative_capacitance(cell):
     cell.pins[0].capacitance = -1e-15
 
 
-@pytest.mark.parametrize(
-    "damage, message",
-    [
-        (short_row, "rows"),
-        (nan_value, "finite"),
-        (decreasing_index, "increase"),
-        (negative_capacitance, "negative"),
-    ],
-)
-def test_bad_cell_raises(tmp_path, header, damage, message):
-    cell = make_inverter()
-    damage(cell)
-    with pytest.raises(ValueError, match=message):
-        write_library(tmp_path / "bad.lib", header, CORNER, [cell], GENERATOR)
-
-
 def test_missing_header_attribute_raises(tmp_path, header):
     attributes = dict(header.attributes)
     del attributes["time_unit"]
@@ -606,21 +590,25 @@ def test_zero_leakage_is_written(tmp_path, header):
 
 
 @pytest.mark.parametrize(
-    "damage, message",
+    "make, damage, message",
     [
-        (negative_leakage, "negative"),
-        (infinite_leakage, "finite"),
-        (duplicate_when, "twice"),
-        (garbled_when, "expression"),
-        (short_power_row, "index_2 points"),
-        (missing_power_row, "rows"),
-        (flat_power_index, "increase"),
-        (nan_power, "finite"),
-        (power_not_a_table, "Table"),
+        (make_inverter, short_row, "rows"),
+        (make_inverter, nan_value, "finite"),
+        (make_inverter, decreasing_index, "increase"),
+        (make_inverter, negative_capacitance, "negative"),
+        (make_nand, negative_leakage, "negative"),
+        (make_nand, infinite_leakage, "finite"),
+        (make_nand, duplicate_when, "twice"),
+        (make_nand, garbled_when, "expression"),
+        (make_nand, short_power_row, "index_2 points"),
+        (make_nand, missing_power_row, "rows"),
+        (make_nand, flat_power_index, "increase"),
+        (make_nand, nan_power, "finite"),
+        (make_nand, power_not_a_table, "Table"),
     ],
 )
-def test_bad_power_raises(tmp_path, header, damage, message):
-    cell = make_nand()
+def test_bad_cell_raises(tmp_path, header, make, damage, message):
+    cell = make()
     damage(cell)
     with pytest.raises(ValueError, match=message):
         write_library(tmp_path / "bad.lib", header, CORNER, [cell], GENERATOR)
