@@ -84,7 +84,7 @@ The internal energy of an edge is the energy drawn from the supply (``vsupply``,
 
 The energies are measured in the same requests as the delays, so the timing surrogate fits them from its training points without a run of their own, and they are written as ``rise_power`` and ``fall_power`` tables of an ``internal_power`` group on the output pin, with the arc's ``related_pin`` and ``when``, in the library's energy unit (capacitive_load_unit times voltage_unit squared, pJ for the kit's header). A falling output's internal energy is negative for every cell at 100 ps and 5 fF, because the supply takes charge back through the pull-up's gate coupling while the input rises (inv_1 at tt 27 C: -1.89 fJ falling, 4.74 fJ rising).
 
-``umfit run`` and ``umfit check`` compare each cell's stored surrogate at tt_025C_1v80 with a second simulation at one point of the written table (the middle entries of the first 8-point slew and load indexes). The deck of that simulation (``umfit/decks/energy.sp``) is run on its own with ``ngspice -b``, integrates the supply's power with a behavioural source into a 1 fF capacitor, and reads the state with the input held high from a second copy of the cell. Each edge must agree within 5% of the meter's value or 0.05 fJ, whichever is larger. In runs at tt 27 C, 100 ps and 5 fF, the measurement and the meter agreed within 0.1% for every cell, while inv_1's rising and falling energies differed by 6.6 fJ, so a swapped edge fails (``tests/test_power.py``).
+``umfit run`` and ``umfit check`` compare each cell's stored surrogate at tt_025C_1v80 with a second simulation at one point of the written table (the middle entries of the first 8-point slew and load indexes). That simulation is a circuit of its own (``umfit/decks/energy.sp``, with the request ``umfit/decks/meter.control``), run in a session and cached by its text like the arc decks. It integrates the supply's power with a behavioural source into a 1 fF capacitor, reads the windows with ``meas``, and reads the state with the input held high from a second copy of the cell on a supply of its own. Each edge must agree within 5% of the meter's value or 0.05 fJ, whichever is larger. In runs at tt 27 C, 100 ps and 5 fF, the measurement and the meter agreed within 0.1% for every cell, while inv_1's rising and falling energies differed by 6.6 fJ, so a swapped edge fails (``tests/test_power.py``).
 
 Leakage
 -------
@@ -190,4 +190,4 @@ The surrogate's time is now almost all Gaussian-process fitting, and the faults'
 Cache
 -----
 
-Measured results are cached under ``build/cache`` (or ``$UMFIT_CACHE``), one entry a request, by the SHA-256 of the deck text as ``ngspice -b`` would read it (the circuit followed by the request as its control block), the ngspice version line, and the path, size and modification time of every model file that the circuit's ``.lib`` line reads. An entry holds the result and the CPU seconds of the request that made it. It is written to a temporary name in the cache folder and renamed when complete, so an interrupted write leaves no entry. A request that fails is never cached. Since a device sweep is one request a temperature, the sweeps, the device surrogate, its validation and ``--full-grid`` share their entries.
+Measured results are cached under ``build/cache`` (or ``$UMFIT_CACHE``), one entry a request, by the SHA-256 of the deck text as ``ngspice -b`` would read it (the circuit followed by the request as its control block), the ngspice version line, the path, size and modification time of every model file that the circuit's ``.lib`` line reads, and a digest of the code that turns a run's outputs into its result (``spice.py``, ``measure.py``, ``power.py`` and ``devices.py``), so that a change there never returns a result of the old code (design review, finding 40). A change in any of those files therefore runs every deck and trains every surrogate afresh. An entry holds the result and the CPU seconds of the request that made it. It is written to a temporary name in the cache folder and renamed when complete, so an interrupted write leaves no entry. A request that fails is never cached. Since a device sweep is one request a temperature, the sweeps, the device surrogate, its validation and ``--full-grid`` share their entries.

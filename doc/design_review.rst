@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, and findings 38 to 43 from building the process corners and power, each shown by the run it names. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, and findings 38 to 44 from building the process corners and power, each shown by the run it names. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,8 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - high
      - Every length scale is kept above a quarter of the box, about two grid intervals. The smooth fits of every cell and process lay between 0.9 and 42. A stored surrogate whose hyperparameters lie outside the bounds is refused and trained afresh.
      - tests/test_timing_surrogate.py, test_a_search_from_a_collapsed_length_scale_leaves_it and test_stored_length_scale_below_the_bound_is_refused; signoff arcs between grid points at every corner
+   * - 44
+     - The plan budgets 14 minutes on 2 cores for the timing surrogates of 25 cells and processes. The CI run of 2026-12-20 at commit f7b0bb0 trained them in 1133 s (18.9 min), 5073 training points and 2400 requests of the direct max_capacitance searches at -40 C and 125 C, with 1498 ngspice CPU seconds (0.2 s a request) and the kernel searches of every round besides.
+     - low
+     - None yet, since the whole of CI stayed within the plan's 48 minutes and the 60-minute limit. A search of 48 loads at tt -40 C took 3 ngspice CPU s for inv_1 and 7 s for clkinv_4 on 2026-12-20, so the searches at both ends of 25 cells take some 250 of the 1498 s, and reading max_capacitance off 16 loads in two passes would save about two thirds of that.
+     - the ``budget:`` lines of the CI log

@@ -28,6 +28,13 @@ def test_met_refinement_that_is_still_listed_fails(tmp_path):
     assert listed_rows([], path, PREFIX) == [f"{KEY} is met but still listed in {path}"]
 
 
+def test_open_keys_of_another_prefix_are_left_to_their_own_rows(tmp_path):
+    energy = "project:energy:inv_1/ff"
+    path = write(tmp_path, f"{KEY}   worst middle 1.5 times the bound\n")
+    assert listed_rows([KEY, energy], path, PREFIX) == []
+    assert listed_rows([KEY, energy], path, "project:energy:") == [f"{energy} is not met and not listed in {path}"]
+
+
 def test_missing_pending_list_fails(tmp_path):
     with pytest.raises(KitError):
         pending_keys(tmp_path / "pending")

@@ -56,7 +56,7 @@ def test_inv_1_leakage_against_its_transistors(setup):
 
 def test_inv_1_energy_against_the_meter(setup, tmp_path):
     table, = timing.simulate(setup, "inv_1", "A", [(SLEW, LOAD)], timing.SEARCH_DRIVE, label="energy")
-    metered = power.meter_energy(setup, "inv_1", SLEW, LOAD, timing.SEARCH_DRIVE, tmp_path / "meter")
+    metered = power.meter_energy(setup, "inv_1", SLEW, LOAD, timing.SEARCH_DRIVE)
 
     lines = power.check_energy(table, metered, "inv_1")
     assert len(lines) == 2 and all(line.startswith("PASS") for line in lines), lines
@@ -222,3 +222,30 @@ def test_energy_point_is_a_point_of_the_first_index(monkeypatch):
     slew, load = flow.energy_point(None, CORNER, 1.5e-9)
     assert slew in timing.geometric_index(*timing.SLEW_RANGE, timing.INDEX_POINTS)
     assert load in timing.geometric_index(timing.MIN_LOAD, 140e-15, timing.INDEX_POINTS)
+
+
+def meter_log(**changes):
+    values = {name: 1e-9 for name in power.MEASURES} | changes
+    return "\n".join(f"{name:20s}=  {value}" for name, value in values.items()) + "\n"
+
+
+def test_meter_reads_every_measure(tmp_path):
+    assert power.measure_meter(tmp_path, meter_log(meter_end="2.5e-15"))["meter_end"] == 2.5e-15
+
+
+@pytest.mark.parametrize("log, message", [
+    (meter_log().replace("input_fall", "input_rest"), "no value of input_fall"),
+    (meter_log(meter_split="failed"), "meter_split reads 'failed'"),
+    (meter_log(output_end="nan"), "non-finite output_end"),
+    ("", "no value"),
+])
+def test_missing_or_garbled_meter_reading_fails(tmp_path, log, message):
+    with pytest.raises(SimulationError, match=message):
+        power.measure_meter(tmp_path, log)
+
+
+def test_meter_reading_is_cached_by_its_deck(setup, monkeypatch):
+    first = power.meter_energy(setup, "inv_1", SLEW, LOAD, timing.SEARCH_DRIVE)
+    before = setup.pool.part(setup.part).cached
+    assert power.meter_energy(setup, "inv_1", SLEW, LOAD, timing.SEARCH_DRIVE) == first
+    assert setup.pool.part(setup.part).cached == before + 1

@@ -1,6 +1,5 @@
 import json
 import tempfile
-from concurrent.futures import ThreadPoolExecutor
 import time
 import tomllib
 from dataclasses import replace
@@ -35,9 +34,11 @@ def pending_keys(path):
 
 
 def listed_rows(open_keys, pending, prefix):
-    """An unmet figure must stand in the pending list under its key, and a met one must leave it."""
+    """An unmet figure must stand in the pending list under its key, and a met one must leave it; only keys
+    with the prefix are compared."""
     listed = {key for key in pending_keys(pending) if key.startswith(prefix)}
-    return ([f"{key} is not met and not listed in {pending}" for key in sorted(set(open_keys) - listed)]
+    open_keys = {key for key in open_keys if key.startswith(prefix)}
+    return ([f"{key} is not met and not listed in {pending}" for key in sorted(open_keys - listed)]
             + [f"{key} is met but still listed in {pending}" for key in sorted(listed - set(open_keys))])
 
 
@@ -466,11 +467,8 @@ def default_job(pool, corners, sweeps_folder, params, plots_folder, out, pending
                                           trained=trained[(corner.process, corner.voltage)])
         open_keys += refinement_keys(corner, results)
         left_keys += left_out_keys(corner, left_out)
-    problems = (listed_rows([key for key in open_keys if key.startswith("project:refinement:")], pending,
-                            "project:refinement:")
-                + listed_rows([key for key in open_keys if key.startswith("project:energy:")], pending,
-                              "project:energy:")
-                + corner_rows(left_keys, pending, corners))
+    problems = [line for prefix in ("project:refinement:", "project:energy:")
+                for line in listed_rows(open_keys, pending, prefix)] + corner_rows(left_keys, pending, corners)
     open_keys += left_keys
 
     check_status, check_keys = check_devices(pool, pending, extractions=extractions)
@@ -597,19 +595,16 @@ def check_energy(pool, folder=TIMING_SURROGATE, corner=ENERGY_CHECK_CORNER, name
                 return [f"FAIL {name}: timing surrogate trained on decks that have changed since"]
             slew, load = energy_point(fit, corner, limit)
             predicted = dict(zip(timing.ENERGIES, fit.model.predict_energy([(corner.temperature, slew, load)])[0]))
-            with tempfile.TemporaryDirectory(prefix="meter-", dir=pool.runs) as run:
-                metered = power.meter_energy(setup, name, slew, load, fit.drive, run)
+            metered = power.meter_energy(setup, name, slew, load, fit.drive)
         except (SimulationError, timing.SurrogateError) as error:
             return [f"FAIL {name}: {error}"]
         return power.check_energy(predicted, metered, f"{name} at {corner.name}, {slew * 1e12:.4g} ps and "
                                                       f"{load * 1e15:.4g} fF,")
 
-    # a deck of its own loads the models each time, so no more of them run at once than the pool has workers
-    with ThreadPoolExecutor(max_workers=pool.workers) as threads:
-        lines = [line for outcome in threads.map(one, names) for line in outcome]
+    lines = [line for outcome in timing.side_by_side(one, names) for line in outcome]
     for line in lines:
         print(line.replace(" ", ": ", 1))
-    budget("energy check", f"{len(names)} cells, one `ngspice -b` deck each", time.monotonic() - started)
+    budget("energy check", f"{len(names)} cells, {pool.part(setup.part)}", time.monotonic() - started)
     return 1 if any(line.startswith("FAIL") for line in lines) else 0
 
 

@@ -8,8 +8,8 @@ import numpy as np
 from .cells import input_pins, leakage_states, output_rises_with_input, stage
 from .devices import run_decks
 from .kit import check_temperature
-from .session import Request
-from .spice import SimulationError, read_operating_point, render, run_deck
+from .session import Circuit, Request
+from .spice import SimulationError, read_operating_point, render
 from .timing import arc_circuit, connections, energy_bound, plan_point
 
 # the device sweeps run at gmin 1e-17 too, and 1e-19 shows what gmin still adds
@@ -163,14 +163,14 @@ def hand_check(states, currents, vdd, label):
 
 # internal energy from a meter of its own
 
-def meter_deck(setup, name, slew, load, drive):
+def meter_jobs(setup, name, slew, load, drive):
+    """The meter's circuit, one cell at one point with a second copy held high, and its request."""
     spec = stage(name)
     nodes = connections(setup.kit, spec.cell, spec.input, spec.output, spec.side)
     vdd = setup.corner.voltage
     point = plan_point("meter", slew, load, drive, setup.thresholds)
     text = render(
         "energy.sp",
-        check_temperature(setup.corner.temperature),
         cell=spec.cell,
         pin=spec.input,
         output=spec.output,
@@ -182,9 +182,14 @@ def meter_deck(setup, name, slew, load, drive):
         held=[{"in": "held_in", "out": "held_out", "vpwr": "held_vpwr"}.get(node, node) for node in nodes],
         vdd=vdd,
         point=point,
-        split=point.start + point.rise + point.width,
     )
-    return text, point
+    circuit = Circuit(f"meter/{setup.corner.process}/{name}_{slew:.4g}_{load:.4g}", text,
+                      tuple(setup.kit.model_files(setup.corner.process)))
+    control = render("meter.control", check_temperature(setup.corner.temperature), vdd=vdd, point=point,
+                     split=point.start + point.rise + point.width)
+    request = Request(f"energy meter at {setup.corner.name} (slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF)",
+                      control, (), measure_meter)
+    return circuit, request, point
 
 
 MEASURES = ("meter_start", "meter_split", "meter_end", "supply_start", "supply_held", "output_start",
@@ -210,11 +215,14 @@ def read_measures(log, deck):
     return values
 
 
-def meter_energy(setup, name, slew, load, drive, folder):
-    """Internal energy of both output edges at one point, from a supply energy meter in an `ngspice -b` run."""
-    text, point = meter_deck(setup, name, slew, load, drive)
-    log = run_deck(text, folder)
-    values = read_measures(log, Path(folder) / "deck.sp")
+def measure_meter(folder, log=None):
+    return read_measures(log or "", Path(folder) / "failed.sp")
+
+
+def meter_energy(setup, name, slew, load, drive):
+    """Internal energy of both output edges at one point, from a supply energy meter in a circuit of its own."""
+    circuit, request, point = meter_jobs(setup, name, slew, load, drive)
+    values, = setup.pool.run([(circuit, request)], setup.cache, setup.part, description=f"{name} energy meter")
 
     vdd = setup.corner.voltage
     split = point.start + point.rise + point.width

@@ -772,7 +772,8 @@ def search_and_pick(fit, thresholds):
     """Kernels of a fit on its current points, each search starting from the previous round's, and the next
     round's picks; runs in a fitting process, so the fit comes back with its kernels and state."""
     unit = fit.box.unit(fit.points)
-    fitted = fitted_values(fit.values, np.asarray(fit.points)[:, 1], fit.rises_with_input, thresholds)
+    fitted = fitted_values(np.asarray(fit.values)[:, :len(QUANTITIES)], np.asarray(fit.points)[:, 1],
+                           fit.rises_with_input, thresholds)
     thetas = [fit_theta(unit, fitted[:, column], fit.thetas[column] if fit.thetas else None)
               for column in range(len(QUANTITIES))]
     fit.fit(thetas, thresholds)

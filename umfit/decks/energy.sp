@@ -1,9 +1,8 @@
-* {{ cell }} internal energy, {{ pin }} to {{ output }} at {{ process }} {{ temperature }} C and {{ vdd }} V{% for name, _ in side %}, {{ name }} held{% endfor %}
+* {{ cell }} internal energy, {{ pin }} to {{ output }} at {{ process }} and {{ vdd }} V{% for name, _ in side %}, {{ name }} held{% endfor %}
 
 .lib "{{ models }}" {{ process }}
 .include "{{ netlist }}"
 .options reltol=1e-4 numdgt=10
-.temp {{ temperature }}
 
 vsupply vpwr 0 {{ vdd }}
 {% for name, level in side %}
@@ -23,20 +22,3 @@ xheld {{ held | join(" ") }} {{ cell }}
 bmeter 0 meter i = -v(vpwr) * i(vsupply)
 cmeter meter 0 1f
 .ic v(meter) = 0
-
-* the run goes a few steps past the window's end, so that a measure at the end lies inside it
-.tran {{ point.max_step | num }} {{ (point.stop + 4 * point.max_step) | num }} 0 {{ point.max_step | num }}
-
-* both windows meet where the input starts to fall
-.measure tran meter_start find v(meter) at = 0
-.measure tran meter_split find v(meter) at = {{ split | num }}
-.measure tran meter_end find v(meter) at = {{ point.stop | num }}
-.measure tran supply_start find i(vsupply) at = 0
-.measure tran supply_held find i(vheld) at = 0
-.measure tran output_start find v(out) at = 0
-.measure tran output_split find v(out) at = {{ split | num }}
-.measure tran output_end find v(out) at = {{ point.stop | num }}
-.measure tran input_rise when v(in) = {{ 0.5 * vdd }} rise = 1
-.measure tran input_fall when v(in) = {{ 0.5 * vdd }} fall = 1
-
-.end

@@ -49,7 +49,7 @@ Inside the Makefile umfit runs as `PYTHONPATH=. .venv/bin/python -m umfit`, so a
 | umfit/session.py | ngspice sessions in pipe mode: a circuit sourced once, requests answered in turn |
 | umfit/cache.py | results keyed by deck text, measuring code, ngspice version and model files |
 | umfit/pool.py | the worker threads and their sessions, with each circuit on a home worker, and Python processes for the surrogate fits |
-| umfit/decks/ | circuit templates (devices.sp, arc.sp) and their requests (devices.control, arc.control, leakage.control), and the energy meter deck (energy.sp) |
+| umfit/decks/ | circuit templates (devices.sp, arc.sp) and their requests (devices.control, arc.control, leakage.control), and the energy meter (energy.sp, meter.control) |
 | umfit/devices.py | device table, bias plans, sweep circuits and requests, sweep files |
 | umfit/extract.py | VTH, gm_max, slope factor, leakage, I_on, temperature coefficients and the acceptance rules |
 | umfit/checks.py | the device checks and their own decks |
