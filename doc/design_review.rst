@@ -230,5 +230,5 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 44
      - The plan budgets 14 minutes on 2 cores for the timing surrogates of 25 cells and processes. The CI run of 2026-12-20 at commit f7b0bb0 trained them in 1133 s (18.9 min), 5073 training points and 2400 requests of the direct max_capacitance searches at -40 C and 125 C, with 1498 ngspice CPU seconds (0.2 s a request) and the kernel searches of every round besides.
      - low
-     - None yet, since the whole of CI stayed within the plan's 48 minutes and the 60-minute limit. A search of 48 loads at tt -40 C took 3 ngspice CPU s for inv_1 and 7 s for clkinv_4 on 2026-12-20, so the searches at both ends of 25 cells take some 250 of the 1498 s, and reading max_capacitance off 16 loads in two passes would save about two thirds of that.
+     - None yet. That run of CI took 3085 s (51.4 min), past the plan's 48 minutes and within the 60-minute limit, with signoff at 958 s, of which the energy meter's five model loads in each ``make check`` of the planted faults took about 100 s a fault. The meter now runs as a cached session circuit, so those faults find it in the cache. A search of 48 loads at tt -40 C took 3 ngspice CPU s for inv_1 and 7 s for clkinv_4 on 2026-12-20, so the searches at both ends of 25 cells take some 250 of the 1498 s, and reading max_capacitance off 16 loads in two passes would save about two thirds of that.
      - the ``budget:`` lines of the CI log
