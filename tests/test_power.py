@@ -216,6 +216,12 @@ def test_energy_check_without_a_stored_surrogate_fails(setup, tmp_path, capsys):
     assert "FAIL: inv_1" in capsys.readouterr().out
 
 
+def test_max_capacitance_check_without_a_stored_surrogate_fails(setup, tmp_path, capsys):
+    from umfit import flow
+    assert flow.check_max_capacitance(setup.pool, tmp_path / "absent", names=["inv_1"]) == 1
+    assert "FAIL: " in capsys.readouterr().out
+
+
 def test_energy_point_is_a_point_of_the_first_index(monkeypatch):
     from umfit import flow
     monkeypatch.setattr(timing, "surrogate_max_capacitance", lambda fit, temperature, limit: 140e-15)

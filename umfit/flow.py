@@ -512,6 +512,15 @@ def capacitance_share(predicted, measured):
     return predicted / measured - 1
 
 
+def checked_fit(folder, setup, name):
+    """A stored surrogate for a check, refused where its training decks have changed since."""
+    fit = timing.load_fit(folder, setup.corner.process, setup.corner.voltage, name, setup.thresholds)
+    if timing.stale(setup, fit):
+        raise timing.SurrogateError(f"timing surrogate of {fit.label} was trained on decks that have changed since; "
+                                    f"rerun umfit fit --timing")
+    return fit
+
+
 def check_max_capacitance(pool, folder=TIMING_SURROGATE, corner=Corner("tt", 25.0, 1.8), names=CELLS):
     """max_capacitance from each stored surrogate against a direct search at one corner; returns the exit status."""
     started = time.monotonic()
@@ -520,11 +529,10 @@ def check_max_capacitance(pool, folder=TIMING_SURROGATE, corner=Corner("tt", 25.
     failed = []
     fits = []
     for name in names:
-        fit = timing.load_fit(folder, corner.process, corner.voltage, name, setup.thresholds)
-        if timing.stale(setup, fit):
-            failed.append(f"timing surrogate of {fit.label} was trained on decks that have changed since; rerun "
-                          f"umfit fit --timing")
-        fits.append(fit)
+        try:
+            fits.append(checked_fit(folder, setup, name))
+        except timing.SurrogateError as error:
+            failed.append(str(error))
     if failed:
         for line in failed:
             print(f"FAIL: {line}")
@@ -583,16 +591,14 @@ def energy_point(fit, corner, limit):
 
 def check_energy(pool, folder=TIMING_SURROGATE, corner=ENERGY_CHECK_CORNER, names=CELLS):
     """Each cell's internal energy from the stored surrogate at one table point against a supply energy meter in a
-    deck of its own; returns the exit status."""
+    circuit of its own; returns the exit status."""
     started = time.monotonic()
     setup = replace(timing_setup(pool, corner), label="energy check")
     limit = setup.header.default_max_transition_s
 
     def one(name):
         try:
-            fit = timing.load_fit(folder, corner.process, corner.voltage, name, setup.thresholds)
-            if timing.stale(setup, fit):
-                return [f"FAIL {name}: timing surrogate trained on decks that have changed since"]
+            fit = checked_fit(folder, setup, name)
             slew, load = energy_point(fit, corner, limit)
             predicted = dict(zip(timing.ENERGIES, fit.model.predict_energy([(corner.temperature, slew, load)])[0]))
             metered = power.meter_energy(setup, name, slew, load, fit.drive)
