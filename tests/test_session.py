@@ -5,6 +5,7 @@ import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
+from collections import deque
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -385,6 +386,67 @@ def test_spreading_keeps_loads_within_circuits_plus_workers(tmp_path):
                 assert {0, 1} in holders.values()
 
     assert results[2] == results[1] == results[8]
+
+
+def test_second_worker_loads_only_into_a_free_place(tmp_path):
+    # homes a and b fill a pool of two sessions and a's queue is heavy: worker 1 may help only by closing
+    # a second worker's idle session, never b's home session, whose next request would load it again
+    with Pool(tmp_path / "runs", workers=2, limit=2, timeout=60) as pool:
+        with pool.condition:
+            pool.home.update(a=0, b=1)
+            pool.holders.update(a={0}, b={1})
+            pool.queues.update(a=deque(SimpleNamespace(sequence=index) for index in range(50)), b=deque())
+            pool.loads = 2
+            pool.sessions.update({(0, "a"): Held(), (1, "b"): Held()})
+            assert pool._take(1) is None
+
+            pool.home["c"] = 0
+            pool.holders["c"] = {0, 1}
+            pool.queues["c"] = deque()
+            pool.sessions[(1, "c")] = Held()
+            pool.loads = 3
+            taken = pool._take(1)
+            assert taken[0] == "a" and taken[1].sequence == 0
+            pool.queues.clear()
+            pool.sessions.clear()
+
+
+class Held:
+    def __init__(self):
+        self.closed = False
+
+    def close(self):
+        self.closed = True
+
+
+@pytest.mark.parametrize("order", [("home", "second"), ("second", "home")])
+def test_limit_closes_a_second_workers_session_before_a_home_session(tmp_path, order):
+    pairs = {"home": (0, "a"), "second": (1, "a")}
+    with Pool(tmp_path / "runs", workers=2, limit=2, timeout=60) as pool:
+        with pool.condition:
+            pool.home.update(a=0, b=1)
+            pool.holders.update(a={0, 1}, b={1})
+            for name in order:
+                pool.sessions[pairs[name]] = Held()
+            pool.sessions[(1, "b")] = Held()
+            pool._evict()
+            assert list(pool.sessions) == [pairs["home"], (1, "b")]
+            assert pool.holders["a"] == {0}
+            assert pool.owed == set()
+
+            # with no second worker's session left, a new circuit's load closes the least recently used home
+            # session where the loads leave room for a's next load, and stays above the limit where they don't
+            pool.home["c"] = 0
+            pool.holders["c"] = {0}
+            pool.sessions[(0, "c")] = Held()
+            pool.loads = 5
+            pool._evict()
+            assert list(pool.sessions) == [pairs["home"], (1, "b"), (0, "c")]
+            pool.loads = 4
+            pool._evict()
+            assert list(pool.sessions) == [(1, "b"), (0, "c")]
+            assert pool.owed == {"a"}
+            pool.sessions.clear()
 
 
 # supply limit

@@ -150,8 +150,9 @@ class Pool:
     """ngspice sessions on a fixed set of worker threads, one pool a command.
 
     Each circuit has a home worker that keeps its session. An idle worker takes over part of another
-    circuit's queue only where that queue holds more than a load's worth of work, and only while the
-    loads stay within the circuits plus the workers.
+    circuit's queue only where that queue holds more than a load's worth of work, only while the
+    loads stay within the circuits plus the workers, and only where its session fits within the
+    limit without closing a home session.
     """
 
     def __init__(self, runs, workers=0, limit=SESSION_LIMIT, timeout=TIMEOUT):
@@ -169,6 +170,7 @@ class Pool:
         self.broken = {}
         self.owed = set()
         self.loads = 0
+        self.loading = 0
         self.load_seconds = []
         self.request_seconds = {}
         self.counts = {}
@@ -281,6 +283,10 @@ class Pool:
                  if queue and len(queue) * self._estimate(key) > self._load_estimate()]
         if not heavy:
             return None
+        # a second worker's session must not push a home session out: that circuit's next request would
+        # load it again, past the circuits plus the workers
+        if len(self.sessions) + self.loading >= self.limit and self._spare() is None:
+            return None
         *_, key = max(heavy)
         self.holders[key].add(worker)
         return key, self.queues[key].popleft()
@@ -297,15 +303,17 @@ class Pool:
                     self.condition.wait()
                 key, job = taken
                 session = self.sessions.get((worker, key))
+                loading = session is None and key not in self.broken
                 if session is not None:
                     self.sessions.move_to_end((worker, key))
-                elif key not in self.broken:
+                elif loading:
                     self.loads += 1
+                    self.loading += 1
                     if self.home[key] == worker:
                         self.owed.discard(key)
                 self.busy.add((worker, key))
             try:
-                job.result = self._serve(worker, key, job, session)
+                job.result = self._serve(worker, key, job, session, loading)
             except BaseException as error:
                 job.error = error
             finally:
@@ -314,22 +322,25 @@ class Pool:
                     self.condition.notify_all()
                 job.done.set()
 
-    def _serve(self, worker, key, job, session):
+    def _serve(self, worker, key, job, session, loading):
         counts = self.counts[job.part]
         if session is None:
-            if key in self.broken:
+            if not loading:
                 error = self.broken[key]
                 raise SimulationError(error.deck, error.message, point=job.request.name)
             folder = self.runs / f"w{worker}" / f"{job.circuit.name}-{key[:8]}"
             try:
                 session = Session(job.circuit, folder, self.timeout)
-            except SimulationError as error:
-                # a circuit that cannot load fails the same way every time
+            except BaseException as error:
                 with self.condition:
-                    self.broken[key] = error
-                    counts.failed += 1
+                    self.loading -= 1
+                    if isinstance(error, SimulationError):
+                        # a circuit that cannot load fails the same way every time
+                        self.broken[key] = error
+                        counts.failed += 1
                 raise
             with self.condition:
+                self.loading -= 1
                 counts.loads += 1
                 counts.load_seconds += session.load_seconds
                 self.load_seconds.append(session.load_seconds)
@@ -365,15 +376,31 @@ class Pool:
             self.request_seconds.setdefault(key, []).append(seconds)
         return result
 
+    def _spare(self):
+        """The least recently used idle session on a worker other than its circuit's home, or None."""
+        return next((pair for pair in self.sessions if pair not in self.busy and self.home[pair[1]] != pair[0]), None)
+
+    def _closable(self):
+        """The session to close above the limit: a second worker's, else a home session while its circuit's
+        load again stays within the circuits plus the workers; None keeps the pool above its limit."""
+        spare = self._spare()
+        if spare is not None or self.loads + len(self.owed) + 1 > len(self.home) + self.workers:
+            return spare
+        return next((pair for pair in self.sessions if pair not in self.busy), None)
+
     def _evict(self):
+        # a home session closes only when a new circuit's own load needs its place, and its circuit then owes
+        # a load again
         while len(self.sessions) > self.limit:
-            idle = [pair for pair in self.sessions if pair not in self.busy]
-            if not idle:
+            pair = self._closable()
+            if pair is None:
                 return
-            worker, key = idle[0]
-            session = self.sessions.pop((worker, key))
+            worker, key = pair
+            session = self.sessions.pop(pair)
             if self.home[key] != worker:
                 self.holders[key].discard(worker)
+            else:
+                self.owed.add(key)
             session.close()
 
     def close(self):
