@@ -115,7 +115,7 @@ max_capacitance is the load at which the slower output transition reaches defaul
 Simulation
 ----------
 
-Reading ``libs.tech/combined/sky130.lib.spice`` costs 7 to 12 CPU seconds, against about 0.1 s for an arc transient and 0.02 s for a reset, so no run loads the models for a single point. One pool of worker threads (``UMFIT_WORKERS``, by default one a core) serves a whole command, and each worker drives its own ngspice processes in pipe mode (``ngspice -p``), one a circuit, each with one thread. A circuit is loaded by its home worker and kept there for the whole command. A worker with nothing of its own to do loads another worker's circuit only when that circuit's queue holds more than a load's worth of work, measured from the loads and requests so far, and only while the loads of the command stay within its circuits plus its workers. A pool keeps at most 64 sessions (about 80 MB each) and closes the least recently used above that.
+Reading ``libs.tech/combined/sky130.lib.spice`` costs 7 to 12 CPU seconds, against about 0.1 s for an arc transient and 0.02 s for a reset, so no run loads the models for a single point. One pool of worker threads (``UMFIT_WORKERS``, by default one a core) serves a whole command, and each worker drives its own ngspice processes in pipe mode (``ngspice -p``), one a circuit, each with one thread. A circuit is loaded by its home worker and kept there for the whole command. A worker with nothing of its own to do loads another worker's circuit only when that circuit's queue holds more than a load's worth of work, measured from the loads and requests so far, and only while the loads of the command stay within its circuits plus its workers. A pool keeps at most 64 sessions (about 80 MB each). Above that it closes the least recently used session that a second worker holds, and a circuit's home session only for a new circuit's own load while that circuit's next load stays within the circuits plus the workers; a second worker loads a circuit only where its session fits (finding 45).
 
 Each request ends at an echoed marker, matched as a whole line, because pipe mode echoes every command line and the marker's own ``echo`` would otherwise end it early. stderr is merged into stdout, so an error line always arrives before the marker. A line asking "y/n ?" (ngspice's question after a parameter error), an error line, a session that exits, a missing or unreadable output, or no marker within 600 s fails the request. Its session is then killed, ``failed.sp`` (the circuit and the request as ``ngspice -b`` would read them) is written beside it, and the error names that deck and the point. The worker's next request on that circuit starts a new session. A non-finite number is refused before a request is written. Switch values are never changed with ``alterparam`` in a session, because ``reset`` keeps them (design review, finding 28), so a circuit with other switch values is a circuit of its own.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, and findings 38 to 44 from building the process corners and power, each shown by the run it names. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, findings 38 to 44 from building the process corners and power, each shown by the run it names, and finding 45 from the project's CI run of that work on 8 workers. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,8 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - low
      - None yet. That run of CI took 3085 s (51.4 min), past the plan's 48 minutes and within the 60-minute limit, with signoff at 958 s, of which the energy meter's five model loads in each ``make check`` of the planted faults took about 100 s a fault. The meter now runs as a cached session circuit, so those faults find it in the cache. A search of 48 loads at tt -40 C took 3 ngspice CPU s for inv_1 and 7 s for clkinv_4 on 2026-12-20, so the searches at both ends of 25 cells take some 250 of the 1498 s, and reading max_capacitance off 16 loads in two passes would save about two thirds of that.
      - the ``budget:`` lines of the CI log
+   * - 45
+     - A pool holds at most 64 sessions and closed the least recently used above that. The default job keeps 61 circuits, so on 8 workers a second worker's session pushed the pool past 64 and closed idle home sessions, whose circuits then loaded again: the project's CI run of the issue 9 submission on 8 workers loaded models 74 times for 61 circuits, 5 past the circuits plus the workers, and failed. On 2 workers the 61 homes and two second sessions fit within 64, so the runs on 2 cores passed.
+     - high
+     - A second worker loads a circuit only where its session fits within the limit or can take the place of another second worker's idle session. Above the limit a second worker's session closes first; a home session closes only for a new circuit's own load, and only while its circuit's next load stays within the circuits plus the workers, after which it owes that load; otherwise the pool stays above its limit until a session can close.
+     - tests/test_session.py, test_second_worker_loads_only_into_a_free_place and test_limit_closes_a_second_workers_session_before_a_home_session (in both orders); the ``budget:`` line of the whole command in CI on 8 workers
