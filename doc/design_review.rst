@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, findings 38 to 44 from building the process corners and power, each shown by the run it names, and finding 45 from the project's CI run of that work on 8 workers. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, findings 38 to 44 from building the process corners and power, each shown by the run it names, finding 45 from the project's CI run of that work on 8 workers, and finding 46 from the first run of ``umfit run --all-corners``. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +237,8 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - high
      - A second worker loads a circuit only where its session fits within the limit or can take the place of another second worker's idle session. Above the limit a second worker's session closes first; a home session closes only for a new circuit's own load, and only while its circuit's next load stays within the circuits plus the workers, after which it owes that load; otherwise the pool stays above its limit until a session can close.
      - tests/test_session.py, test_second_worker_loads_only_into_a_free_place and test_limit_closes_a_second_workers_session_before_a_home_session (in both orders); the ``budget:`` line of the whole command in CI on 8 workers
+   * - 46
+     - The default job compared every refinement and energy row of signoff/pending with the figures of the corners it built. The first run of ``umfit run --all-corners`` (commit 49a3744, 6 workers, 2026-12-20) wrote all 16 libraries with every cell and then failed: 28 refinement misses at corners outside the CI sample stood on no row, and the rows of tt_047C_1v80 and ss_n33C_1v80, which it did not build, counted as met.
+     - medium
+     - A run judges only the rows of the corners and processes that it built; the list holds the misses of the CI sample and those of the other corners of ``--all-corners``, whose second run ended OPEN on listed rows only.
+     - tests/test_pending.py, test_rows_of_corners_the_run_did_not_build_are_left_alone (in both orders)

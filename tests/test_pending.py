@@ -35,6 +35,17 @@ def test_open_keys_of_another_prefix_are_left_to_their_own_rows(tmp_path):
     assert listed_rows([KEY, energy], path, "project:energy:") == [f"{energy} is not met and not listed in {path}"]
 
 
+
+@pytest.mark.parametrize("listed, built", [("tt_025C_1v80", "ss_125C_1v80"), ("ss_125C_1v80", "tt_025C_1v80")])
+def test_rows_of_corners_the_run_did_not_build_are_left_alone(tmp_path, listed, built):
+    # a row of a corner outside the run is neither met nor missed by it; one of a corner it built is judged
+    row, missed = f"{PREFIX}inv_1/{listed}", f"{PREFIX}nand2_1/{built}"
+    path = write(tmp_path, f"{row}   worst middle 1.5 times the bound\n")
+    assert listed_rows([], path, PREFIX, {built}) == []
+    assert listed_rows([missed], path, PREFIX, {built}) == [f"{missed} is not met and not listed in {path}"]
+    assert listed_rows([], path, PREFIX, {built, listed}) == [f"{row} is met but still listed in {path}"]
+    assert listed_rows([], path, PREFIX) == [f"{row} is met but still listed in {path}"]
+
 def test_missing_pending_list_fails(tmp_path):
     with pytest.raises(KitError):
         pending_keys(tmp_path / "pending")

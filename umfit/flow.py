@@ -33,11 +33,14 @@ def pending_keys(path):
     return keys
 
 
-def listed_rows(open_keys, pending, prefix):
+def listed_rows(open_keys, pending, prefix, scope=None):
     """An unmet figure must stand in the pending list under its key, and a met one must leave it; only keys
-    with the prefix are compared."""
-    listed = {key for key in pending_keys(pending) if key.startswith(prefix)}
-    open_keys = {key for key in open_keys if key.startswith(prefix)}
+    with the prefix are compared and, given a scope, only those whose last part (a corner or process) this
+    run built, since a row of a corner that the run did not build is neither met nor missed by it."""
+    def judged(key):
+        return key.startswith(prefix) and (scope is None or key.rsplit("/", 1)[-1] in scope)
+    listed = {key for key in pending_keys(pending) if judged(key)}
+    open_keys = {key for key in open_keys if judged(key)}
     return ([f"{key} is not met and not listed in {pending}" for key in sorted(open_keys - listed)]
             + [f"{key} is met but still listed in {pending}" for key in sorted(listed - set(open_keys))])
 
@@ -467,8 +470,9 @@ def default_job(pool, corners, sweeps_folder, params, plots_folder, out, pending
                                           trained=trained[(corner.process, corner.voltage)])
         open_keys += refinement_keys(corner, results)
         left_keys += left_out_keys(corner, left_out)
-    problems = [line for prefix in ("project:refinement:", "project:energy:")
-                for line in listed_rows(open_keys, pending, prefix)] + corner_rows(left_keys, pending, corners)
+    problems = (listed_rows(open_keys, pending, "project:refinement:", {corner.name for corner in corners})
+                + listed_rows(open_keys, pending, "project:energy:", {process for process, _ in trained})
+                + corner_rows(left_keys, pending, corners))
     open_keys += left_keys
 
     check_status, check_keys = check_devices(pool, pending, extractions=extractions)
