@@ -45,7 +45,7 @@ Only the ring arc is characterised, so the B arcs of nand2_1, nor2_2 and xor2_1 
 Corners
 -------
 
-A library is written for one process corner (tt, ff, ss, sf or fs), one whole-degree temperature from -40 C to 125 C and one supply, with ``umfit liberty --corner ss --temp 125 --vdd 1.8``, and is named as the kit names its corners (``umfit__ss_125C_1v80.lib``, ``umfit__ff_n40C_1v80.lib``). The arc decks load the process's own section of the combined models. ``umfit run`` writes the corners of signoff/umfit.toml, which are the CI sample below, and ``umfit run --all-corners`` writes every process at -40, 27 and 125 C and tt_025C_1v80, 16 libraries. Each run compares the unmet figures of the corners and processes that it built with the rows of signoff/pending and leaves the rows of other corners alone, so the list holds the index refinement misses of both sets: those of the CI sample, judged by every CI run, and those of the other corners of ``--all-corners``, from its run at commit 49a3744 on 6 workers on 2026-12-20, which wrote all 16 libraries with no cell left out.
+A library is written for one process corner (tt, ff, ss, sf or fs), one whole-degree temperature from -40 C to 125 C and one supply, with ``umfit liberty --corner ss --temp 125 --vdd 1.8``, and is named as the kit names its corners (``umfit__ss_125C_1v80.lib``, ``umfit__ff_n40C_1v80.lib``). The arc decks load the process's own section of the combined models. ``umfit run`` writes the corners of signoff/umfit.toml, which are the CI sample below, and ``umfit run --all-corners`` writes every process at -40, 27 and 125 C and tt_025C_1v80, 16 libraries. Each run compares the unmet figures of the corners and processes that it built with the rows of signoff/pending and leaves the rows of other corners alone, so the list holds the index refinement misses of both sets: those of the CI sample, judged by every CI run, and those of the other corners of ``--all-corners``, from its run at commit 49a3744 on 6 workers on 2026-12-20, which wrote all 16 libraries with no cell left out. ``signoff run signoff/umfit-all-corners.toml`` on those libraries (2026-12-20, not part of CI) ended SIGNOFF PASS: liberty 304 of 304, logic 80 of 80, arcs 1115 of 1115, reference at tt_025C_1v80 only, since the kit ships no cells at the other 15. The worst arc share of its bound was 0.77 (nor2_2 at fs_027C_1v80 and ss_027C_1v80) and the least 0.26 (tt_125C_1v80).
 
 .. list-table::
    :header-rows: 1
