@@ -18,7 +18,7 @@ umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact para
 | signoff | the project's sign-off, configured in signoff/umfit.toml |
 | Python 3.10 or later | numpy, jinja2, liberty-parser, tqdm, matplotlib, scikit-learn, threadpoolctl and pytest from PyPI, in .venv |
 
-signoff is installed on the machine and is a tool the project needs. `make test` runs `signoff run signoff/umfit.toml` whole on what it has just built and fails when signoff fails. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists every figure not yet met and every part of the requirements not built yet.
+signoff is installed on the machine and is a tool the project needs. `make test` runs `signoff run signoff/umfit.toml` whole on what it has just built and fails when signoff fails. Its last line is the verdict, and only SIGNOFF PASS is signed off. After `umfit run --all-corners`, `signoff run signoff/umfit-all-corners.toml` judges all 16 libraries; CI does not run it. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists every figure not yet met and every part of the requirements not built yet.
 
 ## Commands
 
