@@ -35,7 +35,6 @@ def test_open_keys_of_another_prefix_are_left_to_their_own_rows(tmp_path):
     assert listed_rows([KEY, energy], path, "project:energy:") == [f"{energy} is not met and not listed in {path}"]
 
 
-
 @pytest.mark.parametrize("listed, built", [("tt_025C_1v80", "ss_125C_1v80"), ("ss_125C_1v80", "tt_025C_1v80")])
 def test_rows_of_corners_the_run_did_not_build_are_left_alone(tmp_path, listed, built):
     # a row of a corner outside the run is neither met nor missed by it; one of a corner it built is judged
@@ -45,6 +44,7 @@ def test_rows_of_corners_the_run_did_not_build_are_left_alone(tmp_path, listed, 
     assert listed_rows([missed], path, PREFIX, {built}) == [f"{missed} is not met and not listed in {path}"]
     assert listed_rows([], path, PREFIX, {built, listed}) == [f"{row} is met but still listed in {path}"]
     assert listed_rows([], path, PREFIX) == [f"{row} is met but still listed in {path}"]
+
 
 def test_missing_pending_list_fails(tmp_path):
     with pytest.raises(KitError):

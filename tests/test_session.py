@@ -4,8 +4,8 @@ import resource
 import tempfile
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from collections import deque
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -388,6 +388,14 @@ def test_spreading_keeps_loads_within_circuits_plus_workers(tmp_path):
     assert results[2] == results[1] == results[8]
 
 
+class Held:
+    def __init__(self):
+        self.closed = False
+
+    def close(self):
+        self.closed = True
+
+
 def test_second_worker_loads_only_into_a_free_place(tmp_path):
     # homes a and b fill a pool of two sessions and a's queue is heavy: worker 1 may help only by closing
     # a second worker's idle session, never b's home session, whose next request would load it again
@@ -409,14 +417,6 @@ def test_second_worker_loads_only_into_a_free_place(tmp_path):
             assert taken[0] == "a" and taken[1].sequence == 0
             pool.queues.clear()
             pool.sessions.clear()
-
-
-class Held:
-    def __init__(self):
-        self.closed = False
-
-    def close(self):
-        self.closed = True
 
 
 @pytest.mark.parametrize("order", [("home", "second"), ("second", "home")])

@@ -464,11 +464,11 @@ def test_signoff_corners_follow_includes(tmp_path, monkeypatch):
     assert [corner.name for corner in flow.signoff_corners("own.toml")] == ["tt_025C_1v80", "tt_047C_1v80"]
 
 
-
 def test_configuration_of_every_corner_names_what_all_corners_writes(monkeypatch):
     monkeypatch.chdir(Path(__file__).parent.parent)
     assert ({corner.name for corner in flow.signoff_corners("signoff/umfit-all-corners.toml")}
             == {corner.name for corner in flow.all_corners()})
+
 
 @pytest.mark.parametrize("text", ['include = "absent.toml"\n', "[[corner]\n", "kind = 'models'\n",
                                   '[[corner]]\nname = "nokit_025C_1v80"\n'])

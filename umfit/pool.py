@@ -276,8 +276,8 @@ class Pool:
             return key, self.queues[key].popleft()
 
         # an idle worker loads another circuit only for more than a load's worth of its queue, and only while
-        # the loads done and those still owed to circuits not yet loaded stay within circuits plus workers
-        if self.loads + len(self.owed) + 1 > len(self.home) + self.workers:
+        # the loads done and those still owed stay within circuits plus workers
+        if not self._room_for_a_load():
             return None
         heavy = [(len(queue) * self._estimate(key), -queue[0].sequence, key) for key, queue in self.queues.items()
                  if queue and len(queue) * self._estimate(key) > self._load_estimate()]
@@ -376,6 +376,10 @@ class Pool:
             self.request_seconds.setdefault(key, []).append(seconds)
         return result
 
+    def _room_for_a_load(self):
+        """Whether one more load keeps the loads done and those owed to circuits within circuits plus workers."""
+        return self.loads + len(self.owed) + 1 <= len(self.home) + self.workers
+
     def _spare(self):
         """The least recently used idle session on a worker other than its circuit's home, or None."""
         return next((pair for pair in self.sessions if pair not in self.busy and self.home[pair[1]] != pair[0]), None)
@@ -384,7 +388,7 @@ class Pool:
         """The session to close above the limit: a second worker's, else a home session while its circuit's
         load again stays within the circuits plus the workers; None keeps the pool above its limit."""
         spare = self._spare()
-        if spare is not None or self.loads + len(self.owed) + 1 > len(self.home) + self.workers:
+        if spare is not None or not self._room_for_a_load():
             return spare
         return next((pair for pair in self.sessions if pair not in self.busy), None)
 
