@@ -161,7 +161,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - ``getrusage(RUSAGE_CHILDREN)``, which the cache used, read 0.0 s over a 10 s load and 20 requests and all 10.67 s once the session had exited, so every entry's CPU seconds and the budget lines would be wrong and would vary with the number of workers.
      - medium
      - The CPU time of each load and request is read from the session's own threads in ``/proc`` before and after.
-     - tests/test_session.py, test_load_seconds_match_a_batch_run_of_the_same_circuit (the smaller of two session loads within 20% of the smaller of two ``ngspice -b`` runs of the same circuit) and test_request_seconds_lie_below_the_load; test_load_seconds_match_a_batch_run_of_the_library (one reading of each, against the library and a resistor) failed twice in five CI runs and stands in signoff/pending as a listed miss
+     - tests/test_session.py, test_request_seconds_lie_below_the_load; test_load_seconds_match_a_batch_run_of_the_same_circuit (the smaller of two session loads within 20% of the smaller of two ``ngspice -b`` runs of the same circuit) failed once on 8 cores (21% below) and test_load_seconds_match_a_batch_run_of_the_library (one reading of each, against the library and a resistor) twice in five CI runs, and both stand in signoff/pending as listed misses
    * - 31
      - A fixed number of sessions a worker thrashes: with eight a worker, 25 timing circuits on 2 workers and rounds side by side, a least-recently-used cache never hits, about 250 loads for 10 rounds instead of 25. On 8 workers the same rule gives 25 loads, so the development machine would not show it.
      - high

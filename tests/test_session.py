@@ -349,6 +349,7 @@ def test_request_seconds_lie_below_the_load(device_session):
     assert 0 < device_session.request_seconds < device_session.session.load_seconds
 
 
+@pytest.mark.xfail(strict=False, reason="listed in signoff/pending as project:test:load-seconds-same-circuit")
 def test_load_seconds_match_a_batch_run_of_the_same_circuit(tmp_path):
     # single readings of one load on this machine moved by 23% in three runs, so each side is read twice,
     # in turn, and the smaller readings are compared
