@@ -55,7 +55,8 @@ def test_conditions_outside_the_models_refused(tmp_path, option, value, reason):
 @pytest.mark.parametrize("temperature", [-40.0, 125.0])
 def test_range_ends_reach_characterisation(monkeypatch, tmp_path, temperature):
     corners = []
-    monkeypatch.setattr(flow, "build_liberty", lambda pool, corner, *rest: corners.append(corner) or ([], []))
+    monkeypatch.setattr(flow, "build_liberty",
+                        lambda pool, corner, *rest, **options: corners.append(corner) or ([], []))
 
     status = cli.main(["liberty", "--corner", "tt", "--temp", str(temperature), "--vdd", "1.8", "--cells", "inv_1",
                        "--out", str(tmp_path / "lib"), "--runs", str(tmp_path / "runs")])

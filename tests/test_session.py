@@ -460,7 +460,8 @@ def test_supply_limit_is_the_highest_kit_corner():
 
 def test_liberty_takes_1v95(monkeypatch, tmp_path):
     corners = []
-    monkeypatch.setattr(cli.flow, "build_liberty", lambda pool, corner, *rest: corners.append(corner) or ([], []))
+    monkeypatch.setattr(cli.flow, "build_liberty",
+                        lambda pool, corner, *rest, **options: corners.append(corner) or ([], []))
 
     status = cli.main(["liberty", "--corner", "tt", "--temp", "25", "--vdd", "1.95", "--cells", "inv_1",
                        "--out", str(tmp_path / "lib"), "--runs", str(tmp_path / "runs"), "--workers", "1"])

@@ -1,11 +1,14 @@
 import json
 import math
+import os
+import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from umfit import flow, timing
+from umfit import cli, flow, timing
 from umfit.cache import Cache
 from umfit.kit import Corner, Kit, KitError
 from umfit.liberty import read_header
@@ -191,7 +194,7 @@ def test_stop_just_inside_and_just_past_a_third():
 
 def fit_on(points):
     fit = CellFit("inv_1", "tt", 1.8, BOX, 2e4, ((-40.0, 1e-13), (125.0, 1.2e-13)), list(points),
-                  simulated(points).tolist(), ["key"] * len(points), energy_check=EnergyCheck(16, 0.1, "rise_power"))
+                  simulated(points).tolist(), "0" * 64, energy_check=EnergyCheck(16, 0.1, "rise_power"))
     model = model_on(points)
     fit.model, fit.thetas, fit.fitted = model, [process.kernel_.theta.tolist() for process in model.processes], len(points)
     fit.energy_thetas = [list(item.theta) for item in model.energies]
@@ -247,7 +250,7 @@ def stand_in(monkeypatch):
 
     monkeypatch.setattr(timing, "start_fit", start_fit)
     monkeypatch.setattr(timing, "simulate_at", simulate_at)
-    monkeypatch.setattr(timing, "deck_keys", lambda setup, name, points, drive: [f"{point}" for point in points])
+    monkeypatch.setattr(timing, "training_digest", lambda setup, name, points, drive: f"{len(points):064x}")
 
 
 def test_picks_and_tables_equal_on_1_2_and_8_workers(monkeypatch, tmp_path):
@@ -261,7 +264,8 @@ def test_picks_and_tables_equal_on_1_2_and_8_workers(monkeypatch, tmp_path):
         with Processes(workers) as fitting:
             fits, failed = timing.train(cells, fitting)
         assert failed == []
-        texts.append([timing.save_fit(tmp_path / str(workers), fit).read_text() for fit in fits])
+        folder = tmp_path / str(workers)
+        texts.append([timing.save_fit(folder, fit).read_text().replace(str(folder), "FOLDER") for fit in fits])
         tables.append([fit.model.predict([(47.0, 3e-10, 2e-14), (47.0, 1.5e-9, 1.4e-13)]) for fit in fits])
         assert all(fit.stopped for fit in fits)
     assert texts[0] == texts[1] == texts[2]
@@ -344,8 +348,21 @@ def stored(tmp_path):
 def test_surrogate_file_round_trip(tmp_path):
     fit, path = stored(tmp_path)
     loaded = timing.load_fit(tmp_path, "tt", 1.8, "inv_1", THRESHOLDS)
-    assert loaded.points == fit.points and loaded.keys == fit.keys
-    np.testing.assert_array_equal(loaded.model.predict([(47.0, 1e-10, 1e-14)]), fit.model.predict([(47.0, 1e-10, 1e-14)]))
+    assert loaded.points == fit.points and loaded.digest == fit.digest
+    np.testing.assert_allclose(loaded.values, fit.values, rtol=5e-7, atol=0)
+    np.testing.assert_allclose(loaded.model.predict([(47.0, 1e-10, 1e-14)]), fit.model.predict([(47.0, 1e-10, 1e-14)]),
+                               rtol=1e-5)
+    text = path.read_text()
+    assert '"generator": "umfit fit --timing --refit --corner tt --vdd 1.8 --cells inv_1 --timing-surrogate' in text
+
+
+def test_a_stored_file_reads_back_to_itself(tmp_path):
+    # values written at 7 significant digits come back exactly, so a committed file rewrites unchanged
+    _, path = stored(tmp_path)
+    loaded = timing.load_fit(tmp_path, "tt", 1.8, "inv_1", THRESHOLDS)
+    first = path.read_text()
+    timing.save_fit(tmp_path, loaded)
+    assert path.read_text() == first
 
 
 def test_missing_surrogate_file_fails(tmp_path):
@@ -353,7 +370,8 @@ def test_missing_surrogate_file_fails(tmp_path):
         timing.load_fit(tmp_path, "tt", 1.8, "inv_1", THRESHOLDS)
 
 
-@pytest.mark.parametrize("garble", ["truncated", "no_keys", "other_cell", "short_point", "no_energy", "old_form"])
+@pytest.mark.parametrize("garble", ["truncated", "no_digest", "short_digest", "other_cell", "short_row", "missing_row",
+                                    "text_value", "null_value", "no_energy", "old_form", "other_columns"])
 def test_garbled_surrogate_file_fails(tmp_path, garble):
     _, path = stored(tmp_path)
     text = path.read_text()
@@ -361,16 +379,26 @@ def test_garbled_surrogate_file_fails(tmp_path, garble):
         path.write_text(text[:len(text) // 2])
     else:
         data = json.loads(text)
-        if garble == "no_keys":
-            del data["keys"]
+        if garble == "no_digest":
+            del data["digest"]
+        elif garble == "short_digest":
+            data["digest"] = data["digest"][:63]
         elif garble == "other_cell":
             data["cell"] = "nand2_1"
         elif garble == "no_energy":
             data["energy_thetas"] = None
         elif garble == "old_form":
-            del data["format"]
+            data["format"] = "umfit timing surrogate 2"
+        elif garble == "other_columns":
+            data["columns"][3], data["columns"][4] = data["columns"][4], data["columns"][3]
+        elif garble == "missing_row":
+            del data["rows"][4]
+        elif garble == "text_value":
+            data["rows"][4][5] = "1.2e-11"
+        elif garble == "null_value":
+            data["rows"][4][8] = None
         else:
-            data["points"][3] = data["points"][3][:2]
+            data["rows"][3] = data["rows"][3][:8]
         path.write_text(json.dumps(data))
     with pytest.raises(SurrogateError):
         timing.load_fit(tmp_path, "tt", 1.8, "inv_1", THRESHOLDS)
@@ -392,25 +420,243 @@ def recorded_training(monkeypatch):
     return trained
 
 
-def test_changed_deck_text_refits_and_unchanged_reuses(monkeypatch, tmp_path, recorded_training):
-    kit = Kit()
-    header = read_header(kit.liberty("tt_025C_1v80"))
-    setup = timing.Setup(kit, header, Corner("tt", 27, 1.8), Cache(tmp_path / "cache"), None)
-    fit = fit_on(BOX.start())
-    fit.keys = timing.deck_keys(setup, "inv_1", fit.points, fit.drive)
-    timing.save_fit(tmp_path, fit)
-    pool = type("FakePool", (), {"workers": 1, "part": lambda self, name: Counts()})()
+def fake_pool():
+    return type("FakePool", (), {"workers": 1, "part": lambda self, name: Counts()})()
 
-    flow.timing_fits(pool, ["tt"], 1.8, ["inv_1"], tmp_path)
-    assert recorded_training == []
 
-    # a temperature written in kelvin, as the planted fault does, changes every deck's text
+def kit_setup(kit=None, cache=None):
+    kit = kit or Kit()
+    return timing.Setup(kit, read_header(Kit().liberty("tt_025C_1v80")), Corner("tt", 27, 1.8), cache, None)
+
+
+def kelvin_decks(monkeypatch):
+    """A temperature written in kelvin, as the planted fault does, which changes every deck's text."""
     original = timing.arc_request
     monkeypatch.setattr(timing, "arc_request", lambda condition, side, point, measure: original(
         timing.Condition(condition.temperature + 273.15, condition.voltage), side, point, measure))
+
+
+def current_file(folder, setup):
+    fit = fit_on(BOX.start())
+    fit.digest = timing.training_digest(setup, "inv_1", fit.points, fit.drive)
+    return timing.save_fit(folder, fit)
+
+
+def test_changed_deck_text_refits_and_unchanged_reuses(monkeypatch, tmp_path, recorded_training):
+    setup = kit_setup()
+    current_file(tmp_path, setup)
+
+    flow.timing_fits(fake_pool(), ["tt"], 1.8, ["inv_1"], tmp_path)
+    assert recorded_training == []
+
+    kelvin_decks(monkeypatch)
     assert timing.stale(setup, timing.load_fit(tmp_path, "tt", 1.8, "inv_1", setup.thresholds))
-    flow.timing_fits(pool, ["tt"], 1.8, ["inv_1"], tmp_path)
+    flow.timing_fits(fake_pool(), ["tt"], 1.8, ["inv_1"], tmp_path)
     assert recorded_training == [["inv_1"]]
+
+
+def test_stale_committed_file_is_trained_afresh_into_build(monkeypatch, tmp_path, recorded_training):
+    committed, trained = tmp_path / "lib", tmp_path / "build"
+    path = current_file(committed, kit_setup())
+    kelvin_decks(monkeypatch)
+    fits = flow.timing_fits(fake_pool(), ["tt"], 1.8, ["inv_1"], trained, committed=committed)
+    assert recorded_training == [["inv_1"]]
+    assert fits["tt"][1] == [] and timing.surrogate_path(trained, "tt", 1.8, "inv_1").is_file()
+    assert path.read_text() == timing.surrogate_path(committed, "tt", 1.8, "inv_1").read_text()
+
+    # the surrogate trained afresh is current for the changed decks, so a second command reuses it
+    monkeypatch.setattr(timing, "training_digest", lambda setup, name, points, drive: "0" * 64)
+    flow.timing_fits(fake_pool(), ["tt"], 1.8, ["inv_1"], trained, committed=committed)
+    assert recorded_training == [["inv_1"]]
+
+
+def test_current_committed_file_serves_without_training(tmp_path, recorded_training):
+    committed = tmp_path / "lib"
+    current_file(committed, kit_setup())
+    fits = flow.timing_fits(fake_pool(), ["tt"], 1.8, ["inv_1"], tmp_path / "build", committed=committed)
+    assert recorded_training == [] and [fit.name for fit in fits["tt"][0]] == ["inv_1"]
+    assert not (tmp_path / "build").exists()
+
+
+def test_run_fails_on_a_stale_committed_file_and_names_it(monkeypatch, tmp_path, capsys, recorded_training):
+    committed = tmp_path / "lib"
+    for name in flow.CELLS:
+        fit = fit_on(BOX.start())
+        fit.name = name
+        fit.digest = timing.training_digest(kit_setup(), name, fit.points, fit.drive)
+        timing.save_fit(committed, fit)
+    kelvin_decks(monkeypatch)
+    monkeypatch.setattr(flow, "sweep", lambda *arguments: [])
+    monkeypatch.setattr(flow, "extract_parameters", lambda *arguments: (0, []))
+    monkeypatch.setattr(flow, "build_liberty", lambda *arguments, **options: pytest.fail("a library was written"))
+    status = cli.main(["run", "--corners", "tt_025C_1v80", "--timing-surrogate", str(committed),
+                       "--runs", str(tmp_path / "runs"), "--workers", "1"])
+    output = capsys.readouterr().out
+    assert status == 1 and recorded_training == []
+    assert f"FAIL: {committed / 'tt_1v80_inv_1.json'} is stale" in output
+    assert "regenerate the committed surrogates with umfit fit --timing --refit --corner tt --vdd 1.8" in output
+    assert "FAIL: default job stopped at the committed timing surrogates" in output
+
+
+def test_missing_committed_file_fails_the_run_check(tmp_path):
+    fits, problems = flow.committed_fits(None, ["tt"], 1.8, ["inv_1"], tmp_path)
+    assert fits == {"tt": []} and "tt_1v80_inv_1.json is missing" in problems[0]
+
+
+def copied_kit(folder):
+    """Every file that the tt arc decks read, copied under another root with new modification times."""
+    kit = Kit()
+    for path in (*kit.model_files("tt"), kit.cell_netlist):
+        copy = folder / kit.root.name / Path(path).relative_to(kit.root)
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(path, copy)
+    return Kit(folder, kit.root.name)
+
+
+def test_the_same_kit_under_another_root_is_not_stale(tmp_path):
+    fit = fit_on(BOX.start())
+    here = timing.training_digest(kit_setup(), "inv_1", fit.points, fit.drive)
+    moved = copied_kit(tmp_path / "elsewhere")
+    assert timing.training_digest(kit_setup(moved), "inv_1", fit.points, fit.drive) == here
+
+    # a model file whose contents change makes it stale, wherever the kit lies
+    parameters = moved.root / "libs.tech/combined/continuous/parameters_fet_tt.spice"
+    parameters.write_text(parameters.read_text() + "* changed\n")
+    assert timing.training_digest(kit_setup(moved), "inv_1", fit.points, fit.drive) != here
+
+
+def test_file_digest_follows_contents_not_time(tmp_path):
+    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
+    first.write_text("* a\n")
+    second.write_text("* a\n")
+    os.utime(second, (1e9, 1e9))
+    assert timing.file_digest(first) == timing.file_digest(second)
+    first.write_text("* b\n")
+    os.utime(first, (2e9, 2e9))
+    assert timing.file_digest(first) != timing.file_digest(second)
+
+
+# replay of stored training points
+
+def test_replay_takes_the_same_spread_points_every_time():
+    assert timing.replay_indexes(9) == [0, 1, 2, 3, 4, 5, 6, 8]
+    assert timing.replay_indexes(217) == [0, 30, 61, 92, 123, 154, 185, 216]
+    with pytest.raises(SurrogateError, match="fewer than"):
+        timing.replay_indexes(7)
+
+
+def replayed(column, ppm, point=3):
+    """A fit on the analytic cell and its replayed values, one value moved by ppm of its replay scale."""
+    fit = fit_on(BOX.start())
+    indexes = timing.replay_indexes(len(fit.points))
+    simulated = np.array([fit.values[index] for index in indexes])
+    points = [fit.points[index] for index in indexes]
+    scale = timing.replay_scales(points, simulated, fit.rises_with_input, THRESHOLDS)[point, column]
+    simulated[point, column] += ppm * 1e-6 * scale
+    return timing.judge_replay(fit, indexes, simulated, THRESHOLDS)
+
+
+@pytest.mark.parametrize("column", range(len(COLUMNS)))
+@pytest.mark.parametrize("ppm, passed", [(199.0, True), (-199.0, True), (201.0, False), (-201.0, False)])
+def test_replay_just_inside_and_past_200_ppm(column, ppm, passed):
+    result = replayed(column, ppm)
+    assert result.passed == passed
+    assert result.worst_ppm == pytest.approx(ppm, rel=1e-3) and result.worst.startswith(COLUMNS[column])
+
+
+def test_replay_scale_of_a_delay_is_the_time_from_the_ramp_start():
+    # a fall delay of -63 ps at 1.5 ns is 1187 ps from the start of the input ramp, whose half is 1250 ps
+    scales = timing.replay_scales([(27.0, 1.5e-9, 0.5e-15)], [[40e-12, -63e-12, 300e-12, 100e-12, 2e-15, 1e-17]],
+                                  False, THRESHOLDS)
+    np.testing.assert_allclose(scales[0], [1290e-12, 1187e-12, 300e-12, 100e-12, 2e-15, 0.05e-15], rtol=1e-12)
+
+
+@pytest.mark.parametrize("order", [(150.0, -180.0), (-180.0, 150.0)])
+def test_replay_reports_the_larger_deviation_in_either_order(order):
+    fit = fit_on(BOX.start())
+    indexes = timing.replay_indexes(len(fit.points))
+    points = [fit.points[index] for index in indexes]
+    simulated = np.array([fit.values[index] for index in indexes])
+    scales = timing.replay_scales(points, simulated, fit.rises_with_input, THRESHOLDS)
+    simulated[1, 2] += order[0] * 1e-6 * scales[1, 2]
+    simulated[5, 2] += order[1] * 1e-6 * scales[5, 2]
+    result = timing.judge_replay(fit, indexes, simulated, THRESHOLDS)
+    assert result.worst_ppm == pytest.approx(-180.0, rel=1e-3)
+    assert f"training point {indexes[1 if order[0] < 0 else 5]} " in result.worst
+
+
+@pytest.mark.parametrize("garble", ["short", "non_finite"])
+def test_replay_of_missing_or_garbled_values_fails(garble):
+    fit = fit_on(BOX.start())
+    indexes = timing.replay_indexes(len(fit.points))
+    simulated = np.array([fit.values[index] for index in indexes])
+    if garble == "short":
+        simulated = simulated[:-1]
+    else:
+        simulated[1, 3] = np.nan
+    with pytest.raises(SurrogateError):
+        timing.judge_replay(fit, indexes, simulated, THRESHOLDS)
+
+
+def test_replay_of_real_runs(tt_setup, tmp_path):
+    # eight points run once into the module's cache, then replayed afresh on a cache of their own
+    points = [(27.0, slew, load) for slew in (2e-11, 3e-10) for load in (1e-15, 4e-15, 1.5e-14, 5e-14)]
+    fit = CellFit("inv_1", "tt", 1.8, BOX, timing.SEARCH_DRIVE, (), points)
+    results = timing.simulate_at(tt_setup, "inv_1", "A", points, fit.drive)
+    fit.values = [[timing.stored_value(result[quantity]) for quantity in COLUMNS] for result in results]
+    fresh = replace(tt_setup, cache=Cache(tmp_path / "fresh"))
+    result = timing.replay(fresh, fit)
+    assert result.passed and abs(result.worst_ppm) < 1.0, result
+
+    fit.values[6][2] *= 1 + 250e-6
+    assert not timing.replay(fresh, fit).passed
+
+
+# a fresh training judged off its grid
+
+def test_off_grid_points_lie_in_the_first_middle_and_last_intervals():
+    points = timing.off_grid_points(BOX)
+    assert len(points) == 27 and timing.check_off_grid(BOX, points) == points
+    temperatures = sorted({point[0] for point in points})
+    slews, loads = sorted({point[1] for point in points}), sorted({point[2] for point in points})
+    assert GRID_TEMPERATURES[0] < temperatures[0] < GRID_TEMPERATURES[1]
+    assert GRID_TEMPERATURES[-2] < temperatures[-1] < GRID_TEMPERATURES[-1]
+    for index, values in ((BOX.slews, slews), (BOX.loads, loads)):
+        assert index[0] < values[0] < index[1] and index[-2] < values[-1] < index[-1]
+
+
+@pytest.mark.parametrize("axis", [0, 1, 2])
+@pytest.mark.parametrize("where", ["grid", "outside"])
+def test_a_check_point_on_the_grid_or_outside_the_box_is_refused(axis, where):
+    point = list(timing.off_grid_points(BOX)[13])
+    grid = (GRID_TEMPERATURES, BOX.slews, BOX.loads)[axis]
+    point[axis] = grid[3] if where == "grid" else grid[-1] * 1.01
+    with pytest.raises(SurrogateError, match="on the training grid" if where == "grid" else "outside"):
+        timing.check_off_grid(BOX, [timing.off_grid_points(BOX)[0], tuple(point)])
+
+
+@pytest.mark.parametrize("share, passed", [(0.999, True), (1.001, False)])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_fresh_training_check_just_past_its_bound(analytic_model, share, passed, sign):
+    fit = CellFit("inv_1", "tt", 1.8, BOX, 2e4, ())
+    fit.model = analytic_model
+    points = timing.off_grid_points(BOX)
+    predicted = analytic_model.predict(points)
+
+    # every simulated value 0.5 of its bound from the prediction, and one at the given share
+    simulated = predicted.copy()
+    simulated[:, 2] = predicted[:, 2] / (1 + sign * 0.025)
+    simulated[9, 1] = predicted[9, 1] - sign * share * timing.DELAY_FLOOR
+    assert timing.bound(simulated[9, 1]) == timing.DELAY_FLOOR
+    result = timing.judge_off_grid(fit, points, np.column_stack([simulated, np.zeros((len(points), 2))]))
+    assert result.passed == passed
+    assert result.worst_share == pytest.approx(share, rel=1e-6) and result.worst.startswith("cell_fall at 47 C")
+
+
+def test_table_difference_of_a_surrogate_from_itself_is_zero(analytic_model):
+    fit = CellFit("inv_1", "tt", 1.8, BOX, 2e4, ())
+    fit.model = analytic_model
+    assert timing.table_difference(fit, fit)[0] == 0.0
 
 
 # max_capacitance on the surrogate

@@ -5,7 +5,7 @@ import time
 from pathlib import Path
 
 from . import cells, devices, flow, liberty, plots, report, surrogate, timing
-from .flow import CELLS, HEADER_CORNER, SURROGATE, TIMING_SURROGATE
+from .flow import CELLS, COMMITTED, HEADER_CORNER, SURROGATE, TIMING_SURROGATE
 from .kit import PROCESSES, Corner, KitError, check_process, check_temperature, parse_corner
 from .pool import Pool
 from .spice import SimulationError
@@ -32,7 +32,7 @@ def command_liberty(arguments):
     started = time.monotonic()
     with pool_of(arguments) as pool:
         results, left_out = flow.build_liberty(pool, corner, names, arguments.out, arguments.direct,
-                                               arguments.surrogate)
+                                               arguments.surrogate, committed=arguments.committed)
         status = flow.total_line(pool, started)
     if status:
         return status
@@ -59,7 +59,8 @@ def command_run(arguments):
     started = time.monotonic()
     with pool_of(arguments) as pool:
         problems, open_keys = flow.default_job(pool, corners, arguments.sweeps, arguments.params, arguments.plots,
-                                               arguments.out, arguments.pending, arguments.surrogate)
+                                               arguments.out, arguments.pending, arguments.surrogate,
+                                               arguments.timing_surrogate)
         if flow.total_line(pool, started):
             problems.append("model loads past their limit")
     for problem in problems:
@@ -133,6 +134,7 @@ def command_check(arguments):
     with pool_of(arguments) as pool:
         status, open_keys = flow.check_devices(pool, arguments.pending, arguments.tables)
         status = flow.check_surrogate(pool, arguments.surrogate) or status
+        status = check_replay(pool, arguments.timing_surrogate) or status
         status = flow.check_max_capacitance(pool, arguments.timing_surrogate) or status
         status = flow.check_leakage(pool) or status
         status = flow.check_energy(pool, arguments.timing_surrogate) or status
@@ -142,6 +144,15 @@ def command_check(arguments):
     else:
         print("OPEN: device checks pass but for " + ", ".join(open_keys) if open_keys else "PASS: device checks")
     return status
+
+
+def check_replay(pool, folder):
+    """The replay of every committed surrogate of the five processes at 1.8 V; a stale or missing one fails."""
+    fits, problems = flow.committed_fits(pool, PROCESSES, 1.8, CELLS, folder)
+    for line in problems:
+        print(f"FAIL: {line}")
+    status = flow.replay_fits(pool, [fit for process in PROCESSES for fit in fits[process]])
+    return 1 if problems else status
 
 
 def command_results(arguments):
@@ -196,7 +207,9 @@ def main(argv=None):
     lib.add_argument("--cells", default=",".join(CELLS), help="comma-separated, e.g. inv_1,nand2_1")
     lib.add_argument("--direct", action="store_true",
                      help="simulate every table point and interval middle instead of reading the timing surrogate")
-    lib.add_argument("--surrogate", default=TIMING_SURROGATE, help="folder of the timing surrogates")
+    lib.add_argument("--committed", default=COMMITTED, help="folder of the committed timing surrogates")
+    lib.add_argument("--surrogate", default=TIMING_SURROGATE,
+                     help="folder of timing surrogates trained afresh where a committed one is stale")
     lib.set_defaults(function=command_liberty)
 
     devices_common = argparse.ArgumentParser(add_help=False)
@@ -221,7 +234,7 @@ def main(argv=None):
     check_command.add_argument("--tables", help="write the generated tables of the checks, e.g. "
                                                 "doc/device_checks_tables.rst")
     check_command.add_argument("--surrogate", default=SURROGATE, help="folder of the device surrogate")
-    check_command.add_argument("--timing-surrogate", default=TIMING_SURROGATE, help="folder of the timing surrogates")
+    check_command.add_argument("--timing-surrogate", default=COMMITTED, help="folder of the timing surrogates")
     check_command.set_defaults(function=command_check)
 
     fit_command = commands.add_parser("fit", parents=[common], help="train a surrogate adaptively")
@@ -239,7 +252,7 @@ def main(argv=None):
                              help="process corners of the timing surrogates, comma-separated, e.g. tt,ff")
     fit_command.add_argument("--vdd", type=float, default=1.8, help="volts")
     fit_command.add_argument("--cells", default=",".join(CELLS), help="comma-separated, e.g. inv_1,nand2_1")
-    fit_command.add_argument("--timing-surrogate", default=TIMING_SURROGATE, help="folder of the timing surrogates")
+    fit_command.add_argument("--timing-surrogate", default=COMMITTED, help="folder of the timing surrogates")
     fit_command.add_argument("--refit", action="store_true", help="train the timing surrogates even where current")
     fit_command.add_argument("--against-direct", action="store_true",
                              help="train afresh and characterise the direct grid at 25 C, each on a cache of its "
@@ -252,6 +265,7 @@ def main(argv=None):
                      help="every process at -40, 27 and 125 C, and tt_025C_1v80, at 1.8 V")
     run.add_argument("--pending", default="signoff/pending")
     run.add_argument("--surrogate", default=SURROGATE, help="folder for the device surrogate")
+    run.add_argument("--timing-surrogate", default=COMMITTED, help="folder of the committed timing surrogates")
     run.set_defaults(function=command_run)
 
     results = commands.add_parser("results", help="kit median and worst arcs from signoff's report.json, and "

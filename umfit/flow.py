@@ -7,7 +7,7 @@ from contextlib import nullcontext
 from pathlib import Path
 
 from . import cells, checks, devices, extract, liberty, plots, power, report, surrogate, timing
-from .cache import Cache
+from .cache import Cache, cache_folder
 from .kit import PROCESSES, Corner, Kit, KitError, parse_corner
 from .pool import Pool, Processes
 from .spice import SimulationError
@@ -16,6 +16,7 @@ CELLS = ("inv_1", "nand2_1", "nor2_2", "clkinv_4", "xor2_1")
 HEADER_CORNER = "tt_025C_1v80"
 SURROGATE = "build/surrogate/devices"
 TIMING_SURROGATE = "build/surrogate/timing"
+COMMITTED = timing.COMMITTED
 
 
 def budget(line, count, seconds):
@@ -52,30 +53,40 @@ def timing_setup(pool, corner, cache=None):
     return timing.Setup(kit, liberty.read_header(kit.liberty(HEADER_CORNER)), corner, cache or Cache(), pool)
 
 
-def timing_fits(pool, processes, voltage, names, folder=TIMING_SURROGATE, refit=False, cache=None):
-    """Stored timing surrogates, with those missing or trained on decks that have changed trained afresh, every
-    process side by side.
+def current_fit(folder, setup, name):
+    """A stored surrogate whose training digest still holds; raises SurrogateError naming the file otherwise."""
+    fit = timing.load_fit(folder, setup.corner.process, setup.corner.voltage, name, setup.thresholds)
+    if timing.stale(setup, fit):
+        path = timing.surrogate_path(folder, fit.process, fit.voltage, fit.name)
+        command = timing.generator_command(folder, fit.process, fit.voltage, fit.name)
+        raise timing.SurrogateError(f"{path} is stale: its training decks, the files they read, ngspice or the arc "
+                                    f"code have changed since it was trained; regenerate it with {command}")
+    return fit
+
+
+def timing_fits(pool, processes, voltage, names, folder=TIMING_SURROGATE, refit=False, cache=None, committed=None):
+    """Stored timing surrogates, the committed one first where a folder of them is given, with those missing or
+    stale in both trained afresh into folder, every process side by side.
 
     Returns, for each process, its fits and the name and error of each cell whose training runs failed.
     """
     setups = {process: timing_setup(pool, Corner(process, 27.0, voltage), cache) for process in processes}
+    sources = [item for item in (committed, folder) if item is not None]
     fits, wanted = {}, []
     for process, setup in setups.items():
         for name in names:
             if refit:
                 wanted.append((setup, name))
                 continue
-            try:
-                fit = timing.load_fit(folder, process, voltage, name, setup.thresholds)
-            except timing.SurrogateError as error:
-                print(f"{name} at {process}: {error}", flush=True)
+            for source in sources:
+                try:
+                    fits[(process, name)] = current_fit(source, setup, name)
+                    break
+                except timing.SurrogateError as error:
+                    print(f"{name} at {process}: {error}", flush=True)
+            else:
+                print(f"{name} at {process} {voltage:g} V: training afresh into {folder}", flush=True)
                 wanted.append((setup, name))
-                continue
-            if timing.stale(setup, fit):
-                print(f"{fit.label}: training decks have changed since the fit; training afresh", flush=True)
-                wanted.append((setup, name))
-                continue
-            fits[(process, name)] = fit
 
     failed = []
     if wanted:
@@ -86,20 +97,11 @@ def timing_fits(pool, processes, voltage, names, folder=TIMING_SURROGATE, refit=
         for process, name, error in failed:
             print(f"FAIL: timing surrogate of {name} at {process} {voltage:g} V: {error}", flush=True)
         for fit in trained:
+            # read back, so that every later step uses the values at the precision of the file
             timing.save_fit(folder, fit)
-            fits[(fit.process, fit.name)] = fit
-            last = fit.rounds[-1]
-            print(f"{fit.label}: {len(fit.points)} points in {len(fit.rounds)} rounds, stopped "
-                  f"{'within a third of the bound' if fit.stopped == 'converged' else 'at the budget'}, last round "
-                  f"{last.measured:.2f} of the 5% or 2 ps bound ({last.worst}); max_capacitance "
-                  + ", ".join(f"{capacitance * 1e15:.2f} fF at {temperature:g} C"
-                              for temperature, capacitance in fit.end_capacitance), flush=True)
-            check = fit.energy_check
-            print(f"{fit.label}: internal energy of the last round against a fit made before it joined, worst "
-                  f"{check.measured:.2f} of the 5% or 0.05 fJ bound ({check.worst})", flush=True)
-            budget(f"timing surrogate {fit.process} {fit.name}",
-                   f"{len(fit.points)} of {len(fit.box.grid())} points (limit {timing.BUDGET}), "
-                   f"{len(fit.rounds)} rounds of {timing.ROUND_POINTS}, {pool.part(fit.part)}", seconds)
+            fits[(fit.process, fit.name)] = timing.load_fit(folder, fit.process, fit.voltage, fit.name,
+                                                            setups[fit.process].thresholds)
+            report_training(pool, fit, seconds)
         print(f"wrote {len(trained)} timing surrogates under {folder}")
         points = sum(len(fit.points) for fit in trained)
         budget(f"timing surrogates, {len(trained)} cells and processes",
@@ -109,11 +111,117 @@ def timing_fits(pool, processes, voltage, names, folder=TIMING_SURROGATE, refit=
             for process in processes}
 
 
-def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGATE, trained=None):
+def report_training(pool, fit, seconds):
+    last = fit.rounds[-1]
+    print(f"{fit.label}: {len(fit.points)} points in {len(fit.rounds)} rounds, stopped "
+          f"{'within a third of the bound' if fit.stopped == 'converged' else 'at the budget'}, last round "
+          f"{last.measured:.2f} of the 5% or 2 ps bound ({last.worst}); max_capacitance "
+          + ", ".join(f"{capacitance * 1e15:.2f} fF at {temperature:g} C"
+                      for temperature, capacitance in fit.end_capacitance), flush=True)
+    check = fit.energy_check
+    print(f"{fit.label}: internal energy of the last round against a fit made before it joined, worst "
+          f"{check.measured:.2f} of the 5% or 0.05 fJ bound ({check.worst})", flush=True)
+    budget(f"timing surrogate {fit.process} {fit.name}",
+           f"{len(fit.points)} of {len(fit.box.grid())} points (limit {timing.BUDGET}), "
+           f"{len(fit.rounds)} rounds of {timing.ROUND_POINTS}, {pool.part(fit.part)}", seconds)
+
+
+def committed_fits(pool, processes, voltage, names, folder=COMMITTED):
+    """The committed surrogates, none trained; returns, for each process, its fits, and a line for every file
+    that is missing, unreadable or stale."""
+    fits, problems = {process: [] for process in processes}, []
+    for process in processes:
+        setup = timing_setup(pool, Corner(process, 27.0, voltage))
+        for name in names:
+            try:
+                fits[process].append(current_fit(folder, setup, name))
+            except timing.SurrogateError as error:
+                problems.append(str(error))
+    if problems:
+        command = timing.generator_command(folder, processes, voltage, names)
+        problems.append(f"regenerate the committed surrogates with {command}")
+    return fits, problems
+
+
+def replay_cache():
+    """The replay's own cache, which no training writes, so that its entries come from replay runs alone."""
+    return Cache(cache_folder() / "replay")
+
+
+def replay_fits(pool, fits, cache=None):
+    """A fixed 8 training points of each stored surrogate simulated on the replay's own cache and compared with
+    its values within 200 ppm; returns the exit status."""
+    started = time.monotonic()
+    cache = cache or replay_cache()
+
+    def one(fit):
+        setup = timing_setup(pool, Corner(fit.process, 27.0, fit.voltage), cache)
+        try:
+            return timing.replay(setup, fit)
+        except (SimulationError, timing.SurrogateError) as error:
+            return f"{fit.label}: {error}"
+
+    outcomes = timing.side_by_side(one, fits)
+    failed = 0
+    for fit, outcome in zip(fits, outcomes):
+        if isinstance(outcome, str):
+            failed += 1
+            print(f"FAIL: replay of {outcome}")
+            continue
+        line = (f"replay of {outcome.label}: {outcome.points} training points, worst {outcome.worst_ppm:+.1f} ppm of "
+                f"the stored value ({outcome.worst}), bound {timing.REPLAY_PPM:g} ppm")
+        if not outcome.passed:
+            failed += 1
+        print(("PASS: " if outcome.passed else "FAIL: ") + line)
+    budget("timing surrogate replay", f"{len(fits)} surrogates, {len(fits) * timing.REPLAY_POINTS} points, "
+                                      f"{pool.part('timing surrogate replay')}", time.monotonic() - started)
+    return 1 if failed or not fits else 0
+
+
+def check_fresh_training(pool, committed=None, process="tt", name="inv_1", voltage=1.8):
+    """One surrogate trained afresh on a fresh cache and judged against direct runs off its grid in every axis;
+    its point count and largest difference from the committed surrogate are printed, not judged. Returns the
+    exit status."""
+    started = time.monotonic()
+    with tempfile.TemporaryDirectory(prefix="cache-", dir=pool.runs) as folder:
+        setup = timing_setup(pool, Corner(process, 27.0, voltage), Cache(folder))
+        with Processes(1) as fitting:
+            trained, failed = timing.train([(setup, name)], fitting)
+        if failed:
+            for _, _, error in failed:
+                print(f"FAIL: fresh training of {name} at {process} {voltage:g} V: {error}")
+            return 1
+        fit, = trained
+        points = timing.off_grid_points(fit.box)
+        try:
+            results = timing.simulate_at(replace(setup, label="fresh training check"), name, cells.stage(name).input,
+                                         points, fit.drive, label="off grid")
+            judged = timing.judge_off_grid(fit, points, [[result[quantity] for quantity in timing.COLUMNS]
+                                                         for result in results])
+        except (SimulationError, timing.SurrogateError) as error:
+            print(f"FAIL: fresh training of {fit.label} against direct runs off its grid: {error}")
+            return 1
+    print(f"fresh training of {fit.label}: {len(fit.points)} points in {len(fit.rounds)} rounds", flush=True)
+    if committed is not None:
+        share, where = timing.table_difference(committed, fit)
+        print(f"fresh training of {fit.label}: largest difference from the committed surrogate "
+              f"({len(committed.points)} points) over its {len(committed.box.grid())} grid points {share:.2f} of the "
+              f"5% or 2 ps bound ({where})", flush=True)
+    line = (f"fresh training of {fit.label} against direct runs at {judged.points} points off its grid, worst "
+            f"{judged.worst_share:.2f} of the 5% or 2 ps bound ({judged.worst})")
+    print(("PASS: " if judged.passed else "FAIL: ") + line)
+    budget(f"fresh training of {name} at {process} {voltage:g} V",
+           f"{len(fit.points)} points, {judged.points} off-grid points, {pool.part(fit.part)}; check "
+           f"{pool.part('fresh training check')}", time.monotonic() - started)
+    return 0 if judged.passed else 1
+
+
+def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGATE, trained=None, committed=COMMITTED):
     """Writes the library of the cells that pass; returns their timing and the cells left out with the reason.
 
-    trained, where given, holds what timing_fits returned for the corner's process and supply, so that a
-    command writing several corners loads and checks the surrogates once.
+    The committed surrogates serve where current, and the others are trained afresh into folder. trained, where
+    given, holds the fits and failures of the corner's process and supply, so that a command writing several
+    corners loads and checks the surrogates once.
     """
     setup = timing_setup(pool, corner)
     kit = setup.kit
@@ -123,8 +231,8 @@ def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGAT
         # cells side by side, so that one cell's short batches leave no worker idle
         outcomes = timing.side_by_side(lambda name: attempt(with_leakage(timing.characterize), setup, name), cells)
     else:
-        fits, failed = trained if trained is not None else timing_fits(pool, [corner.process], corner.voltage, cells,
-                                                                       folder)[corner.process]
+        fits, failed = trained if trained is not None else timing_fits(
+            pool, [corner.process], corner.voltage, cells, folder, committed=committed)[corner.process]
         left_out += failed
         chosen = []
         for fit in fits:
@@ -449,36 +557,50 @@ def check_surrogate(pool, folder, plot_folder=None, tables=None):
 
 # the default job
 
-def default_job(pool, corners, sweeps_folder, params, plots_folder, out, pending, surrogate_folder):
+def default_job(pool, corners, sweeps_folder, params, plots_folder, out, pending, surrogate_folder,
+                timing_folder=COMMITTED):
     """Every stage on one pool; returns the failures and the keys of listed misses."""
     sweeps = sweep(pool, devices.PROCESSES, devices.TEMPERATURES, sweeps_folder)
     status, extractions = extract_parameters(sweeps, params, plots_folder)
     if status:
         return ["default job stopped at the device parameters"], []
 
-    open_keys, left_keys = [], []
-    # trained once for every corner of a process and supply
-    trained = {}
+    # the committed surrogates alone, so that no CPU can turn a row
+    trained, stale = {}, []
     for voltage in sorted({corner.voltage for corner in corners}):
         processes = [process for process in PROCESSES if any(corner.process == process and corner.voltage == voltage
                                                              for corner in corners)]
-        for process, outcome in timing_fits(pool, processes, voltage, CELLS).items():
-            trained[(process, voltage)] = outcome
-            open_keys += energy_keys(outcome[0])
+        fits, problems = committed_fits(pool, processes, voltage, CELLS, timing_folder)
+        stale += problems
+        trained.update({(process, voltage): (fits[process], []) for process in processes})
+    if stale:
+        for line in stale:
+            print(f"FAIL: {line}")
+        return ["default job stopped at the committed timing surrogates"], []
+    committed = [fit for fits, _ in trained.values() for fit in fits]
+    problems = []
+    if replay_fits(pool, committed):
+        problems.append("replay of the committed timing surrogates")
+
+    open_keys, left_keys = energy_keys(committed), []
     for corner in corners:
         results, left_out = build_liberty(pool, corner, list(CELLS), out,
                                           trained=trained[(corner.process, corner.voltage)])
         open_keys += refinement_keys(corner, results)
         left_keys += left_out_keys(corner, left_out)
-    problems = (listed_rows(open_keys, pending, "project:refinement:", {corner.name for corner in corners})
-                + listed_rows(open_keys, pending, "project:energy:", {process for process, _ in trained})
-                + corner_rows(left_keys, pending, corners))
+    problems += (listed_rows(open_keys, pending, "project:refinement:", {corner.name for corner in corners})
+                 + listed_rows(open_keys, pending, "project:energy:", {process for process, _ in trained})
+                 + corner_rows(left_keys, pending, corners))
     open_keys += left_keys
 
+    reference = next((fit for fit in committed if (fit.process, fit.name, fit.voltage) == ("tt", "inv_1", 1.8)), None)
+    if check_fresh_training(pool, reference):
+        problems.append("fresh training of the timing surrogate")
+
     check_status, check_keys = check_devices(pool, pending, extractions=extractions)
-    check_status = check_max_capacitance(pool) or check_status
+    check_status = check_max_capacitance(pool, timing_folder) or check_status
     check_status = check_leakage(pool) or check_status
-    check_status = check_energy(pool) or check_status
+    check_status = check_energy(pool, timing_folder) or check_status
     # the check reads the stored surrogate back, so it judges what later commands will load
     fit_surrogate(pool, surrogate_folder)
     check_status = check_surrogate(pool, surrogate_folder, plots_folder) or check_status
@@ -516,16 +638,7 @@ def capacitance_share(predicted, measured):
     return predicted / measured - 1
 
 
-def checked_fit(folder, setup, name):
-    """A stored surrogate for a check, refused where its training decks have changed since."""
-    fit = timing.load_fit(folder, setup.corner.process, setup.corner.voltage, name, setup.thresholds)
-    if timing.stale(setup, fit):
-        raise timing.SurrogateError(f"timing surrogate of {fit.label} was trained on decks that have changed since; "
-                                    f"rerun umfit fit --timing")
-    return fit
-
-
-def check_max_capacitance(pool, folder=TIMING_SURROGATE, corner=Corner("tt", 25.0, 1.8), names=CELLS):
+def check_max_capacitance(pool, folder=COMMITTED, corner=Corner("tt", 25.0, 1.8), names=CELLS):
     """max_capacitance from each stored surrogate against a direct search at one corner; returns the exit status."""
     started = time.monotonic()
     setup = replace(timing_setup(pool, corner), label="max_capacitance check")
@@ -534,7 +647,7 @@ def check_max_capacitance(pool, folder=TIMING_SURROGATE, corner=Corner("tt", 25.
     fits = []
     for name in names:
         try:
-            fits.append(checked_fit(folder, setup, name))
+            fits.append(current_fit(folder, setup, name))
         except timing.SurrogateError as error:
             failed.append(str(error))
     if failed:
@@ -593,7 +706,7 @@ def energy_point(fit, corner, limit):
     return slews[middle], loads[middle]
 
 
-def check_energy(pool, folder=TIMING_SURROGATE, corner=ENERGY_CHECK_CORNER, names=CELLS):
+def check_energy(pool, folder=COMMITTED, corner=ENERGY_CHECK_CORNER, names=CELLS):
     """Each cell's internal energy from the stored surrogate at one table point against a supply energy meter in a
     circuit of its own; returns the exit status."""
     started = time.monotonic()
@@ -602,7 +715,7 @@ def check_energy(pool, folder=TIMING_SURROGATE, corner=ENERGY_CHECK_CORNER, name
 
     def one(name):
         try:
-            fit = checked_fit(folder, setup, name)
+            fit = current_fit(folder, setup, name)
             slew, load = energy_point(fit, corner, limit)
             predicted = dict(zip(timing.ENERGIES, fit.model.predict_energy([(corner.temperature, slew, load)])[0]))
             metered = power.meter_energy(setup, name, slew, load, fit.drive)

@@ -1,4 +1,5 @@
 import functools
+import hashlib
 import json
 import math
 import warnings
@@ -14,14 +15,14 @@ from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
 from threadpoolctl import threadpool_limits
 
-from .cache import Cache, deck_key
+from .cache import Cache
 from .extract import first_of_largest
 from .cells import PG_TYPES, SUPPLY_PORTS, Stage, input_pins, output_rises_with_input, sensitizing_state, stage
 from .kit import Corner, check_temperature, supply_name
 from .grid import QUANTITIES, Grid, geometric_index, refine_grid, round_index
 from .measure import Thresholds, measure_arc
 from .session import Circuit, Request, batch_deck
-from .spice import SimulationError, read_operating_point, read_wrdata, render
+from .spice import SimulationError, ngspice_version, read_operating_point, read_wrdata, render
 from .surrogate import SEED, STOP_SHARE, SurrogateError
 
 
@@ -644,6 +645,10 @@ def worst_share(shares):
 
 # training
 
+# the committed surrogates, models of the project with `umfit fit --timing --refit` as their generator
+COMMITTED = "lib/timing"
+
+
 @dataclass(frozen=True)
 class Round:
     points: int
@@ -671,7 +676,7 @@ class CellFit:
     end_capacitance: tuple
     points: list = field(default_factory=list)
     values: list = field(default_factory=list)
-    keys: list = field(default_factory=list)
+    digest: str = ""
     thetas: list = None
     rounds: list = field(default_factory=list)
     stopped: str = ""
@@ -741,9 +746,50 @@ class CellFit:
         return worst
 
 
-def deck_keys(setup, name, points, drive):
+# what a surrogate's training values depend on
+
+# code that turns an arc request into its values; the rendered decks carry the rest of the rendering
+ARC_CODE = ("spice.py", "measure.py")
+
+
+@functools.lru_cache(maxsize=1024)
+def _file_digest(path, size, mtime):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def file_digest(path):
+    """SHA-256 of a file's contents, read once for each path, size and modification time."""
+    path = Path(path).resolve()
+    status = path.stat()
+    return _file_digest(str(path), status.st_size, status.st_mtime_ns)
+
+
+def training_digest(setup, name, points, drive):
+    """SHA-256 of every training deck with the PDK root written as $PDK_ROOT, the contents of the files that
+    the decks read, ngspice's version, the thresholds and sense of the measurement, and the arc code.
+
+    Paths and modification times stay out, so the same kit under another root, or installed at another time,
+    gives the same digest.
+    """
     circuit, requests = arc_requests(setup, name, stage(name).input, points, drive)
-    return [deck_key(batch_deck(circuit.text, request.text), circuit.model_files) for request in requests]
+    root = str(setup.kit.root.parent)
+    spec = stage(name)
+    digest = hashlib.sha256()
+
+    def add(text):
+        digest.update(text.encode() + b"\0")
+
+    add(ngspice_version())
+    add(repr(setup.thresholds))
+    add(repr(output_rises_with_input(spec.function, spec.input, spec.side)))
+    for code in ARC_CODE:
+        add(file_digest(Path(__file__).parent / code))
+    for path in (*circuit.model_files, setup.kit.cell_netlist):
+        add(file_digest(path))
+    add(circuit.text.replace(root, "$PDK_ROOT"))
+    for request in requests:
+        add(request.text.replace(root, "$PDK_ROOT"))
+    return digest.hexdigest()
 
 
 def start_fit(setup, name):
@@ -828,7 +874,6 @@ def train(cells, fitting):
             fit = start_fit(setup, key[1])
             points = fit.box.start()
             fit.points, fit.values = list(points), simulate_round(setup, fit, points)
-            fit.keys = deck_keys(setup, fit.name, points, fit.drive)
             while True:
                 # the model itself stays here, since only its kernels cross between processes
                 model, fit.model = fit.model, None
@@ -841,10 +886,10 @@ def train(cells, fitting):
                     energy_thetas, fit.energy_check = fitting.run(search_energy, [(fit,)], None,
                                                                   [f"{fit.label} energy"])[0]
                     fit.fit(thetas, thresholds, energy_thetas)
+                    fit.digest = training_digest(setup, fit.name, fit.points, fit.drive)
                     return fit
                 points, shares = chosen
                 fit.add(points, simulate_round(setup, fit, points), shares)
-                fit.keys += deck_keys(setup, fit.name, points, fit.drive)
         except (SimulationError, CharacterizationError, SurrogateError) as error:
             return error
 
@@ -858,67 +903,112 @@ def train(cells, fitting):
 
 
 def stale(setup, fit):
-    """Whether any training deck's text, ngspice or model files changed since the fit."""
-    cell = replace(setup, label=fit.part)
-    return deck_keys(cell, fit.name, fit.points, fit.drive) != list(fit.keys)
+    """Whether any training deck, a file that the decks read, ngspice or the arc code changed since the fit."""
+    return training_digest(setup, fit.name, fit.points, fit.drive) != fit.digest
 
 
 # surrogate files
 
 # the form of the models that a file's kernels belong to; a file of another form is trained afresh
-FORMAT = "umfit timing surrogate 2"
+FORMAT = "umfit timing surrogate 3"
+ROW_COLUMNS = ("temperature", "slew", "load") + COLUMNS
+
+# 7 significant digits lie 0.5 ppm from the run at most, far inside the 200 ppm of the replay
+VALUE_DIGITS = 7
 
 
 def surrogate_path(folder, process, voltage, name):
     return Path(folder) / f"{process}_{supply_name(voltage)}_{name}.json"
 
 
+def generator_command(folder, processes, voltage, names):
+    """The command that trains the surrogate files of these processes and cells afresh."""
+    processes = ",".join([processes] if isinstance(processes, str) else processes)
+    names = ",".join([names] if isinstance(names, str) else names)
+    command = f"umfit fit --timing --refit --corner {processes} --vdd {voltage:g} --cells {names}"
+    return command if Path(folder) == Path(COMMITTED) else f"{command} --timing-surrogate {folder}"
+
+
+def stored_value(value):
+    return float(f"{value:.{VALUE_DIGITS}g}")
+
+
 def save_fit(folder, fit):
+    """Writes one surrogate: its box, kernels, rounds and digest, then a row a training point."""
     path = surrogate_path(folder, fit.process, fit.voltage, fit.name)
     path.parent.mkdir(parents=True, exist_ok=True)
     summary = {
         "format": FORMAT,
+        "generator": generator_command(folder, fit.process, fit.voltage, fit.name),
+        "note": "generated by umfit; its values are checked against fresh ngspice runs by umfit run and umfit check",
         "cell": fit.name,
         "process": fit.process,
         "voltage": fit.voltage,
+        "digest": fit.digest,
         "top_load": fit.box.top_load,
         "drive": fit.drive,
         "end_capacitance": [list(item) for item in fit.end_capacitance],
         "stopped": fit.stopped,
         "rounds": [vars(item) for item in fit.rounds],
-        "quantities": list(COLUMNS),
+        "energy_check": vars(fit.energy_check) if fit.energy_check else None,
         "thetas": fit.thetas,
         "energy_thetas": fit.energy_thetas,
-        "energy_check": vars(fit.energy_check) if fit.energy_check else None,
-        "points": [list(point) for point in fit.points],
-        "values": fit.values,
-        "keys": fit.keys,
+        "columns": list(ROW_COLUMNS),
+        "points": len(fit.points),
     }
+    rows = []
+    for point, values in zip(fit.points, fit.values, strict=True):
+        numbers = [repr(float(item)) for item in point] + [f"{item:.{VALUE_DIGITS}g}" for item in values]
+        rows.append("[" + ", ".join(numbers) + "]")
+
+    # a list an item a line, so that a regenerated file differs from the last by the lines that changed
+    fields = []
+    for key, value in summary.items():
+        if isinstance(value, list) and key != "columns":
+            items = ",\n  ".join(json.dumps(item) for item in value)
+            fields.append(f' "{key}": [\n  {items}\n ]' if value else f' "{key}": []')
+        else:
+            fields.append(f' "{key}": {json.dumps(value)}')
+    fields.append(' "rows": [\n  ' + ",\n  ".join(rows) + "\n ]")
+    text = "{\n" + ",\n".join(fields) + "\n}\n"
     temporary = path.with_name(path.name + ".part")
-    temporary.write_text(json.dumps(summary, indent=1) + "\n")
+    temporary.write_text(text)
     temporary.replace(path)
     return path
+
+
+def finite_row(row, width):
+    return (isinstance(row, list) and len(row) == width
+            and all(isinstance(item, (int, float)) and not isinstance(item, bool) and math.isfinite(item)
+                    for item in row))
 
 
 def load_fit(folder, process, voltage, name, thresholds):
     """A stored surrogate, its kernels restored without a search."""
     path = surrogate_path(folder, process, voltage, name)
     if not path.is_file():
-        raise SurrogateError(f"{path} is missing; run umfit fit --timing")
+        raise SurrogateError(f"{path} is missing; run {generator_command(folder, process, voltage, name)}")
     try:
         summary = json.loads(path.read_text())
         if summary.get("format") != FORMAT:
             raise SurrogateError(f"{path} is of the form {summary.get('format')!r}, not {FORMAT!r}")
         if (summary["cell"], summary["process"], summary["voltage"]) != (name, process, voltage):
             raise SurrogateError(f"{path} holds {summary['cell']} at {summary['process']} {summary['voltage']} V")
-        if summary["quantities"] != list(COLUMNS):
-            raise SurrogateError(f"{path} holds {summary['quantities']}")
-        points = [tuple(float(value) for value in point) for point in summary["points"]]
-        if len(summary["keys"]) != len(points) or any(len(point) != 3 for point in points):
-            raise SurrogateError(f"{path}: {len(points)} points with {len(summary['keys'])} deck keys")
+        if summary["columns"] != list(ROW_COLUMNS):
+            raise SurrogateError(f"{path} holds the columns {summary['columns']}")
+        rows = summary["rows"]
+        if not isinstance(rows, list) or len(rows) != summary["points"]:
+            raise SurrogateError(f"{path}: {len(rows)} rows for {summary['points']} points")
+        for index, row in enumerate(rows):
+            if not finite_row(row, len(ROW_COLUMNS)):
+                raise SurrogateError(f"{path}: row {index} is not {len(ROW_COLUMNS)} finite numbers")
+        digest = summary["digest"]
+        if not (isinstance(digest, str) and len(digest) == 64 and all(item in "0123456789abcdef" for item in digest)):
+            raise SurrogateError(f"{path}: digest {digest!r} is not a SHA-256")
+        points = [tuple(float(item) for item in row[:3]) for row in rows]
+        values = [[float(item) for item in row[3:]] for row in rows]
         fit = CellFit(name, process, voltage, Box(float(summary["top_load"])), float(summary["drive"]),
-                      tuple(tuple(item) for item in summary["end_capacitance"]), points,
-                      [[float(value) for value in row] for row in summary["values"]], list(summary["keys"]),
+                      tuple(tuple(item) for item in summary["end_capacitance"]), points, values, digest,
                       rounds=[Round(**item) for item in summary["rounds"]], stopped=summary["stopped"],
                       energy_check=EnergyCheck(**summary["energy_check"]))
         if summary["energy_thetas"] is None:
@@ -1000,3 +1090,139 @@ def surrogate_miss(fit):
     if fit.stopped == "budget" and fit.rounds and fit.rounds[-1].measured > 1.0:
         return fit.rounds[-1]
     return None
+
+
+# replay of stored training points
+
+REPLAY_POINTS = 8
+REPLAY_PPM = 200.0
+
+
+def replay_indexes(count, wanted=REPLAY_POINTS):
+    """Training points spread evenly over the order in which they were trained, the first and last included;
+    the same for a file every time."""
+    if count < wanted:
+        raise SurrogateError(f"{count} training points, fewer than the {wanted} of a replay")
+    return [index * (count - 1) // (wanted - 1) for index in range(wanted)]
+
+
+def replay_scales(points, values, rises_with_input, thresholds):
+    """What each stored value is compared in: delays as the time from the start of the input ramp, transitions
+    as themselves, energies as their size or 0.05 fJ, whichever is larger."""
+    points, values = np.atleast_2d(np.asarray(points, dtype=float)), np.atleast_2d(np.asarray(values, dtype=float))
+    scales = np.abs(values).copy()
+    for column, quantity in enumerate(QUANTITIES):
+        if quantity in DELAYS:
+            scales[:, column] = np.abs(values[:, column] + ramp_offset(
+                thresholds, points[:, 1], input_rises(quantity, rises_with_input)))
+    energies = slice(len(QUANTITIES), len(COLUMNS))
+    scales[:, energies] = np.maximum(scales[:, energies], ENERGY_FLOOR)
+    return scales
+
+
+def replay_deviation(points, stored, simulated, rises_with_input, thresholds):
+    """Signed deviation of each simulated value from its stored one in ppm, a row a point and a column each of
+    COLUMNS."""
+    stored = np.atleast_2d(np.asarray(stored, dtype=float))
+    simulated = np.atleast_2d(np.asarray(simulated, dtype=float))
+    if stored.shape != simulated.shape or stored.shape[1] != len(COLUMNS):
+        raise SurrogateError(f"{simulated.shape} replayed values against {stored.shape} stored ones")
+    if not np.all(np.isfinite(simulated)):
+        raise SurrogateError("a replayed value is not finite")
+    return 1e6 * (simulated - stored) / replay_scales(points, stored, rises_with_input, thresholds)
+
+
+@dataclass(frozen=True)
+class Replay:
+    label: str
+    points: int
+    worst_ppm: float
+    worst: str
+
+    @property
+    def passed(self):
+        return abs(self.worst_ppm) <= REPLAY_PPM
+
+
+def judge_replay(fit, indexes, simulated, thresholds):
+    """The worst deviation of the replayed points; the first of equal deviations wins."""
+    points = [fit.points[index] for index in indexes]
+    stored = [fit.values[index] for index in indexes]
+    deviation = replay_deviation(points, stored, simulated, fit.rises_with_input, thresholds)
+    row, column, _ = worst_share(np.abs(deviation))
+    temperature, slew, load = points[row]
+    return Replay(fit.label, len(indexes), float(deviation[row, column]),
+                  f"{COLUMNS[column]} of training point {indexes[row]} at {temperature:g} C, "
+                  f"{point_label('', slew, load).strip()}")
+
+
+def replay(setup, fit):
+    """A fixed 8 training points of a stored surrogate simulated again on the setup's cache and judged."""
+    indexes = replay_indexes(len(fit.points))
+    points = [fit.points[index] for index in indexes]
+    results = simulate_at(replace(setup, label="timing surrogate replay"), fit.name, stage(fit.name).input, points,
+                          fit.drive, label="replay")
+    simulated = [[result[quantity] for quantity in COLUMNS] for result in results]
+    return judge_replay(fit, indexes, simulated, setup.thresholds)
+
+
+# a fresh training judged off its grid
+
+# a temperature in the first, a middle and the last interval of the grid's, and the same intervals of the
+# slew and load indexes, each point at an interval's middle (geometric for slew and load)
+FRESH_TEMPERATURES = (-33.0, 47.0, 117.0)
+FRESH_INTERVALS = (0, AXIS_POINTS // 2 - 1, AXIS_POINTS - 2)
+
+
+def interval_middle(index, interval):
+    return math.sqrt(index[interval] * index[interval + 1])
+
+
+def off_grid_points(box):
+    slews, loads = box.slews, box.loads
+    return [(temperature, interval_middle(slews, slew), interval_middle(loads, load))
+            for temperature in FRESH_TEMPERATURES for slew in FRESH_INTERVALS for load in FRESH_INTERVALS]
+
+
+def check_off_grid(box, points):
+    """Refuses a point that shares a temperature, slew or load with the training grid, or lies outside its box."""
+    axes = (("temperature", GRID_TEMPERATURES), ("slew", box.slews), ("load", box.loads))
+    for point in points:
+        for (axis, index), value in zip(axes, point):
+            if np.any(np.isclose(value, index, rtol=1e-9, atol=0.0)):
+                raise SurrogateError(f"{axis} {value:.4g} of the check point {point} lies on the training grid")
+            if not index[0] < value < index[-1]:
+                raise SurrogateError(f"{axis} {value:.4g} of the check point {point} lies outside the training box")
+    return points
+
+
+@dataclass(frozen=True)
+class OffGrid:
+    label: str
+    points: int
+    worst_share: float
+    worst: str
+
+    @property
+    def passed(self):
+        return self.worst_share <= 1.0
+
+
+def judge_off_grid(fit, points, simulated):
+    """The worst error of the surrogate's delays and transitions against direct runs at points off its grid."""
+    check_off_grid(fit.box, points)
+    shares = error_shares(fit.model.predict(points), np.asarray(simulated, dtype=float)[:, :len(QUANTITIES)])
+    row, column, worst = worst_share(shares)
+    temperature, slew, load = points[row]
+    return OffGrid(fit.label, len(points), worst,
+                   f"{QUANTITIES[column]} at {temperature:g} C, {point_label('', slew, load).strip()}")
+
+
+def table_difference(fit, other):
+    """The largest difference between two surrogates over the first one's grid, as a share of 5% or 2 ps of
+    the first one's value, and where it lies."""
+    grid = fit.box.grid()
+    reference = fit.model.predict(grid)
+    row, column, worst = worst_share(error_shares(other.model.predict(grid), reference))
+    temperature, slew, load = grid[row]
+    return worst, f"{QUANTITIES[column]} at {temperature:g} C, {point_label('', slew, load).strip()}"
