@@ -25,9 +25,12 @@ lib: venv
 surrogate: venv
 	$(UMFIT) fit --devices
 
+# one pytest worker for each core that this process may run on, which taskset can hold below the machine's count
+CORES = $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
+
 unit: venv
 	@start=$$(date +%s); \
-	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -p no:cacheprovider --junitxml=build/pytest.xml; status=$$?; \
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -p no:cacheprovider -n $(CORES) --junitxml=build/pytest.xml; status=$$?; \
 	count=$$($(VENV)/bin/python -c "import xml.etree.ElementTree as t; print(t.parse('build/pytest.xml').getroot().find('testsuite').get('tests'))"); \
 	echo "budget: unit tests: $$count tests, $$(( $$(date +%s) - start )) s"; exit $$status
 
