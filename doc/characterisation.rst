@@ -190,4 +190,4 @@ The surrogate's time is now almost all Gaussian-process fitting, and the faults'
 Cache
 -----
 
-Measured results are cached under ``build/cache`` (or ``$UMFIT_CACHE``), one entry a request, by the SHA-256 of the deck text as ``ngspice -b`` would read it (the circuit followed by the request as its control block), the ngspice version line, the path, size and modification time of every model file that the circuit's ``.lib`` line reads, and a digest of the code that turns a run's outputs into its result (``spice.py``, ``measure.py``, ``power.py`` and ``devices.py``), so that a change there never returns a result of the old code (design review, finding 40). A change in any of those files therefore runs every deck and trains every surrogate afresh. An entry holds the result and the CPU seconds of the request that made it. It is written to a temporary name in the cache folder and renamed when complete, so an interrupted write leaves no entry. A request that fails is never cached. Since a device sweep is one request a temperature, the sweeps, the device surrogate, its validation and ``--full-grid`` share their entries.
+Measured results are cached under ``build/cache`` (or ``$UMFIT_CACHE``), one entry a request, by the SHA-256 of the deck text as ``ngspice -b`` would read it (the circuit followed by the request as its control block), the ngspice version line, the path, size and modification time of every model file that the circuit's ``.lib`` line reads, and a digest of the code that turns a run's outputs into its result (``spice.py``, ``measure.py``, ``power.py`` and ``devices.py``), so that a change there never returns a result of the old code (design review, finding 40). A change in any of those files therefore runs every deck afresh. The cache is local to a machine, since its keys hold paths and modification times, while the committed timing surrogates are judged by a digest of content alone (doc/timing_surrogate.rst, Committed surrogates). An entry holds the result and the CPU seconds of the request that made it. It is written to a temporary name in the cache folder and renamed when complete, so an interrupted write leaves no entry. A request that fails is never cached. Since a device sweep is one request a temperature, the sweeps, the device surrogate, its validation and ``--full-grid`` share their entries.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, findings 38 to 44 from building the process corners and power, each shown by the run it names, finding 45 from the project's CI run of that work on 8 workers, and finding 46 from the first run of ``umfit run --all-corners``. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, findings 38 to 44 from building the process corners and power, each shown by the run it names, finding 45 from the project's CI run of that work on 8 workers, finding 46 from the first run of ``umfit run --all-corners``, and findings 47, 49 and 53 from the review of committed models, chains and the parameter map, shown by a clean clone's CI run on another machine, a replay of the training decisions on two BLAS kernels and a reading of the cache keys. Findings 48 and 50 to 52 of that review belong to parts built later and are added with them. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Timing surrogate
 ================
 
-The timing surrogate predicts the delay and output transition of each ring stage's arc at any temperature from -40 C to 125 C, input slew from 5 ps to 1.5 ns and load from 0.5 fF to 1.1 times the cell's largest max_capacitance over that range. It also predicts the internal energy of both output edges. There is one surrogate for each cell at each process corner and supply. ``umfit fit --timing --corner tt,ff,ss,sf,fs`` trains the surrogates and writes ``build/surrogate/timing/``, and ``umfit liberty --corner P --temp T --vdd 1.8`` writes its tables from them at any whole-degree temperature in that range. Training and writing share one pool of ngspice sessions (doc/characterisation.rst, Simulation).
+The timing surrogate predicts the delay and output transition of each ring stage's arc at any temperature from -40 C to 125 C, input slew from 5 ps to 1.5 ns and load from 0.5 fF to 1.1 times the cell's largest max_capacitance over that range. It also predicts the internal energy of both output edges. There is one surrogate for each cell at each process corner and supply. The surrogates of the five processes at 1.8 V are models of the project, committed under ``lib/timing/`` with their generator, ``umfit fit --timing --refit --corner tt,ff,ss,sf,fs``, and ``umfit liberty --corner P --temp T --vdd 1.8`` writes its tables from them at any whole-degree temperature in that range. Training and writing share one pool of ngspice sessions (doc/characterisation.rst, Simulation).
 
 Model
 -----
@@ -40,7 +40,23 @@ Before a round joins the training set, its 16 simulated points are compared with
 
 A cell whose training ends at the budget with its last round past the bound is left out of the written library at that process corner and stands in ``signoff/pending`` as ``umfit:liberty:CELL/CORNER/present`` with that error. ``umfit run`` fails when such a cell is not listed there, or when a listed cell was written.
 
-Each cell is stored as ``build/surrogate/timing/PROCESS_SUPPLY_CELL.json``, for example ``tt_1v80_inv_1.json``. The file holds the box, the training points and their measured values, the rounds, the fitted hyperparameters and the cache key of every training request. Loading restores the processes from the stored hyperparameters without a search. A missing or unreadable file fails. ``umfit liberty`` and ``umfit run`` render every training request again and compare its key, and a surrogate whose decks have changed is trained afresh before any table is written (design review, finding 20). The planted kelvin fault changes every arc deck's temperature, so its rebuild in signoff's copy trains the tt surrogates afresh at the wrong temperatures, and signoff's arcs check must catch the tables.
+Committed surrogates
+--------------------
+
+Training does not give the same points on every CPU. A clean clone on a machine whose OpenBLAS ran the Haswell kernel trained ff inv_1 to 233 points where the machines of this project's own runs stopped at 217, and the energy row that followed from it failed CI. Replaying the training decisions on two BLAS kernels put the hyperparameters up to 9e-4 apart in every round, and rounding them to 0.01 in log still left 4 of 5 cells on different sides of a rounding step (design review, finding 47). The machine's own BLAS setting is not changed. The trained surrogates are therefore committed, and every library, pending row and check of ``umfit run`` follows from the committed files.
+
+Each surrogate is a file ``lib/timing/PROCESS_SUPPLY_CELL.json``, for example ``tt_1v80_inv_1.json``, which names its generator and says that it is generated. It holds the box, the rounds, the energy check, the fitted hyperparameters, a content digest, and a row for each training point with its temperature, slew, load and the six measured values. Values are written with 7 significant digits, within 0.5 ppm of the run. Loading restores the processes from the stored hyperparameters and values without a search, and a file whose form, columns, point count, digest or hyperparameters are not as expected, or whose row is not nine finite numbers, fails. The 25 files of the five processes take 677 kB.
+
+The digest is a SHA-256 of what the training values depend on: every training deck, circuit and request, with the PDK root written as ``$PDK_ROOT``, the contents of each model file that the decks read and of the cell netlist, ngspice's version line, the thresholds and sense of the measurement, and ``umfit/spice.py`` and ``umfit/measure.py``, which render the decks and measure the waveforms. Paths and modification times stay out, because the kit on this machine carries 1970-01-01 as every file's time and a file keyed by them would be stale on any other installation (finding 49). Each model file is hashed once for each path, size and modification time in a command. The same kit under another root, with new modification times, gives the same digest (``tests/test_timing_surrogate.py``, test_the_same_kit_under_another_root_is_not_stale).
+
+A committed file is stale when its digest differs from the one computed now. ``umfit run`` and ``umfit check`` then fail, naming each stale or missing file and the command that regenerates it. ``umfit liberty`` uses a surrogate trained afresh under ``build/surrogate/timing/`` instead, trained there when it is missing or stale too. The planted kelvin fault changes every arc deck's temperature, so its rebuild in signoff's copy trains the tt surrogates afresh at the wrong temperatures, and signoff's arcs check must catch the tables (design review, finding 20).
+
+Replay and fresh training
+-------------------------
+
+``umfit run`` and ``umfit check`` replay 8 training points of every committed surrogate in ngspice and compare each value with the stored one, within 200 ppm. The replay keeps its results in a cache of its own (``build/cache/replay``), which no training writes, so a replayed value is never the training's own entry read back. A fresh clone, as in CI, runs every replayed point afresh in ``umfit run``, and a later ``umfit check`` on the same build, such as those of signoff's planted faults, reads those runs from that cache. The points are spread evenly over the training order (indexes 0, 30, 61, 92, 123, 154, 185 and 216 of 217), so every run takes the same ones. Delays are compared as the time from the start of the input ramp, which a delay near zero would otherwise make meaningless, transitions as themselves, and energies against their size or 0.05 fJ, whichever is larger. The replay is the playback in ngspice of a model that neither OpenSTA nor Yosys reads. In the run of the committed files on this machine, the worst of the 200 points lay 0.4 ppm from its stored value, which is the rounding to 7 digits.
+
+``umfit run`` also trains tt inv_1 at 1.8 V afresh, on a fresh cache, and judges it on accuracy, never on identity with the committed file. It is compared with direct runs at 27 points off its grid in every axis: -33, 47 and 117 C, by the geometric middles of the first, the fifth and the last slew interval, by the same intervals of its loads. Each delay and transition must be within 5% or 2 ps. A check point that shares a temperature, slew or load with the training grid, or lies outside the box, is refused. The run prints the fresh surrogate's point count and its largest difference from the committed file over the 1400 grid points, which are not judged, since another CPU may train other points.
 
 Liberty from the surrogate
 --------------------------
@@ -54,7 +70,7 @@ The slew and load indexes start from 8 geometric points each and are refined as 
 Results
 -------
 
-The surrogates of the five processes were trained together by ``umfit run`` on 6 workers from a fresh cache at commit e344edd on 2026-12-20, and written into the seven corners of the CI sample. signoff's run on those libraries ended in SIGNOFF PASS, its arcs check passing all 487 items, and doc/results.rst gives the worst item of each corner. The unseen temperatures gave 0.44 of the 5% or 2 ps bound at tt_047C_1v80 and 0.84 at ss_n33C_1v80, the worst of all corners. The picks and fits do not depend on the number of workers (design review, finding 18), so the CI run of each commit trains the same points.
+The committed surrogates were generated by ``umfit fit --timing --refit --corner tt,ff,ss,sf,fs`` on 6 workers at the parent of the commit that added them, on 2026-12-21, on a cache warmed by a training run of the previous form. Both runs trained the points given below, the same as the training of the five processes at commit e344edd on 2026-12-20, whose libraries signoff passed with all 487 arcs items. The unseen temperatures gave 0.44 of the 5% or 2 ps bound at tt_047C_1v80 and 0.84 at ss_n33C_1v80 in that run. The picks and fits do not depend on the number of workers (design review, finding 18).
 
 The training points of each cell and process, with the last round's worst error as a share of the 5% or 2 ps bound in parentheses, were as follows. Training stops within a third of the bound, or at the budget (265 points) with the last round within the bound.
 

@@ -4,7 +4,7 @@ umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact para
 
 ## Fresh machine
 
-    make run     # creates .venv, installs umfit, sweeps and extracts the devices, trains the timing surrogates of the five processes, writes the libraries of the seven corners in signoff/umfit.toml, runs the device, max_capacitance, leakage and energy checks, fits and checks the device surrogate
+    make run     # creates .venv, installs umfit, sweeps and extracts the devices, replays the committed timing surrogates, writes the libraries of the seven corners in signoff/umfit.toml, trains tt inv_1 afresh and judges it off its grid, runs the device, max_capacitance, leakage and energy checks, fits and checks the device surrogate
     make test    # the same set-up, then the unit tests, the default job, signoff and the results
 
 `make test` is what CI runs (`.ci/run`). It prints a `budget:` line with the count and time of each part, and ends with the pending list.
@@ -16,7 +16,7 @@ umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact para
 | ngspice 45 | every simulation, one thread a run |
 | OpenSTA (`sta`), Yosys | read the written Liberty (through signoff) |
 | signoff | the project's sign-off, configured in signoff/umfit.toml |
-| Python 3.10 or later | numpy, jinja2, liberty-parser, tqdm, matplotlib, scikit-learn, threadpoolctl and pytest from PyPI, in .venv |
+| Python 3.10 or later | numpy, jinja2, liberty-parser, tqdm, matplotlib, scikit-learn, threadpoolctl, pytest and pytest-xdist from PyPI, in .venv |
 
 signoff is installed on the machine and is a tool the project needs. `make test` runs `signoff run signoff/umfit.toml` whole on what it has just built and fails when signoff fails. Its last line is the verdict, and only SIGNOFF PASS is signed off. After `umfit run --all-corners`, `signoff run signoff/umfit-all-corners.toml` judges all 16 libraries; CI does not run it. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists every figure not yet met and every part of the requirements not built yet.
 
@@ -26,12 +26,12 @@ signoff is installed on the machine and is a tool the project needs. `make test`
 |---|---|
 | `umfit sweep [--corners tt,ff] [--temps=-40,27,125]` | build/sweeps/CORNER.npz, ID-VG and ID-VD of the six devices at both geometries |
 | `umfit extract [--tables doc/extraction_tables.rst]` | build/params.csv and build/plots/; prints every fit not accepted and exits 1 when there is one |
-| `umfit check [--tables doc/device_checks_tables.rst]` | extracted VTH against BSIM4's vth and I_on against a DC operating point, both in circuits of its own, the device surrogate against direct sweeps at seven temperatures it never saw, each cell's max_capacitance from the timing surrogate against a direct search at tt_025C_1v80, inv_1's leakage against VDD times its off transistor's swept current at sf and fs 27 C, and each cell's internal energy at tt_025C_1v80 against a supply energy meter in a deck of its own |
+| `umfit check [--tables doc/device_checks_tables.rst]` | extracted VTH against BSIM4's vth and I_on against a DC operating point, both in circuits of its own, the device surrogate against direct sweeps at seven temperatures it never saw, 8 training points of every committed timing surrogate replayed in ngspice within 200 ppm, each cell's max_capacitance from the timing surrogate against a direct search at tt_025C_1v80, inv_1's leakage against VDD times its off transistor's swept current at sf and fs 27 C, and each cell's internal energy at tt_025C_1v80 against a supply energy meter in a deck of its own |
 | `umfit fit --devices [--tables doc/surrogate_tables.rst] [--full-grid]` | build/surrogate/devices/ (one surrogate a corner and geometry, with validation.csv) and build/plots/surrogate_DEVICE.png; `--full-grid` runs the surrogate on a fresh cache, then sweeps all 35 grid temperatures on a fresh cache and pool of their own, and compares the ngspice CPU time and the error |
-| `umfit fit --timing [--corner tt,ff,ss,sf,fs] [--vdd 1.8] [--cells inv_1,nand2_1] [--refit]` | build/surrogate/timing/PROCESS_SUPPLY_CELL.json, trained where missing or where a training deck has changed, every cell and process side by side |
+| `umfit fit --timing [--corner tt,ff,ss,sf,fs] [--vdd 1.8] [--cells inv_1,nand2_1] [--refit] [--timing-surrogate lib/timing]` | lib/timing/PROCESS_SUPPLY_CELL.json, the committed timing surrogates, trained where missing or stale (or every one with `--refit`), every cell and process side by side |
 | `umfit fit --timing --cells inv_1,nand2_1 --against-direct [--tables doc/timing_cost_tables.rst]` | the timing surrogate trained on a fresh cache against the direct grid of tt_025C_1v80 on a fresh cache and pool of its own, in points, requests and ngspice CPU seconds |
-| `umfit liberty --corner ss --temp 125 --vdd 1.8 [--cells inv_1,nand2_1] [--direct]` | build/lib/umfit__ss_125C_1v80.lib from the timing surrogate (trained first where needed), or from direct runs on the index grid with `--direct`, with leakage and internal power, and a JSON summary beside it |
-| `umfit run [--corners tt_025C_1v80,ss_n33C_1v80] [--all-corners]` | the default job: sweep, extract, the timing surrogates, liberty at each corner of signoff/umfit.toml (with `--all-corners`, every process at -40, 27 and 125 C and tt_025C_1v80), the device, max_capacitance, leakage and energy checks, the device surrogate and its check, and a check that every unmet figure and every cell left out at the corners and processes it built is listed in signoff/pending, and that no row of theirs is met |
+| `umfit liberty --corner ss --temp 125 --vdd 1.8 [--cells inv_1,nand2_1] [--direct]` | build/lib/umfit__ss_125C_1v80.lib from the committed timing surrogate (where one is stale, from one trained afresh under build/surrogate/timing), or from direct runs on the index grid with `--direct`, with leakage and internal power, and a JSON summary beside it |
+| `umfit run [--corners tt_025C_1v80,ss_n33C_1v80] [--all-corners]` | the default job: sweep, extract, the committed timing surrogates (failing on a stale or missing one, with the command that regenerates it) and their replay, liberty at each corner of signoff/umfit.toml (with `--all-corners`, every process at -40, 27 and 125 C and tt_025C_1v80), a fresh training of tt inv_1 judged against direct runs off its grid, the device, max_capacitance, leakage and energy checks, the device surrogate and its check, and a check that every unmet figure and every cell left out at the corners and processes it built is listed in signoff/pending, and that no row of theirs is met |
 | `umfit results [--write doc/results.rst] [--plots build/plots]` | the kit median, the worst re-simulated arc of each corner of signoff/umfit.toml and of each cell, from signoff's report.json, and each cell's error against the kit's tables from the same run's models/reference.tt_025C_1v80.csv, drawn as build/plots/kit_error_CELL.png |
 
 A temperature outside -40 C to 125 C, the range of the kit's models, or a supply that is not positive or lies above 1.95 V (the highest of the kit's sky130_fd_sc_hd corners) is refused before any run. A request that fails is named with its deck and point. A cell that cannot be characterised, or whose timing surrogate ends at its budget past the 5% or 2 ps bound, is left out of the library with its reason, and `umfit run` fails unless it stands in signoff/pending.
@@ -64,6 +64,6 @@ Inside the Makefile umfit runs as `PYTHONPATH=. .venv/bin/python -m umfit`, so a
 | umfit/report.py | figures read from signoff's report.json, and the generated tables and results page of doc/ |
 | umfit/flow.py | the stages of `umfit run`, sharing one pool |
 | umfit/cli.py | the umfit command: arguments and verdicts |
-| lib/ | the committed tt_025C_1v80 sample of the five cells, written from the timing surrogate by `umfit run` and compared with each rebuild by signoff |
+| lib/ | the committed tt_025C_1v80 sample of the five cells, written from the timing surrogate by `umfit run` and compared with each rebuild by signoff, and lib/timing/, the committed timing surrogates of the five processes at 1.8 V, generated by `umfit fit --timing --refit --corner tt,ff,ss,sf,fs` and replayed in ngspice by `umfit run` and `umfit check` |
 | doc/ | reference manual: device parameters, device surrogate, characterisation, timing surrogate, design review, results |
 | tests/ | pytest; tests/cases holds inputs written for the tests, tests/faults the planted bugs |
