@@ -187,6 +187,50 @@ The whole of ``.ci/run`` was run on 2026-12-20 on clean clones held to 2 cores w
 
 The surrogate's time is now almost all Gaussian-process fitting, and the faults' time is mostly the rebuilds of the kelvin fault (Liberty at 398 C) and of the lvt fault (the whole device surrogate). Part of the gain in extraction, the surrogate and its validation comes from a faster subthreshold window search and from predicting every candidate temperature in one pass, neither of which changed a result.
 
+CI budget
+---------
+
+The whole of ``.ci/run`` was run on a clean clone of commit 49f11ee with an empty HOME on 2026-12-21, held to 2 cores with ``taskset``, with nothing else running but a 42 s run of ``umfit liberty`` on two other cores. It ended SIGNOFF PASS with the six planted faults caught, in 1459 s. Its lock check was not applicable, because that clone lay outside the folder that holds the lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - count
+     - time (s)
+   * - install
+     - venv and packages
+     - 66
+   * - unit tests
+     - 618 tests on 2 pytest workers
+     - 215
+   * - device sweeps and extraction
+     - 10 circuits, 30 requests, 180 curve sets
+     - 87
+   * - replay of the committed timing surrogates
+     - 25 surrogates, 25 model loads, 200 requests
+     - 108
+   * - seven libraries
+     - 53 requests each
+     - 79
+   * - fresh training of tt inv_1 and its check
+     - 217 points, 27 points off its grid
+     - 48
+   * - device, max_capacitance, leakage and energy checks
+     - 11 model loads, 261 requests
+     - 60
+   * - device surrogate and its validation
+     - 10 circuits, 110 requests
+     - 177
+   * - signoff with 6 planted faults
+     - 7 checks
+     - 598
+   * - total
+     -
+     - 1459
+
+The default job loaded the models 61 times for its 61 circuits on 2 workers and spent 575 ngspice CPU seconds. The replay's cache (doc/timing_surrogate.rst) is carried into signoff's copies, so the ``make check`` of the clean copy and of four faults found its 200 points there, where a replay on a temporary cache had cost 291 s to 347 s of ngspice CPU time in each of those five runs on 8 workers (design review, finding 54). The kelvin fault's rebuild trained the five tt surrogates afresh in 257 s.
+
 Cache
 -----
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, findings 38 to 44 from building the process corners and power, each shown by the run it names, finding 45 from the project's CI run of that work on 8 workers, finding 46 from the first run of ``umfit run --all-corners``, and findings 47, 49 and 53 from the review of committed models, chains and the parameter map, shown by a clean clone's CI run on another machine, a replay of the training decisions on two BLAS kernels and a reading of the cache keys. Findings 48 and 50 to 52 of that review belong to parts built later and are added with them. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, findings 38 to 44 from building the process corners and power, each shown by the run it names, finding 45 from the project's CI run of that work on 8 workers, finding 46 from the first run of ``umfit run --all-corners``, and findings 47, 49 and 53 from the review of committed models, chains and the parameter map, shown by a clean clone's CI run on another machine, a replay of the training decisions on two BLAS kernels and a reading of the cache keys, and finding 54 from building the committed surrogates, shown by a signoff run. Findings 48 and 50 to 52 of that review belong to parts built later and are added with them. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,23 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - medium
      - A run judges only the rows of the corners and processes that it built; the list holds the misses of the CI sample and those of the other corners of ``--all-corners``, whose second run ended OPEN on listed rows only.
      - tests/test_pending.py, test_rows_of_corners_the_run_did_not_build_are_left_alone (in both orders)
+   * - 47
+     - Training differs between CPUs. A clean clone of commit 299685a, on a machine whose OpenBLAS ran the Haswell kernel and held to 2 cores, trained ff inv_1 to 233 points (217 on this project's machines), so its energy row was met there and ``umfit run`` failed CI on a row still listed. A replay of the training decisions on two BLAS kernels put the hyperparameters up to 9e-4 apart in every round, and rounding them to 0.01 in log still left 4 of 5 cells on different sides of a step.
+     - high
+     - The trained timing surrogates are committed models (lib/timing/, generator ``umfit fit --timing --refit``), and every library, pending row and check of ``umfit run`` follows from them. CI replays 8 training points of each in ngspice within 200 ppm, and trains tt inv_1 afresh on a fresh cache, judged against direct runs at 27 points off its grid in every axis and never on identity. The machine's BLAS setting is not changed.
+     - tests/test_timing_surrogate.py, test_replay_just_inside_and_past_200_ppm (every column, both signs), test_replay_of_real_runs, test_replay_of_missing_or_garbled_values_fails, test_fresh_training_check_just_past_its_bound (both signs) and test_a_check_point_on_the_grid_or_outside_the_box_is_refused; the replay and fresh training lines of the CI run at commit 49f11ee on 2 cores (worst 0.4 ppm, worst off-grid point 0.28 of the bound)
+   * - 49
+     - A surrogate file's keys were cache keys, which hash the absolute $PDK_ROOT, each model file's path, size and modification time (1970-01-01 on this machine) and the whole of spice.py, measure.py, power.py and devices.py, so a committed file would be stale on any other installation and after any edit of the device sweeps.
+     - medium
+     - A surrogate file carries one digest of content alone: its training decks with the PDK root written as $PDK_ROOT, the contents of the model files and the cell netlist, ngspice's version, the thresholds and sense of the measurement, and spice.py and measure.py. ``umfit run`` and ``umfit check`` fail on a stale or missing committed file and name the command that regenerates it, and ``umfit liberty`` trains afresh into build/surrogate/timing.
+     - tests/test_timing_surrogate.py, test_the_same_kit_under_another_root_is_not_stale (a copy of every file that the tt arc decks read, under another root with new modification times), test_file_digest_follows_contents_not_time, test_run_fails_on_a_stale_committed_file_and_names_it and test_stale_committed_file_is_trained_afresh_into_build; the kelvin [[fault]] entry, whose rebuild trains the tt surrogates afresh
+   * - 53
+     - Smaller cases of the same review. Replaying 25 committed surrogates costs 25 model loads before any point, about 112 s to 150 s on 2 cores, so the timing line is about 230 s and not 150 s. The 25 surrogate files of the previous form took 1.53 MB. OpenSTA's write_sdf writes 3 digits by default (nand2_1's 0.0378 ns becomes 0.038), so an IOPATH never equals report_dcalc's 4 digits.
+     - low
+     - Budget line of 230 s for the replay and the fresh training, which took 108 s and 48 s in the CI run at commit 49f11ee. The files hold one digest and values at 7 significant digits, 677 kB for the 25. The SDF part comes with the stage chains (``write_sdf -digits 4`` and the comparison at the SDF's precision), which stand in signoff/pending.
+     - the budget lines of the CI log; tests/test_timing_surrogate.py, test_a_stored_file_reads_back_to_itself; the SDF test, once the chains are built
+   * - 54
+     - With the replay on a temporary cache, every ``umfit check`` paid its 25 model loads and 200 requests again. signoff runs ``make check`` in a clean copy and in four fault copies, and each paid 291 s to 347 s of ngspice CPU time for the replay alone in a signoff run on 8 workers, about 1620 CPU s in all, some 13 minutes of CI on 2 cores.
+     - medium
+     - The replay keeps a cache of its own (build/cache/replay), which no training writes, so a replayed value is never the training's own entry read back. A fresh clone runs the replay afresh in ``umfit run``, and signoff's copies, which carry build/, read it from that cache.
+     - the replay lines of the clean and fault copies in the CI run at commit 49f11ee (200 of 200 points cached, no model load)

@@ -1,6 +1,6 @@
 # umfit
 
-umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact parameters, and it characterises the ring-oscillator stages of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the sky130A PDK under `$PDK_ROOT`, which must be set, with the kit's plain cell netlists and `libs.tech/combined/sky130.lib.spice`. Gaussian-process surrogates predict the device parameters and ID tables, and the delay, transition and internal energy of each ring stage's arc at every process corner (tt, ff, ss, sf, fs), at any temperature from -40 C to 125 C. Liberty is written from the timing surrogate at the requested corner and temperature, with leakage for every input state from DC runs. Stage chains and the inversion of ring frequencies follow in later work. What is not built yet is listed in signoff/pending.
+umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact parameters, and it characterises the ring-oscillator stages of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the sky130A PDK under `$PDK_ROOT`, which must be set, with the kit's plain cell netlists and `libs.tech/combined/sky130.lib.spice`. Gaussian-process surrogates predict the device parameters and ID tables, and the delay, transition and internal energy of each ring stage's arc at every process corner (tt, ff, ss, sf, fs), at any temperature from -40 C to 125 C. Liberty is written from the timing surrogate at the requested corner and temperature, with leakage for every input state from DC runs. The timing surrogates of the five processes at 1.8 V are committed models (lib/timing/), so a fresh clone writes a library at any corner and temperature with only the direct runs of max_capacitance, pin capacitance and leakage: `umfit liberty --corner fs --temp 88 --vdd 1.8` wrote all five cells in 42 s on a fresh clone of commit 49f11ee with an empty cache, held to 2 cores with `taskset` (8 model loads, 53 requests, 65 ngspice CPU s, 2026-12-21). Stage chains and the inversion of ring frequencies follow in later work. What is not built yet is listed in signoff/pending.
 
 ## Fresh machine
 
