@@ -503,6 +503,16 @@ def test_missing_committed_file_fails_the_run_check(tmp_path):
     assert fits == {"tt": []} and "tt_1v80_inv_1.json is missing" in problems[0]
 
 
+def test_check_fails_on_a_stale_committed_file_and_names_it(monkeypatch, tmp_path, capsys):
+    current_file(tmp_path, kit_setup())
+    kelvin_decks(monkeypatch)
+    monkeypatch.setattr(flow, "replay_fits", lambda pool, fits: 0)
+    assert flow.check_replay(fake_pool(), tmp_path) == 1
+    output = capsys.readouterr().out
+    assert f"FAIL: {tmp_path / 'tt_1v80_inv_1.json'} is stale" in output
+    assert f"FAIL: {tmp_path / 'ff_1v80_inv_1.json'} is missing" in output
+
+
 def copied_kit(folder):
     """Every file that the tt arc decks read, copied under another root with new modification times."""
     kit = Kit()

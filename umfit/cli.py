@@ -134,7 +134,7 @@ def command_check(arguments):
     with pool_of(arguments) as pool:
         status, open_keys = flow.check_devices(pool, arguments.pending, arguments.tables)
         status = flow.check_surrogate(pool, arguments.surrogate) or status
-        status = check_replay(pool, arguments.timing_surrogate) or status
+        status = flow.check_replay(pool, arguments.timing_surrogate) or status
         status = flow.check_max_capacitance(pool, arguments.timing_surrogate) or status
         status = flow.check_leakage(pool) or status
         status = flow.check_energy(pool, arguments.timing_surrogate) or status
@@ -144,15 +144,6 @@ def command_check(arguments):
     else:
         print("OPEN: device checks pass but for " + ", ".join(open_keys) if open_keys else "PASS: device checks")
     return status
-
-
-def check_replay(pool, folder):
-    """The replay of every committed surrogate of the five processes at 1.8 V; a stale or missing one fails."""
-    fits, problems = flow.committed_fits(pool, PROCESSES, 1.8, CELLS, folder)
-    for line in problems:
-        print(f"FAIL: {line}")
-    status = flow.replay_fits(pool, [fit for process in PROCESSES for fit in fits[process]])
-    return 1 if problems else status
 
 
 def command_results(arguments):

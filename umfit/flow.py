@@ -178,6 +178,16 @@ def replay_fits(pool, fits, cache=None):
     return 1 if failed or not fits else 0
 
 
+def check_replay(pool, folder=COMMITTED, voltage=1.8):
+    """The replay of every committed surrogate of the five processes; a stale or missing one fails. Returns the
+    exit status."""
+    fits, problems = committed_fits(pool, PROCESSES, voltage, CELLS, folder)
+    for line in problems:
+        print(f"FAIL: {line}")
+    status = replay_fits(pool, [fit for process in PROCESSES for fit in fits[process]])
+    return 1 if problems else status
+
+
 def check_fresh_training(pool, committed=None, process="tt", name="inv_1", voltage=1.8):
     """One surrogate trained afresh on a fresh cache and judged against direct runs off its grid in every axis;
     its point count and largest difference from the committed surrogate are printed, not judged. Returns the
