@@ -188,7 +188,7 @@ def check_replay(pool, folder=COMMITTED, voltage=1.8):
     return 1 if problems else status
 
 
-def check_fresh_training(pool, committed=None, process="tt", name="inv_1", voltage=1.8):
+def check_fresh_training(pool, reference=None, process="tt", name="inv_1", voltage=1.8):
     """One surrogate trained afresh on a fresh cache and judged against direct runs off its grid in every axis;
     its point count and largest difference from the committed surrogate are printed, not judged. Returns the
     exit status."""
@@ -212,10 +212,10 @@ def check_fresh_training(pool, committed=None, process="tt", name="inv_1", volta
             print(f"FAIL: fresh training of {fit.label} against direct runs off its grid: {error}")
             return 1
     print(f"fresh training of {fit.label}: {len(fit.points)} points in {len(fit.rounds)} rounds", flush=True)
-    if committed is not None:
-        share, where = timing.table_difference(committed, fit)
+    if reference is not None:
+        share, where = timing.table_difference(reference, fit)
         print(f"fresh training of {fit.label}: largest difference from the committed surrogate "
-              f"({len(committed.points)} points) over its {len(committed.box.grid())} grid points {share:.2f} of the "
+              f"({len(reference.points)} points) over its {len(reference.box.grid())} grid points {share:.2f} of the "
               f"5% or 2 ps bound ({where})", flush=True)
     line = (f"fresh training of {fit.label} against direct runs at {judged.points} points off its grid, worst "
             f"{judged.worst_share:.2f} of the 5% or 2 ps bound ({judged.worst})")

@@ -380,6 +380,17 @@ def ramp_offset(thresholds, slew, input_rising):
     return level * thresholds.ramp(slew, input_rising)
 
 
+def ramp_offsets(slews, rises_with_input, thresholds):
+    """What takes each of QUANTITIES from its threshold to the start of the input ramp, a row a slew: the
+    input's delay threshold for delays, nothing for transitions."""
+    slews = np.atleast_1d(np.asarray(slews, dtype=float))
+    offsets = np.zeros((slews.size, len(QUANTITIES)))
+    for column, quantity in enumerate(QUANTITIES):
+        if quantity in DELAYS:
+            offsets[:, column] = ramp_offset(thresholds, slews, input_rises(quantity, rises_with_input))
+    return offsets
+
+
 def fitted_values(values, slews, rises_with_input, thresholds):
     """ln(delay + ramp/2) of both delays and ln of both transitions, a column a quantity.
 
@@ -387,29 +398,19 @@ def fitted_values(values, slews, rises_with_input, thresholds):
     so the shifted delay is positive wherever the cell works.
     """
     values, slews = np.atleast_2d(np.asarray(values, dtype=float)), np.atleast_1d(np.asarray(slews, dtype=float))
-    fitted = np.empty_like(values)
-    for column, quantity in enumerate(QUANTITIES):
-        shifted = values[:, column].copy()
-        if quantity in DELAYS:
-            shifted += ramp_offset(thresholds, slews, input_rises(quantity, rises_with_input))
-        bad = np.flatnonzero(~(shifted > 0))
-        if bad.size:
-            index = bad[0]
-            raise SurrogateError(
-                f"{quantity} of {values[index, column]:.4g} s at slew {slews[index]:.4g} s gives "
-                f"{shifted[index]:.4g} s from the start of the input ramp, which is not positive")
-        fitted[:, column] = np.log(shifted)
-    return fitted
+    shifted = values + ramp_offsets(slews, rises_with_input, thresholds)
+    bad = np.argwhere(~(shifted > 0))
+    if bad.size:
+        index, column = bad[0]
+        raise SurrogateError(
+            f"{QUANTITIES[column]} of {values[index, column]:.4g} s at slew {slews[index]:.4g} s gives "
+            f"{shifted[index, column]:.4g} s from the start of the input ramp, which is not positive")
+    return np.log(shifted)
 
 
 def table_values(fitted, slews, rises_with_input, thresholds):
     """The inverse of fitted_values."""
-    fitted, slews = np.atleast_2d(fitted), np.atleast_1d(np.asarray(slews, dtype=float))
-    values = np.exp(fitted)
-    for column, quantity in enumerate(QUANTITIES):
-        if quantity in DELAYS:
-            values[:, column] -= ramp_offset(thresholds, slews, input_rises(quantity, rises_with_input))
-    return values
+    return np.exp(np.atleast_2d(fitted)) - ramp_offsets(slews, rises_with_input, thresholds)
 
 
 @dataclass(frozen=True)
@@ -1111,10 +1112,8 @@ def replay_scales(points, values, rises_with_input, thresholds):
     as themselves, energies as their size or 0.05 fJ, whichever is larger."""
     points, values = np.atleast_2d(np.asarray(points, dtype=float)), np.atleast_2d(np.asarray(values, dtype=float))
     scales = np.abs(values).copy()
-    for column, quantity in enumerate(QUANTITIES):
-        if quantity in DELAYS:
-            scales[:, column] = np.abs(values[:, column] + ramp_offset(
-                thresholds, points[:, 1], input_rises(quantity, rises_with_input)))
+    timings = slice(0, len(QUANTITIES))
+    scales[:, timings] = np.abs(values[:, timings] + ramp_offsets(points[:, 1], rises_with_input, thresholds))
     energies = slice(len(QUANTITIES), len(COLUMNS))
     scales[:, energies] = np.maximum(scales[:, energies], ENERGY_FLOOR)
     return scales
