@@ -436,9 +436,10 @@ def kelvin_decks(monkeypatch):
         timing.Condition(condition.temperature + 273.15, condition.voltage), side, point, measure))
 
 
-def current_file(folder, setup):
+def current_file(folder, setup, name="inv_1"):
     fit = fit_on(BOX.start())
-    fit.digest = timing.training_digest(setup, "inv_1", fit.points, fit.drive)
+    fit.name = name
+    fit.digest = timing.training_digest(setup, name, fit.points, fit.drive)
     return timing.save_fit(folder, fit)
 
 
@@ -481,10 +482,7 @@ def test_current_committed_file_serves_without_training(tmp_path, recorded_train
 def test_run_fails_on_a_stale_committed_file_and_names_it(monkeypatch, tmp_path, capsys, recorded_training):
     committed = tmp_path / "lib"
     for name in flow.CELLS:
-        fit = fit_on(BOX.start())
-        fit.name = name
-        fit.digest = timing.training_digest(kit_setup(), name, fit.points, fit.drive)
-        timing.save_fit(committed, fit)
+        current_file(committed, kit_setup(), name)
     kelvin_decks(monkeypatch)
     monkeypatch.setattr(flow, "sweep", lambda *arguments: [])
     monkeypatch.setattr(flow, "extract_parameters", lambda *arguments: (0, []))
@@ -555,21 +553,23 @@ def test_replay_takes_the_same_spread_points_every_time():
         timing.replay_indexes(7)
 
 
-def replayed(column, ppm, point=3):
-    """A fit on the analytic cell and its replayed values, one value moved by ppm of its replay scale."""
+def replayed(column, moves):
+    """A fit on the analytic cell judged on its replayed values, each replayed point of moves shifted in one
+    column by the given ppm of its replay scale."""
     fit = fit_on(BOX.start())
     indexes = timing.replay_indexes(len(fit.points))
     simulated = np.array([fit.values[index] for index in indexes])
     points = [fit.points[index] for index in indexes]
-    scale = timing.replay_scales(points, simulated, fit.rises_with_input, THRESHOLDS)[point, column]
-    simulated[point, column] += ppm * 1e-6 * scale
+    scales = timing.replay_scales(points, simulated, fit.rises_with_input, THRESHOLDS)
+    for point, ppm in moves.items():
+        simulated[point, column] += ppm * 1e-6 * scales[point, column]
     return timing.judge_replay(fit, indexes, simulated, THRESHOLDS)
 
 
 @pytest.mark.parametrize("column", range(len(COLUMNS)))
 @pytest.mark.parametrize("ppm, passed", [(199.0, True), (-199.0, True), (201.0, False), (-201.0, False)])
 def test_replay_just_inside_and_past_200_ppm(column, ppm, passed):
-    result = replayed(column, ppm)
+    result = replayed(column, {3: ppm})
     assert result.passed == passed
     assert result.worst_ppm == pytest.approx(ppm, rel=1e-3) and result.worst.startswith(COLUMNS[column])
 
@@ -583,14 +583,8 @@ def test_replay_scale_of_a_delay_is_the_time_from_the_ramp_start():
 
 @pytest.mark.parametrize("order", [(150.0, -180.0), (-180.0, 150.0)])
 def test_replay_reports_the_larger_deviation_in_either_order(order):
-    fit = fit_on(BOX.start())
-    indexes = timing.replay_indexes(len(fit.points))
-    points = [fit.points[index] for index in indexes]
-    simulated = np.array([fit.values[index] for index in indexes])
-    scales = timing.replay_scales(points, simulated, fit.rises_with_input, THRESHOLDS)
-    simulated[1, 2] += order[0] * 1e-6 * scales[1, 2]
-    simulated[5, 2] += order[1] * 1e-6 * scales[5, 2]
-    result = timing.judge_replay(fit, indexes, simulated, THRESHOLDS)
+    result = replayed(2, {1: order[0], 5: order[1]})
+    indexes = timing.replay_indexes(len(BOX.start()))
     assert result.worst_ppm == pytest.approx(-180.0, rel=1e-3)
     assert f"training point {indexes[1 if order[0] < 0 else 5]} " in result.worst
 
