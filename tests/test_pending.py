@@ -54,3 +54,89 @@ def test_missing_pending_list_fails(tmp_path):
 def test_comments_and_blank_lines_are_not_keys(tmp_path):
     path = write(tmp_path, "\n# a comment\n   # indented comment\nproject:sweeps  not built yet\n")
     assert pending_keys(path) == ["project:sweeps"]
+
+
+# internal_power of the written libraries against the energy rows
+
+def stage_library(path, powered):
+    """A library of the five stage cells with made-up tables, internal_power on the arcs of `powered` alone."""
+    from umfit.cells import STAGES, input_pins
+    from umfit.grid import Grid
+    from umfit.kit import Corner, Kit
+    from umfit.liberty import read_header, write_library
+    from umfit.timing import COLUMNS, QUANTITIES, CellTiming, liberty_cell
+
+    kit = Kit()
+    slews, loads = [1e-11, 2e-10, 1.5e-9], [5e-16, 4e-15, 3.2e-14]
+    made = []
+    for name in CELLS:
+        quantities = COLUMNS if name in powered else QUANTITIES
+        values = {(slew, load): {quantity: (1 + index) * 1e-11 + row * 7e-11 + column * 1.3e-11
+                                 for index, quantity in enumerate(quantities)}
+                  for row, slew in enumerate(slews) for column, load in enumerate(loads)}
+        grid = Grid(slews, loads, values, 1, 0.5, None, True)
+        capacitance = {pin: (1.6e-15, 1.8e-15) for pin in input_pins(kit, STAGES[name])}
+        made.append(liberty_cell(kit, CellTiming(name, STAGES[name], loads[-1], 1.5e-9, capacitance, grid)))
+    write_library(path, read_header(kit.liberty("tt_025C_1v80")), Corner("ff", -40, 1.8), made, "test")
+    return path
+
+
+CELLS = ("inv_1", "nand2_1", "nor2_2", "clkinv_4", "xor2_1")
+
+
+@pytest.fixture(scope="module")
+def without_xor(tmp_path_factory):
+    path = tmp_path_factory.mktemp("energy") / "umfit__ff_n40C_1v80.lib"
+    return stage_library(path, set(CELLS) - {"xor2_1"})
+
+
+def energy_rows(path, pending):
+    from umfit.flow import energy_rows
+    from umfit.kit import Corner
+    return energy_rows([(Corner("ff", -40, 1.8), path)], pending)
+
+
+def test_left_out_energy_that_is_listed_passes(tmp_path, without_xor):
+    pending = write(tmp_path, "project:energy:xor2_1/ff   misses by 1.42 times\nproject:energy:inv_1/tt  other\n")
+    assert energy_rows(without_xor, pending) == []
+
+
+def test_left_out_energy_that_is_not_listed_fails(tmp_path, without_xor):
+    # the row of another process does not stand for it
+    pending = write(tmp_path, "project:energy:xor2_1/tt   misses by 1.03 times\n")
+    problems = energy_rows(without_xor, pending)
+    assert len(problems) == 1
+    assert "sky130_fd_sc_hd__xor2_1 arc A to X carries no internal_power" in problems[0]
+    assert "project:energy:xor2_1/ff is not listed" in problems[0]
+
+
+def test_energy_listed_as_a_miss_but_written_fails(tmp_path, without_xor):
+    pending = write(tmp_path, "project:energy:xor2_1/ff   misses\nproject:energy:nand2_1/ff   misses\n")
+    problems = energy_rows(without_xor, pending)
+    assert len(problems) == 1
+    assert "sky130_fd_sc_hd__nand2_1 arc A to Y carries internal_power" in problems[0]
+
+
+@pytest.mark.parametrize("garble", ["missing", "cut", "orphan_power"])
+def test_missing_or_garbled_library_fails(tmp_path, without_xor, garble):
+    pending = write(tmp_path, "project:energy:xor2_1/ff   misses\n")
+    path = tmp_path / "umfit__ff_n40C_1v80.lib"
+    text = without_xor.read_text()
+    if garble == "cut":
+        path.write_text(text[:len(text) // 2])
+    elif garble == "orphan_power":
+        # an internal_power group whose related pin has no timing group
+        path.write_text(text.replace("internal_power () {\n        related_pin : \"A\";",
+                                     "internal_power () {\n        related_pin : \"B\";", 1))
+        assert path.read_text() != text
+    problems = energy_rows(path, pending)
+    assert len(problems) == 1 and str(path) in problems[0], problems
+
+
+def test_library_without_arcs_fails(tmp_path):
+    from umfit.kit import Kit
+    from umfit.liberty import read_header, write_library
+    from umfit.kit import Corner
+    path = tmp_path / "umfit__ff_n40C_1v80.lib"
+    write_library(path, read_header(Kit().liberty("tt_025C_1v80")), Corner("ff", -40, 1.8), [], "test")
+    assert energy_rows(path, write(tmp_path, "project:sweeps  not built\n")) == [f"{path} holds no timing arc"]

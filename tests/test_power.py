@@ -54,6 +54,23 @@ def test_inv_1_leakage_against_its_transistors(setup):
     assert len(lines) == 2 and all(line.startswith("PASS") for line in lines), lines
 
 
+def test_nand2_1_stack_leakage_at_ss_minus_13_c(setup):
+    # at gmin 1e-17 S this state read 1.2% below 1e-19 S and left nand2_1 out of the ss -13 C library
+    cold = replace(setup, corner=Corner("ss", -13, VDD))
+    leakage = power.cell_leakage(cold, "nand2_1")
+    states = dict(leakage.states)
+    assert list(states) == ["!A&!B", "!A&B", "A&!B", "A&B"]
+
+    # a second run of the stack at a gmin a hundred times smaller again
+    spec = cells.stage("nand2_1")
+    state = (("A", 0), ("B", 0))
+    circuit = timing.arc_circuit(cold.kit, "ss", spec.cell, spec.input, spec.output, spec.side)
+    reading, = cold.pool.run([(circuit, power.leakage_request(cold.corner, spec, state, "!A&!B", 1e-23))],
+                             cold.cache, "power test")
+    assert states["!A&!B"] == pytest.approx(-VDD * reading["supply"], rel=1e-3)
+    assert 10e-15 < states["!A&!B"] / VDD < 13e-15
+
+
 def test_inv_1_energy_against_the_meter(setup, tmp_path):
     table, = timing.simulate(setup, "inv_1", "A", [(SLEW, LOAD)], timing.SEARCH_DRIVE, label="energy")
     metered = power.meter_energy(setup, "inv_1", SLEW, LOAD, timing.SEARCH_DRIVE)
@@ -66,6 +83,19 @@ def test_inv_1_energy_against_the_meter(setup, tmp_path):
     assert abs(rise - fall) > max(power.energy_bound(rise), power.energy_bound(fall))
     swapped = {"rise_power": table["fall_power"], "fall_power": table["rise_power"]}
     assert all(line.startswith("FAIL") for line in power.check_energy(swapped, metered, "inv_1"))
+
+
+# internal_power of a surrogate whose energy misses
+
+@pytest.mark.parametrize("share, written", [(1.0001, False), (0.9999, True)])
+def test_arc_energy_just_past_its_bound_is_left_out_of_the_library(setup, share, written):
+    fit = timing.load_fit(timing.COMMITTED, "tt", VDD, "inv_1", setup.thresholds)
+    fit.energy_check = timing.EnergyCheck(16, share, "fall_power at 35 C")
+    result = timing.characterize_from(setup, fit)
+    arc, = next(pin for pin in timing.liberty_cell(setup.kit, result).pins if pin.name == "Y").arcs
+    assert (arc.rise_power is not None, arc.fall_power is not None) == (written, written)
+    assert (result.energy_left_out is None) == written
+    assert arc.cell_rise is not None and arc.fall_transition is not None
 
 
 # leakage verdicts

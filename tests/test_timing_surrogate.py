@@ -330,6 +330,59 @@ def test_energy_of_a_doubled_last_round_is_a_miss():
     assert check.measured > 1.0 and check.worst.startswith("rise_power")
 
 
+def missed_by(predicted, share, above):
+    """A simulated energy whose bound the prediction misses by share, the simulation above or below it."""
+    away = (predicted > 0) == above
+    relative = predicted / (1 - share * timing.ENERGY_SHARE) if away else predicted / (1 + share * timing.ENERGY_SHARE)
+    if timing.ENERGY_SHARE * abs(relative) >= timing.ENERGY_FLOOR:
+        return relative
+    return predicted + share * timing.ENERGY_FLOOR * (1 if above else -1)
+
+
+@pytest.mark.parametrize("predicted", [2e-15, -1.5e-15, 0.3e-15, -0.02e-15])
+@pytest.mark.parametrize("above", [True, False])
+@pytest.mark.parametrize("share", [1.001, 0.999])
+def test_energy_share_just_either_side_of_its_bound(predicted, above, share):
+    simulated = missed_by(predicted, share, above)
+    assert (simulated > predicted) == above
+    assert timing.energy_shares([predicted], [simulated])[0] == pytest.approx(share, rel=1e-9)
+
+
+@pytest.mark.parametrize("predicted, simulated", [(math.nan, 1e-15), (1e-15, math.inf)])
+def test_garbled_energy_share_fails(predicted, simulated):
+    with pytest.raises(SurrogateError, match="not a finite number"):
+        timing.energy_shares([predicted], [simulated])
+
+
+@pytest.mark.parametrize("above", [True, False])
+@pytest.mark.parametrize("share, missed", [(1.01, True), (0.99, False)])
+def test_last_round_energy_just_either_side_of_its_bound(above, share, missed):
+    # the last round holds what the points before it predict, but for one fall energy moved by share of its bound
+    fit = last_round_fit()
+    seen = len(fit.points) - ROUND_POINTS
+    points, values = np.asarray(fit.points), np.asarray(fit.values)
+    for column in range(len(ENERGIES)):
+        before = timing.Energy(BOX, points[:seen], values[:seen, len(QUANTITIES) + column])
+        values[seen:, len(QUANTITIES) + column] = before.predict(points[seen:])
+    values[seen + 5, -1] = missed_by(values[seen + 5, -1], share, above)
+    fit.values = values.tolist()
+
+    _, check = timing.search_energy(fit)
+    assert check.measured == pytest.approx(share, rel=1e-6)
+    assert check.worst.startswith("fall_power")
+    fit.energy_check = check
+    assert (timing.energy_miss(fit) is not None) == missed
+    assert (timing.energy_left_out(fit) is not None) == missed
+
+
+@pytest.mark.parametrize("check", [None, EnergyCheck(16, math.nan, "rise_power")])
+def test_unjudged_energy_is_refused(check):
+    fit = fit_on(BOX.start())
+    fit.energy_check = check
+    with pytest.raises(SurrogateError, match="never judged"):
+        timing.energy_miss(fit)
+
+
 def test_energy_without_its_kernels_is_refused():
     fit = fit_on(BOX.start())
     fit.fit(fit.thetas, THRESHOLDS)

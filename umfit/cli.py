@@ -36,7 +36,8 @@ def command_liberty(arguments):
         status = flow.total_line(pool, started)
     if status:
         return status
-    open_keys = flow.refinement_keys(corner, results)
+    open_keys = flow.refinement_keys(corner, results) + [flow.energy_key(result.name, corner.process)
+                                                         for result in results if result.energy_left_out]
     written = ", ".join(result.name for result in results)
     if left_out:
         print(f"FAIL: {corner.name} written for {written} only; left out: "

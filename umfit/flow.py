@@ -266,6 +266,9 @@ def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGAT
         raise timing.CharacterizationError("\n".join(f"{name} at {corner.name}: {reason}" for name, reason in left_out)
                                            + "\nno library written")
     for result in results:
+        if result.energy_left_out:
+            print(f"{result.name} at {corner.name}: internal_power of the arc {result.stage.input} to "
+                  f"{result.stage.output} left out of the library: {result.energy_left_out}", flush=True)
         grid = result.grid
         checked = ("" if result.capacitance_error is None
                    else f" ({100 * result.capacitance_error:+.2f}% against a direct run)")
@@ -277,7 +280,7 @@ def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGAT
     source = "--direct " if direct else ""
     command = f"umfit liberty --corner {corner.process} --temp {corner.temperature:g} --vdd {corner.voltage:g} " \
               f"{source}--cells {','.join(cells)}"
-    path = Path(out) / f"umfit__{corner.name}.lib"
+    path = library_path(out, corner)
     path.parent.mkdir(parents=True, exist_ok=True)
     liberty.write_library(path, setup.header, corner, [timing.liberty_cell(kit, result) for result in results],
                           command)
@@ -300,6 +303,8 @@ def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGAT
         for result in results
     }
     summary["left out"] = dict(left_out)
+    summary["internal_power left out"] = {result.name: result.energy_left_out for result in results
+                                          if result.energy_left_out}
     path.with_suffix(".json").write_text(json.dumps(summary, indent=1) + "\n")
     print(f"wrote {path}")
     if direct:
@@ -310,6 +315,10 @@ def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGAT
         budget(f"liberty {corner.name} from the timing surrogate, {len(results)} cells",
                f"{pool.part(setup.part)} for max_capacitance and pin capacitance", time.monotonic() - started)
     return results, left_out
+
+
+def library_path(out, corner):
+    return Path(out) / f"umfit__{corner.name}.lib"
 
 
 def attempt(function, setup, item):
@@ -330,8 +339,39 @@ def with_leakage(characterize):
     return run
 
 
+def energy_key(name, process):
+    return f"project:energy:{name}/{process}"
+
+
 def energy_keys(fits):
-    return [f"project:energy:{fit.name}/{fit.process}" for fit in fits if fit.energy_check.measured > 1.0]
+    return [energy_key(fit.name, fit.process) for fit in fits if timing.energy_miss(fit)]
+
+
+def energy_rows(libraries, pending):
+    """Every arc of the written libraries against the energy rows of the pending list: an arc without
+    internal_power must stand there under its cell and process, and an arc with it must not."""
+    names = {cells.stage(name).cell: name for name in CELLS}
+    listed = {key for key in pending_keys(pending) if key.startswith("project:energy:")}
+    problems = []
+    for corner, path in libraries:
+        try:
+            arcs = liberty.power_arcs(path)
+        except liberty.HeaderError as error:
+            problems.append(str(error))
+            continue
+        if not arcs:
+            problems.append(f"{path} holds no timing arc")
+        for arc in arcs:
+            if arc.cell not in names:
+                problems.append(f"{path}: cell {arc.cell} is none of {', '.join(CELLS)}")
+                continue
+            key = energy_key(names[arc.cell], corner.process)
+            label = f"{path}: {arc.cell} arc {arc.related_pin} to {arc.pin}"
+            if not arc.power and key not in listed:
+                problems.append(f"{label} carries no internal_power, and {key} is not listed in {pending}")
+            elif arc.power and key in listed:
+                problems.append(f"{label} carries internal_power, though {key} stands in {pending} as a miss")
+    return problems
 
 
 def refinement_keys(corner, results):
@@ -592,15 +632,17 @@ def default_job(pool, corners, sweeps_folder, params, plots_folder, out, pending
     if replay_fits(pool, committed):
         problems.append("replay of the committed timing surrogates")
 
-    open_keys, left_keys = energy_keys(committed), []
+    open_keys, left_keys, libraries = energy_keys(committed), [], []
     for corner in corners:
         results, left_out = build_liberty(pool, corner, list(CELLS), out,
                                           trained=trained[(corner.process, corner.voltage)])
         open_keys += refinement_keys(corner, results)
         left_keys += left_out_keys(corner, left_out)
+        libraries.append((corner, library_path(out, corner)))
     problems += (listed_rows(open_keys, pending, "project:refinement:", {corner.name for corner in corners})
                  + listed_rows(open_keys, pending, "project:energy:", {process for process, _ in trained})
-                 + corner_rows(left_keys, pending, corners))
+                 + corner_rows(left_keys, pending, corners)
+                 + energy_rows(libraries, pending))
     open_keys += left_keys
 
     reference = next((fit for fit in committed if (fit.process, fit.name, fit.voltage) == ("tt", "inv_1", 1.8)), None)

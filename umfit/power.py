@@ -12,13 +12,15 @@ from .session import Circuit, Request
 from .spice import SimulationError, read_operating_point, render
 from .timing import arc_circuit, connections, energy_bound, plan_point
 
-# the device sweeps run at gmin 1e-17 too, and 1e-19 shows what gmin still adds
-LEAKAGE_GMIN = 1e-17
-CHECK_GMIN = 1e-19
+# at 1e-17 S, where the device sweeps run, the conductance across the junctions of nand2_1's off stack at ss
+# -13 C took 1.2% of its leakage (11.31 fA against 11.44 fA at 1e-19, 1e-21 and 1e-23 S, design review
+# finding 51); 1e-21 S shows what gmin still adds at 1e-19 S
+LEAKAGE_GMIN = 1e-19
+CHECK_GMIN = 1e-21
 GMIN_AGREEMENT = 0.01
 
-# at gmin 1e-17 inv_1 drew at most 0.15% more than its off transistor (fs 27 C, where the nfet carries 26 fA),
-# and the off currents of the two transistors differ by 29% or more at tt, sf and fs 27 C (sf: 1.08 pA and
+# at gmin 1e-19 S inv_1 drew at most 0.02% more than its off transistor swept at 1e-17 S (fs 27 C, where the
+# nfet carries 26 fA; 0.15% with the cell at 1e-17 S too), and the off currents of the two transistors differ by 29% or more at tt, sf and fs 27 C (sf: 1.08 pA and
 # 1.51 pA), so a swapped state cannot pass
 HAND_SHARE = 0.01
 HAND_DEVICES = {"!A": "nfet_01v8", "A": "pfet_01v8_hvt"}
@@ -34,7 +36,7 @@ class LeakageError(RuntimeError):
 
 @dataclass
 class CellLeakage:
-    """Power drawn in each input state at gmin 1e-17, and at 1e-19 for comparison, in watts."""
+    """Power drawn in each input state at gmin 1e-19 S, and at 1e-21 S for comparison, in watts."""
     name: str
     corner: str
     readings: list
@@ -87,7 +89,7 @@ def cell_leakage(setup, name, part=None):
 
 
 def judge_leakage(name, corner, currents):
-    """Powers from the supply currents of each (when, gmin 1e-17, gmin 1e-19); either gmin may fail it."""
+    """Powers from the supply currents of each (when, LEAKAGE_GMIN, CHECK_GMIN); either gmin may fail it."""
     vdd = corner.voltage
     readings = []
     for when, main, check in currents:

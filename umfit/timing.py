@@ -190,6 +190,8 @@ class CellTiming:
     grid: Grid
     capacitance_error: float = None
     leakage: list = field(default_factory=list)
+    # why the arc carries no internal_power, where its energy model misses
+    energy_left_out: str = None
 
 
 SLEW_RANGE = (5e-12, 1.5e-9)
@@ -332,6 +334,16 @@ def bound(value):
 def energy_bound(value):
     """5% or 0.05 fJ of an internal energy, whichever is larger."""
     return np.maximum(ENERGY_SHARE * np.abs(value), ENERGY_FLOOR)
+
+
+def energy_shares(predicted, simulated):
+    """Each predicted internal energy's error as a share of the bound of the simulated one."""
+    predicted, simulated = np.asarray(predicted, dtype=float), np.asarray(simulated, dtype=float)
+    with np.errstate(invalid="ignore"):
+        shares = np.abs(predicted - simulated) / energy_bound(simulated)
+    if not np.all(np.isfinite(shares)):
+        raise SurrogateError("an internal energy that is not a finite number")
+    return shares
 
 
 def trend_basis(box, points):
@@ -839,7 +851,7 @@ def search_energy(fit):
     for column in range(len(ENERGIES)):
         before = Energy(fit.box, points[:seen], energies[:seen, column])
         predicted = before.predict(points[seen:])
-        shares = np.abs(predicted - energies[seen:, column]) / energy_bound(energies[seen:, column])
+        shares = energy_shares(predicted, energies[seen:, column])
         row = first_of_largest(shares)
         if shares[row] > worst[0]:
             worst = (float(shares[row]), seen + row, column)
@@ -1073,17 +1085,38 @@ def characterize_from(setup, fit, max_points=SURROGATE_INDEX_LIMIT):
             f"{100 * error:+.2f}% (transition {at_limit:.4g} s against {limit:.4g} s), past "
             f"{100 * MAX_CAPACITANCE_SHARE:g}%")
     capacitance = pin_capacitance(setup, name, fit.drive)
+    left_out = energy_left_out(fit)
 
     def predicted(points):
         conditions = [(temperature, slew, load) for slew, load in points]
-        values = np.column_stack([fit.model.predict(conditions), fit.model.predict_energy(conditions)])
+        values = fit.model.predict(conditions)
+        if left_out is None:
+            values = np.column_stack([values, fit.model.predict_energy(conditions)])
         return [dict(zip(COLUMNS, row)) for row in values]
 
     slews = geometric_index(*SLEW_RANGE, INDEX_POINTS)
     loads = geometric_index(MIN_LOAD, max_capacitance, INDEX_POINTS)
     loads[-1] = max_capacitance
     grid = refine_grid(slews, loads, predicted, max_points=max_points)
-    return CellTiming(name, stage(name), max_capacitance, at_limit, capacitance, grid, error)
+    return CellTiming(name, stage(name), max_capacitance, at_limit, capacitance, grid, error, energy_left_out=left_out)
+
+
+def energy_miss(fit):
+    """The judgement of a surrogate's internal energy where it misses its bound, else None; a library writes
+    no internal_power for the arc of such a surrogate."""
+    check = fit.energy_check
+    if check is None or not math.isfinite(check.measured):
+        raise SurrogateError(f"{fit.label}: its internal energy was never judged")
+    return check if check.measured > 1.0 else None
+
+
+def energy_left_out(fit):
+    """Why the arc of this surrogate carries no internal_power, or None where it does."""
+    miss = energy_miss(fit)
+    if miss is None:
+        return None
+    return (f"its internal energy misses the last training round, predicted from the points before it, by "
+            f"{miss.measured:.2f} times the 5% or 0.05 fJ bound ({miss.worst})")
 
 
 def surrogate_miss(fit):
