@@ -82,16 +82,16 @@ Internal power
 
 The internal energy of an edge is the energy drawn from the supply (``vsupply``, to which VPWR and VPB connect) over its half of the pulse, less what the supply spent charging the load and less leakage. The first half runs from 0 s to the input's 99.9% crossing as it starts to fall, and the second half from there to the end. The load's share is its capacitance times VDD times the output's swing in that half, which is counted only where the output rises, since a falling output discharges the load to ground. The leakage of the state before the input's 50% crossing and of the state after it is subtracted, each over its part of the half. Both states are read from operating points, the input low from the transient's own at 0 s and the input high from an ``op`` that each request runs first with the input held high. Samples between the edges are never used for leakage, since the trapezoidal method makes the supply current alternate there by up to microamperes from one sample to the next (design review, finding 38).
 
-The energies are measured in the same requests as the delays, so the timing surrogate fits them from its training points without a run of their own, and they are written as ``rise_power`` and ``fall_power`` tables of an ``internal_power`` group on the output pin, with the arc's ``related_pin`` and ``when``, in the library's energy unit (capacitive_load_unit times voltage_unit squared, pJ for the kit's header). A falling output's internal energy is negative for every cell at 100 ps and 5 fF, because the supply takes charge back through the pull-up's gate coupling while the input rises (inv_1 at tt 27 C: -1.89 fJ falling, 4.74 fJ rising).
+The energies are measured in the same requests as the delays, so the timing surrogate fits them from its training points without a run of their own, and they are written as ``rise_power`` and ``fall_power`` tables of an ``internal_power`` group on the output pin, with the arc's ``related_pin`` and ``when``, in the library's energy unit (capacitive_load_unit times voltage_unit squared, pJ for the kit's header). A falling output's internal energy is negative for every cell at 100 ps and 5 fF, because the supply takes charge back through the pull-up's gate coupling while the input rises (inv_1 at tt 27 C: -1.89 fJ falling, 4.74 fJ rising). An arc whose energy model misses its own bound (doc/timing_surrogate.rst, Internal energy) carries no ``internal_power`` group in any library of that process, and stands in ``signoff/pending`` as ``project:energy:CELL/PROCESS`` with its measured error; its timing tables are still written. ``umfit run`` reads every library that it writes back and fails where an arc without ``internal_power`` has no such row, or an arc with one has (design review, finding 52).
 
 ``umfit run`` and ``umfit check`` compare each cell's stored surrogate at tt_025C_1v80 with a second simulation at one point of the written table (the middle entries of the first 8-point slew and load indexes). That simulation is a circuit of its own (``umfit/decks/energy.sp``, with the request ``umfit/decks/meter.control``), run in a session and cached by its text like the arc decks. It integrates the supply's power with a behavioural source into a 1 fF capacitor, reads the windows with ``meas``, and reads the state with the input held high from a second copy of the cell on a supply of its own. Each edge must agree within 5% of the meter's value or 0.05 fJ, whichever is larger. In runs at tt 27 C, 100 ps and 5 fF, the measurement and the meter agreed within 0.1% for every cell, while inv_1's rising and falling energies differed by 6.6 fJ, so a swapped edge fails (``tests/test_power.py``).
 
 Leakage
 -------
 
-Leakage is the power drawn from the supply at the operating point of each input state of the cell, every input of the cell driven (inv_1 and clkinv_4 two states, the others four). Each state is a request on the cell's arc circuit with the input and side sources set to its levels and ``option gmin=1e-17``, and a second request at 1e-19 S must give the same power within 1% (design review, finding 21), or the cell fails and is left out. At ngspice's default of 1e-12 S the conductance across the off junctions adds about 1.8 pA at 1.8 V, more than the channel's leakage at -40 C. Every arc request sets 1e-12 S again, although a run on ngspice 45 showed that ``reset`` drops the option. The library holds a ``leakage_power`` group with its ``when`` (``!A&B`` and so on) for every state and ``cell_leakage_power`` as their mean, in the header's leakage_power_unit.
+Leakage is the power drawn from the supply at the operating point of each input state of the cell, every input of the cell driven (inv_1 and clkinv_4 two states, the others four). Each state is a request on the cell's arc circuit with the input and side sources set to its levels and ``option gmin=1e-19``, and a second request at 1e-21 S must give the same power within 1% (design review, findings 21 and 51), or the cell fails and is left out. At ngspice's default of 1e-12 S the conductance across the off junctions adds about 1.8 pA at 1.8 V, more than the channel's leakage at -40 C. At 1e-17 S, where the device sweeps run, the conductance across the junctions of nand2_1's off stack still took 1.2% of its 11.44 fA with both inputs low at ss -13 C, and left the cell out of that library. The device sweeps stay at 1e-17 S, which carries 0.018 fA across a junction at 1.8 V; a single transistor has no stacked node for it to bias, and the hand check below compares the cell at 1e-19 S with the swept transistors within 0.02%. Every arc request sets 1e-12 S again, although a run on ngspice 45 showed that ``reset`` drops the option. The library holds a ``leakage_power`` group with its ``when`` (``!A&B`` and so on) for every state and ``cell_leakage_power`` as their mean, in the header's leakage_power_unit.
 
-The closest pair of gmin readings in runs of every cell at tt 25 C, sf 27 C and ff -40 C was nand2_1 with both inputs low at tt 25 C, at +0.55%. ``umfit run`` and ``umfit check`` compare inv_1 with a hand calculation at sf and fs 27 C. With A low the nfet is off across the whole supply and the pfet is on with no drain bias, so the cell leaks VDD times the nfet's drain current at VGS = 0 and VDS = VDD, and with A high it leaks what the pfet_01v8_hvt does. Those transistors are nfet_01v8 0.65/0.15 and pfet_01v8_hvt 1/0.15, the short geometries of the device sweeps, and each state must agree with VDD times the swept current within 1%. At sf the two off currents are 1.08 pA and 1.51 pA, 29% apart, so a swapped state fails, and in the runs that set the bound the largest difference was +0.15% (fs, state A low).
+In a run of every cell at ss -13 C, ss -40 C, tt 25 C, ff -40 C, sf 27 C, fs 27 C, ss 125 C and ff 125 C (commit a62c808, 2026-12-21), the pair of gmin readings furthest apart was nand2_1 with A low and B high at ss -40 C, at -0.21%, and nand2_1 with both inputs low at ss -13 C read 11.44 fA at both gmins and at 1e-23 S. ``umfit run`` and ``umfit check`` compare inv_1 with a hand calculation at sf and fs 27 C. With A low the nfet is off across the whole supply and the pfet is on with no drain bias, so the cell leaks VDD times the nfet's drain current at VGS = 0 and VDS = VDD, and with A high it leaks what the pfet_01v8_hvt does. Those transistors are nfet_01v8 0.65/0.15 and pfet_01v8_hvt 1/0.15, the short geometries of the device sweeps, and each state must agree with VDD times the swept current within 1%. At sf the two off currents are 1.08 pA and 1.51 pA, 29% apart, so a swapped state fails, and in the runs that set the bound the largest difference was +0.15% (fs, state A low) with the cell at gmin 1e-17 S, and +0.02% with the cell at 1e-19 S in the run above. The swept currents stay those of the device sweeps at 1e-17 S.
 
 Conditions and failed runs
 --------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, findings 38 to 44 from building the process corners and power, each shown by the run it names, finding 45 from the project's CI run of that work on 8 workers, finding 46 from the first run of ``umfit run --all-corners``, and findings 47, 49 and 53 from the review of committed models, chains and the parameter map, shown by a clean clone's CI run on another machine, a replay of the training decisions on two BLAS kernels and a reading of the cache keys, and finding 54 from building the committed surrogates, shown by a signoff run. Findings 48 and 50 to 52 of that review belong to parts built later and are added with them. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, findings 38 to 44 from building the process corners and power, each shown by the run it names, finding 45 from the project's CI run of that work on 8 workers, finding 46 from the first run of ``umfit run --all-corners``, and findings 47, 49 and 53 from the review of committed models, chains and the parameter map, shown by a clean clone's CI run on another machine, a replay of the training decisions on two BLAS kernels and a reading of the cache keys, and finding 54 from building the committed surrogates, shown by a signoff run. Findings 51 and 52 of that review were added with the repair of leakage and internal energy, shown by the runs that they name. Findings 48 and 50 belong to parts built later and are added with them. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -115,8 +115,8 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 21
      - A leakage run at the default gmin reports gmin current (inv_1 with A = 0 draws 1.92 pA at 25 C against 0.125 pA at gmin 1e-15 S), and signoff's factor of 1.35 accepts either.
      - high
-     - Leakage runs at gmin 1e-17 S, and a second run at 1e-19 S must agree within 1%. Both runs are requests on the cell's arc circuit, and every arc request sets the default gmin again.
-     - tests/test_power.py, test_gmin_disagreement_just_past_one_percent_fails and test_gmin_agreement_just_within_one_percent_passes; test_inv_1_leakage_against_its_transistors and the leakage hand check of ``umfit run`` (inv_1 at sf and fs 27 C within 1% of VDD times the off transistor's swept current at gmin 1e-17 S); tests/test_session.py, test_arc_request_after_a_leakage_request_matches_a_fresh_session
+     - Leakage runs at gmin 1e-17 S, and a second run at 1e-19 S must agree within 1%. Both runs are requests on the cell's arc circuit, and every arc request sets the default gmin again. Since finding 51 the two runs are at 1e-19 S and 1e-21 S.
+     - tests/test_power.py, test_gmin_disagreement_just_past_one_percent_fails and test_gmin_agreement_just_within_one_percent_passes; test_inv_1_leakage_against_its_transistors and the leakage hand check of ``umfit run`` (inv_1 at sf and fs 27 C within 1% of VDD times the off transistor's current swept at gmin 1e-17 S); tests/test_session.py, test_arc_request_after_a_leakage_request_matches_a_fresh_session
    * - 22
      - ``umfit liberty --corner tt --temp 25 --vdd 0.3 --cells inv_1`` ended in ``BrokenProcessPool`` with no deck or point named. SimulationError could not be unpickled in the parent, because its constructor took two arguments and passed one to the base class, so any failed deck in a worker broke the pool. ``--temp 500`` ran for 85 s and wrote a library far outside the models' range.
      - high
@@ -252,6 +252,16 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - medium
      - A surrogate file carries one digest of content alone: its training decks with the PDK root written as $PDK_ROOT, the contents of the model files and the cell netlist, ngspice's version, the thresholds and sense of the measurement, and spice.py and measure.py. ``umfit run`` and ``umfit check`` fail on a stale or missing committed file and name the command that regenerates it, and ``umfit liberty`` trains afresh into build/surrogate/timing.
      - tests/test_timing_surrogate.py, test_the_same_kit_under_another_root_is_not_stale (a copy of every file that the tt arc decks read, under another root with new modification times), test_file_digest_follows_contents_not_time, test_run_fails_on_a_stale_committed_file_and_names_it and test_stale_committed_file_is_trained_afresh_into_build; the kelvin [[fault]] entry, whose rebuild trains the tt surrogates afresh
+   * - 51
+     - Leakage at gmin 1e-17 S left nand2_1 out of ``umfit liberty --corner ss --temp -13 --vdd 1.8``: with both inputs low it read 2.036e-14 W at 1e-17 S against 2.06e-14 W at 1e-19 S, -1.15%, past the 1% agreement. A deck of the cell alone read 11.31 fA at 1e-17 S and 11.44 fA at 1e-19, 1e-21 and 1e-23 S, with abstol 1e-12 or 1e-18 alike; the conductance across the junctions of the two-transistor stack takes about 0.13 fA at 1e-17 S.
+     - medium
+     - Leakage runs at 1e-19 S and is checked at 1e-21 S within 1%. In a run of all five cells at eight corners (commit a62c808, 2026-12-21) the two readings lay at most 0.21% apart (nand2_1, A low and B high, ss -40 C), and inv_1 against its swept transistors at most 0.02%. The device sweeps stay at 1e-17 S, where no stacked node is biased.
+     - tests/test_power.py, test_nand2_1_stack_leakage_at_ss_minus_13_c (which fails at 1e-17 S, -1.15%, and at 1e-19 S agrees with a run at 1e-23 S within 0.1%); the leakage hand check of ``umfit run``
+   * - 52
+     - 11 of the 25 cells and processes of the CI sample carried internal energy tables whose model misses its own bound on the last round before it joined (5% or 0.05 fJ, up to 3.66 times for nand2_1 at ff), and the libraries were written with them. With xor2_1's ``internal_power`` groups removed from a library, ``signoff run --only arcs`` passed and reported no energy item for that cell, so a library that leaves an arc's energy out is judged by nothing of signoff's.
+     - medium
+     - An arc whose energy model misses carries no ``internal_power`` group in any library of that process, and stands in signoff/pending as ``project:energy:CELL/PROCESS`` with its measured error; the timing tables stay. ``umfit run`` reads each library that it writes back and fails where an arc without ``internal_power`` has no row, or an arc with one has. The energy model was kept: refits of the 25 committed files' points in six other forms (no trend, squares and cross terms in the trend, a Matern kernel of order 1.5, output transitions as inputs, the process over slew and load themselves, a larger noise level) left 10 to 17 of them past the bound, at worst 3.65 to 16.7 times it (doc/timing_surrogate.rst, Internal energy). The committed surrogates were not regenerated, since neither their points nor their energy changed.
+     - tests/test_timing_surrogate.py, test_energy_share_just_either_side_of_its_bound (both signs, the 5% and the 0.05 fJ part) and test_last_round_energy_just_either_side_of_its_bound (both signs); tests/test_power.py, test_arc_energy_just_past_its_bound_is_left_out_of_the_library; tests/test_pending.py, test_left_out_energy_that_is_not_listed_fails, test_energy_listed_as_a_miss_but_written_fails and test_missing_or_garbled_library_fails; ``umfit run`` on the listed rows
    * - 53
      - Smaller cases of the same review. Replaying 25 committed surrogates costs 25 model loads before any point, about 112 s to 150 s on 2 cores, so the timing line is about 230 s and not 150 s. The 25 surrogate files of the previous form took 1.53 MB. OpenSTA's write_sdf writes 3 digits by default (nand2_1's 0.0378 ns becomes 0.038), so an IOPATH never equals report_dcalc's 4 digits.
      - low

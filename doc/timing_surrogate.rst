@@ -27,7 +27,9 @@ Internal energy
 
 Each edge's internal energy (doc/characterisation.rst, Internal power) is fitted once training has stopped, on every training point, as a linear trend in slew, load and temperature plus a Gaussian process of what the trend leaves, with the same kernel over slew, load and temperature each scaled onto 0 to 1. Short-circuit charge grows about linearly with the input ramp and the charge of internal nodes with the load, and over ln slew and ln load that is an exponential, which a process alone missed by 1.3 times the bound in the last slew interval of an analytic cell (design review, finding 39). The energies take no part in the picks or the stop.
 
-The energy is judged on the last round before it joined. A fit on the points before that round predicts its 16 points, and each must be within 5% of the simulated energy or 0.05 fJ, whichever is larger. A cell and process whose last round misses stands in ``signoff/pending`` as ``project:energy:CELL/PROCESS`` with its measured error, and its library is still written, since the energy is a figure of the project's own. signoff compares each pin's rising plus falling energy within a factor of 1.35.
+The energy is judged on the last round before it joined. A fit on the points before that round predicts its 16 points, and each must be within 5% of the simulated energy or 0.05 fJ, whichever is larger. A cell and process whose last round misses stands in ``signoff/pending`` as ``project:energy:CELL/PROCESS`` with its measured error, and its arc carries no ``internal_power`` group in any library of that process, while its timing tables are written. signoff compares each pin's rising plus falling energy within a factor of 1.35 where a library carries one, and passes a library with an arc's ``internal_power`` removed, so ``umfit run`` reads each library that it writes back and judges every arc against these rows: an arc without ``internal_power`` must stand in the list, and one with it must not (design review, finding 52).
+
+The energy model was not changed for this, since no other form met the bound on all 25 surrogates. Refitting each committed file's points before its last round in six forms and predicting that round (a script run once on 2026-12-21 at commit 4320bab, not kept in the project) gave, as the worst share of the bound and the number of cells and processes past it: the form above 3.66 and 11; the process alone, without a trend, 3.96 and 11; squares and cross terms of slew, load and temperature added to the trend 3.65 and 13; a Matern kernel of order 1.5 6.93 and 10; the two output transitions added as inputs of the process 3.66 and 11; the process over slew and load themselves 16.69 and 17; and a white-noise level allowed up to 0.1 gave the same as the form above. Letting the energies take part in the picks, which would change every committed file's points, was not tried.
 
 Training
 --------
@@ -114,7 +116,7 @@ The training points of each cell and process, with the last round's worst error 
      - 153 (0.13)
      - 105 (0.31)
 
-The internal energy's error on the last round before it joined, as a share of the 5% or 0.05 fJ bound, was as follows. Every miss is a falling-output energy, between -11 fJ and 0.16 fJ at the worst point, and each stands in ``signoff/pending``. Each cell's energy at tt_025C_1v80 was within 0.16 of its bound against the meter deck of doc/characterisation.rst.
+The internal energy's error on the last round before it joined, as a share of the 5% or 0.05 fJ bound, was as follows. Every miss is a falling-output energy, between -11 fJ and 0.16 fJ at the worst point, and each stands in ``signoff/pending`` with its arc left out of the ``internal_power`` of that process's libraries. Each cell's energy at tt_025C_1v80 was within 0.16 of its bound against the meter deck of doc/characterisation.rst.
 
 .. list-table::
    :header-rows: 1

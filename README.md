@@ -31,7 +31,7 @@ signoff is installed on the machine and is a tool the project needs. `make test`
 | `umfit fit --timing [--corner tt,ff,ss,sf,fs] [--vdd 1.8] [--cells inv_1,nand2_1] [--refit] [--timing-surrogate lib/timing]` | lib/timing/PROCESS_SUPPLY_CELL.json, the committed timing surrogates, trained where missing or stale (or every one with `--refit`), every cell and process side by side |
 | `umfit fit --timing --cells inv_1,nand2_1 --against-direct [--tables doc/timing_cost_tables.rst]` | the timing surrogate trained on a fresh cache against the direct grid of tt_025C_1v80 on a fresh cache and pool of its own, in points, requests and ngspice CPU seconds |
 | `umfit liberty --corner ss --temp 125 --vdd 1.8 [--cells inv_1,nand2_1] [--direct]` | build/lib/umfit__ss_125C_1v80.lib from the committed timing surrogate (where one is stale, from one trained afresh under build/surrogate/timing), or from direct runs on the index grid with `--direct`, with leakage and internal power, and a JSON summary beside it |
-| `umfit run [--corners tt_025C_1v80,ss_n33C_1v80] [--all-corners]` | the default job: sweep, extract, the committed timing surrogates (failing on a stale or missing one, with the command that regenerates it) and their replay, liberty at each corner of signoff/umfit.toml (with `--all-corners`, every process at -40, 27 and 125 C and tt_025C_1v80), a fresh training of tt inv_1 judged against direct runs off its grid, the device, max_capacitance, leakage and energy checks, the device surrogate and its check, and a check that every unmet figure and every cell left out at the corners and processes it built is listed in signoff/pending, and that no row of theirs is met |
+| `umfit run [--corners tt_025C_1v80,ss_n33C_1v80] [--all-corners]` | the default job: sweep, extract, the committed timing surrogates (failing on a stale or missing one, with the command that regenerates it) and their replay, liberty at each corner of signoff/umfit.toml (with `--all-corners`, every process at -40, 27 and 125 C and tt_025C_1v80), a fresh training of tt inv_1 judged against direct runs off its grid, the device, max_capacitance, leakage and energy checks, the device surrogate and its check, and a check that every unmet figure, every cell left out and every arc written without internal_power at the corners and processes it built is listed in signoff/pending, and that no row of theirs is met |
 | `umfit results [--write doc/results.rst] [--plots build/plots]` | the kit median, the worst re-simulated arc of each corner of signoff/umfit.toml and of each cell, from signoff's report.json, and each cell's error against the kit's tables from the same run's models/reference.tt_025C_1v80.csv, drawn as build/plots/kit_error_CELL.png |
 
 A temperature outside -40 C to 125 C, the range of the kit's models, or a supply that is not positive or lies above 1.95 V (the highest of the kit's sky130_fd_sc_hd corners) is refused before any run. A request that fails is named with its deck and point. A cell that cannot be characterised, or whose timing surrogate ends at its budget past the 5% or 2 ps bound, is left out of the library with its reason, and `umfit run` fails unless it stands in signoff/pending.
