@@ -189,7 +189,8 @@ def test_results_writes_histograms_and_the_page(tmp_path):
     cell = {"source": "surrogate", "index_limit": 16, "max_capacitance": 140e-15, "capacitance": {"A": [2e-15, 2e-15]},
             "slews": [5e-12, 1.5e-9], "loads": [0.5e-15, 140e-15], "rounds": 1, "worst_middle": 0.5,
             "worst_middle_at": [1e-10, 1e-14, "cell_fall"]}
-    (tmp_path / "lib" / "umfit__tt_025C_1v80.json").write_text(json.dumps({"inv_1": cell, "nand2_1": cell,
+    unpowered = dict(cell, internal_power_left_out="its internal energy misses by 1.03 times")
+    (tmp_path / "lib" / "umfit__tt_025C_1v80.json").write_text(json.dumps({"inv_1": cell, "nand2_1": unpowered,
                                                                            "left out": {}}))
     page = tmp_path / "results.rst"
     configuration = tmp_path / "umfit.toml"
@@ -202,6 +203,9 @@ def test_results_writes_histograms_and_the_page(tmp_path):
     assert "   * - sky130_fd_sc_hd__nand2_1\n     - 4\n     - 12.50\n     - +1.00 / -20.00 / +50.00 / -5.00" in text
     assert str(tmp_path / "models" / "reference.tt_025C_1v80.csv") in text
     assert "   * - tt_025C_1v80\n     - 2\n     - inv_1 delay/A-Y/fall" in text
+    assert ("Arcs written without internal_power in tt_025C_1v80:\n\n"
+            "* nand2_1: its internal energy misses by 1.03 times\n") in text
+    assert "* inv_1:" not in text
 
 
 @pytest.mark.parametrize("sources, text", [(["surrogate", "surrogate"], "written from the timing surrogate"),

@@ -299,12 +299,11 @@ def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGAT
             "worst_middle": result.grid.worst,
             "worst_middle_at": result.grid.worst_at,
             "leakage": result.leakage,
+            "internal_power_left_out": result.energy_left_out,
         }
         for result in results
     }
     summary["left out"] = dict(left_out)
-    summary["internal_power left out"] = {result.name: result.energy_left_out for result in results
-                                          if result.energy_left_out}
     path.with_suffix(".json").write_text(json.dumps(summary, indent=1) + "\n")
     print(f"wrote {path}")
     if direct:

@@ -384,6 +384,11 @@ def results_page(report_data, report_path, figure, median, worst, summary, kit, 
     if left_out:
         lines += ["Cells left out of tt_025C_1v80:", ""] + [f"* {name}: {reason}" for name, reason in left_out.items()]
         lines += [""]
+    unpowered = {name: cell["internal_power_left_out"] for name, cell in built_cells(summary).items()
+                 if cell.get("internal_power_left_out")}
+    if unpowered:
+        lines += ["Arcs written without internal_power in tt_025C_1v80:", ""]
+        lines += [f"* {name}: {reason}" for name, reason in unpowered.items()] + [""]
     lines += ["Timing surrogate against the direct grid", "----------------------------------------", "",
               "The timing surrogate's training, from -40 C to 125 C, is compared with the direct grid of"
               " tt_025C_1v80 alone, each from a cache of its own in one run of ``umfit fit --timing --against-direct``"
