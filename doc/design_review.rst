@@ -260,7 +260,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 52
      - 11 of the 25 cells and processes of the CI sample carried internal energy tables whose model misses its own bound on the last round before it joined (5% or 0.05 fJ, up to 3.66 times for nand2_1 at ff), and the libraries were written with them. With xor2_1's ``internal_power`` groups removed from a library, ``signoff run --only arcs`` passed and reported no energy item for that cell, so a library that leaves an arc's energy out is judged by nothing of signoff's.
      - medium
-     - An arc whose energy model misses carries no ``internal_power`` group in any library of that process, and stands in signoff/pending as ``project:energy:CELL/PROCESS`` with its measured error; the timing tables stay. ``umfit run`` reads each library that it writes back and fails where an arc without ``internal_power`` has no row, or an arc with one has. The energy model was kept: refits of the 25 committed files' points in six other forms (no trend, squares and cross terms in the trend, a Matern kernel of order 1.5, output transitions as inputs, the process over slew and load themselves, a larger noise level) left 10 to 17 of them past the bound, at worst 3.65 to 16.7 times it (doc/timing_surrogate.rst, Internal energy). The committed surrogates were not regenerated, since neither their points nor their energy changed.
+     - An arc whose energy model misses carries no ``internal_power`` group in any library of that process, and stands in signoff/pending as ``project:energy:CELL/PROCESS`` with its measured error; the timing tables stay. ``umfit run`` reads each library that it writes back and fails where an arc without ``internal_power`` has no row, or an arc with one has. The energy model was kept: refits of the 25 committed files' points in six other forms (no trend, squares and cross terms in the trend, a Matern kernel of order 1.5, output transitions as inputs, the process over slew and load themselves, a larger noise level) left 10 to 18 of them past the bound, at worst 3.65 to 16.7 times it (doc/timing_surrogate.rst, Internal energy). The committed surrogates were not regenerated, since neither their points nor their energy changed.
      - tests/test_timing_surrogate.py, test_energy_share_just_either_side_of_its_bound (both signs, the 5% and the 0.05 fJ part) and test_last_round_energy_just_either_side_of_its_bound (both signs); tests/test_power.py, test_arc_energy_just_past_its_bound_is_left_out_of_the_library; tests/test_pending.py, test_left_out_energy_that_is_not_listed_fails, test_energy_listed_as_a_miss_but_written_fails and test_missing_or_garbled_library_fails; ``umfit run`` on the listed rows
    * - 53
      - Smaller cases of the same review. Replaying 25 committed surrogates costs 25 model loads before any point, about 112 s to 150 s on 2 cores, so the timing line is about 230 s and not 150 s. The 25 surrogate files of the previous form took 1.53 MB. OpenSTA's write_sdf writes 3 digits by default (nand2_1's 0.0378 ns becomes 0.038), so an IOPATH never equals report_dcalc's 4 digits.

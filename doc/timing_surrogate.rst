@@ -29,7 +29,7 @@ Each edge's internal energy (doc/characterisation.rst, Internal power) is fitted
 
 The energy is judged on the last round before it joined. A fit on the points before that round predicts its 16 points, and each must be within 5% of the simulated energy or 0.05 fJ, whichever is larger. A cell and process whose last round misses stands in ``signoff/pending`` as ``project:energy:CELL/PROCESS`` with its measured error, and its arc carries no ``internal_power`` group in any library of that process, while its timing tables are written. signoff compares each pin's rising plus falling energy within a factor of 1.35 where a library carries one, and passes a library with an arc's ``internal_power`` removed, so ``umfit run`` reads each library that it writes back and judges every arc against these rows: an arc without ``internal_power`` must stand in the list, and one with it must not (design review, finding 52).
 
-The energy model was not changed for this, since no other form met the bound on all 25 surrogates. Refitting each committed file's points before its last round in six forms and predicting that round (a script run once on 2026-12-21 at commit 4320bab, not kept in the project) gave, as the worst share of the bound and the number of cells and processes past it: the form above 3.66 and 11; the process alone, without a trend, 3.96 and 11; squares and cross terms of slew, load and temperature added to the trend 3.65 and 13; a Matern kernel of order 1.5 6.93 and 10; the two output transitions added as inputs of the process 3.66 and 11; the process over slew and load themselves 16.69 and 17; and a white-noise level allowed up to 0.1 gave the same as the form above. Letting the energies take part in the picks, which would change every committed file's points, was not tried.
+The energy model was not changed for this, since no other form met the bound on all 25 surrogates. Refitting each committed file's points before its last round in six forms and predicting that round (a script run once on 2026-12-21 at commit 4320bab, not kept in the project) gave, as the worst share of the bound and the number of cells and processes past it: the form above 3.66 and 11; the process alone, without a trend, 3.96 and 11; squares and cross terms of slew, load and temperature added to the trend 3.65 and 13; a Matern kernel of order 1.5 6.93 and 10; the two output transitions added as inputs of the process, at their simulated values, which favour it, 3.66 and 11; the process over slew and load themselves 16.69 and 18; and a white-noise level allowed up to 0.1 gave the same as the form above. Letting the energies take part in the picks, which would change every committed file's points, was not tried.
 
 Training
 --------
