@@ -20,8 +20,8 @@ CHECK_GMIN = 1e-21
 GMIN_AGREEMENT = 0.01
 
 # at gmin 1e-19 S inv_1 drew at most 0.02% more than its off transistor swept at 1e-17 S (fs 27 C, where the
-# nfet carries 26 fA; 0.15% with the cell at 1e-17 S too), and the off currents of the two transistors differ by 29% or more at tt, sf and fs 27 C (sf: 1.08 pA and
-# 1.51 pA), so a swapped state cannot pass
+# nfet carries 26 fA; 0.15% with the cell at 1e-17 S too), and the off currents of the two transistors differ
+# by 29% or more at tt, sf and fs 27 C (sf: 1.08 pA and 1.51 pA), so a swapped state cannot pass
 HAND_SHARE = 0.01
 HAND_DEVICES = {"!A": "nfet_01v8", "A": "pfet_01v8_hvt"}
 
