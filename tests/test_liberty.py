@@ -229,15 +229,22 @@ def test_missing_header_attribute_raises(tmp_path, header):
         )
 
 
-def stage_timing(name):
-    """A characterised stage cell with made-up tables, as liberty_cell receives it."""
+POWER_ORIGINS = {"rise_power": 2.5e-15, "fall_power": -1.2e-15}
+
+
+def stage_timing(name, energies=False):
+    """A characterised stage cell with made-up tables, as liberty_cell receives it; with energies, its arc's
+    internal energies too."""
     from umfit.cells import STAGES, input_pins
     from umfit.grid import Grid
     from umfit.kit import Kit
     from umfit.timing import CellTiming
 
+    tables = {quantity: make_table(origin) for quantity, origin in ORIGINS.items()}
+    if energies:
+        tables.update({quantity: make_power_table(origin) for quantity, origin in POWER_ORIGINS.items()})
     values = {
-        (slew, load): {quantity: make_table(origin).values[row][column] for quantity, origin in ORIGINS.items()}
+        (slew, load): {quantity: table.values[row][column] for quantity, table in tables.items()}
         for row, slew in enumerate(TRANSITIONS) for column, load in enumerate(LOADS)
     }
     grid = Grid(list(TRANSITIONS), list(LOADS), values, 1, 0.5, None, True)

@@ -60,23 +60,13 @@ def test_comments_and_blank_lines_are_not_keys(tmp_path):
 
 def stage_library(path, powered):
     """A library of the five stage cells with made-up tables, internal_power on the arcs of `powered` alone."""
-    from umfit.cells import STAGES, input_pins
-    from umfit.grid import Grid
+    from test_liberty import stage_timing
     from umfit.kit import Corner, Kit
     from umfit.liberty import read_header, write_library
-    from umfit.timing import COLUMNS, QUANTITIES, CellTiming, liberty_cell
+    from umfit.timing import liberty_cell
 
     kit = Kit()
-    slews, loads = [1e-11, 2e-10, 1.5e-9], [5e-16, 4e-15, 3.2e-14]
-    made = []
-    for name in CELLS:
-        quantities = COLUMNS if name in powered else QUANTITIES
-        values = {(slew, load): {quantity: (1 + index) * 1e-11 + row * 7e-11 + column * 1.3e-11
-                                 for index, quantity in enumerate(quantities)}
-                  for row, slew in enumerate(slews) for column, load in enumerate(loads)}
-        grid = Grid(slews, loads, values, 1, 0.5, None, True)
-        capacitance = {pin: (1.6e-15, 1.8e-15) for pin in input_pins(kit, STAGES[name])}
-        made.append(liberty_cell(kit, CellTiming(name, STAGES[name], loads[-1], 1.5e-9, capacitance, grid)))
+    made = [liberty_cell(kit, stage_timing(name, energies=name in powered)) for name in CELLS]
     write_library(path, read_header(kit.liberty("tt_025C_1v80")), Corner("ff", -40, 1.8), made, "test")
     return path
 
@@ -134,9 +124,8 @@ def test_missing_or_garbled_library_fails(tmp_path, without_xor, garble):
 
 
 def test_library_without_arcs_fails(tmp_path):
-    from umfit.kit import Kit
+    from umfit.kit import Corner, Kit
     from umfit.liberty import read_header, write_library
-    from umfit.kit import Corner
     path = tmp_path / "umfit__ff_n40C_1v80.lib"
     write_library(path, read_header(Kit().liberty("tt_025C_1v80")), Corner("ff", -40, 1.8), [], "test")
     assert energy_rows(path, write(tmp_path, "project:sweeps  not built\n")) == [f"{path} holds no timing arc"]
