@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, findings 38 to 44 from building the process corners and power, each shown by the run it names, finding 45 from the project's CI run of that work on 8 workers, finding 46 from the first run of ``umfit run --all-corners``, and findings 47, 49 and 53 from the review of committed models, chains and the parameter map, shown by a clean clone's CI run on another machine, a replay of the training decisions on two BLAS kernels and a reading of the cache keys, and finding 54 from building the committed surrogates, shown by a signoff run. Findings 51 and 52 of that review were added with the repair of leakage and internal energy, shown by the runs that they name. Findings 48 and 50 belong to parts built later and are added with them. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, findings 38 to 44 from building the process corners and power, each shown by the run it names, finding 45 from the project's CI run of that work on 8 workers, finding 46 from the first run of ``umfit run --all-corners``, and findings 47, 49 and 53 from the review of committed models, chains and the parameter map, shown by a clean clone's CI run on another machine, a replay of the training decisions on two BLAS kernels and a reading of the cache keys, and finding 54 from building the committed surrogates, shown by a signoff run. Findings 51 and 52 of that review were added with the repair of leakage and internal energy, shown by the runs that they name. Finding 50 was added with the stage chains, and findings 55 and 56 were found while building them, each shown by the runs that it names. Finding 48 belongs to a part built later and is added with it. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 1
      - A timing surrogate that fits ln delay fails on negative delays, which a slow input on a small load gives (inv_1 falling at 1.5 ns and 0.5 fF is about -63 ps at tt 27 C).
      - high
-     - The surrogate fits ln(delay + ramp/2), the time from the start of the input ramp to the output's 50% crossing, with its tolerance set from 5% or 2 ps of the delay.
+     - The surrogate fits the logarithm of the time from the start of the input edge to the output's 50% crossing (ln(delay + ramp/2) while the edge was a straight ramp), with its tolerance set from 5% or 2 ps of the delay.
      - tests/test_timing_surrogate.py, test_inv_1_negative_delay_against_ngspice (inv_1 at 1.5 ns and 0.5 fF simulated, negative, and taken through the transform and back) and test_delay_before_the_ramp_starts_fails; signoff arcs on the written tables
    * - 2
      - Adaptive rounds of one point a deck pay a 4 s to 6 s model load per point, about 2.4 h on 2 cores.
@@ -51,12 +51,12 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - write_path_spice stops on the kit's netlist (error 1605), and its deck has no corner and fails at 125 C on 1e-4 ohm links.
      - high
      - A copy of the cells with M device lines serves OpenSTA, and each path deck is rewritten with the kit's netlist, the corner's library section, .temp and 0.01 ohm links.
-     - not built yet (chains)
+     - tests/test_chain.py, test_path_deck_rewritten_for_the_kit_and_corner and test_ss_125_c_path_converges_with_the_wider_links; the chains at ss_125C_1v80 in ``umfit run``
    * - 9
      - The path deck leaves the last stage unloaded, so stage 11 of nor2_2 is 33% fast.
      - high
      - A twelfth cell of the same kind loads the eleventh and is not judged.
-     - not built yet (chains)
+     - the stage check of every chain in ``umfit run`` (stage 11 of each cell is judged, loaded by the load cell); umfit/chain.py, chain_verilog
    * - 10
      - alterparam and reset leave the kit's process switches inert, and sw_u0 and sw_vsat are commented out of the model cards.
      - high
@@ -210,7 +210,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 40
      - The cache keyed a result by the deck text alone, so a change in the code that measures a waveform returned results measured by the old code. Entries written while the first energy definition stood would have outlived its fix.
      - medium
-     - The key includes a digest of the measuring code (spice.py, measure.py, power.py and devices.py).
+     - The key includes a digest of the measuring code (spice.py, measure.py, power.py and devices.py, and since the stage chains chain.py and checks.py).
      - tests/test_cache.py, test_key_follows_the_measurement_code
    * - 41
      - Training the surrogates of five processes round by round, with every cell waiting for the slowest and each search started afresh with a restart, would take about 30 minutes of CI on 2 cores (368 s for tt alone on 2026-12-20).
@@ -252,6 +252,11 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - medium
      - A surrogate file carries one digest of content alone: its training decks with the PDK root written as $PDK_ROOT, the contents of the model files and the cell netlist, ngspice's version, the thresholds and sense of the measurement, and spice.py and measure.py. ``umfit run`` and ``umfit check`` fail on a stale or missing committed file and name the command that regenerates it, and ``umfit liberty`` trains afresh into build/surrogate/timing.
      - tests/test_timing_surrogate.py, test_the_same_kit_under_another_root_is_not_stale (a copy of every file that the tt arc decks read, under another root with new modification times), test_file_digest_follows_contents_not_time, test_run_fails_on_a_stale_committed_file_and_names_it and test_stale_committed_file_is_trained_afresh_into_build; the kelvin [[fault]] entry, whose rebuild trains the tt surrogates afresh
+   * - 50
+     - A cell left out of a library for a stage miss cannot be timed again, since OpenSTA reads the chain with that library, so its row could never be measured or removed.
+     - medium
+     - ``umfit run`` writes the libraries of the chained corners (tt_025C_1v80 and ss_125C_1v80) to build/lib/candidates/ with every cell, times the chains against them, and writes the published library without the cells whose stage, chain or frequency misses, each standing in signoff/pending as ``umfit:liberty:CELL/CORNER/present`` with its measured error. A library whose chains all pass is written with the candidate's own generator line, so its rebuild compares equal.
+     - tests/test_pending.py, test_chain_miss_leaves_the_cell_out_of_the_published_library; the chain check on the candidate libraries in ``umfit run``
    * - 51
      - Leakage at gmin 1e-17 S left nand2_1 out of ``umfit liberty --corner ss --temp -13 --vdd 1.8``: with both inputs low it read 2.036e-14 W at 1e-17 S against 2.06e-14 W at 1e-19 S, -1.15%, past the 1% agreement. A deck of the cell alone read 11.31 fA at 1e-17 S and 11.44 fA at 1e-19, 1e-21 and 1e-23 S, with abstol 1e-12 or 1e-18 alike; the conductance across the junctions of the two-transistor stack takes about 0.13 fA at 1e-17 S.
      - medium
@@ -265,10 +270,20 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 53
      - Smaller cases of the same review. Replaying 25 committed surrogates costs 25 model loads before any point, about 112 s to 150 s on 2 cores, so the timing line is about 230 s and not 150 s. The 25 surrogate files of the previous form took 1.53 MB. OpenSTA's write_sdf writes 3 digits by default (nand2_1's 0.0378 ns becomes 0.038), so an IOPATH never equals report_dcalc's 4 digits.
      - low
-     - Budget line of 230 s for the replay and the fresh training, which took 108 s and 48 s in the CI run at commit 49f11ee. The files hold one digest and values at 7 significant digits, 677 kB for the 25. The SDF part comes with the stage chains (``write_sdf -digits 4`` and the comparison at the SDF's precision), which stand in signoff/pending.
-     - the budget lines of the CI log; tests/test_timing_surrogate.py, test_a_stored_file_reads_back_to_itself; the SDF test, once the chains are built
+     - Budget line of 230 s for the replay and the fresh training, which took 108 s and 48 s in the CI run at commit 49f11ee. The files hold one digest and values at 7 significant digits, 677 kB for the 25. Each chain's SDF is written with ``write_sdf -digits 4`` and its IOPATHs compared with report_dcalc's delays at four digits.
+     - the budget lines of the CI log; tests/test_timing_surrogate.py, test_a_stored_file_reads_back_to_itself; tests/test_chain.py, test_real_sdf_agrees_with_the_real_report and test_sdf_one_digit_off_is_caught; the SDF read-back of every chain in ``umfit run``
    * - 54
      - With the replay on a temporary cache, every ``umfit check`` paid its 25 model loads and 200 requests again. signoff runs ``make check`` in a clean copy and in four fault copies, and each paid 291 s to 347 s of ngspice CPU time for the replay alone in a signoff run on 8 workers, about 1620 CPU s in all, some 13 minutes of CI on 2 cores.
      - medium
      - The replay keeps a cache of its own (build/cache/replay), which no training writes, so a replayed value is never the training's own entry read back. A fresh clone runs the replay afresh in ``umfit run``, and signoff's copies, which carry build/, read it from that cache.
      - the replay lines of the clean and fault copies in the CI run at commit 49f11ee (200 of 200 points cached, no model load)
+   * - 55
+     - A steering probe of the chains on the committed tt_025C_1v80 library found stage 1 without a lead cell 8.3% (inv_1) and 10.5% (nand2_1) slow, and nand2_1's falling-input stages 1.08 of the bound fast with a lead cell. Built, the chains of that library missed at tt_025C_1v80 for nand2_1 (1.08) and clkinv_4 (1.11) and at ss_125C_1v80 for nand2_1 (1.40), clkinv_4 (1.28) and xor2_1 (1.02), every miss a falling-input stage. Driving one stage by the recorded output of the stage before it, into the same capacitor, made it 0% to 12% slower than a straight ramp of the same slew, and the load that matched the chain's delay was 6% to 29% below the pin's charge over the swing, which matched the charge drawn up to the 50% point within 1%.
+     - high
+     - The arc decks drive the mean shape of the chains' stage outputs (``normalized_driver_waveform``, and ``[models] waveform`` for signoff), and ``rise_capacitance`` and ``fall_capacitance`` are the charge to the far slew threshold at a stage's own slews and load (doc/characterisation.rst, Stage chains). The 25 committed surrogates were trained again with the new decks. A lead cell drives stage 1, and the rewritten deck gives the lead the library's driver waveform in place of OpenSTA's ramp. With the kept libraries every stage of the five cells is within 0.97 of its bound at tt_025C_1v80 and 0.83 at ss_125C_1v80.
+     - stage 1 of every chain is judged with a lead cell before it (tests/test_chain.py, test_chain_has_a_lead_and_a_load_around_eleven_judged_stages); nand2_1's and clkinv_4's falling-input stages by the stage check of every chain in ``umfit run`` at both corners, which fails CI on a miss that is not left out and listed; the table of candidates in doc/characterisation.rst
+   * - 56
+     - A path deck of nand2_1 stopped at its stop time with 'timestep too small; timestep = 1.25e-25' when the step limit equalled the deck's 0.1 ps step, since 5160 steps of exactly that size end 1e-25 s short of the stop; a source corner at a whole number of steps failed the same way.
+     - medium
+     - The step limit is the stop time over a whole number of steps plus one half, near 0.25 ps, which moved no stage of clkinv_4 by more than 0.001 ps against 0.1 ps.
+     - tests/test_chain.py, test_ss_125_c_path_converges_with_the_wider_links; every chain in ``umfit run``

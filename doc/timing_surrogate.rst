@@ -14,11 +14,11 @@ Each of the four quantities has a Gaussian process of its own (scikit-learn Gaus
    * - quantity
      - fitted as
    * - cell_rise, cell_fall
-     - ln(delay + ramp/2)
+     - ln(delay + offset)
    * - rise_transition, fall_transition
      - ln transition
 
-ramp is the full span of the input edge (the slew divided by 0.6 for 20% to 80% thresholds), so delay + ramp/2 is the time from the start of the input ramp to the output's 50% crossing. That time is positive wherever the cell works, while the delay itself is negative for a slow input on a small load. inv_1 falling at 1.5 ns and 0.5 fF at tt 27 C is about -63 ps (design review, finding 1), and ``tests/test_timing_surrogate.py`` simulates that point and takes it through the transform and back. A training point whose shifted delay is not positive fails the training, since no logarithm exists for it.
+offset is the time from the start of the input edge to its 50% crossing, 0.8198 slews for the driver waveform (doc/characterisation.rst, Arc decks), so delay + offset is the time from the start of the input edge to the output's 50% crossing. That time is positive wherever the cell works, while the delay itself is negative for a slow input on a small load. inv_1 falling at 1.5 ns and 0.5 fF at tt 27 C is about -63 ps (design review, finding 1), and ``tests/test_timing_surrogate.py`` simulates that point and takes it through the transform and back. A training point whose shifted delay is not positive fails the training, since no logarithm exists for it.
 
 The tolerance of every quantity is 5% or 2 ps of the delay or transition itself, whichever is larger. A change d in a fitted value moves its quantity by about d times the quantity's shifted value, so the tolerance of a fitted value is the bound divided by exp of that value.
 

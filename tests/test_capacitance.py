@@ -9,6 +9,7 @@ from umfit import timing
 from umfit.cache import Cache
 from umfit.kit import Corner, Kit
 from umfit.liberty import read_header
+from umfit.measure import Thresholds
 from umfit.pool import Pool
 
 CORNER = Corner("tt", 25, 1.8)
@@ -102,3 +103,47 @@ def test_crossing_load_out_of_range_fails():
 @pytest.mark.parametrize("first, second", [(1.2e-9, 0.9e-9), (0.9e-9, 1.2e-9)])
 def test_worst_transition_takes_the_slower_edge_in_either_order(first, second):
     assert timing.worst_transition({"rise_transition": first, "fall_transition": second}) == 1.2e-9
+
+
+def measured_far_charge(kit, folder, slew, rising):
+    """inv_1's input charge up to the far slew threshold of one driver-waveform edge, by ngspice's own measures."""
+    thresholds = Thresholds()
+    times, shares = thresholds.edge(slew, rising)
+    source = " ".join(f"{20e-12 + time:.6e} {1.8 * share:.6e}" for time, share in zip(times, shares))
+    level, edge = (0.8 * 1.8, "rise") if rising else (0.2 * 1.8, "fall")
+    lines = [
+        "* inv_1 input charge up to the far slew threshold",
+        f'.lib "{kit.models}" tt',
+        f'.include "{kit.cell_netlist}"',
+        ".temp 25",
+        ".options reltol=1e-4",
+        "vsupply vpwr 0 1.8",
+        f"vin in 0 pwl(0 {0 if rising else 1.8} {source})",
+        "xdut in 0 0 vpwr vpwr out sky130_fd_sc_hd__inv_1",
+        "cload out 0 2f",
+        ".control",
+        f"tran 0.05p {20e-12 + times[-1] + 300e-12:.6e} 0 0.1p",
+        f"meas tran far when v(in)={level} {edge}=1",
+        "meas tran charge integ i(vin) from=0 to=far",
+        f"let capacitance = {'-' if rising else ''}charge / abs({level} - {0 if rising else 1.8})",
+        "print capacitance",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    deck = folder / f"far_{edge}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert result.returncode == 0, result.stderr
+    return float(re.search(r"^capacitance\s*=\s*(\S+)", result.stdout, re.M).group(1))
+
+
+def test_inv_1_far_capacitance_against_ngspice_measures(setup, tmp_path):
+    # the arc deck's pulse starts its edge 10 ps in; ngspice integrates the source current itself here
+    result = timing.simulate(setup, "inv_1", "A", [(30e-12, 2e-15)], drive=1e4, label="far-check")[0]
+    rise, fall = (measured_far_charge(setup.kit, tmp_path, 30e-12, rising) for rising in (True, False))
+
+    assert 1e-15 < fall < rise < 3e-15
+    assert result["rise_far_capacitance"] == pytest.approx(rise, rel=0.01)
+    assert result["fall_far_capacitance"] == pytest.approx(fall, rel=0.01)

@@ -248,7 +248,7 @@ def stage_timing(name, energies=False):
         for row, slew in enumerate(TRANSITIONS) for column, load in enumerate(LOADS)
     }
     grid = Grid(list(TRANSITIONS), list(LOADS), values, 1, 0.5, None, True)
-    capacitance = {pin: (1.6e-15, 1.8e-15) for pin in input_pins(Kit(), STAGES[name])}
+    capacitance = {pin: (1.6e-15, 1.8e-15, 1.7e-15) for pin in input_pins(Kit(), STAGES[name])}
     return CellTiming(name, STAGES[name], LOADS[-1], 1.5e-9, capacitance, grid)
 
 

@@ -129,3 +129,63 @@ def test_library_without_arcs_fails(tmp_path):
     path = tmp_path / "umfit__ff_n40C_1v80.lib"
     write_library(path, read_header(Kit().liberty("tt_025C_1v80")), Corner("ff", -40, 1.8), [], "test")
     assert energy_rows(path, write(tmp_path, "project:sweeps  not built\n")) == [f"{path} holds no timing arc"]
+
+
+# stage chains against the published library
+
+def chained(tmp_path, monkeypatch, missed):
+    """chained_library on made-up timing, with each cell of missed failing its chain."""
+    from test_liberty import stage_timing
+    from umfit import chain, flow
+    from umfit.kit import Corner
+
+    corner = Corner("tt", 25, 1.8)
+    results = [stage_timing(name) for name in CELLS]
+    candidates, out = tmp_path / "candidates", tmp_path / "lib"
+    setup = flow.timing_setup(None, corner)
+    flow.write_corner_library(flow.library_path(candidates, corner), setup, corner, results, [],
+                              flow.liberty_command(corner, list(CELLS)))
+
+    def timed(pool, corner, names, library, out=None):
+        assert library == flow.library_path(candidates, corner)
+        outcomes = []
+        for name in names:
+            result = chain.CellChain(name)
+            result.stages = [{"stage": "s3", "input": "fall", "report_dcalc": 1.0, "ngspice": 1.0,
+                              "share": 1.2 if name in missed else 0.4}]
+            result.misses = [f"{name} stage s3 (fall input): 1.20 of the 5% or 2 ps bound"] if name in missed else []
+            outcomes.append(result)
+        return outcomes
+
+    monkeypatch.setattr(flow, "time_chains", timed)
+    failures, left_out, _ = flow.chained_library(None, corner, results, [], candidates, out)
+    return corner, failures, left_out, flow.library_path(out, corner)
+
+
+def test_chain_miss_leaves_the_cell_out_of_the_published_library(tmp_path, monkeypatch):
+    from umfit.flow import corner_rows, left_out_keys
+    from umfit.liberty import power_arcs
+
+    corner, failures, left_out, published = chained(tmp_path, monkeypatch, {"nor2_2"})
+    assert failures == []
+    assert [name for name, _ in left_out] == ["nor2_2"]
+    assert "1.20 of the 5% or 2 ps bound" in left_out[0][1]
+    assert {arc.cell for arc in power_arcs(published)} == {f"sky130_fd_sc_hd__{name}" for name in CELLS} - {
+        "sky130_fd_sc_hd__nor2_2"}
+
+    key = "umfit:liberty:sky130_fd_sc_hd__nor2_2/tt_025C_1v80/present"
+    assert corner_rows(left_out_keys(corner, left_out), write(tmp_path, f"{key}  1.20 of the bound\n"), [corner]) == []
+    assert corner_rows(left_out_keys(corner, left_out), write(tmp_path, "# nothing\n"), [corner]) == [
+        f"{key} is left out but not listed in {tmp_path / 'pending'}"]
+
+
+def test_chains_that_all_pass_publish_the_candidate_unchanged(tmp_path, monkeypatch):
+    corner, failures, left_out, published = chained(tmp_path, monkeypatch, set())
+    assert failures == [] and left_out == []
+    assert published.read_text() == (tmp_path / "candidates" / published.name).read_text()
+
+
+def test_every_chain_missing_writes_no_library(tmp_path, monkeypatch):
+    _, failures, left_out, published = chained(tmp_path, monkeypatch, set(CELLS))
+    assert len(left_out) == 5 and not published.exists()
+    assert failures == ["tt_025C_1v80: every cell's chain misses, and no library is written"]

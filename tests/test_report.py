@@ -186,7 +186,8 @@ def test_results_writes_histograms_and_the_page(tmp_path):
     (tmp_path / "models").mkdir()
     (tmp_path / "models" / "reference.tt_025C_1v80.csv").write_text(CASE.read_text())
     (tmp_path / "lib").mkdir()
-    cell = {"source": "surrogate", "index_limit": 16, "max_capacitance": 140e-15, "capacitance": {"A": [2e-15, 2e-15]},
+    cell = {"source": "surrogate", "index_limit": 16, "max_capacitance": 140e-15,
+            "capacitance": {"A": [1.8e-15, 1.6e-15, 2e-15]},
             "slews": [5e-12, 1.5e-9], "loads": [0.5e-15, 140e-15], "rounds": 1, "worst_middle": 0.5,
             "worst_middle_at": [1e-10, 1e-14, "cell_fall"]}
     unpowered = dict(cell, internal_power_left_out="its internal energy misses by 1.03 times")
@@ -227,3 +228,77 @@ def test_page_refuses_mixed_index_limits():
     summary = {"inv_1": {"source": "direct", "index_limit": 14}, "nand2_1": {"source": "direct", "index_limit": 16}}
     with pytest.raises(ReportError, match="mixes"):
         report.refinement_cap(summary)
+
+
+# doc/chains.rst from the tables of umfit chain
+
+FREQUENCY_HEADER = ("cell,worst_stage,worst_input,worst_share,chain_rise_error_pct,chain_fall_error_pct,predicted_ghz,"
+                    "ring_ghz,frequency_error_pct,sdf")
+STAGE_HEADER = "stage,input,report_dcalc_ps,ngspice_ps,error_ps,error_pct,share"
+
+
+def stage_lines(count=11):
+    rows = [f"s{index},{edge},31.500,30.742,+0.758,+2.46,0.379" for index in range(1, count + 1)
+            for edge in ("fall", "rise")]
+    return [STAGE_HEADER, *rows]
+
+
+def write_chains(folder, corner, rows, stages=None):
+    (folder / corner).mkdir(parents=True)
+    (folder / corner / "frequency.csv").write_text("\n".join([FREQUENCY_HEADER, *rows]) + "\n")
+    for row in rows:
+        cell = row.split(",")[0]
+        (folder / corner / cell).mkdir()
+        (folder / corner / cell / "stages.csv").write_text("\n".join(stages or stage_lines()) + "\n")
+
+
+def chain_row(cell, share="0.741", predicted="1.7550", ring="1.7154"):
+    return f"{cell},s10,fall,{share},-1.55,-2.47,{predicted},{ring},+2.31,clean"
+
+
+def test_chains_page_of_two_corners(tmp_path):
+    write_chains(tmp_path, "tt_025C_1v80", [chain_row("inv_1"), chain_row("nand2_1", "0.633", "1.3214", "1.2836")])
+    write_chains(tmp_path, "ss_125C_1v80", [chain_row("inv_1", "1.075"), chain_row("nand2_1", predicted="1.0645")])
+    text = report.chains_page(tmp_path, ["tt_025C_1v80", "ss_125C_1v80"], "``umfit run`` at commit abc1234")
+    assert "tt_025C_1v80\n------------\n" in text and "ss_125C_1v80\n------------\n" in text
+    assert "The tables below come from ``umfit run`` at commit abc1234." in text
+    assert ("   * - nand2_1\n     - s10 fall\n     - 0.63\n     - -1.55\n     - -2.47\n     - 1.3214\n"
+            "     - 1.2836") in text
+    assert "   * - inv_1\n     - s10 fall\n     - 1.08" in text
+    assert "1.0645" in text
+    assert "   * - s11\n     - rise\n     - 31.500\n     - 30.742\n     - +0.758\n     - +2.46\n     - 0.379\n" in text
+    assert text.index("tt_025C_1v80\n---") < text.index("nand2_1 at tt_025C_1v80") < text.index("ss_125C_1v80\n---")
+
+
+def test_failed_chain_is_printed_with_its_problems(tmp_path):
+    write_chains(tmp_path, "tt_025C_1v80", [chain_row("inv_1")])
+    with open(tmp_path / "tt_025C_1v80" / "frequency.csv", "a") as handle:
+        handle.write("nor2_2,,,,,,,,,nor2_2 ring: the ring does not oscillate rail to rail\n")
+    text = report.chains_page(tmp_path, ["tt_025C_1v80"], "a test")
+    assert "   * - nor2_2\n     - failed\n" in text
+    assert "     - nor2_2 ring: the ring does not oscillate rail to rail\n" in text
+    assert "nor2_2 at tt_025C_1v80" in text
+
+
+def garble_header(folder):
+    path = folder / "tt_025C_1v80" / "frequency.csv"
+    path.write_text(path.read_text().replace("worst_share", "worst"))
+
+
+def garble_share(folder):
+    path = folder / "tt_025C_1v80" / "frequency.csv"
+    path.write_text(path.read_text().replace("0.741", "O.741"))
+
+
+@pytest.mark.parametrize("spoil, name", [
+    (lambda folder: (folder / "tt_025C_1v80" / "frequency.csv").unlink(), "frequency.csv"),
+    (garble_header, "frequency.csv"),
+    (garble_share, "frequency.csv"),
+    (lambda folder: (folder / "tt_025C_1v80" / "inv_1" / "stages.csv").write_text(
+        "\n".join(stage_lines()[:-1]) + "\n"), "stages.csv"),
+])
+def test_unreadable_chain_table_fails_naming_it(tmp_path, spoil, name):
+    write_chains(tmp_path, "tt_025C_1v80", [chain_row("inv_1")])
+    spoil(tmp_path)
+    with pytest.raises(ReportError, match=name):
+        report.chains_page(tmp_path, ["tt_025C_1v80"], "a test")

@@ -64,16 +64,17 @@ def model_on(points):
 # the transform
 
 def test_negative_delay_goes_through_the_transform_and_back():
-    # inv_1 falling at 1.5 ns and 0.5 fF, tt 27 C: the output falls about 63 ps before the input crosses 50%
+    # inv_1 falling at 1.5 ns and 0.5 fF, tt 27 C: the output falls about 63 ps before the input crosses 50%,
+    # which the driver waveform reaches 0.8198 slews after it starts
     values = np.array([[120e-12, -63e-12, 310e-12, 140e-12]])
     fitted = fitted_values(values, [1.5e-9], False, THRESHOLDS)
-    assert fitted[0, 1] == pytest.approx(math.log(1.5e-9 / 0.6 / 2 - 63e-12))
+    assert fitted[0, 1] == pytest.approx(math.log(0.8198 * 1.5e-9 - 63e-12))
     np.testing.assert_allclose(table_values(fitted, [1.5e-9], False, THRESHOLDS), values, rtol=1e-12)
 
 
-@pytest.mark.parametrize("delay", [-1.25e-9, -1.3e-9])
+@pytest.mark.parametrize("delay", [-1.2298e-9, -1.3e-9])
 def test_delay_before_the_ramp_starts_fails(delay):
-    # half the ramp of a 1.5 ns slew is 1.25 ns, so the output cannot cross before the ramp begins
+    # the input edge of a 1.5 ns slew reaches 50% 1.2297 ns after it starts, so the output cannot cross earlier
     with pytest.raises(SurrogateError, match="not positive"):
         fitted_values(np.array([[120e-12, delay, 310e-12, 140e-12]]), [1.5e-9], False, THRESHOLDS)
 
@@ -628,10 +629,11 @@ def test_replay_just_inside_and_past_200_ppm(column, ppm, passed):
 
 
 def test_replay_scale_of_a_delay_is_the_time_from_the_ramp_start():
-    # a fall delay of -63 ps at 1.5 ns is 1187 ps from the start of the input ramp, whose half is 1250 ps
+    # a fall delay of -63 ps at 1.5 ns is 1166.7 ps from the start of the input edge, which reaches 50% after
+    # 0.8198 slews, 1229.7 ps
     scales = timing.replay_scales([(27.0, 1.5e-9, 0.5e-15)], [[40e-12, -63e-12, 300e-12, 100e-12, 2e-15, 1e-17]],
                                   False, THRESHOLDS)
-    np.testing.assert_allclose(scales[0], [1290e-12, 1187e-12, 300e-12, 100e-12, 2e-15, 0.05e-15], rtol=1e-12)
+    np.testing.assert_allclose(scales[0], [1269.7e-12, 1166.7e-12, 300e-12, 100e-12, 2e-15, 0.05e-15], rtol=1e-12)
 
 
 @pytest.mark.parametrize("order", [(150.0, -180.0), (-180.0, 150.0)])
@@ -802,3 +804,49 @@ def test_max_capacitance_beyond_the_box_fails(analytic_model):
     fit.model = analytic_model
     with pytest.raises(SurrogateError, match="never reaches"):
         timing.surrogate_max_capacitance(fit, 25.0, 1.5e-9)
+
+
+# stage slews of the pin capacitance
+
+def test_stage_slews_reach_the_fixed_point_of_an_inverting_stage():
+    # output rise = 10 ps + 0.5 of the input slew, output fall = 4 ps + 0.25 of it; an inverting stage feeds its
+    # rising output to the next stage's rising input, which it made from a falling one
+    def transitions(slew):
+        return 10e-12 + 0.5 * slew, 4e-12 + 0.25 * slew
+
+    rise, fall = timing.stage_slews(transitions, rises_with_input=False)
+    # rise = 10 + 0.5 fall and fall = 4 + 0.25 rise: rise = 12 / 0.875 ps, fall = 4 + 3 / 0.875 ps
+    assert rise == pytest.approx(12e-12 / 0.875, rel=2e-3)
+    assert fall == pytest.approx(4e-12 + 3e-12 / 0.875, rel=2e-3)
+
+    # a non-inverting stage pairs the edges the other way, which lands elsewhere
+    same_rise, same_fall = timing.stage_slews(transitions, rises_with_input=True)
+    assert same_rise == pytest.approx(20e-12, rel=2e-3) and same_fall == pytest.approx(4e-12 / 0.75, rel=2e-3)
+
+
+def test_stage_slews_that_never_settle_fail():
+    with pytest.raises(timing.CharacterizationError, match="did not settle"):
+        timing.stage_slews(lambda slew: (2.5 * slew, 2.5 * slew), rises_with_input=False)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-12, math.nan])
+def test_stage_slews_refuse_a_transition_that_is_not_positive(bad):
+    with pytest.raises(timing.CharacterizationError, match="not positive"):
+        timing.stage_slews(lambda slew: (bad, 10e-12), rises_with_input=False)
+
+
+@pytest.mark.parametrize("step, rounds", [(0.0009, 2), (0.0011, 3)])
+def test_stage_slews_settle_within_their_share(step, rounds):
+    # 30 ps gives 0.11% more, which is not settled; the next step is just inside or just past 0.1%
+    outputs = {30e-12: 30e-12 * 1.0011}
+    outputs[outputs[30e-12]] = outputs[30e-12] * (1 + step)
+    seen = set()
+
+    def transitions(slew):
+        seen.add(slew)
+        value = outputs.get(slew, slew)
+        return value, value
+
+    rise, _ = timing.stage_slews(transitions, rises_with_input=True)
+    assert len(seen) == rounds
+    assert rise == pytest.approx(30e-12 * 1.0011 * (1 + step), rel=1e-12)

@@ -16,7 +16,7 @@ def cache_folder():
 
 
 # the code that turns a run's outputs into a cached result; a change there must not return old results
-MEASUREMENT = ("spice.py", "measure.py", "power.py", "devices.py")
+MEASUREMENT = ("spice.py", "measure.py", "power.py", "devices.py", "chain.py", "checks.py")
 
 
 @functools.lru_cache(maxsize=1)

@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, devices, flow, liberty, plots, report, surrogate, timing
+from . import cells, chain, devices, flow, liberty, plots, report, surrogate, timing
 from .flow import CELLS, COMMITTED, HEADER_CORNER, SURROGATE, TIMING_SURROGATE
 from .kit import PROCESSES, Corner, KitError, check_process, check_temperature, parse_corner
 from .pool import Pool
@@ -45,6 +45,34 @@ def command_liberty(arguments):
         return 1
     verdict = "OPEN" if open_keys else "PASS"
     print(f"{verdict}: {corner.name} written for {written}" + (f"; open: {', '.join(open_keys)}" if open_keys else ""))
+    return 0
+
+
+def command_chain(arguments):
+    if arguments.page:
+        if not arguments.run_name:
+            raise KitError("--page needs --run, the run that made the tables")
+        Path(arguments.page).write_text(report.chains_page(arguments.chains, list(flow.CHAIN_CORNERS),
+                                                           arguments.run_name))
+        print(f"wrote {arguments.page}")
+        return 0
+    if arguments.corner is None or arguments.temp is None or arguments.vdd is None:
+        raise KitError("give --corner, --temp and --vdd, or --page")
+    corner = Corner(arguments.corner, arguments.temp, arguments.vdd)
+    names = cell_list(arguments.cells)
+    library = arguments.library or flow.library_path(arguments.out, corner)
+    started = time.monotonic()
+    with pool_of(arguments) as pool:
+        results = flow.time_chains(pool, corner, names, library, arguments.chains)
+        status = flow.total_line(pool, started)
+    print(f"wrote {Path(arguments.chains) / corner.name / 'frequency.csv'}")
+    failed = [line for result in results for line in result.failures]
+    missed = [result.name for result in results if result.misses]
+    if status or failed or missed:
+        print(f"FAIL: chains at {corner.name}: " + "; ".join(
+            [f"{len(failed)} failures"] * bool(failed) + [f"misses in {', '.join(missed)}"] * bool(missed)))
+        return 1
+    print(f"PASS: chains at {corner.name} for {', '.join(names)}")
     return 0
 
 
@@ -251,6 +279,19 @@ def main(argv=None):
                                   "own, and compare their ngspice work")
     fit_command.set_defaults(function=command_fit)
 
+    chain_command = commands.add_parser("chain", parents=[common], help="time the stage chains of one corner's "
+                                        "library in OpenSTA against ngspice, and the closed rings")
+    chain_command.add_argument("--corner", choices=PROCESSES)
+    chain_command.add_argument("--temp", type=float, help="degrees Celsius")
+    chain_command.add_argument("--vdd", type=float, help="volts")
+    chain_command.add_argument("--cells", default=",".join(CELLS), help="comma-separated, e.g. inv_1,nand2_1")
+    chain_command.add_argument("--library", help="Liberty to time (default: OUT/umfit__CORNER.lib)")
+    chain_command.add_argument("--chains", default=flow.CHAINS, help="folder for the chains' files")
+    chain_command.add_argument("--page", help="write the chains page from the files of the CI corners, e.g. "
+                                              "doc/chains.rst, and time nothing")
+    chain_command.add_argument("--run", dest="run_name", help="with --page: the run that made the files")
+    chain_command.set_defaults(function=command_chain)
+
     run = commands.add_parser("run", parents=[common, devices_common], help="default job")
     run.add_argument("--corners", default="", help=f"corner names (default: the corners of {CONFIGURATION})")
     run.add_argument("--all-corners", action="store_true",
@@ -274,7 +315,7 @@ def main(argv=None):
     try:
         return arguments.function(arguments)
     except (SimulationError, KitError, liberty.HeaderError, timing.CharacterizationError, report.ReportError,
-            surrogate.SurrogateError, KeyError) as error:
+            surrogate.SurrogateError, chain.ChainError, KeyError) as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 1
 

@@ -6,7 +6,7 @@ from dataclasses import replace
 from contextlib import nullcontext
 from pathlib import Path
 
-from . import cells, checks, devices, extract, liberty, plots, power, report, surrogate, timing
+from . import cells, chain, checks, devices, extract, liberty, plots, power, report, surrogate, timing
 from .cache import Cache, cache_folder
 from .kit import PROCESSES, Corner, Kit, KitError, parse_corner
 from .pool import Pool, Processes
@@ -17,6 +17,8 @@ HEADER_CORNER = "tt_025C_1v80"
 SURROGATE = "build/surrogate/devices"
 TIMING_SURROGATE = "build/surrogate/timing"
 COMMITTED = timing.COMMITTED
+CHAINS = "build/chains"
+CHAIN_CORNERS = ("tt_025C_1v80", "ss_125C_1v80")
 
 
 def budget(line, count, seconds):
@@ -277,13 +279,32 @@ def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGAT
               f"{grid.worst:.2f} of the 1.5% or 0.7 ps bound ({grid.worst_at[2]})"
               + ("" if grid.converged else ", NOT CONVERGED"), flush=True)
 
-    source = "--direct " if direct else ""
-    command = f"umfit liberty --corner {corner.process} --temp {corner.temperature:g} --vdd {corner.voltage:g} " \
-              f"{source}--cells {','.join(cells)}"
+    command = liberty_command(corner, cells, direct)
     path = library_path(out, corner)
+    write_corner_library(path, setup, corner, results, left_out, command, direct)
+    print(f"wrote {path}")
+    if direct:
+        points = sum(len(result.grid.values) for result in results)
+        budget(f"liberty {corner.name}, direct ngspice, {len(cells)} cells",
+               f"{pool.part(setup.part)}, {points} grid points", time.monotonic() - started)
+    else:
+        budget(f"liberty {corner.name} from the timing surrogate, {len(results)} cells",
+               f"{pool.part(setup.part)} for max_capacitance and pin capacitance", time.monotonic() - started)
+    return results, left_out
+
+
+def liberty_command(corner, cells, direct=False):
+    source = "--direct " if direct else ""
+    return (f"umfit liberty --corner {corner.process} --temp {corner.temperature:g} --vdd {corner.voltage:g} "
+            f"{source}--cells {','.join(cells)}")
+
+
+def write_corner_library(path, setup, corner, results, left_out, command, direct=False):
+    """The library of the results and its .json summary, which names the cells left out with their reasons."""
+    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    liberty.write_library(path, setup.header, corner, [timing.liberty_cell(kit, result) for result in results],
-                          command)
+    liberty.write_library(path, setup.header, corner, [timing.liberty_cell(setup.kit, result) for result in results],
+                          command, timing.driver_waveform(setup.thresholds))
     summary = {
         result.name: {
             "source": "direct" if direct else "surrogate",
@@ -305,15 +326,6 @@ def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGAT
     }
     summary["left out"] = dict(left_out)
     path.with_suffix(".json").write_text(json.dumps(summary, indent=1) + "\n")
-    print(f"wrote {path}")
-    if direct:
-        points = sum(len(result.grid.values) for result in results)
-        budget(f"liberty {corner.name}, direct ngspice, {len(cells)} cells",
-               f"{pool.part(setup.part)}, {points} grid points", time.monotonic() - started)
-    else:
-        budget(f"liberty {corner.name} from the timing surrogate, {len(results)} cells",
-               f"{pool.part(setup.part)} for max_capacitance and pin capacitance", time.monotonic() - started)
-    return results, left_out
 
 
 def library_path(out, corner):
@@ -371,6 +383,68 @@ def energy_rows(libraries, pending):
             elif arc.power and key in listed:
                 problems.append(f"{label} carries internal_power, though {key} stands in {pending} as a miss")
     return problems
+
+
+# stage chains
+
+def time_chains(pool, corner, names, library, out=CHAINS):
+    """The chains of the cells against library, each with a line of its figures; CellChain results."""
+    started = time.monotonic()
+    part = f"chains {corner.name}"
+    results = chain.time_chains(pool, Cache(), Kit(), corner, names, library, out, part)
+    for result in results:
+        for line in result.failures:
+            print(f"FAIL: {corner.name} {line}", flush=True)
+        if result.frequency is None:
+            continue
+        worst = result.worst_stage
+        edges = {row["input"]: row for row in result.chains}
+        print(f"{corner.name} {result.name}: worst stage {worst['stage']} ({worst['input']} input) "
+              f"{worst['share']:.2f} of the 5% or 2 ps bound, chain "
+              + " / ".join(f"{100 * (edges[edge]['report_dcalc'] / edges[edge]['ngspice'] - 1):+.2f}%"
+                           for edge in ("rise", "fall"))
+              + f" (rise / fall input), predicted {result.frequency['predicted'] / 1e9:.4f} GHz against the closed "
+              f"ring's {result.frequency['ring'] / 1e9:.4f} GHz "
+              f"({100 * (result.frequency['predicted'] / result.frequency['ring'] - 1):+.2f}%), SDF "
+              + ("read back clean" if result.sdf == [] else "NOT CLEAN"), flush=True)
+        for line in result.misses:
+            print(f"{corner.name} {line}", flush=True)
+    budget(f"chains {corner.name}, {len(names)} cells",
+           f"{sum(result.sta_runs for result in results)} STA runs, {pool.part(part)}", time.monotonic() - started)
+    return results
+
+
+def chain_miss(result):
+    """The reason a cell's chain leaves it out of the published library, or None where it passes."""
+    if not result.misses:
+        return None
+    worst = result.worst_stage
+    return (f"its chain misses: worst stage {worst['stage']} ({worst['input']} input) {worst['share']:.2f} of the "
+            f"5% or 2 ps bound; " + "; ".join(line.removeprefix(f"{result.name} ") for line in result.misses[:3])
+            + (f"; and {len(result.misses) - 3} more" if len(result.misses) > 3 else ""))
+
+
+def chained_library(pool, corner, results, left_out, candidates, out, chains_out=CHAINS):
+    """Times the chains against the candidate library of every cell, then writes the published library without
+    the cells whose chains miss; returns the failures, the cells left out and the chain results."""
+    setup = timing_setup(pool, corner)
+    candidate = library_path(candidates, corner)
+    names = [result.name for result in results]
+    chains = time_chains(pool, corner, names, candidate, chains_out)
+    failures = [f"{corner.name} {line}" for result in chains for line in result.failures]
+    missed = [(result.name, chain_miss(result)) for result in chains if chain_miss(result)]
+    for name, reason in missed:
+        print(f"{name} at {corner.name} left out of the library: {reason}", flush=True)
+    kept = [result for result in results if result.name not in dict(missed)]
+    # a library whose chains all pass is the candidate itself, so its rebuild compares equal to either
+    command = liberty_command(corner, names) + (
+        f", without {', '.join(name for name, _ in missed)} whose chains miss" if missed else "")
+    if kept:
+        write_corner_library(library_path(out, corner), setup, corner, kept, left_out + missed, command)
+        print(f"wrote {library_path(out, corner)}")
+    else:
+        failures.append(f"{corner.name}: every cell's chain misses, and no library is written")
+    return failures, left_out + missed, chains
 
 
 def refinement_keys(corner, results):
@@ -633,8 +707,14 @@ def default_job(pool, corners, sweeps_folder, params, plots_folder, out, pending
 
     open_keys, left_keys, libraries = energy_keys(committed), [], []
     for corner in corners:
-        results, left_out = build_liberty(pool, corner, list(CELLS), out,
+        chained = corner.name in CHAIN_CORNERS
+        target = Path(out) / "candidates" if chained else out
+        results, left_out = build_liberty(pool, corner, list(CELLS), target,
                                           trained=trained[(corner.process, corner.voltage)])
+        if chained:
+            failures, left_out, _ = chained_library(pool, corner, results, left_out, target, out)
+            problems += failures
+            results = [result for result in results if result.name not in dict(left_out)]
         open_keys += refinement_keys(corner, results)
         left_keys += left_out_keys(corner, left_out)
         libraries.append((corner, library_path(out, corner)))

@@ -635,7 +635,51 @@ def _cell_group(cell: Cell, units: _Units, templates: dict, power_templates: dic
     return Group("cell", [EscapedString(cell.name)], attributes=attributes, groups=groups)
 
 
-def write_library(path, header: Header, corner: Corner, cells: list[Cell], generator: str) -> None:
+DRIVER_WAVEFORM_TEMPLATE = "umfit_driver_waveform"
+
+
+@dataclass
+class DriverWaveform:
+    """The input edge that the tables were characterised with: times at each share of the swing, a row a slew."""
+    slews: list
+    shares: list
+    times: list
+
+
+def _check_driver_waveform(waveform: DriverWaveform) -> None:
+    _check_index(waveform.slews, "driver waveform slew index")
+    shares = [_finite(share, "driver waveform share") for share in waveform.shares]
+    if shares[0] != 0.0 or shares[-1] != 1.0 or any(b <= a for a, b in zip(shares, shares[1:])):
+        raise ValueError("driver waveform shares must rise strictly from 0 to 1")
+    if len(waveform.times) != len(waveform.slews):
+        raise ValueError("driver waveform needs a row of times a slew")
+    for row in waveform.times:
+        row = [_finite(time, "driver waveform time") for time in row]
+        if len(row) != len(shares) or row[0] < 0 or any(b <= a for a, b in zip(row, row[1:])):
+            raise ValueError("driver waveform times must rise from 0, one a share")
+
+
+def _driver_waveform_groups(waveform: DriverWaveform, units: _Units) -> list[Group]:
+    index_1 = _row(waveform.slews, units.time)
+    index_2 = ", ".join(_format(share) for share in waveform.shares)
+    _check_written_index(index_1, "driver waveform slew index")
+    _check_written_index(index_2, "driver waveform share index")
+    template = Group("lu_table_template", [EscapedString(DRIVER_WAVEFORM_TEMPLATE)], attributes=[
+        _attribute("variable_1", "input_net_transition"),
+        _attribute("variable_2", "normalized_voltage"),
+        _array("index_1", [index_1]),
+        _array("index_2", [index_2]),
+    ])
+    table = Group("normalized_driver_waveform", [EscapedString(DRIVER_WAVEFORM_TEMPLATE)], attributes=[
+        _array("index_1", [index_1]),
+        _array("index_2", [index_2]),
+        _array("values", [_row(row, units.time) for row in waveform.times]),
+    ])
+    return [template, table]
+
+
+def write_library(path, header: Header, corner: Corner, cells: list[Cell], generator: str,
+                  driver_waveform: DriverWaveform | None = None) -> None:
     _check_header(header)
     _check_corner(corner)
     if "*/" in generator or "\n" in generator:
@@ -687,6 +731,9 @@ def write_library(path, header: Header, corner: Corner, cells: list[Cell], gener
     ])]
     for key, name in templates.items():
         groups.append(_template_group("lu_table_template", name, "input_net_transition", key))
+    if driver_waveform is not None:
+        _check_driver_waveform(driver_waveform)
+        groups += _driver_waveform_groups(driver_waveform, units)
     for key, name in power_templates.items():
         groups.append(_template_group("power_lut_template", name, "input_transition_time", key))
 

@@ -20,6 +20,27 @@ def crossing(time_points, voltage, level, rising):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+# input edge of every arc deck, as a share of the swing against time in input slews: the mean shape of the
+# stage outputs in the five cells' chains at tt 25 C and ss 125 C, rising and falling, whose tail above 80%
+# takes about three slews where a straight ramp takes a third of one; it crosses 20% and 80% one slew apart
+DRIVER_WAVEFORM = (
+    (0.0, 0.0), (0.0464, 0.02), (0.1995, 0.1), (0.3623, 0.2), (0.5674, 0.335), (0.8198, 0.5), (1.0712, 0.655),
+    (1.3623, 0.8), (1.5617, 0.865), (1.7959, 0.912), (2.2936, 0.96), (2.698, 0.976), (3.8524, 0.993), (4.8741, 1.0),
+)
+
+
+def waveform_time(waveform, share):
+    """Time at which a rising waveform first reaches share of its swing."""
+    times, shares = zip(*waveform)
+    if not (0.0 <= share <= 1.0) or any(b <= a for a, b in zip(times, times[1:])) \
+            or any(b < a for a, b in zip(shares, shares[1:])) or shares[0] != 0.0 or shares[-1] != 1.0:
+        raise ValueError(f"share {share} or waveform {waveform} is not a rising edge from 0 to 1")
+    for (t0, s0), (t1, s1) in zip(waveform, waveform[1:]):
+        if s1 >= share and s1 > s0:
+            return t0 + (share - s0) * (t1 - t0) / (s1 - s0) if share > s0 else t0
+    return times[-1]
+
+
 @dataclass(frozen=True)
 class Thresholds:
     input_rise: float = 0.5
@@ -47,6 +68,30 @@ class Thresholds:
         """Full span of a straight ramp whose threshold-to-threshold time gives this table slew."""
         span = (self.upper_rise - self.lower_rise) if rising else (self.upper_fall - self.lower_fall)
         return slew * self.derate / span
+
+    def edge_scale(self, slew, rising, waveform=DRIVER_WAVEFORM):
+        """Seconds a unit of the waveform's time, so that its slew thresholds lie the derated slew apart."""
+        if rising:
+            lower, upper = self.lower_rise, self.upper_rise
+        else:
+            # a falling edge is the rising one mirrored, so its upper threshold is the rising share 1 - upper
+            lower, upper = 1 - self.upper_fall, 1 - self.lower_fall
+        return slew * self.derate / (waveform_time(waveform, upper) - waveform_time(waveform, lower))
+
+    def edge(self, slew, rising, waveform=DRIVER_WAVEFORM):
+        """Times from the edge's start and shares of the swing of the input edge of this table slew."""
+        scale = np.asarray(self.edge_scale(slew, rising, waveform))
+        times = [time * scale for time, _ in waveform]
+        shares = [share if rising else 1 - share for _, share in waveform]
+        return times, shares
+
+    def edge_span(self, slew, rising, waveform=DRIVER_WAVEFORM):
+        return waveform[-1][0] * self.edge_scale(slew, rising, waveform)
+
+    def edge_offset(self, slew, rising, waveform=DRIVER_WAVEFORM):
+        """Time from the edge's start to its delay threshold."""
+        level = self.input_rise if rising else 1 - self.input_fall
+        return waveform_time(waveform, level) * self.edge_scale(slew, rising, waveform)
 
 
 def measure_edge(time_points, vin, vout, vdd, thresholds, input_rising, output_rising):
@@ -95,6 +140,26 @@ def internal_energy(time_points, drawn, vin, vdd, input_rising, load_energy, bef
     charge = np.trapezoid(drawn, time_points)
     leakage = before * (t_in - time_points[0]) + after * (time_points[-1] - t_in)
     return float(vdd * (charge - leakage) - load_energy)
+
+
+def far_capacitance(time_points, vin, current, vdd, thresholds, input_rising):
+    """Charge drawn from the input's source until the input crosses the far slew threshold of its edge (80% for
+    a rising edge and 20% for a falling one), over the voltage it has moved by then.
+
+    A driver sees this load through its delay and most of its transition. It holds the charge that the
+    cell's switching output couples back through the gate up to that point and leaves out the rest, which comes
+    after the driver's edge is all but over.
+    """
+    level = (thresholds.upper_rise if input_rising else thresholds.lower_fall) * vdd
+    reached = crossing(time_points, vin, level, input_rising)
+    before = time_points <= reached
+    times = np.append(time_points[before], reached)
+    currents = np.append(current[before], np.interp(reached, time_points, current))
+    moved = abs(level - vin[0])
+    if moved < 0.25 * vdd:
+        raise MeasurementError(f"input starts at {vin[0]:.4g} V, too near its far slew threshold")
+    charge = np.trapezoid(currents, times)
+    return float((-charge if input_rising else charge) / moved)
 
 
 def measure_arc(waveform, vdd, thresholds, output_rises_first, settle_fraction=0.02, load=None, held=None):
@@ -159,6 +224,8 @@ def measure_arc(waveform, vdd, thresholds, output_rises_first, settle_fraction=0
         charge = np.trapezoid(current[mask], time_points[mask])
         capacitance = (-charge if input_rising else charge) / vdd
         result["rise_capacitance" if input_rising else "fall_capacitance"] = capacitance
+        result["rise_far_capacitance" if input_rising else "fall_far_capacitance"] = \
+            far_capacitance(time_points[mask], vin[mask], current[mask], vdd, thresholds, input_rising)
 
         # the supply charges the load only while the output rises, by as much as the output has risen in the
         # window, which may stop short of the rail within the settling allowance

@@ -372,14 +372,15 @@ def results_page(report_data, report_path, figure, median, worst, summary, kit, 
               " the worst middle as a share of that bound.", ""]
     rows = []
     for name, cell in built_cells(summary).items():
-        capacitance = ", ".join(f"{pin} {rise * 1e15:.3f} / {fall * 1e15:.3f}"
-                                for pin, (rise, fall) in cell["capacitance"].items())
+        capacitance = ", ".join(f"{pin} {rise * 1e15:.3f} / {fall * 1e15:.3f} / {swing * 1e15:.3f}"
+                                for pin, (rise, fall, swing) in cell["capacitance"].items())
         slew, load, quantity = cell["worst_middle_at"]
         rows.append([name, f"{cell['max_capacitance'] * 1e15:.2f}", capacitance,
                      f"{len(cell['slews'])} x {len(cell['loads'])}", cell["rounds"],
                      f"{cell['worst_middle']:.2f} ({quantity} at {slew * 1e12:.0f} ps, {load * 1e15:.2f} fF)"])
-    lines += list_table(["cell", "max_capacitance (fF)", "input capacitance, rise / fall (fF)",
-                                "index (slew x load)", "rounds", "worst middle"], rows)
+    lines += list_table(["cell", "max_capacitance (fF)",
+                         "input capacitance, rise / fall to the far slew threshold / over the swing (fF)",
+                         "index (slew x load)", "rounds", "worst middle"], rows)
     left_out = summary.get("left out", {})
     if left_out:
         lines += ["Cells left out of tt_025C_1v80:", ""] + [f"* {name}: {reason}" for name, reason in left_out.items()]
@@ -416,3 +417,186 @@ def refinement_cap(summary):
     if len(limits) != 1:
         raise ReportError(f"library summary mixes index limits: {sorted(limits)}")
     return limits.pop()
+
+
+# doc/chains.rst, from the tables that umfit chain writes
+
+FREQUENCY_COLUMNS = ["cell", "worst_stage", "worst_input", "worst_share", "chain_rise_error_pct",
+                     "chain_fall_error_pct", "predicted_ghz", "ring_ghz", "frequency_error_pct", "sdf"]
+FREQUENCY_FIGURES = FREQUENCY_COLUMNS[3:-1]
+STAGE_COLUMNS = ["stage", "input", "report_dcalc_ps", "ngspice_ps", "error_ps", "error_pct", "share"]
+EDGES = ("fall", "rise")
+
+
+def chain_rows(path, columns):
+    """The rows of one of umfit chain's tables as dicts, each with its place in the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no such table; run umfit chain first")
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None:
+            raise ReportError(f"{path}: empty")
+        if header != columns:
+            raise ReportError(f"{path}:1: header {','.join(header)} is not {','.join(columns)}")
+        rows = []
+        for fields in reader:
+            where = f"{path}:{reader.line_num}"
+            if len(fields) != len(columns):
+                raise ReportError(f"{where}: {len(fields)} fields, not {len(columns)}")
+            rows.append((where, dict(zip(columns, fields))))
+    if not rows:
+        raise ReportError(f"{path}: no rows")
+    return rows
+
+
+def number_text(row, name, where):
+    """The field as written, once it reads as a finite number."""
+    text = row[name]
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise ReportError(f"{where}: {name} {text!r} is not a number")
+    return text
+
+
+def failed_chain(row):
+    return not any(row[name] for name in FREQUENCY_COLUMNS[1:-1])
+
+
+def frequency_rows(path, stages):
+    """Rows of CORNER/frequency.csv by cell; a failed chain has every figure empty and its problems in sdf."""
+    cells = {}
+    for where, row in chain_rows(path, FREQUENCY_COLUMNS):
+        cell = row["cell"]
+        if not cell or cell in cells:
+            raise ReportError(f"{where}: cell {cell!r} is empty or given twice")
+        if not row["sdf"]:
+            raise ReportError(f"{where}: {cell} has no SDF outcome or problem")
+        if not failed_chain(row):
+            if row["worst_stage"] not in stages or row["worst_input"] not in EDGES:
+                raise ReportError(f"{where}: worst stage {row['worst_stage']!r} with input {row['worst_input']!r}"
+                                  f" is not one of {stages[0]} to {stages[-1]} with a rise or fall input")
+            for name in FREQUENCY_FIGURES:
+                number_text(row, name, where)
+        cells[cell] = row
+    return cells
+
+
+def stage_rows(path, stages):
+    """Rows of CORNER/CELL/stages.csv, one for each judged stage and input edge, their figures as written."""
+    rows = chain_rows(path, STAGE_COLUMNS)
+    if len(rows) != len(EDGES) * len(stages):
+        raise ReportError(f"{path}: {len(rows)} rows, not {len(EDGES) * len(stages)}")
+    if {(row["stage"], row["input"]) for _, row in rows} != {(name, edge) for name in stages for edge in EDGES}:
+        raise ReportError(f"{path}: rows do not give {stages[0]} to {stages[-1]} once for each input edge")
+    return [[row["stage"], row["input"], *(number_text(row, name, where) for name in STAGE_COLUMNS[2:])]
+            for where, row in rows]
+
+
+def rst_text(text):
+    """Free text for a table cell, with the characters that would start inline markup escaped."""
+    escaped = []
+    for index, character in enumerate(text):
+        after = text[index + 1:index + 2]
+        if character in "\\*`|" or (character == "_" and not after.isalnum()):
+            escaped.append("\\")
+        escaped.append(character)
+    return "".join(escaped)
+
+
+def two_decimals(text):
+    """A number as written, rounded half up from its decimal text rather than from its binary value."""
+    from decimal import ROUND_HALF_UP, Decimal
+
+    return str(Decimal(text).quantize(Decimal("0.01"), rounding=ROUND_HALF_UP))
+
+
+def chains_method():
+    from . import chain
+
+    count = chain.STAGES
+    judged = chain.instances()[1:-1]
+    stage_bound = f"{100 * chain.STAGE_SHARE:g}% or {chain.STAGE_FLOOR * 1e12:g} ps"
+    lines = heading("Method", "-")
+    lines += [
+        f"Each ring cell is timed in a Verilog chain of {count + 2} cells of its kind: a lead cell, {count} judged"
+        f" stages ({judged[0]} to {judged[-1]}) and a load cell. Side inputs are tied as in the cell table, with B"
+        " high for nand2_1 and xor2_1 and B low for nor2_2.",
+        "",
+        "OpenSTA reads the library and the chain. The lead's rising and falling input transitions are set to the"
+        " slews that a stage gives under its own load, and this is repeated until neither changes by"
+        f" {chain.SETTLE_TOLERANCE * 1e12:g} ps, for at most {chain.SETTLE_ROUNDS} rounds."
+        " ``report_dcalc -digits 4`` then gives the delay of every judged stage for a rising and a falling input."
+        " Its output is parsed strictly, and a line that is not understood stops the run.",
+        "",
+        "``write_path_spice`` writes one deck for a rising and one for a falling chain input. It reads a copy of"
+        " the kit's cells in which the devices are M lines, because OpenSTA stops with error 1605 on the kit's X"
+        " lines. Each deck is then rewritten. The corner's ``.lib`` line and the kit's netlist take the place of"
+        " OpenSTA's includes and ``.temp`` is set to the corner's temperature. The 1e-4 ohm net links become"
+        f" {chain.LINK_OHMS:g} ohm, because the operating point fails with 1e-4 ohm. OpenSTA's straight input"
+        " ramp is replaced with the library's driver waveform at the lead's settled transition. The two decks"
+        " share one circuit in an ngspice session, and each request sets its own source. The delay of a stage"
+        " runs from its input's to its output's crossing of the library's delay threshold (50%).",
+        "",
+        f"The closed ring is made of the same {count} stages on the kit's netlist. It starts from alternating"
+        f" initial levels and runs for {chain.RING_PERIODS} predicted periods, with the time step capped at the"
+        f" predicted period over {chain.RING_STEPS}. Its period is the mean of the last three, and it must swing"
+        f" from rail to rail. The predicted frequency is f = 1 / (2 D), where D is the sum over the {count} stages"
+        " of the mean of the rising-input and falling-input delays.",
+        "",
+        f"``write_sdf -digits {chain.SDF_DIGITS}`` writes the SDF of each chain, and a fresh OpenSTA run reads it"
+        " back with ``read_sdf``. No warning or error may appear, and every IOPATH must equal the stage's"
+        f" report_dcalc delay at {chain.SDF_DIGITS} digits. Note that SDF gives the delay of the rising output"
+        " first, which follows a falling input in these inverting stages.",
+        "",
+        "Errors are signed and are positive where OpenSTA gives the longer delay or the higher frequency."
+        " Percentages are of the ngspice figure. A share is the magnitude of an error over its bound, and a share"
+        " above 1 misses the bound. The bounds are:",
+        "",
+    ]
+    lines += list_table(["compared", "edges", "bound"], [
+        ["delay of each judged stage", "rising and falling input", stage_bound],
+        ["summed delay of each chain", "rising and falling chain input", f"{100 * chain.CHAIN_SHARE:g}%"],
+        ["predicted frequency against the closed ring", "", f"{100 * chain.FREQUENCY_SHARE:g}%"]])
+    return lines, judged, stage_bound
+
+
+def chains_page(folder, corners, run):
+    """doc/chains.rst from the frequency and stage tables that umfit chain wrote under folder for each corner."""
+    folder = Path(folder)
+    method, judged, stage_bound = chains_method()
+    lines = ["Stage chains", "============", "",
+             f".. generated from {folder}/CORNER/frequency.csv and the stage tables beside it", "", *method,
+             f"The tables below come from {run}.", ""]
+
+    for corner in corners:
+        place = folder / corner
+        if not place.is_dir():
+            raise ReportError(f"{place}: no chain tables of {corner}; run umfit chain first")
+        cells = frequency_rows(place / "frequency.csv", judged)
+        lines += heading(corner, "-")
+
+        rows = []
+        for cell, row in cells.items():
+            if failed_chain(row):
+                rows.append([cell, "failed", *[""] * len(FREQUENCY_FIGURES), rst_text(row["sdf"])])
+                continue
+            rows.append([cell, f"{row['worst_stage']} {row['worst_input']}", two_decimals(row["worst_share"]),
+                         *(row[name] for name in FREQUENCY_FIGURES[1:]), rst_text(row["sdf"])])
+        lines += list_table(
+            ["cell", "worst stage and input", f"share of the {stage_bound} bound", "chain error, rising input (%)",
+             "chain error, falling input (%)", "predicted (GHz)", "closed ring (GHz)", "frequency error (%)", "SDF"],
+            rows)
+
+        for cell, row in cells.items():
+            lines += heading(f"{cell} at {corner}")
+            if failed_chain(row):
+                lines += ["The chain failed, so it has no stage table.", ""]
+                continue
+            lines += list_table(["stage", "input", "report_dcalc (ps)", "ngspice (ps)", "error (ps)", "error (%)",
+                                 "share of bound"], stage_rows(place / cell / "stages.csv", judged))
+    return page([line.rstrip() for line in lines])

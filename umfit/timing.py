@@ -19,8 +19,8 @@ from .cache import Cache
 from .extract import first_of_largest
 from .cells import PG_TYPES, SUPPLY_PORTS, Stage, input_pins, output_rises_with_input, sensitizing_state, stage
 from .kit import Corner, check_temperature, supply_name
-from .grid import QUANTITIES, Grid, geometric_index, refine_grid, round_index
-from .measure import Thresholds, measure_arc
+from .grid import QUANTITIES, Grid, bilinear, geometric_index, refine_grid, round_index
+from .measure import DRIVER_WAVEFORM, Thresholds, measure_arc
 from .session import Circuit, Request, batch_deck
 from .spice import SimulationError, ngspice_version, read_operating_point, read_wrdata, render
 from .surrogate import SEED, STOP_SHARE, SurrogateError
@@ -39,15 +39,23 @@ class Point:
     width: float
     stop: float
     max_step: float
+    source: tuple = ()
 
 
 def plan_point(name, slew, load, drive, thresholds):
-    """Timing of one input pulse; drive is a pessimistic output transition per farad."""
-    rise, fall = thresholds.ramp(slew, True), thresholds.ramp(slew, False)
-    ramp = max(rise, fall)
+    """Timing of one input pulse; drive is a pessimistic output transition per farad.
+
+    The pulse rises and falls along the driver waveform, and source holds its (time, share of the swing) corners.
+    """
+    rise, fall = thresholds.edge_span(slew, True), thresholds.edge_span(slew, False)
+    ramp = max(thresholds.ramp(slew, True), thresholds.ramp(slew, False))
     output = drive * load + 5e-12
-    settle = ramp + 6 * output + 100e-12
+    settle = max(rise, fall) + 6 * output + 100e-12
     start = 10e-12
+    rising, falling = thresholds.edge(slew, True), thresholds.edge(slew, False)
+    source = [(0.0, 0.0)]
+    source += [(start + time, share) for time, share in zip(*rising)]
+    source += [(start + rise + settle + time, share) for time, share in zip(*falling)]
     return Point(
         name=name,
         slew=slew,
@@ -58,7 +66,13 @@ def plan_point(name, slew, load, drive, thresholds):
         width=settle,
         stop=start + rise + fall + 2 * settle,
         max_step=(ramp + output) / 200,
+        source=tuple(source),
     )
+
+
+def source_points():
+    """Corners of every pulse's source, which the circuit's placeholder must match in number."""
+    return 1 + 2 * len(DRIVER_WAVEFORM)
 
 
 @dataclass(frozen=True)
@@ -114,6 +128,7 @@ def arc_circuit(kit, process, cell, pin, output, side):
         netlist=kit.cell_netlist,
         side=list(side),
         connections=connections(kit, cell, pin, output, side),
+        placeholder=[(index * 1e-12, 0.0) for index in range(source_points())],
     )
     held = "".join(f"_{name}{level}" for name, level in side)
     return Circuit(f"arcs/{process}/{cell.split('__')[-1]}_{pin}{held}", text, tuple(kit.model_files(process)))
@@ -201,7 +216,10 @@ DIRECT_INDEX_LIMIT = 14
 SURROGATE_INDEX_LIMIT = 16
 SEARCH_LOADS = (5e-15, 2e-12, 48)
 SEARCH_DRIVE = 2e4
-CAPACITANCE_POINTS = ((100e-12, 2e-15), (1e-9, 2e-15))
+# the charge over the swing hardly moves with slew and load
+SWING_POINT = (50e-12, 2e-15)
+STAGE_SLEW_START = 30e-12
+STAGE_SLEW_ROUNDS = 20
 
 
 def worst_transition(result):
@@ -229,13 +247,58 @@ def find_max_capacitance(setup, name):
     return round_index(crossing_load(loads, [worst_transition(result) for result in results], limit)[2])
 
 
-def pin_capacitance(setup, name, drive, pins=None):
-    """Charge over swing of the input pins (every one by default), the others held as the arc or a sensitizing
-    state needs."""
+def stage_slews(transitions, rises_with_input, start=STAGE_SLEW_START, rounds=STAGE_SLEW_ROUNDS):
+    """Rising and falling input slews that a stage gives the next stage of its kind.
+
+    transitions(slew) gives the output's rise and fall transition under the stage's own load; the slews are its
+    fixed point, found by repeating it until neither moves by 0.1%.
+    """
+    rise = fall = start
+    for _ in range(rounds):
+        out_rise_from_rise, out_fall_from_rise = transitions(rise)
+        out_rise_from_fall, out_fall_from_fall = transitions(fall)
+        if rises_with_input:
+            next_rise, next_fall = out_rise_from_rise, out_fall_from_fall
+        else:
+            next_rise, next_fall = out_rise_from_fall, out_fall_from_rise
+        if not all(math.isfinite(value) and value > 0 for value in (next_rise, next_fall)):
+            raise CharacterizationError(f"stage slews {next_rise!r} and {next_fall!r} are not positive")
+        settled = abs(next_rise - rise) <= 1e-3 * rise and abs(next_fall - fall) <= 1e-3 * fall
+        rise, fall = next_rise, next_fall
+        if settled:
+            return rise, fall
+    raise CharacterizationError(f"stage slews did not settle within {rounds} rounds")
+
+
+def pin_capacitance(setup, name, drive, transitions, pins=None):
+    """Capacitance of the input pins (every one by default), the others held as the arc or a sensitizing
+    state needs: (rise, fall, charge over swing) each.
+
+    rise and fall are the charge up to the far slew threshold of the edge (measure.far_capacitance) at the
+    input slews that a stage of the cell gives the next one, with the stage loaded as in a chain of its kind.
+    That load is the cell's own input, so it starts from the charge over the swing and is measured again once,
+    at the first pass's result. transitions(slew, load) gives the output transitions of the cell's arc.
+    """
+    spec = stage(name)
+    rises_with_input = output_rises_with_input(spec.function, spec.input, spec.side)
+    pins = input_pins(setup.kit, spec) if pins is None else pins
+    swing = {pin: edge_capacitance(simulate(setup, name, pin, [SWING_POINT], drive, label=f"cap-{pin}"),
+                                   f"{name} pin {pin}") for pin in dict.fromkeys([*pins, spec.input])}
+
+    def at_threshold(pin, load, label):
+        rise_slew, fall_slew = stage_slews(lambda slew: transitions(slew, load), rises_with_input)
+        rising, falling = simulate(setup, name, pin, [(rise_slew, load), (fall_slew, load)], drive, label=label)
+        rise, fall = rising["rise_far_capacitance"], falling["fall_far_capacitance"]
+        if min(rise, fall) <= 0:
+            raise CharacterizationError(f"{name} pin {pin} draws no charge up to its far slew threshold")
+        return rise, fall
+
+    first = at_threshold(spec.input, sum(swing[spec.input]) / 2, f"cap-{spec.input}-stage")
+    load = sum(first) / 2
     capacitance = {}
-    for pin in input_pins(setup.kit, stage(name)) if pins is None else pins:
-        results = simulate(setup, name, pin, CAPACITANCE_POINTS, drive, label=f"cap-{pin}")
-        capacitance[pin] = edge_capacitance(results, f"{name} pin {pin}")
+    for pin in pins:
+        rise, fall = at_threshold(pin, load, f"cap-{pin}-chain")
+        capacitance[pin] = (rise, fall, sum(swing[pin]) / 2)
     return capacitance
 
 
@@ -251,8 +314,6 @@ def characterize(setup, name, max_points=DIRECT_INDEX_LIMIT):
     limit = setup.header.default_max_transition_s
     max_capacitance = find_max_capacitance(setup, name)
     drive = 1.3 * limit / max_capacitance
-    side_pins = [pin for pin in input_pins(setup.kit, stage(name)) if pin != stage(name).input]
-    capacitance = pin_capacitance(setup, name, drive, side_pins)
 
     slews = geometric_index(*SLEW_RANGE, INDEX_POINTS)
     loads = geometric_index(MIN_LOAD, max_capacitance, INDEX_POINTS)
@@ -269,13 +330,27 @@ def characterize(setup, name, max_points=DIRECT_INDEX_LIMIT):
         raise CharacterizationError(
             f"{name}: worst output transition at max_capacitance is {at_limit:.4g} s, not {limit:.4g} s"
         )
-    capacitance[stage(name).input] = edge_capacitance(
-        [grid.values[(slew, load)] for slew in grid.slews for load in grid.loads], f"{name} pin {stage(name).input}"
-    )
+    def transitions(slew, load):
+        return tuple(bilinear(grid.slews, grid.loads, grid.table(quantity), slew, load)
+                     for quantity in ("rise_transition", "fall_transition"))
+
+    capacitance = pin_capacitance(setup, name, drive, transitions)
     return CellTiming(name, stage(name), max_capacitance, at_limit, capacitance, grid)
 
 
 # liberty view of a characterised cell
+
+DRIVER_WAVEFORM_SLEWS = (5e-12, 100e-12, 1.5e-9)
+
+
+def driver_waveform(thresholds):
+    """The arc decks' rising input edge, as Liberty's normalized_driver_waveform gives it."""
+    from . import liberty
+
+    rows = [thresholds.edge(slew, True)[0] for slew in DRIVER_WAVEFORM_SLEWS]
+    return liberty.DriverWaveform(list(DRIVER_WAVEFORM_SLEWS), [share for _, share in DRIVER_WAVEFORM],
+                                  [[float(time) for time in row] for row in rows])
+
 
 
 def liberty_cell(kit, timing):
@@ -297,9 +372,8 @@ def liberty_cell(kit, timing):
 
     pins = []
     for pin in inputs:
-        rise, fall = timing.capacitance[pin]
-        pins.append(liberty.Pin(pin, "input", capacitance=(rise + fall) / 2, rise_capacitance=rise,
-                                fall_capacitance=fall))
+        rise, fall, swing = timing.capacitance[pin]
+        pins.append(liberty.Pin(pin, "input", capacitance=swing, rise_capacitance=rise, fall_capacitance=fall))
     pins.append(liberty.Pin(spec.output, "output", function=spec.function,
                             max_capacitance=timing.max_capacitance, arcs=[arc]))
     leakage = [liberty.Leakage(when, power) for when, power in timing.leakage]
@@ -315,6 +389,7 @@ BUDGET = len(GRID_TEMPERATURES) * AXIS_POINTS ** 2 // 5
 DELAY_SHARE = 0.05
 DELAY_FLOOR = 2e-12
 LOAD_MARGIN = 1.1
+BOX_TEMPERATURES = (-40.0, 27.0, 125.0)
 MAX_CAPACITANCE_SHARE = 0.02
 RESTARTS = 1
 DELAYS = ("cell_rise", "cell_fall")
@@ -387,9 +462,8 @@ def input_rises(quantity, rises_with_input):
 
 
 def ramp_offset(thresholds, slew, input_rising):
-    """Time from the start of the input ramp to its delay threshold."""
-    level = thresholds.input_rise if input_rising else thresholds.input_fall
-    return level * thresholds.ramp(slew, input_rising)
+    """Time from the start of the input edge to its delay threshold."""
+    return thresholds.edge_offset(slew, input_rising)
 
 
 def ramp_offsets(slews, rises_with_input, thresholds):
@@ -806,9 +880,14 @@ def training_digest(setup, name, points, drive):
 
 
 def start_fit(setup, name):
-    """The box from max_capacitance at both ends of the temperature range, measured directly."""
+    """The box from max_capacitance at both ends of the temperature range and at 27 C, measured directly.
+
+    A cell's drive can peak inside the range, where the temperature's effects on threshold and mobility
+    cancel: clkinv_4 at tt reaches 708 fF at 25 C against 648 fF at -40 C and 649 fF at 125 C, past the box
+    that the two ends alone gave it.
+    """
     ends = []
-    for temperature in (GRID_TEMPERATURES[0], GRID_TEMPERATURES[-1]):
+    for temperature in BOX_TEMPERATURES:
         corner = Corner(setup.corner.process, temperature, setup.corner.voltage)
         ends.append((temperature, find_max_capacitance(replace(setup, corner=corner), name)))
     capacitances = [capacitance for _, capacitance in ends]
@@ -1084,7 +1163,11 @@ def characterize_from(setup, fit, max_points=SURROGATE_INDEX_LIMIT):
             f"{name}: max_capacitance {max_capacitance * 1e15:.2f} fF from the surrogate misses the direct run by "
             f"{100 * error:+.2f}% (transition {at_limit:.4g} s against {limit:.4g} s), past "
             f"{100 * MAX_CAPACITANCE_SHARE:g}%")
-    capacitance = pin_capacitance(setup, name, fit.drive)
+    def transitions(slew, load):
+        values = fit.model.predict([(temperature, slew, load)])[0]
+        return values[QUANTITIES.index("rise_transition")], values[QUANTITIES.index("fall_transition")]
+
+    capacitance = pin_capacitance(setup, name, fit.drive, transitions)
     left_out = energy_left_out(fit)
 
     def predicted(points):

@@ -8,6 +8,7 @@ vsupply vpwr 0 0
 {% for name, _ in side %}
 vside_{{ name | lower }} side_{{ name | lower }} 0 0
 {% endfor %}
-vin in 0 pulse(0 0 10p 10p 10p 1n 1)
+{# the source's corners are set by each request, and alter needs as many here #}
+vin in 0 pwl({% for time, level in placeholder %} {{ time | num }} {{ level | num }}{% endfor %})
 xdut {{ connections | join(" ") }} {{ cell }}
 cload out 0 1f

@@ -8,7 +8,7 @@ vsupply vpwr 0 {{ vdd }}
 {% for name, level in side %}
 vside_{{ name | lower }} side_{{ name | lower }} 0 {{ level }}
 {% endfor %}
-vin in 0 pulse(0 {{ vdd }} {{ point.start | num }} {{ point.rise | num }} {{ point.fall | num }} {{ point.width | num }} 1)
+vin in 0 pwl({% for time, share in point.source %} {{ time | num }} {{ (share * vdd) | num }}{% endfor %})
 xdut {{ connections | join(" ") }} {{ cell }}
 cload out 0 {{ point.load | num }}
 
