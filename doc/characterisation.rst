@@ -45,7 +45,7 @@ Only the ring arc is characterised, so the B arcs of nand2_1, nor2_2 and xor2_1 
 Corners
 -------
 
-A library is written for one process corner (tt, ff, ss, sf or fs), one whole-degree temperature from -40 C to 125 C and one supply, with ``umfit liberty --corner ss --temp 125 --vdd 1.8``, and is named as the kit names its corners (``umfit__ss_125C_1v80.lib``, ``umfit__ff_n40C_1v80.lib``). The arc decks load the process's own section of the combined models. ``umfit run`` writes the corners of signoff/umfit.toml, which are the CI sample below, and ``umfit run --all-corners`` writes every process at -40, 27 and 125 C and tt_025C_1v80, 16 libraries. Each run compares the unmet figures of the corners and processes that it built with the rows of signoff/pending and leaves the rows of other corners alone, so the list holds the index refinement misses of both sets: those of the CI sample, judged by every CI run, and those of the other corners of ``--all-corners``, from its run at commit 49a3744 on 6 workers on 2026-12-20, which wrote all 16 libraries with no cell left out. ``signoff run signoff/umfit-all-corners.toml`` on those libraries (2026-12-20, not part of CI) ended SIGNOFF PASS: liberty 304 of 304, logic 80 of 80, arcs 1115 of 1115, reference at tt_025C_1v80 only, since the kit ships no cells at the other 15. The worst arc share of its bound was 0.77 (nor2_2 at fs_027C_1v80 and ss_027C_1v80) and the least 0.26 (tt_125C_1v80).
+A library is written for one process corner (tt, ff, ss, sf or fs), one whole-degree temperature from -40 C to 125 C and one supply, with ``umfit liberty --corner ss --temp 125 --vdd 1.8``, and is named as the kit names its corners (``umfit__ss_125C_1v80.lib``, ``umfit__ff_n40C_1v80.lib``). The arc decks load the process's own section of the combined models. ``umfit run`` writes the corners of signoff/umfit.toml, which are the CI sample below, and ``umfit run --all-corners`` writes every process at -40, 27 and 125 C and tt_025C_1v80, 16 libraries. Each run compares the unmet figures of the corners and processes that it built with the rows of signoff/pending and leaves the rows of other corners alone, so the list holds the index refinement misses of both sets: those of the CI sample, judged by every CI run, and those of the other corners of ``--all-corners``, from its run on 8 workers on 2026-12-21 with the committed surrogates of commit 9a9423c, which wrote all 16 libraries with no cell left out. ``signoff run signoff/umfit-all-corners.toml`` on those libraries (2026-12-21, not part of CI) ended SIGNOFF PASS: liberty 304 of 304, logic 80 of 80, arcs 1060 of 1060, reference at tt_025C_1v80 and tt_027C_1v80 (kit medians 8.16% and 8.22%), the only corners of the 16 at which the kit ships the cells. The worst arc share of its bound was 0.87 (xor2_1 at ss_125C_1v80, between grid points) and the least 0.22 (tt_n40C_1v80).
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +113,7 @@ Measurement
 
 Each input pin carries two kinds of capacitance. ``capacitance`` is the charge drawn from the driving source over each whole edge, divided by the supply, at 50 ps into 2 fF, and the mean of the two edges is written. ``tests/test_capacitance.py`` compares inv_1 at 100 ps and 2 fF with the mean small-signal input capacitance of its own AC run over the input swing, within 5%. In a run of those two decks on 2026-12-19 the charge gave 2.056 fF on the rising edge and 2.054 fF on the falling one, and the AC run 2.046 fF.
 
-``rise_capacitance`` and ``fall_capacitance``, which OpenSTA uses for a load's delay and slew, are the charge drawn from the driving source until the input crosses the far slew threshold of its edge (80% of the swing rising, 20% falling), over the voltage that it has moved by then. A gate's input draws most of the charge that its switching output couples back through the gate only after its own input has passed its switching point, so the charge over the whole swing overstates the load that a driver sees while it switches. clkinv_4's input at tt 25 C draws 8.99 fF over a falling swing but only 6.37 fF up to the 50% point, and a chain of clkinv_4 matched its ngspice delays only with a load of 6.37 fF. The far slew threshold sits between the two, because a load taken at the delay threshold makes the driver's delay right but its output slew about 10% short, and the next stage then switches early (see Stage chains below). The pin is measured where a stage of its own kind drives it: the input slews are the fixed point of the cell's own output transitions (``timing.stage_slews``), the load is the cell's own input, measured once at the swing's capacitance and once more at the first result, and side inputs are set so that they toggle the output. The input capacitance of the direct grid (``umfit liberty --direct``) is measured the same way, with the grid's transitions in place of the surrogate's.
+``rise_capacitance`` and ``fall_capacitance``, which OpenSTA uses for a load's delay and slew, are the charge drawn from the driving source until the input crosses the far slew threshold of its edge (80% of the swing rising, 20% falling), over the voltage that it has moved by then. A gate's input draws most of the charge that its switching output couples back through the gate only after its own input has passed its switching point, so the charge over the whole swing overstates the load that a driver sees while it switches. clkinv_4's input at tt 25 C draws 8.99 fF over a falling swing but only 6.36 fF up to the 50% point, and a stage of a clkinv_4 chain, driven by its recorded input into a capacitor, gave the delay that it had in the chain with 6.37 fF. The far slew threshold sits between the two, because a load taken at the delay threshold makes the driver's delay right but its output slew about 10% short, and the next stage then switches early (see Stage chains below). The pin is measured where a stage of its own kind drives it: the input slews are the fixed point of the cell's own output transitions (``timing.stage_slews``), the load is the cell's own input, measured once at the swing's capacitance and once more at the first result, and side inputs are set so that they toggle the output. The input capacitance of the direct grid (``umfit liberty --direct``) is measured the same way, with the grid's transitions in place of the surrogate's.
 
 Stage chains
 ------------
@@ -275,7 +275,7 @@ The surrogate's time is now almost all Gaussian-process fitting, and the faults'
 CI budget
 ---------
 
-The whole of ``.ci/run`` was run on a clean clone of commit 49f11ee with an empty HOME on 2026-12-21, held to 2 cores with ``taskset``, with nothing else running but a 42 s run of ``umfit liberty`` on two other cores. It ended SIGNOFF PASS with the six planted faults caught, in 1459 s. Its lock check was not applicable, because that clone lay outside the folder that holds the lock.
+The whole of ``.ci/run`` was run on a clean clone of commit 9a9423c in a sibling folder of the project, with an empty HOME on 2026-12-21, held to 2 cores with ``taskset``. It ended SIGNOFF PASS with lock 2 of 2, rebuilt 1 of 1 and the six planted faults caught, in 2499 s. For its first 10 minutes ``signoff run signoff/umfit-all-corners.toml`` ran on the other six cores. The device surrogate and its validation, whose work did not change, took 308 s here against 177 s in the CI run at commit 49f11ee, so this machine ran slower than in that run.
 
 .. list-table::
    :header-rows: 1
@@ -285,36 +285,39 @@ The whole of ``.ci/run`` was run on a clean clone of commit 49f11ee with an empt
      - time (s)
    * - install
      - venv and packages
-     - 66
+     - 64
    * - unit tests
-     - 618 tests on 2 pytest workers
-     - 215
+     - 743 tests on 2 pytest workers
+     - 317
    * - device sweeps and extraction
      - 10 circuits, 30 requests, 180 curve sets
-     - 87
+     - 79
    * - replay of the committed timing surrogates
      - 25 surrogates, 25 model loads, 200 requests
-     - 108
+     - 155
    * - seven libraries
-     - 53 requests each
-     - 79
+     - 71 requests each
+     - 167
+   * - stage chains at tt_025C_1v80 and ss_125C_1v80
+     - 5 cells each, 20 STA runs, 20 model loads, 30 requests
+     - 187
    * - fresh training of tt inv_1 and its check
-     - 217 points, 27 points off its grid
-     - 48
+     - 137 points, 27 points off its grid
+     - 67
    * - device, max_capacitance, leakage and energy checks
      - 11 model loads, 261 requests
-     - 60
+     - 113
    * - device surrogate and its validation
      - 10 circuits, 110 requests
-     - 177
+     - 308
    * - signoff with 6 planted faults
      - 7 checks
-     - 598
+     - 1014
    * - total
      -
-     - 1459
+     - 2499
 
-The default job loaded the models 61 times for its 61 circuits on 2 workers and spent 575 ngspice CPU seconds. The replay's cache (doc/timing_surrogate.rst) is carried into signoff's copies, so the ``make check`` of the clean copy and of four faults found its 200 points there, where a replay on a temporary cache had cost 291 s to 347 s of ngspice CPU time in each of those five runs on 8 workers (design review, finding 54). The kelvin fault's rebuild trained the five tt surrogates afresh in 257 s.
+The default job loaded the models 83 times for its 81 circuits on 2 workers and spent 1175 ngspice CPU seconds. The chains took 152 and 165 ngspice CPU seconds, 88 and 92 of them loading. Of signoff's 1014 s the faults took 971 s, and the kelvin fault's rebuild alone 519 s, which trains the five tt surrogates afresh at the wrong temperature.
 
 Cache
 -----

@@ -185,7 +185,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 35
      - The timing surrogate's load axis must reach every temperature's max_capacitance, but the temperature that gives the largest one differs by cell. Direct searches at tt on 2026-12-20 gave 130.4 fF at -40 C and 152.2 fF at 125 C for inv_1, but 782.2 fF at -40 C and 749.7 fF at 125 C for clkinv_4, so a box set at one end would leave the other cell's tables outside it.
      - medium
-     - The box is set from direct searches at both ends of the temperature range, with 10% above the larger. A max_capacitance found on the surrogate above the box is refused.
+     - The box is set from direct searches at both ends of the temperature range and, since the stage chains, at 27 C, with 10% above the largest. A max_capacitance found on the surrogate above the box is refused.
      - the ``max_capacitance`` lines that ``umfit fit --timing`` prints for each cell; tests/test_timing_surrogate.py
    * - 36
      - Index refinement on the surrogate cannot meet 0.7 ps where the surrogate's own error is of that size. Training stops at a third of 2 ps, about 0.67 ps, and inv_1's worst middle at 25 C (41.6 ps, 7.3 fF, fall_transition) stayed at 1.19 times the 1.5% or 0.7 ps bound with 16 points an axis, while clkinv_4 stopped at 1.34 times in the curvature of its largest slews.

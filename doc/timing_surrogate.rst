@@ -34,7 +34,7 @@ The energy model was not changed for this, since no other form met the bound on 
 Training
 --------
 
-The full grid holds 14 temperatures (-40, -25, -10, 5, 20, 25, 27, 35, 50, 65, 80, 95, 110 and 125 C), 10 geometric slews from 5 ps to 1.5 ns and 10 geometric loads from 0.5 fF to the top of the box, 1400 points. The top of the box is 1.1 times the larger max_capacitance that a direct search finds at -40 C and at 125 C. Both ends are needed, because the largest lies at 125 C for inv_1, nand2_1, nor2_2 and xor2_1 but at -40 C for clkinv_4.
+The full grid holds 14 temperatures (-40, -25, -10, 5, 20, 25, 27, 35, 50, 65, 80, 95, 110 and 125 C), 10 geometric slews from 5 ps to 1.5 ns and 10 geometric loads from 0.5 fF to the top of the box, 1400 points. The top of the box is 1.1 times the largest max_capacitance that a direct search finds at -40 C, 27 C and 125 C. Both ends are needed, because the largest of the ends lies at 125 C for some cells and processes and at -40 C for others. 27 C is needed because a cell's drive can peak inside the range: clkinv_4 at tt reaches 709 fF at 27 C against 648 fF at -40 C and 649 fF at 125 C, and with the ends alone the box stopped at 714 fF, below the 47 C corner's max_capacitance, which left the cell out of tt_047C_1v80 in a run on 2026-12-21.
 
 Training starts from the eight corners of the box and its centre (42.5 C, 86.6 ps and the geometric middle of the load range). Each round then adds 16 points, a size fixed in the code. The points are picked one at a time from the grid points not yet trained on, each where the predicted standard deviation over the tolerance is largest over the four quantities. After each pick the posterior covariance of every quantity is conditioned on that point as if it were known, which needs no simulated value. The picks of a round therefore spread out, and they depend on the training points alone, never on the number of workers.
 
