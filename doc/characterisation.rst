@@ -118,7 +118,7 @@ Each input pin carries two kinds of capacitance. ``capacitance`` is the charge d
 Stage chains
 ------------
 
-The driver waveform and the capacitance at the far slew threshold were chosen on the stage chains (doc/chains.rst), whose stages must match ngspice within 5% or 2 ps. Each candidate library was timed in OpenSTA against ngspice runs of the chains at tt_025C_1v80 on 2026-12-21, and the table gives the worst stage of each cell as a share of that bound. The first, second and last rows are compared with the ngspice runs of the kept libraries' chains, and the third and fourth with those of the libraries that took the charge to the delay threshold, whose decks differ only in the lead cell's input.
+The driver waveform and the capacitance at the far slew threshold were chosen on the stage chains (doc/chains.rst), whose stages must match ngspice within 5% or 2 ps. Each candidate library was timed in OpenSTA against ngspice runs of the chains at tt_025C_1v80 on 2026-12-21, and the table gives the worst stage of each cell as a share of that bound. The first two rows are compared with the ngspice runs of the kept libraries' chains made before the surrogate box took 27 C (doc/timing_surrogate.rst), the third and fourth with those of the libraries that took the charge to the delay threshold, whose decks differ only in the lead cell's input, and the last row is the CI run at commit 9a9423c.
 
 .. list-table::
    :header-rows: 1
@@ -157,10 +157,10 @@ The driver waveform and the capacitance at the far slew threshold were chosen on
      - 0.97
      - 0.33
      - 0.77
-     - 0.67
+     - 0.62
      - 0.87
 
-At ss_125C_1v80 the charge to the delay threshold left nor2_2 at 1.08 of the bound (its rising-input stages 5.3% fast) and nand2_1 at 0.98, while the far slew threshold gave at most 0.83 there. The rows with the straight ramp use the committed library before this change with only its pin capacitances replaced, and the waveform with the charge over the swing uses a library of the waveform's tables with those capacitances. The choice was made on these two corners, which are the corners that CI judges, so the chains there are no unseen test of it.
+At ss_125C_1v80 the charge to the delay threshold left nor2_2 at 1.08 of the bound (its rising-input stages 5.3% fast) and nand2_1 at 0.98, while the far slew threshold gave at most 0.88 there (clkinv_4, once the box took 27 C). The rows with the straight ramp use the committed library before this change with only its pin capacitances replaced, and the waveform with the charge over the swing uses a library of the waveform's tables with those capacitances. The choice was made on these two corners, which are the corners that CI judges, so the chains there are no unseen test of it.
 
 Internal power
 --------------

@@ -280,7 +280,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 55
      - A steering probe of the chains on the committed tt_025C_1v80 library found stage 1 without a lead cell 8.3% (inv_1) and 10.5% (nand2_1) slow, and nand2_1's falling-input stages 1.08 of the bound fast with a lead cell. Built, the chains of that library missed at tt_025C_1v80 for nand2_1 (1.08) and clkinv_4 (1.11) and at ss_125C_1v80 for nand2_1 (1.40), clkinv_4 (1.28) and xor2_1 (1.02), every miss a falling-input stage. Driving one stage by the recorded output of the stage before it, into the same capacitor, made it 0% to 12% slower than a straight ramp of the same slew, and the load that matched the chain's delay was 6% to 29% below the pin's charge over the swing, which matched the charge drawn up to the 50% point within 1%.
      - high
-     - The arc decks drive the mean shape of the chains' stage outputs (``normalized_driver_waveform``, and ``[models] waveform`` for signoff), and ``rise_capacitance`` and ``fall_capacitance`` are the charge to the far slew threshold at a stage's own slews and load (doc/characterisation.rst, Stage chains). The 25 committed surrogates were trained again with the new decks. A lead cell drives stage 1, and the rewritten deck gives the lead the library's driver waveform in place of OpenSTA's ramp. With the kept libraries every stage of the five cells is within 0.97 of its bound at tt_025C_1v80 and 0.83 at ss_125C_1v80.
+     - The arc decks drive the mean shape of the chains' stage outputs (``normalized_driver_waveform``, and ``[models] waveform`` for signoff), and ``rise_capacitance`` and ``fall_capacitance`` are the charge to the far slew threshold at a stage's own slews and load (doc/characterisation.rst, Stage chains). The 25 committed surrogates were trained again with the new decks. A lead cell drives stage 1, and the rewritten deck gives the lead the library's driver waveform in place of OpenSTA's ramp. With the kept libraries every stage of the five cells is within 0.97 of its bound at tt_025C_1v80 and 0.88 at ss_125C_1v80 (CI run at commit 9a9423c).
      - stage 1 of every chain is judged with a lead cell before it (tests/test_chain.py, test_chain_has_a_lead_and_a_load_around_eleven_judged_stages); nand2_1's and clkinv_4's falling-input stages by the stage check of every chain in ``umfit run`` at both corners, which fails CI on a miss that is not left out and listed; the table of candidates in doc/characterisation.rst
    * - 56
      - A path deck of nand2_1 stopped at its stop time with 'timestep too small; timestep = 1.25e-25' when the step limit equalled the deck's 0.1 ps step, since 5160 steps of exactly that size end 1e-25 s short of the stop; a source corner at a whole number of steps failed the same way.

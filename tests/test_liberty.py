@@ -16,6 +16,7 @@ from umfit.liberty import (
     TABLE_NAMES,
     Arc,
     Cell,
+    DriverWaveform,
     HeaderError,
     Leakage,
     PgPin,
@@ -640,3 +641,33 @@ def test_opensta_and_yosys_read_power(tmp_path, header):
     write_library(path, header, CORNER, [make_inverter(), make_nand()], GENERATOR)
     assert_opensta_reads(path, tmp_path)
     assert_yosys_reads(path)
+
+
+# driver waveform
+
+WAVEFORM = DriverWaveform([5e-12, 1e-10], [0.0, 0.5, 1.0], [[0.0, 4e-12, 2.4e-11], [0.0, 8e-11, 4.8e-10]])
+
+
+def test_driver_waveform_is_written_in_the_library_time_unit(tmp_path, header):
+    path = tmp_path / "umfit__ss_100C_1v60.lib"
+    write_library(path, header, CORNER, [make_inverter()], GENERATOR, WAVEFORM)
+    library = parse_liberty(path.read_text())
+    template = library.get_group("lu_table_template", "umfit_driver_waveform")
+    assert template["variable_2"] == "normalized_voltage"
+    table = library.get_group("normalized_driver_waveform", "umfit_driver_waveform")
+    assert np.allclose(table.get_array("index_1")[0], [0.005, 0.1])
+    assert np.allclose(table.get_array("index_2")[0], [0.0, 0.5, 1.0])
+    assert np.allclose(table.get_array("values")[1], [0.0, 0.08, 0.48])
+
+
+@pytest.mark.parametrize("waveform", [
+    DriverWaveform([5e-12, 1e-10], [0.0, 0.5, 0.9], WAVEFORM.times),
+    DriverWaveform([5e-12, 1e-10], [0.0, 0.5, 0.5, 1.0], WAVEFORM.times),
+    DriverWaveform([5e-12, 1e-10], WAVEFORM.shares, WAVEFORM.times[:1]),
+    DriverWaveform([5e-12, 1e-10], WAVEFORM.shares, [[0.0, 4e-12, 2e-12], WAVEFORM.times[1]]),
+    DriverWaveform([5e-12, 1e-10], WAVEFORM.shares, [[0.0, 4e-12, math.nan], WAVEFORM.times[1]]),
+])
+def test_garbled_driver_waveform_fails(tmp_path, header, waveform):
+    with pytest.raises(ValueError):
+        write_library(tmp_path / "bad.lib", header, CORNER, [make_inverter()], GENERATOR, waveform)
+    assert not (tmp_path / "bad.lib").exists()

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from umfit.measure import Thresholds, crossing, measure_arc, measure_edge
+from umfit.measure import DRIVER_WAVEFORM, Thresholds, crossing, measure_arc, measure_edge, waveform_time
 from umfit.spice import MeasurementError
 
 VDD = 1.8
@@ -231,3 +231,58 @@ def test_garbled_supply_current_fails(garble):
         waveform["i(vsupply)"] = waveform["i(vsupply)"][:-1]
     with pytest.raises(MeasurementError, match="finite samples"):
         measure_arc(waveform, VDD, THRESHOLDS, output_rises_first=False, load=LOAD, held=HELD)
+
+
+# driver waveform
+
+EDGE = ((0.0, 0.0), (1.0, 0.1), (2.0, 0.5), (4.0, 0.9), (7.0, 1.0))
+
+
+@pytest.mark.parametrize("share, time", [(0.05, 0.5), (0.3, 1.5), (0.7, 3.0), (0.95, 5.5), (0.0, 0.0), (1.0, 7.0)])
+def test_waveform_time_between_and_on_its_corners(share, time):
+    # every segment has its own slope, and 0.95 lies in the last one
+    assert waveform_time(EDGE, share) == pytest.approx(time)
+
+
+@pytest.mark.parametrize("edge", [
+    ((0.0, 0.0), (1.0, 0.6), (1.0, 1.0)),
+    ((0.0, 0.0), (1.0, 0.6), (2.0, 0.5), (3.0, 1.0)),
+    ((0.0, 0.1), (1.0, 1.0)),
+    ((0.0, 0.0), (1.0, 0.9)),
+])
+def test_garbled_waveform_fails(edge):
+    with pytest.raises(ValueError, match="not a rising edge"):
+        waveform_time(edge, 0.5)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_driver_edge_crosses_its_slew_thresholds_one_slew_apart(rising):
+    thresholds = Thresholds(lower_fall=0.1, upper_fall=0.9, derate=0.5)
+    times, shares = thresholds.edge(40e-12, rising, EDGE)
+    voltage = np.array(shares) * VDD
+    lower, upper = (0.2, 0.8) if rising else (0.1, 0.9)
+    first, last = (lower, upper) if rising else (upper, lower)
+    times = np.array(times)
+    span = crossing(times, voltage, last * VDD, rising) - crossing(times, voltage, first * VDD, rising)
+    assert span == pytest.approx(40e-12 * 0.5)
+    assert shares[0] == (0.0 if rising else 1.0) and shares[-1] == (1.0 if rising else 0.0)
+
+
+def test_driver_edge_offset_reaches_the_delay_threshold():
+    # 50% of EDGE lies at 2.0 units, and 20% to 80% spans 1.25 to 3.5 units, so a 45 ps slew is 20 ps a unit
+    assert THRESHOLDS.edge_scale(45e-12, True, EDGE) == pytest.approx(20e-12)
+    assert THRESHOLDS.edge_offset(45e-12, True, EDGE) == pytest.approx(40e-12)
+    assert THRESHOLDS.edge_span(45e-12, False, EDGE) == pytest.approx(140e-12)
+
+
+def test_driver_waveform_spans_one_slew_between_twenty_and_eighty_percent():
+    assert waveform_time(DRIVER_WAVEFORM, 0.8) - waveform_time(DRIVER_WAVEFORM, 0.2) == pytest.approx(1.0)
+
+
+def test_signoff_drives_the_arcs_with_the_driver_waveform():
+    import tomllib
+    from pathlib import Path
+
+    for name in ("umfit.toml", "umfit-all-corners.toml"):
+        configuration = tomllib.loads((Path(__file__).parents[1] / "signoff" / name).read_text())
+        assert [tuple(point) for point in configuration["models"]["waveform"]] == list(DRIVER_WAVEFORM)
