@@ -155,6 +155,11 @@ class Report:
     fall: float
     stages: dict = field(default_factory=dict)
 
+    def frequency(self, names):
+        """The ring frequency that the stages' report_dcalc delays predict."""
+        return predicted_frequency({name: {edge: self.stages[name][edge].delay for edge in ("rise", "fall")}
+                                    for name in names})
+
 
 def parse_dcalc(text, spec, names, time_unit, capacitance_unit):
     """Stage delays of the chain script's output: {stage: {"rise" or "fall" input: Dcalc}}, in seconds and farads.
@@ -483,6 +488,11 @@ def predicted_frequency(stages):
     return 1.0 / (2.0 * total)
 
 
+def error_pct(predicted, simulated):
+    """Signed error of a prediction in percent of the simulated figure."""
+    return 100 * (predicted / simulated - 1)
+
+
 def frequency_share(predicted, simulated):
     if not (math.isfinite(predicted) and math.isfinite(simulated)) or simulated <= 0:
         raise ChainError(f"frequency {predicted!r} against {simulated!r} cannot be judged")
@@ -615,13 +625,14 @@ def judge(result, names):
             predicted_total += predicted
             simulated_total += simulated["delay"]
         result.chains.append({"input": edge, "report_dcalc": predicted_total, "ngspice": simulated_total,
-                              "share": chain_share(predicted_total, simulated_total)})
+                              "share": chain_share(predicted_total, simulated_total),
+                              "error_pct": error_pct(predicted_total, simulated_total)})
     result.stages.sort(key=lambda row: (names.index(row["stage"]), row["input"]))
 
-    predicted = predicted_frequency({name: {edge: result.report.stages[name][edge].delay for edge in ("rise", "fall")}
-                                     for name in names})
+    predicted = result.report.frequency(names)
     ring = 1.0 / result.ring_period
-    result.frequency = {"predicted": predicted, "ring": ring, "share": frequency_share(predicted, ring)}
+    result.frequency = {"predicted": predicted, "ring": ring, "share": frequency_share(predicted, ring),
+                        "error_pct": error_pct(predicted, ring)}
 
     for row in result.stages:
         if row["share"] > 1.0:
@@ -662,10 +673,9 @@ def write_frequency_table(results, path):
             worst_row = result.worst_stage
             writer.writerow([
                 result.name, worst_row["stage"], worst_row["input"], f"{worst_row['share']:.3f}",
-                *[f"{100 * (chains[edge]['report_dcalc'] / chains[edge]['ngspice'] - 1):+.2f}" for edge in
-                  ("rise", "fall")],
+                *[f"{chains[edge]['error_pct']:+.2f}" for edge in ("rise", "fall")],
                 f"{result.frequency['predicted'] / 1e9:.4f}", f"{result.frequency['ring'] / 1e9:.4f}",
-                f"{100 * (result.frequency['predicted'] / result.frequency['ring'] - 1):+.2f}",
+                f"{result.frequency['error_pct']:+.2f}",
                 "clean" if result.sdf == [] else "; ".join(result.sdf or ["not read"])])
 
 
@@ -692,8 +702,7 @@ def time_chains(pool, cache, kit, corner, names, library, out, part=None):
             result.failures.append(f"{result.name}: {error}")
             continue
         spec = stage(result.name)
-        period = 1.0 / predicted_frequency({
-            name: {edge: result.report.stages[name][edge].delay for edge in ("rise", "fall")} for name in judged})
+        period = 1.0 / result.report.frequency(judged)
         try:
             text = shared_circuit(decks)
         except ChainError as error:

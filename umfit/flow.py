@@ -401,11 +401,10 @@ def time_chains(pool, corner, names, library, out=CHAINS):
         edges = {row["input"]: row for row in result.chains}
         print(f"{corner.name} {result.name}: worst stage {worst['stage']} ({worst['input']} input) "
               f"{worst['share']:.2f} of the 5% or 2 ps bound, chain "
-              + " / ".join(f"{100 * (edges[edge]['report_dcalc'] / edges[edge]['ngspice'] - 1):+.2f}%"
-                           for edge in ("rise", "fall"))
+              + " / ".join(f"{edges[edge]['error_pct']:+.2f}%" for edge in ("rise", "fall"))
               + f" (rise / fall input), predicted {result.frequency['predicted'] / 1e9:.4f} GHz against the closed "
               f"ring's {result.frequency['ring'] / 1e9:.4f} GHz "
-              f"({100 * (result.frequency['predicted'] / result.frequency['ring'] - 1):+.2f}%), SDF "
+              f"({result.frequency['error_pct']:+.2f}%), SDF "
               + ("read back clean" if result.sdf == [] else "NOT CLEAN"), flush=True)
         for line in result.misses:
             print(f"{corner.name} {line}", flush=True)
@@ -432,7 +431,7 @@ def chained_library(pool, corner, results, left_out, candidates, out, chains_out
     names = [result.name for result in results]
     chains = time_chains(pool, corner, names, candidate, chains_out)
     failures = [f"{corner.name} {line}" for result in chains for line in result.failures]
-    missed = [(result.name, chain_miss(result)) for result in chains if chain_miss(result)]
+    missed = [(result.name, reason) for result in chains if (reason := chain_miss(result))]
     for name, reason in missed:
         print(f"{name} at {corner.name} left out of the library: {reason}", flush=True)
     kept = [result for result in results if result.name not in dict(missed)]
