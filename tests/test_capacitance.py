@@ -11,6 +11,7 @@ from umfit.kit import Corner, Kit
 from umfit.liberty import read_header
 from umfit.measure import Thresholds
 from umfit.pool import Pool
+from umfit.waveform import cell_edges
 
 CORNER = Corner("tt", 25, 1.8)
 BIASES = np.linspace(0.0, 1.8, 37)
@@ -105,14 +106,15 @@ def test_worst_transition_takes_the_slower_edge_in_either_order(first, second):
     assert timing.worst_transition({"rise_transition": first, "fall_transition": second}) == 1.2e-9
 
 
-def measured_far_charge(kit, folder, slew, rising):
-    """inv_1's input charge up to the far slew threshold of one driver-waveform edge, by ngspice's own measures."""
+def measured_load_charge(kit, folder, slew, rising):
+    """inv_1's input charge until one edge of its driver waveform has moved 65% of the swing, by ngspice's own
+    measures."""
     thresholds = Thresholds()
-    times, shares = thresholds.edge(slew, rising)
+    times, shares = thresholds.edge(slew, rising, cell_edges("inv_1").edge(rising))
     source = " ".join(f"{20e-12 + time:.6e} {1.8 * share:.6e}" for time, share in zip(times, shares))
-    level, edge = (0.8 * 1.8, "rise") if rising else (0.2 * 1.8, "fall")
+    level, edge = (0.65 * 1.8, "rise") if rising else (0.35 * 1.8, "fall")
     lines = [
-        "* inv_1 input charge up to the far slew threshold",
+        "* inv_1 input charge until the input has moved 65% of the swing",
         f'.lib "{kit.models}" tt',
         f'.include "{kit.cell_netlist}"',
         ".temp 25",
@@ -123,15 +125,15 @@ def measured_far_charge(kit, folder, slew, rising):
         "cload out 0 2f",
         ".control",
         f"tran 0.05p {20e-12 + times[-1] + 300e-12:.6e} 0 0.1p",
-        f"meas tran far when v(in)={level} {edge}=1",
-        "meas tran charge integ i(vin) from=0 to=far",
+        f"meas tran reached when v(in)={level} {edge}=1",
+        "meas tran charge integ i(vin) from=0 to=reached",
         f"let capacitance = {'-' if rising else ''}charge / abs({level} - {0 if rising else 1.8})",
         "print capacitance",
         "quit",
         ".endc",
         ".end",
     ]
-    deck = folder / f"far_{edge}.sp"
+    deck = folder / f"load_{edge}.sp"
     deck.write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
@@ -139,11 +141,19 @@ def measured_far_charge(kit, folder, slew, rising):
     return float(re.search(r"^capacitance\s*=\s*(\S+)", result.stdout, re.M).group(1))
 
 
-def test_inv_1_far_capacitance_against_ngspice_measures(setup, tmp_path):
+def test_inv_1_load_capacitance_against_ngspice_measures(setup, tmp_path):
     # the arc deck's pulse starts its edge 10 ps in; ngspice integrates the source current itself here
-    result = timing.simulate(setup, "inv_1", "A", [(30e-12, 2e-15)], drive=1e4, label="far-check")[0]
-    rise, fall = (measured_far_charge(setup.kit, tmp_path, 30e-12, rising) for rising in (True, False))
+    result = timing.simulate(setup, "inv_1", "A", [(30e-12, 2e-15)], drive=1e4, label="load-check")[0]
+    rise, fall = (measured_load_charge(setup.kit, tmp_path, 30e-12, rising) for rising in (True, False))
 
     assert 1e-15 < fall < rise < 3e-15
-    assert result["rise_far_capacitance"] == pytest.approx(rise, rel=0.01)
-    assert result["fall_far_capacitance"] == pytest.approx(fall, rel=0.01)
+    assert result["rise_load_capacitance"] == pytest.approx(rise, rel=0.01)
+    assert result["fall_load_capacitance"] == pytest.approx(fall, rel=0.01)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_load_share_lies_half_way_from_the_delay_threshold_to_the_far_slew_threshold(rising):
+    thresholds = Thresholds(input_rise=0.4, input_fall=0.6, lower_fall=0.1, upper_rise=0.9)
+    # a falling edge has moved 65% of its swing half way from 60% to 10% of the supply
+    assert thresholds.load_share(rising) == pytest.approx(0.65)
+    assert Thresholds().load_share(rising) == pytest.approx(0.65)

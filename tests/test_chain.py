@@ -22,7 +22,7 @@ DECK = (CASES / "nand2_1_path_rise.sp").read_text()
 SDF = (CASES / "nand2_1_chain.sdf").read_text()
 
 SPEC = stage("nand2_1")
-NAMES = chain.instances()[1:-1]
+NAMES = chain.judged_stages()
 NS, PF, PS = 1e-9, 1e-12, 1e-12
 VDD = 1.8
 
@@ -46,13 +46,13 @@ def test_real_report_holds_every_stage_in_seconds():
     report = parse(DCALC)
     assert list(report.stages) == NAMES
     assert all(set(edges) == {"rise", "fall"} for edges in report.stages.values())
-    assert (report.rounds, report.rise, report.fall) == (3, 0.030331 * NS, 0.022412 * NS)
+    assert (report.rounds, report.rise, report.fall) == (4, 0.029813 * NS, 0.022093 * NS)
 
     first = report.stages["s1"]
-    assert (first["rise"].delay, first["fall"].delay) == (0.0315 * NS, 0.0378 * NS)
-    assert (first["rise"].slew, first["fall"].slew) == (0.0224 * NS, 0.0303 * NS)
-    assert (first["rise"].input_transition, first["fall"].input_transition) == (0.0303 * NS, 0.0224 * NS)
-    assert first["rise"].load == 0.0021 * PF
+    assert (first["rise"].delay, first["fall"].delay) == (0.0311 * NS, 0.0393 * NS)
+    assert (first["rise"].slew, first["fall"].slew) == (0.0222 * NS, 0.0299 * NS)
+    assert (first["rise"].input_transition, first["fall"].input_transition) == (0.0299 * NS, 0.0222 * NS)
+    assert first["rise"].load == 0.0017 * PF
 
 
 def cut_before_end(text):
@@ -68,7 +68,7 @@ def unknown_line(text):
 
 
 def warning_line(text):
-    warning = "Warning 198: chain.v line 5, module sky130_fd_sc_hd__nand2_1 not found. Creating black box for lead.\n"
+    warning = "Warning 198: chain.v line 5, module sky130_fd_sc_hd__nand2_1 not found. Creating black box for lead1.\n"
     return text.replace("umfit-stage s3\n", "umfit-stage s3\n" + warning)
 
 
@@ -140,27 +140,41 @@ def test_opensta_missing_from_path_fails(tmp_path, monkeypatch):
 def falling(text):
     """The falling deck as OpenSTA writes it beside the rising one."""
     return (text.replace("in ^ to out v", "in v to out ^").replace("path_rise", "path_fall")
-            .replace(".tran 1e-13 5.16e-10", ".tran 1e-13 4.9e-10")
-            .replace("+0.000e+00 0.000e+00\n+5.055e-11 1.800e+00\n+5.165e-10 1.800e+00\n",
-                     "+0.000e+00 1.800e+00\n+3.735e-11 0.000e+00\n+4.902e-10 0.000e+00\n"))
+            .replace(".tran 1e-13 5.93e-10", ".tran 1e-13 5.62e-10")
+            .replace("+0.000e+00 0.000e+00\n+4.969e-11 1.800e+00\n+5.929e-10 1.800e+00\n",
+                     "+0.000e+00 1.800e+00\n+3.682e-11 0.000e+00\n+5.618e-10 0.000e+00\n"))
 
 
-def test_path_deck_rewritten_for_the_kit_and_corner(kit):
-    deck = chain.rewrite_deck(DECK, kit, "tt", 25)
+def test_path_deck_rewritten_for_the_kit_and_process(kit):
+    deck = chain.rewrite_deck(DECK, kit, "tt")
     lines = deck.circuit.splitlines()
     assert lines[0] == "* Path from in ^ to out v"
     assert [line for line in lines if line.startswith((".include", ".lib"))] == [
         f'.lib "{kit.models}" tt', f'.include "{kit.cell_netlist}"']
-    assert ".temp 25" in lines
-    assert not any(line.startswith((".tran", ".print")) for line in lines)
+    assert not any(line.startswith((".tran", ".print", ".temp")) for line in lines)
 
     links = [line for line in lines if line.startswith("R")]
-    assert len(links) == 14 and all(line.split()[3] == "0.01" for line in links)
+    assert len(links) == 16 and all(line.split()[3] == "0.01" for line in links)
     assert "1.000e-04" not in deck.circuit
 
-    assert (deck.source, deck.step, deck.stop) == ("v1", 1e-13, 5.16e-10)
-    assert deck.points == [(0.0, 0.0), (5.055e-11, 1.8), (5.165e-10, 1.8)]
-    assert deck.nodes[0] == "in" and deck.nodes[-1] == "out" and len(deck.nodes) == 28
+    assert (deck.source, deck.step, deck.stop) == ("v1", 1e-13, 5.93e-10)
+    assert deck.points == [(0.0, 0.0), (4.969e-11, 1.8), (5.929e-10, 1.8)]
+    assert deck.nodes[0] == "in" and deck.nodes[-1] == "out" and len(deck.nodes) == 32
+
+    # the request sets the source, so the circuit holds only as many corners
+    source = deck.circuit[deck.circuit.index("v1 in 0 pwl("):]
+    assert source.splitlines()[1:5] == ["+0.000000e+00 0", "+1.000000e-12 0", "+2.000000e-12 0", "+)"]
+
+
+def test_corners_of_one_process_share_the_path_circuit(kit):
+    shares = [0.0, 0.5, 1.0]
+    longer = DECK.replace(".tran 1e-13 5.93e-10", ".tran 1e-13 9.1e-10").replace("+5.929e-10 1.800e+00",
+                                                                               "+9.1e-10 1.800e+00")
+    fast = chain.rewrite_deck(DECK, kit, "ss", ([0.0, 1e-11, 4e-11], shares))
+    slow = chain.rewrite_deck(longer, kit, "ss", ([0.0, 2e-11, 8e-11], shares))
+    assert fast.circuit == slow.circuit
+    assert (fast.points, fast.stop) != (slow.points, slow.stop)
+    assert chain.rewrite_deck(DECK, kit, "ff", ([0.0, 1e-11, 4e-11], shares)).circuit != fast.circuit
 
 
 def without_subckt_include(text):
@@ -183,23 +197,23 @@ def test_unexpected_path_deck_raises(kit, damage, message):
     text = damage(DECK)
     assert text != DECK
     with pytest.raises(chain.ChainError, match=message):
-        chain.rewrite_deck(text, kit, "tt", 25)
+        chain.rewrite_deck(text, kit, "tt")
 
 
 def test_resistor_with_a_scale_suffix_raises_chain_error(kit):
     with pytest.raises(chain.ChainError):
-        chain.rewrite_deck(DECK.replace("R1 s5/Y s6/A 1.000e-04", "R1 s5/Y s6/A 1k"), kit, "tt", 25)
+        chain.rewrite_deck(DECK.replace("R1 s5/Y s6/A 1.000e-04", "R1 s5/Y s6/A 1k"), kit, "tt")
 
 
 def test_rising_and_falling_decks_share_one_circuit(kit):
-    decks = {"rise": chain.rewrite_deck(DECK, kit, "tt", 25), "fall": chain.rewrite_deck(falling(DECK), kit, "tt", 25)}
-    assert decks["fall"].points == [(0.0, 1.8), (3.735e-11, 0.0), (4.902e-10, 0.0)]
+    decks = {"rise": chain.rewrite_deck(DECK, kit, "tt"), "fall": chain.rewrite_deck(falling(DECK), kit, "tt")}
+    assert decks["fall"].points == [(0.0, 1.8), (3.682e-11, 0.0), (5.618e-10, 0.0)]
     assert chain.shared_circuit(decks) == decks["rise"].circuit
 
 
 def test_decks_differing_in_a_device_line_raise(kit):
     changed = falling(DECK).replace("v1 s5/B 0 1.800", "v1 s5/B 0 0.000")
-    decks = {"rise": chain.rewrite_deck(DECK, kit, "tt", 25), "fall": chain.rewrite_deck(changed, kit, "tt", 25)}
+    decks = {"rise": chain.rewrite_deck(DECK, kit, "tt"), "fall": chain.rewrite_deck(changed, kit, "tt")}
     with pytest.raises(chain.ChainError, match="differ"):
         chain.shared_circuit(decks)
 
@@ -268,8 +282,9 @@ def test_stage_missing_an_edge_raises():
 # judgement
 
 def test_stage_inputs_alternate_along_the_chain():
-    assert [chain.input_rises(index, True) for index in (1, 2, 3)] == [False, True, False]
-    assert [chain.input_rises(index, False) for index in (1, 2, 3)] == [True, False, True]
+    # two lead cells invert the chain's input twice before s1
+    assert [chain.input_rises(index, True) for index in (1, 2, 3)] == [True, False, True]
+    assert [chain.input_rises(index, False) for index in (1, 2, 3)] == [False, True, False]
 
 
 JUDGED = ["s1", "s2", "s3"]
@@ -300,8 +315,8 @@ def test_judge_misses_six_percent_and_passes_four_percent():
 
 def test_judge_of_a_swapped_edge_raises():
     result = synthetic_chain({})
-    result.simulated["rise"]["s1"]["edge"] = "rise"
-    with pytest.raises(chain.ChainError, match="s1: the deck's edge rise is not fall"):
+    result.simulated["rise"]["s1"]["edge"] = "fall"
+    with pytest.raises(chain.ChainError, match="s1: the deck's edge fall is not rise"):
         chain.judge(result, JUDGED)
 
 
@@ -354,8 +369,8 @@ def mismatches(text):
 
 def test_real_sdf_iopaths():
     iopaths = chain.sdf_iopaths(SDF)
-    assert sorted(iopaths) == sorted(["lead", "load", *NAMES])
-    assert iopaths["s1"] == ("0.0378", "0.0315")
+    assert sorted(iopaths) == sorted(["lead1", "lead2", "load1", "load2", *NAMES])
+    assert iopaths["s1"] == ("0.0393", "0.0311")
 
 
 def test_real_sdf_agrees_with_the_real_report():
@@ -363,17 +378,17 @@ def test_real_sdf_agrees_with_the_real_report():
 
 
 def test_sdf_one_digit_off_is_caught():
-    text = with_iopath(SDF, "s5", "0.0379", "0.0315")
-    assert mismatches(text) == ["s5 fall input: SDF 0.0379 against report_dcalc 0.0378"]
+    text = with_iopath(SDF, "s5", "0.0394", "0.0311")
+    assert mismatches(text) == ["s5 fall input: SDF 0.0394 against report_dcalc 0.0393"]
 
 
 def test_sdf_with_rise_and_fall_swapped_is_caught():
-    text = with_iopath(SDF, "s5", "0.0315", "0.0378")
+    text = with_iopath(SDF, "s5", "0.0311", "0.0393")
     assert [line.split(":")[0] for line in mismatches(text)] == ["s5 fall input", "s5 rise input"]
 
 
 def test_sdf_instance_with_two_iopaths_raises():
-    text = with_iopath(SDF, "s5", "0.0378", "0.0315", extra="\n    (IOPATH B Y (0.0300::0.0300) (0.0250::0.0250))")
+    text = with_iopath(SDF, "s5", "0.0393", "0.0311", extra="\n    (IOPATH B Y (0.0300::0.0300) (0.0250::0.0250))")
     assert text != SDF
     with pytest.raises(chain.ChainError, match="s5"):
         chain.sdf_iopaths(text)
@@ -382,11 +397,11 @@ def test_sdf_instance_with_two_iopaths_raises():
 # ngspice
 
 def test_ss_125_c_path_converges_with_the_wider_links(kit, tmp_path):
-    deck = chain.rewrite_deck(DECK, kit, "ss", 125)
+    deck = chain.rewrite_deck(DECK, kit, "ss")
 
     # the deck was timed at tt 25 C, so the slower ss chain gets three times its stop time
     deck = dataclasses.replace(deck, stop=3 * deck.stop)
-    circuit = Circuit("chains/ss_125C_1v80/nand2_1_path", deck.circuit, tuple(kit.model_files("ss")))
+    circuit = Circuit("chains/ss/nand2_1_path", deck.circuit, tuple(kit.model_files("ss")))
     measure = functools.partial(chain.measure_stages, nodes=deck.nodes, names=NAMES, spec=SPEC, vdd=VDD,
                                 thresholds=Thresholds(), chain_rising=True)
     request = chain.chain_request("nand2_1 rise path", deck, 125, measure)
@@ -422,9 +437,61 @@ def test_library_without_the_cell_fails_to_link(kit, tmp_path):
         chain.prepare(kit, library, Corner("tt", 25, VDD), "nand2_1", tmp_path / "chain", units, Thresholds())
 
 
-def test_chain_has_a_lead_and_a_load_around_eleven_judged_stages():
+def test_chain_has_two_leads_and_two_loads_around_eleven_judged_stages():
     text = chain.chain_verilog(stage("nor2_2"))
     cells = re.findall(r"^  sky130_fd_sc_hd__nor2_2 (\w+) \(\.A\((\w+)\), \.B\(1'b0\), \.Y\((\w+)\)\);$", text, re.M)
-    assert [name for name, _, _ in cells] == ["lead", *[f"s{index}" for index in range(1, 12)], "load"]
+    assert [name for name, _, _ in cells] == ["lead1", "lead2", *[f"s{index}" for index in range(1, 12)], "load1",
+                                               "load2"]
     assert cells[0][1] == "in" and cells[-1][2] == "out"
     assert all(driven == cells[index + 1][1] for index, (_, _, driven) in enumerate(cells[:-1]))
+
+
+# decomposition of a missed stage
+
+def test_decomposition_parts_add_up_to_the_stage_error():
+    item = chain.Decomposition("s4", "rise", 41.0 * PS, 38.0 * PS, 20 * PS, 22 * PS, 2e-15, 40.5 * PS, 40.0 * PS,
+                               39.2 * PS)
+    parts = item.parts
+    assert list(parts) == ["table", "input slew", "input shape", "receiver"]
+    assert [value / PS for value in parts.values()] == pytest.approx([0.5, 0.5, 0.8, 1.2])
+    assert sum(parts.values()) == pytest.approx(item.report_dcalc - item.ngspice)
+
+
+def test_decomposition_deck_reproduces_a_committed_training_point(kit, tmp_path):
+    """The decomposition of an inv_1 stage set to one committed training point at tt, with report_dcalc and the
+    path deck both given the stored delay and the stage's input edges the cell's own driver waveform: its arc deck
+    is the characterisation's own, so each part comes out at nothing, for either input edge."""
+    from umfit import flow, timing
+    from umfit.waveform import cell_edges
+
+    name = "inv_1"
+    setup = flow.timing_setup(None, Corner("tt", 27, VDD))
+    fit = timing.load_fit(timing.COMMITTED, "tt", VDD, name, setup.thresholds)
+    index = min(range(len(fit.points)), key=lambda row: abs(fit.points[row][1] - 30 * PS) + 1e12 * fit.points[row][2])
+    temperature, slew, load = fit.points[index]
+    stored = dict(zip(timing.COLUMNS, fit.values[index]))
+    edges = cell_edges(name)
+
+    # inv_1's rising input gives its falling output
+    delays = {"rise": stored["cell_fall"], "fall": stored["cell_rise"]}
+    shapes = {}
+    for edge in ("rise", "fall"):
+        times, levels = setup.thresholds.edge(slew, edge == "rise", edges.edge(edge == "rise"))
+        shares = [level if edge == "rise" else 1 - level for level in levels]
+        shapes[edge] = list(np.interp(chain.SHAPE_SHARES, shares, times))
+    stages = {"s6": {edge: chain.Dcalc(delays[edge], 20 * PS, slew, load) for edge in ("rise", "fall")}}
+    simulated = {edge: {"s6": {"edge": edge, "delay": delays[edge], "slew": 20 * PS, "input_slew": slew,
+                               "input_shape": shapes[edge]}} for edge in ("rise", "fall")}
+    result = chain.CellChain(name, report=chain.Report(1, slew, slew, stages), simulated=simulated)
+
+    with Pool(tmp_path / "runs", workers=1) as pool:
+        setup = dataclasses.replace(flow.timing_setup(pool, Corner("tt", temperature, VDD), Cache(tmp_path / "cache")),
+                                    label="decomposition test")
+        found = chain.decompose(setup, fit.drive, result, [("s6", "rise"), ("s6", "fall")])
+
+    assert [(item.stage, item.input) for item in found] == [("s6", "rise"), ("s6", "fall")]
+    for item in found:
+        assert abs(item.arc_at_table_slew / item.report_dcalc - 1) < 200e-6, item
+        assert item.arc_at_chain_slew == item.arc_at_table_slew
+        for part, value in item.parts.items():
+            assert abs(value) < 200e-6 * abs(item.ngspice), (part, item)

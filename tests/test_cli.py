@@ -56,7 +56,7 @@ def test_conditions_outside_the_models_refused(tmp_path, option, value, reason):
 def test_range_ends_reach_characterisation(monkeypatch, tmp_path, temperature):
     corners = []
     monkeypatch.setattr(flow, "build_liberty",
-                        lambda pool, corner, *rest, **options: corners.append(corner) or ([], []))
+                        lambda pool, corner, *rest, **options: corners.append(corner) or ([], [], []))
 
     status = cli.main(["liberty", "--corner", "tt", "--temp", str(temperature), "--vdd", "1.8", "--cells", "inv_1",
                        "--out", str(tmp_path / "lib"), "--runs", str(tmp_path / "runs")])
@@ -215,3 +215,67 @@ def test_surrogate_check_fails_on_a_miss(monkeypatch, tmp_path, capsys, pool, sh
     assert flow.check_surrogate(pool, tmp_path / "surrogate") == status
     failed = "FAIL: VTH of nfet_01v8_lvt 0.65/0.15 at tt -33 C" in capsys.readouterr().out
     assert failed == bool(status)
+
+
+# libraries judged by their chains
+
+def liberty_with_misses(monkeypatch, tmp_path, missed):
+    """umfit liberty at tt 25 C on made-up timing of inv_1 and nand2_1, with the chain of each cell of missed
+    failing; returns the exit status."""
+    from test_liberty import stage_timing
+    from umfit import chain
+
+    def candidate(pool, corner, names, out, *rest):
+        results = [stage_timing(name) for name in names]
+        flow.write_corner_library(flow.library_path(out, corner), flow.timing_setup(pool, corner), corner, results,
+                                  [], flow.liberty_command(corner, names))
+        return results, []
+
+    def timed(pool, corner, names, library, out=None, drives=None):
+        outcomes = []
+        for name in names:
+            result = chain.CellChain(name)
+            share = 1.2 if name in missed else 0.4
+            result.stages = [{"stage": "s4", "input": "rise", "report_dcalc": 1.0, "ngspice": 1.0, "share": share}]
+            result.misses = [f"{name} stage s4 (rise input): 1.20 of the 5% or 2 ps bound"] if name in missed else []
+            outcomes.append(result)
+        return outcomes
+
+    monkeypatch.setattr(flow, "candidate_library", candidate)
+    monkeypatch.setattr(flow, "time_chains", timed)
+    return cli.main(["liberty", "--corner", "tt", "--temp", "25", "--vdd", "1.8", "--cells", "inv_1,nand2_1",
+                     "--out", str(tmp_path / "lib"), "--runs", str(tmp_path / "runs"), "--chains",
+                     str(tmp_path / "chains"), "--workers", "1"])
+
+
+def test_liberty_leaves_out_a_cell_whose_chain_misses(monkeypatch, tmp_path, capsys):
+    import shutil
+
+    status = liberty_with_misses(monkeypatch, tmp_path, {"inv_1"})
+    output = capsys.readouterr().out
+    assert status == 1
+    assert ("inv_1 at tt_025C_1v80 left out of the library: its chain misses: worst stage s4 (rise input) 1.20 of "
+            "the 5% or 2 ps bound") in output
+    assert "FAIL: tt_025C_1v80 written for nand2_1 only; left out: inv_1" in output
+
+    published = tmp_path / "lib" / "umfit__tt_025C_1v80.lib"
+    text = published.read_text()
+    assert "sky130_fd_sc_hd__nand2_1" in text and "sky130_fd_sc_hd__inv_1" not in text
+    assert "sky130_fd_sc_hd__inv_1" in (tmp_path / "lib" / "candidates" / published.name).read_text()
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {{{published}}}\nputs \"read [get_full_name [get_libs *]]\"\n")
+    read = subprocess.run([shutil.which("sta"), "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                          text=True, timeout=120)
+    assert (read.stdout + read.stderr).splitlines() == ["read umfit__tt_025C_1v80"]
+
+
+def test_liberty_with_every_cell_missing_writes_nothing_and_fails(monkeypatch, tmp_path, capsys):
+    published = tmp_path / "lib" / "umfit__tt_025C_1v80.lib"
+    published.parent.mkdir()
+    published.write_text("library of an earlier run\n")
+
+    status = liberty_with_misses(monkeypatch, tmp_path, {"inv_1", "nand2_1"})
+    output = capsys.readouterr().out
+    assert status == 1
+    assert "FAIL: tt_025C_1v80: every cell's chain misses, and no library is written" in output
+    assert not published.exists() and not published.with_suffix(".json").exists()

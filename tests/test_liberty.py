@@ -12,6 +12,7 @@ from liberty.types import EscapedString
 
 from umfit.kit import Corner
 from umfit.liberty import (
+    _plain,
     POWER_TABLE_NAMES,
     TABLE_NAMES,
     Arc,
@@ -255,11 +256,13 @@ def stage_timing(name, energies=False):
 
 def test_only_the_xor2_timing_group_carries_a_when(tmp_path, header):
     from umfit.kit import Kit
-    from umfit.timing import liberty_cell
+    from umfit.measure import Thresholds
+    from umfit.timing import driver_waveforms, liberty_cell
 
     names = ["inv_1", "nand2_1", "nor2_2", "clkinv_4", "xor2_1"]
     path = tmp_path / "stages.lib"
-    write_library(path, header, CORNER, [liberty_cell(Kit(), stage_timing(name)) for name in names], GENERATOR)
+    write_library(path, header, CORNER, [liberty_cell(Kit(), stage_timing(name)) for name in names], GENERATOR,
+                  driver_waveforms(Thresholds(), names))
     library = parse_liberty(path.read_text())
     for name in names:
         cell = library.get_group("cell", f"sky130_fd_sc_hd__{name}")
@@ -645,29 +648,57 @@ def test_opensta_and_yosys_read_power(tmp_path, header):
 
 # driver waveform
 
-WAVEFORM = DriverWaveform([5e-12, 1e-10], [0.0, 0.5, 1.0], [[0.0, 4e-12, 2.4e-11], [0.0, 8e-11, 4.8e-10]])
+WAVEFORM = DriverWaveform([5e-12, 1e-10], [0.0, 0.5, 1.0], [[0.0, 4e-12, 2.4e-11], [0.0, 8e-11, 4.8e-10]],
+                          "sky130_fd_sc_hd__inv_1_rise")
+FALLING = DriverWaveform(WAVEFORM.slews, WAVEFORM.shares, [[0.0, 6e-12, 2.4e-11], [0.0, 1.2e-10, 4.8e-10]],
+                         "sky130_fd_sc_hd__inv_1_fall")
 
 
-def test_driver_waveform_is_written_in_the_library_time_unit(tmp_path, header):
+def inverter_with_waveforms(rise="sky130_fd_sc_hd__inv_1_rise", fall="sky130_fd_sc_hd__inv_1_fall"):
+    cell = make_inverter()
+    for pin in cell.pins:
+        if pin.direction == "input":
+            pin.driver_waveform_rise, pin.driver_waveform_fall = rise, fall
+    return cell
+
+
+def test_driver_waveforms_are_named_and_written_in_the_library_time_unit(tmp_path, header):
     path = tmp_path / "umfit__ss_100C_1v60.lib"
-    write_library(path, header, CORNER, [make_inverter()], GENERATOR, WAVEFORM)
+    write_library(path, header, CORNER, [inverter_with_waveforms()], GENERATOR, [WAVEFORM, FALLING])
     library = parse_liberty(path.read_text())
     template = library.get_group("lu_table_template", "umfit_driver_waveform")
     assert template["variable_2"] == "normalized_voltage"
-    table = library.get_group("normalized_driver_waveform", "umfit_driver_waveform")
-    assert np.allclose(table.get_array("index_1")[0], [0.005, 0.1])
-    assert np.allclose(table.get_array("index_2")[0], [0.0, 0.5, 1.0])
-    assert np.allclose(table.get_array("values")[1], [0.0, 0.08, 0.48])
+    tables = {_plain(table["driver_waveform_name"]): table
+              for table in library.get_groups("normalized_driver_waveform")}
+    assert sorted(tables) == ["sky130_fd_sc_hd__inv_1_fall", "sky130_fd_sc_hd__inv_1_rise"]
+    rising = tables["sky130_fd_sc_hd__inv_1_rise"]
+    assert np.allclose(rising.get_array("index_1")[0], [0.005, 0.1])
+    assert np.allclose(rising.get_array("index_2")[0], [0.0, 0.5, 1.0])
+    assert np.allclose(rising.get_array("values")[1], [0.0, 0.08, 0.48])
+    assert np.allclose(tables["sky130_fd_sc_hd__inv_1_fall"].get_array("values")[1], [0.0, 0.12, 0.48])
+    pin = library.get_group("cell", "umfit_inv").get_group("pin", "A")
+    assert (_plain(pin["driver_waveform_rise"]), _plain(pin["driver_waveform_fall"])) == (
+        "sky130_fd_sc_hd__inv_1_rise", "sky130_fd_sc_hd__inv_1_fall")
+    assert_opensta_reads(path, tmp_path)
 
 
-@pytest.mark.parametrize("waveform", [
-    DriverWaveform([5e-12, 1e-10], [0.0, 0.5, 0.9], WAVEFORM.times),
-    DriverWaveform([5e-12, 1e-10], [0.0, 0.5, 0.5, 1.0], WAVEFORM.times),
-    DriverWaveform([5e-12, 1e-10], WAVEFORM.shares, WAVEFORM.times[:1]),
-    DriverWaveform([5e-12, 1e-10], WAVEFORM.shares, [[0.0, 4e-12, 2e-12], WAVEFORM.times[1]]),
-    DriverWaveform([5e-12, 1e-10], WAVEFORM.shares, [[0.0, 4e-12, math.nan], WAVEFORM.times[1]]),
+def test_pin_naming_a_waveform_the_library_lacks_fails(tmp_path, header):
+    with pytest.raises(ValueError, match="names driver waveform sky130_fd_sc_hd__inv_1_fall, which the library lacks"):
+        write_library(tmp_path / "bad.lib", header, CORNER, [inverter_with_waveforms()], GENERATOR, [WAVEFORM])
+    assert not (tmp_path / "bad.lib").exists()
+
+
+@pytest.mark.parametrize("waveforms", [
+    [DriverWaveform([5e-12, 1e-10], [0.0, 0.5, 0.9], WAVEFORM.times, WAVEFORM.name), FALLING],
+    [DriverWaveform([5e-12, 1e-10], [0.0, 0.5, 0.5, 1.0], WAVEFORM.times, WAVEFORM.name), FALLING],
+    [DriverWaveform([5e-12, 1e-10], WAVEFORM.shares, WAVEFORM.times[:1], WAVEFORM.name), FALLING],
+    [DriverWaveform([5e-12, 1e-10], WAVEFORM.shares, [[0.0, 4e-12, 2e-12], WAVEFORM.times[1]], WAVEFORM.name), FALLING],
+    [DriverWaveform([5e-12, 1e-10], WAVEFORM.shares, [[0.0, 4e-12, math.nan], WAVEFORM.times[1]], WAVEFORM.name),
+     FALLING],
+    [WAVEFORM, DriverWaveform(FALLING.slews, [0.0, 0.4, 1.0], FALLING.times, FALLING.name)],
+    [WAVEFORM, DriverWaveform(FALLING.slews, FALLING.shares, FALLING.times, WAVEFORM.name)],
 ])
-def test_garbled_driver_waveform_fails(tmp_path, header, waveform):
+def test_garbled_driver_waveform_fails(tmp_path, header, waveforms):
     with pytest.raises(ValueError):
-        write_library(tmp_path / "bad.lib", header, CORNER, [make_inverter()], GENERATOR, waveform)
+        write_library(tmp_path / "bad.lib", header, CORNER, [inverter_with_waveforms()], GENERATOR, waveforms)
     assert not (tmp_path / "bad.lib").exists()

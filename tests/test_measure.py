@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from umfit.measure import DRIVER_WAVEFORM, Thresholds, crossing, measure_arc, measure_edge, waveform_time
+from umfit.measure import Thresholds, crossing, edge_shape, edge_slew, measure_arc, measure_edge, waveform_time
 from umfit.spice import MeasurementError
 
 VDD = 1.8
@@ -268,21 +268,46 @@ def test_driver_edge_crosses_its_slew_thresholds_one_slew_apart(rising):
     assert shares[0] == (0.0 if rising else 1.0) and shares[-1] == (1.0 if rising else 0.0)
 
 
-def test_driver_edge_offset_reaches_the_delay_threshold():
-    # 50% of EDGE lies at 2.0 units, and 20% to 80% spans 1.25 to 3.5 units, so a 45 ps slew is 20 ps a unit
+def test_driver_edge_scale_and_span():
+    # 20% to 80% of EDGE spans 1.25 to 3.5 units, so a 45 ps slew is 20 ps a unit
     assert THRESHOLDS.edge_scale(45e-12, True, EDGE) == pytest.approx(20e-12)
-    assert THRESHOLDS.edge_offset(45e-12, True, EDGE) == pytest.approx(40e-12)
     assert THRESHOLDS.edge_span(45e-12, False, EDGE) == pytest.approx(140e-12)
 
 
-def test_driver_waveform_spans_one_slew_between_twenty_and_eighty_percent():
-    assert waveform_time(DRIVER_WAVEFORM, 0.8) - waveform_time(DRIVER_WAVEFORM, 0.2) == pytest.approx(1.0)
+# recorded edges
+
+def bumped_edge(rising):
+    """A straight edge from 100 ps to 200 ps whose node is first bumped by 3% of the swing towards the other rail's
+    side, as a neighbouring stage's switching bumps a ring node, and rings by 1% after it."""
+    time_points = np.linspace(0.0, 400e-12, 40001)
+    moved = np.clip((time_points - 100e-12) / 100e-12, 0.0, 1.0)
+    moved += 0.03 * np.exp(-((time_points - 40e-12) / 5e-12) ** 2)
+    moved -= 0.01 * np.exp(-((time_points - 260e-12) / 5e-12) ** 2)
+    return time_points, (moved if rising else 1 - moved) * VDD
 
 
-def test_signoff_drives_the_arcs_with_the_driver_waveform():
-    import tomllib
-    from pathlib import Path
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_shape_is_taken_about_the_middle_of_the_edge(rising):
+    time_points, voltage = bumped_edge(rising)
+    times = edge_shape(time_points, voltage, VDD, rising, (0.01, 0.02, 0.5, 0.98, 0.995))
+    np.testing.assert_allclose(times, [101e-12, 102e-12, 150e-12, 198e-12, 199.5e-12], atol=1e-14)
 
-    for name in ("umfit.toml", "umfit-all-corners.toml"):
-        configuration = tomllib.loads((Path(__file__).parents[1] / "signoff" / name).read_text())
-        assert [tuple(point) for point in configuration["models"]["waveform"]] == list(DRIVER_WAVEFORM)
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_slew_of_a_straight_edge(rising):
+    time_points, voltage = bumped_edge(rising)
+    thresholds = Thresholds(lower_fall=0.1, upper_fall=0.9, derate=0.5)
+    expected = 60e-12 if rising else 80e-12
+    assert edge_slew(time_points, voltage, VDD, thresholds, rising) == pytest.approx(expected / 0.5, rel=1e-6)
+
+
+def test_edge_that_stops_short_of_a_share_fails():
+    time_points, voltage = bumped_edge(True)
+    with pytest.raises(MeasurementError, match="never moves by 0.995"):
+        edge_shape(time_points, np.minimum(voltage, 0.99 * VDD), VDD, True, (0.5, 0.995))
+
+
+def test_edge_that_never_reaches_its_middle_fails():
+    time_points, voltage = bumped_edge(True)
+    with pytest.raises(MeasurementError):
+        edge_shape(time_points, 0.4 * voltage, VDD, True, (0.1, 0.2))

@@ -63,11 +63,13 @@ def stage_library(path, powered):
     from test_liberty import stage_timing
     from umfit.kit import Corner, Kit
     from umfit.liberty import read_header, write_library
-    from umfit.timing import liberty_cell
+    from umfit.measure import Thresholds
+    from umfit.timing import driver_waveforms, liberty_cell
 
     kit = Kit()
     made = [liberty_cell(kit, stage_timing(name, energies=name in powered)) for name in CELLS]
-    write_library(path, read_header(kit.liberty("tt_025C_1v80")), Corner("ff", -40, 1.8), made, "test")
+    write_library(path, read_header(kit.liberty("tt_025C_1v80")), Corner("ff", -40, 1.8), made, "test",
+                  driver_waveforms(Thresholds(), CELLS))
     return path
 
 
@@ -133,20 +135,20 @@ def test_library_without_arcs_fails(tmp_path):
 
 # stage chains against the published library
 
-def chained(tmp_path, monkeypatch, missed):
+def chained(tmp_path, monkeypatch, missed, corner=None):
     """chained_library on made-up timing, with each cell of missed failing its chain."""
     from test_liberty import stage_timing
     from umfit import chain, flow
     from umfit.kit import Corner
 
-    corner = Corner("tt", 25, 1.8)
+    corner = corner or Corner("tt", 25, 1.8)
     results = [stage_timing(name) for name in CELLS]
     candidates, out = tmp_path / "candidates", tmp_path / "lib"
     setup = flow.timing_setup(None, corner)
     flow.write_corner_library(flow.library_path(candidates, corner), setup, corner, results, [],
                               flow.liberty_command(corner, list(CELLS)))
 
-    def timed(pool, corner, names, library, out=None):
+    def timed(pool, corner, names, library, out=None, drives=None):
         assert library == flow.library_path(candidates, corner)
         outcomes = []
         for name in names:
@@ -189,3 +191,29 @@ def test_every_chain_missing_writes_no_library(tmp_path, monkeypatch):
     _, failures, left_out, published = chained(tmp_path, monkeypatch, set(CELLS))
     assert len(left_out) == 5 and not published.exists()
     assert failures == ["tt_025C_1v80: every cell's chain misses, and no library is written"]
+
+
+def test_cell_that_misses_at_one_corner_is_left_out_there_only(tmp_path, monkeypatch):
+    from umfit.flow import corner_rows, left_out_keys
+    from umfit.kit import Corner
+    from umfit.liberty import power_arcs
+
+    cold, warm = Corner("sf", -40, 1.8), Corner("sf", 27, 1.8)
+    missed = {cold.name: {"inv_1"}, warm.name: set()}
+    keys, published = [], {}
+    for corner in (cold, warm):
+        _, failures, left_out, path = chained(tmp_path / corner.name, monkeypatch, missed[corner.name], corner)
+        assert failures == []
+        keys += left_out_keys(corner, left_out)
+        published[corner.name] = {arc.cell for arc in power_arcs(path)}
+    assert "sky130_fd_sc_hd__inv_1" not in published[cold.name]
+    assert "sky130_fd_sc_hd__inv_1" in published[warm.name]
+
+    key = "umfit:liberty:sky130_fd_sc_hd__inv_1/sf_n40C_1v80/present"
+    assert keys == [key]
+    pending = write(tmp_path, f"{key}  stage s3 (fall input) 1.20 of the 5% or 2 ps bound\n")
+    assert corner_rows(keys, pending, [cold, warm]) == []
+    wrong = write(tmp_path, "umfit:liberty:sky130_fd_sc_hd__inv_1/sf_027C_1v80/present  listed at the wrong corner\n")
+    assert corner_rows(keys, wrong, [cold, warm]) == [
+        f"{key} is left out but not listed in {wrong}",
+        f"umfit:liberty:sky130_fd_sc_hd__inv_1/sf_027C_1v80/present is built but still listed in {wrong}"]

@@ -256,28 +256,57 @@ def chain_row(cell, share="0.741", predicted="1.7550", ring="1.7154"):
     return f"{cell},s10,fall,{share},-1.55,-2.47,{predicted},{ring},+2.31,clean"
 
 
-def test_chains_page_of_two_corners(tmp_path):
+def test_chains_tables_of_two_corners(tmp_path):
     write_chains(tmp_path, "tt_025C_1v80", [chain_row("inv_1"), chain_row("nand2_1", "0.633", "1.3214", "1.2836")])
-    write_chains(tmp_path, "ss_125C_1v80", [chain_row("inv_1", "1.075"), chain_row("nand2_1", predicted="1.0645")])
-    text = report.chains_page(tmp_path, ["tt_025C_1v80", "ss_125C_1v80"], "``umfit run`` at commit abc1234")
-    assert "tt_025C_1v80\n------------\n" in text and "ss_125C_1v80\n------------\n" in text
+    write_chains(tmp_path, "ss_125C_1v80", [chain_row("inv_1", "0.975"), chain_row("nand2_1", predicted="1.0645")])
+    text = report.chains_tables(tmp_path, ["tt_025C_1v80", "ss_125C_1v80"], "``umfit run`` at commit abc1234")
+    assert "tt_025C_1v80\n~~~~~~~~~~~~\n" in text and "ss_125C_1v80\n~~~~~~~~~~~~\n" in text
     assert "The tables below come from ``umfit run`` at commit abc1234." in text
+    assert "   * - corner\n     - inv_1\n     - nand2_1\n" in text
+    assert "   * - ss_125C_1v80\n     - 0.98\n     - 0.74\n" in text
     assert ("   * - nand2_1\n     - s10 fall\n     - 0.63\n     - -1.55\n     - -2.47\n     - 1.3214\n"
             "     - 1.2836") in text
-    assert "   * - inv_1\n     - s10 fall\n     - 1.08" in text
     assert "1.0645" in text
-    assert "   * - s11\n     - rise\n     - 31.500\n     - 30.742\n     - +0.758\n     - +2.46\n     - 0.379\n" in text
-    assert text.index("tt_025C_1v80\n---") < text.index("nand2_1 at tt_025C_1v80") < text.index("ss_125C_1v80\n---")
+    assert "   * - stage\n     - inv_1 rise\n     - inv_1 fall\n     - nand2_1 rise\n     - nand2_1 fall\n" in text
+    assert "   * - s11\n     - 0.38\n     - 0.38\n     - 0.38\n     - 0.38\n" in text
+    assert "No stage missed its bound, so none was decomposed." in text
+    assert text.index("tt_025C_1v80\n~~~") < text.index("   * - s11") < text.index("ss_125C_1v80\n~~~")
+
+
+def test_chains_tables_without_stages(tmp_path):
+    write_chains(tmp_path, "tt_025C_1v80", [chain_row("inv_1")])
+    text = report.chains_tables(tmp_path, ["tt_025C_1v80"], "a test", stages=False)
+    assert "inv_1 rise" not in text and "   * - s11" not in text
+
+
+DECOMPOSITION_HEADER = ("stage,input,report_dcalc_ps,ngspice_ps,table_slew_ps,chain_slew_ps,load_ff,arc_at_table_slew_ps,"
+                        "arc_at_chain_slew_ps,arc_with_chain_edges_ps,table_ps,input_slew_ps,input_shape_ps,receiver_ps")
+
+
+def test_missed_stage_is_given_with_its_decomposition(tmp_path):
+    write_chains(tmp_path, "sf_n40C_1v80", [chain_row("inv_1", "1.390"), chain_row("nand2_1")])
+    (tmp_path / "sf_n40C_1v80" / "inv_1" / "decomposition.csv").write_text(
+        f"{DECOMPOSITION_HEADER}\ns1,fall,41.900,39.120,12.500,12.600,1.8380,41.560,42.030,39.510,+0.340,-0.470,"
+        "+2.520,+0.390\n")
+    text = report.chains_tables(tmp_path, ["sf_n40C_1v80"], "a test")
+    assert ("   * - sf_n40C_1v80\n     - inv_1\n     - s1\n     - fall\n     - 41.900\n     - 39.120\n     - +0.340\n"
+            "     - -0.470\n     - +2.520\n     - +0.390\n") in text
+
+
+def test_missed_stage_without_its_decomposition_fails(tmp_path):
+    write_chains(tmp_path, "sf_n40C_1v80", [chain_row("inv_1", "1.390")])
+    with pytest.raises(ReportError, match="misses at sf_n40C_1v80 and has no decomposition"):
+        report.chains_tables(tmp_path, ["sf_n40C_1v80"], "a test")
 
 
 def test_failed_chain_is_printed_with_its_problems(tmp_path):
     write_chains(tmp_path, "tt_025C_1v80", [chain_row("inv_1")])
     with open(tmp_path / "tt_025C_1v80" / "frequency.csv", "a") as handle:
         handle.write("nor2_2,,,,,,,,,nor2_2 ring: the ring does not oscillate rail to rail\n")
-    text = report.chains_page(tmp_path, ["tt_025C_1v80"], "a test")
+    text = report.chains_tables(tmp_path, ["tt_025C_1v80"], "a test")
     assert "   * - nor2_2\n     - failed\n" in text
     assert "     - nor2_2 ring: the ring does not oscillate rail to rail\n" in text
-    assert "nor2_2 at tt_025C_1v80" in text
+    assert "   * - tt_025C_1v80\n     - 0.74\n     - failed\n" in text
 
 
 def garble_header(folder):
@@ -296,9 +325,15 @@ def garble_share(folder):
     (garble_share, "frequency.csv"),
     (lambda folder: (folder / "tt_025C_1v80" / "inv_1" / "stages.csv").write_text(
         "\n".join(stage_lines()[:-1]) + "\n"), "stages.csv"),
+    (lambda folder: (folder / "tt_025C_1v80" / "inv_1" / "decomposition.csv").write_text(
+        f"{DECOMPOSITION_HEADER}\ns1,fall,41.900,39.120,12.500,12.600,1.8380,41.560,42.030,39.510,+0.340,-0.470,"
+        "+2.520\n"), "decomposition.csv"),
+    (lambda folder: (folder / "tt_025C_1v80" / "inv_1" / "decomposition.csv").write_text(
+        f"{DECOMPOSITION_HEADER}\ns12,fall,41.900,39.120,12.500,12.600,1.8380,41.560,42.030,39.510,+0.340,-0.470,"
+        "+2.520,+0.390\n"), "decomposition.csv"),
 ])
 def test_unreadable_chain_table_fails_naming_it(tmp_path, spoil, name):
     write_chains(tmp_path, "tt_025C_1v80", [chain_row("inv_1")])
     spoil(tmp_path)
     with pytest.raises(ReportError, match=name):
-        report.chains_page(tmp_path, ["tt_025C_1v80"], "a test")
+        report.chains_tables(tmp_path, ["tt_025C_1v80"], "a test")

@@ -18,6 +18,7 @@ from umfit.kit import Corner, Kit, KitError
 from umfit.measure import Thresholds
 from umfit.pool import Pool, circuit_key
 from umfit.session import Circuit, Request, Session, batch_deck
+from umfit.waveform import cell_edges
 from umfit.spice import MeasurementError, SimulationError
 
 from test_cli import recording_ngspice, umfit
@@ -78,7 +79,7 @@ def killer(process, failure):
 
 
 def arc_request(corner, slew, load, measure_point=output_files):
-    point = timing.plan_point("p0", slew, load, timing.SEARCH_DRIVE, Thresholds())
+    point = timing.plan_point("p0", slew, load, timing.SEARCH_DRIVE, Thresholds(), cell_edges("inv_1"))
     return timing.arc_request(corner, INVERTER.side, point, measure_point)
 
 
@@ -125,7 +126,7 @@ def device_session(tmp_path_factory):
 def batch_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("batch")
     kit = Kit()
-    point = timing.plan_point("p0", SLEW, LOAD, timing.SEARCH_DRIVE, Thresholds())
+    point = timing.plan_point("p0", SLEW, LOAD, timing.SEARCH_DRIVE, Thresholds(), cell_edges("inv_1"))
     decks = {
         "devices": (devices.sweep_deck(kit, "tt", "short", 27), devices.sweep_request("short", 27).outputs),
         "arc": (timing.arc_deck(SimpleNamespace(kit=kit, corner=CORNER), INVERTER.cell, INVERTER.input,
@@ -461,7 +462,7 @@ def test_supply_limit_is_the_highest_kit_corner():
 def test_liberty_takes_1v95(monkeypatch, tmp_path):
     corners = []
     monkeypatch.setattr(cli.flow, "build_liberty",
-                        lambda pool, corner, *rest, **options: corners.append(corner) or ([], []))
+                        lambda pool, corner, *rest, **options: corners.append(corner) or ([], [], []))
 
     status = cli.main(["liberty", "--corner", "tt", "--temp", "25", "--vdd", "1.95", "--cells", "inv_1",
                        "--out", str(tmp_path / "lib"), "--runs", str(tmp_path / "runs"), "--workers", "1"])

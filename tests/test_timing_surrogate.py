@@ -65,16 +65,16 @@ def model_on(points):
 
 def test_negative_delay_goes_through_the_transform_and_back():
     # inv_1 falling at 1.5 ns and 0.5 fF, tt 27 C: the output falls about 63 ps before the input crosses 50%,
-    # which the driver waveform reaches 0.8198 slews after it starts
+    # against half a straight ramp of that slew, 1.25 ns
     values = np.array([[120e-12, -63e-12, 310e-12, 140e-12]])
     fitted = fitted_values(values, [1.5e-9], False, THRESHOLDS)
-    assert fitted[0, 1] == pytest.approx(math.log(0.8198 * 1.5e-9 - 63e-12))
+    assert fitted[0, 1] == pytest.approx(math.log(1.25e-9 - 63e-12))
     np.testing.assert_allclose(table_values(fitted, [1.5e-9], False, THRESHOLDS), values, rtol=1e-12)
 
 
-@pytest.mark.parametrize("delay", [-1.2298e-9, -1.3e-9])
+@pytest.mark.parametrize("delay", [-1.2501e-9, -1.3e-9])
 def test_delay_before_the_ramp_starts_fails(delay):
-    # the input edge of a 1.5 ns slew reaches 50% 1.2297 ns after it starts, so the output cannot cross earlier
+    # a straight ramp of a 1.5 ns slew reaches 50% 1.25 ns after it starts, the earliest the transform admits
     with pytest.raises(SurrogateError, match="not positive"):
         fitted_values(np.array([[120e-12, delay, 310e-12, 140e-12]]), [1.5e-9], False, THRESHOLDS)
 
@@ -94,8 +94,9 @@ def tt_setup(tmp_path_factory):
 
 
 def test_inv_1_negative_delay_against_ngspice(tt_setup):
+    # driven by inv_1's own rising edge the output falls about 47 ps before the input crosses 50%
     result, = timing.simulate(tt_setup, "inv_1", "A", [(1.5e-9, 0.5e-15)], timing.SEARCH_DRIVE)
-    assert -75e-12 < result["cell_fall"] < -50e-12
+    assert -60e-12 < result["cell_fall"] < -35e-12
     values = np.array([[result[quantity] for quantity in QUANTITIES]])
     fitted = fitted_values(values, [1.5e-9], False, tt_setup.thresholds)
     np.testing.assert_allclose(table_values(fitted, [1.5e-9], False, tt_setup.thresholds), values, rtol=1e-12)
@@ -629,11 +630,11 @@ def test_replay_just_inside_and_past_200_ppm(column, ppm, passed):
 
 
 def test_replay_scale_of_a_delay_is_the_time_from_the_ramp_start():
-    # a fall delay of -63 ps at 1.5 ns is 1166.7 ps from the start of the input edge, which reaches 50% after
-    # 0.8198 slews, 1229.7 ps
+    # a fall delay of -63 ps at 1.5 ns is 1187 ps from the start of a straight ramp, which reaches 50% after
+    # 1250 ps
     scales = timing.replay_scales([(27.0, 1.5e-9, 0.5e-15)], [[40e-12, -63e-12, 300e-12, 100e-12, 2e-15, 1e-17]],
                                   False, THRESHOLDS)
-    np.testing.assert_allclose(scales[0], [1269.7e-12, 1166.7e-12, 300e-12, 100e-12, 2e-15, 0.05e-15], rtol=1e-12)
+    np.testing.assert_allclose(scales[0], [1290e-12, 1187e-12, 300e-12, 100e-12, 2e-15, 0.05e-15], rtol=1e-12)
 
 
 @pytest.mark.parametrize("order", [(150.0, -180.0), (-180.0, 150.0)])

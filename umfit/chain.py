@@ -10,13 +10,16 @@ from pathlib import Path
 import numpy as np
 
 from . import liberty
-from .cells import stage
-from .measure import DRIVER_WAVEFORM, Thresholds, measure_edge
+from .cells import output_rises_with_input, stage
+from .measure import SHAPE_SHARES, Thresholds, edge_shape, edge_slew, measure_edge
 from .session import Circuit, Request
-from .spice import MeasurementError, read_wrdata, render, spice_temperature
+from .spice import MeasurementError, read_wrdata, render
 from .timing import connections
+from .waveform import cell_edges
 
 STAGES = 11
+LEADS = 2
+LOADS = 2
 SETTLE_TOLERANCE = 0.1e-12
 SETTLE_ROUNDS = 5
 STAGE_SHARE = 0.05
@@ -39,7 +42,12 @@ class ChainError(RuntimeError):
 # the chain in Verilog
 
 def instances(count=STAGES):
-    return ["lead", *[f"s{index}" for index in range(1, count + 1)], "load"]
+    return [*(f"lead{index}" for index in range(1, LEADS + 1)), *(f"s{index}" for index in range(1, count + 1)),
+            *(f"load{index}" for index in range(1, LOADS + 1))]
+
+
+def judged_stages(count=STAGES):
+    return instances(count)[LEADS:-LOADS]
 
 
 def side_level(level):
@@ -47,7 +55,11 @@ def side_level(level):
 
 
 def chain_verilog(spec, count=STAGES):
-    """A lead cell, count judged stages and a load cell of one kind, side inputs tied as in the cell table."""
+    """Lead cells, count judged stages and load cells of one kind, side inputs tied as in the cell table.
+
+    Two cells on either side drive and load every judged stage as in the ring: with one, the first stage was
+    driven by a cell fed from the synthetic edge and the last loaded by a cell with an open output.
+    """
     names = instances(count)
     nets = ["in", *[f"n{index}" for index in range(len(names) - 1)], "out"]
     lines = ["module chain (in, out);", "  input in;", "  output out;",
@@ -279,13 +291,14 @@ class PathDeck:
 SOURCE = re.compile(r"^(v\S*)\s+(\S+)\s+0\s+pwl\($", re.I)
 
 
-def rewrite_deck(text, kit, process, temperature, edge=None):
-    """An OpenSTA path deck on the kit's netlist and the corner's models, its analysis taken out for a request.
+def rewrite_deck(text, kit, process, edge=None):
+    """An OpenSTA path deck on the kit's netlist and the process's models, its analysis taken out for a request.
 
-    The model include and the subcircuit include give way to the corner's .lib line and the kit's netlist,
-    .temp is set, and the 1e-4 ohm net links become 0.01 ohm, since with 1e-4 ohm the operating point fails
-    gmin and source stepping. edge, where given, holds the times and shares of the library's driver waveform
-    at the lead's input transition, and replaces OpenSTA's straight ramp from the same levels.
+    The model include and the subcircuit include give way to the process's .lib line and the kit's netlist,
+    and the 1e-4 ohm net links become 0.01 ohm, since with 1e-4 ohm the operating point fails gmin and source
+    stepping. edge, where given, holds the times and shares moved of the cell's driver waveform at the lead's input
+    transition, and replaces OpenSTA's straight ramp from the same levels. The circuit holds neither the
+    temperature nor the source's points, which each request sets, so corners of one process share it.
     """
     lines = text.splitlines()
     if not lines:
@@ -334,10 +347,9 @@ def rewrite_deck(text, kit, process, temperature, edge=None):
         if shaped[-1][0] >= points[-1][0]:
             raise ChainError("the driver waveform outlasts the path deck's source")
         points = shaped + [(points[-1][0], high)]
-        lines[starts[0] + 1:index] = [f"+{time:.6e} {level:.6e}" for time, level in points]
+    lines[starts[0] + 1:index] = [f"+{number * 1e-12:.6e} 0" for number in range(len(points))]
 
-    out = [lines[0], f'.lib "{kit.models}" {process}', f'.include "{kit.cell_netlist}"',
-           f".temp {render_temperature(temperature)}", ".options reltol=1e-4"]
+    out = [lines[0], f'.lib "{kit.models}" {process}', f'.include "{kit.cell_netlist}"', ".options reltol=1e-4"]
     links = 0
     for index, line in enumerate(lines[1:], 1):
         lowered = line.lower()
@@ -357,19 +369,12 @@ def rewrite_deck(text, kit, process, temperature, edge=None):
 
 
 def shared_circuit(decks):
-    """The one circuit of the rising and falling path decks, which may differ only in title and source points."""
-    def body(deck):
-        lines = deck.circuit.splitlines()[1:]
-        return [line for line in lines if not re.match(r"^\+[\s\d.eE+-]+$", line)]
+    """The one circuit of the rising and falling path decks, which may differ only in title."""
     first, *others = decks.values()
     for deck in others:
-        if body(deck) != body(first) or deck.nodes != first.nodes or len(deck.points) != len(first.points):
+        if deck.circuit.splitlines()[1:] != first.circuit.splitlines()[1:] or deck.nodes != first.nodes:
             raise ChainError("the rising and falling path decks differ in more than their source")
     return first.circuit
-
-
-def render_temperature(celsius):
-    return f"{spice_temperature(celsius):g}"
 
 
 def path_step(stop, target=PATH_STEP):
@@ -389,11 +394,13 @@ def chain_request(name, deck, temperature, measure):
 
 def input_rises(stage_index, chain_rising):
     """Whether the judged stage s{stage_index} sees a rising input when the chain's input rises or falls."""
-    return chain_rising if stage_index % 2 == 0 else not chain_rising
+    inversions = LEADS + stage_index - 1
+    return chain_rising if inversions % 2 == 0 else not chain_rising
 
 
 def measure_stages(folder, log, nodes, names, spec, vdd, thresholds, chain_rising):
-    """Delay of each judged stage from its input's to its output's crossing at the delay threshold."""
+    """Delay of each judged stage from its input's to its output's crossing at the delay threshold, with its
+    output slew, its input's slew and the shape of its input edge."""
     waveform = read_wrdata(Path(folder) / "chain.txt", [f"v({node})" for node in nodes])
     time_points = waveform["time"]
     delays = {}
@@ -402,7 +409,9 @@ def measure_stages(folder, log, nodes, names, spec, vdd, thresholds, chain_risin
         vin = waveform[f"v({name}/{spec.input})"]
         vout = waveform[f"v({name}/{spec.output})"]
         delay, slew = measure_edge(time_points, vin, vout, vdd, thresholds, rising, not rising)
-        delays[name] = {"edge": "rise" if rising else "fall", "delay": delay, "slew": slew}
+        delays[name] = {"edge": "rise" if rising else "fall", "delay": delay, "slew": slew,
+                        "input_slew": edge_slew(time_points, vin, vdd, thresholds, rising),
+                        "input_shape": edge_shape(time_points, vin, vdd, rising)}
     return delays
 
 
@@ -453,6 +462,51 @@ def ring_period(time_points, voltage, vdd, periods=3):
 def measure_ring(folder, log, vdd):
     waveform = read_wrdata(Path(folder) / "ring.txt", ["v(n0)"])
     return {"period": ring_period(waveform["time"], waveform["v(n0)"], vdd)}
+
+
+# edges of a closed ring, which a stage of its kind drives into the next
+
+SHAPE_PERIODS = 6
+# a 1000th of the period moved no edge of three rings at sf -40 C by more than 0.003 of its 20% to 80% time
+# against a 2000th, at half the cost
+SHAPE_STEPS = 1000
+GUESS_PERIOD = 3e-9
+
+
+def ring_edges(time_points, voltage, vdd):
+    """The last whole rising and falling edges of a ring node, each from its rail to the other, at SHAPE_SHARES."""
+    level = vdd / 2
+    above = voltage >= level
+    ups = np.nonzero(~above[:-1] & above[1:])[0]
+    downs = np.nonzero(above[:-1] & ~above[1:])[0]
+    edges = {}
+    for name, crossings, others, rising in (("rise", ups, downs, True), ("fall", downs, ups, False)):
+        # the window runs from the opposite crossing before the edge to the one after it
+        for index in reversed(crossings):
+            before, after = others[others < index], others[others > index]
+            if before.size and after.size:
+                window = slice(before[-1], after[0] + 2)
+                edges[name] = edge_shape(time_points[window], voltage[window], vdd, rising)
+                break
+        else:
+            raise MeasurementError(f"the ring node has no whole {name} edge")
+    return edges
+
+
+def measure_ring_edges(folder, log, vdd):
+    from .waveform import normalized
+
+    waveform = read_wrdata(Path(folder) / "ring.txt", ["v(n0)"])
+    time_points, voltage = waveform["time"], waveform["v(n0)"]
+    period = ring_period(time_points, voltage, vdd)
+    return {"period": period, **{edge: normalized(times) for edge, times in ring_edges(time_points, voltage,
+                                                                                        vdd).items()}}
+
+
+def shape_request(name, temperature, period, measure):
+    """A request for the ring's edges, timed from its period finely enough to resolve the tail of an edge."""
+    text = render("ring.control", temperature, stop=SHAPE_PERIODS * period, max_step=period / SHAPE_STEPS)
+    return Request(name, text, ("ring.txt",), measure)
 
 
 # judgement
@@ -566,6 +620,11 @@ class CellChain:
     misses: list = field(default_factory=list)
     failures: list = field(default_factory=list)
     sta_runs: int = 0
+    decomposition: list = field(default_factory=list)
+
+    @property
+    def missed_stages(self):
+        return [(row["stage"], row["input"]) for row in self.stages if row["share"] > 1.0]
 
     @property
     def worst_stage(self):
@@ -579,27 +638,29 @@ def chain_folder(out, corner, name):
 def prepare(kit, library, corner, name, folder, units, thresholds):
     """Writes the chain and runs OpenSTA on it; the parsed report and the two rewritten path decks."""
     spec = stage(name)
+    edges = cell_edges(name)
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("path_*"):
         old.unlink()
     (folder / "chain.v").write_text(chain_verilog(spec))
     (folder / "cells.sp").write_text(mos_netlist(kit, [spec.cell]))
     (folder / "models.sp").write_text("* stands in for the corner's .lib line, which the rewritten deck holds\n")
-    names = instances()
+    judged = judged_stages()
     output = run_sta(folder, "chain", {
         "library": Path(library).resolve(), "verilog": "chain.v", "subckts": "cells.sp", "folder": ".",
-        "stages": names[1:-1], "input": spec.input, "output": spec.output, "rounds": SETTLE_ROUNDS,
-        "tolerance": SETTLE_TOLERANCE / units.time}, "chain.tcl")
+        "lead": instances()[0], "stages": judged, "input": spec.input, "output": spec.output,
+        "rounds": SETTLE_ROUNDS, "tolerance": SETTLE_TOLERANCE / units.time}, "chain.tcl")
     (folder / "dcalc.txt").write_text(output)
-    report = parse_dcalc(output, spec, names[1:-1], units.time, units.capacitance)
+    report = parse_dcalc(output, spec, judged, units.time, units.capacitance)
     decks = {}
     for edge in ("rise", "fall"):
         written = folder / f"path_{edge}.sp_1.sp"
         if not written.is_file():
             raise ChainError(f"OpenSTA wrote no {written.name}")
-        times, _ = thresholds.edge(report.rise if edge == "rise" else report.fall, edge == "rise")
-        deck = rewrite_deck(written.read_text(), kit, corner.process, corner.temperature,
-                            (times, [share for _, share in DRIVER_WAVEFORM]))
+        rising = edge == "rise"
+        times, _ = thresholds.edge(report.rise if rising else report.fall, rising, edges.edge(rising))
+        deck = rewrite_deck(written.read_text(), kit, corner.process,
+                            (times, [share for _, share in edges.edge(rising)]))
         (folder / f"path_{edge}.sp").write_text(deck.circuit + ".end\n")
         decks[edge] = deck
     return report, decks
@@ -649,6 +710,85 @@ def judge(result, names):
                                f"closed ring's {ring / 1e9:.4f} GHz, {result.frequency['share']:.2f} of the 10% bound")
 
 
+# the error of a missed stage, part by part
+
+@dataclass
+class Decomposition:
+    stage: str
+    input: str
+    report_dcalc: float
+    ngspice: float
+    table_slew: float
+    chain_slew: float
+    load: float
+    arc_at_table_slew: float
+    arc_at_chain_slew: float
+    arc_with_chain_edges: float
+
+    PARTS = ("table", "input slew", "input shape", "receiver")
+
+    @property
+    def parts(self):
+        """report_dcalc less ngspice in four parts: the table against the characterisation's own arc deck at
+        OpenSTA's input slew and load, the deck at OpenSTA's slew against the deck at the slew of the stage's
+        input in the path deck, that deck against one driven by the recorded input edges of the stage, and the
+        rest, that deck against the stage in the path deck, which sees its real receiver instead of a capacitor."""
+        values = (self.report_dcalc - self.arc_at_table_slew, self.arc_at_table_slew - self.arc_at_chain_slew,
+                  self.arc_at_chain_slew - self.arc_with_chain_edges, self.arc_with_chain_edges - self.ngspice)
+        return dict(zip(self.PARTS, values))
+
+
+def decompose(setup, drive, result, rows):
+    """The Decomposition of each (stage, input) row of a timed chain, by the characterisation's own arc deck at
+    the setup's corner with the cell's drive."""
+    from . import timing
+
+    spec = stage(result.name)
+    output_rises = output_rises_with_input(spec.function, spec.input, spec.side)
+    temperature = setup.corner.temperature
+    points, recorded, found = [], [], []
+    for name, edge in rows:
+        runs = {record[name]["edge"]: record[name] for record in result.simulated.values()}
+        if set(runs) != {"rise", "fall"}:
+            raise ChainError(f"{result.name} {name}: the path decks do not give both input edges")
+        dcalc = result.report.stages[name][edge]
+        chain_slew = runs[edge]["input_slew"]
+        points += [(temperature, dcalc.input_transition, dcalc.load), (temperature, chain_slew, dcalc.load)]
+        recorded.append((temperature, chain_slew, dcalc.load, (runs["rise"]["input_shape"], SHAPE_SHARES),
+                         (runs["fall"]["input_shape"], SHAPE_SHARES)))
+        found.append((name, edge, dcalc, runs[edge], chain_slew))
+    if not rows:
+        return []
+
+    circuit, requests = timing.arc_requests(setup, result.name, spec.input, points, drive, label="decomposition")
+    jobs = [(circuit, request) for request in requests]
+    circuit, requests = timing.recorded_requests(setup, result.name, recorded, drive, label="decomposition")
+    jobs += [(circuit, request) for request in requests]
+    outcomes = setup.pool.run(jobs, setup.cache, setup.part, description=f"{result.name} decomposition")
+
+    decompositions = []
+    for index, (name, edge, dcalc, simulated, chain_slew) in enumerate(found):
+        key = "cell_rise" if (edge == "rise") == output_rises else "cell_fall"
+        at_table, at_chain = outcomes[2 * index][key], outcomes[2 * index + 1][key]
+        with_edges = outcomes[len(points) + index][key]
+        decompositions.append(Decomposition(name, edge, dcalc.delay, simulated["delay"], dcalc.input_transition,
+                                            chain_slew, dcalc.load, at_table, at_chain, with_edges))
+    return decompositions
+
+
+def write_decomposition(decompositions, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["stage", "input", "report_dcalc_ps", "ngspice_ps", "table_slew_ps", "chain_slew_ps",
+                         "load_ff", "arc_at_table_slew_ps", "arc_at_chain_slew_ps", "arc_with_chain_edges_ps",
+                         *(f"{part.replace(' ', '_')}_ps" for part in Decomposition.PARTS)])
+        for item in decompositions:
+            writer.writerow([item.stage, item.input, *(f"{value * 1e12:.3f}" for value in (
+                item.report_dcalc, item.ngspice, item.table_slew, item.chain_slew)), f"{item.load * 1e15:.4f}",
+                *(f"{value * 1e12:.3f}" for value in (item.arc_at_table_slew, item.arc_at_chain_slew,
+                                                      item.arc_with_chain_edges, *item.parts.values()))])
+
+
 def write_stage_table(result, folder):
     with open(folder / "stages.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -688,7 +828,7 @@ def time_chains(pool, cache, kit, corner, names, library, out, part=None):
     header = liberty.read_header(library)
     units = liberty._unit_scales(header)
     thresholds = Thresholds.from_header(header)
-    judged = instances()[1:-1]
+    judged = judged_stages()
     part = part or f"chains {corner.name}"
 
     results = [CellChain(name) for name in names]
@@ -708,7 +848,7 @@ def time_chains(pool, cache, kit, corner, names, library, out, part=None):
         except ChainError as error:
             result.failures.append(f"{result.name}: {error}")
             continue
-        circuit = Circuit(f"chains/{corner.name}/{result.name}_path", text, tuple(kit.model_files(corner.process)))
+        circuit = Circuit(f"chains/{corner.process}/{result.name}_path", text, tuple(kit.model_files(corner.process)))
         for edge, deck in decks.items():
             measure = functools.partial(_measure_chain, nodes=deck.nodes, names=judged, name=result.name,
                                         vdd=corner.voltage, thresholds=thresholds, chain_rising=edge == "rise")

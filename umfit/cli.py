@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, chain, devices, flow, liberty, plots, report, surrogate, timing
+from . import cells, chain, devices, flow, liberty, plots, report, surrogate, timing, waveform
 from .flow import CELLS, COMMITTED, HEADER_CORNER, SURROGATE, TIMING_SURROGATE
 from .kit import PROCESSES, Corner, KitError, check_process, check_temperature, parse_corner
 from .pool import Pool
@@ -31,11 +31,14 @@ def command_liberty(arguments):
     names = cell_list(arguments.cells)
     started = time.monotonic()
     with pool_of(arguments) as pool:
-        results, left_out = flow.build_liberty(pool, corner, names, arguments.out, arguments.direct,
-                                               arguments.surrogate, committed=arguments.committed)
+        results, left_out, failures = flow.build_liberty(pool, corner, names, arguments.out, arguments.direct,
+                                                         arguments.surrogate, committed=arguments.committed,
+                                                         chains=arguments.chains)
         status = flow.total_line(pool, started)
-    if status:
-        return status
+    for line in failures:
+        print(f"FAIL: {line}")
+    if status or failures:
+        return 1
     open_keys = flow.refinement_keys(corner, results) + [flow.energy_key(result.name, corner.process)
                                                          for result in results if result.energy_left_out]
     written = ", ".join(result.name for result in results)
@@ -52,8 +55,12 @@ def command_chain(arguments):
     if arguments.page:
         if not arguments.run_name:
             raise KitError("--page needs --run, the run that made the tables")
-        Path(arguments.page).write_text(report.chains_page(arguments.chains, list(flow.CHAIN_CORNERS),
-                                                           arguments.run_name))
+        if arguments.all_corners:
+            corners = [corner.name for corner in flow.all_corners()]
+        else:
+            corners = [corner.name for corner in flow.signoff_corners(CONFIGURATION)]
+        Path(arguments.page).write_text(report.chains_tables(arguments.chains, corners, arguments.run_name,
+                                                             stages=not arguments.all_corners))
         print(f"wrote {arguments.page}")
         return 0
     if arguments.corner is None or arguments.temp is None or arguments.vdd is None:
@@ -116,11 +123,13 @@ def process_list(text):
 
 
 def command_fit(arguments):
-    if not (arguments.devices or arguments.timing):
-        raise KitError("name what to fit: --devices, --timing or both")
+    if not (arguments.devices or arguments.timing or arguments.waveforms):
+        raise KitError("name what to fit: --devices, --waveforms, --timing or several")
     started = time.monotonic()
     with pool_of(arguments) as pool:
         status = 0
+        if arguments.waveforms:
+            flow.fit_waveforms(pool, arguments.waveform_file)
         if arguments.devices:
             flow.fit_surrogate(pool, arguments.surrogate, arguments.full_grid)
 
@@ -163,6 +172,7 @@ def command_check(arguments):
     with pool_of(arguments) as pool:
         status, open_keys = flow.check_devices(pool, arguments.pending, arguments.tables)
         status = flow.check_surrogate(pool, arguments.surrogate) or status
+        status = flow.replay_waveforms(pool) or status
         status = flow.check_replay(pool, arguments.timing_surrogate) or status
         status = flow.check_max_capacitance(pool, arguments.timing_surrogate) or status
         status = flow.check_leakage(pool) or status
@@ -230,6 +240,7 @@ def main(argv=None):
     lib.add_argument("--committed", default=COMMITTED, help="folder of the committed timing surrogates")
     lib.add_argument("--surrogate", default=TIMING_SURROGATE,
                      help="folder of timing surrogates trained afresh where a committed one is stale")
+    lib.add_argument("--chains", default=flow.CHAINS, help="folder for the chains that judge the written cells")
     lib.set_defaults(function=command_liberty)
 
     devices_common = argparse.ArgumentParser(add_help=False)
@@ -266,6 +277,10 @@ def main(argv=None):
                                               "doc/results.rst, e.g. doc/timing_cost_tables.rst")
     fit_command.add_argument("--full-grid", action="store_true",
                              help="also sweep all 35 grid temperatures, both sides without the cache, and compare")
+    fit_command.add_argument("--waveforms", action="store_true",
+                             help="each cell's input edges from its closed ring, which the arc decks are driven by")
+    fit_command.add_argument("--waveform-file", help=f"file of the driver waveforms (default: the project's "
+                                                      f"{waveform.COMMITTED})")
     fit_command.add_argument("--timing", action="store_true",
                              help="the timing surrogates over temperature, input slew and load")
     fit_command.add_argument("--corner", default="tt",
@@ -287,9 +302,11 @@ def main(argv=None):
     chain_command.add_argument("--cells", default=",".join(CELLS), help="comma-separated, e.g. inv_1,nand2_1")
     chain_command.add_argument("--library", help="Liberty to time (default: OUT/umfit__CORNER.lib)")
     chain_command.add_argument("--chains", default=flow.CHAINS, help="folder for the chains' files")
-    chain_command.add_argument("--page", help="write the chains page from the files of the CI corners, e.g. "
-                                              "doc/chains.rst, and time nothing")
+    chain_command.add_argument("--page", help="write the tables of the chains page from the files of the corners of "
+                                              f"{CONFIGURATION}, e.g. doc/chains_tables.rst, and time nothing")
     chain_command.add_argument("--run", dest="run_name", help="with --page: the run that made the files")
+    chain_command.add_argument("--all-corners", action="store_true",
+                               help="with --page: the corners of umfit run --all-corners, without the stage tables")
     chain_command.set_defaults(function=command_chain)
 
     run = commands.add_parser("run", parents=[common, devices_common], help="default job")
@@ -315,7 +332,7 @@ def main(argv=None):
     try:
         return arguments.function(arguments)
     except (SimulationError, KitError, liberty.HeaderError, timing.CharacterizationError, report.ReportError,
-            surrogate.SurrogateError, chain.ChainError, KeyError) as error:
+            surrogate.SurrogateError, chain.ChainError, waveform.WaveformError, KeyError) as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 1
 

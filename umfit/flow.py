@@ -1,3 +1,4 @@
+import functools
 import json
 import tempfile
 import time
@@ -6,7 +7,7 @@ from dataclasses import replace
 from contextlib import nullcontext
 from pathlib import Path
 
-from . import cells, chain, checks, devices, extract, liberty, plots, power, report, surrogate, timing
+from . import cells, chain, checks, devices, extract, liberty, plots, power, report, surrogate, timing, waveform
 from .cache import Cache, cache_folder
 from .kit import PROCESSES, Corner, Kit, KitError, parse_corner
 from .pool import Pool, Processes
@@ -18,7 +19,6 @@ SURROGATE = "build/surrogate/devices"
 TIMING_SURROGATE = "build/surrogate/timing"
 COMMITTED = timing.COMMITTED
 CHAINS = "build/chains"
-CHAIN_CORNERS = ("tt_025C_1v80", "ss_125C_1v80")
 
 
 def budget(line, count, seconds):
@@ -180,6 +180,73 @@ def replay_fits(pool, fits, cache=None):
     return 1 if failed or not fits else 0
 
 
+# driver waveforms
+
+def ring_edges_at(pool, pairs, periods, cache, part):
+    """Each (corner, cell) ring's edges, run finely from the period given for it."""
+    kit = Kit()
+    jobs = []
+    for (corner, name), period in zip(pairs, periods):
+        circuit = chain.ring_circuit(kit, corner.process, cells.stage(name), corner.voltage)
+        measure = functools.partial(chain.measure_ring_edges, vdd=corner.voltage)
+        jobs.append((circuit, chain.shape_request(f"{name} ring edges at {corner.name}", corner.temperature, period,
+                                                  measure)))
+    return pool.run(jobs, cache, part, description="ring edges")
+
+
+def fit_waveforms(pool, path=None, names=CELLS):
+    """The driver waveform file from each cell's closed ring at the corners of waveform.CORNERS, each ring run
+    first at a guessed period and then finely at its own."""
+    started = time.monotonic()
+    kit, part = Kit(), "driver waveforms"
+    pairs = [(parse_corner(corner), name) for corner in waveform.CORNERS for name in names]
+    coarse = pool.run([(chain.ring_circuit(kit, corner.process, cells.stage(name), corner.voltage),
+                        chain.ring_request(f"{name} ring at {corner.name}", corner.temperature, chain.GUESS_PERIOD,
+                                           functools.partial(chain.measure_ring, vdd=corner.voltage)))
+                       for corner, name in pairs], Cache(), part, description="ring periods")
+    periods = [outcome["period"] for outcome in coarse]
+    fine = ring_edges_at(pool, pairs, periods, Cache(), part)
+    rings = {name: {} for name in names}
+    for (corner, name), period, outcome in zip(pairs, periods, fine):
+        # the period that timed the request, so that a replay renders the same deck
+        rings[name][corner.name] = {**outcome, "period": period}
+    path = waveform.committed_path(path)
+    waveform.write(path, rings)
+    print(f"wrote {path}")
+    budget("driver waveforms", f"{len(pairs)} rings, {pool.part(part)}", time.monotonic() - started)
+
+
+def replay_waveforms(pool, path=None):
+    """Each stored ring rerun on the replay's own cache, its edges against the stored ones; returns the exit
+    status."""
+    started = time.monotonic()
+    part = "driver waveform replay"
+    try:
+        data = waveform.read(path)
+    except waveform.WaveformError as error:
+        print(f"FAIL: {error}")
+        return 1
+    pairs, stored = [], []
+    for name, cell in data["cells"].items():
+        for corner in waveform.CORNERS:
+            pairs.append((parse_corner(corner), name))
+            stored.append(cell["rings"][corner])
+    try:
+        fresh = ring_edges_at(pool, pairs, [ring["period"] for ring in stored], replay_cache(), part)
+    except SimulationError as error:
+        print(f"FAIL: replay of the driver waveforms: {error}")
+        return 1
+    failed = 0
+    for (corner, name), ring, outcome in zip(pairs, stored, fresh):
+        share, where = waveform.replay_share(ring, outcome)
+        line = (f"replay of the {name} ring at {corner.name}: worst {share:.2f} of the bound, {waveform.REPLAY_SLEWS:g} of "
+                f"an edge's 20% to 80% time ({where})")
+        failed += share > 1.0
+        print(("FAIL: " if share > 1.0 else "PASS: ") + line)
+    budget("driver waveform replay", f"{len(pairs)} rings, {pool.part(part)}", time.monotonic() - started)
+    return 1 if failed else 0
+
+
 def check_replay(pool, folder=COMMITTED, voltage=1.8):
     """The replay of every committed surrogate of the five processes; a stale or missing one fails. Returns the
     exit status."""
@@ -228,8 +295,21 @@ def check_fresh_training(pool, reference=None, process="tt", name="inv_1", volta
     return 0 if judged.passed else 1
 
 
-def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGATE, trained=None, committed=COMMITTED):
-    """Writes the library of the cells that pass; returns their timing and the cells left out with the reason.
+def build_liberty(pool, corner, cells, out, direct=False, folder=TIMING_SURROGATE, trained=None, committed=COMMITTED,
+                  chains=CHAINS):
+    """The candidate library of every cell that can be characterised, under out/candidates, the chains of its
+    cells, and the published library under out without the cells whose chains miss; returns the published cells'
+    timing, each cell left out with the reason, and the failures."""
+    candidates = Path(out) / "candidates"
+    results, left_out = candidate_library(pool, corner, cells, candidates, direct, folder, trained, committed)
+    failures, left_out, _ = chained_library(pool, corner, results, left_out, candidates, out, chains)
+    return [result for result in results if result.name not in dict(left_out)], left_out, failures
+
+
+def candidate_library(pool, corner, cells, out, direct=False, folder=TIMING_SURROGATE, trained=None,
+                      committed=COMMITTED):
+    """Writes the library of the cells that can be characterised; returns their timing and the cells left out with
+    the reason.
 
     The committed surrogates serve where current, and the others are trained afresh into folder. trained, where
     given, holds the fits and failures of the corner's process and supply, so that a command writing several
@@ -304,7 +384,7 @@ def write_corner_library(path, setup, corner, results, left_out, command, direct
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     liberty.write_library(path, setup.header, corner, [timing.liberty_cell(setup.kit, result) for result in results],
-                          command, timing.driver_waveform(setup.thresholds))
+                          command, timing.driver_waveforms(setup.thresholds, [result.name for result in results]))
     summary = {
         result.name: {
             "source": "direct" if direct else "surrogate",
@@ -387,8 +467,10 @@ def energy_rows(libraries, pending):
 
 # stage chains
 
-def time_chains(pool, corner, names, library, out=CHAINS):
-    """The chains of the cells against library, each with a line of its figures; CellChain results."""
+def time_chains(pool, corner, names, library, out=CHAINS, drives=None):
+    """The chains of the cells against library, each with a line of its figures, and every missed stage
+    decomposed with the drive of its cell's timing surrogate (the stored one where drives names none);
+    CellChain results."""
     started = time.monotonic()
     part = f"chains {corner.name}"
     results = chain.time_chains(pool, Cache(), Kit(), corner, names, library, out, part)
@@ -408,9 +490,55 @@ def time_chains(pool, corner, names, library, out=CHAINS):
               + ("read back clean" if result.sdf == [] else "NOT CLEAN"), flush=True)
         for line in result.misses:
             print(f"{corner.name} {line}", flush=True)
+    decompose_misses(pool, corner, results, drives or {}, out)
     budget(f"chains {corner.name}, {len(names)} cells",
-           f"{sum(result.sta_runs for result in results)} STA runs, {pool.part(part)}", time.monotonic() - started)
+           f"{sum(result.sta_runs for result in results)} STA runs, {pool.part(part)}"
+           + (f"; decomposition {pool.part(f'decomposition {corner.name}')}"
+              if any(result.decomposition for result in results) else ""), time.monotonic() - started)
     return results
+
+
+def stored_drive(pool, corner, name):
+    """The drive of the cell's current timing surrogate at the corner's process, committed or trained afresh."""
+    setup = timing_setup(pool, corner)
+    problems = []
+    for folder in (COMMITTED, TIMING_SURROGATE):
+        try:
+            return current_fit(folder, setup, name).drive
+        except timing.SurrogateError as error:
+            problems.append(str(error))
+    raise timing.SurrogateError("; ".join(problems))
+
+
+def decompose_misses(pool, corner, results, drives, out=CHAINS):
+    """Each missed stage's error in the parts of chain.Decomposition, printed and written beside its stage table;
+    a decomposition that cannot be made is a failure of the cell's chain."""
+    setup = replace(timing_setup(pool, corner), label=f"decomposition {corner.name}")
+
+    def one(result):
+        rows = result.missed_stages if not result.failures and result.stages else []
+        path = chain.chain_folder(out, corner, result.name) / "decomposition.csv"
+        path.unlink(missing_ok=True)
+        if not rows:
+            return []
+        try:
+            drive = drives[result.name] if result.name in drives else stored_drive(pool, corner, result.name)
+            found = chain.decompose(setup, drive, result, rows)
+        except (SimulationError, timing.CharacterizationError, timing.SurrogateError, chain.ChainError) as error:
+            return f"{result.name} decomposition of its missed stages: {error}"
+        chain.write_decomposition(found, path)
+        return found
+
+    for result, outcome in zip(results, timing.side_by_side(one, results)):
+        if isinstance(outcome, str):
+            result.failures.append(outcome)
+            print(f"FAIL: {corner.name} {outcome}", flush=True)
+            continue
+        result.decomposition = outcome
+        for item in outcome:
+            print(f"{corner.name} {result.name} {item.stage} ({item.input} input) decomposed: report_dcalc "
+                  f"{item.report_dcalc * 1e12:.2f} ps against ngspice {item.ngspice * 1e12:.2f} ps, "
+                  + ", ".join(f"{part} {value * 1e12:+.2f} ps" for part, value in item.parts.items()), flush=True)
 
 
 def chain_miss(result):
@@ -429,7 +557,8 @@ def chained_library(pool, corner, results, left_out, candidates, out, chains_out
     setup = timing_setup(pool, corner)
     candidate = library_path(candidates, corner)
     names = [result.name for result in results]
-    chains = time_chains(pool, corner, names, candidate, chains_out)
+    chains = time_chains(pool, corner, names, candidate, chains_out,
+                         {result.name: result.drive for result in results if result.drive is not None})
     failures = [f"{corner.name} {line}" for result in chains for line in result.failures]
     missed = [(result.name, reason) for result in chains if (reason := chain_miss(result))]
     for name, reason in missed:
@@ -442,6 +571,9 @@ def chained_library(pool, corner, results, left_out, candidates, out, chains_out
         write_corner_library(library_path(out, corner), setup, corner, kept, left_out + missed, command)
         print(f"wrote {library_path(out, corner)}")
     else:
+        # a library of an earlier run must not stand for this one
+        for path in (library_path(out, corner), library_path(out, corner).with_suffix(".json")):
+            path.unlink(missing_ok=True)
         failures.append(f"{corner.name}: every cell's chain misses, and no library is written")
     return failures, left_out + missed, chains
 
@@ -687,6 +819,11 @@ def default_job(pool, corners, sweeps_folder, params, plots_folder, out, pending
     if status:
         return ["default job stopped at the device parameters"], []
 
+    # the waveforms first, since the surrogates' arc decks are driven by them
+    problems = []
+    if replay_waveforms(pool):
+        problems.append("replay of the committed driver waveforms")
+
     # the committed surrogates alone, so that no CPU can turn a row
     trained, stale = {}, []
     for voltage in sorted({corner.voltage for corner in corners}):
@@ -698,22 +835,17 @@ def default_job(pool, corners, sweeps_folder, params, plots_folder, out, pending
     if stale:
         for line in stale:
             print(f"FAIL: {line}")
-        return ["default job stopped at the committed timing surrogates"], []
+        return problems + ["default job stopped at the committed timing surrogates"], []
     committed = [fit for fits, _ in trained.values() for fit in fits]
-    problems = []
     if replay_fits(pool, committed):
         problems.append("replay of the committed timing surrogates")
 
+    # corners of one process one after the other, so that their chains find its circuits still loaded
     open_keys, left_keys, libraries = energy_keys(committed), [], []
-    for corner in corners:
-        chained = corner.name in CHAIN_CORNERS
-        target = Path(out) / "candidates" if chained else out
-        results, left_out = build_liberty(pool, corner, list(CELLS), target,
-                                          trained=trained[(corner.process, corner.voltage)])
-        if chained:
-            failures, left_out, _ = chained_library(pool, corner, results, left_out, target, out)
-            problems += failures
-            results = [result for result in results if result.name not in dict(left_out)]
+    for corner in sorted(corners, key=lambda corner: PROCESSES.index(corner.process)):
+        results, left_out, failures = build_liberty(pool, corner, list(CELLS), out,
+                                                    trained=trained[(corner.process, corner.voltage)])
+        problems += failures
         open_keys += refinement_keys(corner, results)
         left_keys += left_out_keys(corner, left_out)
         libraries.append((corner, library_path(out, corner)))

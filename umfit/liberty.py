@@ -322,6 +322,9 @@ class Pin:
     function: str | None = None
     max_capacitance: float | None = None
     arcs: list[Arc] = field(default_factory=list)
+    # names of the library's normalized_driver_waveform groups that this input's tables were characterised with
+    driver_waveform_rise: str | None = None
+    driver_waveform_fall: str | None = None
 
 
 @dataclass
@@ -572,6 +575,10 @@ def _pin_group(pin: Pin, pg_names: set[str], units: _Units, templates: dict, pow
         value = getattr(pin, name)
         if value is not None:
             attributes.append(_attribute(name, value / units.capacitance))
+    for name in ("driver_waveform_rise", "driver_waveform_fall"):
+        value = getattr(pin, name)
+        if value is not None:
+            attributes.append(_attribute(name, value))
     if pin.function is not None:
         attributes.append(_attribute("function", pin.function))
     if pin.max_capacitance is not None:
@@ -640,13 +647,16 @@ DRIVER_WAVEFORM_TEMPLATE = "umfit_driver_waveform"
 
 @dataclass
 class DriverWaveform:
-    """The input edge that the tables were characterised with: times at each share of the swing, a row a slew."""
+    """An input edge that tables were characterised with: times at each share of the swing moved, a row a slew,
+    under a driver_waveform_name that pins give as their driver_waveform_rise or driver_waveform_fall."""
     slews: list
     shares: list
     times: list
+    name: str
 
 
 def _check_driver_waveform(waveform: DriverWaveform) -> None:
+    _name(waveform.name, "driver_waveform_name")
     _check_index(waveform.slews, "driver waveform slew index")
     shares = [_finite(share, "driver waveform share") for share in waveform.shares]
     if shares[0] != 0.0 or shares[-1] != 1.0 or any(b <= a for a, b in zip(shares, shares[1:])):
@@ -659,27 +669,36 @@ def _check_driver_waveform(waveform: DriverWaveform) -> None:
             raise ValueError("driver waveform times must rise from 0, one a share")
 
 
-def _driver_waveform_groups(waveform: DriverWaveform, units: _Units) -> list[Group]:
-    index_1 = _row(waveform.slews, units.time)
-    index_2 = ", ".join(_format(share) for share in waveform.shares)
-    _check_written_index(index_1, "driver waveform slew index")
-    _check_written_index(index_2, "driver waveform share index")
+def _driver_waveform_groups(waveforms: list[DriverWaveform], units: _Units) -> list[Group]:
+    """One template for every waveform, which must share its indices, and a named group each."""
+    indices = set()
+    tables = []
+    for waveform in waveforms:
+        index_1 = _row(waveform.slews, units.time)
+        index_2 = ", ".join(_format(share) for share in waveform.shares)
+        _check_written_index(index_1, "driver waveform slew index")
+        _check_written_index(index_2, "driver waveform share index")
+        indices.add((index_1, index_2))
+        tables.append(Group("normalized_driver_waveform", [EscapedString(DRIVER_WAVEFORM_TEMPLATE)], attributes=[
+            _attribute("driver_waveform_name", waveform.name),
+            _array("index_1", [index_1]),
+            _array("index_2", [index_2]),
+            _array("values", [_row(row, units.time) for row in waveform.times]),
+        ]))
+    if len(indices) != 1:
+        raise ValueError("driver waveforms must share their slew and share indices")
+    (index_1, index_2), = indices
     template = Group("lu_table_template", [EscapedString(DRIVER_WAVEFORM_TEMPLATE)], attributes=[
         _attribute("variable_1", "input_net_transition"),
         _attribute("variable_2", "normalized_voltage"),
         _array("index_1", [index_1]),
         _array("index_2", [index_2]),
     ])
-    table = Group("normalized_driver_waveform", [EscapedString(DRIVER_WAVEFORM_TEMPLATE)], attributes=[
-        _array("index_1", [index_1]),
-        _array("index_2", [index_2]),
-        _array("values", [_row(row, units.time) for row in waveform.times]),
-    ])
-    return [template, table]
+    return [template, *tables]
 
 
 def write_library(path, header: Header, corner: Corner, cells: list[Cell], generator: str,
-                  driver_waveform: DriverWaveform | None = None) -> None:
+                  driver_waveforms: list[DriverWaveform] = ()) -> None:
     _check_header(header)
     _check_corner(corner)
     if "*/" in generator or "\n" in generator:
@@ -689,6 +708,14 @@ def write_library(path, header: Header, corner: Corner, cells: list[Cell], gener
         _check_cell(cell, header.voltage_map)
         if cell_names.count(cell.name) > 1:
             raise ValueError(f"cell {cell.name} is given more than once")
+    waveform_names = [waveform.name for waveform in driver_waveforms]
+    if len(set(waveform_names)) != len(waveform_names):
+        raise ValueError("a driver_waveform_name is given more than once")
+    for cell in cells:
+        for pin in cell.pins:
+            for name in (pin.driver_waveform_rise, pin.driver_waveform_fall):
+                if name is not None and name not in waveform_names:
+                    raise ValueError(f"{cell.name}/{pin.name} names driver waveform {name}, which the library lacks")
 
     units = _unit_scales(header)
     corner_voltage = corner.voltage / units.voltage
@@ -731,9 +758,10 @@ def write_library(path, header: Header, corner: Corner, cells: list[Cell], gener
     ])]
     for key, name in templates.items():
         groups.append(_template_group("lu_table_template", name, "input_net_transition", key))
-    if driver_waveform is not None:
-        _check_driver_waveform(driver_waveform)
-        groups += _driver_waveform_groups(driver_waveform, units)
+    if driver_waveforms:
+        for waveform in driver_waveforms:
+            _check_driver_waveform(waveform)
+        groups += _driver_waveform_groups(list(driver_waveforms), units)
     for key, name in power_templates.items():
         groups.append(_template_group("power_lut_template", name, "input_transition_time", key))
 

@@ -20,13 +20,49 @@ def crossing(time_points, voltage, level, rising):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-# input edge of every arc deck, as a share of the swing against time in input slews: the mean shape of the
-# stage outputs in the five cells' chains at tt 25 C and ss 125 C, rising and falling, whose tail above 80%
-# takes about three slews where a straight ramp takes a third of one; it crosses 20% and 80% one slew apart
-DRIVER_WAVEFORM = (
-    (0.0, 0.0), (0.0464, 0.02), (0.1995, 0.1), (0.3623, 0.2), (0.5674, 0.335), (0.8198, 0.5), (1.0712, 0.655),
-    (1.3623, 0.8), (1.5617, 0.865), (1.7959, 0.912), (2.2936, 0.96), (2.698, 0.976), (3.8524, 0.993), (4.8741, 1.0),
-)
+# shares of the swing at which an edge is recorded, finer towards the rails; a path deck stops before its last
+# stages reach 99.5%
+SHAPE_SHARES = (0.002, 0.005, 0.01, 0.02, 0.035, 0.05, 0.075, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55,
+                0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.925, 0.95, 0.965, 0.98, 0.99)
+
+
+def edge_shape(time_points, voltage, vdd, rising, shares=SHAPE_SHARES):
+    """Times at which an edge moves by each share of the swing, from its start at the rail.
+
+    The times are taken on the edge through its first crossing of half the swing: the last crossing before it
+    below that and the first after it above, since a neighbouring stage's switching can bump a node at its rail
+    across a small share well before its own edge.
+    """
+    moved = np.asarray(voltage / vdd if rising else 1 - voltage / vdd, dtype=float)
+    time_points = np.asarray(time_points, dtype=float)
+    middle = crossing(time_points, moved, 0.5, True)
+    times = []
+    for share in shares:
+        above = moved >= share
+        ups = np.nonzero(~above[:-1] & above[1:])[0]
+        ups = ups[time_points[ups] <= middle] if share < 0.5 else ups[time_points[ups + 1] >= middle]
+        if ups.size == 0:
+            raise MeasurementError(f"edge never moves by {share:g} of the swing about its middle")
+        index = ups[-1] if share < 0.5 else ups[0]
+        v0, v1 = moved[index], moved[index + 1]
+        t0, t1 = time_points[index], time_points[index + 1]
+        times.append(t0 + (share - v0) * (t1 - t0) / (v1 - v0))
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasurementError("edge moves back between its recorded shares")
+    return times
+
+
+def edge_slew(time_points, voltage, vdd, thresholds, rising):
+    """Table slew of one edge: the time between its slew thresholds over the derate."""
+    lower = (thresholds.lower_rise if rising else thresholds.lower_fall) * vdd
+    upper = (thresholds.upper_rise if rising else thresholds.upper_fall) * vdd
+    if rising:
+        span = crossing(time_points, voltage, upper, True) - crossing(time_points, voltage, lower, True)
+    else:
+        span = crossing(time_points, voltage, lower, False) - crossing(time_points, voltage, upper, False)
+    if not span > 0:
+        raise MeasurementError("slew thresholds of an edge crossed out of order")
+    return span / thresholds.derate
 
 
 def waveform_time(waveform, share):
@@ -64,34 +100,39 @@ class Thresholds:
             float(header.attributes["slew_derate_from_library"]),
         )
 
+    def load_share(self, rising):
+        """Share of its swing that an input edge has moved half way from its delay threshold to its far slew
+        threshold (65% for the kit's 50% and 20%/80%)."""
+        if rising:
+            return (self.input_rise + self.upper_rise) / 2
+        return 1 - (self.input_fall + self.lower_fall) / 2
+
     def ramp(self, slew, rising):
         """Full span of a straight ramp whose threshold-to-threshold time gives this table slew."""
         span = (self.upper_rise - self.lower_rise) if rising else (self.upper_fall - self.lower_fall)
         return slew * self.derate / span
 
-    def edge_scale(self, slew, rising, waveform=DRIVER_WAVEFORM):
-        """Seconds a unit of the waveform's time, so that its slew thresholds lie the derated slew apart."""
+    def edge_scale(self, slew, rising, waveform):
+        """Seconds a unit of the waveform's time, so that its slew thresholds lie the derated slew apart.
+
+        waveform gives the share of the swing that the edge has moved at each time, so a falling edge reaches
+        its upper threshold when it has moved by 1 - upper.
+        """
         if rising:
             lower, upper = self.lower_rise, self.upper_rise
         else:
-            # a falling edge is the rising one mirrored, so its upper threshold is the rising share 1 - upper
             lower, upper = 1 - self.upper_fall, 1 - self.lower_fall
         return slew * self.derate / (waveform_time(waveform, upper) - waveform_time(waveform, lower))
 
-    def edge(self, slew, rising, waveform=DRIVER_WAVEFORM):
+    def edge(self, slew, rising, waveform):
         """Times from the edge's start and shares of the swing of the input edge of this table slew."""
         scale = np.asarray(self.edge_scale(slew, rising, waveform))
         times = [time * scale for time, _ in waveform]
         shares = [share if rising else 1 - share for _, share in waveform]
         return times, shares
 
-    def edge_span(self, slew, rising, waveform=DRIVER_WAVEFORM):
+    def edge_span(self, slew, rising, waveform):
         return waveform[-1][0] * self.edge_scale(slew, rising, waveform)
-
-    def edge_offset(self, slew, rising, waveform=DRIVER_WAVEFORM):
-        """Time from the edge's start to its delay threshold."""
-        level = self.input_rise if rising else 1 - self.input_fall
-        return waveform_time(waveform, level) * self.edge_scale(slew, rising, waveform)
 
 
 def measure_edge(time_points, vin, vout, vdd, thresholds, input_rising, output_rising):
@@ -142,22 +183,24 @@ def internal_energy(time_points, drawn, vin, vdd, input_rising, load_energy, bef
     return float(vdd * (charge - leakage) - load_energy)
 
 
-def far_capacitance(time_points, vin, current, vdd, thresholds, input_rising):
-    """Charge drawn from the input's source until the input crosses the far slew threshold of its edge (80% for
-    a rising edge and 20% for a falling one), over the voltage it has moved by then.
+def load_capacitance(time_points, vin, current, vdd, thresholds, input_rising):
+    """Charge drawn from the input's source until the input has moved by thresholds.load_share of its swing, over
+    the voltage it has moved by then.
 
-    A driver sees this load through its delay and most of its transition. It holds the charge that the
-    cell's switching output couples back through the gate up to that point and leaves out the rest, which comes
-    after the driver's edge is all but over.
+    A driver's delay sees the charge up to its delay threshold and its output slew the charge up to its far slew
+    threshold, and OpenSTA takes one capacitance for both, so the charge is taken half way between the two. It
+    holds the charge that the cell's switching output couples back through the gate up to that point and leaves
+    out the rest, which comes once the driver's edge is all but over.
     """
-    level = (thresholds.upper_rise if input_rising else thresholds.lower_fall) * vdd
+    share = thresholds.load_share(input_rising)
+    level = (share if input_rising else 1 - share) * vdd
     reached = crossing(time_points, vin, level, input_rising)
     before = time_points <= reached
     times = np.append(time_points[before], reached)
     currents = np.append(current[before], np.interp(reached, time_points, current))
     moved = abs(level - vin[0])
     if moved < 0.25 * vdd:
-        raise MeasurementError(f"input starts at {vin[0]:.4g} V, too near its far slew threshold")
+        raise MeasurementError(f"input starts at {vin[0]:.4g} V, too near the level of its load's charge")
     charge = np.trapezoid(currents, times)
     return float((-charge if input_rising else charge) / moved)
 
@@ -224,8 +267,8 @@ def measure_arc(waveform, vdd, thresholds, output_rises_first, settle_fraction=0
         charge = np.trapezoid(current[mask], time_points[mask])
         capacitance = (-charge if input_rising else charge) / vdd
         result["rise_capacitance" if input_rising else "fall_capacitance"] = capacitance
-        result["rise_far_capacitance" if input_rising else "fall_far_capacitance"] = \
-            far_capacitance(time_points[mask], vin[mask], current[mask], vdd, thresholds, input_rising)
+        result["rise_load_capacitance" if input_rising else "fall_load_capacitance"] = \
+            load_capacitance(time_points[mask], vin[mask], current[mask], vdd, thresholds, input_rising)
 
         # the supply charges the load only while the output rises, by as much as the output has risen in the
         # window, which may stop short of the rail within the settling allowance

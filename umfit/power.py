@@ -11,6 +11,7 @@ from .kit import check_temperature
 from .session import Circuit, Request
 from .spice import SimulationError, read_operating_point, render
 from .timing import arc_circuit, connections, energy_bound, plan_point
+from .waveform import cell_edges
 
 # at 1e-17 S, where the device sweeps run, the conductance across the junctions of nand2_1's off stack at ss
 # -13 C took 1.2% of its leakage (11.31 fA against 11.44 fA at 1e-19, 1e-21 and 1e-23 S, design review
@@ -170,7 +171,7 @@ def meter_jobs(setup, name, slew, load, drive):
     spec = stage(name)
     nodes = connections(setup.kit, spec.cell, spec.input, spec.output, spec.side)
     vdd = setup.corner.voltage
-    point = plan_point("meter", slew, load, drive, setup.thresholds)
+    point = plan_point("meter", slew, load, drive, setup.thresholds, cell_edges(name))
     text = render(
         "energy.sp",
         cell=spec.cell,

@@ -379,7 +379,7 @@ def results_page(report_data, report_path, figure, median, worst, summary, kit, 
                      f"{len(cell['slews'])} x {len(cell['loads'])}", cell["rounds"],
                      f"{cell['worst_middle']:.2f} ({quantity} at {slew * 1e12:.0f} ps, {load * 1e15:.2f} fF)"])
     lines += list_table(["cell", "max_capacitance (fF)",
-                         "input capacitance, rise / fall to the far slew threshold / over the swing (fF)",
+                         "input capacitance, rise / fall to 65% of the swing / over the swing (fF)",
                          "index (slew x load)", "rounds", "worst middle"], rows)
     left_out = summary.get("left out", {})
     if left_out:
@@ -515,71 +515,65 @@ def two_decimals(text):
     return str(Decimal(text).quantize(Decimal("0.01"), rounding=ROUND_HALF_UP))
 
 
-def chains_method():
+DECOMPOSITION_COLUMNS = ["stage", "input", "report_dcalc_ps", "ngspice_ps", "table_slew_ps", "chain_slew_ps",
+                         "load_ff", "arc_at_table_slew_ps", "arc_at_chain_slew_ps", "arc_with_chain_edges_ps",
+                         "table_ps", "input_slew_ps", "input_shape_ps", "receiver_ps"]
+
+
+def decomposition_rows(path, stages):
+    """Rows of CORNER/CELL/decomposition.csv, their figures as written."""
+    rows = []
+    for where, row in chain_rows(path, DECOMPOSITION_COLUMNS):
+        if row["stage"] not in stages or row["input"] not in EDGES:
+            raise ReportError(f"{where}: stage {row['stage']!r} with input {row['input']!r} is not judged")
+        rows.append([row["stage"], row["input"], *(number_text(row, name, where) for name in DECOMPOSITION_COLUMNS[2:])])
+    return rows
+
+
+def stage_share_table(place, cells, judged):
+    """Each judged stage's share of its bound, a column for each cell and input edge."""
+    shares = {}
+    for cell, row in cells.items():
+        if failed_chain(row):
+            continue
+        for name, edge, *figures in stage_rows(place / cell / "stages.csv", judged):
+            shares[(name, cell, edge)] = two_decimals(figures[-1])
+    columns = [(cell, edge) for cell, row in cells.items() if not failed_chain(row) for edge in ("rise", "fall")]
+    if not columns:
+        return []
+    return list_table(["stage", *(f"{cell} {edge}" for cell, edge in columns)],
+                      [[name, *(shares[(name, cell, edge)] for cell, edge in columns)] for name in judged])
+
+
+def chains_tables(folder, corners, run, stages=True):
+    """The generated tables of doc/chains.rst from what umfit chain and umfit run wrote under folder: every
+    corner's worst stages, chains and frequencies, with each judged stage's share of its bound where stages is
+    set, and the decomposition of every missed stage."""
     from . import chain
 
-    count = chain.STAGES
-    judged = chain.instances()[1:-1]
-    stage_bound = f"{100 * chain.STAGE_SHARE:g}% or {chain.STAGE_FLOOR * 1e12:g} ps"
-    lines = heading("Method", "-")
-    lines += [
-        f"Each ring cell is timed in a Verilog chain of {count + 2} cells of its kind: a lead cell, {count} judged"
-        f" stages ({judged[0]} to {judged[-1]}) and a load cell. Side inputs are tied as in the cell table, with B"
-        " high for nand2_1 and xor2_1 and B low for nor2_2.",
-        "",
-        "OpenSTA reads the library and the chain. The lead's rising and falling input transitions are set to the"
-        " slews that a stage gives under its own load, and this is repeated until neither changes by"
-        f" {chain.SETTLE_TOLERANCE * 1e12:g} ps, for at most {chain.SETTLE_ROUNDS} rounds."
-        " ``report_dcalc -digits 4`` then gives the delay of every judged stage for a rising and a falling input."
-        " Its output is parsed strictly, and a line that is not understood stops the run.",
-        "",
-        "``write_path_spice`` writes one deck for a rising and one for a falling chain input. It reads a copy of"
-        " the kit's cells in which the devices are M lines, because OpenSTA stops with error 1605 on the kit's X"
-        " lines. Each deck is then rewritten. The corner's ``.lib`` line and the kit's netlist take the place of"
-        " OpenSTA's includes and ``.temp`` is set to the corner's temperature. The 1e-4 ohm net links become"
-        f" {chain.LINK_OHMS:g} ohm, because the operating point fails with 1e-4 ohm. OpenSTA's straight input"
-        " ramp is replaced with the library's driver waveform at the lead's settled transition. The two decks"
-        " share one circuit in an ngspice session, and each request sets its own source. The delay of a stage"
-        " runs from its input's to its output's crossing of the library's delay threshold (50%).",
-        "",
-        f"The closed ring is made of the same {count} stages on the kit's netlist. It starts from alternating"
-        f" initial levels and runs for {chain.RING_PERIODS} predicted periods, with the time step capped at the"
-        f" predicted period over {chain.RING_STEPS}. Its period is the mean of the last three, and it must swing"
-        f" from rail to rail. The predicted frequency is f = 1 / (2 D), where D is the sum over the {count} stages"
-        " of the mean of the rising-input and falling-input delays.",
-        "",
-        f"``write_sdf -digits {chain.SDF_DIGITS}`` writes the SDF of each chain, and a fresh OpenSTA run reads it"
-        " back with ``read_sdf``. No warning or error may appear, and every IOPATH must equal the stage's"
-        f" report_dcalc delay at {chain.SDF_DIGITS} digits. Note that SDF gives the delay of the rising output"
-        " first, which follows a falling input in these inverting stages.",
-        "",
-        "Errors are signed and are positive where OpenSTA gives the longer delay or the higher frequency."
-        " Percentages are of the ngspice figure. A share is the magnitude of an error over its bound, and a share"
-        " above 1 misses the bound. The bounds are:",
-        "",
-    ]
-    lines += list_table(["compared", "edges", "bound"], [
-        ["delay of each judged stage", "rising and falling input", stage_bound],
-        ["summed delay of each chain", "rising and falling chain input", f"{100 * chain.CHAIN_SHARE:g}%"],
-        ["predicted frequency against the closed ring", "", f"{100 * chain.FREQUENCY_SHARE:g}%"]])
-    return lines, judged, stage_bound
-
-
-def chains_page(folder, corners, run):
-    """doc/chains.rst from the frequency and stage tables that umfit chain wrote under folder for each corner."""
     folder = Path(folder)
-    method, judged, stage_bound = chains_method()
-    lines = ["Stage chains", "============", "",
-             f".. generated from {folder}/CORNER/frequency.csv and the stage tables beside it", "", *method,
+    judged = chain.judged_stages()
+    lines = [*generated("umfit chain --page", f"from {folder}/CORNER/frequency.csv and the tables beside it"),
              f"The tables below come from {run}.", ""]
-
+    tables = {}
     for corner in corners:
         place = folder / corner
         if not place.is_dir():
             raise ReportError(f"{place}: no chain tables of {corner}; run umfit chain first")
-        cells = frequency_rows(place / "frequency.csv", judged)
-        lines += heading(corner, "-")
+        tables[corner] = frequency_rows(place / "frequency.csv", judged)
 
+    # every corner at a glance
+    names = list(dict.fromkeys(cell for cells in tables.values() for cell in cells))
+    lines += heading("Worst stage of each cell")
+    lines += list_table(["corner", *names], [
+        [corner, *("" if cell not in cells else "failed" if failed_chain(cells[cell])
+                   else two_decimals(cells[cell]["worst_share"]) for cell in names)]
+        for corner, cells in tables.items()], intro=["Shares of the 5% or 2 ps bound, a share above 1 a miss.", ""])
+
+    decomposed = []
+    for corner, cells in tables.items():
+        place = folder / corner
+        lines += heading(corner)
         rows = []
         for cell, row in cells.items():
             if failed_chain(row):
@@ -587,16 +581,24 @@ def chains_page(folder, corners, run):
                 continue
             rows.append([cell, f"{row['worst_stage']} {row['worst_input']}", two_decimals(row["worst_share"]),
                          *(row[name] for name in FREQUENCY_FIGURES[1:]), rst_text(row["sdf"])])
+            path = place / cell / "decomposition.csv"
+            if path.is_file():
+                decomposed += [[corner, cell, *item] for item in decomposition_rows(path, judged)]
+            elif float(row["worst_share"]) > 1.0:
+                raise ReportError(f"{path}: {cell} misses at {corner} and has no decomposition")
         lines += list_table(
-            ["cell", "worst stage and input", f"share of the {stage_bound} bound", "chain error, rising input (%)",
+            ["cell", "worst stage and input", "share of the 5% or 2 ps bound", "chain error, rising input (%)",
              "chain error, falling input (%)", "predicted (GHz)", "closed ring (GHz)", "frequency error (%)", "SDF"],
             rows)
+        if stages:
+            lines += stage_share_table(place, cells, judged)
 
-        for cell, row in cells.items():
-            lines += heading(f"{cell} at {corner}")
-            if failed_chain(row):
-                lines += ["The chain failed, so it has no stage table.", ""]
-                continue
-            lines += list_table(["stage", "input", "report_dcalc (ps)", "ngspice (ps)", "error (ps)", "error (%)",
-                                 "share of bound"], stage_rows(place / cell / "stages.csv", judged))
+    lines += heading("Missed stages decomposed")
+    if decomposed:
+        lines += list_table(["corner", "cell", "stage", "input", "report_dcalc (ps)", "ngspice (ps)",
+                             "table (ps)", "input slew (ps)", "input shape (ps)", "receiver (ps)"],
+                            [[corner, cell, stage, edge, dcalc, ngspice, *parts[-4:]]
+                             for corner, cell, stage, edge, dcalc, ngspice, *parts in decomposed])
+    else:
+        lines += ["No stage missed its bound, so none was decomposed.", ""]
     return page([line.rstrip() for line in lines])

@@ -20,10 +20,11 @@ from .extract import first_of_largest
 from .cells import PG_TYPES, SUPPLY_PORTS, Stage, input_pins, output_rises_with_input, sensitizing_state, stage
 from .kit import Corner, check_temperature, supply_name
 from .grid import QUANTITIES, Grid, bilinear, geometric_index, refine_grid, round_index
-from .measure import DRIVER_WAVEFORM, Thresholds, measure_arc
+from .measure import Thresholds, measure_arc
 from .session import Circuit, Request, batch_deck
 from .spice import SimulationError, ngspice_version, read_operating_point, read_wrdata, render
 from .surrogate import SEED, STOP_SHARE, SurrogateError
+from .waveform import SHARES, cell_edges, liberty_name
 
 
 # arc decks
@@ -42,17 +43,18 @@ class Point:
     source: tuple = ()
 
 
-def plan_point(name, slew, load, drive, thresholds):
+def plan_point(name, slew, load, drive, thresholds, edges):
     """Timing of one input pulse; drive is a pessimistic output transition per farad.
 
-    The pulse rises and falls along the driver waveform, and source holds its (time, share of the swing) corners.
+    The pulse rises and falls along the cell's input edges (waveform.Edges), and source holds its (time, share
+    of the swing) corners.
     """
-    rise, fall = thresholds.edge_span(slew, True), thresholds.edge_span(slew, False)
+    rise, fall = thresholds.edge_span(slew, True, edges.edge(True)), thresholds.edge_span(slew, False, edges.edge(False))
     ramp = max(thresholds.ramp(slew, True), thresholds.ramp(slew, False))
     output = drive * load + 5e-12
     settle = max(rise, fall) + 6 * output + 100e-12
     start = 10e-12
-    rising, falling = thresholds.edge(slew, True), thresholds.edge(slew, False)
+    rising, falling = thresholds.edge(slew, True, edges.edge(True)), thresholds.edge(slew, False, edges.edge(False))
     source = [(0.0, 0.0)]
     source += [(start + time, share) for time, share in zip(*rising)]
     source += [(start + rise + settle + time, share) for time, share in zip(*falling)]
@@ -70,9 +72,55 @@ def plan_point(name, slew, load, drive, thresholds):
     )
 
 
+def recorded_point(name, slew, load, drive, thresholds, rising, falling):
+    """A pulse whose edges are recorded ones instead of the driver waveform, timed as plan_point times a pulse of
+    this slew; rising and falling each hold the times at which the edge has moved by each of its shares of the
+    swing, from its first share to its last, and each edge is carried on to the rails at its end slopes."""
+    edges = []
+    for times, shares in (rising, falling):
+        times, shares = np.asarray(times, dtype=float), np.asarray(shares, dtype=float)
+        if (len(times) != len(shares) or len(times) < 3 or np.any(np.diff(times) <= 0) or np.any(np.diff(shares) <= 0)
+                or shares[0] <= 0 or shares[-1] >= 1):
+            raise CharacterizationError(f"{name}: a recorded edge must rise strictly inside the rails")
+        first = times[0] - (times[1] - times[0]) * shares[0] / (shares[1] - shares[0])
+        last = times[-1] + (times[-1] - times[-2]) * (1 - shares[-1]) / (shares[-1] - shares[-2])
+        edges.append((np.concatenate([[first], times, [last]]) - first, np.concatenate([[0.0], shares, [1.0]])))
+    (rise_times, rise_shares), (fall_times, fall_shares) = edges
+    rise, fall = rise_times[-1], fall_times[-1]
+    ramp = max(thresholds.ramp(slew, True), thresholds.ramp(slew, False))
+    output = drive * load + 5e-12
+    settle = max(rise, fall) + 6 * output + 100e-12
+    start = 10e-12
+    source = [(0.0, 0.0)]
+    source += [(start + time, share) for time, share in zip(rise_times, rise_shares)]
+    source += [(start + rise + settle + time, 1 - share) for time, share in zip(fall_times, fall_shares)]
+    return Point(name=name, slew=slew, load=load, rise=rise, fall=fall, start=start, width=settle,
+                 stop=start + rise + fall + 2 * settle, max_step=(ramp + output) / 200,
+                 source=tuple((float(time), float(share)) for time, share in source))
+
+
+def recorded_requests(setup, name, points, drive, label="recorded"):
+    """The circuit and requests of (temperature, slew, load, rising, falling) points of the cell's stage arc,
+    each pulse made of its recorded edges; every point must hold as many edge corners as the first."""
+    spec = stage(name)
+    thresholds = setup.thresholds
+    planned = [recorded_point(f"{label}-{index} at {temperature:g} C", slew, load, drive, thresholds, rising, falling)
+               for index, (temperature, slew, load, rising, falling) in enumerate(points)]
+    count = len(planned[0].source)
+    if any(len(point.source) != count for point in planned):
+        raise CharacterizationError(f"{name}: recorded pulses differ in their count of corners")
+    circuit = arc_circuit(setup.kit, setup.corner.process, spec.cell, spec.input, spec.output, spec.side, count)
+    measure = functools.partial(measure_point, setup.corner.voltage, thresholds,
+                                output_rises_with_input(spec.function, spec.input, spec.side))
+    requests = [arc_request(Condition(check_temperature(temperature), setup.corner.voltage), spec.side, point,
+                            functools.partial(measure, load=point.load))
+                for (temperature, *_), point in zip(points, planned)]
+    return circuit, requests
+
+
 def source_points():
     """Corners of every pulse's source, which the circuit's placeholder must match in number."""
-    return 1 + 2 * len(DRIVER_WAVEFORM)
+    return 1 + 2 * len(SHARES)
 
 
 @dataclass(frozen=True)
@@ -117,7 +165,9 @@ def connections(kit, cell, pin, output, side):
     return nodes
 
 
-def arc_circuit(kit, process, cell, pin, output, side):
+def arc_circuit(kit, process, cell, pin, output, side, points=None):
+    """The arc's circuit, its source a placeholder of the driver waveform's pulse or of points corners."""
+    count = source_points() if points is None else points
     text = render(
         "arc.sp",
         cell=cell,
@@ -128,10 +178,12 @@ def arc_circuit(kit, process, cell, pin, output, side):
         netlist=kit.cell_netlist,
         side=list(side),
         connections=connections(kit, cell, pin, output, side),
-        placeholder=[(index * 1e-12, 0.0) for index in range(source_points())],
+        placeholder=[(index * 1e-12, 0.0) for index in range(count)],
     )
     held = "".join(f"_{name}{level}" for name, level in side)
-    return Circuit(f"arcs/{process}/{cell.split('__')[-1]}_{pin}{held}", text, tuple(kit.model_files(process)))
+    corners = "" if points is None else f"_pwl{count}"
+    return Circuit(f"arcs/{process}/{cell.split('__')[-1]}_{pin}{held}{corners}", text,
+                   tuple(kit.model_files(process)))
 
 
 def arc_request(corner, side, point, measure):
@@ -180,11 +232,12 @@ def arc_requests(setup, name, pin, points, drive, side=None, label="grid"):
     thresholds = setup.thresholds
     circuit = arc_circuit(setup.kit, setup.corner.process, stage_spec.cell, pin, stage_spec.output, side)
     measure = functools.partial(measure_point, setup.corner.voltage, thresholds, rises_first)
+    edges = cell_edges(name)
 
     requests = []
     for index, (temperature, slew, load) in enumerate(points):
         condition = Condition(check_temperature(temperature), setup.corner.voltage)
-        point = plan_point(f"{label}-{index} at {temperature:g} C", slew, load, drive, thresholds)
+        point = plan_point(f"{label}-{index} at {temperature:g} C", slew, load, drive, thresholds, edges)
         requests.append(arc_request(condition, side, point, functools.partial(measure, load=point.load)))
     return circuit, requests
 
@@ -207,6 +260,8 @@ class CellTiming:
     leakage: list = field(default_factory=list)
     # why the arc carries no internal_power, where its energy model misses
     energy_left_out: str = None
+    # the output transition per farad that timed the arc decks, which a decomposition must time its own by
+    drive: float = None
 
 
 SLEW_RANGE = (5e-12, 1.5e-9)
@@ -274,10 +329,11 @@ def pin_capacitance(setup, name, drive, transitions, pins=None):
     """Capacitance of the input pins (every one by default), the others held as the arc or a sensitizing
     state needs: (rise, fall, charge over swing) each.
 
-    rise and fall are the charge up to the far slew threshold of the edge (measure.far_capacitance) at the
-    input slews that a stage of the cell gives the next one, with the stage loaded as in a chain of its kind.
-    That load is the cell's own input, so it starts from the charge over the swing and is measured again once,
-    at the first pass's result. transitions(slew, load) gives the output transitions of the cell's arc.
+    rise and fall are the charge up to half way from the delay threshold to the far slew threshold of the edge
+    (measure.load_capacitance) at the input slews that a stage of the cell gives the next one, with the stage
+    loaded as in a chain of its kind. That load is the cell's own input, so it starts from the charge over the
+    swing and is measured again once, at the first pass's result. transitions(slew, load) gives the output
+    transitions of the cell's arc.
     """
     spec = stage(name)
     rises_with_input = output_rises_with_input(spec.function, spec.input, spec.side)
@@ -288,9 +344,9 @@ def pin_capacitance(setup, name, drive, transitions, pins=None):
     def at_threshold(pin, load, label):
         rise_slew, fall_slew = stage_slews(lambda slew: transitions(slew, load), rises_with_input)
         rising, falling = simulate(setup, name, pin, [(rise_slew, load), (fall_slew, load)], drive, label=label)
-        rise, fall = rising["rise_far_capacitance"], falling["fall_far_capacitance"]
+        rise, fall = rising["rise_load_capacitance"], falling["fall_load_capacitance"]
         if min(rise, fall) <= 0:
-            raise CharacterizationError(f"{name} pin {pin} draws no charge up to its far slew threshold")
+            raise CharacterizationError(f"{name} pin {pin} draws no charge up to the level of its load's charge")
         return rise, fall
 
     first = at_threshold(spec.input, sum(swing[spec.input]) / 2, f"cap-{spec.input}-stage")
@@ -335,7 +391,7 @@ def characterize(setup, name, max_points=DIRECT_INDEX_LIMIT):
                      for quantity in ("rise_transition", "fall_transition"))
 
     capacitance = pin_capacitance(setup, name, drive, transitions)
-    return CellTiming(name, stage(name), max_capacitance, at_limit, capacitance, grid)
+    return CellTiming(name, stage(name), max_capacitance, at_limit, capacitance, grid, drive=drive)
 
 
 # liberty view of a characterised cell
@@ -343,13 +399,19 @@ def characterize(setup, name, max_points=DIRECT_INDEX_LIMIT):
 DRIVER_WAVEFORM_SLEWS = (5e-12, 100e-12, 1.5e-9)
 
 
-def driver_waveform(thresholds):
-    """The arc decks' rising input edge, as Liberty's normalized_driver_waveform gives it."""
+def driver_waveforms(thresholds, names):
+    """The arc decks' input edges of each cell, as Liberty's named normalized_driver_waveform groups give them."""
     from . import liberty
 
-    rows = [thresholds.edge(slew, True)[0] for slew in DRIVER_WAVEFORM_SLEWS]
-    return liberty.DriverWaveform(list(DRIVER_WAVEFORM_SLEWS), [share for _, share in DRIVER_WAVEFORM],
-                                  [[float(time) for time in row] for row in rows])
+    waveforms = []
+    for name in names:
+        edges = cell_edges(name)
+        for rising in (True, False):
+            rows = [thresholds.edge(slew, rising, edges.edge(rising))[0] for slew in DRIVER_WAVEFORM_SLEWS]
+            waveforms.append(liberty.DriverWaveform(list(DRIVER_WAVEFORM_SLEWS), list(SHARES),
+                                                    [[float(time) for time in row] for row in rows],
+                                                    liberty_name(stage(name).cell, rising)))
+    return waveforms
 
 
 
@@ -373,7 +435,9 @@ def liberty_cell(kit, timing):
     pins = []
     for pin in inputs:
         rise, fall, swing = timing.capacitance[pin]
-        pins.append(liberty.Pin(pin, "input", capacitance=swing, rise_capacitance=rise, fall_capacitance=fall))
+        pins.append(liberty.Pin(pin, "input", capacitance=swing, rise_capacitance=rise, fall_capacitance=fall,
+                                driver_waveform_rise=liberty_name(spec.cell, True),
+                                driver_waveform_fall=liberty_name(spec.cell, False)))
     pins.append(liberty.Pin(spec.output, "output", function=spec.function,
                             max_capacitance=timing.max_capacitance, arcs=[arc]))
     leakage = [liberty.Leakage(when, power) for when, power in timing.leakage]
@@ -462,8 +526,8 @@ def input_rises(quantity, rises_with_input):
 
 
 def ramp_offset(thresholds, slew, input_rising):
-    """Time from the start of the input edge to its delay threshold."""
-    return thresholds.edge_offset(slew, input_rising)
+    """Half the span of a straight ramp of this slew, which a delay clears wherever the cell works."""
+    return thresholds.ramp(slew, input_rising) / 2
 
 
 def ramp_offsets(slews, rises_with_input, thresholds):
@@ -1181,7 +1245,8 @@ def characterize_from(setup, fit, max_points=SURROGATE_INDEX_LIMIT):
     loads = geometric_index(MIN_LOAD, max_capacitance, INDEX_POINTS)
     loads[-1] = max_capacitance
     grid = refine_grid(slews, loads, predicted, max_points=max_points)
-    return CellTiming(name, stage(name), max_capacitance, at_limit, capacitance, grid, error, energy_left_out=left_out)
+    return CellTiming(name, stage(name), max_capacitance, at_limit, capacitance, grid, error, energy_left_out=left_out,
+                      drive=fit.drive)
 
 
 def energy_miss(fit):

@@ -1,4 +1,4 @@
-# expects library, verilog, subckts, stages, rounds, tolerance and folder from the calling script
+# expects library, verilog, subckts, lead, stages, input, output, rounds, tolerance and folder from the calling script
 
 read_liberty $library
 read_verilog $verilog
@@ -12,8 +12,8 @@ set settled 0
 for {set round 1} {$round <= $rounds} {incr round} {
   set_input_transition -rise $rise [get_ports in]
   set_input_transition -fall $fall [get_ports in]
-  set next_rise [get_property [get_pins lead/$output] slew_max_rise]
-  set next_fall [get_property [get_pins lead/$output] slew_max_fall]
+  set next_rise [get_property [get_pins $lead/$output] slew_max_rise]
+  set next_fall [get_property [get_pins $lead/$output] slew_max_fall]
   if {abs($next_rise - $rise) < $tolerance && abs($next_fall - $fall) < $tolerance} {
     set settled 1
     break

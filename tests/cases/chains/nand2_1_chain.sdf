@@ -13,12 +13,14 @@
   (INSTANCE)
   (DELAY
    (ABSOLUTE
-    (INTERCONNECT in lead/A (0.0000::0.0000))
-    (INTERCONNECT lead/Y s1/A (0.0000::0.0000))
-    (INTERCONNECT load/Y out (0.0000::0.0000))
+    (INTERCONNECT in lead1/A (0.0000::0.0000))
+    (INTERCONNECT lead1/Y lead2/A (0.0000::0.0000))
+    (INTERCONNECT lead2/Y s1/A (0.0000::0.0000))
+    (INTERCONNECT load1/Y load2/A (0.0000::0.0000))
+    (INTERCONNECT load2/Y out (0.0000::0.0000))
     (INTERCONNECT s1/Y s2/A (0.0000::0.0000))
     (INTERCONNECT s10/Y s11/A (0.0000::0.0000))
-    (INTERCONNECT s11/Y load/A (0.0000::0.0000))
+    (INTERCONNECT s11/Y load1/A (0.0000::0.0000))
     (INTERCONNECT s2/Y s3/A (0.0000::0.0000))
     (INTERCONNECT s3/Y s4/A (0.0000::0.0000))
     (INTERCONNECT s4/Y s5/A (0.0000::0.0000))
@@ -32,19 +34,37 @@
  )
  (CELL
   (CELLTYPE "sky130_fd_sc_hd__nand2_1")
-  (INSTANCE lead)
+  (INSTANCE lead1)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0377::0.0377) (0.0315::0.0315))
+    (IOPATH A Y (0.0393::0.0393) (0.0311::0.0311))
    )
   )
  )
  (CELL
   (CELLTYPE "sky130_fd_sc_hd__nand2_1")
-  (INSTANCE load)
+  (INSTANCE lead2)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0206::0.0206) (0.0181::0.0181))
+    (IOPATH A Y (0.0393::0.0393) (0.0311::0.0311))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sky130_fd_sc_hd__nand2_1")
+  (INSTANCE load1)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Y (0.0393::0.0393) (0.0311::0.0311))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sky130_fd_sc_hd__nand2_1")
+  (INSTANCE load2)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Y (0.0225::0.0225) (0.0182::0.0182))
    )
   )
  )
@@ -53,7 +73,7 @@
   (INSTANCE s1)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0378::0.0378) (0.0315::0.0315))
+    (IOPATH A Y (0.0393::0.0393) (0.0311::0.0311))
    )
   )
  )
@@ -62,7 +82,7 @@
   (INSTANCE s10)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0378::0.0378) (0.0315::0.0315))
+    (IOPATH A Y (0.0393::0.0393) (0.0311::0.0311))
    )
   )
  )
@@ -71,7 +91,7 @@
   (INSTANCE s11)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0378::0.0378) (0.0315::0.0315))
+    (IOPATH A Y (0.0393::0.0393) (0.0311::0.0311))
    )
   )
  )
@@ -80,7 +100,7 @@
   (INSTANCE s2)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0378::0.0378) (0.0315::0.0315))
+    (IOPATH A Y (0.0393::0.0393) (0.0311::0.0311))
    )
   )
  )
@@ -89,7 +109,7 @@
   (INSTANCE s3)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0378::0.0378) (0.0315::0.0315))
+    (IOPATH A Y (0.0393::0.0393) (0.0311::0.0311))
    )
   )
  )
@@ -98,7 +118,7 @@
   (INSTANCE s4)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0378::0.0378) (0.0315::0.0315))
+    (IOPATH A Y (0.0393::0.0393) (0.0311::0.0311))
    )
   )
  )
@@ -107,7 +127,7 @@
   (INSTANCE s5)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0378::0.0378) (0.0315::0.0315))
+    (IOPATH A Y (0.0393::0.0393) (0.0311::0.0311))
    )
   )
  )
@@ -116,7 +136,7 @@
   (INSTANCE s6)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0378::0.0378) (0.0315::0.0315))
+    (IOPATH A Y (0.0393::0.0393) (0.0311::0.0311))
    )
   )
  )
@@ -125,7 +145,7 @@
   (INSTANCE s7)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0378::0.0378) (0.0315::0.0315))
+    (IOPATH A Y (0.0393::0.0393) (0.0311::0.0311))
    )
   )
  )
@@ -134,7 +154,7 @@
   (INSTANCE s8)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0378::0.0378) (0.0315::0.0315))
+    (IOPATH A Y (0.0393::0.0393) (0.0311::0.0311))
    )
   )
  )
@@ -143,7 +163,7 @@
   (INSTANCE s9)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0378::0.0378) (0.0315::0.0315))
+    (IOPATH A Y (0.0393::0.0393) (0.0311::0.0311))
    )
   )
  )
