@@ -68,57 +68,23 @@ Arc decks
 
 Each input pin of a cell at a process corner is one circuit (``umfit/decks/arc.sp``): the models, the kit's cell netlist, one cell with its input driven by a pulse source, each side input on a source of its own, and a capacitor on the output. An ngspice session in pipe mode sources the circuit once, and every point is then a request of its own (``umfit/decks/arc.control``) that resets the circuit, sets the temperature, sets the supply, the side inputs, the pulse and the load with ``alter``, runs one transient and writes it with ``wrdata``. A request sets every value it depends on, so its result is the same whichever session serves it and whatever that session ran before. The sessions and their worker threads are described under Simulation below.
 
-Each point drives one input pulse that rises first. Its edges follow the library's driver waveform rather than a straight ramp, because a real stage's output has a tail above 80% of the swing that a ramp lacks. In the chains at tt 25 C and ss 125 C, a stage driven into the same load by the recorded output of the stage before it was 0% (nor2_2, falling input) to 12% (nand2_1, falling input) slower than with a straight ramp of the same slew (see Stage chains below). The waveform is the mean shape of the stage outputs in the five cells' chains at tt 25 C and ss 125 C, rising and falling, in time normalised to the 20% to 80% slew. It is given in ``umfit/measure.py`` as the time in slews at which the edge reaches each share of the swing:
+Each point drives one input pulse that rises first. Its edges are those that a stage of the cell's own kind gives the next in a closed ring, rather than a straight ramp or one shape for every cell, because the shape of a stage's input moves its delay as much as its slew does. A ring of 11 stages of each cell is run at tt_025C_1v80, sf_n40C_1v80 and fs_125C_1v80 (``umfit fit --waveforms``), first at a guessed period of 3 ns and then for 6 of its own periods with the time step capped at a 1000th of the period, and its last whole rising and falling edges are recorded at 29 shares of the swing from 0.2% to 99%. Each share is taken about the edge's 50% crossing, the last crossing before it and the first after, because a neighbouring stage's switching bumps a node at its rail across the smallest shares well before its own edge. An edge is carried to both rails at its end slopes and put in units of its 20% to 80% time, and the cell's edges are the mean of the three corners. lib/timing/waveforms.json holds them with each ring's edges and the period that timed its run, and ``umfit run`` and ``umfit check`` run the 15 rings again and compare every share within 2e-4 of an edge's 20% to 80% time (``waveform.replay_share``). The cells' edges differ: nor2_2's falling output takes 0.24 of its 20% to 80% time to move its first 5% of the swing where its rising output takes 0.07, and xor2_1's edges reach their far rail within about 3.4 units where clkinv_4's take 4 to 5.1. doc/chains.rst gives the measurements that chose these edges over one mean shape, at which corners, and how they hold at the others.
 
-.. list-table::
-   :header-rows: 1
-
-   * - share of the swing
-     - 0
-     - 0.02
-     - 0.1
-     - 0.2
-     - 0.335
-     - 0.5
-     - 0.655
-     - 0.8
-     - 0.865
-     - 0.912
-     - 0.96
-     - 0.976
-     - 0.993
-     - 1
-   * - time (slews)
-     - 0
-     - 0.0464
-     - 0.1995
-     - 0.3623
-     - 0.5674
-     - 0.8198
-     - 1.0712
-     - 1.3623
-     - 1.5617
-     - 1.7959
-     - 2.2936
-     - 2.698
-     - 3.8524
-     - 4.8741
-
-The edge crosses 20% and 80% exactly one slew apart, scaled by ``slew_derate_from_library`` and the header's slew thresholds, and a falling edge is the rising one mirrored. Each library carries it as a ``normalized_driver_waveform`` group at 5 ps, 100 ps and 1.5 ns, and signoff/umfit.toml gives signoff the same edge as ``[models] waveform``, so that signoff's direct runs drive the arcs as the tables were built. The input holds each level until the output has settled, which is judged from a pessimistic output slew per farad. The transient step is limited to 1/200 of the straight ramp of the same slew plus the expected output transition. In a run of inv_1 at tt and 25 C on 2026-12-19, a limit of 1/50 moved the output transition at 1.5 ns and 0.5 fF by 6%, and 1/200 came within 0.2% of a limit of 1/1000.
+A rising edge is scaled so that it crosses 20% and 80% exactly one slew apart, by ``slew_derate_from_library`` and the header's slew thresholds, and a falling edge is given by the share of the swing that it has moved. Each library carries every cell's two edges as named ``normalized_driver_waveform`` groups at 5 ps, 100 ps and 1.5 ns, and every input pin of the cell names them as its ``driver_waveform_rise`` and ``driver_waveform_fall``. signoff/umfit.toml gives signoff no ``[models] waveform``, so signoff drives each pin with the edges that its library names, and a run with one pin given another edge changed that pin's arcs alone, with a falling edge read as the share moved. The input holds each level until the output has settled, which is judged from a pessimistic output slew per farad. The transient step is limited to 1/200 of the straight ramp of the same slew plus the expected output transition. In a run of inv_1 at tt and 25 C on 2026-12-19, a limit of 1/50 moved the output transition at 1.5 ns and 0.5 fF by 6%, and 1/200 came within 0.2% of a limit of 1/1000.
 
 Measurement
 -----------
 
-``wrdata`` writes the input voltage, the output voltage, the input source current and the supply current of each point, and umfit measures them in Python. Delay runs from the input's crossing of its delay threshold to the output's crossing of its own, and may be negative for a slow input on a small load (inv_1 falling at 1.5 ns and 0.5 fF gave -62.9 ps at tt and 25 C in the same run). Transition runs between the slew thresholds, divided by the slew derate. A point fails when the output never crosses a threshold, crosses its delay threshold more than once, or has not settled within 2% of its rail before the next edge. A failed point fails its request, and nothing of it is cached or replaced by a default.
+``wrdata`` writes the input voltage, the output voltage, the input source current and the supply current of each point, and umfit measures them in Python. Delay runs from the input's crossing of its delay threshold to the output's crossing of its own, and may be negative for a slow input on a small load (inv_1 falling at 1.5 ns and 0.5 fF at tt 27 C, driven by its own rising edge, gives about -47 ps in ``tests/test_timing_surrogate.py``). Transition runs between the slew thresholds, divided by the slew derate. A point fails when the output never crosses a threshold, crosses its delay threshold more than once, or has not settled within 2% of its rail before the next edge. A failed point fails its request, and nothing of it is cached or replaced by a default.
 
 Each input pin carries two kinds of capacitance. ``capacitance`` is the charge drawn from the driving source over each whole edge, divided by the supply, at 50 ps into 2 fF, and the mean of the two edges is written. ``tests/test_capacitance.py`` compares inv_1 at 100 ps and 2 fF with the mean small-signal input capacitance of its own AC run over the input swing, within 5%. In a run of those two decks on 2026-12-19 the charge gave 2.056 fF on the rising edge and 2.054 fF on the falling one, and the AC run 2.046 fF.
 
-``rise_capacitance`` and ``fall_capacitance``, which OpenSTA uses for a load's delay and slew, are the charge drawn from the driving source until the input crosses the far slew threshold of its edge (80% of the swing rising, 20% falling), over the voltage that it has moved by then. A gate's input draws most of the charge that its switching output couples back through the gate only after its own input has passed its switching point, so the charge over the whole swing overstates the load that a driver sees while it switches. clkinv_4's input at tt 25 C draws 8.99 fF over a falling swing but only 6.36 fF up to the 50% point, and a stage of a clkinv_4 chain, driven by its recorded input into a capacitor, gave the delay that it had in the chain with 6.37 fF. The far slew threshold sits between the two, because a load taken at the delay threshold makes the driver's delay right but its output slew about 10% short, and the next stage then switches early (see Stage chains below). The pin is measured where a stage of its own kind drives it: the input slews are the fixed point of the cell's own output transitions (``timing.stage_slews``), the load is the cell's own input, measured once at the swing's capacitance and once more at the first result, and side inputs are set so that they toggle the output. The input capacitance of the direct grid (``umfit liberty --direct``) is measured the same way, with the grid's transitions in place of the surrogate's.
+``rise_capacitance`` and ``fall_capacitance``, which OpenSTA uses for a load's delay and slew, are the charge drawn from the driving source until the input has moved half way from its delay threshold to its far slew threshold (65% of the swing for the kit's 50% and 20%/80%), over the voltage that it has moved by then. A gate's input draws most of the charge that its switching output couples back through the gate only after its own input has passed its switching point, so the charge over the whole swing overstates the load that a driver sees while it switches. clkinv_4's input at tt 25 C draws 8.99 fF over a falling swing but only 6.36 fF up to the 50% point. A driver's delay sees the charge up to its delay threshold and its output slew the charge up to its far slew threshold, and one capacitance must serve both, so the level lies between the two. doc/chains.rst gives the runs that chose it over either end. The pin is measured where a stage of its own kind drives it: the input slews are the fixed point of the cell's own output transitions (``timing.stage_slews``), the load is the cell's own input, measured once at the swing's capacitance and once more at the first result, and side inputs are set so that they toggle the output. The input capacitance of the direct grid (``umfit liberty --direct``) is measured the same way, with the grid's transitions in place of the surrogate's. ``tests/test_capacitance.py`` compares inv_1's charge with one that ngspice integrates with its own measures in a deck of its own, within 1%.
 
 Stage chains
 ------------
 
-The driver waveform and the capacitance at the far slew threshold were chosen on the stage chains (doc/chains.rst), whose stages must match ngspice within 5% or 2 ps. Each candidate library was timed in OpenSTA against ngspice runs of the chains at tt_025C_1v80 on 2026-12-21, and the table gives the worst stage of each cell as a share of that bound. The first two rows are compared with the ngspice runs of the kept libraries' chains made before the surrogate box took 27 C (doc/timing_surrogate.rst), the third and fourth with those of the libraries that took the charge to the delay threshold, whose decks differ only in the lead cell's input, and the last row is the CI run at commit 9a9423c.
+The driver waveforms and the level of the pin capacitance were chosen on the stage chains, whose stages must match ngspice within 5% or 2 ps, at three named corners, and are judged at the 13 others of ``umfit run --all-corners`` and at the seven corners that CI times (doc/chains.rst). The table of candidates that chose the waveform of the previous work, one mean shape taken at tt 25 C and ss 125 C, is kept for its record: the worst stage of each cell at tt_025C_1v80 in chains with one lead and one load cell, as a share of the bound.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +95,7 @@ The driver waveform and the capacitance at the far slew threshold were chosen on
      - nor2_2
      - clkinv_4
      - xor2_1
-   * - straight ramp, charge over the swing (before)
+   * - straight ramp, charge over the swing
      - 0.22
      - 1.08
      - 0.32
@@ -141,26 +107,24 @@ The driver waveform and the capacitance at the far slew threshold were chosen on
      - 0.82
      - 2.16
      - 1.11
-   * - driver waveform, charge over the swing
+   * - one mean shape, charge over the swing
      - 2.28
      - 1.99
      - 1.49
      - 2.37
      - 1.48
-   * - driver waveform, charge to the delay threshold
+   * - one mean shape, charge to the delay threshold
      - 0.74
      - 0.63
      - 0.66
      - 0.61
      - 0.51
-   * - driver waveform, charge to the far slew threshold (kept)
+   * - one mean shape, charge to the far slew threshold
      - 0.97
      - 0.33
      - 0.77
      - 0.62
      - 0.87
-
-At ss_125C_1v80 the charge to the delay threshold left nor2_2 at 1.08 of the bound (its rising-input stages 5.3% fast) and nand2_1 at 0.98, while the far slew threshold gave at most 0.88 there (clkinv_4, once the box took 27 C). The rows with the straight ramp use the committed library before this change with only its pin capacitances replaced, and the waveform with the charge over the swing uses a library of the waveform's tables with those capacitances. The choice was made on these two corners, which are the corners that CI judges, so the chains there are no unseen test of it.
 
 Internal power
 --------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, findings 38 to 44 from building the process corners and power, each shown by the run it names, finding 45 from the project's CI run of that work on 8 workers, finding 46 from the first run of ``umfit run --all-corners``, and findings 47, 49 and 53 from the review of committed models, chains and the parameter map, shown by a clean clone's CI run on another machine, a replay of the training decisions on two BLAS kernels and a reading of the cache keys, and finding 54 from building the committed surrogates, shown by a signoff run. Findings 51 and 52 of that review were added with the repair of leakage and internal energy, shown by the runs that they name. Finding 50 was added with the stage chains, and findings 55 and 56 were found while building them, each shown by the runs that it names. Finding 48 belongs to a part built later and is added with it. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, findings 38 to 44 from building the process corners and power, each shown by the run it names, finding 45 from the project's CI run of that work on 8 workers, finding 46 from the first run of ``umfit run --all-corners``, and findings 47, 49 and 53 from the review of committed models, chains and the parameter map, shown by a clean clone's CI run on another machine, a replay of the training decisions on two BLAS kernels and a reading of the cache keys, and finding 54 from building the committed surrogates, shown by a signoff run. Findings 51 and 52 of that review were added with the repair of leakage and internal energy, shown by the runs that they name. Finding 50 was added with the stage chains, and findings 55 and 56 were found while building them, each shown by the runs that it names. Findings 57, 59 and 61 come from the review of chain judging at every corner, shown by chains of the committed library timed at ten corners that CI had not timed, and by the budget lines of the CI runs on two machines; they were added with the repair of the stages. Finding 48 belongs to a part built later and is added with it. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 1
      - A timing surrogate that fits ln delay fails on negative delays, which a slow input on a small load gives (inv_1 falling at 1.5 ns and 0.5 fF is about -63 ps at tt 27 C).
      - high
-     - The surrogate fits the logarithm of the time from the start of the input edge to the output's 50% crossing (ln(delay + ramp/2) while the edge was a straight ramp), with its tolerance set from 5% or 2 ps of the delay.
+     - The surrogate fits ln(delay + ramp/2), ramp being the span of a straight ramp of the input slew, which stands for the time from the start of the input edge to the output's 50% crossing, with its tolerance set from 5% or 2 ps of the delay.
      - tests/test_timing_surrogate.py, test_inv_1_negative_delay_against_ngspice (inv_1 at 1.5 ns and 0.5 fF simulated, negative, and taken through the transform and back) and test_delay_before_the_ramp_starts_fails; signoff arcs on the written tables
    * - 2
      - Adaptive rounds of one point a deck pay a 4 s to 6 s model load per point, about 2.4 h on 2 cores.
@@ -255,7 +255,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 50
      - A cell left out of a library for a stage miss cannot be timed again, since OpenSTA reads the chain with that library, so its row could never be measured or removed.
      - medium
-     - ``umfit run`` writes the libraries of the chained corners (tt_025C_1v80 and ss_125C_1v80) to build/lib/candidates/ with every cell, times the chains against them, and writes the published library without the cells whose stage, chain or frequency misses, each standing in signoff/pending as ``umfit:liberty:CELL/CORNER/present`` with its measured error. A library whose chains all pass is written with the candidate's own generator line, so its rebuild compares equal.
+     - Every library that umfit writes goes to build/lib/candidates/ with every cell, its chains are timed against it, and the published library is written without the cells whose stage, chain or frequency misses, each standing in signoff/pending as ``umfit:liberty:CELL/CORNER/present`` with its measured error (finding 57). A library whose chains all pass is written with the candidate's own generator line, so its rebuild compares equal.
      - tests/test_pending.py, test_chain_miss_leaves_the_cell_out_of_the_published_library; the chain check on the candidate libraries in ``umfit run``
    * - 51
      - Leakage at gmin 1e-17 S left nand2_1 out of ``umfit liberty --corner ss --temp -13 --vdd 1.8``: with both inputs low it read 2.036e-14 W at 1e-17 S against 2.06e-14 W at 1e-19 S, -1.15%, past the 1% agreement. A deck of the cell alone read 11.31 fA at 1e-17 S and 11.44 fA at 1e-19, 1e-21 and 1e-23 S, with abstol 1e-12 or 1e-18 alike; the conductance across the junctions of the two-transistor stack takes about 0.13 fA at 1e-17 S.
@@ -280,10 +280,20 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 55
      - A steering probe of the chains on the committed tt_025C_1v80 library found stage 1 without a lead cell 8.3% (inv_1) and 10.5% (nand2_1) slow, and nand2_1's falling-input stages 1.08 of the bound fast with a lead cell. Built, the chains of that library missed at tt_025C_1v80 for nand2_1 (1.08) and clkinv_4 (1.11) and at ss_125C_1v80 for nand2_1 (1.40), clkinv_4 (1.28) and xor2_1 (1.02), every miss a falling-input stage. Driving one stage by the recorded output of the stage before it, into the same capacitor, made it 0% to 12% slower than a straight ramp of the same slew, and the load that matched the chain's delay was 6% to 29% below the pin's charge over the swing, which matched the charge drawn up to the 50% point within 1%.
      - high
-     - The arc decks drive the mean shape of the chains' stage outputs (``normalized_driver_waveform``, and ``[models] waveform`` for signoff), and ``rise_capacitance`` and ``fall_capacitance`` are the charge to the far slew threshold at a stage's own slews and load (doc/characterisation.rst, Stage chains). The 25 committed surrogates were trained again with the new decks. A lead cell drives stage 1, and the rewritten deck gives the lead the library's driver waveform in place of OpenSTA's ramp. With the kept libraries every stage of the five cells is within 0.97 of its bound at tt_025C_1v80 and 0.88 at ss_125C_1v80 (CI run at commit 9a9423c).
+     - The arc decks drive the mean shape of the chains' stage outputs (``normalized_driver_waveform``, and ``[models] waveform`` for signoff), and ``rise_capacitance`` and ``fall_capacitance`` are the charge to the far slew threshold at a stage's own slews and load (doc/characterisation.rst, Stage chains). The 25 committed surrogates were trained again with the new decks. A lead cell drives stage 1, and the rewritten deck gives the lead the library's driver waveform in place of OpenSTA's ramp. With the kept libraries every stage of the five cells is within 0.97 of its bound at tt_025C_1v80 and 0.88 at ss_125C_1v80 (CI run at commit 9a9423c). Both choices were made at those two corners alone and did not hold at others; finding 59 replaced them.
      - stage 1 of every chain is judged with a lead cell before it (tests/test_chain.py, test_chain_has_a_lead_and_a_load_around_eleven_judged_stages); nand2_1's and clkinv_4's falling-input stages by the stage check of every chain in ``umfit run`` at both corners, which fails CI on a miss that is not left out and listed; the table of candidates in doc/characterisation.rst
    * - 56
      - A path deck of nand2_1 stopped at its stop time with 'timestep too small; timestep = 1.25e-25' when the step limit equalled the deck's 0.1 ps step, since 5160 steps of exactly that size end 1e-25 s short of the stop; a source corner at a whole number of steps failed the same way.
      - medium
      - The step limit is the stop time over a whole number of steps plus one half, near 0.25 ps, which moved no stage of clkinv_4 by more than 0.001 ps against 0.1 ps.
      - tests/test_chain.py, test_ss_125_c_path_converges_with_the_wider_links; every chain in ``umfit run``
+   * - 57
+     - ``umfit liberty`` wrote a library at a new corner with only the pin capacitance and max_capacitance checks, while the chains left out any cell whose stages missed, so the two rules disagreed: at ff_n40C_1v80 inv_1 (1.13 of the bound) and xor2_1 (1.07) would have been published by ``umfit liberty`` and left out by the chains.
+     - high
+     - One rule. ``umfit liberty``, ``umfit run`` and ``umfit run --all-corners`` write each corner's library as a candidate, time the chains of its cells, and publish only the cells that pass, each cell left out printed with its measured error and the parts of every missed stage (doc/chains.rst, A missed stage in parts). ``umfit run`` fails unless a cell left out stands in signoff/pending, and a cell is left out only at the corners where it misses. With every cell missing nothing is published and the command fails. CI times the chains of all seven corners of its sample, two of them at temperatures where no surrogate was trained. The wish that CI fail outright on a cell left out was not taken, since the rules list a cell left out and fail only on what is published.
+     - tests/test_pending.py, test_cell_that_misses_at_one_corner_is_left_out_there_only; tests/test_cli.py, test_liberty_leaves_out_a_cell_whose_chain_misses (the published library read by OpenSTA with no warning) and test_liberty_with_every_cell_missing_writes_nothing_and_fails; the chains of the seven corners in every CI run
+   * - 59
+     - The end stages of a chain with one lead and one load cell read 0.1 to 0.5 of the bound worse than the interior ones (inv_1 at tt_025C_1v80, s11 0.967 against 0.758), since s1 was driven by a lead fed from the synthetic edge and s11 drove a cell with an open output. Interior stages missed on their own at four of ten corners that CI had not timed (inv_1 +7.1% at sf_n40C_1v80, xor2_1 +5.3% to +5.6% at three cold corners, nor2_2 -6.0% at fs_125C_1v80), because the driver waveform and the pin capacitance had been chosen at tt_025C_1v80 and ss_125C_1v80 alone.
+     - medium
+     - Chains of two lead and two load cells. Every missed stage is taken apart into table, input slew, input shape and receiver with the characterisation's own arc deck, and at the 16 corners of ``umfit run --all-corners`` the misses of the committed library lay mostly in the input's shape, which made 2.0 ps to 5.0 ps of their 2.3 ps to 4.8 ps. The arc decks are now driven by each cell's own rising and falling edges from its closed ring, the mean of tt_025C_1v80, sf_n40C_1v80 and fs_125C_1v80, which each library names for every input pin and signoff reads from it; with them clkinv_4 still missed at ss_027C_1v80 (1.02, 1.46 ps of receiver), and ``rise_capacitance`` and ``fall_capacitance`` became the charge to 65% of the swing, half way from the delay threshold to the far slew threshold, chosen over 50% and 80% at the same three corners. The 25 committed surrogates were trained again. The other 13 corners judged the choice: every stage of every cell within 0.73 of its bound (clkinv_4, ss_125C_1v80), every chain within 2.6% and every frequency within 1.8% (doc/chains.rst).
+     - tests/test_chain.py, test_chain_has_two_leads_and_two_loads_around_eleven_judged_stages, test_decomposition_parts_add_up_to_the_stage_error and test_decomposition_deck_reproduces_a_committed_training_point; tests/test_waveform.py, test_seven_stage_ring_gives_the_stored_edges_of_eleven (a second simulation of the stored edges), test_replay_just_either_side_of_its_bound (both edges and signs) and test_garbled_file_fails; tests/test_capacitance.py, test_inv_1_load_capacitance_against_ngspice_measures and test_load_share_lies_half_way_from_the_delay_threshold_to_the_far_slew_threshold; the chains of ``umfit run --all-corners`` at commit 11c68a9 and of the seven CI corners

@@ -18,7 +18,7 @@ Each of the four quantities has a Gaussian process of its own (scikit-learn Gaus
    * - rise_transition, fall_transition
      - ln transition
 
-offset is the time from the start of the input edge to its 50% crossing, 0.8198 slews for the driver waveform (doc/characterisation.rst, Arc decks), so delay + offset is the time from the start of the input edge to the output's 50% crossing. That time is positive wherever the cell works, while the delay itself is negative for a slow input on a small load. inv_1 falling at 1.5 ns and 0.5 fF at tt 27 C is about -63 ps (design review, finding 1), and ``tests/test_timing_surrogate.py`` simulates that point and takes it through the transform and back. A training point whose shifted delay is not positive fails the training, since no logarithm exists for it.
+offset is half the span of a straight ramp of the input slew, the slew over the header's 20% to 80% span (0.833 slews for the kit's thresholds), which stands for the time from the start of the input edge to its 50% crossing whatever the cell's own edges (doc/characterisation.rst, Arc decks). delay + offset is positive wherever the cell works, since a cell's output crosses 50% at most a small part of a slew before its input does, while the delay itself is negative for a slow input on a small load. inv_1 falling at 1.5 ns and 0.5 fF at tt 27 C is about -47 ps with inv_1's own rising edge (-63 ps with the straight ramp of design review, finding 1), and ``tests/test_timing_surrogate.py`` simulates that point and takes it through the transform and back. A training point whose shifted delay is not positive fails the training, since no logarithm exists for it.
 
 The tolerance of every quantity is 5% or 2 ps of the delay or transition itself, whichever is larger. A change d in a fitted value moves its quantity by about d times the quantity's shifted value, so the tolerance of a fitted value is the bound divided by exp of that value.
 
