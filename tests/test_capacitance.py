@@ -107,14 +107,14 @@ def test_worst_transition_takes_the_slower_edge_in_either_order(first, second):
 
 
 def measured_load_charge(kit, folder, slew, rising):
-    """inv_1's input charge until one edge of its driver waveform has moved 65% of the swing, by ngspice's own
+    """inv_1's input charge until one edge of its driver waveform has moved 75% of the swing, by ngspice's own
     measures."""
     thresholds = Thresholds()
     times, shares = thresholds.edge(slew, rising, cell_edges("inv_1").edge(rising))
     source = " ".join(f"{20e-12 + time:.6e} {1.8 * share:.6e}" for time, share in zip(times, shares))
-    level, edge = (0.65 * 1.8, "rise") if rising else (0.35 * 1.8, "fall")
+    level, edge = (0.75 * 1.8, "rise") if rising else (0.25 * 1.8, "fall")
     lines = [
-        "* inv_1 input charge until the input has moved 65% of the swing",
+        "* inv_1 input charge until the input has moved 75% of the swing",
         f'.lib "{kit.models}" tt',
         f'.include "{kit.cell_netlist}"',
         ".temp 25",
@@ -149,11 +149,3 @@ def test_inv_1_load_capacitance_against_ngspice_measures(setup, tmp_path):
     assert 1e-15 < fall < rise < 3e-15
     assert result["rise_load_capacitance"] == pytest.approx(rise, rel=0.01)
     assert result["fall_load_capacitance"] == pytest.approx(fall, rel=0.01)
-
-
-@pytest.mark.parametrize("rising", [True, False])
-def test_load_share_lies_half_way_from_the_delay_threshold_to_the_far_slew_threshold(rising):
-    thresholds = Thresholds(input_rise=0.4, input_fall=0.6, lower_fall=0.1, upper_rise=0.9)
-    # a falling edge has moved 65% of its swing half way from 60% to 10% of the supply
-    assert thresholds.load_share(rising) == pytest.approx(0.65)
-    assert Thresholds().load_share(rising) == pytest.approx(0.65)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from umfit.measure import Thresholds, crossing, edge_shape, edge_slew, measure_arc, measure_edge, waveform_time
+from umfit.measure import (Thresholds, crossing, edge_shape, edge_slew, load_capacitance, measure_arc, measure_edge,
+                           waveform_time)
 from umfit.spice import MeasurementError
 
 VDD = 1.8
@@ -311,3 +312,39 @@ def test_edge_that_never_reaches_its_middle_fails():
     time_points, voltage = bumped_edge(True)
     with pytest.raises(MeasurementError):
         edge_shape(time_points, 0.4 * voltage, VDD, True, (0.1, 0.2))
+
+
+# input charge taken as a load
+
+def charged_edge(start, rising, capacitance=2e-15):
+    """A straight input edge from start to the other rail into a linear capacitor, with ngspice's sign of i(vin)."""
+    time_points = np.linspace(0.0, 100e-12, 10001)
+    end = VDD if rising else 0.0
+    vin = start + (end - start) * np.clip(time_points / 80e-12, 0.0, 1.0)
+    current = -capacitance * np.gradient(vin, time_points)
+    return time_points, vin, current
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_load_capacitance_of_a_linear_capacitor(rising):
+    time_points, vin, current = charged_edge(0.0 if rising else VDD, rising)
+    assert load_capacitance(time_points, vin, current, VDD, rising) == pytest.approx(2e-15, rel=1e-6)
+
+
+def test_load_capacitance_counts_the_charge_up_to_three_quarters_of_the_swing():
+    # a capacitor of 2 fF up to 75% of the swing and 4 fF after it gives 2 fF, and 3 fF over the whole edge
+    time_points, vin, current = charged_edge(0.0, True)
+    current = np.where(vin > 0.75 * VDD, 2 * current, current)
+    assert load_capacitance(time_points, vin, current, VDD, True) == pytest.approx(2e-15, rel=1e-3)
+    assert load_capacitance(time_points, vin, current, VDD, True, share=0.99) > 2.4e-15
+
+
+@pytest.mark.parametrize("start, past", [(0.9001 * VDD / 1.8, True), (0.8999 * VDD / 1.8, False)])
+def test_input_that_starts_too_near_its_level_fails(start, past):
+    # the edge must move at least a quarter of the swing, 0.45 V, before 75% of it, 1.35 V
+    time_points, vin, current = charged_edge(start, True)
+    if past:
+        with pytest.raises(MeasurementError, match="too near"):
+            load_capacitance(time_points, vin, current, VDD, True)
+    else:
+        assert load_capacitance(time_points, vin, current, VDD, True) == pytest.approx(2e-15, rel=1e-6)

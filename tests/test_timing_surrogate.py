@@ -541,6 +541,7 @@ def test_run_fails_on_a_stale_committed_file_and_names_it(monkeypatch, tmp_path,
     kelvin_decks(monkeypatch)
     monkeypatch.setattr(flow, "sweep", lambda *arguments: [])
     monkeypatch.setattr(flow, "extract_parameters", lambda *arguments: (0, []))
+    monkeypatch.setattr(flow, "replay_waveforms", lambda *arguments: 0)
     monkeypatch.setattr(flow, "build_liberty", lambda *arguments, **options: pytest.fail("a library was written"))
     status = cli.main(["run", "--corners", "tt_025C_1v80", "--timing-surrogate", str(committed),
                        "--runs", str(tmp_path / "runs"), "--workers", "1"])

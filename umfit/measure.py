@@ -100,13 +100,6 @@ class Thresholds:
             float(header.attributes["slew_derate_from_library"]),
         )
 
-    def load_share(self, rising):
-        """Share of its swing that an input edge has moved half way from its delay threshold to its far slew
-        threshold (65% for the kit's 50% and 20%/80%)."""
-        if rising:
-            return (self.input_rise + self.upper_rise) / 2
-        return 1 - (self.input_fall + self.lower_fall) / 2
-
     def ramp(self, slew, rising):
         """Full span of a straight ramp whose threshold-to-threshold time gives this table slew."""
         span = (self.upper_rise - self.lower_rise) if rising else (self.upper_fall - self.lower_fall)
@@ -183,16 +176,20 @@ def internal_energy(time_points, drawn, vin, vdd, input_rising, load_energy, bef
     return float(vdd * (charge - leakage) - load_energy)
 
 
-def load_capacitance(time_points, vin, current, vdd, thresholds, input_rising):
-    """Charge drawn from the input's source until the input has moved by thresholds.load_share of its swing, over
-    the voltage it has moved by then.
+# share of its swing that an input edge has moved when its charge is taken as a load; chosen on the stage chains
+# at three corners from 60% to 80% (doc/chains.rst)
+LOAD_SHARE = 0.75
+
+
+def load_capacitance(time_points, vin, current, vdd, input_rising, share=LOAD_SHARE):
+    """Charge drawn from the input's source until the input has moved by share of its swing, over the voltage it
+    has moved by then.
 
     A driver's delay sees the charge up to its delay threshold and its output slew the charge up to its far slew
-    threshold, and OpenSTA takes one capacitance for both, so the charge is taken half way between the two. It
-    holds the charge that the cell's switching output couples back through the gate up to that point and leaves
-    out the rest, which comes once the driver's edge is all but over.
+    threshold, and OpenSTA takes one capacitance for both, so the charge is taken between the two. It holds the
+    charge that the cell's switching output couples back through the gate up to that point and leaves out the
+    rest, which comes once the driver's edge is all but over.
     """
-    share = thresholds.load_share(input_rising)
     level = (share if input_rising else 1 - share) * vdd
     reached = crossing(time_points, vin, level, input_rising)
     before = time_points <= reached
@@ -268,7 +265,7 @@ def measure_arc(waveform, vdd, thresholds, output_rises_first, settle_fraction=0
         capacitance = (-charge if input_rising else charge) / vdd
         result["rise_capacitance" if input_rising else "fall_capacitance"] = capacitance
         result["rise_load_capacitance" if input_rising else "fall_load_capacitance"] = \
-            load_capacitance(time_points[mask], vin[mask], current[mask], vdd, thresholds, input_rising)
+            load_capacitance(time_points[mask], vin[mask], current[mask], vdd, input_rising)
 
         # the supply charges the load only while the output rises, by as much as the output has risen in the
         # window, which may stop short of the rail within the settling allowance

@@ -379,7 +379,7 @@ def results_page(report_data, report_path, figure, median, worst, summary, kit, 
                      f"{len(cell['slews'])} x {len(cell['loads'])}", cell["rounds"],
                      f"{cell['worst_middle']:.2f} ({quantity} at {slew * 1e12:.0f} ps, {load * 1e15:.2f} fF)"])
     lines += list_table(["cell", "max_capacitance (fF)",
-                         "input capacitance, rise / fall to 65% of the swing / over the swing (fF)",
+                         "input capacitance, rise / fall to 75% of the swing / over the swing (fF)",
                          "index (slew x load)", "rounds", "worst middle"], rows)
     left_out = summary.get("left out", {})
     if left_out:

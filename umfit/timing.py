@@ -329,8 +329,8 @@ def pin_capacitance(setup, name, drive, transitions, pins=None):
     """Capacitance of the input pins (every one by default), the others held as the arc or a sensitizing
     state needs: (rise, fall, charge over swing) each.
 
-    rise and fall are the charge up to half way from the delay threshold to the far slew threshold of the edge
-    (measure.load_capacitance) at the input slews that a stage of the cell gives the next one, with the stage
+    rise and fall are the charge until the edge has moved 75% of the swing (measure.load_capacitance) at the
+    input slews that a stage of the cell gives the next one, with the stage
     loaded as in a chain of its kind. That load is the cell's own input, so it starts from the charge over the
     swing and is measured again once, at the first pass's result. transitions(slew, load) gives the output
     transitions of the cell's arc.
