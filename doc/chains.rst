@@ -176,7 +176,7 @@ The recorded edges of s6 at all 16 corners showed why. A stage's output edge dif
 
 The arc decks now drive each cell's input with the rising and falling edges that a stage of its own kind gives the next in a closed ring of 11 stages (lib/timing/waveforms.json, written by ``umfit fit --waveforms``). They are the mean of the rings at tt_025C_1v80, sf_n40C_1v80 and fs_125C_1v80, the corners that chose them (doc/characterisation.rst, Arc decks). Each library names them for every input pin as ``driver_waveform_rise`` and ``driver_waveform_fall``, and signoff, given no ``[models] waveform``, drives each pin with them. With the 25 surrogates trained again on these decks, the chains of the 16 corners (8 workers, 2026-12-21, before this work was committed) missed at one, clkinv_4 at ss_027C_1v80 by 1.02, whose stages were 2.05 ps slow: +0.11 ps of table, +0.10 ps of input slew, +0.38 ps of input shape and +1.46 ps of receiver. ``fall_capacitance``, the charge to the far slew threshold, overstated the load of the next clkinv_4, whose own output couples charge back through its gate late in its input's edge.
 
-OpenSTA takes one capacitance for a load's delay and for its slew, while a driver's delay sees the charge up to the delay threshold and its output slew the charge up to the far slew threshold. Three levels of the charge were measured on the same libraries, with the same tables and only the pin capacitances remeasured:
+OpenSTA takes one capacitance for a load's delay and for its slew, while a driver's delay sees the charge up to the delay threshold and its output slew the charge up to the far slew threshold. The level at which the charge is taken was chosen on the same three corners, with the tables unchanged and only the pin capacitances measured again. A first search of three levels, on surrogates trained on ring edges run at 2000 steps a period (whose worst stages at the 16 corners lay within 0.05 of the bound of those of the committed surrogates at 65%), gave the worst stage of the three corners as 1.08 at the delay threshold (50%), 0.83 half way (65%) and 0.89 at the far slew threshold (80%), and took 65%. The libraries of every corner at 65% kept every stage within 0.73 of its bound at the other 13, but left clkinv_4's ``fall_capacitance`` at ss_n40C_1v80 1.352 times below its charge over the swing and at ss_n33C_1v80 1.350 times, past the factor of 1.35 within which signoff's arcs check compares a pin's capacitance, and ``signoff run signoff/umfit-all-corners.toml`` failed that item. The level was then searched again on the three corners in steps of 5%:
 
 .. list-table::
    :header-rows: 1
@@ -185,32 +185,34 @@ OpenSTA takes one capacitance for a load's delay and for its slew, while a drive
      - tt_025C_1v80
      - sf_n40C_1v80
      - fs_125C_1v80
-     - worst of the other 13 corners
-     - chains (%)
-     - frequencies (%)
-   * - the delay threshold (50%)
-     - 0.66
-     - 0.55
-     - 1.08
-     - 1.01 (nor2_2, ff_125C_1v80)
-     - -4.24 to +0.71
-     - -1.24 to +4.40
-   * - half way, 65% of the swing (kept)
+     - a pin's rise or fall capacitance against its charge over the swing, the larger ratio, at most
+   * - 60% of the swing
+     - 0.46
+     - 0.58
+     - 0.92
+     - 1.374
+   * - 65%
      - 0.46
      - 0.62
      - 0.83
-     - 0.73 (clkinv_4, ss_125C_1v80)
-     - -2.56 to +1.84
-     - -1.64 to +1.81
-   * - the far slew threshold (80%, before)
+     - 1.346
+   * - 70%
+     - 0.52
+     - 0.62
+     - 0.75
+     - 1.318
+   * - 75% (kept)
+     - 0.58
+     - 0.65
+     - 0.71
+     - 1.297
+   * - 80%, the far slew threshold (before)
      - 0.62
      - 0.89
      - 0.67
-     - 1.02 (clkinv_4, ss_027C_1v80)
-     - -2.47 to +3.41
-     - -3.10 to +0.41
+     - 1.305
 
-The three corners chose the level half way between the delay threshold and the far slew threshold, whose worst stage among them is the least, and the other 13 corners judged it. ``rise_capacitance`` and ``fall_capacitance`` are now the charge drawn until the input has moved 65% of its swing (``measure.load_capacitance``). The run that wrote the libraries of every corner with both changes is given under All corners below.
+75% has the least worst stage at the three corners, and is kept: ``rise_capacitance`` and ``fall_capacitance`` are now the charge drawn until the input has moved 75% of its swing (``measure.LOAD_SHARE``). ss_n40C_1v80 and ss_n33C_1v80 took part in the choice by the capacitance factor that they showed, and by nothing else. The run that wrote the libraries of every corner with both changes, and judged them at the other 13 corners, is given under All corners below.
 
 CI corners
 ----------

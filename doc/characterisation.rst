@@ -68,7 +68,7 @@ Arc decks
 
 Each input pin of a cell at a process corner is one circuit (``umfit/decks/arc.sp``): the models, the kit's cell netlist, one cell with its input driven by a pulse source, each side input on a source of its own, and a capacitor on the output. An ngspice session in pipe mode sources the circuit once, and every point is then a request of its own (``umfit/decks/arc.control``) that resets the circuit, sets the temperature, sets the supply, the side inputs, the pulse and the load with ``alter``, runs one transient and writes it with ``wrdata``. A request sets every value it depends on, so its result is the same whichever session serves it and whatever that session ran before. The sessions and their worker threads are described under Simulation below.
 
-Each point drives one input pulse that rises first. Its edges are those that a stage of the cell's own kind gives the next in a closed ring, rather than a straight ramp or one shape for every cell, because the shape of a stage's input moves its delay as much as its slew does. A ring of 11 stages of each cell is run at tt_025C_1v80, sf_n40C_1v80 and fs_125C_1v80 (``umfit fit --waveforms``), first at a guessed period of 3 ns and then for 6 of its own periods with the time step capped at a 1000th of the period, and its last whole rising and falling edges are recorded at 29 shares of the swing from 0.2% to 99%. Each share is taken about the edge's 50% crossing, the last crossing before it and the first after, because a neighbouring stage's switching bumps a node at its rail across the smallest shares well before its own edge. An edge is carried to both rails at its end slopes and put in units of its 20% to 80% time, and the cell's edges are the mean of the three corners. lib/timing/waveforms.json holds them with each ring's edges and the period that timed its run, and ``umfit run`` and ``umfit check`` run the 15 rings again and compare every share within 2e-4 of an edge's 20% to 80% time (``waveform.replay_share``). The cells' edges differ: nor2_2's falling output takes 0.24 of its 20% to 80% time to move its first 5% of the swing where its rising output takes 0.07, and xor2_1's edges reach their far rail within about 3.4 units where clkinv_4's take 4 to 5.1. doc/chains.rst gives the measurements that chose these edges over one mean shape, at which corners, and how they hold at the others.
+Each point drives one input pulse that rises first. Its edges are those that a stage of the cell's own kind gives the next in a closed ring, rather than a straight ramp or one shape for every cell, because the shape of a stage's input moves its delay as much as its slew does. A ring of 11 stages of each cell is run at tt_025C_1v80, sf_n40C_1v80 and fs_125C_1v80 (``umfit fit --waveforms``), first at a guessed period of 3 ns and then for 6 of its own periods with the time step capped at a 1000th of the period, and its last whole rising and falling edges are recorded at 29 shares of the swing from 0.2% to 99%. Each share is taken about the edge's 50% crossing, the last crossing before it and the first after, because a neighbouring stage's switching bumps a node at its rail across the smallest shares well before its own edge. An edge is carried to both rails at its end slopes and put in units of its 20% to 80% time, and the cell's edges are the mean of the three corners. lib/timing/waveforms.json holds them with each ring's edges and the period that timed its run, and ``umfit run`` and ``umfit check`` run one ring of each cell again, inv_1 and clkinv_4 at tt_025C_1v80, nand2_1 and xor2_1 at sf_n40C_1v80 and nor2_2 at fs_125C_1v80, and compare every share within 2e-4 of an edge's 20% to 80% time (``waveform.replay_share``). The cells' edges differ: nor2_2's falling output takes 0.24 of its 20% to 80% time to move its first 5% of the swing where its rising output takes 0.07, and xor2_1's edges reach their far rail within about 3.4 units where clkinv_4's take 4 to 5.1. doc/chains.rst gives the measurements that chose these edges over one mean shape, at which corners, and how they hold at the others.
 
 A rising edge is scaled so that it crosses 20% and 80% exactly one slew apart, by ``slew_derate_from_library`` and the header's slew thresholds, and a falling edge is given by the share of the swing that it has moved. Each library carries every cell's two edges as named ``normalized_driver_waveform`` groups at 5 ps, 100 ps and 1.5 ns, and every input pin of the cell names them as its ``driver_waveform_rise`` and ``driver_waveform_fall``. signoff/umfit.toml gives signoff no ``[models] waveform``, so signoff drives each pin with the edges that its library names, and a run with one pin given another edge changed that pin's arcs alone, with a falling edge read as the share moved. The input holds each level until the output has settled, which is judged from a pessimistic output slew per farad. The transient step is limited to 1/200 of the straight ramp of the same slew plus the expected output transition. In a run of inv_1 at tt and 25 C on 2026-12-19, a limit of 1/50 moved the output transition at 1.5 ns and 0.5 fF by 6%, and 1/200 came within 0.2% of a limit of 1/1000.
 
@@ -79,7 +79,7 @@ Measurement
 
 Each input pin carries two kinds of capacitance. ``capacitance`` is the charge drawn from the driving source over each whole edge, divided by the supply, at 50 ps into 2 fF, and the mean of the two edges is written. ``tests/test_capacitance.py`` compares inv_1 at 100 ps and 2 fF with the mean small-signal input capacitance of its own AC run over the input swing, within 5%. In a run of those two decks on 2026-12-19 the charge gave 2.056 fF on the rising edge and 2.054 fF on the falling one, and the AC run 2.046 fF.
 
-``rise_capacitance`` and ``fall_capacitance``, which OpenSTA uses for a load's delay and slew, are the charge drawn from the driving source until the input has moved half way from its delay threshold to its far slew threshold (65% of the swing for the kit's 50% and 20%/80%), over the voltage that it has moved by then. A gate's input draws most of the charge that its switching output couples back through the gate only after its own input has passed its switching point, so the charge over the whole swing overstates the load that a driver sees while it switches. clkinv_4's input at tt 25 C draws 8.99 fF over a falling swing but only 6.36 fF up to the 50% point. A driver's delay sees the charge up to its delay threshold and its output slew the charge up to its far slew threshold, and one capacitance must serve both, so the level lies between the two. doc/chains.rst gives the runs that chose it over either end. The pin is measured where a stage of its own kind drives it: the input slews are the fixed point of the cell's own output transitions (``timing.stage_slews``), the load is the cell's own input, measured once at the swing's capacitance and once more at the first result, and side inputs are set so that they toggle the output. The input capacitance of the direct grid (``umfit liberty --direct``) is measured the same way, with the grid's transitions in place of the surrogate's. ``tests/test_capacitance.py`` compares inv_1's charge with one that ngspice integrates with its own measures in a deck of its own, within 1%.
+``rise_capacitance`` and ``fall_capacitance``, which OpenSTA uses for a load's delay and slew, are the charge drawn from the driving source until the input has moved 75% of its swing (``measure.LOAD_SHARE``), over the voltage that it has moved by then. A gate's input draws most of the charge that its switching output couples back through the gate only after its own input has passed its switching point, so the charge over the whole swing overstates the load that a driver sees while it switches. clkinv_4's input at tt 25 C, driven by its own falling edge at a stage's slew, draws 8.99 fF over the swing, 7.18 fF up to the far slew threshold (80%), 7.07 fF up to 75% and 6.35 fF up to the delay threshold (the runs of doc/chains.rst). A driver's delay sees the charge up to its delay threshold and its output slew the charge up to its far slew threshold, and one capacitance must serve both, so the level lies between the two. doc/chains.rst gives the runs that chose it, and signoff's check that a pin's capacitance lies within a factor of 1.35 of its charge over the swing, which 65% failed at ss_n40C_1v80. The pin is measured where a stage of its own kind drives it: the input slews are the fixed point of the cell's own output transitions (``timing.stage_slews``), the load is the cell's own input, measured once at the swing's capacitance and once more at the first result, and side inputs are set so that they toggle the output. The input capacitance of the direct grid (``umfit liberty --direct``) is measured the same way, with the grid's transitions in place of the surrogate's. ``tests/test_capacitance.py`` compares inv_1's charge with one that ngspice integrates with its own measures in a deck of its own, within 1%.
 
 Stage chains
 ------------

@@ -285,7 +285,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 56
      - A path deck of nand2_1 stopped at its stop time with 'timestep too small; timestep = 1.25e-25' when the step limit equalled the deck's 0.1 ps step, since 5160 steps of exactly that size end 1e-25 s short of the stop; a source corner at a whole number of steps failed the same way.
      - medium
-     - The step limit is the stop time over a whole number of steps plus one half, near 0.25 ps, which moved no stage of clkinv_4 by more than 0.001 ps against 0.1 ps.
+     - The step limit is the stop time over a whole number of steps plus one half, near 0.5 ps. Near 0.25 ps it moved no stage of clkinv_4 by more than 0.001 ps against 0.1 ps, and 0.5 ps no stage of the five cells at ss_125C_1v80 by more than 0.002 ps against 0.25 ps.
      - tests/test_chain.py, test_ss_125_c_path_converges_with_the_wider_links; every chain in ``umfit run``
    * - 57
      - ``umfit liberty`` wrote a library at a new corner with only the pin capacitance and max_capacitance checks, while the chains left out any cell whose stages missed, so the two rules disagreed: at ff_n40C_1v80 inv_1 (1.13 of the bound) and xor2_1 (1.07) would have been published by ``umfit liberty`` and left out by the chains.
@@ -295,5 +295,5 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 59
      - The end stages of a chain with one lead and one load cell read 0.1 to 0.5 of the bound worse than the interior ones (inv_1 at tt_025C_1v80, s11 0.967 against 0.758), since s1 was driven by a lead fed from the synthetic edge and s11 drove a cell with an open output. Interior stages missed on their own at four of ten corners that CI had not timed (inv_1 +7.1% at sf_n40C_1v80, xor2_1 +5.3% to +5.6% at three cold corners, nor2_2 -6.0% at fs_125C_1v80), because the driver waveform and the pin capacitance had been chosen at tt_025C_1v80 and ss_125C_1v80 alone.
      - medium
-     - Chains of two lead and two load cells. Every missed stage is taken apart into table, input slew, input shape and receiver with the characterisation's own arc deck, and at the 16 corners of ``umfit run --all-corners`` the misses of the committed library lay mostly in the input's shape, which made 2.0 ps to 5.0 ps of their 2.3 ps to 4.8 ps. The arc decks are now driven by each cell's own rising and falling edges from its closed ring, the mean of tt_025C_1v80, sf_n40C_1v80 and fs_125C_1v80, which each library names for every input pin and signoff reads from it; with them clkinv_4 still missed at ss_027C_1v80 (1.02, 1.46 ps of receiver), and ``rise_capacitance`` and ``fall_capacitance`` became the charge to 65% of the swing, half way from the delay threshold to the far slew threshold, chosen over 50% and 80% at the same three corners. The 25 committed surrogates were trained again. The other 13 corners judged the choice: every stage of every cell within 0.73 of its bound (clkinv_4, ss_125C_1v80), every chain within 2.6% and every frequency within 1.8% (doc/chains.rst).
+     - Chains of two lead and two load cells. Every missed stage is taken apart into table, input slew, input shape and receiver with the characterisation's own arc deck, and at the 16 corners of ``umfit run --all-corners`` the misses of the committed library lay mostly in the input's shape, which made 2.0 ps to 5.0 ps of their 2.3 ps to 4.8 ps. The arc decks are now driven by each cell's own rising and falling edges from its closed ring, the mean of tt_025C_1v80, sf_n40C_1v80 and fs_125C_1v80, which each library names for every input pin and signoff reads from it; with them clkinv_4 still missed at ss_027C_1v80 (1.02, 1.46 ps of receiver), and ``rise_capacitance`` and ``fall_capacitance`` became the charge to 75% of the swing, chosen at the same three corners among 60% to 80% in steps of 5% once 65%, the first choice among 50%, 65% and 80%, had left clkinv_4's ``fall_capacitance`` past signoff's factor of 1.35 at ss_n40C_1v80. The 25 committed surrogates were trained again. The other 13 corners judged the choice (doc/chains.rst, All corners).
      - tests/test_chain.py, test_chain_has_two_leads_and_two_loads_around_eleven_judged_stages, test_decomposition_parts_add_up_to_the_stage_error and test_decomposition_deck_reproduces_a_committed_training_point; tests/test_waveform.py, test_seven_stage_ring_gives_the_stored_edges_of_eleven (a second simulation of the stored edges), test_replay_just_either_side_of_its_bound (both edges and signs) and test_garbled_file_fails; tests/test_capacitance.py, test_inv_1_load_capacitance_against_ngspice_measures and test_load_share_lies_half_way_from_the_delay_threshold_to_the_far_slew_threshold; the chains of ``umfit run --all-corners`` at commit 11c68a9 and of the seven CI corners

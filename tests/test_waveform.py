@@ -181,3 +181,9 @@ def test_signoff_reads_each_library_s_own_driver_waveforms():
     for name in ("umfit.toml", "umfit-all-corners.toml"):
         configuration = tomllib.loads((ROOT / "signoff" / name).read_text())
         assert "waveform" not in configuration.get("models", {})
+
+
+def test_replay_takes_one_ring_of_each_cell_over_every_corner():
+    pairs = waveform.replay_pairs(list(flow.CELLS))
+    assert [name for name, _ in pairs] == list(flow.CELLS)
+    assert {corner for _, corner in pairs} == set(waveform.CORNERS)

@@ -29,7 +29,8 @@ FREQUENCY_SHARE = 0.10
 LINK_OHMS = 0.01
 RING_PERIODS = 10
 RING_STEPS = 200
-PATH_STEP = 0.25e-12
+# 0.5 ps moved no stage of the five cells at ss 125 C by more than 0.002 ps against 0.25 ps, at two thirds of the cost
+PATH_STEP = 0.5e-12
 STA_TIMEOUT = 600
 SDF_DIGITS = 4
 SCRIPTS = Path(__file__).parent / "sta"

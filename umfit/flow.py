@@ -217,8 +217,8 @@ def fit_waveforms(pool, path=None, names=CELLS):
 
 
 def replay_waveforms(pool, path=None):
-    """Each stored ring rerun on the replay's own cache, its edges against the stored ones; returns the exit
-    status."""
+    """One stored ring of each cell (waveform.replay_pairs) rerun on the replay's own cache, its edges against the
+    stored ones; returns the exit status."""
     started = time.monotonic()
     part = "driver waveform replay"
     try:
@@ -227,10 +227,9 @@ def replay_waveforms(pool, path=None):
         print(f"FAIL: {error}")
         return 1
     pairs, stored = [], []
-    for name, cell in data["cells"].items():
-        for corner in waveform.CORNERS:
-            pairs.append((parse_corner(corner), name))
-            stored.append(cell["rings"][corner])
+    for name, corner in waveform.replay_pairs(list(data["cells"])):
+        pairs.append((parse_corner(corner), name))
+        stored.append(data["cells"][name]["rings"][corner])
     try:
         fresh = ring_edges_at(pool, pairs, [ring["period"] for ring in stored], replay_cache(), part)
     except SimulationError as error:

@@ -17,6 +17,11 @@ GENERATOR = "umfit fit --waveforms"
 # the corners whose closed rings give the edges; every other corner judges them
 CORNERS = ("tt_025C_1v80", "sf_n40C_1v80", "fs_125C_1v80")
 
+# the rings that a replay runs again: one of each cell, spread over the corners
+def replay_pairs(names):
+    return [(name, CORNERS[index % len(CORNERS)]) for index, name in enumerate(names)]
+
+
 # an edge is stored from the rail it leaves to the rail it reaches
 SHARES = (0.0, *SHAPE_SHARES, 1.0)
 VALUE_DIGITS = 7

@@ -27,7 +27,7 @@ signoff is installed on the machine and is a tool the project needs. `make test`
 |---|---|
 | `umfit sweep [--corners tt,ff] [--temps=-40,27,125]` | build/sweeps/CORNER.npz, ID-VG and ID-VD of the six devices at both geometries |
 | `umfit extract [--tables doc/extraction_tables.rst]` | build/params.csv and build/plots/; prints every fit not accepted and exits 1 when there is one |
-| `umfit check [--tables doc/device_checks_tables.rst]` | extracted VTH against BSIM4's vth and I_on against a DC operating point, both in circuits of its own, the device surrogate against direct sweeps at seven temperatures it never saw, the closed rings of the committed driver waveforms replayed in ngspice within 2e-4 of an edge's 20% to 80% time, 8 training points of every committed timing surrogate replayed in ngspice within 200 ppm, each cell's max_capacitance from the timing surrogate against a direct search at tt_025C_1v80, inv_1's leakage against VDD times its off transistor's swept current at sf and fs 27 C, and each cell's internal energy at tt_025C_1v80 against a supply energy meter in a deck of its own |
+| `umfit check [--tables doc/device_checks_tables.rst]` | extracted VTH against BSIM4's vth and I_on against a DC operating point, both in circuits of its own, the device surrogate against direct sweeps at seven temperatures it never saw, one closed ring of each cell of the committed driver waveforms replayed in ngspice within 2e-4 of an edge's 20% to 80% time, 8 training points of every committed timing surrogate replayed in ngspice within 200 ppm, each cell's max_capacitance from the timing surrogate against a direct search at tt_025C_1v80, inv_1's leakage against VDD times its off transistor's swept current at sf and fs 27 C, and each cell's internal energy at tt_025C_1v80 against a supply energy meter in a deck of its own |
 | `umfit fit --devices [--tables doc/surrogate_tables.rst] [--full-grid]` | build/surrogate/devices/ (one surrogate a corner and geometry, with validation.csv) and build/plots/surrogate_DEVICE.png; `--full-grid` runs the surrogate on a fresh cache, then sweeps all 35 grid temperatures on a fresh cache and pool of their own, and compares the ngspice CPU time and the error |
 | `umfit fit --waveforms [--waveform-file lib/timing/waveforms.json]` | the committed driver waveforms: each cell's closed ring of 11 stages at tt_025C_1v80, sf_n40C_1v80 and fs_125C_1v80, its rising and falling edges and their mean; the timing surrogates trained on other waveforms are then stale |
 | `umfit fit --timing [--corner tt,ff,ss,sf,fs] [--vdd 1.8] [--cells inv_1,nand2_1] [--refit] [--timing-surrogate lib/timing]` | lib/timing/PROCESS_SUPPLY_CELL.json, the committed timing surrogates, trained where missing or stale (or every one with `--refit`), every cell and process side by side |
