@@ -217,9 +217,13 @@ OpenSTA takes one capacitance for a load's delay and for its slew, while a drive
 CI corners
 ----------
 
+CI times the chains of all seven corners of its sample, two of them (tt_047C_1v80 and ss_n33C_1v80) at temperatures where no surrogate was trained, and one of them, tt_025C_1v80, among the three that chose the characterisation. In the CI run of commit 5b9421c every stage was within 0.83 of its bound (clkinv_4, rising input, ss_n33C_1v80), every chain within -2.13% to +2.14% and every predicted frequency within -1.75% to +0.37% of its closed ring, and every SDF read back clean.
+
 .. include:: chains_tables.rst
 
 All corners
 -----------
+
+With the cells' own edges and the charge to 75% of the swing, ``umfit run --all-corners`` wrote every cell at all 16 corners. At the 13 corners that took no part in choosing the characterisation, the worst stage was 0.87 of its bound (clkinv_4, rising input, ss_027C_1v80), and at the three that chose it 0.71 (nor2_2, fs_125C_1v80). Every chain was within -2.32% to +3.20% and every predicted frequency within -2.92% to +0.60% of its closed ring.
 
 .. include:: chains_all_corners.rst

@@ -45,7 +45,7 @@ Only the ring arc is characterised, so the B arcs of nand2_1, nor2_2 and xor2_1 
 Corners
 -------
 
-A library is written for one process corner (tt, ff, ss, sf or fs), one whole-degree temperature from -40 C to 125 C and one supply, with ``umfit liberty --corner ss --temp 125 --vdd 1.8``, and is named as the kit names its corners (``umfit__ss_125C_1v80.lib``, ``umfit__ff_n40C_1v80.lib``). The arc decks load the process's own section of the combined models. ``umfit run`` writes the corners of signoff/umfit.toml, which are the CI sample below, and ``umfit run --all-corners`` writes every process at -40, 27 and 125 C and tt_025C_1v80, 16 libraries. Each run compares the unmet figures of the corners and processes that it built with the rows of signoff/pending and leaves the rows of other corners alone, so the list holds the index refinement misses of both sets: those of the CI sample, judged by every CI run, and those of the other corners of ``--all-corners``, from its run on 8 workers on 2026-12-21 with the committed surrogates of commit 9a9423c, which wrote all 16 libraries with no cell left out. ``signoff run signoff/umfit-all-corners.toml`` on those libraries (2026-12-21, not part of CI) ended SIGNOFF PASS: liberty 304 of 304, logic 80 of 80, arcs 1060 of 1060, reference at tt_025C_1v80 and tt_027C_1v80 (kit medians 8.16% and 8.22%), the only corners of the 16 at which the kit ships the cells. The worst arc share of its bound was 0.87 (xor2_1 at ss_125C_1v80, between grid points) and the least 0.22 (tt_n40C_1v80).
+A library is written for one process corner (tt, ff, ss, sf or fs), one whole-degree temperature from -40 C to 125 C and one supply, with ``umfit liberty --corner ss --temp 125 --vdd 1.8``, and is named as the kit names its corners (``umfit__ss_125C_1v80.lib``, ``umfit__ff_n40C_1v80.lib``). The arc decks load the process's own section of the combined models. ``umfit run`` writes the corners of signoff/umfit.toml, which are the CI sample below, and ``umfit run --all-corners`` writes every process at -40, 27 and 125 C and tt_025C_1v80, 16 libraries. Each run compares the unmet figures of the corners and processes that it built with the rows of signoff/pending and leaves the rows of other corners alone, so the list holds the index refinement misses of both sets: those of the CI sample, judged by every CI run, and those of the other corners of ``--all-corners``, from its run at commit a1e1113 on 6 workers on 2026-12-21, which wrote all 16 libraries with no cell left out (doc/chains.rst). ``signoff run signoff/umfit-all-corners.toml`` on those libraries (2026-12-21, at commit 5b9421c, not part of CI) ended SIGNOFF PASS: lock 1 of 1, liberty 304 of 304, logic 80 of 80, arcs 1051 of 1051, with each input pin driven by the edges that its library names, and reference at tt_025C_1v80 and tt_027C_1v80 (kit medians 8.92% and 8.88%), the only corners of the 16 at which the kit ships the cells. The worst arc share of its bound was 0.90 (xor2_1 at ss_125C_1v80, between grid points), and the least of the corners' worst 0.18 (fs_n40C_1v80).
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +239,7 @@ The surrogate's time is now almost all Gaussian-process fitting, and the faults'
 CI budget
 ---------
 
-The whole of ``.ci/run`` was run on a clean clone of commit 9a9423c in a sibling folder of the project, with an empty HOME on 2026-12-21, held to 2 cores with ``taskset``. It ended SIGNOFF PASS with lock 2 of 2, rebuilt 1 of 1 and the six planted faults caught, in 2499 s. For its first 10 minutes ``signoff run signoff/umfit-all-corners.toml`` ran on the other six cores. The device surrogate and its validation, whose work did not change, took 308 s here against 177 s in the CI run at commit 49f11ee, so this machine ran slower than in that run.
+The whole of ``.ci/run`` was run on a clean clone of commit 5b9421c in a sibling folder of the project, with an empty HOME on 2026-12-21, held to 2 cores with ``taskset``, while ``signoff run signoff/umfit-all-corners.toml`` ran on the other six cores. It ended SIGNOFF PASS with lock 2 of 2, rebuilt 1 of 1, arcs 458 of 458 and the six planted faults caught, in 2388 s, within the 45 minutes that the chains at seven corners were given so that the parameter map and the inversion still fit in 60.
 
 .. list-table::
    :header-rows: 1
@@ -249,39 +249,42 @@ The whole of ``.ci/run`` was run on a clean clone of commit 9a9423c in a sibling
      - time (s)
    * - install
      - venv and packages
-     - 64
+     - 68
    * - unit tests
-     - 743 tests on 2 pytest workers
-     - 317
+     - 813 tests on 2 pytest workers
+     - 333
    * - device sweeps and extraction
      - 10 circuits, 30 requests, 180 curve sets
-     - 79
+     - 96
+   * - replay of the driver waveforms
+     - 5 rings, 5 model loads
+     - 41
    * - replay of the committed timing surrogates
      - 25 surrogates, 25 model loads, 200 requests
-     - 155
+     - 153
    * - seven libraries
-     - 71 requests each
-     - 167
-   * - stage chains at tt_025C_1v80 and ss_125C_1v80
-     - 5 cells each, 20 STA runs, 20 model loads, 30 requests
-     - 187
+     - 71 requests each, 3 model loads at each of the five processes
+     - 149
+   * - stage chains at the seven corners
+     - 5 cells each, 70 STA runs, 45 model loads, 105 requests, 709 ngspice CPU s (366 loading)
+     - 431
    * - fresh training of tt inv_1 and its check
-     - 137 points, 27 points off its grid
-     - 67
+     - 121 points, 27 points off its grid
+     - 57
    * - device, max_capacitance, leakage and energy checks
      - 11 model loads, 261 requests
-     - 113
+     - 92
    * - device surrogate and its validation
      - 10 circuits, 110 requests
-     - 308
+     - 256
    * - signoff with 6 planted faults
      - 7 checks
-     - 1014
+     - 682
    * - total
      -
-     - 2499
+     - 2388
 
-The default job loaded the models 83 times for its 81 circuits on 2 workers and spent 1175 ngspice CPU seconds. The chains took 152 and 165 ngspice CPU seconds, 88 and 92 of them loading. Of signoff's 1014 s the faults took 971 s, and the kelvin fault's rebuild alone 519 s, which trains the five tt surrogates afresh at the wrong temperature.
+The default job loaded the models 113 times for its 111 circuits on 2 workers and spent 1602 ngspice CPU seconds. Three changes keep the chains within this budget. A path deck's circuit holds neither the temperature nor the source, so the corners of one process share their circuits, and ``umfit run`` builds the corners of one process one after the other so that their sessions are still loaded: tt_047C_1v80 and ss_n33C_1v80 loaded nothing, and five ring circuits came loaded from the replay of the driver waveforms, 45 loads for the 70 that seven corners of circuits of their own would take. The path decks' step limit is 0.5 ps, which cost two thirds of the CPU time of 0.25 ps. The kelvin fault's rebuild trains inv_1 alone, whose arc is the item that it must fail, in 95 s of the 641 s of the faults, against 454 s to 519 s for the five tt surrogates before; the kelvin fault's ``make check`` took 320 s, most of it the device checks at the wrong temperature. The earlier run of commit 31176a7 on the same day, which failed one arcs item, took 2889 s, with the chains at 636 s and a unit test that ran the replay of all 15 rings.
 
 Cache
 -----

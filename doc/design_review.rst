@@ -297,3 +297,8 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - medium
      - Chains of two lead and two load cells. Every missed stage is taken apart into table, input slew, input shape and receiver with the characterisation's own arc deck, and at the 16 corners of ``umfit run --all-corners`` the misses of the committed library lay mostly in the input's shape, which made 2.0 ps to 5.0 ps of their 2.3 ps to 4.8 ps. The arc decks are now driven by each cell's own rising and falling edges from its closed ring, the mean of tt_025C_1v80, sf_n40C_1v80 and fs_125C_1v80, which each library names for every input pin and signoff reads from it; with them clkinv_4 still missed at ss_027C_1v80 (1.02, 1.46 ps of receiver), and ``rise_capacitance`` and ``fall_capacitance`` became the charge to 75% of the swing, chosen at the same three corners among 60% to 80% in steps of 5% once 65%, the first choice among 50%, 65% and 80%, had left clkinv_4's ``fall_capacitance`` past signoff's factor of 1.35 at ss_n40C_1v80. The 25 committed surrogates were trained again. The other 13 corners judged the choice (doc/chains.rst, All corners).
      - tests/test_chain.py, test_chain_has_two_leads_and_two_loads_around_eleven_judged_stages, test_decomposition_parts_add_up_to_the_stage_error and test_decomposition_deck_reproduces_a_committed_training_point; tests/test_waveform.py, test_seven_stage_ring_gives_the_stored_edges_of_eleven (a second simulation of the stored edges), test_replay_just_either_side_of_its_bound (both edges and signs) and test_garbled_file_fails; tests/test_capacitance.py, test_inv_1_load_capacitance_against_ngspice_measures and test_load_share_lies_half_way_from_the_delay_threshold_to_the_far_slew_threshold; the chains of ``umfit run --all-corners`` at commit 11c68a9 and of the seven CI corners
+   * - 61
+     - The budget's targets lay below what the slower machine had measured (unit tests 363 s, chains 190 s at two corners, signoff 767 s to 971 s); scaled by that machine, the plan came to 3587 s to 3844 s with the map and inversion at this machine's estimates, past 3600 s. Model loads were about 100 of a chain corner's 105 ngspice CPU s.
+     - high
+     - Loads cut first. Path decks take their temperature and source per request, so corners of one process share circuits, and ``umfit run`` builds them one after the other; the kelvin fault's rebuild trains inv_1 alone and names the arc item that it must fail; the driver waveforms replay one ring of each cell, whose circuits the chains then use; path decks run at a 0.5 ps step limit. The CI run of commit 5b9421c on 2 cores took 2388 s with the chains at all seven corners (431 s, 45 loads for 70) and signoff at 682 s. Only this machine measured it; a cell's path decks and ring were not put in one circuit, and that was not measured.
+     - the budget lines of the CI log (doc/characterisation.rst, CI budget)

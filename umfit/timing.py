@@ -49,27 +49,8 @@ def plan_point(name, slew, load, drive, thresholds, edges):
     The pulse rises and falls along the cell's input edges (waveform.Edges), and source holds its (time, share
     of the swing) corners.
     """
-    rise, fall = thresholds.edge_span(slew, True, edges.edge(True)), thresholds.edge_span(slew, False, edges.edge(False))
-    ramp = max(thresholds.ramp(slew, True), thresholds.ramp(slew, False))
-    output = drive * load + 5e-12
-    settle = max(rise, fall) + 6 * output + 100e-12
-    start = 10e-12
-    rising, falling = thresholds.edge(slew, True, edges.edge(True)), thresholds.edge(slew, False, edges.edge(False))
-    source = [(0.0, 0.0)]
-    source += [(start + time, share) for time, share in zip(*rising)]
-    source += [(start + rise + settle + time, share) for time, share in zip(*falling)]
-    return Point(
-        name=name,
-        slew=slew,
-        load=load,
-        rise=rise,
-        fall=fall,
-        start=start,
-        width=settle,
-        stop=start + rise + fall + 2 * settle,
-        max_step=(ramp + output) / 200,
-        source=tuple(source),
-    )
+    return pulse(name, slew, load, drive, thresholds, thresholds.edge(slew, True, edges.edge(True)),
+                 thresholds.edge(slew, False, edges.edge(False)))
 
 
 def recorded_point(name, slew, load, drive, thresholds, rising, falling):
@@ -86,14 +67,20 @@ def recorded_point(name, slew, load, drive, thresholds, rising, falling):
         last = times[-1] + (times[-1] - times[-2]) * (1 - shares[-1]) / (shares[-1] - shares[-2])
         edges.append((np.concatenate([[first], times, [last]]) - first, np.concatenate([[0.0], shares, [1.0]])))
     (rise_times, rise_shares), (fall_times, fall_shares) = edges
-    rise, fall = rise_times[-1], fall_times[-1]
+    return pulse(name, slew, load, drive, thresholds, (rise_times, rise_shares), (fall_times, 1 - fall_shares))
+
+
+def pulse(name, slew, load, drive, thresholds, rising, falling):
+    """The Point of a pulse whose rising and falling edges are (times from the edge's start, levels as shares of
+    the supply); each level is held until the output has settled by a pessimistic transition of drive per farad."""
+    rise, fall = float(rising[0][-1]), float(falling[0][-1])
     ramp = max(thresholds.ramp(slew, True), thresholds.ramp(slew, False))
     output = drive * load + 5e-12
     settle = max(rise, fall) + 6 * output + 100e-12
     start = 10e-12
     source = [(0.0, 0.0)]
-    source += [(start + time, share) for time, share in zip(rise_times, rise_shares)]
-    source += [(start + rise + settle + time, 1 - share) for time, share in zip(fall_times, fall_shares)]
+    source += [(start + time, share) for time, share in zip(*rising)]
+    source += [(start + rise + settle + time, share) for time, share in zip(*falling)]
     return Point(name=name, slew=slew, load=load, rise=rise, fall=fall, start=start, width=settle,
                  stop=start + rise + fall + 2 * settle, max_step=(ramp + output) / 200,
                  source=tuple((float(time), float(share)) for time, share in source))
@@ -330,10 +317,9 @@ def pin_capacitance(setup, name, drive, transitions, pins=None):
     state needs: (rise, fall, charge over swing) each.
 
     rise and fall are the charge until the edge has moved 75% of the swing (measure.load_capacitance) at the
-    input slews that a stage of the cell gives the next one, with the stage
-    loaded as in a chain of its kind. That load is the cell's own input, so it starts from the charge over the
-    swing and is measured again once, at the first pass's result. transitions(slew, load) gives the output
-    transitions of the cell's arc.
+    input slews that a stage of the cell gives the next one, with the stage loaded as in a chain of its kind.
+    That load is the cell's own input, so it starts from the charge over the swing and is measured again once,
+    at the first pass's result. transitions(slew, load) gives the output transitions of the cell's arc.
     """
     spec = stage(name)
     rises_with_input = output_rises_with_input(spec.function, spec.input, spec.side)
