@@ -51,7 +51,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - write_path_spice stops on the kit's netlist (error 1605), and its deck has no corner and fails at 125 C on 1e-4 ohm links.
      - high
      - A copy of the cells with M device lines serves OpenSTA, and each path deck is rewritten with the kit's netlist, the corner's library section, .temp and 0.01 ohm links.
-     - tests/test_chain.py, test_path_deck_rewritten_for_the_kit_and_corner and test_ss_125_c_path_converges_with_the_wider_links; the chains at ss_125C_1v80 in ``umfit run``
+     - tests/test_chain.py, test_path_deck_rewritten_for_the_kit_and_process and test_ss_125_c_path_converges_with_the_wider_links; the chains at ss_125C_1v80 in ``umfit run``
    * - 9
      - The path deck leaves the last stage unloaded, so stage 11 of nor2_2 is 33% fast.
      - high
@@ -281,7 +281,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - A steering probe of the chains on the committed tt_025C_1v80 library found stage 1 without a lead cell 8.3% (inv_1) and 10.5% (nand2_1) slow, and nand2_1's falling-input stages 1.08 of the bound fast with a lead cell. Built, the chains of that library missed at tt_025C_1v80 for nand2_1 (1.08) and clkinv_4 (1.11) and at ss_125C_1v80 for nand2_1 (1.40), clkinv_4 (1.28) and xor2_1 (1.02), every miss a falling-input stage. Driving one stage by the recorded output of the stage before it, into the same capacitor, made it 0% to 12% slower than a straight ramp of the same slew, and the load that matched the chain's delay was 6% to 29% below the pin's charge over the swing, which matched the charge drawn up to the 50% point within 1%.
      - high
      - The arc decks drive the mean shape of the chains' stage outputs (``normalized_driver_waveform``, and ``[models] waveform`` for signoff), and ``rise_capacitance`` and ``fall_capacitance`` are the charge to the far slew threshold at a stage's own slews and load (doc/characterisation.rst, Stage chains). The 25 committed surrogates were trained again with the new decks. A lead cell drives stage 1, and the rewritten deck gives the lead the library's driver waveform in place of OpenSTA's ramp. With the kept libraries every stage of the five cells is within 0.97 of its bound at tt_025C_1v80 and 0.88 at ss_125C_1v80 (CI run at commit 9a9423c). Both choices were made at those two corners alone and did not hold at others; finding 59 replaced them.
-     - stage 1 of every chain is judged with a lead cell before it (tests/test_chain.py, test_chain_has_a_lead_and_a_load_around_eleven_judged_stages); nand2_1's and clkinv_4's falling-input stages by the stage check of every chain in ``umfit run`` at both corners, which fails CI on a miss that is not left out and listed; the table of candidates in doc/characterisation.rst
+     - stage 1 of every chain is judged with a lead cell before it (tests/test_chain.py, test_chain_has_two_leads_and_two_loads_around_eleven_judged_stages); nand2_1's and clkinv_4's falling-input stages by the stage check of every chain in ``umfit run`` at both corners, which fails CI on a miss that is not left out and listed; the table of candidates in doc/characterisation.rst
    * - 56
      - A path deck of nand2_1 stopped at its stop time with 'timestep too small; timestep = 1.25e-25' when the step limit equalled the deck's 0.1 ps step, since 5160 steps of exactly that size end 1e-25 s short of the stop; a source corner at a whole number of steps failed the same way.
      - medium
@@ -296,7 +296,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - The end stages of a chain with one lead and one load cell read 0.1 to 0.5 of the bound worse than the interior ones (inv_1 at tt_025C_1v80, s11 0.967 against 0.758), since s1 was driven by a lead fed from the synthetic edge and s11 drove a cell with an open output. Interior stages missed on their own at four of ten corners that CI had not timed (inv_1 +7.1% at sf_n40C_1v80, xor2_1 +5.3% to +5.6% at three cold corners, nor2_2 -6.0% at fs_125C_1v80), because the driver waveform and the pin capacitance had been chosen at tt_025C_1v80 and ss_125C_1v80 alone.
      - medium
      - Chains of two lead and two load cells. Every missed stage is taken apart into table, input slew, input shape and receiver with the characterisation's own arc deck, and at the 16 corners of ``umfit run --all-corners`` the misses of the committed library lay mostly in the input's shape, which made 2.0 ps to 5.0 ps of their 2.3 ps to 4.8 ps. The arc decks are now driven by each cell's own rising and falling edges from its closed ring, the mean of tt_025C_1v80, sf_n40C_1v80 and fs_125C_1v80, which each library names for every input pin and signoff reads from it; with them clkinv_4 still missed at ss_027C_1v80 (1.02, 1.46 ps of receiver), and ``rise_capacitance`` and ``fall_capacitance`` became the charge to 75% of the swing, chosen at the same three corners among 60% to 80% in steps of 5% once 65%, the first choice among 50%, 65% and 80%, had left clkinv_4's ``fall_capacitance`` past signoff's factor of 1.35 at ss_n40C_1v80. The 25 committed surrogates were trained again. The other 13 corners judged the choice (doc/chains.rst, All corners).
-     - tests/test_chain.py, test_chain_has_two_leads_and_two_loads_around_eleven_judged_stages, test_decomposition_parts_add_up_to_the_stage_error and test_decomposition_deck_reproduces_a_committed_training_point; tests/test_waveform.py, test_seven_stage_ring_gives_the_stored_edges_of_eleven (a second simulation of the stored edges), test_replay_just_either_side_of_its_bound (both edges and signs) and test_garbled_file_fails; tests/test_capacitance.py, test_inv_1_load_capacitance_against_ngspice_measures and test_load_share_lies_half_way_from_the_delay_threshold_to_the_far_slew_threshold; the chains of ``umfit run --all-corners`` at commit 11c68a9 and of the seven CI corners
+     - tests/test_chain.py, test_chain_has_two_leads_and_two_loads_around_eleven_judged_stages, test_decomposition_parts_add_up_to_the_stage_error and test_decomposition_deck_reproduces_a_committed_training_point; tests/test_waveform.py, test_seven_stage_ring_gives_the_stored_edges_of_eleven (a second simulation of the stored edges), test_replay_just_either_side_of_its_bound (both edges and signs) and test_garbled_file_fails; tests/test_capacitance.py, test_inv_1_load_capacitance_against_ngspice_measures; tests/test_measure.py, test_load_capacitance_counts_the_charge_up_to_three_quarters_of_the_swing and test_input_that_starts_too_near_its_level_fails; the chains of ``umfit run --all-corners`` at commit 11c68a9 and of the seven CI corners
    * - 61
      - The budget's targets lay below what the slower machine had measured (unit tests 363 s, chains 190 s at two corners, signoff 767 s to 971 s); scaled by that machine, the plan came to 3587 s to 3844 s with the map and inversion at this machine's estimates, past 3600 s. Model loads were about 100 of a chain corner's 105 ngspice CPU s.
      - high
