@@ -457,6 +457,21 @@ def test_decomposition_parts_add_up_to_the_stage_error():
     assert sum(parts.values()) == pytest.approx(item.report_dcalc - item.ngspice)
 
 
+def test_recorded_pulses_run_on_the_arc_circuit_and_a_short_edge_fails(kit):
+    """The decomposition's recorded pulses share the arc decks' circuit, so they load no model of their own; an edge
+    recorded at fewer shares than the driver waveform's has fewer corners than that circuit holds, and fails."""
+    from umfit import flow, timing
+
+    setup = flow.timing_setup(None, Corner("tt", 27, VDD))
+    edge = (list(np.linspace(0.0, 30 * PS, len(chain.SHAPE_SHARES))), chain.SHAPE_SHARES)
+    circuit, _ = timing.arc_requests(setup, "inv_1", "A", [(27.0, 30 * PS, 2e-15)], 1e4)
+    recorded, requests = timing.recorded_requests(setup, "inv_1", [(27.0, 30 * PS, 2e-15, edge, edge)], 1e4)
+    assert recorded == circuit and len(requests) == 1
+    short = (edge[0][:-1], chain.SHAPE_SHARES[:-1])
+    with pytest.raises(timing.CharacterizationError, match="61 corners, where the arc circuit holds 63"):
+        timing.recorded_requests(setup, "inv_1", [(27.0, 30 * PS, 2e-15, short, short)], 1e4)
+
+
 def test_decomposition_deck_reproduces_a_committed_training_point(kit, tmp_path):
     """The decomposition of an inv_1 stage set to one committed training point at tt, with report_dcalc and the
     path deck both given the stored delay and the stage's input edges the cell's own driver waveform: its arc deck

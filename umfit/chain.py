@@ -15,7 +15,7 @@ from .measure import SHAPE_SHARES, Thresholds, edge_shape, edge_slew, measure_ed
 from .session import Circuit, Request
 from .spice import MeasurementError, read_wrdata, render
 from .timing import connections
-from .waveform import cell_edges
+from .waveform import cell_edges, normalized
 
 STAGES = 11
 LEADS = 2
@@ -495,8 +495,6 @@ def ring_edges(time_points, voltage, vdd):
 
 
 def measure_ring_edges(folder, log, vdd):
-    from .waveform import normalized
-
     waveform = read_wrdata(Path(folder) / "ring.txt", ["v(n0)"])
     time_points, voltage = waveform["time"], waveform["v(n0)"]
     period = ring_period(time_points, voltage, vdd)
@@ -739,11 +737,19 @@ class Decomposition:
         return dict(zip(self.PARTS, values))
 
 
+# the columns of decomposition.csv, which doc/chains.rst reads
+DECOMPOSITION_COLUMNS = ["stage", "input", "report_dcalc_ps", "ngspice_ps", "table_slew_ps", "chain_slew_ps", "load_ff",
+                         "arc_at_table_slew_ps", "arc_at_chain_slew_ps", "arc_with_chain_edges_ps",
+                         *(f"{part.replace(' ', '_')}_ps" for part in Decomposition.PARTS)]
+
+
 def decompose(setup, drive, result, rows):
     """The Decomposition of each (stage, input) row of a timed chain, by the characterisation's own arc deck at
     the setup's corner with the cell's drive."""
     from . import timing
 
+    if not rows:
+        return []
     spec = stage(result.name)
     output_rises = output_rises_with_input(spec.function, spec.input, spec.side)
     temperature = setup.corner.temperature
@@ -758,8 +764,6 @@ def decompose(setup, drive, result, rows):
         recorded.append((temperature, chain_slew, dcalc.load, (runs["rise"]["input_shape"], SHAPE_SHARES),
                          (runs["fall"]["input_shape"], SHAPE_SHARES)))
         found.append((name, edge, dcalc, runs[edge], chain_slew))
-    if not rows:
-        return []
 
     circuit, requests = timing.arc_requests(setup, result.name, spec.input, points, drive, label="decomposition")
     jobs = [(circuit, request) for request in requests]
@@ -780,9 +784,7 @@ def decompose(setup, drive, result, rows):
 def write_decomposition(decompositions, path):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["stage", "input", "report_dcalc_ps", "ngspice_ps", "table_slew_ps", "chain_slew_ps",
-                         "load_ff", "arc_at_table_slew_ps", "arc_at_chain_slew_ps", "arc_with_chain_edges_ps",
-                         *(f"{part.replace(' ', '_')}_ps" for part in Decomposition.PARTS)])
+        writer.writerow(DECOMPOSITION_COLUMNS)
         for item in decompositions:
             writer.writerow([item.stage, item.input, *(f"{value * 1e12:.3f}" for value in (
                 item.report_dcalc, item.ngspice, item.table_slew, item.chain_slew)), f"{item.load * 1e15:.4f}",

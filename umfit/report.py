@@ -515,13 +515,10 @@ def two_decimals(text):
     return str(Decimal(text).quantize(Decimal("0.01"), rounding=ROUND_HALF_UP))
 
 
-DECOMPOSITION_COLUMNS = ["stage", "input", "report_dcalc_ps", "ngspice_ps", "table_slew_ps", "chain_slew_ps",
-                         "load_ff", "arc_at_table_slew_ps", "arc_at_chain_slew_ps", "arc_with_chain_edges_ps",
-                         "table_ps", "input_slew_ps", "input_shape_ps", "receiver_ps"]
-
-
 def decomposition_rows(path, stages):
     """Rows of CORNER/CELL/decomposition.csv, their figures as written."""
+    from .chain import DECOMPOSITION_COLUMNS
+
     rows = []
     for where, row in chain_rows(path, DECOMPOSITION_COLUMNS):
         if row["stage"] not in stages or row["input"] not in EDGES:

@@ -24,7 +24,7 @@ from .measure import Thresholds, measure_arc
 from .session import Circuit, Request, batch_deck
 from .spice import SimulationError, ngspice_version, read_operating_point, read_wrdata, render
 from .surrogate import SEED, STOP_SHARE, SurrogateError
-from .waveform import SHARES, cell_edges, liberty_name
+from .waveform import SHARES, cell_edges, liberty_name, to_rails
 
 
 # arc decks
@@ -63,9 +63,7 @@ def recorded_point(name, slew, load, drive, thresholds, rising, falling):
         if (len(times) != len(shares) or len(times) < 3 or np.any(np.diff(times) <= 0) or np.any(np.diff(shares) <= 0)
                 or shares[0] <= 0 or shares[-1] >= 1):
             raise CharacterizationError(f"{name}: a recorded edge must rise strictly inside the rails")
-        first = times[0] - (times[1] - times[0]) * shares[0] / (shares[1] - shares[0])
-        last = times[-1] + (times[-1] - times[-2]) * (1 - shares[-1]) / (shares[-1] - shares[-2])
-        edges.append((np.concatenate([[first], times, [last]]) - first, np.concatenate([[0.0], shares, [1.0]])))
+        edges.append(to_rails(times, shares))
     (rise_times, rise_shares), (fall_times, fall_shares) = edges
     return pulse(name, slew, load, drive, thresholds, (rise_times, rise_shares), (fall_times, 1 - fall_shares))
 
@@ -87,22 +85,12 @@ def pulse(name, slew, load, drive, thresholds, rising, falling):
 
 
 def recorded_requests(setup, name, points, drive, label="recorded"):
-    """The circuit and requests of (temperature, slew, load, rising, falling) points of the cell's stage arc,
-    each pulse made of its recorded edges; every point must hold as many edge corners as the first."""
-    spec = stage(name)
-    thresholds = setup.thresholds
-    planned = [recorded_point(f"{label}-{index} at {temperature:g} C", slew, load, drive, thresholds, rising, falling)
+    """The arc circuit and requests of (temperature, slew, load, rising, falling) points of the cell's stage arc,
+    each pulse made of its recorded edges, which must hold as many corners as the driver waveform's."""
+    planned = [(temperature, recorded_point(f"{label}-{index} at {temperature:g} C", slew, load, drive,
+                                            setup.thresholds, rising, falling))
                for index, (temperature, slew, load, rising, falling) in enumerate(points)]
-    count = len(planned[0].source)
-    if any(len(point.source) != count for point in planned):
-        raise CharacterizationError(f"{name}: recorded pulses differ in their count of corners")
-    circuit = arc_circuit(setup.kit, setup.corner.process, spec.cell, spec.input, spec.output, spec.side, count)
-    measure = functools.partial(measure_point, setup.corner.voltage, thresholds,
-                                output_rises_with_input(spec.function, spec.input, spec.side))
-    requests = [arc_request(Condition(check_temperature(temperature), setup.corner.voltage), spec.side, point,
-                            functools.partial(measure, load=point.load))
-                for (temperature, *_), point in zip(points, planned)]
-    return circuit, requests
+    return pulse_requests(setup, name, stage(name).input, planned)
 
 
 def source_points():
@@ -152,9 +140,8 @@ def connections(kit, cell, pin, output, side):
     return nodes
 
 
-def arc_circuit(kit, process, cell, pin, output, side, points=None):
-    """The arc's circuit, its source a placeholder of the driver waveform's pulse or of points corners."""
-    count = source_points() if points is None else points
+def arc_circuit(kit, process, cell, pin, output, side):
+    """The arc's circuit, its source a placeholder of as many corners as every pulse has."""
     text = render(
         "arc.sp",
         cell=cell,
@@ -165,12 +152,10 @@ def arc_circuit(kit, process, cell, pin, output, side, points=None):
         netlist=kit.cell_netlist,
         side=list(side),
         connections=connections(kit, cell, pin, output, side),
-        placeholder=[(index * 1e-12, 0.0) for index in range(count)],
+        placeholder=[(index * 1e-12, 0.0) for index in range(source_points())],
     )
     held = "".join(f"_{name}{level}" for name, level in side)
-    corners = "" if points is None else f"_pwl{count}"
-    return Circuit(f"arcs/{process}/{cell.split('__')[-1]}_{pin}{held}{corners}", text,
-                   tuple(kit.model_files(process)))
+    return Circuit(f"arcs/{process}/{cell.split('__')[-1]}_{pin}{held}", text, tuple(kit.model_files(process)))
 
 
 def arc_request(corner, side, point, measure):
@@ -210,21 +195,33 @@ def simulate_at(setup, name, pin, points, drive, side=None, label="grid", part=N
 
 
 def arc_requests(setup, name, pin, points, drive, side=None, label="grid"):
+    """The arc circuit of one input pin and a request for each (temperature, slew, load) point, its pulse along
+    the cell's driver waveform."""
+    edges = cell_edges(name)
+    planned = [(temperature, plan_point(f"{label}-{index} at {temperature:g} C", slew, load, drive, setup.thresholds,
+                                        edges))
+               for index, (temperature, slew, load) in enumerate(points)]
+    return pulse_requests(setup, name, pin, planned, side)
+
+
+def pulse_requests(setup, name, pin, planned, side=None):
+    """The arc circuit of one input pin, the others held as side gives or as the pin's sensitizing state needs,
+    and a request for each (temperature, Point)."""
     stage_spec = stage(name)
     side = stage_spec.side if side is None else side
     inputs = input_pins(setup.kit, stage_spec)
     if pin != stage_spec.input and side == stage_spec.side:
         side = sensitizing_state(stage_spec.function, pin, inputs)
     rises_first = output_rises_with_input(stage_spec.function, pin, side)
-    thresholds = setup.thresholds
     circuit = arc_circuit(setup.kit, setup.corner.process, stage_spec.cell, pin, stage_spec.output, side)
-    measure = functools.partial(measure_point, setup.corner.voltage, thresholds, rises_first)
-    edges = cell_edges(name)
+    measure = functools.partial(measure_point, setup.corner.voltage, setup.thresholds, rises_first)
 
     requests = []
-    for index, (temperature, slew, load) in enumerate(points):
+    for temperature, point in planned:
+        if len(point.source) != source_points():
+            raise CharacterizationError(f"{name}: {point.name} has {len(point.source)} corners, where the arc circuit "
+                                        f"holds {source_points()}")
         condition = Condition(check_temperature(temperature), setup.corner.voltage)
-        point = plan_point(f"{label}-{index} at {temperature:g} C", slew, load, drive, thresholds, edges)
         requests.append(arc_request(condition, side, point, functools.partial(measure, load=point.load)))
     return circuit, requests
 

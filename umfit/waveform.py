@@ -44,6 +44,14 @@ class Edges:
         return tuple(zip(self.rise if rising else self.fall, SHARES))
 
 
+def to_rails(times, shares):
+    """An edge recorded at shares strictly inside the rails, carried to both rails at its end slopes: its times
+    from its start at the first rail, and its shares from 0 to 1."""
+    start = times[0] - (times[1] - times[0]) * shares[0] / (shares[1] - shares[0])
+    end = times[-1] + (times[-1] - times[-2]) * (1 - shares[-1]) / (shares[-1] - shares[-2])
+    return np.concatenate([[start], times, [end]]) - start, np.concatenate([[0.0], shares, [1.0]])
+
+
 def normalized(times, shares=SHAPE_SHARES):
     """An edge recorded at shares, carried to both rails at its end slopes and put in units of its 20% to 80%
     time from its start."""
@@ -51,10 +59,8 @@ def normalized(times, shares=SHAPE_SHARES):
     if (times.shape != shares.shape or times.size < 3 or not np.all(np.isfinite(times))
             or np.any(np.diff(times) <= 0) or shares[0] <= 0 or shares[-1] >= 1):
         raise WaveformError("a recorded edge needs finite times rising strictly at shares inside the rails")
-    start = times[0] - (times[1] - times[0]) * shares[0] / (shares[1] - shares[0])
-    end = times[-1] + (times[-1] - times[-2]) * (1 - shares[-1]) / (shares[-1] - shares[-2])
     unit = np.interp(0.8, shares, times) - np.interp(0.2, shares, times)
-    return tuple(float(value) for value in (np.concatenate([[start], times, [end]]) - start) / unit)
+    return tuple(float(value) for value in to_rails(times, shares)[0] / unit)
 
 
 def stored(value):
