@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, chain, devices, flow, liberty, plots, report, surrogate, timing, waveform
+from . import cells, chain, devices, flow, liberty, plots, report, surrogate, synth, timing, waveform
 from .flow import CELLS, COMMITTED, HEADER_CORNER, SURROGATE, TIMING_SURROGATE
 from .kit import PROCESSES, Corner, KitError, check_process, check_temperature, parse_corner
 from .pool import Pool
@@ -105,6 +105,26 @@ def command_run(arguments):
         print("FAIL: default job done with failures above")
         return 1
     print(("OPEN: default job done; pending: " + ", ".join(open_keys)) if open_keys else "PASS: default job done")
+    return 0
+
+
+def command_synth(arguments):
+    if arguments.page:
+        if not arguments.run_name:
+            raise KitError("--page needs --run, the run that made the mappings")
+        libraries = arguments.libraries or [flow.library_path(arguments.lib_folder, corner)
+                                            for corner in flow.signoff_corners(CONFIGURATION)]
+        Path(arguments.page).write_text(synth.page_tables(arguments.out, libraries, arguments.run_name,
+                                                          synth.yosys_version()))
+        print(f"wrote {arguments.page}")
+        return 0
+    if not arguments.libraries:
+        raise KitError("name the libraries to map, or give --page")
+    mappings, failures = synth.map_libraries(arguments.libraries, arguments.out, arguments.design)
+    if failures:
+        print(f"FAIL: {len(failures)} of {len(arguments.libraries)} libraries not mapped and proved")
+        return 1
+    print(f"PASS: {len(mappings)} libraries mapped and proved equivalent")
     return 0
 
 
@@ -309,6 +329,18 @@ def main(argv=None):
                                help="with --page: the corners of umfit run --all-corners, without the stage tables")
     chain_command.set_defaults(function=command_chain)
 
+    synth_command = commands.add_parser("synth", help="map a small design with each library in Yosys and prove "
+                                        "the result equivalent to it with the kit's Verilog models")
+    synth_command.add_argument("libraries", nargs="*", metavar="LIB", help="Liberty files")
+    synth_command.add_argument("--out", default=synth.FOLDER, help="folder for a folder of each library's files")
+    synth_command.add_argument("--design", default=str(synth.DESIGN), help="combinational Verilog to map")
+    synth_command.add_argument("--page", help="write the table of the synthesis page from the summaries of the "
+                                              f"libraries named, or else of the corners of {CONFIGURATION}, e.g. "
+                                              "doc/synthesis_tables.rst, and map nothing")
+    synth_command.add_argument("--run", dest="run_name", help="with --page: the run that made the summaries")
+    synth_command.add_argument("--lib-folder", default="build/lib", help="with --page: folder of the libraries")
+    synth_command.set_defaults(function=command_synth)
+
     run = commands.add_parser("run", parents=[common, devices_common], help="default job")
     run.add_argument("--corners", default="", help=f"corner names (default: the corners of {CONFIGURATION})")
     run.add_argument("--all-corners", action="store_true",
@@ -332,7 +364,8 @@ def main(argv=None):
     try:
         return arguments.function(arguments)
     except (SimulationError, KitError, liberty.HeaderError, timing.CharacterizationError, report.ReportError,
-            surrogate.SurrogateError, chain.ChainError, waveform.WaveformError, KeyError) as error:
+            surrogate.SurrogateError, chain.ChainError, waveform.WaveformError, synth.SynthError,
+            KeyError) as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 1
 

@@ -7,7 +7,8 @@ from dataclasses import replace
 from contextlib import nullcontext
 from pathlib import Path
 
-from . import cells, chain, checks, devices, extract, liberty, plots, power, report, surrogate, timing, waveform
+from . import (cells, chain, checks, devices, extract, liberty, plots, power, report, surrogate, synth, timing,
+               waveform)
 from .cache import Cache, cache_folder
 from .kit import PROCESSES, Corner, Kit, KitError, parse_corner
 from .pool import Pool, Processes
@@ -848,6 +849,10 @@ def default_job(pool, corners, sweeps_folder, params, plots_folder, out, pending
         open_keys += refinement_keys(corner, results)
         left_keys += left_out_keys(corner, left_out)
         libraries.append((corner, library_path(out, corner)))
+    # the design mapped with every library published, each proved against the kit's models
+    _, failures = synth.map_libraries([path for _, path in libraries if path.is_file()])
+    problems += failures
+
     problems += (listed_rows(open_keys, pending, "project:refinement:", {corner.name for corner in corners})
                  + listed_rows(open_keys, pending, "project:energy:", {process for process, _ in trained})
                  + corner_rows(left_keys, pending, corners)

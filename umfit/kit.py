@@ -95,6 +95,10 @@ class Kit:
         return self.root / f"libs.ref/{LIBRARY}/spice/{LIBRARY}.spice"
 
     @property
+    def verilog(self):
+        return self.root / f"libs.ref/{LIBRARY}/verilog/{LIBRARY}.v"
+
+    @property
     def lef(self):
         return self.root / f"libs.ref/{LIBRARY}/lef/{LIBRARY}.lef"
 
