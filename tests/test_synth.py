@@ -90,6 +90,12 @@ def test_a_cell_without_a_positive_area_fails(tmp_path, area):
         synth.map_library(library, tmp_path / "run")
 
 
+def test_a_cell_named_twice_fails(tmp_path):
+    library = variant(tmp_path, 'cell ("sky130_fd_sc_hd__xor2_1")', 'cell ("sky130_fd_sc_hd__inv_1")')
+    with pytest.raises(synth.SynthError, match="named twice"):
+        synth.map_library(library, tmp_path / "run")
+
+
 def test_a_cell_the_kit_has_no_model_of_fails(tmp_path):
     library = variant(tmp_path, 'cell ("sky130_fd_sc_hd__nor2_2")', 'cell ("sky130_fd_sc_hd__nokit_1")')
     with pytest.raises(synth.SynthError, match="holds no model of sky130_fd_sc_hd__nokit_1"):
@@ -122,6 +128,12 @@ def test_a_design_that_needs_a_flip_flop_fails_naming_it(tmp_path):
 def test_a_yosys_warning_fails_naming_the_library(tmp_path):
     with pytest.raises(synth.SynthError, match=r"Yosys warned in map with nor2.lib: Warning: Wire undriven"):
         synth.map_library(nor_library(tmp_path), tmp_path / "run", design=CASES / "undriven.v")
+
+
+def test_a_relative_folder_maps(tmp_path, monkeypatch):
+    library = nor_library(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    assert synth.map_library(library.name, Path("build") / "synth").count > 0
 
 
 def test_every_library_is_mapped_though_one_fails(tmp_path):

@@ -19,7 +19,7 @@ YOSYS_TIMEOUT = 300
 PROVED = "SAT proof finished - no model found: SUCCESS!"
 DISPROVED = "SAT proof finished - model found: FAIL!"
 # stat prints the area with 6 decimals
-AREA_DIGITS = 1e-6
+AREA_SHARE = 1e-6
 
 
 class SynthError(RuntimeError):
@@ -91,7 +91,7 @@ def run_yosys(folder, script, library):
 
     # a fresh TMPDIR for every run, because Yosys caches each library's ABC form there by path alone and
     # reuses it while it is no older than the library to the second
-    scratch = folder / "tmp"
+    scratch = (folder / "tmp").resolve()
     shutil.rmtree(scratch, ignore_errors=True)
     scratch.mkdir()
     log = folder / f"{name}.log"
@@ -162,7 +162,7 @@ def read_stat(path, areas, library):
     if not cells or any(count <= 0 for count in cells.values()):
         raise SynthError(f"{path}: the mapped design holds no cells")
     summed = sum(count * areas[name] for name, count in cells.items())
-    if not math.isclose(area, summed, rel_tol=AREA_DIGITS):
+    if not math.isclose(area, summed, rel_tol=AREA_SHARE):
         raise SynthError(f"{path}: Yosys gives the mapped design an area of {area:g} um2 where its cells' areas in "
                          f"{library} sum to {summed:g} um2")
     return cells, area
