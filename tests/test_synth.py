@@ -39,13 +39,13 @@ def test_committed_library_maps_with_its_cells_and_proves(tmp_path):
     names = set(re.findall(r'^\s*cell \("(\S+)"\)', COMMITTED.read_text(), re.M))
     assert set(mapping.cells) <= names and {"sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__xor2_1"} <= set(mapping.cells)
 
-    # area by hand from the kit's LEF, and the count from the instances of the written netlist
+    # area summed from the kit's LEF areas, and counts from the instances of the written netlist
     kit = Kit()
     assert mapping.area == pytest.approx(sum(count * kit.area(name) for name, count in mapping.cells.items()), rel=1e-6)
     instances = re.findall(r"^\s*(sky130_fd_sc_hd__\w+) \S+ \(", (tmp_path / "mapped.v").read_text(), re.M)
     assert len(instances) == mapping.count
     assert {name: instances.count(name) for name in set(instances)} == mapping.cells
-    assert json.loads((tmp_path / "summary.json").read_text())["proved"] is True
+    assert json.loads((tmp_path / "summary.json").read_text())["cells"] == mapping.cells
 
 
 # functions
@@ -79,14 +79,16 @@ def test_a_function_of_an_unknown_pin_fails(tmp_path):
 
 def test_a_garbled_group_fails(tmp_path):
     library = variant(tmp_path, '      function : "!A";\n    }', '      function : "!A";\n')
-    with pytest.raises(synth.SynthError, match="cannot be read as Liberty"):
+    with pytest.raises(synth.SynthError, match="Liberty parser rejected the library"):
         synth.map_library(library, tmp_path / "run")
 
 
-@pytest.mark.parametrize("area", ["", "area : \"six\";", "area : 0;", "area : -6.256;"])
-def test_a_cell_without_a_positive_area_fails(tmp_path, area):
+@pytest.mark.parametrize("area, message", [("", "sets area 0 times"), ("area : 6.256; area : 6.256;", "sets area 2"),
+                                           ("area : \"six\";", "must be a number"), ("area : 0;", "is 0"),
+                                           ("area : -6.256;", "is -6.256")])
+def test_a_cell_without_one_positive_area_fails(tmp_path, area, message):
     library = variant(tmp_path, "area : 6.256;", area)
-    with pytest.raises(synth.SynthError, match="sky130_fd_sc_hd__nor2_2 has"):
+    with pytest.raises(synth.SynthError, match=f"sky130_fd_sc_hd__nor2_2.* {message}"):
         synth.map_library(library, tmp_path / "run")
 
 

@@ -784,9 +784,7 @@ class PowerArc:
     power: bool
 
 
-def power_arcs(path) -> list[PowerArc]:
-    """Each timing arc of a library, and whether an internal_power group of its pin, related pin and when
-    carries it; an internal_power group that matches no arc, or two, fails."""
+def read_library(path) -> Group:
     path = Path(path)
     try:
         library = parse_liberty(path.read_text(encoding="utf-8"))
@@ -796,6 +794,35 @@ def power_arcs(path) -> list[PowerArc]:
         raise LibraryError(f"{path}: Liberty parser rejected the library: {error}") from None
     if library.group_name != "library":
         raise LibraryError(f"{path}: top group is {library.group_name!r}, expected a library group")
+    return library
+
+
+def cell_areas(path) -> dict[str, float]:
+    """Area of every cell of a library, by name in file order; a cell named twice, or without a positive area,
+    fails, since Yosys takes a missing area as zero."""
+    path = Path(path)
+    areas = {}
+    for cell in read_library(path).get_groups("cell"):
+        name = _string(cell.args[0] if cell.args else None, "cell name", path)
+        if name in areas:
+            raise LibraryError(f"{path}: {name} is named twice")
+        values = cell.get_attributes("area")
+        if len(values) != 1:
+            raise LibraryError(f"{path}: {name} sets area {len(values)} times")
+        area = _number(values[0], f"area of {name}", path)
+        if not (math.isfinite(area) and area > 0):
+            raise LibraryError(f"{path}: area of {name} is {area:g}")
+        areas[name] = area
+    if not areas:
+        raise LibraryError(f"{path} holds no cell")
+    return areas
+
+
+def power_arcs(path) -> list[PowerArc]:
+    """Each timing arc of a library, and whether an internal_power group of its pin, related pin and when
+    carries it; an internal_power group that matches no arc, or two, fails."""
+    path = Path(path)
+    library = read_library(path)
 
     def condition(group, what):
         related = group.get_attributes("related_pin")
