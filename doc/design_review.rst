@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, findings 38 to 44 from building the process corners and power, each shown by the run it names, finding 45 from the project's CI run of that work on 8 workers, finding 46 from the first run of ``umfit run --all-corners``, and findings 47, 49 and 53 from the review of committed models, chains and the parameter map, shown by a clean clone's CI run on another machine, a replay of the training decisions on two BLAS kernels and a reading of the cache keys, and finding 54 from building the committed surrogates, shown by a signoff run. Findings 51 and 52 of that review were added with the repair of leakage and internal energy, shown by the runs that they name. Finding 50 was added with the stage chains, and findings 55 and 56 were found while building them, each shown by the runs that it names. Findings 57, 59 and 61 come from the review of chain judging at every corner, shown by chains of the committed library timed at ten corners that CI had not timed, and by the budget lines of the CI runs on two machines; they were added with the repair of the stages. Finding 48 belongs to a part built later and is added with it. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, findings 38 to 44 from building the process corners and power, each shown by the run it names, finding 45 from the project's CI run of that work on 8 workers, finding 46 from the first run of ``umfit run --all-corners``, and findings 47, 49 and 53 from the review of committed models, chains and the parameter map, shown by a clean clone's CI run on another machine, a replay of the training decisions on two BLAS kernels and a reading of the cache keys, and finding 54 from building the committed surrogates, shown by a signoff run. Findings 51 and 52 of that review were added with the repair of leakage and internal energy, shown by the runs that they name. Finding 50 was added with the stage chains, and findings 55 and 56 were found while building them, each shown by the runs that it names. Findings 57, 59 and 61 come from the review of chain judging at every corner, shown by chains of the committed library timed at ten corners that CI had not timed, and by the budget lines of the CI runs on two machines; they were added with the repair of the stages. Finding 72 was found after the synthesis check had landed, by mapping copies of the committed sample with a wrong function, and was added with its repair. Finding 48 belongs to a part built later and is added with it. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +302,8 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - high
      - Loads cut first. Path decks take their temperature and source per request, so corners of one process share circuits, and ``umfit run`` builds them one after the other; the kelvin fault's rebuild trains inv_1 alone and names the arc item that it must fail; the driver waveforms replay one ring of each cell, whose circuits the chains then use; path decks run at a 0.5 ps step limit. The CI run of commit 5b9421c on 2 cores took 2388 s with the chains at all seven corners (431 s, 45 loads for 70) and signoff at 682 s. Only this machine measured it; a cell's path decks and ring were not put in one circuit, and that was not measured.
      - the budget lines of the CI log (doc/characterisation.rst, CI budget)
+   * - 72
+     - A copy of the committed tt_025C_1v80 sample whose nor2_2 carries ``function : "!(A&B)"`` while nand2_1 is present was mapped with 38 inv_1, 43 nand2_1 and 15 xor2_1, proved equivalent, and ``umfit synth`` printed PASS, because amap needs no nor2_2 where nand2_1 gives the same function at a smaller area. clkinv_4 appears in no mapping of any library, so any function of it passed. doc/synthesis.rst said that a wrong function in a written library is caught.
+     - medium
+     - After the mapping with the whole library, each cell that no mapping has used is brought into a mapping of its own, with the other cells of its function marked ``dont_use``, and that netlist is proved in the same way. A cell that no such mapping uses fails and is named. The written libraries take one more mapping, clkinv_4 with inv_1 marked ``dont_use``. doc/synthesis.rst says what the proof covers and what it does not.
+     - tests/test_synth.py, test_nor2_with_the_function_of_a_nand_beside_nand2_1_is_refused (the counterexample evaluated on the source), test_a_cell_that_no_mapping_uses_is_refused_by_name (clkinv_4 with the function of a buffer, and an extra nand2_4 that no mapping uses) and test_every_cell_of_the_committed_library_stands_in_a_proved_netlist; the mappings of every published library in ``umfit run``

@@ -1,7 +1,7 @@
 Synthesis with Yosys
 ====================
 
-Every library that ``umfit run`` publishes is used by Yosys to map a small combinational design, ``parity_compare`` (``umfit/sta/parity_compare.v``). The mapped netlist is then proved equivalent to the design, with each cell's function taken from the kit's Verilog models, so a wrong function in a written library is caught. ``umfit synth LIB [LIB ...]`` does the same for any Liberty file.
+Every library that ``umfit run`` publishes is used by Yosys to map a small combinational design, ``parity_compare`` (``umfit/sta/parity_compare.v``), once with the whole library and once more for each cell that this mapping leaves out. Every mapped netlist is then proved equivalent to the design, with each cell's function taken from the kit's Verilog models, so every cell of the library stands in at least one netlist that is proved. ``umfit synth LIB [LIB ...]`` does the same for any Liberty file.
 
 .. list-table::
    :header-rows: 1
@@ -22,12 +22,12 @@ Every library that ``umfit run`` publishes is used by Yosys to map a small combi
      - output
      - ``a > b``, unsigned
 
-The design needs the inversion, NAND, NOR and XOR functions of the ring cells. clkinv_4 has the function of inv_1 at more than twice its area, so amap does not choose it.
+The design needs the inversion, NAND, NOR and XOR functions of the ring cells. clkinv_4 has the function of inv_1 at more than twice its area, so amap does not choose it from the whole library, and it is brought into a mapping of its own with inv_1 marked ``dont_use``.
 
 Mapping
 -------
 
-Each library is mapped in a folder of its own under build/synth/, which holds links to the design, the library and the kit's Verilog models, and Yosys runs ``umfit/sta/map.ys`` there:
+Each library is mapped in a folder of its own under build/synth/, which holds links to the design, the library and the kit's Verilog models, and Yosys runs ``umfit/sta/map.ys`` there, rendered with the cells that the mapping must not use (none for the whole library):
 
 .. code-block:: none
 
@@ -35,7 +35,7 @@ Each library is mapped in a folder of its own under build/synth/, which holds li
    hierarchy -check -auto-top
    synth -flatten -auto-top
    dfflibmap -liberty library.lib
-   abc -liberty library.lib -script +strash;&get,-n;&fraig,-x;&put;dch,-f;amap
+   abc -liberty library.lib [-dont_use CELL ...] -script +strash;&get,-n;&fraig,-x;&put;dch,-f;amap
    opt_clean
    tee -q -o stat.json stat -json -liberty library.lib
    rename -top mapped
@@ -54,9 +54,37 @@ Equivalence
 
 A test library (``tests/cases/synth/nor2_nand.lib``) whose nor2_2 carries the function of a NAND, with no nand2_1, is mapped with nor2_2 in place of every NAND and then refused: at ``a`` = 218 and ``b`` = 233 the mapped ``equal`` reads 1 where the design gives 0.
 
+Every cell in a proved netlist
+------------------------------
+
+A cell that the mapping with the whole library leaves out would have its function judged by nothing, since the proof sees only the cells of the netlist. So each cell that no mapping has used yet is brought into a mapping of its own, in build/synth/LIBRARY/cells/CELL/. The cells that can stand in for it are the other cells of the library with the same function. Functions are compared as truth tables of the library's ``function`` attributes, read with liberty-parser, under every order of the inputs, so ``!(A&B)`` and ``(A2 A1)'`` are one function. These cells are marked ``dont_use`` (``abc -dont_use``), and the design is mapped and proved as with the whole library. The library fails, naming the cell, where that mapping still leaves the cell out, where no other cell has its function and the whole library's mapping leaves it out, and where the cell has no output function. A mapping that uses a cell marked ``dont_use`` fails too. ``summary.json`` gives each mapping's cells excluded and cell counts, and ``umfit synth`` prints a line for each mapping.
+
+For the written libraries this takes one more mapping, clkinv_4 with inv_1 marked ``dont_use``, which places 21 clkinv_4 where the whole library's mapping has 21 inv_1. The tests of ``tests/test_synth.py`` give these outcomes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - mappings
+     - outcome
+   * - the committed tt_025C_1v80 sample
+     - whole library; inv_1 marked ``dont_use`` for clkinv_4
+     - passes, each of the five cells in a proved netlist
+   * - the sample with nor2_2's function ``!(A&B)``
+     - whole library (38 inv_1, 43 nand2_1, 15 xor2_1, proved); nand2_1 marked ``dont_use`` for nor2_2 (35 inv_1, 40 nor2_2, 17 xor2_1)
+     - refused by the second proof: at ``a`` = 218 and ``b`` = 233 the mapped ``equal`` reads 1 where the design gives 0
+   * - the sample with clkinv_4's function ``A``
+     - whole library, without clkinv_4
+     - refused: no other cell has the function of a buffer, and no mapping uses clkinv_4
+   * - inv_1, nor2_2 and xor2_1 with nand2_1 and a nand2_4 of 1000 um2
+     - whole library; nand2_1 marked ``dont_use`` for nand2_4, which builds each NAND from nor2_2 and inverters
+     - refused, naming nand2_4
+
+The proof covers this much. Each mapped netlist gives the design's outputs for every input with the kit's models of the cells that it holds, and every cell of a library that passes is held by one of them. A cell's function that differs from the kit's model is caught where the difference reaches an output of the design for some input, as in the cases above. A cell placed only where its inputs never take the values on which the two functions differ would pass. Pin capacitance, timing, power and every other attribute of the cells take no part in the proof.
+
 Results
 -------
 
-``umfit run`` maps the design with each of the seven libraries of the CI sample and prints one line for each, and a budget line for all of them. In the CI run of commit adefe67 the seven mappings and proofs took 10 s together.
+``umfit run`` maps the design with each of the seven libraries of the CI sample and prints one line for each mapping, and a budget line for all of them with the count of mappings proved. In the CI run of commit adefe67, with one mapping a library, the seven mappings and proofs took 10 s together.
 
 .. include:: synthesis_tables.rst

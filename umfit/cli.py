@@ -120,11 +120,11 @@ def command_synth(arguments):
         return 0
     if not arguments.libraries:
         raise KitError("name the libraries to map, or give --page")
-    mappings, failures = synth.map_libraries(arguments.libraries, arguments.out, arguments.design)
+    syntheses, failures = synth.map_libraries(arguments.libraries, arguments.out, arguments.design)
     if failures:
-        print(f"FAIL: {len(failures)} of {len(arguments.libraries)} libraries not mapped and proved")
+        print(f"FAIL: {len(failures)} of {len(arguments.libraries)} libraries not mapped and proved with every cell")
         return 1
-    print(f"PASS: {len(mappings)} libraries mapped and proved equivalent")
+    print(f"PASS: {len(syntheses)} libraries mapped and proved equivalent, every cell in a proved mapping")
     return 0
 
 
@@ -329,8 +329,9 @@ def main(argv=None):
                                help="with --page: the corners of umfit run --all-corners, without the stage tables")
     chain_command.set_defaults(function=command_chain)
 
-    synth_command = commands.add_parser("synth", help="map a small design with each library in Yosys and prove "
-                                        "the result equivalent to it with the kit's Verilog models")
+    synth_command = commands.add_parser("synth", help="map a small design with each library in Yosys, again for "
+                                        "each cell left out with the cells of its function marked dont_use, and "
+                                        "prove every result equivalent to it with the kit's Verilog models")
     synth_command.add_argument("libraries", nargs="*", metavar="LIB", help="Liberty files")
     synth_command.add_argument("--out", default=synth.FOLDER, help="folder for a folder of each library's files")
     synth_command.add_argument("--design", default=str(synth.DESIGN), help="combinational Verilog to map")

@@ -818,6 +818,36 @@ def cell_areas(path) -> dict[str, float]:
     return areas
 
 
+@dataclass
+class CellFunction:
+    inputs: tuple[str, ...]
+    outputs: dict[str, str]
+
+
+def cell_functions(path) -> dict[str, CellFunction]:
+    """Input pins and each output's function of every cell of a library, by name in file order."""
+    path = Path(path)
+    cells = {}
+    for cell in read_library(path).get_groups("cell"):
+        name = _string(cell.args[0] if cell.args else None, "cell name", path)
+        inputs, outputs = [], {}
+        for pin in cell.get_groups("pin"):
+            pin_name = _string(pin.args[0] if pin.args else None, f"pin name of {name}", path)
+            directions = pin.get_attributes("direction")
+            if len(directions) != 1:
+                raise LibraryError(f"{path}: {name} pin {pin_name} sets direction {len(directions)} times")
+            direction = _string(directions[0], f"direction of {name} pin {pin_name}", path)
+            functions = pin.get_attributes("function")
+            if len(functions) > 1:
+                raise LibraryError(f"{path}: {name} pin {pin_name} sets function {len(functions)} times")
+            if direction == "input":
+                inputs.append(pin_name)
+            elif direction == "output" and functions:
+                outputs[pin_name] = _string(functions[0], f"function of {name} pin {pin_name}", path)
+        cells[name] = CellFunction(tuple(inputs), outputs)
+    return cells
+
+
 def power_arcs(path) -> list[PowerArc]:
     """Each timing arc of a library, and whether an internal_power group of its pin, related pin and when
     carries it; an internal_power group that matches no arc, or two, fails."""

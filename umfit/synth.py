@@ -1,3 +1,4 @@
+import itertools
 import json
 import math
 import os
@@ -8,8 +9,12 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import jinja2
+from lark.exceptions import LarkError
+from liberty.boolean_functions import parse_boolean_function
+
 from .kit import Kit
-from .liberty import HeaderError, cell_areas
+from .liberty import HeaderError, cell_areas, cell_functions
 
 SCRIPTS = Path(__file__).parent / "sta"
 DESIGN = SCRIPTS / "parity_compare.v"
@@ -19,6 +24,11 @@ PROVED = "SAT proof finished - no model found: SUCCESS!"
 DISPROVED = "SAT proof finished - model found: FAIL!"
 # stat prints the area with 6 decimals
 AREA_SHARE = 1e-6
+# a folder of each cell's own mapping, inside its library's
+OWN = "cells"
+
+_scripts = jinja2.Environment(loader=jinja2.FileSystemLoader(str(SCRIPTS)), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
 
 
 class SynthError(RuntimeError):
@@ -27,10 +37,10 @@ class SynthError(RuntimeError):
 
 @dataclass
 class Mapping:
-    library: Path
-    design: Path
     cells: dict
     area: float
+    excluded: tuple = ()
+    brought_in: str | None = None
     notes: list = field(default_factory=list)
 
     @property
@@ -38,8 +48,20 @@ class Mapping:
         return sum(self.cells.values())
 
     def summary(self):
-        return {"library": str(self.library), "design": self.design.name, "cells": self.cells, "area": self.area,
+        return {"brought_in": self.brought_in, "excluded": list(self.excluded), "cells": self.cells, "area": self.area,
                 "abc_notes": self.notes}
+
+
+@dataclass
+class Synthesis:
+    """The mappings of one library: the first with the whole library, then one for each cell that it left out."""
+    library: Path
+    design: Path
+    mappings: list
+
+    def summary(self):
+        return {"library": str(self.library), "design": self.design.name,
+                "mappings": [mapping.summary() for mapping in self.mappings]}
 
 
 def yosys_version():
@@ -72,7 +94,7 @@ def run_yosys(folder, script, library):
     log = folder / f"{name}.log"
     log.unlink(missing_ok=True)
     try:
-        completed = subprocess.run([yosys, "-q", "-l", log.name, "-s", str(script)], cwd=folder,
+        completed = subprocess.run([yosys, "-q", "-l", log.name, "-s", str(Path(script).resolve())], cwd=folder,
                                    env={**os.environ, "TMPDIR": str(scratch)}, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True, timeout=YOSYS_TIMEOUT)
     except subprocess.TimeoutExpired:
@@ -181,9 +203,93 @@ def link(folder, name, target):
     path.symlink_to(Path(target).resolve())
 
 
+def function_tables(function, library):
+    """Output tables of a cell for every order of its inputs, each output's values over the input states with the
+    first input the most significant; empty for a cell without an output function."""
+    formulas = []
+    for pin, expression in function.outputs.items():
+        try:
+            formula = parse_boolean_function(expression)
+        except LarkError as error:
+            raise SynthError(f"{library}: the function {expression!r} of pin {pin} cannot be read "
+                             f"({type(error).__name__})") from None
+        unknown = sorted(str(symbol) for symbol in formula.free_symbols if str(symbol) not in function.inputs)
+        if unknown:
+            raise SynthError(f"{library}: the function {expression!r} of pin {pin} names {', '.join(unknown)}, "
+                             f"which is no input pin")
+        formulas.append(formula)
+    if not formulas:
+        return set()
+    tables = set()
+    for order in itertools.permutations(function.inputs):
+        outputs = []
+        for formula in formulas:
+            values = [bool(formula.subs({symbol: state[order.index(str(symbol))] for symbol in formula.free_symbols}))
+                      for state in itertools.product((False, True), repeat=len(order))]
+            outputs.append(tuple(values))
+        tables.add(tuple(sorted(outputs)))
+    return tables
+
+
+def library_tables(functions, library):
+    return {cell: function_tables(function, f"{library}, {cell}") for cell, function in functions.items()}
+
+
+def stand_ins(name, tables, library):
+    """The other cells that carry the function of cell name, their inputs named or ordered in any way; a cell
+    without an output function fails, since no mapping can use it."""
+    if not tables[name]:
+        raise SynthError(f"{name} of {library} has no output function, so no mapping can use it")
+    return tuple(cell for cell in tables if cell != name and tables[cell] & tables[name])
+
+
+def yosys_word(name):
+    # -dont_use takes glob patterns, so a name with other characters could mark other cells
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", name):
+        raise SynthError(f"cell name {name!r} cannot be passed to Yosys as a plain word")
+    return name
+
+
+def used_excluded(cells, excluded, library):
+    marked = sorted(set(cells) & set(excluded))
+    if marked:
+        raise SynthError(f"with {library}, ABC used {', '.join(marked)} though marked dont_use")
+
+
+def label(library, excluded=(), brought_in=None):
+    """The library of a mapping, and the cells marked dont_use to bring one in."""
+    if not brought_in:
+        return library
+    return f"{library} ({', '.join(short(name) for name in excluded)} marked dont_use for {short(brought_in)})"
+
+
+def map_once(library, folder, design, models, areas, excluded=(), brought_in=None):
+    """One mapping of design with library in folder, the cells excluded marked dont_use, proved equivalent to
+    design with every cell's function taken from the kit's Verilog models."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("stat.json", "mapped.v", "map.ys"):
+        (folder / stale).unlink(missing_ok=True)
+    link(folder, "design.v", design)
+    link(folder, "library.lib", library)
+    link(folder, "kit.v", models)
+    script = folder / "map.ys"
+    script.write_text(_scripts.get_template("map.ys").render(dont_use=[yosys_word(name) for name in excluded]))
+    what = label(library.name, excluded, brought_in)
+
+    mapped_log = run_yosys(folder, script, what)
+    cells, area = read_stat(folder / "stat.json", areas, what)
+    used_excluded(cells, excluded, what)
+    unknown = sorted(set(cells) - kit_modules(models))
+    if unknown:
+        raise SynthError(f"the kit's Verilog holds no model of {', '.join(unknown)}, so the design mapped with "
+                         f"{what} cannot be proved")
+    proof(run_yosys(folder, SCRIPTS / "equiv.ys", what), what)
+    return Mapping(cells, area, tuple(excluded), brought_in, abc_notes(mapped_log))
+
+
 def map_library(library, folder, design=DESIGN, kit=None):
-    """Maps design with library in folder and proves the result equivalent to design, with every cell's
-    function taken from the kit's Verilog models."""
+    """Maps design with library in folder, then maps it again for each cell that no mapping has used yet with the
+    cells of its function marked dont_use, and proves every mapping; a cell that no mapping uses fails."""
     library = Path(library)
     if not library.is_file():
         raise SynthError(f"library {library} is missing")
@@ -196,76 +302,110 @@ def map_library(library, folder, design=DESIGN, kit=None):
         raise SynthError(f"the kit's Verilog models are missing: {models}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("stat.json", "mapped.v", "summary.json"):
-        (folder / stale).unlink(missing_ok=True)
-    link(folder, "design.v", design)
-    link(folder, "library.lib", library)
-    link(folder, "kit.v", models)
+    (folder / "summary.json").unlink(missing_ok=True)
+    shutil.rmtree(folder / OWN, ignore_errors=True)
 
     try:
         areas = cell_areas(library)
     except HeaderError as error:
         raise SynthError(str(error)) from None
-    mapped_log = run_yosys(folder, SCRIPTS / "map.ys", library.name)
-    cells, area = read_stat(folder / "stat.json", areas, library.name)
-    unknown = sorted(set(cells) - kit_modules(models))
-    if unknown:
-        raise SynthError(f"the kit's Verilog holds no model of {', '.join(unknown)}, so the design mapped with "
-                         f"{library.name} cannot be proved")
-    proof(run_yosys(folder, SCRIPTS / "equiv.ys", library.name), library.name)
-    mapping = Mapping(library, design, cells, area, abc_notes(mapped_log))
-    (folder / "summary.json").write_text(json.dumps(mapping.summary(), indent=1) + "\n")
-    return mapping
+    mappings = [map_once(library, folder, design, models, areas)]
+
+    tables = None
+    for name in areas:
+        if any(name in mapping.cells for mapping in mappings):
+            continue
+        if tables is None:
+            try:
+                tables = library_tables(cell_functions(library), library.name)
+            except HeaderError as error:
+                raise SynthError(str(error)) from None
+        excluded = stand_ins(name, tables, library.name)
+        unproved = f"no mapping of {design.name} with {library.name} uses {name}, so its function would go unproved"
+        if not excluded:
+            raise SynthError(f"{unproved}: the mapping with the whole library leaves it out, and no other cell has "
+                             f"its function")
+        mapping = map_once(library, folder / OWN / name, design, models, areas, excluded, name)
+        if name not in mapping.cells:
+            raise SynthError(f"{unproved}: with {', '.join(excluded)} marked dont_use it maps to "
+                             f"{used_cells(mapping)}")
+        mappings.append(mapping)
+
+    synthesis = Synthesis(library, design, mappings)
+    (folder / "summary.json").write_text(json.dumps(synthesis.summary(), indent=1) + "\n")
+    return synthesis
 
 
-def mapping_line(mapping):
-    used = ", ".join(f"{count} {name.removeprefix('sky130_fd_sc_hd__')}" for name, count in mapping.cells.items())
-    line = (f"mapped {mapping.design.name} with {mapping.library.name}: {mapping.count} cells ({used}), "
-            f"area {mapping.area:.3f} um2, proved equivalent to its source with the kit's Verilog models")
-    return line + "".join(f"; ABC warned: {note}" for note in mapping.notes)
+def short(name):
+    return name.removeprefix("sky130_fd_sc_hd__")
+
+
+def used_cells(mapping):
+    return ", ".join(f"{count} {short(name)}" for name, count in mapping.cells.items())
+
+
+def mapping_lines(synthesis):
+    lines = []
+    for mapping in synthesis.mappings:
+        what = label(synthesis.library.name, mapping.excluded, mapping.brought_in)
+        line = (f"mapped {synthesis.design.name} with {what}: {mapping.count} cells "
+                f"({used_cells(mapping)}), area {mapping.area:.3f} um2, proved equivalent to its source with the "
+                f"kit's Verilog models")
+        lines.append(line + "".join(f"; ABC warned: {note}" for note in mapping.notes))
+    return lines
 
 
 def map_libraries(libraries, out=FOLDER, design=DESIGN):
-    """Maps design with every library, each in a folder of its own; returns the mappings and the failures."""
+    """Maps design with every library, each in a folder of its own; returns the syntheses and the failures."""
     started = time.monotonic()
-    mappings, failures = [], []
+    syntheses, failures = [], []
     for library in libraries:
         try:
-            mapping = map_library(library, Path(out) / Path(library).stem, design)
+            synthesis = map_library(library, Path(out) / Path(library).stem, design)
         except SynthError as error:
             failures.append(str(error))
             print(f"FAIL: {error}", flush=True)
             continue
-        mappings.append(mapping)
-        print(mapping_line(mapping), flush=True)
-    print(f"budget: yosys mapping and equivalence: {len(libraries)} libraries, {len(mappings)} mapped and proved, "
-          f"{time.monotonic() - started:.0f} s", flush=True)
-    return mappings, failures
+        syntheses.append(synthesis)
+        for line in mapping_lines(synthesis):
+            print(line, flush=True)
+    count = sum(len(synthesis.mappings) for synthesis in syntheses)
+    print(f"budget: yosys mapping and equivalence: {len(libraries)} libraries, {count} mappings proved, "
+          f"{len(syntheses)} libraries with every cell in a proved mapping, {time.monotonic() - started:.0f} s",
+          flush=True)
+    return syntheses, failures
 
 
 def read_summary(path):
+    """The mappings of a summary, each as the cells marked dont_use, the cell counts and the area."""
     try:
         data = json.loads(Path(path).read_text())
-        cells = {str(name): int(count) for name, count in data["cells"].items()}
-        area = float(data["area"])
+        mappings = [([str(name) for name in mapping["excluded"]],
+                     {str(name): int(count) for name, count in mapping["cells"].items()}, float(mapping["area"]))
+                    for mapping in data["mappings"]]
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise SynthError(f"{path}: no mapping summary ({error})") from None
-    return cells, area
+    if not mappings:
+        raise SynthError(f"{path}: no mapping summary (no mapping)")
+    return mappings
 
 
 def page_tables(folder, libraries, run, version):
     """The generated table of doc/synthesis.rst from the summaries that umfit synth or umfit run wrote, each
-    written only once its mapping was proved."""
+    written only once every mapping was proved and every cell of its library used."""
     from .cells import STAGES
     from .report import generated, list_table, page
 
     rows = []
     for library in libraries:
         path = Path(folder) / Path(library).stem / "summary.json"
-        cells, area = read_summary(path)
-        counts = [str(cells.get(stage.cell, 0)) for stage in STAGES.values()]
-        rows.append([f"``{Path(library).name}``", *counts, str(sum(cells.values())), f"{area:.3f}"])
+        for index, (excluded, cells, area) in enumerate(read_summary(path)):
+            counts = [str(cells.get(stage.cell, 0)) for stage in STAGES.values()]
+            rows.append([f"``{Path(library).name}``" if index == 0 else "",
+                         ", ".join(short(name) for name in excluded) or "none", *counts,
+                         str(sum(cells.values())), f"{area:.3f}"])
     lines = [*generated("umfit synth --page", f"from {folder}/LIBRARY/summary.json", version),
-             f"The table below comes from {run}. Every mapping was proved equivalent to the design.", ""]
-    lines += list_table(["library", *STAGES, "cells", "area (um2)"], rows)
+             f"The table below comes from {run}. Every mapping was proved equivalent to the design, and every cell "
+             f"of each library appears in at least one of its mappings.", ""]
+    lines += list_table(["library", "dont_use", *STAGES, "cells", "area (um2)"], rows)
     return page(lines)

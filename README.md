@@ -1,6 +1,6 @@
 # umfit
 
-umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact parameters, and it characterises the ring-oscillator stages of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the sky130A PDK under `$PDK_ROOT`, which must be set, with the kit's plain cell netlists and `libs.tech/combined/sky130.lib.spice`. Gaussian-process surrogates predict the device parameters and ID tables, and the delay, transition and internal energy of each ring stage's arc at every process corner (tt, ff, ss, sf, fs), at any temperature from -40 C to 125 C. Liberty is written from the timing surrogate at the requested corner and temperature, with leakage for every input state from DC runs. Each cell's input is characterised with the rising and falling edges that a stage of its own kind gives in a closed ring (lib/timing/waveforms.json), which each library names for the pin as its driver waveform. The timing surrogates of the five processes at 1.8 V are committed models (lib/timing/), so a fresh clone writes a library at any corner and temperature with only the direct runs of max_capacitance, pin capacitance and leakage, and the stage chains that judge it: `umfit liberty --corner fs --temp 88 --vdd 1.8` wrote and chained all five cells in 131 s on a fresh clone of commit 5b9421c with an empty cache, held to 2 cores with `taskset` (18 model loads, 86 requests, 230 ngspice CPU s, 145 of them the chains', 2026-12-21). Every library that umfit writes is a candidate until its cells' stage chains pass: each chain is timed in OpenSTA against ngspice runs of the decks that OpenSTA's `write_path_spice` writes, and the ring frequency predicted from it against a closed ring, and a cell that misses is left out of the published library with its measured error and the parts that make it up (doc/chains.rst). Yosys maps a small design with every published library, and the mapped netlist is proved equivalent to it with the kit's Verilog models of the cells (doc/synthesis.rst). The inversion of ring frequencies follows in later work. What is not built yet is listed in signoff/pending.
+umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact parameters, and it characterises the ring-oscillator stages of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the sky130A PDK under `$PDK_ROOT`, which must be set, with the kit's plain cell netlists and `libs.tech/combined/sky130.lib.spice`. Gaussian-process surrogates predict the device parameters and ID tables, and the delay, transition and internal energy of each ring stage's arc at every process corner (tt, ff, ss, sf, fs), at any temperature from -40 C to 125 C. Liberty is written from the timing surrogate at the requested corner and temperature, with leakage for every input state from DC runs. Each cell's input is characterised with the rising and falling edges that a stage of its own kind gives in a closed ring (lib/timing/waveforms.json), which each library names for the pin as its driver waveform. The timing surrogates of the five processes at 1.8 V are committed models (lib/timing/), so a fresh clone writes a library at any corner and temperature with only the direct runs of max_capacitance, pin capacitance and leakage, and the stage chains that judge it: `umfit liberty --corner fs --temp 88 --vdd 1.8` wrote and chained all five cells in 131 s on a fresh clone of commit 5b9421c with an empty cache, held to 2 cores with `taskset` (18 model loads, 86 requests, 230 ngspice CPU s, 145 of them the chains', 2026-12-21). Every library that umfit writes is a candidate until its cells' stage chains pass: each chain is timed in OpenSTA against ngspice runs of the decks that OpenSTA's `write_path_spice` writes, and the ring frequency predicted from it against a closed ring, and a cell that misses is left out of the published library with its measured error and the parts that make it up (doc/chains.rst). Yosys maps a small design with every published library, once with the whole library and once more for each cell that mapping leaves out, with the cells of its function marked `dont_use`, and every mapped netlist is proved equivalent to the design with the kit's Verilog models of the cells, so each cell of a library stands in a proved netlist (doc/synthesis.rst). The inversion of ring frequencies follows in later work. What is not built yet is listed in signoff/pending.
 
 ## Fresh machine
 
@@ -17,7 +17,7 @@ umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact para
 | OpenSTA (`sta`) | times the stage chains, writes their path decks and SDF, and reads the SDF back; reads the written Liberty (through signoff) |
 | Yosys | maps a small design with every written library and proves the result equivalent to it (`umfit synth`), and reads the written Liberty (through signoff) |
 | signoff | the project's sign-off, configured in signoff/umfit.toml |
-| Python 3.10 or later | numpy, jinja2, liberty-parser, tqdm, matplotlib, scikit-learn, threadpoolctl, pytest and pytest-xdist from PyPI, in .venv |
+| Python 3.10 or later | numpy, jinja2, liberty-parser, lark, tqdm, matplotlib, scikit-learn, threadpoolctl, pytest and pytest-xdist from PyPI, in .venv |
 
 signoff is installed on the machine and is a tool the project needs. `make test` runs `signoff run signoff/umfit.toml` whole on what it has just built and fails when signoff fails. Its last line is the verdict, and only SIGNOFF PASS is signed off. After `umfit run --all-corners`, `signoff run signoff/umfit-all-corners.toml` judges all 16 libraries; CI does not run it. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists every figure not yet met and every part of the requirements not built yet.
 
@@ -35,7 +35,7 @@ signoff is installed on the machine and is a tool the project needs. `make test`
 | `umfit liberty --corner ss --temp 125 --vdd 1.8 [--cells inv_1,nand2_1] [--direct] [--chains build/chains]` | build/lib/candidates/umfit__ss_125C_1v80.lib from the committed timing surrogate (where one is stale, from one trained afresh under build/surrogate/timing), or from direct runs on the index grid with `--direct`, with leakage and internal power, the stage chains of its cells, and build/lib/umfit__ss_125C_1v80.lib without the cells whose chains miss, each printed with its measured error; a JSON summary beside each; exits 1 where a cell is left out, and writes no published library where every cell is |
 | `umfit chain --corner tt --temp 25 --vdd 1.8 [--cells inv_1,nand2_1] [--library FILE]` | build/chains/CORNER/CELL/ (chain.v, the OpenSTA scripts and logs, dcalc.txt, the rewritten path decks path_rise.sp and path_fall.sp, chain.sdf, stages.csv and, for a cell with a missed stage, decomposition.csv) and build/chains/CORNER/frequency.csv, from build/lib/umfit__CORNER.lib by default; exits 1 where a stage misses 5% or 2 ps, a chain 10% or a frequency 10% of its closed ring, or where anything fails |
 | `umfit chain --page doc/chains_tables.rst --run TEXT [--all-corners]` | the tables of the chains page from the files under build/chains of the corners of signoff/umfit.toml (or, with `--all-corners`, of `umfit run --all-corners`, without the stage tables), naming the run that made them |
-| `umfit synth LIB [LIB ...] [--design FILE] [--out build/synth]` | build/synth/LIB/ for each library: parity_compare (umfit/sta/parity_compare.v, or `--design`) mapped by Yosys and ABC with the library's cells (mapped.v, stat.json, the logs), proved equivalent to the design with the kit's Verilog models of the cells, and summary.json; exits 1 where a library fails to map, leaves a cell unmapped, draws a Yosys warning or is not proved (doc/synthesis.rst) |
+| `umfit synth LIB [LIB ...] [--design FILE] [--out build/synth]` | build/synth/LIB/ for each library: parity_compare (umfit/sta/parity_compare.v, or `--design`) mapped by Yosys and ABC with the library's cells (map.ys, mapped.v, stat.json, the logs), mapped again in build/synth/LIB/cells/CELL/ for each cell that the first mapping leaves out, with the other cells of its function marked `dont_use`, every mapping proved equivalent to the design with the kit's Verilog models of the cells, and summary.json with the cells excluded and the cell counts of each mapping; exits 1 where a library fails to map, leaves a cell unmapped, draws a Yosys warning, is not proved, or holds a cell that no mapping uses (doc/synthesis.rst) |
 | `umfit synth --page doc/synthesis_tables.rst --run TEXT` | the table of the synthesis page from the summaries of the libraries of signoff/umfit.toml's corners, naming the run that made them |
 | `umfit run [--corners tt_025C_1v80,ss_n33C_1v80] [--all-corners]` | the default job: sweep, extract, the committed timing surrogates (failing on a stale or missing one, with the command that regenerates it) and their replay, the replay of the committed driver waveforms, liberty at each corner of signoff/umfit.toml (with `--all-corners`, every process at -40, 27 and 125 C and tt_025C_1v80) with the stage chains of every corner against its candidate library under build/lib/candidates/, whose cells that miss are left out of the published library, `umfit synth` with every published library, a fresh training of tt inv_1 judged against direct runs off its grid, the device, max_capacitance, leakage and energy checks, the device surrogate and its check, and a check that every unmet figure, every cell left out and every arc written without internal_power at the corners and processes it built is listed in signoff/pending, and that no row of theirs is met |
 | `umfit results [--write doc/results.rst] [--plots build/plots]` | the kit median, the worst re-simulated arc of each corner of signoff/umfit.toml and of each cell, from signoff's report.json, and each cell's error against the kit's tables from the same run's models/reference.tt_025C_1v80.csv, drawn as build/plots/kit_error_CELL.png |
@@ -56,7 +56,7 @@ Inside the Makefile umfit runs as `PYTHONPATH=. .venv/bin/python -m umfit`, so a
 | umfit/cache.py | results keyed by deck text, measuring code, ngspice version and model files |
 | umfit/pool.py | the worker threads and their sessions, with each circuit on a home worker, and Python processes for the surrogate fits |
 | umfit/decks/ | circuit templates (devices.sp, arc.sp, ring.sp) and their requests (devices.control, arc.control, leakage.control, chain.control, ring.control), and the energy meter (energy.sp, meter.control) |
-| umfit/sta/ | Tcl for OpenSTA: the chain (chain.tcl) and the SDF read-back (sdf.tcl); the Yosys scripts that map a design (map.ys) and prove it (equiv.ys), and the design (parity_compare.v) |
+| umfit/sta/ | Tcl for OpenSTA: the chain (chain.tcl) and the SDF read-back (sdf.tcl); the Yosys scripts that map a design (map.ys, a template of the cells marked `dont_use`) and prove it (equiv.ys), and the design (parity_compare.v) |
 | umfit/devices.py | device table, bias plans, sweep circuits and requests, sweep files |
 | umfit/extract.py | VTH, gm_max, slope factor, leakage, I_on, temperature coefficients and the acceptance rules |
 | umfit/checks.py | the device checks and their own decks |
@@ -70,7 +70,7 @@ Inside the Makefile umfit runs as `PYTHONPATH=. .venv/bin/python -m umfit`, so a
 | umfit/timing.py | arc circuits and requests, the direct grid, max_capacitance, the timing surrogate and the tables written from it |
 | umfit/liberty.py | header reader and Liberty writer, on liberty-parser's groups and attributes |
 | umfit/chain.py | stage chains: Verilog, OpenSTA runs and their report, path deck rewriting, stage delays, closed rings and their edges, SDF, the decomposition of a missed stage |
-| umfit/synth.py | Yosys runs of map.ys and equiv.ys, their checks, and the table of doc/synthesis.rst |
+| umfit/synth.py | Yosys runs of map.ys and equiv.ys, their checks, each cell's stand-ins from the functions of its library, and the table of doc/synthesis.rst |
 | umfit/report.py | figures read from signoff's report.json, and the generated tables and results page of doc/ |
 | umfit/flow.py | the stages of `umfit run`, sharing one pool |
 | umfit/cli.py | the umfit command: arguments and verdicts |
