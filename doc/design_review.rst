@@ -306,4 +306,4 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - A copy of the committed tt_025C_1v80 sample whose nor2_2 carries ``function : "!(A&B)"`` while nand2_1 is present was mapped with 38 inv_1, 43 nand2_1 and 15 xor2_1, proved equivalent, and ``umfit synth`` printed PASS, because amap needs no nor2_2 where nand2_1 gives the same function at a smaller area. clkinv_4 appears in no mapping of any library, so any function of it passed. doc/synthesis.rst said that a wrong function in a written library is caught.
      - medium
      - After the mapping with the whole library, each cell that no mapping has used is brought into a mapping of its own, with the other cells of its function marked ``dont_use``, and that netlist is proved in the same way. A cell that no such mapping uses fails and is named. The written libraries take one more mapping, clkinv_4 with inv_1 marked ``dont_use``. doc/synthesis.rst says what the proof covers and what it does not.
-     - tests/test_synth.py, test_nor2_with_the_function_of_a_nand_beside_nand2_1_is_refused (the counterexample evaluated on the source), test_a_cell_that_no_mapping_uses_is_refused_by_name (clkinv_4 with the function of a buffer, and an extra nand2_4 that no mapping uses) and test_every_cell_of_the_committed_library_stands_in_a_proved_netlist; the mappings of every published library in ``umfit run``
+     - tests/test_synth.py, test_nor2_with_the_function_of_a_nand_beside_nand2_1_is_refused (the counterexample evaluated on the source), test_a_cell_that_no_mapping_uses_is_refused_by_name (clkinv_4 with the function of a buffer, and an extra nand2_4 that no mapping uses) and test_every_cell_of_the_committed_library_appears_in_a_proved_netlist; the mappings of every published library in ``umfit run``

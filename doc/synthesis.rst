@@ -1,7 +1,7 @@
 Synthesis with Yosys
 ====================
 
-Every library that ``umfit run`` publishes is used by Yosys to map a small combinational design, ``parity_compare`` (``umfit/sta/parity_compare.v``), once with the whole library and once more for each cell that this mapping leaves out. Every mapped netlist is then proved equivalent to the design, with each cell's function taken from the kit's Verilog models, so every cell of the library stands in at least one netlist that is proved. ``umfit synth LIB [LIB ...]`` does the same for any Liberty file.
+Every library that ``umfit run`` publishes is used by Yosys to map a small combinational design, ``parity_compare`` (``umfit/sta/parity_compare.v``), once with the whole library and once more for each cell that this mapping leaves out. Every mapped netlist is then proved equivalent to the design, with each cell's function taken from the kit's Verilog models, so every cell of the library appears in at least one netlist that is proved. ``umfit synth LIB [LIB ...]`` does the same for any Liberty file.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,7 @@ Every cell in a proved netlist
 
 A cell that the mapping with the whole library leaves out would have its function judged by nothing, since the proof sees only the cells of the netlist. So each cell that no mapping has used yet is brought into a mapping of its own, in build/synth/LIBRARY/cells/CELL/. The cells that can stand in for it are the other cells of the library with the same function. Functions are compared as truth tables of the library's ``function`` attributes, read with liberty-parser, under every order of the inputs, so ``!(A&B)`` and ``(A2 A1)'`` are one function. These cells are marked ``dont_use`` (``abc -dont_use``), and the design is mapped and proved as with the whole library. The library fails, naming the cell, where that mapping still leaves the cell out, where no other cell has its function and the whole library's mapping leaves it out, and where the cell has no output function. A mapping that uses a cell marked ``dont_use`` fails too. ``summary.json`` gives each mapping's cells excluded and cell counts, and ``umfit synth`` prints a line for each mapping.
 
-For the written libraries this takes one more mapping, clkinv_4 with inv_1 marked ``dont_use``, which places 21 clkinv_4 where the whole library's mapping has 21 inv_1. The tests of ``tests/test_synth.py`` give these outcomes:
+For the written libraries this takes one more mapping, clkinv_4 with inv_1 marked ``dont_use``, which places 21 clkinv_4 where the whole library's mapping has 21 inv_1. The cases of ``tests/test_synth.py`` give these outcomes, with the cell counts that a run of the same libraries printed on 2026-12-22:
 
 .. list-table::
    :header-rows: 1
@@ -80,11 +80,11 @@ For the written libraries this takes one more mapping, clkinv_4 with inv_1 marke
      - whole library; nand2_1 marked ``dont_use`` for nand2_4, which builds each NAND from nor2_2 and inverters
      - refused, naming nand2_4
 
-The proof covers this much. Each mapped netlist gives the design's outputs for every input with the kit's models of the cells that it holds, and every cell of a library that passes is held by one of them. A cell's function that differs from the kit's model is caught where the difference reaches an output of the design for some input, as in the cases above. A cell placed only where its inputs never take the values on which the two functions differ would pass. Pin capacitance, timing, power and every other attribute of the cells take no part in the proof.
+The proof covers this much. Each mapped netlist gives the design's outputs for every input with the kit's models of the cells that it holds, and every cell of a library that passes is held by one of them. A cell's function that differs from the kit's model is caught where the difference reaches an output of the design for some input, as nor2_2's NAND function is above. A cell placed only where its inputs never take the values on which the two functions differ would pass. Pin capacitance, timing, power and every other attribute of the cells take no part in the proof.
 
 Results
 -------
 
-``umfit run`` maps the design with each of the seven libraries of the CI sample and prints one line for each mapping, and a budget line for all of them with the count of mappings proved. In the CI run of commit adefe67, with one mapping a library, the seven mappings and proofs took 10 s together.
+``umfit run`` maps the design with each of the seven libraries of the CI sample and prints one line for each mapping, and a budget line for all of them with the count of mappings proved. In the CI run of commit c3fa232, held to 2 cores, the 14 mappings and proofs of the seven libraries took 9 s together, two for each library.
 
 .. include:: synthesis_tables.rst

@@ -93,7 +93,7 @@ def test_committed_library_maps_with_its_cells_and_proves(tmp_path):
     assert json.loads((tmp_path / "summary.json").read_text())["mappings"][0]["cells"] == whole.cells
 
 
-def test_every_cell_of_the_committed_library_stands_in_a_proved_netlist(tmp_path):
+def test_every_cell_of_the_committed_library_appears_in_a_proved_netlist(tmp_path):
     synthesis = synth.map_library(COMMITTED, tmp_path)
     names = set(re.findall(r'^\s*cell \("(\S+)"\)', COMMITTED.read_text(), re.M))
     assert len(names) == 5
@@ -371,7 +371,7 @@ def test_the_page_gives_a_row_for_each_mapping_and_a_missing_summary_fails(tmp_p
         assert values[5] == str(mapping["cells"].get("sky130_fd_sc_hd__clkinv_4", 0))
         assert values[7] == str(sum(mapping["cells"].values()))
         assert values[8] == f"{mapping['area']:.3f}"
-    assert rows[0].startswith("``five.lib``") and rows[1].startswith("\n")
+    assert all(row.startswith("``five.lib``") for row in rows)
 
     shutil.rmtree(tmp_path / "out" / "five")
     with pytest.raises(synth.SynthError, match="no mapping summary"):

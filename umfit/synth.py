@@ -399,10 +399,9 @@ def page_tables(folder, libraries, run, version):
     rows = []
     for library in libraries:
         path = Path(folder) / Path(library).stem / "summary.json"
-        for index, (excluded, cells, area) in enumerate(read_summary(path)):
+        for excluded, cells, area in read_summary(path):
             counts = [str(cells.get(stage.cell, 0)) for stage in STAGES.values()]
-            rows.append([f"``{Path(library).name}``" if index == 0 else "",
-                         ", ".join(short(name) for name in excluded) or "none", *counts,
+            rows.append([f"``{Path(library).name}``", ", ".join(short(name) for name in excluded) or "none", *counts,
                          str(sum(cells.values())), f"{area:.3f}"])
     lines = [*generated("umfit synth --page", f"from {folder}/LIBRARY/summary.json", version),
              f"The table below comes from {run}. Every mapping was proved equivalent to the design, and every cell "

@@ -1,6 +1,6 @@
 # umfit
 
-umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact parameters, and it characterises the ring-oscillator stages of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the sky130A PDK under `$PDK_ROOT`, which must be set, with the kit's plain cell netlists and `libs.tech/combined/sky130.lib.spice`. Gaussian-process surrogates predict the device parameters and ID tables, and the delay, transition and internal energy of each ring stage's arc at every process corner (tt, ff, ss, sf, fs), at any temperature from -40 C to 125 C. Liberty is written from the timing surrogate at the requested corner and temperature, with leakage for every input state from DC runs. Each cell's input is characterised with the rising and falling edges that a stage of its own kind gives in a closed ring (lib/timing/waveforms.json), which each library names for the pin as its driver waveform. The timing surrogates of the five processes at 1.8 V are committed models (lib/timing/), so a fresh clone writes a library at any corner and temperature with only the direct runs of max_capacitance, pin capacitance and leakage, and the stage chains that judge it: `umfit liberty --corner fs --temp 88 --vdd 1.8` wrote and chained all five cells in 131 s on a fresh clone of commit 5b9421c with an empty cache, held to 2 cores with `taskset` (18 model loads, 86 requests, 230 ngspice CPU s, 145 of them the chains', 2026-12-21). Every library that umfit writes is a candidate until its cells' stage chains pass: each chain is timed in OpenSTA against ngspice runs of the decks that OpenSTA's `write_path_spice` writes, and the ring frequency predicted from it against a closed ring, and a cell that misses is left out of the published library with its measured error and the parts that make it up (doc/chains.rst). Yosys maps a small design with every published library, once with the whole library and once more for each cell that mapping leaves out, with the cells of its function marked `dont_use`, and every mapped netlist is proved equivalent to the design with the kit's Verilog models of the cells, so each cell of a library stands in a proved netlist (doc/synthesis.rst). The inversion of ring frequencies follows in later work. What is not built yet is listed in signoff/pending.
+umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact parameters, and it characterises the ring-oscillator stages of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the sky130A PDK under `$PDK_ROOT`, which must be set, with the kit's plain cell netlists and `libs.tech/combined/sky130.lib.spice`. Gaussian-process surrogates predict the device parameters and ID tables, and the delay, transition and internal energy of each ring stage's arc at every process corner (tt, ff, ss, sf, fs), at any temperature from -40 C to 125 C. Liberty is written from the timing surrogate at the requested corner and temperature, with leakage for every input state from DC runs. Each cell's input is characterised with the rising and falling edges that a stage of its own kind gives in a closed ring (lib/timing/waveforms.json), which each library names for the pin as its driver waveform. The timing surrogates of the five processes at 1.8 V are committed models (lib/timing/), so a fresh clone writes a library at any corner and temperature with only the direct runs of max_capacitance, pin capacitance and leakage, and the stage chains that judge it: `umfit liberty --corner fs --temp 88 --vdd 1.8` wrote and chained all five cells in 131 s on a fresh clone of commit 5b9421c with an empty cache, held to 2 cores with `taskset` (18 model loads, 86 requests, 230 ngspice CPU s, 145 of them the chains', 2026-12-21). Every library that umfit writes is a candidate until its cells' stage chains pass: each chain is timed in OpenSTA against ngspice runs of the decks that OpenSTA's `write_path_spice` writes, and the ring frequency predicted from it against a closed ring, and a cell that misses is left out of the published library with its measured error and the parts that make it up (doc/chains.rst). Yosys maps a small design with every published library, once with the whole library and once more for each cell that mapping leaves out, with the cells of its function marked `dont_use`, and every mapped netlist is proved equivalent to the design with the kit's Verilog models of the cells, so each cell of a library appears in a proved netlist (doc/synthesis.rst). The inversion of ring frequencies follows in later work. What is not built yet is listed in signoff/pending.
 
 ## Fresh machine
 
