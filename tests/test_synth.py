@@ -355,10 +355,11 @@ def test_the_page_gives_a_row_for_each_mapping_and_a_missing_summary_fails(tmp_p
     library = with_cells(tmp_path, nor_library(tmp_path), [("sky130_fd_sc_hd__nand2_1", 3.7536, "!(A&B)"),
                                                            ("sky130_fd_sc_hd__clkinv_4", 8.7584, "!A")])
     library = library.rename(tmp_path / "five.lib")
-    synth.map_libraries([library], tmp_path / "out")
+    (synthesis,), _ = synth.map_libraries([library], tmp_path / "out")
     text = synth.page_tables(tmp_path / "out", [library], "a test run", "Yosys")
     mappings = json.loads((tmp_path / "out" / "five" / "summary.json").read_text())["mappings"]
     assert [mapping["excluded"] for mapping in mappings] == [[], ["sky130_fd_sc_hd__inv_1"]]
+    assert synth.read_summary(tmp_path / "out" / "five" / "summary.json") == synthesis.mappings
 
     # the columns: library, dont_use, the five cells in the stage table's order, cells, area
     header, *rows = text.split("   * - ")[1:]
@@ -380,7 +381,10 @@ def test_the_page_gives_a_row_for_each_mapping_and_a_missing_summary_fails(tmp_p
 
 @pytest.mark.parametrize("text", ["", "{", json.dumps({"library": "a.lib", "cells": {}, "area": 1.0}),
                                   json.dumps({"mappings": []}), json.dumps({"mappings": [{"excluded": []}]}),
-                                  json.dumps({"mappings": [{"excluded": [], "cells": {"a": "x"}, "area": 1.0}]})])
+                                  json.dumps({"mappings": [{"excluded": [], "cells": {"a": "x"}, "area": 1.0,
+                                                            "brought_in": None, "abc_notes": []}]}),
+                                  json.dumps({"mappings": [{"excluded": [], "cells": {"a": 1}, "area": 1.0,
+                                                            "abc_notes": []}]})])
 def test_a_garbled_or_empty_summary_fails(tmp_path, text):
     path = tmp_path / "summary.json"
     path.write_text(text)

@@ -797,13 +797,18 @@ def read_library(path) -> Group:
     return library
 
 
+def _named_cells(library: Group, path: Path):
+    """Each cell group of a library with its name."""
+    for cell in library.get_groups("cell"):
+        yield _string(cell.args[0] if cell.args else None, "cell name", path), cell
+
+
 def cell_areas(path) -> dict[str, float]:
     """Area of every cell of a library, by name in file order; a cell named twice, or without a positive area,
     fails, since Yosys takes a missing area as zero."""
     path = Path(path)
     areas = {}
-    for cell in read_library(path).get_groups("cell"):
-        name = _string(cell.args[0] if cell.args else None, "cell name", path)
+    for name, cell in _named_cells(read_library(path), path):
         if name in areas:
             raise LibraryError(f"{path}: {name} is named twice")
         values = cell.get_attributes("area")
@@ -828,8 +833,7 @@ def cell_functions(path) -> dict[str, CellFunction]:
     """Input pins and each output's function of every cell of a library, by name in file order."""
     path = Path(path)
     cells = {}
-    for cell in read_library(path).get_groups("cell"):
-        name = _string(cell.args[0] if cell.args else None, "cell name", path)
+    for name, cell in _named_cells(read_library(path), path):
         inputs, outputs = [], {}
         for pin in cell.get_groups("pin"):
             pin_name = _string(pin.args[0] if pin.args else None, f"pin name of {name}", path)
@@ -863,8 +867,7 @@ def power_arcs(path) -> list[PowerArc]:
                 _string(when[0], "when", path) if when else None)
 
     arcs = []
-    for cell in library.get_groups("cell"):
-        cell_name = _string(cell.args[0] if cell.args else None, "cell name", path)
+    for cell_name, cell in _named_cells(library, path):
         for pin in cell.get_groups("pin"):
             pin_name = _string(pin.args[0] if pin.args else None, f"pin name of {cell_name}", path)
             what = f"{cell_name} pin {pin_name}"

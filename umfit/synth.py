@@ -377,11 +377,12 @@ def map_libraries(libraries, out=FOLDER, design=DESIGN):
 
 
 def read_summary(path):
-    """The mappings of a summary, each as the cells marked dont_use, the cell counts and the area."""
+    """The mappings that a summary holds."""
     try:
         data = json.loads(Path(path).read_text())
-        mappings = [([str(name) for name in mapping["excluded"]],
-                     {str(name): int(count) for name, count in mapping["cells"].items()}, float(mapping["area"]))
+        mappings = [Mapping({str(name): int(count) for name, count in mapping["cells"].items()},
+                            float(mapping["area"]), tuple(str(name) for name in mapping["excluded"]),
+                            mapping["brought_in"], list(mapping["abc_notes"]))
                     for mapping in data["mappings"]]
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise SynthError(f"{path}: no mapping summary ({error})") from None
@@ -399,10 +400,10 @@ def page_tables(folder, libraries, run, version):
     rows = []
     for library in libraries:
         path = Path(folder) / Path(library).stem / "summary.json"
-        for excluded, cells, area in read_summary(path):
-            counts = [str(cells.get(stage.cell, 0)) for stage in STAGES.values()]
-            rows.append([f"``{Path(library).name}``", ", ".join(short(name) for name in excluded) or "none", *counts,
-                         str(sum(cells.values())), f"{area:.3f}"])
+        for mapping in read_summary(path):
+            counts = [str(mapping.cells.get(stage.cell, 0)) for stage in STAGES.values()]
+            rows.append([f"``{Path(library).name}``", ", ".join(short(name) for name in mapping.excluded) or "none",
+                         *counts, str(mapping.count), f"{mapping.area:.3f}"])
     lines = [*generated("umfit synth --page", f"from {folder}/LIBRARY/summary.json", version),
              f"The table below comes from {run}. Every mapping was proved equivalent to the design, and every cell "
              f"of each library appears in at least one of its mappings.", ""]
