@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, chain, devices, flow, liberty, plots, report, surrogate, synth, timing, waveform
+from . import cells, chain, devices, flow, invert, liberty, plots, report, surrogate, synth, timing, waveform
 from .flow import CELLS, COMMITTED, HEADER_CORNER, SURROGATE, TIMING_SURROGATE
 from .kit import PROCESSES, Corner, KitError, check_process, check_temperature, parse_corner
 from .pool import Pool
@@ -126,6 +126,28 @@ def command_synth(arguments):
         return 1
     print(f"PASS: {len(syntheses)} libraries mapped and proved equivalent, every cell in a proved mapping")
     return 0
+
+
+def command_map(arguments):
+    if arguments.page:
+        if not arguments.run_name:
+            raise KitError("--page needs --run, the run that made the map")
+        Path(arguments.page).write_text(report.map_tables(invert.read_map(arguments.map), arguments.map,
+                                                          arguments.run_name))
+        print(f"wrote {arguments.page}")
+        return 0
+    if arguments.samples < 1:
+        raise KitError(f"--samples {arguments.samples} is not a positive count")
+    started = time.monotonic()
+    with pool_of(arguments) as pool:
+        if arguments.replay:
+            status = flow.replay_parameter_map(pool, arguments.map)
+        else:
+            status = flow.build_parameter_map(pool, arguments.samples, arguments.map)
+        status = flow.total_line(pool, started) or status
+    what = "parameter map replay" if arguments.replay else "parameter map"
+    print(f"{'FAIL' if status else 'PASS'}: {what}")
+    return status
 
 
 def temperature_list(text):
@@ -342,6 +364,18 @@ def main(argv=None):
     synth_command.add_argument("--lib-folder", default="build/lib", help="with --page: folder of the libraries")
     synth_command.set_defaults(function=command_synth)
 
+    map_command = commands.add_parser("map", parents=[common], help="the parameter map: the kit's switches and a "
+                                      "wiring capacitance to ring frequencies and device parameters")
+    map_command.add_argument("--samples", type=int, default=invert.SAMPLES, help="Latin-hypercube samples")
+    map_command.add_argument("--map", default=str(invert.committed_path()), help="the map file")
+    map_command.add_argument("--replay", action="store_true",
+                             help="run the map's fixed (sample, ring) pairs and switch moves again and compare them "
+                                  "with it")
+    map_command.add_argument("--page", help="write the tables of the parameter map page from the map, e.g. "
+                                            "doc/parameter_map_tables.rst, and simulate nothing")
+    map_command.add_argument("--run", dest="run_name", help="with --page: the run that made the map")
+    map_command.set_defaults(function=command_map)
+
     run = commands.add_parser("run", parents=[common, devices_common], help="default job")
     run.add_argument("--corners", default="", help=f"corner names (default: the corners of {CONFIGURATION})")
     run.add_argument("--all-corners", action="store_true",
@@ -365,7 +399,7 @@ def main(argv=None):
     try:
         return arguments.function(arguments)
     except (SimulationError, KitError, liberty.HeaderError, timing.CharacterizationError, report.ReportError,
-            surrogate.SurrogateError, chain.ChainError, waveform.WaveformError, synth.SynthError,
+            surrogate.SurrogateError, chain.ChainError, waveform.WaveformError, synth.SynthError, invert.MapError,
             KeyError) as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 import functools
 import json
+import subprocess
 import tempfile
 import time
 import tomllib
@@ -7,8 +8,8 @@ from dataclasses import replace
 from contextlib import nullcontext
 from pathlib import Path
 
-from . import (cells, chain, checks, devices, extract, liberty, plots, power, report, surrogate, synth, timing,
-               waveform)
+from . import (cells, chain, checks, devices, extract, invert, liberty, plots, power, report, surrogate, synth,
+               timing, waveform)
 from .cache import Cache, cache_folder
 from .kit import PROCESSES, Corner, Kit, KitError, parse_corner
 from .pool import Pool, Processes
@@ -1030,3 +1031,72 @@ def signoff_corners(path):
     if not names:
         raise KitError(f"{path} names no corner")
     return [parse_corner(name) for name in names]
+
+
+# the parameter map
+
+def git_revision():
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"], capture_output=True,
+                                text=True, timeout=60, cwd=invert.PROJECT)
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown"
+    return result.stdout.strip() if result.returncode == 0 and result.stdout.strip() else "unknown"
+
+
+def build_parameter_map(pool, samples=invert.SAMPLES, path=None, folder="build/map"):
+    """The whole map simulated, fitted and written, with the cost of its run; returns the exit status."""
+    started = time.monotonic()
+    part = "parameter map"
+    setup = invert.make_setup(Kit(), pool, Cache(), folder)
+    data = invert.build_map(setup, samples, part=part)
+    counts = pool.part(part)
+    data["run"] = {"revision": git_revision(), "date": time.strftime("%Y-%m-%d"), "workers": pool.workers,
+                   "loads": counts.loads, "requests": counts.requests, "cached": counts.cached,
+                   "ngspice_cpu_seconds": round(counts.seconds, 1), "seconds": round(time.monotonic() - started, 1)}
+    path = invert.write_map(invert.committed_path(path), data)
+    print(f"wrote {path}")
+    misses = invert.move_misses(data["moves"])
+    for line in misses:
+        print(f"FAIL: switch move: {line}")
+    budget(part, f"{samples} samples, {len(invert.RINGS)} rings, {counts}", time.monotonic() - started)
+    return 1 if misses else 0
+
+
+def replay_parameter_map(pool, path=None, folder="build/map/replay"):
+    """The committed map's fixed (sample, ring) pairs and switch moves run again on the replay's own cache, each
+    frequency and extracted parameter within 200 ppm of the stored one, and every switch moving the inv_1 ring;
+    returns the exit status."""
+    started = time.monotonic()
+    part = "parameter map replay"
+    try:
+        data = invert.read_map(path)
+        setup = invert.make_setup(Kit(), pool, replay_cache(), folder)
+        comparisons, moves, failures = invert.replay_map(setup, data, part)
+    except (invert.MapError, KitError, SimulationError) as error:
+        print(f"FAIL: parameter map: {error}")
+        return 1
+    for line in failures:
+        print(f"FAIL: parameter map replay: {line}")
+    misses = invert.replay_misses(comparisons)
+    for line in misses:
+        print(f"FAIL: parameter map replay: {line}")
+    moved = invert.move_misses(data["moves"]) + invert.move_misses(moves)
+    for line in moved:
+        print(f"FAIL: switch move: {line}")
+    if comparisons:
+        worst = invert.worst_comparison(comparisons)
+        verdict = "FAIL" if misses else "PASS"
+        print(f"{verdict}: parameter map replay of {len(data['replay'])} (sample, ring) pairs and "
+              f"{len(invert.SWITCHES)} switch moves: {len(comparisons)} values, worst {worst.ppm:+.1f} ppm "
+              f"({worst.what}), bound {invert.REPLAY_PPM:g} ppm")
+    if not moved and not failures:
+        reference = moves["reference"]["frequency"]
+        smallest = min(invert.SWITCHES, key=lambda name: invert.move_ppm(moves["switches"][name]["frequency"],
+                                                                         reference))
+        print(f"PASS: each of the {len(invert.SWITCHES)} switches moved alone moves the inv_1 ring at "
+              f"{invert.condition_label(*invert.MOVE_CONDITION)} by more than {invert.MOVE_PPM:g} ppm; least "
+              f"{smallest}, {invert.move_ppm(moves['switches'][smallest]['frequency'], reference):.0f} ppm")
+    budget(part, f"{len(data['replay'])} (sample, ring) pairs and {len(invert.SWITCHES) + 1} rings of the switch "
+                 f"moves, {pool.part(part)}", time.monotonic() - started)
+    return 1 if failures or misses or moved or not comparisons else 0
