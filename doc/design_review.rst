@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, findings 38 to 44 from building the process corners and power, each shown by the run it names, finding 45 from the project's CI run of that work on 8 workers, finding 46 from the first run of ``umfit run --all-corners``, and findings 47, 49 and 53 from the review of committed models, chains and the parameter map, shown by a clean clone's CI run on another machine, a replay of the training decisions on two BLAS kernels and a reading of the cache keys, and finding 54 from building the committed surrogates, shown by a signoff run. Findings 51 and 52 of that review were added with the repair of leakage and internal energy, shown by the runs that they name. Finding 50 was added with the stage chains, and findings 55 and 56 were found while building them, each shown by the runs that it names. Findings 57, 59 and 61 come from the review of chain judging at every corner, shown by chains of the committed library timed at ten corners that CI had not timed, and by the budget lines of the CI runs on two machines; they were added with the repair of the stages. Finding 72 was found after the synthesis check had landed, by mapping copies of the committed sample with a wrong function, and was added with its repair. Finding 48 belongs to a part built later and is added with it. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, findings 38 to 44 from building the process corners and power, each shown by the run it names, finding 45 from the project's CI run of that work on 8 workers, finding 46 from the first run of ``umfit run --all-corners``, and findings 47, 49 and 53 from the review of committed models, chains and the parameter map, shown by a clean clone's CI run on another machine, a replay of the training decisions on two BLAS kernels and a reading of the cache keys, and finding 54 from building the committed surrogates, shown by a signoff run. Findings 51 and 52 of that review were added with the repair of leakage and internal energy, shown by the runs that they name. Finding 50 was added with the stage chains, and findings 55 and 56 were found while building them, each shown by the runs that it names. Findings 57, 59 and 61 come from the review of chain judging at every corner, shown by chains of the committed library timed at ten corners that CI had not timed, and by the budget lines of the CI runs on two machines; they were added with the repair of the stages. Finding 72 was found after the synthesis check had landed, by mapping copies of the committed sample with a wrong function, and was added with its repair. Finding 48 was added with the parameter map, and findings 73 and 74 were found while building it, by probes of the map's own circuits and of its table on 2026-12-22. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -60,13 +60,13 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 10
      - alterparam and reset leave the kit's process switches inert, and sw_u0 and sw_vsat are commented out of the model cards.
      - high
-     - Each knob sample writes its switch values to a parameter file that its own deck loads, and sw_u0 and sw_vsat are dropped.
-     - not built yet (inversion)
+     - Each sample of the parameter map writes its switch values to a parameter file of its own, the kit's tt file with seven switch lines set, which its circuits load in place of the tt one, and sw_u0 and sw_vsat are dropped.
+     - tests/test_invert.py, test_parameter_file_against_a_hand_written_one and test_corner_parameter_files_and_cards_reproduce_the_kit_corners (the kit's tt and ff values through the parameter file against the kit's whole library at tt and ff); the switch moves of ``umfit map --replay`` in CI, where each switch moved alone moves the inv_1 ring by more than 1000 ppm; the inversion check on the eight named cases is not built yet (pending row project:inversion)
    * - 11
      - Rings of 11 stages for 64 samples take 32 to 53 min on 2 cores.
      - medium
-     - Training uses rings of 5 stages and 48 samples, one deck a sample, with frequencies per stage.
-     - not built yet (inversion)
+     - Training uses rings of 5 stages, and the map is a committed model run outside CI, with 96 samples (64 held the named cases in the probes, with held-out samples missing by up to 19 mV), one circuit a ring and sample. CI replays 8 (sample, ring) pairs of it. The named cases of the inversion use rings of 11 stages and frequencies per stage.
+     - the parameter map's budget lines (doc/parameter_map.rst, Replay and cost, and the CI log); the named cases are not built yet (pending row project:inversion)
    * - 12
      - The inversion tried on 96 samples missed 10 mV (ff nfet 13.9 mV, fs pfet 10.7 mV), and the plan's 48 samples at two temperatures need about 24 min on 2 cores against 10 budgeted. The gate cannot be pending, so CI would fail once the inversion lands.
      - high
@@ -302,8 +302,23 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - high
      - Loads cut first. Path decks take their temperature and source per request, so corners of one process share circuits, and ``umfit run`` builds them one after the other; the kelvin fault's rebuild trains inv_1 alone and names the arc item that it must fail; the driver waveforms replay one ring of each cell, whose circuits the chains then use; path decks run at a 0.5 ps step limit. The CI run of commit 5b9421c on 2 cores took 2388 s with the chains at all seven corners (431 s, 45 loads for 70) and signoff at 682 s. Only this machine measured it; a cell's path decks and ring were not put in one circuit, and that was not measured.
      - the budget lines of the CI log (doc/characterisation.rst, CI budget)
+   * - 48
+     - The map's sample as one circuit of five rings, four of them held at 0 V while one runs: ngspice evaluates all 170 transistors at every step, 20.0 s for the five rings of a sample against 2.97 s in circuits of their own, about 250 CPU s a sample, and a replay of 16 samples about 2000 s on 2 cores, which would take CI to about 70 minutes.
+     - high
+     - One circuit a ring and sample. CI replays 8 fixed (sample, ring) pairs that cover every ring and, through inv_1, both transistors, so 8 circuits and not 40, and the 8 rings of the switch moves. A circuit loads only the two transistors' model cards beside the parameter files, about 0.1 CPU s against 5 CPU s for the whole tt section, which a test shows to give the same ring and sweeps as the whole library at tt and ff.
+     - the budget line ``parameter map replay`` of ``umfit run`` in the CI log; tests/test_invert.py, test_corner_parameter_files_and_cards_reproduce_the_kit_corners
    * - 72
      - A copy of the committed tt_025C_1v80 sample whose nor2_2 carries ``function : "!(A&B)"`` while nand2_1 is present was mapped with 38 inv_1, 43 nand2_1 and 15 xor2_1, proved equivalent, and ``umfit synth`` printed PASS, because amap needs no nor2_2 where nand2_1 gives the same function at a smaller area. clkinv_4 appears in no mapping of any library, so any function of it passed. doc/synthesis.rst said that a wrong function in a written library is caught.
      - medium
      - After the mapping with the whole library, each cell that no mapping has used is brought into a mapping of its own, with the other cells of its function marked ``dont_use``, and that netlist is proved in the same way. A cell that no such mapping uses fails and is named. The written libraries take one more mapping, clkinv_4 with inv_1 marked ``dont_use``. doc/synthesis.rst says what the proof covers and what it does not.
      - tests/test_synth.py, test_nor2_with_the_function_of_a_nand_beside_nand2_1_is_refused (the counterexample evaluated on the source), test_a_cell_that_no_mapping_uses_is_refused_by_name (clkinv_4 with the function of a buffer, and an extra nand2_4 that no mapping uses) and test_every_cell_of_the_committed_library_appears_in_a_proved_netlist; the mappings of every published library in ``umfit run``
+   * - 73
+     - The plan ran every sample's ring with the step capped at the ring's typical period over 200 and a stop after five typical periods. On the extracted netlists, eight samples of the box ran at 0.76 to 2.65 times the typical period of their ring at -40 C and 1.2 V, and the box's slow corner at 7.9 times, so a slow sample gave two or three rises in five typical periods and failed, and a fast one ran at the period over 150 or coarser. A step of the period over 200 moved the period by 21 ppm to 296 ppm against one over 1600, and over 100 by up to 1342 ppm.
+     - medium
+     - Each ring and condition of a sample is first run coarsely, in steps of the typical period over 50 for 20 typical periods, and its timed run then takes the step and the stop from the sample's own period. The map stores the period that timed each run, so the replay renders the same decks. Five periods settle the ring: 20 periods moved no period by more than 10 ppm.
+     - every sample and condition of lib/umfit_map.json timed by its own period (doc/parameter_map.rst, Requests); tests/test_invert.py, test_period_taken_from_the_last_rises_after_a_slow_start and test_ring_that_does_not_start_fails
+   * - 74
+     - The parameter map's quadratic regressions of ln f miss their own table by 6,900 ppm to 58,600 ppm of the frequency as root mean square cross-validated residuals (largest 168,700 ppm, clkinv_4 at -40 C and 1.2 V), against about 1,220 ppm for a mV of nfet VTH at 1.2 V, so no inversion within 10 mV can stand on them. The cause is pfet_01v8_hvt's on-current, which falls steeply as sw_polycd shortens the gate beyond its ff value (at 125 C with the other switches at tt, 149 uA at 0 nm, 127 uA at -5.5 nm and 70 uA at -8.25 nm, the box's edge, while the off-current rises 50 times): along that line the inv_1 ring at 125 C and 1.8 V runs at 2.168 GHz at 0 nm, 2.190 GHz at -2.5 nm and 1.469 GHz at -8.25 nm, and a quadratic in sw_polycd alone misses that line by up to 15%. The other seven unknowns left a quadratic along their own lines within 913 ppm. VTH and ln gm_max are fitted within 0.27 mV to 1.28 mV and 577 ppm to 5,935 ppm as root mean square.
+     - medium
+     - Kept as the plan states it, and reported: every fit's residual is in doc/parameter_map.rst, and the pending row ``project:map-regression`` stands until the inversion's named cases show a form of the map that meets them. In a probe on the committed table a Gaussian process with one length scale per unknown had leave-one-out residuals of 2,100 ppm to 6,000 ppm on five fits where the quadratic had 9,600 ppm to 58,600 ppm; neither form was chosen here, since the inversion's named cases are the cases that must choose it, and the table needs no new runs for either.
+     - the residual tables of doc/parameter_map.rst; pending row project:map-regression

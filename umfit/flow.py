@@ -860,6 +860,9 @@ def default_job(pool, corners, sweeps_folder, params, plots_folder, out, pending
                  + energy_rows(libraries, pending))
     open_keys += left_keys
 
+    if replay_parameter_map(pool):
+        problems.append("replay of the committed parameter map")
+
     reference = next((fit for fit in committed if (fit.process, fit.name, fit.voltage) == ("tt", "inv_1", 1.8)), None)
     if check_fresh_training(pool, reference):
         problems.append("fresh training of the timing surrogate")

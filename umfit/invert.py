@@ -272,16 +272,17 @@ def extracted_path(folder, cell):
 
 
 def extract_netlists(names=RINGS, folder=EXTRACTED, configuration=CONFIGURATION, log_folder="build/map/extract"):
-    """The cells' netlists extracted from the kit's layout by `signoff extract`."""
+    """The cells' netlists extracted from the kit's layout by `signoff extract`, run from the project's root."""
+    folder, log_folder = Path(folder).resolve(), Path(log_folder).resolve()
     cells_ = [stage(name).cell for name in names]
     command = ["signoff", "extract", configuration, *cells_, "--to", str(folder), "--out", str(log_folder)]
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+        result = subprocess.run(command, capture_output=True, text=True, timeout=600, cwd=PROJECT)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise MapError(f"{' '.join(command)}: {error}") from None
     if result.returncode != 0:
-        raise MapError(f"{' '.join(command)} exited with {result.returncode}: "
-                       f"{(result.stdout + result.stderr).strip().splitlines()[-1:]}")
+        last = (result.stdout + result.stderr).strip().splitlines()[-1:]
+        raise MapError(f"{' '.join(command)} exited with {result.returncode}: {' '.join(last)}")
     for cell in cells_:
         if not extracted_path(folder, cell).is_file():
             raise MapError(f"signoff extract wrote no {extracted_path(folder, cell)}")
@@ -991,11 +992,11 @@ def stored_point(data, switch=None, value=None):
     return point
 
 
-def replay_map(setup, data, part="parameter map replay"):
-    """The fixed (sample, ring) pairs and the switch moves of a map run again, each value against the stored one.
-    Returns the comparisons, the fresh moves and the runs that failed, named."""
+def replay_map(setup, data, part="parameter map replay", pairs=None, moves=True):
+    """The fixed (sample, ring) pairs (or those given) and the switch moves of a map run again, each value against
+    the stored one. Returns the comparisons, the fresh moves and the runs that failed, named."""
     failures, rings, sweeps = [], [], []
-    for sample, name in data["replay"]:
+    for sample, name in (data["replay"] if pairs is None else pairs):
         entry, label = data["samples"][sample], sample_label(sample)
         circuit = circuits_for(setup, label, entry["values"], (name,))[name]
         for ti, temperature in enumerate(TEMPERATURES):
@@ -1005,11 +1006,11 @@ def replay_map(setup, data, part="parameter map replay"):
                               entry["rings"][name]["frequency"][ti][vi], circuit, request))
             if name == DEVICE_RING:
                 sweeps.append((label, ti, entry, circuit, sweep_request(f"{label} {name}", temperature)))
-    moves = data["moves"]
+    stored_moves = data["moves"]
     ti, vi = TEMPERATURES.index(MOVE_CONDITION[0]), SUPPLIES.index(MOVE_CONDITION[1])
-    points = [("typical", None, moves["reference"])] + [(move_label(switch), switch, moves["switches"][switch])
-                                                         for switch in SWITCHES]
-    for label, switch, entry in points:
+    points = [("typical", None, stored_moves["reference"])] + [
+        (move_label(switch), switch, stored_moves["switches"][switch]) for switch in SWITCHES]
+    for label, switch, entry in points if moves else []:
         circuit = circuits_for(setup, label, stored_point(data, switch, entry.get("value")), (DEVICE_RING,))[
             DEVICE_RING]
         rings.append((f"{label} {DEVICE_RING} at {condition_label(*MOVE_CONDITION)}", entry["frequency"], circuit,
@@ -1039,9 +1040,9 @@ def replay_map(setup, data, part="parameter map replay"):
             for quantity in ("vth", "gm_max"):
                 comparisons.append(Comparison(f"{label} {name} {quantity} at {TEMPERATURES[ti]:g} C",
                                               float(entry["devices"][name][quantity][ti]), values[name][quantity]))
-    fresh_moves = {"condition": moves["condition"],
+    fresh_moves = {"condition": stored_moves["condition"],
                    "reference": {"frequency": fresh.get(f"typical {DEVICE_RING} at {condition_label(*MOVE_CONDITION)}")},
-                   "switches": {switch: {"value": moves["switches"][switch]["value"],
+                   "switches": {switch: {"value": stored_moves["switches"][switch]["value"],
                                          "frequency": fresh.get(f"{move_label(switch)} {DEVICE_RING} at "
                                                                 f"{condition_label(*MOVE_CONDITION)}")}
                                 for switch in SWITCHES}}

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import checks, devices, extract, spice
+from .kit import PROCESSES
 from .surrogate import BOUNDS, BUDGET, FIGURES, GRID
 
 REPORT = Path("build/signoff/umfit/report.json")
@@ -599,4 +600,80 @@ def chains_tables(folder, corners, run, stages=True):
                              for corner, cell, stage, edge, dcalc, ngspice, *parts in decomposed])
     else:
         lines += ["No stage missed its bound, so none was decomposed.", ""]
+    return page([line.rstrip() for line in lines])
+
+
+# generated tables of doc/parameter_map.rst
+
+def significant(value, digits=4):
+    return f"{value:.{digits}g}"
+
+
+def map_tables(data, path, run):
+    """The tables of doc/parameter_map.rst from a map file that invert.read_map has checked."""
+    from . import invert
+
+    lines = [*generated("umfit map --page", f"from {path}"), f"The tables below come from {run}.", ""]
+    lines += heading("Unknowns and their box")
+    corners = data["corners"]
+    rows = []
+    for index, name in enumerate(data["unknowns"]):
+        values = [corners[process][index] if index < len(invert.SWITCHES) else None for process in PROCESSES]
+        rows.append([name, data["units"][index], *("" if value is None else significant(value) for value in values),
+                     significant(data["low"][index]), significant(data["high"][index])])
+    lines += list_table(["unknown", "unit", *PROCESSES, "low", "high"], rows,
+                        intro=[f"{len(data['samples'])} Latin-hypercube samples of seed {data['seed']} over this box; "
+                               f"the wiring capacitance has no corner value.", ""])
+
+    lines += heading("Typical periods")
+    supplies, temperatures = data["supplies"], data["temperatures"]
+    columns = [f"{temperature:g} C, {vdd:g} V" for temperature in temperatures for vdd in supplies]
+    lines += list_table(["ring", *columns], [
+        [name, *(f"{data['typical']['rings'][name]['period'][ti][vi] * 1e12:.1f}"
+                 for ti in range(len(temperatures)) for vi in range(len(supplies)))]
+        for name in data["rings"]],
+        intro=[f"Periods in ps of the {data['stages']}-stage rings with the tt switches and "
+               f"{data['typical']['wiring'] * 1e15:g} fF of wiring at every stage output.", ""])
+
+    lines += heading("Cross-validated residuals of ln f")
+    rings = data["regressions"]["rings"]
+    rows = []
+    for name in data["rings"]:
+        for ti, temperature in enumerate(temperatures):
+            rows.append([name, f"{temperature:g}", *(f"{rings[name][ti][vi]['cv_rms'] * 1e6:.0f} / "
+                                                     f"{rings[name][ti][vi]['cv_max'] * 1e6:.0f}"
+                                                     for vi in range(len(supplies)))])
+    lines += list_table(["ring", "temperature (C)", *(f"{vdd:g} V" for vdd in supplies)], rows,
+                        intro=["Root mean square and largest leave-one-out residual in ppm of the frequency, each "
+                               "sample's value against the quadratic fitted to the others.", ""])
+
+    lines += heading("Cross-validated residuals of the transistors")
+    rows = []
+    for name in data["transistors"]:
+        fits = data["regressions"]["devices"][name]
+        for ti, temperature in enumerate(temperatures):
+            rows.append([name, f"{temperature:g}",
+                         f"{fits['vth'][ti]['cv_rms'] * 1e3:.2f} / {fits['vth'][ti]['cv_max'] * 1e3:.2f}",
+                         f"{fits['ln_gm_max'][ti]['cv_rms'] * 1e6:.0f} / {fits['ln_gm_max'][ti]['cv_max'] * 1e6:.0f}"])
+    lines += list_table(["transistor", "temperature (C)", "VTH (mV)", "gm_max (ppm)"], rows,
+                        intro=["Root mean square and largest leave-one-out residual of VTH and of ln gm_max.", ""])
+
+    lines += heading("Each switch moved alone")
+    moves = data["moves"]
+    reference = moves["reference"]["frequency"]
+    lines += list_table(["switch", "sample", "value", "frequency (GHz)", "move (ppm)"], [
+        [name, invert.sample_label(entry["sample"]), significant(entry["value"]), f"{entry['frequency'] / 1e9:.4f}",
+         f"{invert.move_ppm(entry['frequency'], reference):.0f}"]
+        for name, entry in moves["switches"].items()],
+        intro=[f"The inv_1 ring at {invert.condition_label(*moves['condition'])} with the tt switches and the typical "
+               f"wiring runs at {reference / 1e9:.4f} GHz; each switch is moved alone to the sample value farthest "
+               f"from its tt value.", ""])
+
+    lines += heading("Replay and cost")
+    record = data["run"]
+    lines += [f"CI replays the (sample, ring) pairs {', '.join(f'({invert.sample_label(sample)}, {name})' for sample, name in data['replay'])} "
+              f"and the eight rings of the switch moves.", "",
+              f"The map was made at revision {record['revision']} on {record['date']} on {record['workers']:g} "
+              f"workers: {record['loads']:g} model loads, {record['requests']:g} requests run and {record['cached']:g} "
+              f"cached, {record['ngspice_cpu_seconds']:.0f} ngspice CPU s, {record['seconds']:.0f} s.", ""]
     return page([line.rstrip() for line in lines])

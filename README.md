@@ -1,10 +1,10 @@
 # umfit
 
-umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact parameters, and it characterises the ring-oscillator stages of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the sky130A PDK under `$PDK_ROOT`, which must be set, with the kit's plain cell netlists and `libs.tech/combined/sky130.lib.spice`. Gaussian-process surrogates predict the device parameters and ID tables, and the delay, transition and internal energy of each ring stage's arc at every process corner (tt, ff, ss, sf, fs), at any temperature from -40 C to 125 C. Liberty is written from the timing surrogate at the requested corner and temperature, with leakage for every input state from DC runs. Each cell's input is characterised with the rising and falling edges that a stage of its own kind gives in a closed ring (lib/timing/waveforms.json), which each library names for the pin as its driver waveform. The timing surrogates of the five processes at 1.8 V are committed models (lib/timing/), so a fresh clone writes a library at any corner and temperature with only the direct runs of max_capacitance, pin capacitance and leakage, and the stage chains that judge it: `umfit liberty --corner fs --temp 88 --vdd 1.8` wrote and chained all five cells in 131 s on a fresh clone of commit 5b9421c with an empty cache, held to 2 cores with `taskset` (18 model loads, 86 requests, 230 ngspice CPU s, 145 of them the chains', 2026-12-21). Every library that umfit writes is a candidate until its cells' stage chains pass: each chain is timed in OpenSTA against ngspice runs of the decks that OpenSTA's `write_path_spice` writes, and the ring frequency predicted from it against a closed ring, and a cell that misses is left out of the published library with its measured error and the parts that make it up (doc/chains.rst). Yosys maps a small design with every published library, once with the whole library and once more for each cell that mapping leaves out, with the cells of its function marked `dont_use`, and every mapped netlist is proved equivalent to the design with the kit's Verilog models of the cells, so each cell of a library appears in a proved netlist (doc/synthesis.rst). The inversion of ring frequencies follows in later work. What is not built yet is listed in signoff/pending.
+umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact parameters, and it characterises the ring-oscillator stages of sky130_fd_sc_hd and writes Liberty that OpenSTA and Yosys read. Every number comes from the project's own ngspice runs on the sky130A PDK under `$PDK_ROOT`, which must be set, with the kit's plain cell netlists and `libs.tech/combined/sky130.lib.spice`. Gaussian-process surrogates predict the device parameters and ID tables, and the delay, transition and internal energy of each ring stage's arc at every process corner (tt, ff, ss, sf, fs), at any temperature from -40 C to 125 C. Liberty is written from the timing surrogate at the requested corner and temperature, with leakage for every input state from DC runs. Each cell's input is characterised with the rising and falling edges that a stage of its own kind gives in a closed ring (lib/timing/waveforms.json), which each library names for the pin as its driver waveform. The timing surrogates of the five processes at 1.8 V are committed models (lib/timing/), so a fresh clone writes a library at any corner and temperature with only the direct runs of max_capacitance, pin capacitance and leakage, and the stage chains that judge it: `umfit liberty --corner fs --temp 88 --vdd 1.8` wrote and chained all five cells in 131 s on a fresh clone of commit 5b9421c with an empty cache, held to 2 cores with `taskset` (18 model loads, 86 requests, 230 ngspice CPU s, 145 of them the chains', 2026-12-21). Every library that umfit writes is a candidate until its cells' stage chains pass: each chain is timed in OpenSTA against ngspice runs of the decks that OpenSTA's `write_path_spice` writes, and the ring frequency predicted from it against a closed ring, and a cell that misses is left out of the published library with its measured error and the parts that make it up (doc/chains.rst). Yosys maps a small design with every published library, once with the whole library and once more for each cell that mapping leaves out, with the cells of its function marked `dont_use`, and every mapped netlist is proved equivalent to the design with the kit's Verilog models of the cells, so each cell of a library appears in a proved netlist (doc/synthesis.rst). The parameter map that the inversion of ring frequencies will solve is a committed model, lib/umfit_map.json: the frequencies of closed 5-stage rings of the five cells on the netlists that `signoff extract` writes from the kit's layout, at -40, 27, 70 and 125 C and 1.8, 1.5 and 1.2 V, and VTH and gm_max of nfet_01v8 and pfet_01v8_hvt, over 96 samples of seven of the kit's process switches and a wiring capacitance, with a quadratic regression of each figure (doc/parameter_map.rst). The inversion itself follows in later work. What is not built yet is listed in signoff/pending.
 
 ## Fresh machine
 
-    make run     # creates .venv, installs umfit, sweeps and extracts the devices, replays the committed driver waveforms and timing surrogates, writes the libraries of the seven corners in signoff/umfit.toml and times their stage chains, maps a small design with each library in Yosys and proves it, trains tt inv_1 afresh and judges it off its grid, runs the device, max_capacitance, leakage and energy checks, fits and checks the device surrogate
+    make run     # creates .venv, installs umfit, sweeps and extracts the devices, replays the committed driver waveforms and timing surrogates, writes the libraries of the seven corners in signoff/umfit.toml and times their stage chains, maps a small design with each library in Yosys and proves it, replays part of the committed parameter map, trains tt inv_1 afresh and judges it off its grid, runs the device, max_capacitance, leakage and energy checks, fits and checks the device surrogate
     make test    # the same set-up, then the unit tests, the default job, signoff and the results
 
 `make test` is what CI runs (`.ci/run`). It prints a `budget:` line with the count and time of each part, and ends with the pending list.
@@ -16,8 +16,8 @@ umfit sweeps the sky130_fd_pr devices in ngspice and extracts their compact para
 | ngspice 45 | every simulation, one thread a run |
 | OpenSTA (`sta`) | times the stage chains, writes their path decks and SDF, and reads the SDF back; reads the written Liberty (through signoff) |
 | Yosys | maps a small design with every written library and proves the result equivalent to it (`umfit synth`), and reads the written Liberty (through signoff) |
-| signoff | the project's sign-off, configured in signoff/umfit.toml |
-| Python 3.10 or later | numpy, jinja2, liberty-parser, lark, tqdm, matplotlib, scikit-learn, threadpoolctl, pytest and pytest-xdist from PyPI, in .venv |
+| signoff | the project's sign-off, configured in signoff/umfit.toml; its `signoff extract` also writes the cells' netlists from the kit's layout for the parameter map |
+| Python 3.10 or later | numpy, scipy, jinja2, liberty-parser, lark, tqdm, matplotlib, scikit-learn, threadpoolctl, pytest and pytest-xdist from PyPI, in .venv |
 
 signoff is installed on the machine and is a tool the project needs. `make test` runs `signoff run signoff/umfit.toml` whole on what it has just built and fails when signoff fails. Its last line is the verdict, and only SIGNOFF PASS is signed off. After `umfit run --all-corners`, `signoff run signoff/umfit-all-corners.toml` judges all 16 libraries; CI does not run it. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists every figure not yet met and every part of the requirements not built yet.
 
@@ -37,7 +37,10 @@ signoff is installed on the machine and is a tool the project needs. `make test`
 | `umfit chain --page doc/chains_tables.rst --run TEXT [--all-corners]` | the tables of the chains page from the files under build/chains of the corners of signoff/umfit.toml (or, with `--all-corners`, of `umfit run --all-corners`, without the stage tables), naming the run that made them |
 | `umfit synth LIB [LIB ...] [--design FILE] [--out build/synth]` | build/synth/LIB/ for each library: parity_compare (umfit/sta/parity_compare.v, or `--design`) mapped by Yosys and ABC with the library's cells (map.ys, mapped.v, stat.json, the logs), mapped again in build/synth/LIB/cells/CELL/ for each cell that the first mapping leaves out, with the other cells of its function marked `dont_use`, every mapping proved equivalent to the design with the kit's Verilog models of the cells, and summary.json with the cells excluded and the cell counts of each mapping; exits 1 where a library fails to map, leaves a cell unmapped, draws a Yosys warning, is not proved, or holds a cell that no mapping uses (doc/synthesis.rst) |
 | `umfit synth --page doc/synthesis_tables.rst --run TEXT` | the table of the synthesis page from the summaries of the libraries of signoff/umfit.toml's corners, naming the run that made them |
-| `umfit run [--corners tt_025C_1v80,ss_n33C_1v80] [--all-corners]` | the default job: sweep, extract, the committed timing surrogates (failing on a stale or missing one, with the command that regenerates it) and their replay, the replay of the committed driver waveforms, liberty at each corner of signoff/umfit.toml (with `--all-corners`, every process at -40, 27 and 125 C and tt_025C_1v80) with the stage chains of every corner against its candidate library under build/lib/candidates/, whose cells that miss are left out of the published library, `umfit synth` with every published library, a fresh training of tt inv_1 judged against direct runs off its grid, the device, max_capacitance, leakage and energy checks, the device surrogate and its check, and a check that every unmet figure, every cell left out and every arc written without internal_power at the corners and processes it built is listed in signoff/pending, and that no row of theirs is met |
+| `umfit map [--samples 96] [--map lib/umfit_map.json]` | the parameter map: the cells' netlists extracted by `signoff extract` into build/extracted/, a parameter file of each sample's switch values under build/map/parameters/, each ring of each sample run at 12 conditions and the transistors swept at 4 temperatures, each switch moved alone in the inv_1 ring, the regressions fitted, and the map written (doc/parameter_map.rst); exits 1 naming any run or fit that failed, and writes no map then |
+| `umfit map --replay [--map lib/umfit_map.json]` | the map's 8 fixed (sample, ring) pairs and the 8 rings of its switch moves run again on the replay's own cache, every frequency, VTH and gm_max within 200 ppm of the stored value and every switch moving the inv_1 ring by more than 1000 ppm; exits 1 on a miss, a failed run or a missing or garbled map |
+| `umfit map --page doc/parameter_map_tables.rst --run TEXT` | the tables of the parameter map page from the map, naming the run that made it |
+| `umfit run [--corners tt_025C_1v80,ss_n33C_1v80] [--all-corners]` | the default job: sweep, extract, the committed timing surrogates (failing on a stale or missing one, with the command that regenerates it) and their replay, the replay of the committed driver waveforms, liberty at each corner of signoff/umfit.toml (with `--all-corners`, every process at -40, 27 and 125 C and tt_025C_1v80) with the stage chains of every corner against its candidate library under build/lib/candidates/, whose cells that miss are left out of the published library, `umfit synth` with every published library, the replay of the committed parameter map, a fresh training of tt inv_1 judged against direct runs off its grid, the device, max_capacitance, leakage and energy checks, the device surrogate and its check, and a check that every unmet figure, every cell left out and every arc written without internal_power at the corners and processes it built is listed in signoff/pending, and that no row of theirs is met |
 | `umfit results [--write doc/results.rst] [--plots build/plots]` | the kit median, the worst re-simulated arc of each corner of signoff/umfit.toml and of each cell, from signoff's report.json, and each cell's error against the kit's tables from the same run's models/reference.tt_025C_1v80.csv, drawn as build/plots/kit_error_CELL.png |
 
 A temperature outside -40 C to 125 C, the range of the kit's models, or a supply that is not positive or lies above 1.95 V (the highest of the kit's sky130_fd_sc_hd corners) is refused before any run. A request that fails is named with its deck and point. A cell that cannot be characterised, or whose timing surrogate ends at its budget past the 5% or 2 ps bound, is left out of the library with its reason, and `umfit run` fails unless it stands in signoff/pending.
@@ -55,7 +58,7 @@ Inside the Makefile umfit runs as `PYTHONPATH=. .venv/bin/python -m umfit`, so a
 | umfit/session.py | ngspice sessions in pipe mode: a circuit sourced once, requests answered in turn |
 | umfit/cache.py | results keyed by deck text, measuring code, ngspice version and model files |
 | umfit/pool.py | the worker threads and their sessions, with each circuit on a home worker, and Python processes for the surrogate fits |
-| umfit/decks/ | circuit templates (devices.sp, arc.sp, ring.sp) and their requests (devices.control, arc.control, leakage.control, chain.control, ring.control), and the energy meter (energy.sp, meter.control) |
+| umfit/decks/ | circuit templates (devices.sp, arc.sp, ring.sp) and their requests (devices.control, arc.control, leakage.control, chain.control, ring.control), the energy meter (energy.sp, meter.control), and the parameter map's ring circuit (map_ring.sp), its requests (map_ring.control, map_sweep.control) and a sample's parameter file (map_parameters.spice) |
 | umfit/sta/ | Tcl for OpenSTA: the chain (chain.tcl) and the SDF read-back (sdf.tcl); the Yosys scripts that map a design (map.ys, a template of the cells marked `dont_use`) and prove it (equiv.ys), and the design (parity_compare.v) |
 | umfit/devices.py | device table, bias plans, sweep circuits and requests, sweep files |
 | umfit/extract.py | VTH, gm_max, slope factor, leakage, I_on, temperature coefficients and the acceptance rules |
@@ -63,7 +66,7 @@ Inside the Makefile umfit runs as `PYTHONPATH=. .venv/bin/python -m umfit`, so a
 | umfit/surrogate.py | device surrogate: Gaussian processes over 1000/T, principal components of the ID tables, adaptive training, validation |
 | umfit/plots.py | ID-VG, Arrhenius, surrogate and kit error plots |
 | umfit/cells.py | the stage table: cells, functions, side inputs, sensitizing states and `when` |
-| umfit/measure.py | edge delay, transition, recorded edge shapes, input charge and internal energy on waveforms |
+| umfit/measure.py | edge delay, transition, recorded edge shapes, input charge and internal energy on waveforms, ring periods and transistor curves of the parameter map |
 | umfit/waveform.py | each cell's driver waveform: the committed file, its ring edges, their mean and their replay |
 | umfit/power.py | leakage of every input state, inv_1's leakage against its transistors, and the energy meter |
 | umfit/grid.py | index grids, the bilinear look-up and index refinement |
@@ -71,9 +74,10 @@ Inside the Makefile umfit runs as `PYTHONPATH=. .venv/bin/python -m umfit`, so a
 | umfit/liberty.py | header reader and Liberty writer, on liberty-parser's groups and attributes |
 | umfit/chain.py | stage chains: Verilog, OpenSTA runs and their report, path deck rewriting, stage delays, closed rings and their edges, SDF, the decomposition of a missed stage |
 | umfit/synth.py | Yosys runs of map.ys and equiv.ys, their checks, each cell's stand-ins from the functions of its library, and the table of doc/synthesis.rst |
+| umfit/invert.py | the parameter map: the kit's switches, the sample box and parameter files, the ring and transistor circuits, the regressions, the map file and its replay |
 | umfit/report.py | figures read from signoff's report.json, and the generated tables and results page of doc/ |
 | umfit/flow.py | the stages of `umfit run`, sharing one pool |
 | umfit/cli.py | the umfit command: arguments and verdicts |
-| lib/ | the committed tt_025C_1v80 sample of the five cells, written from the timing surrogate by `umfit run` and compared with each rebuild by signoff, lib/timing/, the committed timing surrogates of the five processes at 1.8 V, generated by `umfit fit --timing --refit --corner tt,ff,ss,sf,fs`, and lib/timing/waveforms.json, the driver waveforms, generated by `umfit fit --waveforms`, both replayed in ngspice by `umfit run` and `umfit check` |
-| doc/ | reference manual: device parameters, device surrogate, characterisation, timing surrogate, stage chains, synthesis, design review, results |
+| lib/ | the committed tt_025C_1v80 sample of the five cells, written from the timing surrogate by `umfit run` and compared with each rebuild by signoff, lib/timing/, the committed timing surrogates of the five processes at 1.8 V, generated by `umfit fit --timing --refit --corner tt,ff,ss,sf,fs`, and lib/timing/waveforms.json, the driver waveforms, generated by `umfit fit --waveforms`, both replayed in ngspice by `umfit run` and `umfit check`, and lib/umfit_map.json, the parameter map, generated by `umfit map --samples 96` and partly replayed by `umfit run` |
+| doc/ | reference manual: device parameters, device surrogate, characterisation, timing surrogate, stage chains, synthesis, parameter map, design review, results |
 | tests/ | pytest; tests/cases holds inputs written for the tests, tests/faults the planted bugs |
