@@ -28,9 +28,9 @@ The kit's corners differ only in global switch parameters, which each process se
    * - ``sw_psd_nw_cj``
      - p+ to n-well junction capacitance (F/m2)
 
-Every other switch left the rings unchanged when moved to its ss value, and ``sw_u0`` and ``sw_vsat`` are commented out of the kit's model cards. The value of a switch at a corner is its base plus ``corner_factor`` times its move, both read from the corner's parameter file, with ``corner_factor`` read from the process section. A parameter file whose switch line has another form, or lacks a switch, is refused.
+In the probes that steered this work every other switch left the rings unchanged when moved to its ss value, which was not run again here, and ``sw_u0`` and ``sw_vsat`` are commented out of the kit's model cards. The value of a switch at a corner is its base plus ``corner_factor`` times its move, both read from the corner's parameter file, with ``corner_factor`` read from the process section. A parameter file whose switch line has another form, or lacks a switch, is refused.
 
-A ring on silicon also carries wiring between its stages that no kit netlist holds, so the eighth unknown is a capacitance from every stage output to ground, 0 fF to 2 fF. With 1 fF a 5-stage inv_1 ring at tt, 27 C and 1.8 V runs at a period of 466.6 ps against 376.4 ps with none.
+A ring on silicon also carries wiring between its stages that no kit netlist holds, so the eighth unknown is a capacitance from every stage output to ground, 0 fF to 2 fF. With 1 fF a 5-stage inv_1 ring at tt, 27 C and 1.8 V runs at a period of 466.6 ps (Typical periods below) against 376.4 ps with none (a deck run by ``ngspice -b`` on 2026-12-22).
 
 Samples
 -------
@@ -44,7 +44,7 @@ Circuits
 
 Each sample has one circuit a ring, five in all. A circuit holds the lines of the kit's tt section with the sample's parameter file in place of the tt one, and the subcircuits of nfet_01v8 and pfet_01v8_hvt copied from ``continuous/models_fet.spice`` (build/map/models/cards.spice) in place of that whole file. The bipolar, diode, resistor, capacitor and legacy model files of the section define no device of the five cells and are left out. One inv_1 ring deck run by ``ngspice -b`` took 0.13 s of user time this way against 5.03 s with the whole section, with the same period to the last digit printed (2026-12-22). With the kit's tt and ff switch values, the inv_1 ring and both transistors' ID-VG sweeps of these circuits are identical to those of the same circuit on the kit's whole library at tt and ff (tests/test_invert.py, test_corner_parameter_files_and_cards_reproduce_the_kit_corners, which allows 1 ppm and found no difference).
 
-The ring is closed from 5 stages of the cell's netlist extracted from the kit's layout by ``signoff extract`` (build/extracted/CELL.spice), with side inputs tied as in the cell table (nand2_1's and xor2_1's B to the supply, nor2_2's to ground). The extracted netlist carries the drain areas that make the junction switches count, and its own capacitance: a 5-stage inv_1 ring at tt and 27 C has a period of 264 ps on the plain netlist and 376 ps on the extracted one. Odd nodes start at 1.2 V and even ones at 0 V, within every supply. The inv_1 circuit also holds one nfet_01v8 of 0.65/0.15 and one pfet_01v8_hvt of 1/0.15, the sizes of inv_1's own transistors and of the short devices of ``umfit sweep``.
+The ring is closed from 5 stages of the cell's netlist extracted from the kit's layout by ``signoff extract`` (build/extracted/CELL.spice, rewritten only where its text changed), with side inputs tied as in the cell table (nand2_1's and xor2_1's B to the supply, nor2_2's to ground). The extracted netlist carries the drain areas that make the junction switches count, and its own capacitance: a 5-stage inv_1 ring at tt and 27 C had a period of 264 ps on the plain netlist in the probes that steered this work, and has 376 ps on the extracted one. Odd nodes start at 1.2 V and even ones at 0 V, within every supply. The inv_1 circuit also holds one nfet_01v8 of 0.65/0.15 and one pfet_01v8_hvt of 1/0.15, the sizes of inv_1's own transistors and of the short devices of ``umfit sweep``.
 
 The five rings are never put in one circuit. ngspice then evaluates every transistor of all five rings at every step, and one ring with the other four held at 0 V took 3.4 s to 4.5 s a request against 0.17 s to 1.05 s alone (doc/design_review.rst, finding 48).
 
@@ -55,7 +55,7 @@ Each request sets the temperature (``option temp``) and the supply (``alter vsup
 
 A ring is run twice at each condition. A coarse run in steps of a fiftieth of the ring's typical period, for 20 typical periods, finds the sample's own period, and the timed run then caps the step at that period over 200 and stops after 5 periods. The period is the mean of the last two periods between rises of the first stage's output through half the supply, and one rise before them is left to the start. A ring with fewer rises, or whose output swings short of 10% of either rail over its last periods, fails by name and gets no value. The typical period is that of the ring with the tt switches and 1 fF of wiring (Typical periods below), itself found by a coarse run in 5 ps steps to 60 ns.
 
-The coarse run replaces a timed run on the typical period alone. In probes of the map's circuits on 2026-12-22, whose scripts were not kept, periods at -40 C and 1.2 V lay between 0.76 and 2.65 times the typical one in eight samples of the box, and at the box's slow corner 7.9 times, so five typical periods left slow samples with too few rises (xor2_1's typical ring itself at -40 C and 1.2 V ran past 10 ns). A step fixed by the typical period would also put fast samples at a third of the resolution of slow ones. In probes of the typical rings against a step of the period over 1600, a step of the period over 200 moved the period by 21 ppm to 296 ppm, and over 100 by up to 1342 ppm. Five periods were enough: a run of 20 periods moved no period by more than 10 ppm, and a timed period 10% off the ring's own moved it by at most 70 ppm.
+The coarse run replaces a timed run on the typical period alone. In probes of the map's circuits on 2026-12-22, whose scripts were not kept, periods at -40 C and 1.2 V lay between 0.76 and 2.65 times the typical one in eight samples of the box, and at the box's slow corner 7.9 times, so five typical periods left slow samples with too few rises. A step fixed by the typical period would also put fast samples at a third of the resolution of slow ones. In probes of the typical rings against a step of the period over 1600, a step of the period over 200 moved the period by 21 ppm to 296 ppm, and over 100 by up to 1342 ppm. Five periods were enough: a run of 20 periods moved no period by more than 10 ppm, and a timed period 10% off the ring's own moved it by at most 70 ppm.
 
 The ID-VG sweep holds the drain at 0.05 V and steps the gate from -1 V to 1.8 V by 5 mV, the linear sweep of ``umfit sweep``, with the pfet's biases negated. VTH and gm_max come from the project's extraction (doc/extraction.rst), and a fit that fails is named and gets no value. Against ``umfit sweep``'s own circuit of the two short devices at tt and 27 C, the map's sweep gave VTH 7.5 uV and gm_max 195 ppm apart, the difference of that circuit's default reltol of 1e-3 and gmin of 1e-17 S from the map's 1e-4 and 1e-12 S (tests/test_invert.py, test_map_transistors_give_the_device_sweep_parameters).
 
@@ -87,7 +87,7 @@ Checks
      - each switch at the sample value farthest from its tt value, the others at tt, 1 fF of wiring, 27 C and 1.8 V
      - more than 1000 ppm, five times the replay bound
 
-``umfit map --replay`` reads the committed map, extracts the cells' netlists, runs the pairs on the replay's own cache with the periods stored for their runs, so that each deck is the one that made the stored value, and fails naming the sample and condition of any value past the bound, a run that fails or a switch that does not move the ring. ``umfit run`` runs it, and it prints a budget line with its loads, requests and ngspice CPU seconds. A change of deck, netlist, models or extraction that the committed map no longer reflects therefore fails CI.
+``umfit map --replay`` reads the committed map, extracts the cells' netlists, runs the pairs on the replay's own cache with the periods stored for their runs, so that each deck is the one that made the stored value, and fails naming the sample and condition of any value past the bound, a run that fails or a switch that does not move the ring. ``umfit run`` runs it, and it prints a budget line with its loads, requests and ngspice CPU seconds. A changed deck that the committed map no longer reflects fails the replay (tests/test_invert.py, test_replay_of_one_pair_of_the_committed_map_and_a_changed_one, with one sample's wiring moved by 2% of its range). A changed netlist, model file or extraction fails the same comparison of values, which no test plants.
 
 Results
 -------

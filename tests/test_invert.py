@@ -1,9 +1,7 @@
 import copy
-import functools
 import json
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np

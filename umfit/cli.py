@@ -132,8 +132,8 @@ def command_map(arguments):
     if arguments.page:
         if not arguments.run_name:
             raise KitError("--page needs --run, the run that made the map")
-        Path(arguments.page).write_text(report.map_tables(invert.read_map(arguments.map), arguments.map,
-                                                          arguments.run_name))
+        Path(arguments.page).write_text(report.map_tables(invert.read_map(arguments.map),
+                                                          arguments.map or invert.COMMITTED, arguments.run_name))
         print(f"wrote {arguments.page}")
         return 0
     if arguments.samples < 1:
@@ -367,7 +367,7 @@ def main(argv=None):
     map_command = commands.add_parser("map", parents=[common], help="the parameter map: the kit's switches and a "
                                       "wiring capacitance to ring frequencies and device parameters")
     map_command.add_argument("--samples", type=int, default=invert.SAMPLES, help="Latin-hypercube samples")
-    map_command.add_argument("--map", default=str(invert.committed_path()), help="the map file")
+    map_command.add_argument("--map", help=f"the map file (default: the project's {invert.COMMITTED})")
     map_command.add_argument("--replay", action="store_true",
                              help="run the map's fixed (sample, ring) pairs and switch moves again and compare them "
                                   "with it")

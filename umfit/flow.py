@@ -1051,10 +1051,12 @@ def build_parameter_map(pool, samples=invert.SAMPLES, path=None, folder="build/m
     """The whole map simulated, fitted and written, with the cost of its run; returns the exit status."""
     started = time.monotonic()
     part = "parameter map"
+    # the revision that the run starts from, since the tree may change while it runs
+    revision = git_revision()
     setup = invert.make_setup(Kit(), pool, Cache(), folder)
     data = invert.build_map(setup, samples, part=part)
     counts = pool.part(part)
-    data["run"] = {"revision": git_revision(), "date": time.strftime("%Y-%m-%d"), "workers": pool.workers,
+    data["run"] = {"revision": revision, "date": time.strftime("%Y-%m-%d"), "workers": pool.workers,
                    "loads": counts.loads, "requests": counts.requests, "cached": counts.cached,
                    "ngspice_cpu_seconds": round(counts.seconds, 1), "seconds": round(time.monotonic() - started, 1)}
     path = invert.write_map(invert.committed_path(path), data)

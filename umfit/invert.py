@@ -1,8 +1,8 @@
 import functools
 import json
 import math
-import os
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -272,10 +272,13 @@ def extracted_path(folder, cell):
 
 
 def extract_netlists(names=RINGS, folder=EXTRACTED, configuration=CONFIGURATION, log_folder="build/map/extract"):
-    """The cells' netlists extracted from the kit's layout by `signoff extract`, run from the project's root."""
+    """The cells' netlists extracted from the kit's layout by `signoff extract`, run from the project's root. A
+    netlist is written to folder only where it changed, so that its time, and the cache keys of its circuits, stay."""
     folder, log_folder = Path(folder).resolve(), Path(log_folder).resolve()
-    cells_ = [stage(name).cell for name in names]
-    command = ["signoff", "extract", configuration, *cells_, "--to", str(folder), "--out", str(log_folder)]
+    cell_names = [stage(name).cell for name in names]
+    fresh = log_folder / "netlists"
+    shutil.rmtree(fresh, ignore_errors=True)
+    command = ["signoff", "extract", configuration, *cell_names, "--to", str(fresh), "--out", str(log_folder / "log")]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=600, cwd=PROJECT)
     except (OSError, subprocess.TimeoutExpired) as error:
@@ -283,9 +286,10 @@ def extract_netlists(names=RINGS, folder=EXTRACTED, configuration=CONFIGURATION,
     if result.returncode != 0:
         last = (result.stdout + result.stderr).strip().splitlines()[-1:]
         raise MapError(f"{' '.join(command)} exited with {result.returncode}: {' '.join(last)}")
-    for cell in cells_:
-        if not extracted_path(folder, cell).is_file():
-            raise MapError(f"signoff extract wrote no {extracted_path(folder, cell)}")
+    for cell in cell_names:
+        if not extracted_path(fresh, cell).is_file():
+            raise MapError(f"signoff extract wrote no {extracted_path(fresh, cell)}")
+        write_if_changed(extracted_path(folder, cell), extracted_path(fresh, cell).read_text())
     return {name: extracted_path(folder, stage(name).cell) for name in names}
 
 
