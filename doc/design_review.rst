@@ -65,7 +65,7 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
    * - 11
      - Rings of 11 stages for 64 samples take 32 to 53 min on 2 cores.
      - medium
-     - Training uses rings of 5 stages, and the map is a committed model run outside CI, with 96 samples (64 held the named cases in the probes, with held-out samples missing by up to 19 mV), one circuit a ring and sample. CI replays 8 (sample, ring) pairs of it. The named cases of the inversion use rings of 11 stages and frequencies per stage.
+     - Training uses rings of 5 stages, and the map is a committed model run outside CI, with the plan's 96 samples, one circuit a ring and sample. CI replays 8 (sample, ring) pairs of it. The named cases of the inversion use rings of 11 stages and frequencies per stage.
      - the parameter map's budget lines (doc/parameter_map.rst, Replay and cost, and the CI log); the named cases are not built yet (pending row project:inversion)
    * - 12
      - The inversion tried on 96 samples missed 10 mV (ff nfet 13.9 mV, fs pfet 10.7 mV), and the plan's 48 samples at two temperatures need about 24 min on 2 cores against 10 budgeted. The gate cannot be pending, so CI would fail once the inversion lands.

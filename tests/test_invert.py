@@ -7,10 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from umfit import devices, extract, invert
+from umfit import chain, devices, extract, invert
 from umfit.cache import Cache
 from umfit.kit import Kit, KitError
-from umfit.measure import settled_period
 from umfit.pool import Pool
 from umfit.session import batch_deck
 from umfit.spice import MeasurementError, run_deck
@@ -216,7 +215,7 @@ def test_period_of_a_synthetic_ring_waveform():
     time_points = np.linspace(0.0, 5 * period, 5001)
     # a clipped sine that starts low, so its rises lie at a quarter period less than each whole period
     voltage = np.clip(0.9 + 1.2 * np.sin(2 * np.pi * time_points / period - np.pi / 2), 0.0, 1.8)
-    assert settled_period(time_points, voltage, 1.8) == pytest.approx(period, rel=1e-6)
+    assert chain.ring_period(time_points, voltage, 1.8, invert.PERIODS) == pytest.approx(period, rel=1e-6)
 
 
 def test_period_taken_from_the_last_rises_after_a_slow_start():
@@ -225,24 +224,24 @@ def test_period_taken_from_the_last_rises_after_a_slow_start():
     edges = [0.0, 3e-9, 4.75e-9, 6.5e-9, 8.25e-9, 10e-9]
     phase = np.interp(time_points, edges, np.arange(len(edges)))
     voltage = np.clip(0.9 - 1.2 * np.cos(2 * np.pi * phase), 0.0, 1.8)
-    assert settled_period(time_points, voltage, 1.8) == pytest.approx(1.75e-9, rel=1e-4)
+    assert chain.ring_period(time_points, voltage, 1.8, invert.PERIODS) == pytest.approx(1.75e-9, rel=1e-4)
 
 
 def test_ring_that_does_not_start_fails():
     time_points = np.linspace(0.0, 5e-9, 1001)
     with pytest.raises(MeasurementError, match="does not oscillate"):
-        settled_period(time_points, 0.9 + 0.0 * time_points, 1.8)
+        chain.ring_period(time_points, 0.9 + 0.0 * time_points, 1.8, invert.PERIODS)
     # one rise and a decay: too few rises
     voltage = 0.9 + 0.9 * np.exp(-time_points / 1e-9) * np.sin(2 * np.pi * time_points / 2e-9)
     with pytest.raises(MeasurementError, match="does not oscillate"):
-        settled_period(time_points, voltage, 1.8)
+        chain.ring_period(time_points, voltage, 1.8, invert.PERIODS)
 
 
 def test_ring_that_swings_short_of_the_rails_fails():
     time_points = np.linspace(0.0, 5e-9, 5001)
     voltage = 0.9 + 0.5 * np.sin(2 * np.pi * time_points / 1e-9)
     with pytest.raises(MeasurementError, match="rail to rail"):
-        settled_period(time_points, voltage, 1.8)
+        chain.ring_period(time_points, voltage, 1.8, invert.PERIODS)
 
 
 def test_map_period_against_ngspice_measure(setup, tmp_path):
@@ -256,6 +255,24 @@ def test_map_period_against_ngspice_measure(setup, tmp_path):
     log = run_deck(batch_deck(circuit.text, control), tmp_path / "meas")
     measured = float(re.search(r"\(late-early\)/2\s*=\s*(\S+)", log).group(1))
     assert ours == pytest.approx(measured, rel=1e-4)
+
+
+def test_sweep_of_other_points_than_planned_fails(tmp_path):
+    from umfit.spice import SimulationError
+    gate = np.round(np.arange(-1.0, 1.8001, 0.005), 9)
+    rows = ["v-sweep i(vid_nfet_01v8) i(vid_pfet_01v8_hvt)"]
+    rows += [f"{value:.6e} {1e-6 * value:.6e} {-1e-6 * value:.6e}" for value in gate[:-1]]
+    (tmp_path / "idvg.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(SimulationError, match="does not match the plan"):
+        devices.measure_curves(tmp_path, "", invert.TRANSISTORS, gate)
+    (tmp_path / "idvg.txt").write_text("\n".join(rows[:5] + ["0.1 1e-6 x"]) + "\n")
+    with pytest.raises(SimulationError, match="unparsed"):
+        devices.measure_curves(tmp_path, "", invert.TRANSISTORS, gate)
+
+
+def test_extraction_that_cannot_run_fails(tmp_path):
+    with pytest.raises(invert.MapError, match="exited with"):
+        invert.extract_netlists(("inv_1",), tmp_path / "netlists", "signoff/nokit.toml", tmp_path / "log")
 
 
 # regressions
@@ -306,6 +323,13 @@ def test_a_switch_that_moves_the_ring_just_past_the_limit_passes_and_just_short_
     misses = invert.move_misses(moves_of([999.0, -999.0] + [5000.0] * 5))
     assert len(misses) == 2
     assert misses[0].startswith(invert.SWITCHES[0]) and misses[1].startswith(invert.SWITCHES[1])
+
+
+def test_least_move_in_both_orders():
+    moves = moves_of([3000.0, -2000.0, 5000.0, 5000.0, 5000.0, 5000.0, 2500.0])
+    assert invert.least_move(moves) == (invert.SWITCHES[1], pytest.approx(2000.0))
+    moves = moves_of([3000.0, 2500.0, 5000.0, 5000.0, 5000.0, 5000.0, -2000.0])
+    assert invert.least_move(moves) == (invert.SWITCHES[6], pytest.approx(2000.0))
 
 
 def test_a_switch_without_a_frequency_fails():

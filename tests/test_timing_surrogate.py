@@ -10,7 +10,7 @@ import pytest
 
 from umfit import cli, flow, timing
 from umfit.cache import Cache
-from umfit.kit import Corner, Kit, KitError
+from umfit.kit import PROCESSES, Corner, Kit, KitError
 from umfit.liberty import read_header
 from umfit.measure import Thresholds
 from umfit.pool import Counts, Pool, Processes
@@ -852,3 +852,12 @@ def test_stage_slews_settle_within_their_share(step, rounds):
     rise, _ = timing.stage_slews(transitions, rises_with_input=True)
     assert len(seen) == rounds
     assert rise == pytest.approx(30e-12 * 1.0011 * (1 + step), rel=1e-12)
+
+
+def test_every_committed_surrogate_is_current(tmp_path):
+    """An edit of the arc code or the decks leaves the committed surrogates stale, which umfit run refuses; this
+    names it before a CI run does."""
+    with Pool(tmp_path / "runs", workers=1) as pool:
+        fits, problems = flow.committed_fits(pool, PROCESSES, 1.8, flow.CELLS)
+    assert problems == []
+    assert sum(len(items) for items in fits.values()) == len(PROCESSES) * len(flow.CELLS)

@@ -443,7 +443,8 @@ def ring_request(name, temperature, period, measure):
 
 
 def ring_period(time_points, voltage, vdd, periods=3):
-    """Mean of the last periods between rising crossings of half the supply, after the first period."""
+    """Mean of the last periods between rising crossings of half the supply, with at least one crossing before
+    them, which the start may shape."""
     level = vdd / 2
     above = voltage >= level
     indexes = np.nonzero(~above[:-1] & above[1:])[0]
@@ -460,9 +461,9 @@ def ring_period(time_points, voltage, vdd, periods=3):
     return float(np.mean(np.diff(times[-periods - 1:])))
 
 
-def measure_ring(folder, log, vdd):
+def measure_ring(folder, log, vdd, periods=3):
     waveform = read_wrdata(Path(folder) / "ring.txt", ["v(n0)"])
-    return {"period": ring_period(waveform["time"], waveform["v(n0)"], vdd)}
+    return {"period": ring_period(waveform["time"], waveform["v(n0)"], vdd, periods)}
 
 
 # edges of a closed ring, which a stage of its kind drives into the next

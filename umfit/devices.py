@@ -186,6 +186,12 @@ def measure_sweep(folder, log=None):
     return curves
 
 
+def measure_curves(folder, log, names, bias):
+    """Currents of named devices over one sweep written to idvg.txt, as magnitudes, in lists."""
+    curves = _read_curve(Path(folder) / "idvg.txt", names, np.asarray(bias, dtype=float))
+    return {name: (device(name).polarity * curves[name]).tolist() for name in names}
+
+
 def sweeps_from_result(result, process, geometry, temperature):
     """Sweep objects from one temperature's result, failing on any missing or malformed curve."""
     sweeps = []

@@ -1096,12 +1096,10 @@ def replay_parameter_map(pool, path=None, folder="build/map/replay"):
               f"{len(invert.SWITCHES)} switch moves: {len(comparisons)} values, worst {worst.ppm:+.1f} ppm "
               f"({worst.what}), bound {invert.REPLAY_PPM:g} ppm")
     if not moved and not failures:
-        reference = moves["reference"]["frequency"]
-        smallest = min(invert.SWITCHES, key=lambda name: invert.move_ppm(moves["switches"][name]["frequency"],
-                                                                         reference))
+        name, ppm = invert.least_move(moves)
         print(f"PASS: each of the {len(invert.SWITCHES)} switches moved alone moves the inv_1 ring at "
               f"{invert.condition_label(*invert.MOVE_CONDITION)} by more than {invert.MOVE_PPM:g} ppm; least "
-              f"{smallest}, {invert.move_ppm(moves['switches'][smallest]['frequency'], reference):.0f} ppm")
+              f"{name}, {ppm:.0f} ppm")
     budget(part, f"{len(data['replay'])} (sample, ring) pairs and {len(invert.SWITCHES) + 1} rings of the switch "
                  f"moves, {pool.part(part)}", time.monotonic() - started)
     return 1 if failures or misses or moved or not comparisons else 0

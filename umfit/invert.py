@@ -12,9 +12,9 @@ from scipy.stats import qmc
 
 from . import extract
 from .cells import SUPPLY_PORTS, stage
-from .devices import device, gate_voltages
+from .chain import measure_ring
+from .devices import device, gate_voltages, measure_curves
 from .kit import PROCESSES, KitError, check_temperature
-from .measure import measure_curves, measure_period
 from .session import Circuit, Request
 from .spice import SimulationError, render
 
@@ -49,10 +49,10 @@ SEED = 24
 WIDEN = 0.25
 
 # a sample's run: the step capped at its period over STEP_SHARE and a stop after RUN_PERIODS periods, the period
-# the mean of the last PERIOD_RISES - 1, with one rise before them left to the start
+# the mean of the last PERIODS, with one rise before them left to the start
 STEP_SHARE = 200
 RUN_PERIODS = 5
-PERIOD_RISES = 3
+PERIODS = 2
 # its period first from a coarse run in steps of the typical period over SCALE_SHARE for SCALE_PERIODS of them,
 # which finds a sample up to four times slower than the typical one
 SCALE_SHARE = 50
@@ -381,7 +381,7 @@ def ring_request(label, temperature, vdd, max_step, stop):
         raise MapError(f"{label}: a run to {stop!r} s in steps of {max_step!r} s")
     text = render("map_ring.control", temperature, vdd=vdd, max_step=max_step, stop=stop)
     return Request(f"{label} at {condition_label(temperature, vdd)}", text, ("ring.txt",),
-                   functools.partial(measure_period, vdd=vdd, rises=PERIOD_RISES))
+                   functools.partial(measure_ring, vdd=vdd, periods=PERIODS))
 
 
 def timed_request(label, temperature, vdd, period):
@@ -405,8 +405,7 @@ def sweep_request(label, temperature):
     gate = gate_voltages(device(TRANSISTORS[0]))
     text = render("map_sweep.control", temperature, vdd=max(SUPPLIES), drain=linear_drain(), start=float(gate[0]),
                   stop=float(gate[-1]), step=float(gate[1] - gate[0]), devices=sweep_devices())
-    measure = functools.partial(measure_curves, names=TRANSISTORS,
-                                signs=tuple(device(name).polarity for name in TRANSISTORS), gate=tuple(gate.tolist()))
+    measure = functools.partial(measure_curves, names=TRANSISTORS, bias=tuple(gate.tolist()))
     return Request(f"{label} ID-VG at {temperature:g} C", text, ("idvg.txt",), measure)
 
 
@@ -606,6 +605,17 @@ def simulate_moves(setup, values, typical, part, failures):
 
 def move_ppm(frequency, reference):
     return abs(math.log(frequency / reference)) * 1e6
+
+
+def least_move(moves):
+    """The switch whose move changes the ring least, the first of equal ones, and its move in ppm."""
+    reference = moves["reference"]["frequency"]
+    least = None
+    for name in SWITCHES:
+        ppm = move_ppm(moves["switches"][name]["frequency"], reference)
+        if least is None or ppm < least[1]:
+            least = (name, ppm)
+    return least
 
 
 def move_misses(moves, limit=MOVE_PPM):

@@ -1,9 +1,8 @@
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from .spice import MeasurementError, SimulationError, read_wrdata
+from .spice import MeasurementError
 
 
 def crossing(time_points, voltage, level, rising):
@@ -276,45 +275,3 @@ def measure_arc(waveform, vdd, thresholds, output_rises_first, settle_fraction=0
             result[f"{edge}_power"] = internal_energy(
                 time_points[mask], drawn[mask], vin[mask], vdd, input_rising, load_energy, *settled[input_rising])
     return result
-
-
-# ring periods and transistor curves of the parameter map
-
-def rising_crossings(time_points, voltage, level):
-    """Times of every rising crossing of level, linearly interpolated."""
-    time_points, voltage = np.asarray(time_points, dtype=float), np.asarray(voltage, dtype=float)
-    above = voltage >= level
-    indexes = np.nonzero(~above[:-1] & above[1:])[0]
-    return [float(time_points[i] + (level - voltage[i]) * (time_points[i + 1] - time_points[i])
-                  / (voltage[i + 1] - voltage[i])) for i in indexes]
-
-
-def settled_period(time_points, voltage, vdd, rises=3):
-    """The mean period between the last rises through half the supply; one rise before them is left to the start,
-    and the node must swing within 10% of both rails after the first of them."""
-    if rises < 2:
-        raise ValueError("a period needs two rises")
-    times = rising_crossings(time_points, voltage, vdd / 2)
-    if len(times) < rises + 1:
-        raise MeasurementError(f"the ring does not oscillate: {len(times)} rises through {vdd / 2:.3g} V, at least "
-                               f"{rises + 1} needed")
-    swing = np.asarray(voltage, dtype=float)[np.asarray(time_points, dtype=float) >= times[-rises]]
-    if swing.max() < 0.9 * vdd or swing.min() > 0.1 * vdd:
-        raise MeasurementError(f"the ring does not swing rail to rail: {swing.min():.3g} V to {swing.max():.3g} V "
-                               f"over its last periods")
-    return (times[-1] - times[-rises]) / (rises - 1)
-
-
-def measure_period(folder, log, vdd, rises=3):
-    waveform = read_wrdata(Path(folder) / "ring.txt", ["v(n0)"])
-    return {"period": settled_period(waveform["time"], waveform["v(n0)"], vdd, rises)}
-
-
-def measure_curves(folder, log, names, signs, gate):
-    """Drain currents of named transistors over a gate sweep, as magnitudes, from idvg.txt."""
-    path = Path(folder) / "idvg.txt"
-    data = read_wrdata(path, [f"i(vid_{name})" for name in names], scale="v-sweep")
-    gate = np.asarray(gate, dtype=float)
-    if data["v-sweep"].shape != gate.shape or not np.allclose(data["v-sweep"], gate, atol=1e-6):
-        raise SimulationError(path, f"sweep of {data['v-sweep'].size} points does not match the plan of {gate.size}")
-    return {name: (sign * data[f"i(vid_{name})"]).tolist() for name, sign in zip(names, signs)}

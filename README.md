@@ -60,13 +60,13 @@ Inside the Makefile umfit runs as `PYTHONPATH=. .venv/bin/python -m umfit`, so a
 | umfit/pool.py | the worker threads and their sessions, with each circuit on a home worker, and Python processes for the surrogate fits |
 | umfit/decks/ | circuit templates (devices.sp, arc.sp, ring.sp) and their requests (devices.control, arc.control, leakage.control, chain.control, ring.control), the energy meter (energy.sp, meter.control), and the parameter map's ring circuit (map_ring.sp), its requests (map_ring.control, map_sweep.control) and a sample's parameter file (map_parameters.spice) |
 | umfit/sta/ | Tcl for OpenSTA: the chain (chain.tcl) and the SDF read-back (sdf.tcl); the Yosys scripts that map a design (map.ys, a template of the cells marked `dont_use`) and prove it (equiv.ys), and the design (parity_compare.v) |
-| umfit/devices.py | device table, bias plans, sweep circuits and requests, sweep files |
+| umfit/devices.py | device table, bias plans, sweep circuits and requests, sweep files, and the transistor curves of the parameter map's sweeps |
 | umfit/extract.py | VTH, gm_max, slope factor, leakage, I_on, temperature coefficients and the acceptance rules |
 | umfit/checks.py | the device checks and their own decks |
 | umfit/surrogate.py | device surrogate: Gaussian processes over 1000/T, principal components of the ID tables, adaptive training, validation |
 | umfit/plots.py | ID-VG, Arrhenius, surrogate and kit error plots |
 | umfit/cells.py | the stage table: cells, functions, side inputs, sensitizing states and `when` |
-| umfit/measure.py | edge delay, transition, recorded edge shapes, input charge and internal energy on waveforms, ring periods and transistor curves of the parameter map |
+| umfit/measure.py | edge delay, transition, recorded edge shapes, input charge and internal energy on waveforms |
 | umfit/waveform.py | each cell's driver waveform: the committed file, its ring edges, their mean and their replay |
 | umfit/power.py | leakage of every input state, inv_1's leakage against its transistors, and the energy meter |
 | umfit/grid.py | index grids, the bilinear look-up and index refinement |
