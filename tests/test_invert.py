@@ -137,11 +137,20 @@ def test_model_cards_hold_the_two_transistors_alone():
 # circuits
 
 def test_ring_side_inputs_tied_to_their_rails(netlists):
-    nand, = [line for line in invert.ring_instances("nand2_1", netlists["nand2_1"]) if line.startswith("x0 ")]
-    nor, = [line for line in invert.ring_instances("nor2_2", netlists["nor2_2"]) if line.startswith("x2 ")]
+    nand, = [line for line in invert.ring_instances(Kit(), "nand2_1", netlists["nand2_1"]) if line.startswith("x0 ")]
+    nor, = [line for line in invert.ring_instances(Kit(), "nor2_2", netlists["nor2_2"]) if line.startswith("x2 ")]
     # ports A B VGND VNB VPB VPWR Y
     assert nand.split() == ["x0", "n4", "vpwr", "0", "0", "vpwr", "vpwr", "n0", "sky130_fd_sc_hd__nand2_1"]
     assert nor.split() == ["x2", "n1", "0", "0", "0", "vpwr", "vpwr", "n2", "sky130_fd_sc_hd__nor2_2"]
+
+
+def test_netlist_in_another_port_order_is_refused(netlists, tmp_path):
+    text = netlists["inv_1"].read_text().replace(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y",
+                                                 ".subckt sky130_fd_sc_hd__inv_1 Y VGND VNB VPB VPWR A")
+    path = tmp_path / "inv_1.spice"
+    path.write_text(text)
+    with pytest.raises(invert.MapError, match="are not the kit's"):
+        invert.ring_instances(Kit(), "inv_1", path)
 
 
 def test_even_ring_and_negative_wiring_are_refused(netlists):

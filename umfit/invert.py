@@ -11,10 +11,12 @@ import numpy as np
 from scipy.stats import qmc
 
 from . import extract
-from .cells import SUPPLY_PORTS, stage
+from .cells import stage
 from .chain import measure_ring
 from .devices import device, gate_voltages, measure_curves
 from .kit import PROCESSES, KitError, check_temperature
+from .kit import section_lines as kit_section_lines
+from .timing import REPLAY_PPM, connections
 from .session import Circuit, Request
 from .spice import SimulationError, render
 
@@ -62,7 +64,6 @@ TYPICAL_WIRING = 1e-15
 TYPICAL_STEP = 5e-12
 TYPICAL_STOP = 60e-9
 
-REPLAY_PPM = 200.0
 # moved alone to its widest sample value, each switch must move the inv_1 ring by more than this at 27 C and 1.8 V
 MOVE_PPM = 1000.0
 MOVE_CONDITION = (27.0, 1.8)
@@ -86,18 +87,8 @@ def parameter_path(kit, process):
 
 
 def section_lines(kit, process):
-    """The lines of one section of the kit's combined model library, between .lib and .endl."""
-    lines, inside = [], False
-    for raw in kit.models.read_text().splitlines():
-        line = raw.strip()
-        if re.fullmatch(rf"\.lib\s+{re.escape(process)}", line, re.IGNORECASE):
-            inside = True
-            continue
-        if inside and re.fullmatch(rf"\.endl(\s+{re.escape(process)})?", line, re.IGNORECASE):
-            return lines
-        if inside and line and not line.startswith("*"):
-            lines.append(line)
-    raise KitError(f"section {process} not found in {kit.models}")
+    """The lines of one section of the kit's combined model library, without comments and blank lines."""
+    return [line for line in kit_section_lines(kit.models, process) if line and not line.startswith("*")]
 
 
 def corner_factor(kit, process):
@@ -301,25 +292,19 @@ def subckt_ports(path, cell):
     raise MapError(f"{path} holds no subcircuit {cell}")
 
 
-def ring_instances(name, netlist, count=STAGES):
-    """Instance lines of a closed ring: stage i drives n(i) from n(i-1), side inputs tied to a rail."""
+def ring_instances(kit, name, netlist, count=STAGES):
+    """Instance lines of a closed ring: stage i drives n(i) from n(i-1), side inputs tied to a rail. The extracted
+    netlist must keep the kit's port order."""
     spec = stage(name)
-    side = dict(spec.side)
     ports = subckt_ports(netlist, spec.cell)
+    if ports != kit.ports(spec.cell):
+        raise MapError(f"{netlist}: ports {' '.join(ports)} of {spec.cell} are not the kit's "
+                       f"{' '.join(kit.ports(spec.cell))}")
+    rails = {f"side_{port.lower()}": "vpwr" if level else "0" for port, level in spec.side}
     lines = []
     for index in range(count):
-        nodes = []
-        for port in ports:
-            if port == spec.input:
-                nodes.append(f"n{(index - 1) % count}")
-            elif port == spec.output:
-                nodes.append(f"n{index}")
-            elif port in side:
-                nodes.append("vpwr" if side[port] else "0")
-            elif port in SUPPLY_PORTS:
-                nodes.append(SUPPLY_PORTS[port])
-            else:
-                raise MapError(f"{netlist}: port {port} of {spec.cell} has no connection")
+        nodes = [f"n{(index - 1) % count}" if node == "in" else f"n{index}" if node == "out" else rails.get(node, node)
+                 for node in connections(kit, spec.cell, spec.input, spec.output, spec.side)]
         lines.append(f"x{index} {' '.join(nodes)} {spec.cell}")
     return lines
 
@@ -346,16 +331,16 @@ def map_circuit(models, parameters, label, name, netlist, wiring, count=STAGES):
     """One sample's circuit of one ring: the tt models with its parameter file; the inv_1 ring's also holds the two
     transistors."""
     library, files = models.library(parameters)
-    return ring_circuit(library, files, label, name, netlist, wiring, count)
+    return ring_circuit(models.kit, library, files, label, name, netlist, wiring, count)
 
 
 def kit_circuit(kit, process, name, netlist, wiring, count=STAGES):
     """The same circuit on the kit's whole model library at a process corner."""
-    return ring_circuit([f'.lib "{kit.models}" {process}'], tuple(kit.model_files(process)), f"kit_{process}", name,
-                        netlist, wiring, count)
+    return ring_circuit(kit, [f'.lib "{kit.models}" {process}'], tuple(kit.model_files(process)), f"kit_{process}",
+                        name, netlist, wiring, count)
 
 
-def ring_circuit(library, files, label, name, netlist, wiring, count=STAGES):
+def ring_circuit(kit, library, files, label, name, netlist, wiring, count=STAGES):
     if not (isinstance(wiring, float) and math.isfinite(wiring) and wiring >= 0):
         raise MapError(f"{label}: wiring capacitance {wiring!r} is not a finite value of at least 0 F")
     if count < 3 or count % 2 == 0:
@@ -364,7 +349,8 @@ def ring_circuit(library, files, label, name, netlist, wiring, count=STAGES):
     # the lowest supply as the high level, so that no node starts above any supply
     levels = [(f"n{index}", min(SUPPLIES) if index % 2 else 0.0) for index in range(count)]
     text = render("map_ring.sp", stages=count, cell=stage(name).cell, sample=label, library=library,
-                  netlist=netlist, vdd=max(SUPPLIES), instances=ring_instances(name, netlist, count), wiring=wiring,
+                  netlist=netlist, vdd=max(SUPPLIES), instances=ring_instances(kit, name, netlist, count),
+                  wiring=wiring,
                   levels=levels, devices=sweep_devices() if name == DEVICE_RING else [], drain=linear_drain())
     return Circuit(f"map/{label}/{name}_{count}", text, (*files, netlist))
 
@@ -719,7 +705,8 @@ def regression_entry(fit):
 def regressions_data(fits):
     return {
         "terms": term_names(),
-        "rings": {name: [[regression_entry(fit) for fit in row] for row in rows] for name, rows in fits["rings"].items()},
+        "rings": {name: [[regression_entry(fit) for fit in row] for row in rows]
+                  for name, rows in fits["rings"].items()},
         "devices": {name: {quantity: [regression_entry(fit) for fit in per_temperature]
                            for quantity, per_temperature in quantities.items()}
                     for name, quantities in fits["devices"].items()},
@@ -1054,10 +1041,10 @@ def replay_map(setup, data, part="parameter map replay", pairs=None, moves=True)
             for quantity in ("vth", "gm_max"):
                 comparisons.append(Comparison(f"{label} {name} {quantity} at {TEMPERATURES[ti]:g} C",
                                               float(entry["devices"][name][quantity][ti]), values[name][quantity]))
+    at = condition_label(*MOVE_CONDITION)
     fresh_moves = {"condition": stored_moves["condition"],
-                   "reference": {"frequency": fresh.get(f"typical {DEVICE_RING} at {condition_label(*MOVE_CONDITION)}")},
+                   "reference": {"frequency": fresh.get(f"typical {DEVICE_RING} at {at}")},
                    "switches": {switch: {"value": stored_moves["switches"][switch]["value"],
-                                         "frequency": fresh.get(f"{move_label(switch)} {DEVICE_RING} at "
-                                                                f"{condition_label(*MOVE_CONDITION)}")}
+                                         "frequency": fresh.get(f"{move_label(switch)} {DEVICE_RING} at {at}")}
                                 for switch in SWITCHES}}
     return comparisons, fresh_moves, failures

@@ -137,23 +137,33 @@ def library_files(path, section=None):
     return list(_library_files(path, section, status.st_size, status.st_mtime_ns))
 
 
+def section_lines(path, section=None):
+    """The stripped lines of one section of a model library, between .lib and .endl, or of the whole file."""
+    path = Path(path)
+    lines = [raw.strip() for raw in path.read_text().splitlines()]
+    if not section:
+        return lines
+    section = section.lower()
+    inside, kept = False, []
+    for line in lines:
+        lower = line.lower()
+        if not inside:
+            inside = re.match(rf"^\.lib\s+{re.escape(section)}\s*$", lower) is not None
+            continue
+        if re.match(rf"^\.endl(\s+{re.escape(section)})?\s*$", lower):
+            return kept
+        kept.append(line)
+    if not inside:
+        raise KitError(f"section {section} not found in {path}")
+    # a section that runs to the end of the file
+    return kept
+
+
 # the combined library takes most of a second to walk, and every circuit asks for it
 @functools.lru_cache(maxsize=256)
 def _library_files(path, section, size, mtime):
-    section = section.lower() if section else None
     files = [path]
-    inside = section is None
-    for raw in path.read_text().splitlines():
-        line = raw.strip()
-        lower = line.lower()
-        if section is not None:
-            if re.match(rf"^\.lib\s+{re.escape(section)}\s*$", lower):
-                inside = True
-                continue
-            if re.match(rf"^\.endl(\s+{re.escape(section)})?\s*$", lower) and inside:
-                break
-        if not inside:
-            continue
+    for line in section_lines(path, section):
         match = re.match(r"^\.inc(?:lude)?\s+\"?([^\"\s]+)\"?", line, re.IGNORECASE)
         if match:
             files += [file for file in library_files(path.parent / match.group(1)) if file not in files]
@@ -161,6 +171,4 @@ def _library_files(path, section, size, mtime):
         match = re.match(r"^\.lib\s+\"?([^\"\s]+)\"?\s+(\S+)", line, re.IGNORECASE)
         if match:
             files += [file for file in library_files(path.parent / match.group(1), match.group(2)) if file not in files]
-    if section is not None and not inside:
-        raise KitError(f"section {section} not found in {path}")
     return tuple(files)

@@ -671,8 +671,8 @@ def map_tables(data, path, run):
 
     lines += heading("Replay and cost")
     record = data["run"]
-    lines += [f"CI replays the (sample, ring) pairs {', '.join(f'({invert.sample_label(sample)}, {name})' for sample, name in data['replay'])} "
-              f"and the eight rings of the switch moves.", "",
+    pairs = ", ".join(f"({invert.sample_label(sample)}, {name})" for sample, name in data["replay"])
+    lines += [f"CI replays the (sample, ring) pairs {pairs} and the eight rings of the switch moves.", "",
               f"The map was made at revision {record['revision']} on {record['date']} on {record['workers']:g} "
               f"workers: {record['loads']:g} model loads, {record['requests']:g} requests run and {record['cached']:g} "
               f"cached, {record['ngspice_cpu_seconds']:.0f} ngspice CPU s, {record['seconds']:.0f} s.", ""]
