@@ -6,6 +6,7 @@ import pytest
 from umfit import cells, devices, power, timing
 from umfit.cache import Cache
 from umfit.cells import Stage, leakage_states
+from umfit.grid import bilinear
 from umfit.kit import Corner, Kit
 from umfit.liberty import read_header
 from umfit.pool import Pool
@@ -87,15 +88,80 @@ def test_inv_1_energy_against_the_meter(setup, tmp_path):
 
 # internal_power of a surrogate whose energy misses
 
+@pytest.mark.parametrize("judged", ["last round", "tables"])
 @pytest.mark.parametrize("share, written", [(1.0001, False), (0.9999, True)])
-def test_arc_energy_just_past_its_bound_is_left_out_of_the_library(setup, share, written):
+def test_arc_energy_just_past_its_bound_is_left_out_of_the_library(setup, share, written, judged):
     fit = timing.load_fit(timing.COMMITTED, "tt", VDD, "inv_1", setup.thresholds)
-    fit.energy_check = timing.EnergyCheck(16, share, "fall_power at 35 C")
+    other = 0.5
+    fit.energy_check = timing.EnergyCheck(16, share if judged == "last round" else other, "fall_power at 35 C")
+    fit.energy_tables = timing.EnergyTables(55, share if judged == "tables" else other, "fall_power at 88 C")
     result = timing.characterize_from(setup, fit)
     arc, = next(pin for pin in timing.liberty_cell(setup.kit, result).pins if pin.name == "Y").arcs
     assert (arc.rise_power is not None, arc.fall_power is not None) == (written, written)
     assert (result.energy_left_out is None) == written
     assert arc.cell_rise is not None and arc.fall_transition is not None
+
+
+def test_arc_with_its_energy_tables_unjudged_is_not_written(setup):
+    fit = timing.load_fit(timing.COMMITTED, "tt", VDD, "inv_1", setup.thresholds)
+    fit.energy_check = timing.EnergyCheck(16, 0.5, "fall_power at 35 C")
+    with pytest.raises(timing.SurrogateError, match="never judged against direct runs"):
+        timing.characterize_from(setup, fit)
+
+
+# inv_1 at fs between its training points: at 88 C, in the last slew interval of the written table, its fall_power
+# missed the 5% or 0.05 fJ bound by 1.74 times against a direct run, and the fs libraries carried it
+
+FS_88 = Corner("fs", 88.0, VDD)
+
+
+@pytest.fixture(scope="module")
+def fs_88(setup):
+    fs = replace(setup, corner=FS_88)
+    fit = timing.load_fit(timing.COMMITTED, "fs", VDD, "inv_1", setup.thresholds)
+    limit = setup.header.default_max_transition_s
+    grid = timing.surrogate_grid(fit, 88.0, timing.surrogate_max_capacitance(fit, 88.0, limit))
+    slews, loads = grid.slews, grid.loads
+    low = min(range(len(loads)), key=lambda index: abs(loads[index] - 5.814e-15))
+    slew, load = math.sqrt(slews[-2] * slews[-1]), math.sqrt(loads[low] * loads[low + 1])
+    return fs, fit, grid, slew, load
+
+
+def test_inv_1_fall_power_table_at_fs_88_c_misses_a_direct_run_between_training_points(fs_88):
+    fs, fit, grid, slew, load = fs_88
+    assert grid.slews[-2:] == pytest.approx([1082e-12, 1500e-12], rel=1e-3)
+    assert (slew, load) == pytest.approx((1274e-12, 7.43e-15), rel=1e-3)
+    table = bilinear(grid.slews, grid.loads, grid.table("fall_power"), slew, load)
+    metered = power.meter_energy(fs, "inv_1", slew, load, fit.drive)["fall_power"]
+    share = abs(table - metered) / power.energy_bound(metered)
+    assert share == pytest.approx(1.74, abs=0.02), (table, metered)
+
+
+def test_fs_88_c_library_carries_no_internal_power_of_inv_1_that_misses_a_direct_run(fs_88):
+    fs, fit, grid, slew, load = fs_88
+    judged = replace(fs, corner=Corner("fs", 27.0, VDD), label="power test")
+    fit.energy_tables = timing.energy_tables(judged, fit, (88.0,))
+    result = timing.characterize_from(fs, fit)
+    assert (result.grid.slews, result.grid.loads) == (grid.slews, grid.loads)
+    arc, = next(pin for pin in timing.liberty_cell(fs.kit, result).pins if pin.name == "Y").arcs
+    assert arc.cell_fall is not None and arc.fall_transition is not None
+    metered = power.meter_energy(fs, "inv_1", slew, load, fit.drive)
+    for name in timing.ENERGIES:
+        table = getattr(arc, name)
+        if table is not None:
+            value = bilinear(table.index_1, table.index_2, table.values, slew, load)
+            assert abs(value - metered[name]) <= power.energy_bound(metered[name]), name
+    assert fit.energy_tables.measured > 1.0 and "off the training points" in result.energy_left_out
+
+
+def test_energy_tables_direct_run_against_the_meter(fs_88):
+    # the judgement's own arc run at the point of the miss, against the meter's circuit of its own
+    fs, fit, _, slew, load = fs_88
+    direct, = timing.simulate(fs, "inv_1", "A", [(slew, load)], fit.drive, label="energy")
+    metered = power.meter_energy(fs, "inv_1", slew, load, fit.drive)
+    for name in timing.ENERGIES:
+        assert direct[name] == pytest.approx(metered[name], abs=0.005e-15), name
+    assert abs(direct["fall_power"] - direct["rise_power"]) > 1e-15
 
 
 # leakage verdicts

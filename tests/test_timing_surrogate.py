@@ -10,7 +10,7 @@ import pytest
 
 from umfit import cli, flow, timing
 from umfit.cache import Cache
-from umfit.kit import PROCESSES, Corner, Kit, KitError
+from umfit.kit import PROCESSES, Corner, Kit, KitError, parse_corner
 from umfit.liberty import read_header
 from umfit.measure import Thresholds
 from umfit.pool import Counts, Pool, Processes
@@ -373,6 +373,7 @@ def test_last_round_energy_just_either_side_of_its_bound(above, share, missed):
     assert check.measured == pytest.approx(share, rel=1e-6)
     assert check.worst.startswith("fall_power")
     fit.energy_check = check
+    fit.energy_tables = timing.EnergyTables(55, 0.5, "fall_power at 88 C")
     assert (timing.energy_miss(fit) is not None) == missed
     assert (timing.energy_left_out(fit) is not None) == missed
 
@@ -383,6 +384,154 @@ def test_unjudged_energy_is_refused(check):
     fit.energy_check = check
     with pytest.raises(SurrogateError, match="never judged"):
         timing.energy_miss(fit)
+
+
+# the energy tables judged off the training points
+
+def test_judged_points_of_a_small_index():
+    slews, loads = [5e-12, 20e-12, 80e-12], [1e-15, 4e-15, 16e-15]
+    last_slew, last_load = 40e-12, 8e-15
+    expected = [(last_slew, load) for load in (1e-15, 2e-15, 4e-15, 8e-15, 16e-15)]
+    expected += [(slew, last_load) for slew in (5e-12, 10e-12, 20e-12, 80e-12)]
+    for index in (slice(None), slice(None, None, -1)):
+        points = timing.last_interval_points(slews[index], loads[index])
+        assert np.asarray(points) == pytest.approx(np.asarray(expected), rel=1e-12)
+
+
+def hand_bilinear(slews, loads, table, slew, load):
+    i = max(index for index, value in enumerate(slews[:-1]) if value <= slew)
+    j = max(index for index, value in enumerate(loads[:-1]) if value <= load)
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return (table[i][j] * (1 - u) * (1 - v) + table[i + 1][j] * u * (1 - v) + table[i][j + 1] * (1 - u) * v
+            + table[i + 1][j + 1] * u * v)
+
+
+def test_judged_table_energies_are_the_written_tables_interpolated():
+    fit = fit_on(BOX.start())
+    temperature, limit = 47.0, 1.5e-9
+    points, values = timing.energy_table_points(fit, temperature, limit)
+    grid = timing.surrogate_grid(fit, temperature, timing.surrogate_max_capacitance(fit, temperature, limit))
+    slews, loads = grid.slews, grid.loads
+    tables = [grid.table(name) for name in ENERGIES]
+    for table in tables:
+        corners = [table[0][0], table[0][-1], table[-1][0], table[-1][-1]]
+        assert len(set(corners)) == 4
+
+    # the middle of the last slew interval, by the middle of the last load interval: off the index in both axes
+    corner = points.index(next(point for point in points if point[1] > slews[-2] and point[2] > loads[-2]))
+    _, slew, load = points[corner]
+    assert slews[-2] < slew < slews[-1] and loads[-2] < load < loads[-1]
+    assert slew not in slews and load not in loads
+    for column, table in enumerate(tables):
+        assert values[corner][column] == pytest.approx(hand_bilinear(slews, loads, table, slew, load), rel=1e-12)
+    assert all(point[0] == temperature for point in points)
+    assert len(points) == len(set(points)) == 2 * (len(slews) + len(loads)) - 3
+
+
+def judged(shares, floor=False):
+    """Table and simulated energies whose errors are the given shares of the bound, one point a share."""
+    simulated = np.full((len(shares), len(ENERGIES)), 0.2e-15 if floor else 3e-15)
+    table = simulated + np.asarray(shares)[:, None] * timing.energy_bound(simulated) * [[1.0, -1.0]]
+    points = [(88.0, 1e-9, load) for load in np.linspace(1e-15, 9e-15, len(shares))]
+    return timing.judge_energy_tables(points, table, simulated)
+
+
+@pytest.mark.parametrize("floor", [False, True])
+@pytest.mark.parametrize("share", [1.0001, 0.9999])
+def test_table_energy_just_either_side_of_its_bound(share, floor):
+    result = judged([share], floor)
+    assert result.measured == pytest.approx(share, rel=1e-9)
+    fit = fit_on(BOX.start())
+    fit.energy_tables = result
+    assert (timing.energy_miss(fit) is not None) == (share > 1.0)
+    left_out = timing.energy_left_out(fit)
+    assert (left_out is not None) == (share > 1.0)
+    assert left_out is None or "off the training points" in left_out
+
+
+@pytest.mark.parametrize("shares, worst", [([0.4, 1.7], 1), ([1.7, 0.4], 0)])
+def test_worst_table_energy_in_either_order(shares, worst):
+    result = judged(shares)
+    assert result.measured == pytest.approx(1.7, rel=1e-9)
+    load = np.linspace(1e-15, 9e-15, 2)[worst]
+    assert f"load {load * 1e15:.4g} fF" in result.worst
+
+
+@pytest.mark.parametrize("garble", ["nan", "shape", "short"])
+def test_garbled_table_energies_fail(garble):
+    points = [(88.0, 1e-9, 2e-15), (88.0, 1e-9, 4e-15)]
+    table, simulated = np.full((2, 2), 1e-15), np.full((2, 2), 1.1e-15)
+    if garble == "nan":
+        simulated[1, 0] = math.nan
+    elif garble == "shape":
+        simulated = simulated[:, :1]
+    else:
+        points = points[:1]
+    with pytest.raises(SurrogateError):
+        timing.judge_energy_tables(points, table, simulated)
+
+
+def test_last_round_miss_needs_no_table_judgement():
+    fit = fit_on(BOX.start())
+    fit.energy_check = EnergyCheck(16, 1.2, "fall_power at 35 C")
+    assert timing.energy_miss(fit) is fit.energy_check
+    assert "last training round" in timing.energy_left_out(fit)
+
+
+@pytest.mark.parametrize("tables", [None, timing.EnergyTables(55, math.nan, "fall_power")])
+def test_unjudged_energy_tables_are_refused(tables):
+    fit = fit_on(BOX.start())
+    fit.energy_tables = tables
+    with pytest.raises(SurrogateError, match="never judged against direct runs"):
+        timing.energy_miss(fit)
+
+
+def test_energy_temperatures_hold_every_ci_corner_and_lie_between_training_temperatures():
+    corners = flow.signoff_corners(cli.CONFIGURATION)
+    rebuilt = parse_corner(flow.HEADER_CORNER)
+    assert {corner.temperature for corner in corners + [rebuilt]} <= set(timing.ENERGY_TEMPERATURES)
+    between = [value for value in timing.ENERGY_TEMPERATURES if value not in GRID_TEMPERATURES]
+    assert between == [-33.0, 47.0, 88.0, 117.0]
+    assert between[0] < GRID_TEMPERATURES[1] and between[-1] > GRID_TEMPERATURES[-2]
+
+
+def test_energy_tables_judged_once_and_only_after_a_passed_last_round(monkeypatch, capsys):
+    passed, missed, judged = fit_on(BOX.start()), fit_on(BOX.start()), fit_on(BOX.start())
+    missed.energy_check = EnergyCheck(16, 1.5, "fall_power")
+    judged.energy_tables = timing.EnergyTables(55, 0.2, "fall_power")
+    calls = []
+
+    def tables(setup, fit, temperatures):
+        calls.append((fit, temperatures))
+        return timing.EnergyTables(55, 1.3, "fall_power at 88 C")
+
+    monkeypatch.setattr(timing, "energy_tables", tables)
+    assert flow.judge_energy_tables(fake_pool(), [passed, missed, judged], (88.0,)) == {}
+    assert calls == [(passed, (88.0,))]
+    assert passed.energy_tables.measured == 1.3 and missed.energy_tables is None
+    assert "1.30 of the 5% or 0.05 fJ bound" in capsys.readouterr().out
+
+
+def test_energy_tables_that_cannot_be_judged_leave_the_cell_out(monkeypatch, tmp_path, capsys):
+    fit = fit_on(BOX.start())
+
+    def tables(setup, fit, temperatures):
+        raise SurrogateError("a judged point failed")
+
+    monkeypatch.setattr(timing, "energy_tables", tables)
+    with pytest.raises(timing.CharacterizationError, match="not judged: a judged point failed"):
+        flow.candidate_library(fake_pool(), Corner("tt", 27.0, 1.8), ["inv_1"], tmp_path, trained=([fit], []))
+    assert fit.energy_tables is None
+    assert "FAIL: internal energy tables of inv_1 at tt 1.8 V not judged" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("corner", [Corner("ff", 27.0, 1.8), Corner("tt", 27.0, 1.6)])
+def test_energy_tables_run_at_another_process_or_supply_are_refused(corner):
+    fit = fit_on(BOX.start())
+    setup = timing.Setup(Kit(), None, corner, None, fake_pool())
+    with pytest.raises(SurrogateError, match="judged at"):
+        timing.energy_tables(setup, fit, (88.0,))
 
 
 def test_energy_without_its_kernels_is_refused():

@@ -182,6 +182,40 @@ def replay_fits(pool, fits, cache=None):
     return 1 if failed or not fits else 0
 
 
+def judge_energy_tables(pool, fits, temperatures=None):
+    """The internal energy tables of every fit whose last round passed and that is not judged yet, against direct
+    runs off its training points at each temperature; the fits carry the judgement, and a fit that cannot be
+    judged stays unjudged, so that no library writes its arc. Returns why each such fit, by its label, was not
+    judged."""
+    started = time.monotonic()
+    temperatures = timing.ENERGY_TEMPERATURES if temperatures is None else temperatures
+    wanted = [fit for fit in fits if fit.energy_tables is None and timing.last_round_passed(fit)]
+    if not wanted:
+        return {}
+
+    def one(fit):
+        setup = replace(timing_setup(pool, Corner(fit.process, 27.0, fit.voltage)), label="energy tables")
+        try:
+            fit.energy_tables = timing.energy_tables(setup, fit, temperatures)
+        except (SimulationError, timing.SurrogateError) as error:
+            return f"internal energy tables of {fit.label} not judged: {error}"
+        return None
+
+    problems = {fit.label: line for fit, line in zip(wanted, timing.side_by_side(one, wanted)) if line}
+    for fit in wanted:
+        judged = fit.energy_tables
+        if judged is not None:
+            verdict = "met" if judged.measured <= 1.0 else "missed, internal_power left out of its libraries"
+            print(f"internal energy tables of {fit.label} against direct runs at {judged.points} points off the "
+                  f"training points ({', '.join(f'{value:g}' for value in temperatures)} C): worst "
+                  f"{judged.measured:.2f} of the 5% or 0.05 fJ bound ({judged.worst}), {verdict}", flush=True)
+    for line in problems.values():
+        print(f"FAIL: {line}", flush=True)
+    budget("energy tables off the training points", f"{len(wanted)} surrogates, {pool.part('energy tables')}",
+           time.monotonic() - started)
+    return problems
+
+
 # driver waveforms
 
 def ring_edges_at(pool, pairs, periods, cache, part):
@@ -327,12 +361,15 @@ def candidate_library(pool, corner, cells, out, direct=False, folder=TIMING_SURR
         fits, failed = trained if trained is not None else timing_fits(
             pool, [corner.process], corner.voltage, cells, folder, committed=committed)[corner.process]
         left_out += failed
+        unjudged = judge_energy_tables(pool, fits)
         chosen = []
         for fit in fits:
             miss = timing.surrogate_miss(fit)
             if miss:
                 left_out.append((fit.name, f"surrogate stopped at the budget of {timing.BUDGET} points with its last "
                                            f"round {miss.measured:.2f} of the 5% or 2 ps bound ({miss.worst})"))
+            elif timing.last_round_passed(fit) and fit.energy_tables is None:
+                left_out.append((fit.name, unjudged[fit.label]))
             else:
                 chosen.append(fit)
         outcomes = timing.side_by_side(lambda fit: attempt(with_leakage(timing.characterize_from), setup, fit),
@@ -840,6 +877,8 @@ def default_job(pool, corners, sweeps_folder, params, plots_folder, out, pending
     committed = [fit for fits, _ in trained.values() for fit in fits]
     if replay_fits(pool, committed):
         problems.append("replay of the committed timing surrogates")
+    if judge_energy_tables(pool, committed):
+        return problems + ["default job stopped at the energy tables of the committed timing surrogates"], []
 
     # corners of one process one after the other, so that their chains find its circuits still loaded
     open_keys, left_keys, libraries = energy_keys(committed), [], []

@@ -819,6 +819,8 @@ class CellFit:
     budget: int = BUDGET
     energy_thetas: list = None
     energy_check: EnergyCheck = None
+    # judged by each command that writes a library, never stored
+    energy_tables: "EnergyTables" = None
 
     @property
     def label(self):
@@ -1197,6 +1199,22 @@ def capacitance_error(fit, temperature, limit, capacitance, simulated):
     return float((limit - simulated) / slope / capacitance)
 
 
+def surrogate_grid(fit, temperature, max_capacitance, energies=True, max_points=SURROGATE_INDEX_LIMIT):
+    """The index of the written tables at a temperature, refined on the surrogate alone, with the predicted
+    delays, transitions and, where asked, internal energies at every point that the refinement evaluated."""
+    def predicted(points):
+        conditions = [(temperature, slew, load) for slew, load in points]
+        values = fit.model.predict(conditions)
+        if energies:
+            values = np.column_stack([values, fit.model.predict_energy(conditions)])
+        return [dict(zip(COLUMNS, row)) for row in values]
+
+    slews = geometric_index(*SLEW_RANGE, INDEX_POINTS)
+    loads = geometric_index(MIN_LOAD, max_capacitance, INDEX_POINTS)
+    loads[-1] = max_capacitance
+    return refine_grid(slews, loads, predicted, max_points=max_points)
+
+
 def characterize_from(setup, fit, max_points=SURROGATE_INDEX_LIMIT):
     """Tables at the setup's corner from the surrogate; max_capacitance and pin capacitance from direct runs."""
     name, temperature = fit.name, setup.corner.temperature
@@ -1216,29 +1234,30 @@ def characterize_from(setup, fit, max_points=SURROGATE_INDEX_LIMIT):
 
     capacitance = pin_capacitance(setup, name, fit.drive, transitions)
     left_out = energy_left_out(fit)
-
-    def predicted(points):
-        conditions = [(temperature, slew, load) for slew, load in points]
-        values = fit.model.predict(conditions)
-        if left_out is None:
-            values = np.column_stack([values, fit.model.predict_energy(conditions)])
-        return [dict(zip(COLUMNS, row)) for row in values]
-
-    slews = geometric_index(*SLEW_RANGE, INDEX_POINTS)
-    loads = geometric_index(MIN_LOAD, max_capacitance, INDEX_POINTS)
-    loads[-1] = max_capacitance
-    grid = refine_grid(slews, loads, predicted, max_points=max_points)
+    grid = surrogate_grid(fit, temperature, max_capacitance, left_out is None, max_points)
     return CellTiming(name, stage(name), max_capacitance, at_limit, capacitance, grid, error, energy_left_out=left_out,
                       drive=fit.drive)
 
 
-def energy_miss(fit):
-    """The judgement of a surrogate's internal energy where it misses its bound, else None; a library writes
-    no internal_power for the arc of such a surrogate."""
+def last_round_passed(fit):
+    """Whether a surrogate's internal energy met its bound on the last training round."""
     check = fit.energy_check
     if check is None or not math.isfinite(check.measured):
         raise SurrogateError(f"{fit.label}: its internal energy was never judged")
-    return check if check.measured > 1.0 else None
+    return check.measured <= 1.0
+
+
+def energy_miss(fit):
+    """The judgement of a surrogate's internal energy where it misses its bound, else None; a library writes
+    no internal_power for the arc of such a surrogate. The tables off the training points are judged only
+    where the last round passed."""
+    if not last_round_passed(fit):
+        return fit.energy_check
+    tables = fit.energy_tables
+    if tables is None or not math.isfinite(tables.measured):
+        raise SurrogateError(f"{fit.label}: its internal energy tables were never judged against direct runs off "
+                             f"the training points")
+    return tables if tables.measured > 1.0 else None
 
 
 def energy_left_out(fit):
@@ -1246,8 +1265,78 @@ def energy_left_out(fit):
     miss = energy_miss(fit)
     if miss is None:
         return None
+    if isinstance(miss, EnergyTables):
+        return (f"its internal_power tables miss direct runs off the training points by {miss.measured:.2f} times "
+                f"the 5% or 0.05 fJ bound ({miss.worst})")
     return (f"its internal energy misses the last training round, predicted from the points before it, by "
             f"{miss.measured:.2f} times the 5% or 0.05 fJ bound ({miss.worst})")
+
+
+# internal energy of the written tables against direct runs off the training points
+
+# every temperature at which CI writes a library, and four between training temperatures: in the first
+# interval, two middle ones (88 C that of the README's example) and the last
+ENERGY_TEMPERATURES = (-40.0, -33.0, 25.0, 27.0, 47.0, 88.0, 117.0, 125.0)
+
+
+@dataclass(frozen=True)
+class EnergyTables:
+    """Internal energy of the written tables, interpolated as a reader does, against direct runs off the
+    training points."""
+    points: int
+    measured: float
+    worst: str
+
+
+def geometric_middles(index):
+    return [math.sqrt(low * high) for low, high in zip(index, index[1:])]
+
+
+def last_interval_points(slews, loads):
+    """The geometric middle of the last slew interval at every load of the index and every load middle, and the
+    middle of the last load interval at every slew of the index and every slew middle."""
+    slews, loads = sorted(slews), sorted(loads)
+    last_slew, last_load = geometric_middles(slews)[-1], geometric_middles(loads)[-1]
+    points = [(last_slew, load) for load in sorted(loads + geometric_middles(loads))]
+    return points + [(slew, last_load) for slew in sorted(slews + geometric_middles(slews)) if slew != last_slew]
+
+
+def energy_table_points(fit, temperature, limit):
+    """The judged points of one temperature's tables, and the tables' internal energies there, a column each of
+    ENERGIES."""
+    grid = surrogate_grid(fit, temperature, surrogate_max_capacitance(fit, temperature, limit))
+    tables = [grid.table(energy) for energy in ENERGIES]
+    points = last_interval_points(grid.slews, grid.loads)
+    values = [[bilinear(grid.slews, grid.loads, table, slew, load) for table in tables] for slew, load in points]
+    return [(temperature, slew, load) for slew, load in points], values
+
+
+def judge_energy_tables(points, table, simulated):
+    """The worst error of the tables' internal energies against direct runs, as a share of 5% or 0.05 fJ of the
+    direct one; the first of equal shares wins."""
+    table, simulated = np.asarray(table, dtype=float), np.asarray(simulated, dtype=float)
+    if table.shape != (len(points), len(ENERGIES)) or simulated.shape != table.shape:
+        raise SurrogateError(f"{table.shape} table energies and {simulated.shape} simulated ones for "
+                             f"{len(points)} points")
+    row, column, worst = worst_share(energy_shares(table, simulated))
+    temperature, slew, load = points[row]
+    return EnergyTables(len(points), worst,
+                        f"{ENERGIES[column]} at {temperature:g} C, {point_label('', slew, load).strip()}, table "
+                        f"{table[row, column] * 1e15:.4g} fJ against {simulated[row, column] * 1e15:.4g} fJ")
+
+
+def energy_tables(setup, fit, temperatures=ENERGY_TEMPERATURES):
+    """A surrogate's energy tables at each temperature simulated directly at their judged points and judged."""
+    if (setup.corner.process, setup.corner.voltage) != (fit.process, fit.voltage):
+        raise SurrogateError(f"{fit.label} judged at {setup.corner.name}")
+    limit = setup.header.default_max_transition_s
+    points, table = [], []
+    for temperature in temperatures:
+        judged, values = energy_table_points(fit, check_temperature(temperature), limit)
+        points += judged
+        table += values
+    results = simulate_at(setup, fit.name, stage(fit.name).input, points, fit.drive, label="energy")
+    return judge_energy_tables(points, table, [[result[energy] for energy in ENERGIES] for result in results])
 
 
 def surrogate_miss(fit):
