@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, findings 38 to 44 from building the process corners and power, each shown by the run it names, finding 45 from the project's CI run of that work on 8 workers, finding 46 from the first run of ``umfit run --all-corners``, and findings 47, 49 and 53 from the review of committed models, chains and the parameter map, shown by a clean clone's CI run on another machine, a replay of the training decisions on two BLAS kernels and a reading of the cache keys, and finding 54 from building the committed surrogates, shown by a signoff run. Findings 51 and 52 of that review were added with the repair of leakage and internal energy, shown by the runs that they name. Finding 50 was added with the stage chains, and findings 55 and 56 were found while building them, each shown by the runs that it names. Findings 57, 59 and 61 come from the review of chain judging at every corner, shown by chains of the committed library timed at ten corners that CI had not timed, and by the budget lines of the CI runs on two machines; they were added with the repair of the stages. Finding 72 was found after the synthesis check had landed, by mapping copies of the committed sample with a wrong function, and was added with its repair. Finding 48 was added with the parameter map, and findings 73 and 74 were found while building it, by probes of the map's own circuits and of its table on 2026-12-22. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
+Findings 1 to 11 come from the review of the plan that preceded design work, and each was shown there by a run or a calculation. Findings 12 to 16 come from a second reading of the plan and the specification, in which nothing was simulated. Findings 17 to 21 come from the review of the surrogate and corner work, shown by experiments except finding 20, which was shown by reading the plan and the Makefile and one run. Finding 22 was found by running the command on a clean clone with conditions outside its range. Findings 23 and 24 were found while building the device sweeps and their checks, by the runs and the calculation that they state, and findings 25 to 27 while building the device surrogate, by sweeps of the 35 grid temperatures at every corner, run once. Findings 28 to 32 come from the review of the move to ngspice sessions, shown by runs of ngspice 45 with the tt models, findings 33 and 34 from building that move, and findings 35 to 37 from building the timing surrogate, findings 38 to 44 from building the process corners and power, each shown by the run it names, finding 45 from the project's CI run of that work on 8 workers, finding 46 from the first run of ``umfit run --all-corners``, and findings 47, 49 and 53 from the review of committed models, chains and the parameter map, shown by a clean clone's CI run on another machine, a replay of the training decisions on two BLAS kernels and a reading of the cache keys, and finding 54 from building the committed surrogates, shown by a signoff run. Findings 51 and 52 of that review were added with the repair of leakage and internal energy, shown by the runs that they name. Finding 50 was added with the stage chains, and findings 55 and 56 were found while building them, each shown by the runs that it names. Findings 57, 59 and 61 come from the review of chain judging at every corner, shown by chains of the committed library timed at ten corners that CI had not timed, and by the budget lines of the CI runs on two machines; they were added with the repair of the stages. Finding 72 was found after the synthesis check had landed, by mapping copies of the committed sample with a wrong function, and was added with its repair. Finding 48 was added with the parameter map, and findings 73 and 74 were found while building it, by probes of the map's own circuits and of its table on 2026-12-22. Finding 75 came from a report of the fs 88 C library and was added with its repair, shown by the runs of ``tests/test_power.py``. A finding whose part is not built yet carries the rule that the part must follow, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -322,3 +322,8 @@ Findings 1 to 11 come from the review of the plan that preceded design work, and
      - medium
      - Kept as the plan states it, and reported: every fit's residual is in doc/parameter_map.rst, and the pending row ``project:map-regression`` stands until the inversion's named cases show a form of the map that meets them. In a probe on the committed table a Gaussian process with one length scale per unknown had leave-one-out residuals of 2,100 ppm to 6,000 ppm on five fits where the quadratic had 9,600 ppm to 58,600 ppm; neither form was chosen here, since the inversion's named cases are the cases that must choose it, and the table needs no new runs for either.
      - the residual tables of doc/parameter_map.rst; pending row project:map-regression
+   * - 75
+     - inv_1's fs 88 C fall_power table missed direct runs 1.74 times between training points; only the last round was judged.
+     - high
+     - Carried energy tables are also judged in their last intervals at eight temperatures.
+     - tests/test_power.py

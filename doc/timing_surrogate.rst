@@ -27,7 +27,12 @@ Internal energy
 
 Each edge's internal energy (doc/characterisation.rst, Internal power) is fitted once training has stopped, on every training point, as a linear trend in slew, load and temperature plus a Gaussian process of what the trend leaves, with the same kernel over slew, load and temperature each scaled onto 0 to 1. Short-circuit charge grows about linearly with the input ramp and the charge of internal nodes with the load, and over ln slew and ln load that is an exponential, which a process alone missed by 1.3 times the bound in the last slew interval of an analytic cell (design review, finding 39). The energies take no part in the picks or the stop.
 
-The energy is judged on the last round before it joined. A fit on the points before that round predicts its 16 points, and each must be within 5% of the simulated energy or 0.05 fJ, whichever is larger. A cell and process whose last round misses stands in ``signoff/pending`` as ``project:energy:CELL/PROCESS`` with its measured error, and its arc carries no ``internal_power`` group in any library of that process, while its timing tables are written. signoff compares each pin's rising plus falling energy within a factor of 1.35 where a library carries one, and passes a library with an arc's ``internal_power`` removed, so ``umfit run`` reads each library that it writes back and judges every arc against these rows: an arc without ``internal_power`` must stand in the list, and one with it must not (design review, finding 52).
+The energy is judged twice, each time against the same bound: 5% of the simulated energy or 0.05 fJ, whichever is larger.
+
+1. On the last round before it joined. A fit on the points before that round predicts its 16 points.
+2. Where the last round passes, on the written tables between their index points. At each of eight temperatures, the tables are computed on the surrogate as a library at that temperature writes them, index included: every temperature at which CI writes a library (-40, -33, 25, 27, 47 and 125 C), and four between training temperatures, -33 C in the first interval, 47 and 88 C in two middle ones and 117 C in the last. The tables are read by bilinear interpolation, as OpenSTA reads them, at the geometric middle of the last slew interval, at every load of the index and every load middle, and at the middle of the last load interval, at every slew of the index and every slew middle: 43 to 61 points a temperature. Each point is run directly with the training's own arc deck, and each edge's table energy must be within the bound of the direct one. A judgement that cannot run leaves the cell out of the library, and stops ``umfit run``.
+
+The second judgement is made by each command that writes a library, for every temperature at once, so every library of a process carries the same arcs. Before it writes any library, ``umfit run`` makes it for every committed surrogate whose last round passed. Its runs are cached like the training's. A cell and process whose energy misses either judgement stands in ``signoff/pending`` as ``project:energy:CELL/PROCESS`` with its measured error, and its arc carries no ``internal_power`` group in any library of that process, while its timing tables are written. Temperatures other than the eight are not judged. signoff compares each pin's rising plus falling energy within a factor of 1.35 where a library carries one, and passes a library with an arc's ``internal_power`` removed, so ``umfit run`` reads each library that it writes back and judges every arc against these rows: an arc without ``internal_power`` must stand in the list, and one with it must not (design review, finding 52).
 
 The energy model was not changed for this, since no other form met the bound on all 25 surrogates. Refitting each committed file's points before its last round in six forms and predicting that round (a script run once on 2026-12-21 at commit 4320bab, not kept in the project) gave, as the worst share of the bound and the number of cells and processes past it: the form above 3.66 and 11; the process alone, without a trend, 3.96 and 11; squares and cross terms of slew, load and temperature added to the trend 3.65 and 13; a Matern kernel of order 1.5 6.93 and 10; the two output transitions added as inputs of the process, at their simulated values, which favour it, 3.66 and 11; the process over slew and load themselves 16.69 and 18; and a white-noise level allowed up to 0.1 gave the same as the form above. Letting the energies take part in the picks, which would change every committed file's points, was not tried.
 
@@ -157,6 +162,38 @@ The internal energy's error on the last round before it joined, as a share of th
      - 1.24
      - 0.24
      - 1.41
+
+The five that pass their last round, judged on their tables between the index points in the run of ``umfit run`` at commit f7c869f on 6 workers (2026-12-22): the worst share of the bound over the eight temperatures, and where it lies. Every one misses, so no arc of the committed surrogates carries ``internal_power`` in any library, and all 25 stand in ``signoff/pending``. Every worst lies in fall_power, in the last slew interval or at its ends; the other temperatures' worst shares are printed by the run. inv_1 at fs met the bound at -40, -33, 25 and 27 C (0.59 to 0.66) and missed from 47 C up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell and process
+     - points
+     - worst share
+     - where (fall_power)
+   * - inv_1, fs
+     - 444
+     - 2.92
+     - 88 C, 1082 ps, 130 fF: table -1.347 fJ, direct -1.175 fJ
+   * - clkinv_4, sf
+     - 482
+     - 3.85
+     - 117 C, 1392 ps, 244.2 fF: table -1.559 fJ, direct -1.307 fJ
+   * - nor2_2, sf
+     - 464
+     - 1.68
+     - 47 C, 1221 ps, 100.8 fF: table -0.2101 fJ, direct -0.1262 fJ
+   * - xor2_1, sf
+     - 466
+     - 1.73
+     - 125 C, 1354 ps, 9.741 fF: table -0.08533 fJ, direct -0.1717 fJ
+   * - xor2_1, tt
+     - 366
+     - 2.28
+     - 125 C, 1274 ps, 2.957 fF: table 0.3198 fJ, direct 0.2059 fJ
+
+At fs 88 C, 1274 ps (the middle of the last slew interval, 1082 ps to 1500 ps) and 7.43 fF (the geometric middle of 5.814 fF and 9.493 fF), inv_1's fall_power table reads 1.529 fJ against 1.407 fJ from the supply energy meter of doc/characterisation.rst, 1.74 times the bound, and the training's arc deck agrees with the meter there within 0.005 fJ (``tests/test_power.py``).
 
 Index refinement on the surrogate met its bound for 27 of the 35 cells and corners of the CI sample in the run of ``umfit run`` at commit a1e1113. The others stopped at the index limit with the worst middle between 1.02 and 1.60 times the 1.5% or 0.7 ps bound, clkinv_4 at six corners and inv_1 and nand2_1 at sf_027C_1v80, and stand in ``signoff/pending``. clkinv_4 misses in the curvature of the largest slews. signoff's 5% or 2 ps check between grid points judges every one of them.
 
