@@ -1289,7 +1289,7 @@ class EnergyTables:
 
 
 def geometric_middles(index):
-    return [math.sqrt(low * high) for low, high in zip(index, index[1:])]
+    return [interval_middle(index, interval) for interval in range(len(index) - 1)]
 
 
 def last_interval_points(slews, loads):
