@@ -133,7 +133,7 @@ The internal energy of an edge is the energy drawn from the supply (``vsupply``,
 
 The energies are measured in the same requests as the delays, so the timing surrogate fits them from its training points without a run of their own, and they are written as ``rise_power`` and ``fall_power`` tables of an ``internal_power`` group on the output pin, with the arc's ``related_pin`` and ``when``, in the library's energy unit (capacitive_load_unit times voltage_unit squared, pJ for the kit's header). A falling output's internal energy is negative for every cell at 100 ps and 5 fF, because the supply takes charge back through the pull-up's gate coupling while the input rises (inv_1 at tt 27 C: -1.89 fJ falling, 4.74 fJ rising). An arc whose energy model misses its own bound (doc/timing_surrogate.rst, Internal energy) carries no ``internal_power`` group in any library of that process, and stands in ``signoff/pending`` as ``project:energy:CELL/PROCESS`` with its measured error; its timing tables are still written. ``umfit run`` reads every library that it writes back and fails where an arc without ``internal_power`` has no such row, or an arc with one has (design review, finding 52).
 
-``umfit run`` and ``umfit check`` compare each cell's stored surrogate at tt_025C_1v80 with a second simulation at one point of the table grid (the middle entries of the first 8-point slew and load indexes). xor2_1, whose arc carries no ``internal_power`` at tt, is compared too, since the check judges the energies that the training points measured. That simulation is a circuit of its own (``umfit/decks/energy.sp``, with the request ``umfit/decks/meter.control``), run in a session and cached by its text like the arc decks. It integrates the supply's power with a behavioural source into a 1 fF capacitor, reads the windows with ``meas``, and reads the state with the input held high from a second copy of the cell on a supply of its own. Each edge must agree within 5% of the meter's value or 0.05 fJ, whichever is larger. In runs at tt 27 C, 100 ps and 5 fF, the measurement and the meter agreed within 0.1% for every cell, while inv_1's rising and falling energies differed by 6.6 fJ, so a swapped edge fails (``tests/test_power.py``).
+``umfit run`` and ``umfit check`` compare each cell's stored surrogate at tt_025C_1v80 with a second simulation at one point of the table grid (the middle entries of the first 8-point slew and load indexes). Every cell is compared, whether or not its arc carries ``internal_power`` at tt, since the check judges the energies that the training points measured. That simulation is a circuit of its own (``umfit/decks/energy.sp``, with the request ``umfit/decks/meter.control``), run in a session and cached by its text like the arc decks. It integrates the supply's power with a behavioural source into a 1 fF capacitor, reads the windows with ``meas``, and reads the state with the input held high from a second copy of the cell on a supply of its own. Each edge must agree within 5% of the meter's value or 0.05 fJ, whichever is larger. In runs at tt 27 C, 100 ps and 5 fF, the measurement and the meter agreed within 0.1% for every cell, while inv_1's rising and falling energies differed by 6.6 fJ, so a swapped edge fails (``tests/test_power.py``).
 
 Leakage
 -------
